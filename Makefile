@@ -1,0 +1,46 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG ?= signoff/pll.toml
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: all setup setup-test tables unit rtl-test synth-mash test signoff check sim-% clean
+
+all: check
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+
+setup-test:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements-test.txt
+
+tables:
+	$(PYTHON) scripts/sizing_tables.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+build/rtl/mash111_tb.vvp: rtl/mash111.sv tests/rtl/mash111_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/mash111.sv tests/rtl/mash111_tb.sv
+
+rtl-test: build/rtl/mash111_tb.vvp
+	vvp -n $<
+
+synth-mash:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/mash111_synth.log -p "read_slang rtl/mash111.sv; synth -top mash111; check -assert"
+
+test: unit rtl-test synth-mash
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+check: test signoff
+
+# one bench at one corner while designing, for example make sim-vco CORNER=ss
+sim-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,163 @@
+* div: multi-modulus divider speed, fdiv delay and p sampling margin
+
+.option method=trap
+.option num_threads=1
+
+* bench counter flop, toggles on the rising edge of clk
+.subckt bench_toggle clk q qb vdd vss
+xc1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clock inverter
+xc2 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clock inverter
+xa1 qb clkb master vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master gate
+xa2 qb clk master vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master gate
+xa3 masterb master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master inverter
+xa4 masterb master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ master inverter
+xa5 master masterb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xa6 master masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xa7 masterb clk slave vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave gate
+xa8 masterb clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave gate
+xa9 q slave vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output inverter
+xa10 q slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter
+xa11 slave q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xa12 slave q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
+xa13 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ feedback inverter
+xa14 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback inverter
+.ends bench_toggle
+
+.subckt bench_inv in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ modulator output stage
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ modulator output stage
+.ends bench_inv
+
+.include spice/mmd.spice
+
+.param period=400p
+vdd vdd 0 {vdd}
+
+* input clock from the tank through the divider buffer
+* The 120 ohm per side stands for the tank at resonance, about Q times the coil reactance shared by the two sides.
+vtankp tankp_src 0 sin(0.9 0.7 {1/period} 0 0 0)
+vtankn tankn_src 0 sin(0.9 0.7 {1/period} 0 0 180)
+rtankp tankp_src tankp 120
+rtankn tankn_src tankn 120
+xbuf tankp tankn clk vdd 0 div_buf
+
+xdut clk p0 p1 p2 p3 fdiv vdd 0 mmd
+
+* phase detector input
+xpd1 pd_out fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 5 fF of gate with xpd2
+xpd2 pd_out fdiv 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 5 fF of gate with xpd1
+
+* modulator stand-in, a ripple counter on fdiv steps p through 0 to 15
+xt0 fdiv c0 c0b vdd 0 bench_toggle
+xt1 c0b c1 c1b vdd 0 bench_toggle
+xt2 c1b c2 c2b vdd 0 bench_toggle
+xt3 c2b c3 c3b vdd 0 bench_toggle
+xi0 c0b p0 vdd 0 bench_inv
+xi1 c1b p1 vdd 0 bench_inv
+xi2 c2b p2 vdd 0 bench_inv
+xi3 c3b p3 vdd 0 bench_inv
+
+.control
+set noaskquit
+save v(clk) v(fdiv) v(xdut.mod2) v(p0) v(vdd)
+
+* delay and p capture margin at 2.4 GHz
+* p is captured on the rise of mod2 at a fixed time before fdiv, so the worst margin is at modulus 16.
+let per = 1/2.4e9
+let tstep = per/50
+let tstop = 110*per
+alterparam period = $&per
+reset
+tran $&tstep $&tstop
+meas tran vsupply avg v(vdd)
+let vh = vsupply/2
+set vh = "$&vh"
+meas tran tf when v(fdiv)=$vh rise=2
+meas tran tc0 when v(clk)=$vh rise=2
+let tclk = tc0 + per*floor((tf - tc0)/per)
+let fdiv_delay = (tf - tclk)*1e12
+meas tran tcapture when v(xdut.mod2)=$vh rise=1 td=$&tf
+meas tran tnext when v(fdiv)=$vh rise=1 td=$&tcapture
+let p_margin = (16*per - (tnext - tcapture))*1e9 - 5
+meas tran tp when v(p0)=$vh cross=1 td=$&tf
+let p_settle = (tp - tf)*1e9
+echo "fdiv_delay_ps = $&fdiv_delay"
+echo "p_margin_ns = $&p_margin"
+echo "p_settle_ns = $&p_settle"
+
+* highest frequency on a 0.125 GHz grid from 2 to 4 GHz, by bisection
+set lo = -1
+set hi = 17
+set runs = 0
+set nedge = 18
+repeat 5
+  let lo = $lo
+  let hi = $hi
+  if hi - lo gt 1
+    let mid = floor((lo + hi)/2)
+    let freq = 2e9 + 0.125e9*mid
+    let per = 1/freq
+    let tstep = per/50
+    let tstop = 450*per
+    set mid = "$&mid"
+    set per = "$&per"
+    set freq = "$&freq"
+    alterparam period = $&per
+    reset
+    tran $&tstep $&tstop
+    let per = $per
+    let edges = vector($nedge)
+    let k = 0
+    let found = 0
+    let tlast = 0
+    while k lt $nedge
+      let tedge = -1
+      let kk = k + 1
+      meas tran tedge when v(fdiv)=$vh rise=$&kk
+      if tedge gt tlast
+        let edges[k] = tedge
+        let tlast = tedge
+        let found = found + 1
+      end
+      let k = k + 1
+    end
+    let good = 0
+    if found = $nedge
+      let good = 1
+      let modulus = floor((edges[2] - edges[1])/per + 0.5)
+      let k = 1
+      while k lt $nedge - 1
+        let count = (edges[k + 1] - edges[k])/per
+        let expect = modulus + 1 - 16*(modulus gt 30.5)
+        let modulus = floor(count + 0.5)
+        if abs(count - modulus) gt 0.25
+          let good = 0
+        end
+        if k gt 1
+          if modulus ne expect
+            let good = 0
+          end
+        end
+        if modulus lt 16
+          let good = 0
+        end
+        if modulus gt 31
+          let good = 0
+        end
+        let k = k + 1
+      end
+    end
+    let runs = $runs + 1
+    set runs = "$&runs"
+    echo "step $runs at $freq Hz, fdiv edges $&found, pass $&good"
+    if good
+      set lo = "$mid"
+    else
+      set hi = "$mid"
+    end
+  end
+end
+let fmax = 2 + 0.125*$lo
+echo "fmax_ghz = $&fmax"
+.endc
+.end

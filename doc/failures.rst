@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix, in the order met.
+
+Bias
+----
+
+The reference current came out at 11.8 µA at the typical corner with one 6 kΩ resistor unit in the beta multiplier. The core runs in moderate inversion, so the square-law estimate was low. The degeneration resistor was lengthened to l = 27.9 µm, which gives 10.0 µA.
+
+The start-up overshot to 1.9 times the final current at the typical and fast corners. The kick device pulled pbias below its final level before the sense device saw nbias rise. The kick device was lengthened to L = 4 µm, which leaves an overshoot of 1.0 to 1.3 and a start time under 0.3 µs.
+
+Pump side
+---------
+
+pump_ref gave 7.9 µA instead of 9.4 µA. The low-threshold input pair left the amplifier output below the gate voltage that the output device needed. A standard-threshold pair (higher tail node) and a low-threshold output device fixed it.
+
+pump_dac gave 312 µA instead of 437 µA at code 31. NMOS series switches lost their gate drive with the source near 1.1 V, so the mirror PMOS went into triode. PMOS series switches driven through code inverters and wider mirror units (lower overdrive) fixed it.
+
+The UP current fell by 4 % at vctrl = vdd − 0.45 V. The PMOS cascode ran in triode and the UP switch dropped 80 mV. Wider cascodes at L = 0.35 µm, a smaller self-bias resistor and 48 µm UP switches bring the mismatch to −1.0 % at the typical corner.
+
+The first reset pulse of the PFD was 360 ps at the typical corner, because the reset loop ran through the heavily loaded output buffers and two extra delay inverters. The NAND inputs now come from the first output stage and the extra inverters are gone (215 ps typical, 283 ps slow).
+
+After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high and the flip-flops never armed. The device was restored.
+
+Divider
+-------
+
+The second 2/3 cell (static CMOS) never toggled at 2.5 GHz. Weak keepers (W = 0.42, L = 1) beat the minimum-size next-state gate through the master transmission gate. The keepers were lengthened to L = 4 and the next-state gate and transmission gates widened.
+
+The modulus path from the second cell back to the first was too slow. mod1 arrived 1.2 input periods after the clock edge at 2.5 GHz, so the count was right only by chance. The first cell now samples mod_in one input period later, with a guard flip-flop that stops a second swallow, which gives the path two periods.
+
+An fdiv retimed from the out3, out2 and out1 window could not meet both the 5 ns rule for sampling p and a one-period retiming budget, because any edge early enough comes from the slow cells. fdiv is now the first cell's mod_out, retimed by the input clock, and p is captured inside mmd on the rise of mod2, about four input periods before fdiv.
+
+Modulator
+---------
+
+d_cosim hung ngspice with a relative path to the compiled modulator when the deck ran outside the project root ("Unable to open input file"). The simulator opens the file relative to its own working folder. The loop bench builds the modulator in its run folder and passes the absolute path.
+
+A reset held low from time zero in the co-simulation wrapper could miss the flip-flops, because an initial value gives no edge. The wrapper pulses its reset after time zero.
+
+Channel 23.5 from a zero accumulator state repeated a short cycle (N from 22 to 25 over 2^16 cycles). The first accumulator now resets to 1, which gives N from 21 to 26 and a long period.
+
+Loop
+----
+
+The first count run of the loop stopped with "timestep too small" 50 ps into the transient. The oscillator was started by an initial condition of 0.6 V across the tank, which drives about 260 mA through the coil's DC path at the operating point. A smaller initial condition of 0.1 V ran, but in the closed-loop deck it still stalled the operating point (dynamic gmin stepping failed, and true gmin stepping returned a state with the bias half on and the oscillator dying within 30 ns). The loop bench now starts the oscillator by a 2 mA, 100 ps current pulse into the loaded output stage, which reaches the tank through the buffer's gate-drain capacitance and leaves the operating point untouched.

@@ -1,0 +1,1 @@
+"""Measurement and calibration code of the muntin-loop clock generator."""

@@ -1,0 +1,73 @@
+.subckt pfd ref fb up upb dn dnb vddd vssd
+
+* reference flip-flop
+xarp1 ar1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arming stack, minimum size
+xarp2 ar ref ar1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rearms while the clock is low
+xarn ar rst vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disarms on reset
+xbrp1 br ref vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge while the clock is low
+xbrp2 br ar vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the node on reset, so the output is static
+xbrn1 br ar br1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pull-down, four times minimum for a fast falling edge
+xbrn2 br1 ref vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked foot
+
+* feedback flip-flop
+xafp1 af1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xafp2 af fb af1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xafn af rst vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xbfp1 bf fb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
+xbfp2 bf af vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xbfn1 bf af bf1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xbfn2 bf1 fb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+
+* complementary outputs
+* The true output passes three inverters and the complement a transmission gate and two, so that both edges of each pair line up.
+xuan ua br vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first of three, also drives the nand
+xuap ua br vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first of three, also drives the nand
+xubn ub ua vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+xubp ub ua vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ taper
+xucn up ub vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ sized for the 80f gate load of the up switches
+xucp up ub vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ sized for the 80f gate load of the up switches
+xtrn br vddd tr vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on gate, matches the first inverter
+xtrp br vssd tr vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on gate
+xudn ud tr vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+xudp ud tr vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ taper
+xuen upb ud vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ same drive as up
+xuep upb ud vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ same drive as up
+
+xdan da bf vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first of three, also drives the nand
+xdap da bf vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ first of three, also drives the nand
+xdbn db da vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dn load is small, so a short taper
+xdbp db da vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dn load is small, so a short taper
+xdcn dn db vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized for the 10f gate load of the dn switches
+xdcp dn db vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized for the 10f gate load of the dn switches
+xtfn bf vddd tf vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on gate
+xtfp bf vssd tf vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on gate
+xddn dd tf vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short taper
+xddp dd tf vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short taper
+xden dnb dd vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same drive as dn
+xdep dnb dd vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same drive as dn
+
+* reset
+xnap1 rstb ua vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand on the first output stage, so the buffers stay outside the reset loop
+xnap2 rstb da vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+xnan1 rstb ua nand1 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+xnan2 nand1 da vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+xrsn rst rstb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both arming stages
+xrsp rst rstb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives both arming stages
+
+cw_ar ar vssd 1f $ wire estimate
+cw_af af vssd 1f $ wire estimate
+cw_br br vssd 1f $ wire estimate
+cw_bf bf vssd 1f $ wire estimate
+cw_br1 br1 vssd 1f $ wire estimate
+cw_bf1 bf1 vssd 1f $ wire estimate
+cw_ua ua vssd 1f $ wire estimate
+cw_ub ub vssd 1f $ wire estimate
+cw_tr tr vssd 1f $ wire estimate
+cw_ud ud vssd 1f $ wire estimate
+cw_da da vssd 1f $ wire estimate
+cw_db db vssd 1f $ wire estimate
+cw_tf tf vssd 1f $ wire estimate
+cw_dd dd vssd 1f $ wire estimate
+cw_rstb rstb vssd 1f $ wire estimate
+cw_rst rst vssd 1f $ wire estimate
+.ends pfd
