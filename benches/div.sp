@@ -1,4 +1,4 @@
-* div: multi-modulus divider speed, fdiv delay and p sampling margin
+div bench: multi-modulus divider speed, fdiv delay and p sampling margin
 
 .option method=trap
 .option num_threads=1

@@ -40,7 +40,8 @@ def main():
         sys.exit(f"{path}: expected frequency, real and imaginary columns")
     frequency = table[:, 0]
     impedance = table[:, 1] + 1j * table[:, 2]
-    keep = frequency <= 200e6
+    # the varactors' series resistance bends the curve above ten times fp3
+    keep = frequency <= 100e6
     zero, pole2, pole3 = fit(frequency[keep], impedance[keep])
     print(f"fz_khz = {zero / 1e3:.1f}")
     print(f"fp2_mhz = {pole2 / 1e6:.2f}")
