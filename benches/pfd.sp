@@ -38,8 +38,11 @@ xvar vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ stands in for the varactor, 
 tran 5p 70n
 let half = v(vdd)[0]/2
 let reset_ps = -1
-meas tran upw trig v(up) val=$&half rise=6 targ v(up) val=$&half fall=6
-meas tran dnw trig v(dn) val=$&half rise=6 targ v(dn) val=$&half fall=6
+* widths from the sixth rising edge to the next fall, whatever state the operating point left
+meas tran uprise when v(up)=$&half rise=6
+meas tran dnrise when v(dn)=$&half rise=6
+meas tran upw trig v(up) val=$&half rise=6 targ v(up) val=$&half fall=1 td=$&uprise
+meas tran dnw trig v(dn) val=$&half rise=6 targ v(dn) val=$&half fall=1 td=$&dnrise
 let reset_ps = 1e12*(upw + dnw)/2
 echo "reset_ps = $&reset_ps"
 let ipfd = 0

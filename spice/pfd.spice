@@ -2,12 +2,16 @@
 
 * reference flip-flop
 * The output node has no clocked precharge and is lifted only by reset. fdiv is one oscillator period wide, so a precharge on the falling clock dropped DN before the reference arrived and turned a late reference into UP.
+* A weak keeper holds the node between edges instead.
 xarp1 ar1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arming stack, minimum size
 xarp2 ar ref ar1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rearms while the clock is low
 xarn ar rst vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disarms on reset
 xbrp2 br ar vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the node on reset, so the output is static
-xbrn1 br ar br1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pull-down, four times minimum for a fast falling edge
+xbrn1 br ar br1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pull-down, four times minimum for a fast falling edgee
 xbrn2 br1 ref vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked foot
+
+xkrp br ua vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, loses to the w=4 stack and reset
+xkrn br ua vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 
 * feedback flip-flop
 xafp1 af1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
@@ -16,6 +20,8 @@ xafn af rst vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xbfp2 bf af vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xbfn1 bf af bf1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xbfn2 bf1 fb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xkfp bf da vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, as above
+xkfn bf da vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 
 * complementary outputs
 * The true output passes three inverters and the complement a transmission gate and two, so that both edges of each pair line up.
