@@ -57,6 +57,7 @@ class Bench:
             raise BenchError(f"{missing} is not set; run through signoff") from missing
         (self.workdir / ".spiceinit").write_text(SPICEINIT)
         self.frequencies = {}
+        self.nodeset = None
 
     def deck(self, name, controls, body, tran, saves):
         lines = [
@@ -68,7 +69,7 @@ class Bench:
             ".option method=trap bypass=1 klu",
             "",
             "* without this hint the operating point can land with the bias half on",
-            ".nodeset v(xpll.nbias)=0.7 v(xpll.pbias)=0.63",
+            f".include {self.nodeset}" if self.nodeset else ".nodeset v(xpll.nbias)=0.7 v(xpll.pbias)=0.63",
             "",
             "* supplies, the bench drivers on their own",
             "vvdda vdda 0 {vdd}",
@@ -96,26 +97,35 @@ class Bench:
             "cloadp outp 0 200f",
             "cloadn outn 0 200f",
             "",
-            ".save " + " ".join(saves),
-            f".tran {STEP} {tran} 0 {STEP}",
-            ".control",
-            "set filetype=binary",
-            "run",
-            f"write {name}.raw " + " ".join(saves),
-            ".endc",
-            ".end",
         ]
+        if tran is None:
+            lines += [".control", "op", f"wrnodev {name}.ic", ".endc", ".end"]
+        else:
+            lines += [
+                ".save " + " ".join(saves),
+                f".tran {STEP} {tran} 0 {STEP}",
+                ".control",
+                "set filetype=binary",
+                "run",
+                f"write {name}.raw " + " ".join(saves),
+                ".endc",
+                ".end",
+            ]
         path = self.workdir / f"{name}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, path):
+    def simulate(self, path, raw=True):
         log = path.with_suffix(".log")
         with open(log, "w") as handle:
             status = subprocess.run(
                 ["ngspice", "-b", path.name], cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT
             ).returncode
         text = log.read_text(errors="replace")
+        # a failed dynamic gmin stepping falls back to true gmin stepping, which can
+        # report success on a state far from any solution
+        if "stepping failed" in text:
+            raise BenchError(f"{path.name}: the operating point did not converge")
         # model functions report out-of-range arguments during Newton steps and recover
         errors = [
             line for line in text.splitlines()
@@ -125,10 +135,28 @@ class Bench:
         if status != 0 or errors:
             tail = "\n".join((errors or text.splitlines())[-15:])
             raise BenchError(f"ngspice failed on {path.name}:\n{tail}")
+        if not raw:
+            return None
         try:
             return read_raw(path.with_suffix(".raw"))
         except RawFileError as error:
             raise BenchError(str(error)) from error
+
+    def reference_point(self, band):
+        """Operating point of the calibration state, kept as a nodeset for every later deck."""
+        controls = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+        controls.update({f"sel{cal.MID_LEVEL}": 1, "force": 1, "ladder_en": 1, "en": 1})
+        body = ["vp p15 0 {vdd}"] + [f"rp{index} p15 p{index} 1k" for index in range(4)] + ["vref ref 0 0"]
+        path = self.deck("operating_point", controls, body, None, [])
+        self.simulate(path, raw=False)
+        written = (self.workdir / "operating_point.ic").read_text().splitlines()
+        # only the block nodes; the kit varactor's internal charge node has no matrix entry for KLU
+        keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
+                if line.startswith(".ic v(xpll.") and "xvco_core.x" not in line]
+        if len(keep) < 100:
+            raise BenchError("the reference operating point gave too few nodes")
+        self.nodeset = self.workdir / "nodeset.inc"
+        self.nodeset.write_text("\n".join(keep) + "\n")
 
     def oscillator_edges(self, vectors):
         differential = vectors["v(xpll.tankp)"] - vectors["v(xpll.tankn)"]
@@ -229,6 +257,7 @@ def main():
     run_time = parser.parse_args().run_us * 1e-6
 
     bench = Bench()
+    bench.reference_point(2**cal.BANK_BITS // 2)
     result = cal.calibrate(bench.count, CHANNEL)
     print(f"band = {result.band}")
     print(f"pump_code = {result.code}")

@@ -23,7 +23,9 @@ The first reset pulse of the PFD was 360 ps at the typical corner, because the r
 
 The whole loop ran away once fdiv led the reference by more than about 0.4 ns: the control voltage climbed to 1.6 V and the loop slipped cycles. fdiv is one oscillator period wide (0.42 ns), and each flip-flop of the PFD precharged its output node whenever its clock input was low, so DN fell with fdiv before the reference edge came and the reference then set UP alone for the rest of its high time (5.1 ns of UP for fdiv 1 ns early, in a bench with fdiv-wide pulses). The clocked precharge devices were removed, so the output is cleared only by reset, and the same bench gives 1.2 ns of DN for that case.
 
-Without the precharge the flip-flops' output nodes had no DC path, and the loop deck's operating point failed: dynamic gmin stepping gave up and true gmin stepping returned every PFD node near 0.88 V with the bias half on, so the oscillator never started. A weak keeper (W = 0.42 µm, L = 2 µm) on each output node gives the node a DC path, and the operating point converges directly. The keepers lengthen the reset pulse to 240 ps at tt and 315 ps at ss.
+Without the precharge the flip-flops' output nodes had no DC path, and the loop deck's operating point failed: dynamic gmin stepping gave up and true gmin stepping returned every PFD node near 0.88 V with the bias half on, so the oscillator never started. A weak keeper (W = 0.42 µm, L = 2 µm) on each output node gives the node a DC path. The keepers lengthen the reset pulse to 240 ps at tt and 315 ps at ss.
+
+Even so, the count run with the ladder at 5/8 of vdd still failed to find its operating point in the same way. Newton steps far from the solution overflow the kit varactor's log(cosh()) charge expression, and each overflow rejects the iteration. The loop bench now solves the operating point of the calibration state at mid-level first, writes its node voltages (wrnodev) and gives them to every later deck as a nodeset, which converges at once. The varactor's internal charge node is left out, because KLU cannot take a nodeset there. A deck whose log shows a failed gmin or source stepping now stops the bench instead of running from a false state.
 
 After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high and the flip-flops never armed. The device was restored.
 
