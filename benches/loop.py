@@ -26,6 +26,7 @@ COUNT_SETTLE = 8e-9
 ALIGN_RUN = 30e-9
 MIN_SWING = 0.4
 DRIVER_DELAY = 0.1e-9
+HINTS = 3
 # an initial condition across the tank drives the coil's dc path and stalls the
 # operating point, so the oscillator is started through the output stage instead
 KICK = "ikick 0 outp pulse(0 2m 0 20p 20p 100p 1)"
@@ -59,17 +60,17 @@ class Bench:
         self.frequencies = {}
         self.nodeset = None
 
-    def deck(self, name, controls, body, tran, saves):
+    def deck(self, name, controls, body, tran, saves, hint=0):
         lines = [
             f"muntin-loop {name}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT}/spice/mmd.spice",
             f".include {ROOT}/spice/pll_analog.spice",
-            ".option method=trap bypass=1 klu",
+            ".option method=trap bypass=1 klu" + (" noopiter" if hint == 2 else ""),
             "",
             "* without this hint the operating point can land with the bias half on",
-            f".include {self.nodeset}" if self.nodeset else ".nodeset v(xpll.nbias)=0.7 v(xpll.pbias)=0.63",
+            f".include {self.nodeset}" if hint and self.nodeset else ".nodeset v(xpll.nbias)=0.7 v(xpll.pbias)=0.63",
             "",
             "* supplies, the bench drivers on their own",
             "vvdda vdda 0 {vdd}",
@@ -115,6 +116,21 @@ class Bench:
         path.write_text("\n".join(lines) + "\n")
         return path
 
+    def run(self, name, controls, body, tran, saves):
+        """Simulate a deck, retrying with operating-point hints where the first attempt fails.
+
+        Newton steps far from the solution overflow the kit varactor's charge expression,
+        so an operating point can fail in one configuration and converge in the next.
+        """
+        failures = []
+        for hint in range(HINTS):
+            path = self.deck(name, controls, body, tran, saves, hint)
+            try:
+                return self.simulate(path, raw=tran is not None)
+            except BenchError as error:
+                failures.append(f"hint {hint}: {error}")
+        raise BenchError("\n".join(failures))
+
     def simulate(self, path, raw=True):
         log = path.with_suffix(".log")
         with open(log, "w") as handle:
@@ -147,8 +163,7 @@ class Bench:
         controls = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
         controls.update({f"sel{cal.MID_LEVEL}": 1, "force": 1, "ladder_en": 1, "en": 1})
         body = ["vp p15 0 {vdd}"] + [f"rp{index} p15 p{index} 1k" for index in range(4)] + ["vref ref 0 0"]
-        path = self.deck("operating_point", controls, body, None, [])
-        self.simulate(path, raw=False)
+        self.run("operating_point", controls, body, None, [])
         written = (self.workdir / "operating_point.ic").read_text().splitlines()
         # only the block nodes; the kit varactor's internal charge node has no matrix entry for KLU
         keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
@@ -180,9 +195,8 @@ class Bench:
             "vref ref 0 0",
             KICK,
         ]
-        path = self.deck(f"count_b{band:02d}_l{level}", controls, body, COUNT_RUN,
-                         ["v(xpll.tankp)", "v(xpll.tankn)"])
-        vectors = self.simulate(path)
+        vectors = self.run(f"count_b{band:02d}_l{level}", controls, body, COUNT_RUN,
+                           ["v(xpll.tankp)", "v(xpll.tankn)"])
         late = vectors["time"] > COUNT_SETTLE
         swing = np.ptp((vectors["v(xpll.tankp)"] - vectors["v(xpll.tankn)"])[late])
         edges = self.oscillator_edges(vectors)
@@ -273,7 +287,7 @@ def main():
     # find the divider's first edge, then lead it by the preset phase error
     saves = ["v(ref)", "v(fdiv)", "v(vctrl)", "i(vvdda)", "i(vvddd)", "v(xpll.tankp)", "v(xpll.tankn)"]
     controls, body = loop_body(bench, result.band, result.code, voltage, "0")
-    align = bench.simulate(bench.deck("align", controls, body, ALIGN_RUN, saves))
+    align = bench.run("align", controls, body, ALIGN_RUN, saves)
     edges = lock.rising_edges(align["time"], align["v(fdiv)"], bench.vdd / 2)
     if edges.size < 2:
         raise BenchError("the divider gave fewer than two edges in the alignment run")
@@ -282,7 +296,7 @@ def main():
 
     controls, body = loop_body(bench, result.band, result.code, voltage, reference)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = bench.simulate(bench.deck("loop", controls, body, run_time, saves))
+    run = bench.run("loop", controls, body, run_time, saves)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     time = run["time"]

@@ -25,7 +25,7 @@ The whole loop ran away once fdiv led the reference by more than about 0.4 ns: t
 
 Without the precharge the flip-flops' output nodes had no DC path, and the loop deck's operating point failed: dynamic gmin stepping gave up and true gmin stepping returned every PFD node near 0.88 V with the bias half on, so the oscillator never started. A weak keeper (W = 0.42 µm, L = 2 µm) on each output node gives the node a DC path. The keepers lengthen the reset pulse to 240 ps at tt and 315 ps at ss.
 
-Even so, the count run with the ladder at 5/8 of vdd still failed to find its operating point in the same way. Newton steps far from the solution overflow the kit varactor's log(cosh()) charge expression, and each overflow rejects the iteration. The loop bench now solves the operating point of the calibration state at mid-level first, writes its node voltages (wrnodev) and gives them to every later deck as a nodeset, which converges at once. The varactor's internal charge node is left out, because KLU cannot take a nodeset there. A deck whose log shows a failed gmin or source stepping now stops the bench instead of running from a false state.
+Even so, the count run with the ladder at 5/8 of vdd still failed to find its operating point in the same way. Newton steps far from the solution overflow the kit varactor's log(cosh()) charge expression, and each overflow rejects the iteration. The loop bench now solves the operating point of the calibration state at mid-level first and writes its node voltages (wrnodev). A deck whose log shows a failed gmin or source stepping is run again with those voltages as a nodeset, and then once more with the initial direct iteration skipped (noopiter), before the bench stops. Giving the nodeset to every deck was tried first, but the count run in band 4 then stopped at its first time step with the varactor's expression overflowing, so the nodeset is kept for the decks that need it. The varactor's internal charge node is left out of it, because KLU cannot take a nodeset there.
 
 After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high and the flip-flops never armed. The device was restored.
 
