@@ -26,7 +26,8 @@ COUNT_SETTLE = 8e-9
 ALIGN_RUN = 30e-9
 MIN_SWING = 0.4
 DRIVER_DELAY = 0.1e-9
-HINTS = 3
+# plain, initial iteration skipped, plain again, nodeset from the calibration state
+HINTS = (0, 2, 0, 2, 1)
 # an initial condition across the tank drives the coil's dc path and stalls the
 # operating point, so the oscillator is started through the output stage instead
 KICK = "ikick 0 outp pulse(0 2m 0 20p 20p 100p 1)"
@@ -123,20 +124,31 @@ class Bench:
         so an operating point can fail in one configuration and converge in the next.
         """
         failures = []
-        for hint in range(HINTS):
+        for hint in HINTS:
             path = self.deck(name, controls, body, tran, saves, hint)
             try:
                 return self.simulate(path, raw=tran is not None)
             except BenchError as error:
                 failures.append(f"hint {hint}: {error}")
+                first = str(error).splitlines()[0].replace("=", ":")
+                print(f"{name} tried again after hint {hint}: {first}", file=sys.stderr)
         raise BenchError("\n".join(failures))
 
     def simulate(self, path, raw=True):
         log = path.with_suffix(".log")
         with open(log, "w") as handle:
-            status = subprocess.run(
-                ["ngspice", "-b", path.name], cwd=self.workdir, stdout=handle, stderr=subprocess.STDOUT
-            ).returncode
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.workdir,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            # a failed operating point shows in the first lines of the log, long before a
+            # long transient ends, so the run is stopped there and tried again
+            while process.poll() is None:
+                try:
+                    process.wait(timeout=5)
+                except subprocess.TimeoutExpired:
+                    if "stepping failed" in log.read_text(errors="replace"):
+                        process.kill()
+                        process.wait()
+            status = process.returncode
         text = log.read_text(errors="replace")
         # a failed dynamic gmin stepping falls back to true gmin stepping, which can
         # report success on a state far from any solution
