@@ -246,7 +246,9 @@ def loop_body(bench, band, code, voltage, reference):
         "xref2 ref_b ref vbench 0 bench_inv",
     ]
     body += modulator_lines(bench)
-    body += [f".ic v(vctrl)={voltage:.4f} v(xpll.c1top)={voltage:.4f} v(xpll.icp)={voltage:.4f}", KICK]
+    # the phase detector's flip-flops are bistable at DC; start them idle, not with DN held
+    body += [f".ic v(vctrl)={voltage:.4f} v(xpll.c1top)={voltage:.4f} v(xpll.icp)={voltage:.4f}",
+             ".ic v(xpll.xpfd.br)={vdd} v(xpll.xpfd.bf)={vdd}", KICK]
     return controls, body
 
 
