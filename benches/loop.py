@@ -19,7 +19,8 @@ from muntin.rawfile import RawFileError, read_raw  # noqa: E402
 CHANNEL = 23.6
 REF_PERIOD = 10e-9
 PHASE_LEAD = 1e-9
-RUN_TIME = 2.5e-6
+# at most 2.5 us; 2.3 us keeps the run inside its 90 minutes at the measured 32 CPU minutes per us
+RUN_TIME = 2.3e-6
 STEP = 8e-12
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9

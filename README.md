@@ -46,7 +46,7 @@ The `loop` bench runs the whole loop in transistors at the typical corner. Every
 
 1. The oscillator is measured in short transistor transients with the ladder forcing the control voltage, the pump off and the divider held at 31. Each frequency gives the count that the logic's counter would see (4 µs windows for the bank search, 10 µs for the five levels).
 2. The calibration of `muntin/calibration.py` runs on those counts: a binary search over the bank at mid-level with a neighbour check, the least-squares slope of the five levels, and the pump code round(G·N/s) − 16 with G = 8.1.
-3. The closed loop runs for 2.5 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz and the reference leading fdiv by 1 ns.
+3. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz and the reference leading fdiv by 1 ns.
 
 `locked` is 1 when, over the last 0.8 µs, every fdiv edge lies within ±2 ns of its reference edge after the mean offset is removed, no cycle slips, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the first window end from which that test holds to the end of the run. `power_mw` is the mean supply power of the IP's analog and divider supplies over the last 0.8 µs. `moduli` counts the distinct divider moduli, measured as oscillator cycles between fdiv edges.
 
