@@ -1,5 +1,4 @@
 PYTHON ?= python3
-SIGNOFF ?= signoff
 CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
@@ -34,13 +33,13 @@ synth-mash:
 test: unit rtl-test synth-mash
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	signoff run $(CONFIG)
 
 check: test signoff
 
 # one bench at one corner while designing, for example make sim-vco CORNER=ss
 sim-%:
-	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean:
 	rm -rf build

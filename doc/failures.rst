@@ -21,7 +21,7 @@ The UP current fell by 4 % at vctrl = vdd − 0.45 V. The PMOS cascode ran in tr
 
 The first reset pulse of the PFD was 360 ps at the typical corner, because the reset loop ran through the heavily loaded output buffers and two extra delay inverters. The NAND inputs now come from the first output stage and the extra inverters are gone (215 ps typical, 283 ps slow).
 
-The whole loop ran away once fdiv led the reference by more than about 0.4 ns: the control voltage climbed to 1.6 V and the loop slipped cycles. fdiv is one oscillator period wide (0.42 ns), and each flip-flop of the PFD precharged its output node whenever its clock input was low, so DN fell with fdiv before the reference edge came and the reference then set UP alone for the rest of its high time (5.1 ns of UP for fdiv 1 ns early, in a bench with fdiv-wide pulses). The clocked precharge devices were removed, so the output is cleared only by reset, and the same bench gives 1.2 ns of DN for that case.
+The whole loop ran away once fdiv led the reference by more than about 0.4 ns. The control voltage climbed to 1.6 V, the loop slipped cycles, and at 1.43 µs the run stopped with "timestep too small" in the varactor model at the top of the control range. fdiv is one oscillator period wide (0.42 ns), and each flip-flop of the PFD precharged its output node whenever its clock input was low, so DN fell with fdiv before the reference edge came and the reference then set UP alone for the rest of its high time (5.1 ns of UP for fdiv 1 ns early, in a bench with fdiv-wide pulses). The clocked precharge devices were removed, so the output is cleared only by reset, and the same bench gives 1.2 ns of DN for that case.
 
 Without the precharge the flip-flops' output nodes had no DC path, and the loop deck's operating point failed: dynamic gmin stepping gave up and true gmin stepping returned every PFD node near 0.88 V with the bias half on, so the oscillator never started. A weak keeper (W = 0.42 µm, L = 2 µm) on each output node gives the node a DC path. The keepers lengthen the reset pulse to 240 ps at tt and 315 ps at ss.
 

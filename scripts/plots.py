@@ -71,12 +71,13 @@ def main():
     parser.add_argument("--vco", default="build/signoff/pll.sim.vco/spec/vco")
     parser.add_argument("--loop", default="build/signoff/pll.sim.loop/spec/loop/tt/loop.raw")
     parser.add_argument("--run", default="signoff sim signoff/pll.toml")
+    parser.add_argument("--loop-run", default="signoff sim signoff/pll.toml")
     args = parser.parse_args()
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     tuning_curves(args.vco, out / "tuning_curves.png", f"{args.run} vco")
     if Path(args.loop).is_file():
-        lock_transient(args.loop, out / "lock_transient.png", f"{args.run} loop")
+        lock_transient(args.loop, out / "lock_transient.png", f"{args.loop_run} loop")
 
 
 if __name__ == "__main__":
