@@ -57,9 +57,11 @@ def lock_transient(raw, out, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(edges * 1e6, error * 1e9, ".", ms=2)
     top.set_ylabel("fdiv - ref (ns)")
-    step = max(1, time.size // 20000)
-    bottom.plot(time[::step] * 1e6, vectors["v(vctrl)"][::step], lw=0.5)
-    bottom.set_ylabel("vctrl (V)")
+    # mean of each reference cycle, since the tank couples a large ripple into vctrl
+    means = [lock.window_mean(time, vectors["v(vctrl)"], start, stop)
+             for start, stop in zip(reference[:-1], reference[1:])]
+    bottom.plot(reference[:-1] * 1e6, means, lw=0.8)
+    bottom.set_ylabel("vctrl, cycle mean (V)")
     bottom.set_xlabel("time (us)")
     figure.suptitle(f"lock transient at channel 23.6, schematic, {run}", fontsize=9)
     figure.tight_layout()
