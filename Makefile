@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test tables unit rtl-test synth-mash test signoff check sim-% clean
+.PHONY: all setup setup-test tables unit rtl-test synth-mash test signoff check review-runs plots sim-% clean
 
 all: check
 
@@ -36,6 +36,15 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# benches with no row of their own, printed at every corner: filter poles, pump currents, phase detector
+review-runs:
+	signoff sim $(CONFIG) filter
+	signoff sim $(CONFIG) pump_dc
+	signoff sim $(CONFIG) pfd
+
+plots:
+	$(PYTHON) scripts/plots.py
 
 # one bench at one corner while designing, for example make sim-vco CORNER=ss
 sim-%:

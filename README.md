@@ -76,7 +76,7 @@ python3 -m pip install -r requirements-test.txt
 
 The test command is `make check`. It runs the unit tests of the measurement and calibration code, the Icarus test and a Yosys synthesis of the modulator, and then `signoff run signoff/pll.toml`. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
 
-While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`).
+While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command.
 
 ## Layout of the repository
 
