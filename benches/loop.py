@@ -131,8 +131,8 @@ class Bench:
                 return self.simulate(path, raw=tran is not None)
             except BenchError as error:
                 failures.append(f"hint {hint}: {error}")
-                first = str(error).splitlines()[0].replace("=", ":")
-                print(f"{name} tried again after hint {hint}: {first}", file=sys.stderr)
+                detail = " | ".join(str(error).splitlines()).replace("=", ":")
+                print(f"{name} tried again after hint {hint}: {detail}", file=sys.stderr)
         raise BenchError("\n".join(failures))
 
     def simulate(self, path, raw=True):

@@ -53,3 +53,12 @@ Loop
 The first count run of the loop stopped with "timestep too small" 50 ps into the transient. The oscillator was started by an initial condition of 0.6 V across the tank, which drives about 260 mA through the coil's DC path at the operating point. A smaller initial condition of 0.1 V ran, but in the closed-loop deck it still stalled the operating point (dynamic gmin stepping failed, and true gmin stepping returned a state with the bias half on and the oscillator dying within 30 ns). The loop bench now starts the oscillator by a 2 mA, 100 ps current pulse into the loaded output stage, which reaches the tank through the buffer's gate-drain capacitance and leaves the operating point untouched.
 
 With the keepers the PFD's flip-flops are bistable at DC, and the loop deck's operating point came up with DN held. The first reference edge was then cleared at once, each fdiv edge set DN until the next reference edge, and the control voltage fell from 0.88 V to 0.43 V in 50 ns although the reference led by 1 ns. The loop deck now starts both flip-flops idle by an initial condition on their output nodes.
+
+Runs of the whole loop
+----------------------
+
+These are the recorded attempts at the full-length loop run at tt.
+
+1. 2.5 µs, first cut. The loop ran away once fdiv led the reference (the PFD precharge fault above) and stopped at 1.43 µs with "timestep too small".
+2. 2.5 µs, after the PFD fix. The operating point failed in the closed-loop deck, and the run was stopped to add the retries and the idle start of the PFD.
+3. 2.3 µs, with retries and the idle PFD start. The operating point converged and the transient ran for about 49 CPU minutes, then ngspice stopped with an error that the bench did not keep, and the retries could not finish within the bench's 90 minutes. The bench now prints the whole error of each failed attempt. The cause is not known yet. A 0.12 µs run of the same deck pulled the phase error from 1.0 ns toward 0.3 ns.

@@ -37,13 +37,12 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | pump current at codes 0, 11, 31 (µA) | | 151, 252, 431 | 122, 203, 345 | 188, 315, 540 | pump_dc |
 | UP/DN mismatch, 0.45 V to vdd − 0.45 V (%) | 2 | 1.0, 0.6, −1.0 | 1.7, 1.1, −0.7 | 1.0, 0.6, −0.9 | pump_dc |
 | PFD reset pulse (ps) | under 300 | 240 | **315** | 185 | pfd |
-| loop locked at channel 23.6 (1 = yes) | 1 | LOCKED | | | loop |
-| loop settling time (µs) | | SETTLE | | | loop |
-| supply power of the IP in lock (mW) | at most 50 | POWER | | | loop |
-| band and pump code chosen by the calibration | | BAND, CODE | | | loop |
-| distinct divider moduli used | | MODULI | | | loop |
+| loop locked at channel 23.6 (1 = yes) | 1 | not met yet | | | loop |
+| supply power of the IP in the closed loop (mW) | at most 50 | 18.5 (0.12 µs run) | | | loop |
+| band and pump code chosen by the calibration | | 8, 12 | | | loop |
+| distinct divider moduli used | | 3 (0.12 µs run) | | | loop |
 
-The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners, and the loop figures by `signoff run signoff/pll.toml` in `.ci/run` at tt. The divider misses its speed at ss only, and that row stands in `signoff/pending` with its figure. The PFD's reset pulse misses its 300 ps budget at ss. The varactors load the control node with 1.44 pF at tt, which puts fp2 at about half of 6·fc. Both are listed in `signoff/pending` as well.
+The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners, and the loop figures by `signoff sim` of the loop bench shortened to 0.12 µs (`benches/loop.py --run-us 0.12`) at tt. The full 2.3 µs loop run has not yet completed: in its last run ngspice stopped with an error after about 49 CPU minutes, so `lock_typical` and `power` stand in `signoff/pending`. The divider misses its speed at ss only, and that row stands in `signoff/pending` with its figure. The PFD's reset pulse misses its 300 ps budget at ss. The varactors load the control node with 1.44 pF at tt, which puts fp2 at about half of 6·fc. Both are listed in `signoff/pending` as well.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -61,7 +60,7 @@ The operating point of this circuit is fragile, because Newton steps far from th
 
 `locked` is 1 when, over the last 0.8 µs, every fdiv edge lies within ±2 ns of its reference edge after the mean offset is removed, no cycle slips, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the first window end from which that test holds to the end of the run. `power_mw` is the mean supply power of the IP's analog and divider supplies over the last 0.8 µs. `moduli` counts the distinct divider moduli, measured as oscillator cycles between fdiv edges.
 
-The loop run's CPU time was measured before the long runs, as the review asked. Two 40 ns trials of the closed-loop deck at tt took 35.7 CPU minutes per simulated µs with the default sparse solver and 28.8 with KLU, and device bypass gained little. A 0.12 µs run under the load of the other benches gave 34.9 (the figure includes the operating point). The bench therefore uses KLU and runs 2.3 µs, within the architecture's 2.5 µs, so that calibration, alignment and the closed loop fit its 90 minutes. LOOPCPU
+The loop run's CPU time was measured before the long runs, as the review asked. Two 40 ns trials of the closed-loop deck at tt took 35.7 CPU minutes per simulated µs with the default sparse solver and 28.8 with KLU, and device bypass gained little. A 0.12 µs run under the load of the other benches gave 34.9 (the figure includes the operating point). The bench therefore uses KLU and runs 2.3 µs, within the architecture's 2.5 µs, so that calibration, alignment and the closed loop fit its 90 minutes.
 
 ## Set-up
 
