@@ -76,9 +76,9 @@ These cases were found by reading the plan against the requirements, without sim
      - The rms difference is divided by the rms of the transistor loop's own phase-error response over the same window, which reads about 40 % for that case.
      - Not built (agreement bench).
    * - R2-3
-     - The varactors load the control node with more than the whole of C3. The oscillator bench measures 1.44 pF at the typical corner (1.08 pF slow, 2.08 pF fast) against 0.36 pF planned for all of C3.
+     - The varactors load the control node with more than the whole of C3. The vco bench (schematic, signoff sim) measures 1.44 pF at the typical corner (1.08 pF slow, 2.08 pF fast) against 0.36 pF planned for all of C3.
      - major
-     - The filter impedance was lowered 2.5 times (R1 = 6 kΩ, Icp = 253 µA at code 11, C1 = 185 pF, C2 = 4.4 pF). The load is still about 0.4 of C2, so fp2 falls to 2.95 MHz at the typical corner. Lowering the tank swing or raising C2 again is open.
+     - The filter impedance was lowered 2.5 times (R1 = 6 kΩ, Icp = 253 µA at code 11, C1 = 185 pF, C2 = 4.4 pF). The load is still about 0.4 of C2, so fp2 falls to 2.96 MHz at the typical corner (filter bench, schematic, make review-runs). Lowering the tank swing or raising C2 again is open.
      - ``filter`` bench, with the oscillator's varactors on vctrl, prints fz_khz, fp2_mhz and fp3_mhz at every corner.
    * - R2-4
      - In integer mode a fractional channel such as 23.9 is calibrated at 2.39 GHz while the divider uses 23, so the loop cannot lock and restarts for ever with no error flag.

@@ -57,7 +57,7 @@ With the keepers the PFD's flip-flops are bistable at DC, and the loop deck's op
 Runs of the whole loop
 ----------------------
 
-These are the recorded attempts at the full-length loop run at tt.
+These are the recorded attempts at the full-length loop run at tt, all on the schematic.
 
 1. 2.5 µs, first cut. The loop ran away once fdiv led the reference (the PFD precharge fault above) and stopped at 1.43 µs with "timestep too small".
 2. 2.5 µs, after the PFD fix. The operating point failed in the closed-loop deck, and the run was stopped to add the retries and the idle start of the PFD.
