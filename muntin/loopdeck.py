@@ -1,0 +1,187 @@
+"""Decks of the whole transistor loop: calibration states and the closed loop."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from muntin.ngspice import OperatingPointError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# pins of pll_analog driven as static logic levels
+CONTROL_PINS = (
+    ["b0", "b1", "b2", "b3", "c0", "c1", "c2", "c3", "c4"]
+    + ["sel0", "sel1", "sel2", "sel3", "sel4", "force", "ladder_en", "pump_en", "en"]
+)
+CONTROL_RESISTANCE = "1k"
+
+# operating-point hints, tried in this order on a failed operating point only
+PLAIN, NODESET, NO_INITIAL_ITERATION = 0, 1, 2
+HINTS = (PLAIN, NO_INITIAL_ITERATION, NODESET)
+
+# an initial condition across the tank drives the coil's dc path and stalls the
+# operating point, so the oscillator is started through the output stage instead
+KICK = "ikick 0 outp pulse(0 2m 0 20p 20p 100p 1)"
+
+
+def bits(value, width):
+    if not 0 <= value < 2**width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def controls(band, code=0, level=None, pump=False):
+    """Logic levels of the control pins for a bank code, pump code and forced level."""
+    levels = {f"b{index}": bit for index, bit in enumerate(bits(band, 4))}
+    levels.update({f"c{index}": bit for index, bit in enumerate(bits(code, 5))})
+    if level is not None:
+        levels.update({f"sel{level}": 1, "force": 1, "ladder_en": 1})
+    levels.update({"pump_en": int(pump), "en": 1})
+    return levels
+
+
+@dataclass
+class Deck:
+    name: str
+    header: str
+    netlist: str
+    vdd: float
+    levels: dict
+    body: list = field(default_factory=list)
+    tran: float = None
+    step: float = 8e-12
+    saves: list = field(default_factory=list)
+    hint: int = PLAIN
+    nodeset: Path = None
+
+    def text(self):
+        options = ".option method=trap bypass=1 klu"
+        if self.hint == NO_INITIAL_ITERATION:
+            options += " noopiter"
+        if self.hint == NODESET and self.nodeset is not None:
+            start = f".include {self.nodeset}"
+        else:
+            start = ".nodeset v(xpll.nbias)=0.7 v(xpll.pbias)=0.63"
+
+        lines = [
+            f"muntin-loop {self.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/spice/mmd.spice",
+            f".include {ROOT}/spice/pll_analog.spice",
+            options,
+            "",
+            "* without this hint the operating point can land with the bias half on",
+            start,
+            "",
+            "* supplies, the bench drivers on their own",
+            "vvdda vdda 0 {vdd}",
+            "vvddd vddd 0 {vdd}",
+            "vvbench vbench 0 {vdd}",
+            "",
+            "* bench driver",
+            ".subckt bench_inv a y vdd vss",
+            "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6",
+            "xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6",
+            ".ends bench_inv",
+            "",
+            "* static control levels through a source resistance",
+        ]
+        for pin in CONTROL_PINS:
+            level = self.vdd if self.levels.get(pin, 0) else 0.0
+            lines.append(f"v{pin} {pin}_s 0 {level}")
+            lines.append(f"r{pin} {pin}_s {pin} {CONTROL_RESISTANCE}")
+        lines += self.body
+        lines += [
+            "",
+            "xpll ref fdiv p0 p1 p2 p3 b0 b1 b2 b3 c0 c1 c2 c3 c4",
+            "+ sel0 sel1 sel2 sel3 sel4 force ladder_en pump_en en outp outn vctrl",
+            "+ vdda 0 vddd 0 pll_analog",
+            "cloadp outp 0 200f",
+            "cloadn outn 0 200f",
+            "",
+        ]
+        if self.tran is None:
+            lines += [".control", "op", f"wrnodev {self.name}.ic", ".endc", ".end"]
+        else:
+            lines += [
+                ".save " + " ".join(self.saves),
+                f".tran {self.step} {self.tran} 0 {self.step}",
+                ".control",
+                "set filetype=binary",
+                "run",
+                f"write {self.name}.raw " + " ".join(self.saves),
+                ".endc",
+                ".end",
+            ]
+        return "\n".join(lines) + "\n"
+
+    def write(self, folder):
+        path = Path(folder) / f"{self.name}.sp"
+        path.write_text(self.text())
+        return path
+
+
+def held_divider(modulus=31):
+    """p[3:0] tied through resistors for a fixed modulus, reference held low."""
+    lines = ["", f"* divider held at {modulus}, reference held low"]
+    for index, bit in enumerate(bits(modulus - 16, 4)):
+        lines.append(f"rp{index} p{index} {'vbench' if bit else '0'} 1k")
+    lines.append("vref ref 0 0")
+    return lines
+
+
+def reference_lines(source):
+    return [
+        "",
+        "* reference through a real edge and two inverters",
+        f"vref_s ref_s 0 {source}",
+        "rref_s ref_s ref_a 50",
+        "xref1 ref_a ref_b vbench 0 bench_inv",
+        "xref2 ref_b ref vbench 0 bench_inv",
+    ]
+
+
+def modulator_lines(vvp):
+    """MASH 1-1-1 RTL in Icarus, clocked by fdiv, driving p[3:0] through kit inverters."""
+    lines = [
+        "",
+        "* modulator, rtl in icarus",
+        "afdiv [fdiv] [fdiv_d] mash_adc",
+        ".model mash_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        "amash [fdiv_d] [p3_d p2_d p1_d p0_d] mash",
+        f'.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p',
+        "ap [p3_d p2_d p1_d p0_d] [p3_l p2_l p1_l p0_l] p_dac",
+        ".model p_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
+    ]
+    for index in range(4):
+        lines.append(f"xp{index}a p{index}_l p{index}_b vbench 0 bench_inv")
+        lines.append(f"xp{index}b p{index}_b p{index} vbench 0 bench_inv")
+    return lines
+
+
+def preset_lines(vctrl):
+    """Filter preset to the lock voltage, phase detector idle."""
+    # the phase detector's flip-flops are bistable at dc; start them idle, not with DN held
+    return [
+        f".ic v(vctrl)={vctrl:.4f} v(xpll.c1top)={vctrl:.4f} v(xpll.icp)={vctrl:.4f}",
+        ".ic v(xpll.xpfd.br)={vdd} v(xpll.xpfd.bf)={vdd}",
+        KICK,
+    ]
+
+
+def solve(deck, folder, ngspice_run, report):
+    """Run a deck, trying the other hints only while its operating point fails.
+
+    A transient that has started is never run again: the same deck would stop at the
+    same step.
+    """
+    failures = []
+    for hint in HINTS:
+        deck.hint = hint
+        path = deck.write(folder)
+        try:
+            return ngspice_run(path, raw=deck.tran is not None)
+        except OperatingPointError as error:
+            failures.append(f"hint {hint}: {error}")
+            report(f"{deck.name}: operating point failed with hint {hint}, trying the next")
+    raise OperatingPointError("\n".join(failures))
