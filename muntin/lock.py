@@ -1,15 +1,85 @@
 """Lock, settling, power and modulus figures of a closed-loop transient."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
-LOCK_WINDOW = 0.8e-6
+RESIDUAL_WINDOW = 0.5e-6
+RESIDUAL_BAND = 50e-12
 VCTRL_WINDOW = 0.4e-6
-EDGE_TOLERANCE = 2e-9
 VCTRL_TOLERANCE = 1e-3
+VDUM_WINDOW = 0.8e-6
+MODULUS_MIN = 20
+MODULUS_MAX = 28
+
+# A correct MASH 1-1-1 keeps the 32-cycle mean of its accumulated quantisation
+# within 0.12 cycle over every channel, so half a cycle marks a divider count error.
+COUNT_WINDOW = 32
+COUNT_TOLERANCE = 0.5
 
 
 class MeasureError(Exception):
     pass
+
+
+@dataclass
+class Residual:
+    times: np.ndarray
+    values: np.ndarray
+    moduli: np.ndarray
+    first_slip: float | None
+
+
+@dataclass
+class Lock:
+    locked: bool
+    slipped: bool
+    first_slip: float | None
+    settle: float | None
+    residual_rms: float
+    final_mean: float
+    moduli: np.ndarray
+    times: np.ndarray
+    residual: np.ndarray
+
+    @property
+    def distinct_moduli(self):
+        return int(np.unique(self.moduli).size)
+
+
+def _vector(name, values, least=2):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasureError(f"{name} must be a one-dimensional vector")
+    if values.size < least:
+        raise MeasureError(f"{name} holds {values.size} values, at least {least} are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds values that are not finite")
+    return values
+
+
+def _edges(name, edges, least):
+    edges = _vector(name, edges, least)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} edge times are not strictly increasing")
+    return edges
+
+
+def _scalar(name, value):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{name} must be finite and positive, not {value}")
+    return value
+
+
+def _waveform(time, name, values):
+    time = _vector("time", time)
+    values = _vector(name, values)
+    if time.shape != values.shape:
+        raise MeasureError(f"time has {time.size} samples and {name} {values.size}")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, values
 
 
 def rising_edges(time, voltage, level):
@@ -25,19 +95,10 @@ def rising_edges(time, voltage, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def pair_edges(reference, feedback, period):
-    """Phase error of each reference edge, fdiv minus ref.
-
-    Every reference edge must see exactly one feedback edge within half a
-    period either side; otherwise the loop slipped and None is returned.
-    """
-    errors = []
-    for edge in reference:
-        near = feedback[(feedback >= edge - period / 2) & (feedback < edge + period / 2)]
-        if near.size != 1:
-            return None
-        errors.append(near[0] - edge)
-    return np.array(errors)
+def mean_period(edges):
+    """Mean period of a clock from its edge times."""
+    edges = _edges("oscillator", edges, 2)
+    return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
 def window_mean(time, values, start, stop):
@@ -48,45 +109,128 @@ def window_mean(time, values, start, stop):
     return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
-def lock_test(time, vctrl, reference, feedback, period, stop):
-    """The lock definition applied to the window that ends at stop."""
-    start = stop - LOCK_WINDOW
-    if start < time[0]:
-        return False
-    in_window = reference[(reference >= start + period / 2) & (reference <= stop - period / 2)]
-    if in_window.size < 2:
-        return False
-    errors = pair_edges(in_window, feedback, period)
-    if errors is None:
-        return False
-    if np.max(np.abs(errors - errors.mean())) > EDGE_TOLERANCE:
-        return False
-    late = window_mean(time, vctrl, stop - VCTRL_WINDOW, stop)
-    early = window_mean(time, vctrl, stop - 2 * VCTRL_WINDOW, stop - VCTRL_WINDOW)
-    return abs(late - early) <= VCTRL_TOLERANCE
-
-
-def settle_time(time, vctrl, reference, feedback, period):
-    """First window end from which the lock test holds to the end of the run."""
-    stop = time[-1]
-    if not lock_test(time, vctrl, reference, feedback, period, stop):
-        return None
-    ends = reference[reference >= time[0] + LOCK_WINDOW]
-    settled = stop
-    for end in ends[::-1]:
-        if not lock_test(time, vctrl, reference, feedback, period, end):
-            break
-        settled = end
-    return settled
-
-
 def supply_power(time, volts, currents, start, stop):
     """Mean power drawn from the supplies, currents as ngspice gives them."""
     total = sum(np.asarray(current, dtype=float) for current in currents)
     return -volts * window_mean(time, total, start, stop)
 
 
-def moduli(oscillator_edges, feedback_edges):
-    """Oscillator cycles between successive feedback edges."""
-    counts = np.diff(np.searchsorted(oscillator_edges, feedback_edges))
-    return counts
+def phase_residual(reference, feedback, t_osc, channel):
+    """Phase error of each fdiv edge with the modulator's quantisation phase removed.
+
+    Edges are paired by index from the reference edge nearest the first fdiv
+    edge. A slip is any pair more than half a reference period apart, more
+    than one edge left unpaired at the end, a modulus outside 20 to 28, or a
+    32-cycle mean of the accumulated modulus error that moves by half a cycle.
+    """
+    reference = _edges("reference", reference, 2)
+    feedback = _edges("fdiv", feedback, COUNT_WINDOW + 1)
+    t_osc = _scalar("oscillator period", t_osc)
+    channel = _scalar("channel", channel)
+    if not MODULUS_MIN < channel < MODULUS_MAX:
+        raise MeasureError(f"channel {channel} lies outside the divider's {MODULUS_MIN} to {MODULUS_MAX}")
+    period = np.median(np.diff(reference))
+
+    # alignment
+    start = int(np.argmin(np.abs(reference - feedback[0])))
+    if abs(reference[start] - feedback[0]) >= period / 2:
+        raise MeasureError(
+            f"the first fdiv edge at {feedback[0] * 1e6:.4f} us has no reference edge within half a period")
+    paired = reference[start:]
+    count = min(paired.size, feedback.size)
+    if count < COUNT_WINDOW + 1:
+        raise MeasureError(f"only {count} fdiv edges pair with reference edges")
+    times = paired[:count]
+    error = feedback[:count] - times
+
+    # residual
+    moduli = np.rint(np.diff(feedback) / t_osc).astype(int)
+    accumulated = np.concatenate([[0.0], np.cumsum(moduli[:count - 1] - channel)])
+    values = error - t_osc * accumulated
+
+    # slips
+    slips = []
+    broken = np.nonzero(np.abs(error) >= period / 2)[0]
+    if broken.size:
+        slips.append(times[broken[0]])
+    if paired.size - count > 1:
+        slips.append(paired[count])
+    if feedback.size - count > 1:
+        slips.append(feedback[count])
+    outside = np.nonzero((moduli < MODULUS_MIN) | (moduli > MODULUS_MAX))[0]
+    if outside.size:
+        slips.append(feedback[outside[0] + 1])
+    moving = np.convolve(accumulated, np.ones(COUNT_WINDOW) / COUNT_WINDOW, mode="valid")
+    spread = np.maximum.accumulate(moving) - np.minimum.accumulate(moving)
+    drift = np.nonzero(spread > COUNT_TOLERANCE)[0]
+    if drift.size:
+        slips.append(times[drift[0] + COUNT_WINDOW - 1])
+
+    first_slip = float(min(slips)) if slips else None
+    return Residual(times, values, moduli, first_slip)
+
+
+def judge(time, vctrl, reference, feedback, t_osc, channel):
+    """Lock figures of a closed-loop run, times in seconds and vctrl in volts."""
+    time, vctrl = _waveform(time, "vctrl", vctrl)
+    stop = time[-1]
+    if stop - time[0] < 2 * VCTRL_WINDOW or stop - time[0] < RESIDUAL_WINDOW:
+        raise MeasureError(f"the run lasts {(stop - time[0]) * 1e6:.3f} us, shorter than the lock windows")
+    residual = phase_residual(reference, feedback, t_osc, channel)
+    for name, edges in (("reference", reference), ("fdiv", feedback)):
+        if np.min(edges) < time[0] or np.max(edges) > stop:
+            raise MeasureError(f"{name} edges fall outside the run")
+
+    # final band
+    final = residual.times >= stop - RESIDUAL_WINDOW
+    if residual.times[0] > stop - RESIDUAL_WINDOW:
+        raise MeasureError(f"the first fdiv edge at {residual.times[0] * 1e6:.4f} us falls inside the final window")
+    if np.count_nonzero(final) < 2:
+        raise MeasureError(f"the fdiv edges end at {residual.times[-1] * 1e6:.4f} us, before the final window")
+    final_mean = float(residual.values[final].mean())
+    deviation = residual.values - final_mean
+    within = np.abs(deviation) <= RESIDUAL_BAND
+    residual_rms = float(np.sqrt(np.mean(deviation[final] ** 2)))
+
+    # control voltage
+    late = window_mean(time, vctrl, stop - VCTRL_WINDOW, stop)
+    early = window_mean(time, vctrl, stop - 2 * VCTRL_WINDOW, stop - VCTRL_WINDOW)
+
+    slipped = residual.first_slip is not None
+    locked = bool(not slipped and np.all(within[final]) and abs(late - early) <= VCTRL_TOLERANCE)
+    settle = None
+    if locked:
+        outside = np.nonzero(~within)[0]
+        settle = float(residual.times[outside[-1] + 1] if outside.size else residual.times[0])
+
+    return Lock(locked, slipped, residual.first_slip, settle, residual_rms, final_mean,
+                residual.moduli, residual.times, residual.values)
+
+
+def vdum_peak(time, vdum, icp, window=VDUM_WINDOW):
+    """The largest v(vdum) - v(icp) in magnitude over the last window, sign kept."""
+    time, vdum = _waveform(time, "vdum", vdum)
+    _, icp = _waveform(time, "icp", icp)
+    if time[-1] - time[0] < window:
+        raise MeasureError(f"the run is shorter than the {window * 1e6:.2f} us vdum window")
+    difference = (vdum - icp)[time >= time[-1] - window]
+    return float(difference[np.argmax(np.abs(difference))])
+
+
+def agreement(times, transistor, model):
+    """Rms difference of two residuals in percent of the transistor residual's rms.
+
+    Each residual loses its own mean over the last 0.5 us first, and the
+    transistor residual's rms is taken over the whole record after that.
+    """
+    times, transistor = _waveform(times, "transistor residual", transistor)
+    _, model = _waveform(times, "model residual", model)
+    final = times >= times[-1] - RESIDUAL_WINDOW
+    if times[-1] - times[0] < RESIDUAL_WINDOW or np.count_nonzero(final) < 2:
+        raise MeasureError("the residual records are shorter than the final window")
+    transistor = transistor - transistor[final].mean()
+    model = model - model[final].mean()
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if scale == 0:
+        raise MeasureError("the transistor residual is flat, so the agreement has no scale")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / scale)

@@ -2,8 +2,31 @@ import numpy as np
 import pytest
 
 from muntin import lock
+from muntin.mash import mash111
 
 PERIOD = 10e-9
+CHANNEL = 23.6
+T_OSC = PERIOD / CHANNEL
+STOP = 2.3e-6
+TAU = 0.3e-6
+
+
+def decaying(t):
+    return 1e-9 * np.exp(-t / TAU)
+
+
+def record(error, slope=0.0, stop=STOP):
+    """A loop run whose fdiv edges follow the modulator plus a phase error."""
+    time = np.arange(0, stop, 0.1e-9)
+    reference = np.arange(5e-9, stop - 5e-9, PERIOD)
+    moduli = mash111(CHANNEL, reference.size)
+    accumulated = np.concatenate([[0.0], np.cumsum(moduli[:-1] - CHANNEL)])
+    feedback = reference + T_OSC * accumulated + error(reference)
+    return time, 0.9 + slope * time, reference, feedback
+
+
+def judge(time, vctrl, reference, feedback):
+    return lock.judge(time, vctrl, reference, feedback, T_OSC, CHANNEL)
 
 
 def square(time, edges, high=1.8):
@@ -14,12 +37,7 @@ def square(time, edges, high=1.8):
     return wave
 
 
-def loop_record(phase_error, vctrl_of, stop=2.5e-6, step=20e-12):
-    time = np.arange(0, stop, step)
-    reference = np.arange(5e-9, stop - 5e-9, PERIOD)
-    feedback = reference + phase_error(reference)
-    return time, vctrl_of(time), reference, feedback
-
+# edge search
 
 def test_rising_edges_of_a_sine():
     time = np.linspace(0, 10e-9, 20001)
@@ -36,80 +54,198 @@ def test_rising_edges_rejects_unequal_vectors():
         lock.rising_edges(np.arange(5), np.arange(4), 0.5)
 
 
-def test_steady_loop_is_locked():
-    time, vctrl, reference, feedback = loop_record(lambda t: 0.3e-9 + 0 * t, lambda t: 0.9 + 0 * t)
-    assert lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+def test_edges_of_a_square_clock_give_its_period():
+    time = np.arange(0, 200e-9, 10e-12)
+    edges = lock.rising_edges(time, square(time, np.arange(5e-9, 190e-9, T_OSC * 10)), 0.9)
+    assert abs(lock.mean_period(edges) - 10 * T_OSC) < 20e-12
 
 
-def test_phase_error_sign_is_fdiv_minus_ref():
-    reference = np.array([10e-9, 20e-9, 30e-9])
-    errors = lock.pair_edges(reference, reference + 0.7e-9, PERIOD)
-    assert np.allclose(errors, 0.7e-9)
-    errors = lock.pair_edges(reference, reference - 0.7e-9, PERIOD)
-    assert np.allclose(errors, -0.7e-9)
+# residual and settling
+
+def test_decaying_error_settles():
+    result = judge(*record(decaying))
+
+    assert result.locked and not result.slipped
+    assert np.max(np.abs(result.residual - decaying(result.times))) < 1e-12
+    assert abs(result.settle - TAU * np.log(20)) < 2 * PERIOD
+    outside = np.abs(decaying(result.times) - result.final_mean) > lock.RESIDUAL_BAND
+    assert result.settle == result.times[np.nonzero(outside)[0][-1] + 1]
+
+    final = result.times >= STOP - lock.RESIDUAL_WINDOW
+    assert abs(result.final_mean - decaying(result.times[final]).mean()) < 1e-13
+    assert abs(result.residual_rms - decaying(result.times[final]).std()) < 1e-13
+
+    expected = mash111(CHANNEL, result.moduli.size)
+    assert np.array_equal(result.moduli, expected)
+    assert result.distinct_moduli == np.unique(expected).size
 
 
-@pytest.mark.parametrize("where", [1.75e-6, 2.45e-6])
-def test_one_late_edge_breaks_lock_early_or_late_in_window(where):
-    def error(edges):
-        out = np.full_like(edges, 0.2e-9)
-        out[np.argmin(np.abs(edges - where))] = 2.5e-9
-        return out
-
-    time, vctrl, reference, feedback = loop_record(error, lambda t: 0.9 + 0 * t)
-    assert not lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+@pytest.mark.parametrize("offset", [+0.7e-9, -0.7e-9])
+def test_residual_sign_is_fdiv_minus_ref(offset):
+    result = judge(*record(lambda t: offset + 0 * t))
+    assert result.locked
+    assert abs(result.final_mean - offset) < 1e-15
 
 
-def test_edge_within_tolerance_keeps_lock():
-    def error(edges):
-        out = np.zeros_like(edges)
-        out[np.argmin(np.abs(edges - 2e-6))] = 1.8e-9
-        return out
-
-    time, vctrl, reference, feedback = loop_record(error, lambda t: 0.9 + 0 * t)
-    assert lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+def test_constant_offset_is_locked():
+    result = judge(*record(lambda t: 50e-12 + 0 * t))
+    assert result.locked
+    assert abs(result.final_mean - 50e-12) < 1e-15
+    assert result.residual_rms < 1e-15
+    assert result.settle == result.times[0]
 
 
-def test_cycle_slip_breaks_lock():
-    time, vctrl, reference, feedback = loop_record(lambda t: 0 * t, lambda t: 0.9 + 0 * t)
-    feedback = np.delete(feedback, np.argmin(np.abs(feedback - 2.2e-6)))
-    assert not lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+def test_ringing_error_is_not_locked():
+    result = judge(*record(lambda t: 200e-12 * np.sin(2 * np.pi * 1e6 * t)))
+    assert not result.locked and not result.slipped
+    assert result.settle is None
+    final = result.times >= STOP - lock.RESIDUAL_WINDOW
+    expected = 200e-12 * np.sin(2 * np.pi * 1e6 * result.times[final])
+    assert abs(result.residual_rms - expected.std()) < 1e-13
 
+
+@pytest.mark.parametrize("where, locked", [(1.75e-6, True), (1.85e-6, False), (2.25e-6, False)])
+def test_one_stray_cycle_against_the_final_window(where, locked):
+    def error(t):
+        return np.where(np.abs(t - where) < PERIOD / 2, 80e-12, 0.0)
+
+    result = judge(*record(error))
+    assert result.locked == locked
+    if locked:
+        assert abs(result.settle - where) < 1.5 * PERIOD
+
+
+def test_delay_that_moves_with_the_modulus():
+    # 30 ps a modulus step, so that the edges after 24 and 25 fall either side of a tank crossing
+    count = int(STOP / PERIOD) - 1
+    moduli = mash111(CHANNEL, count)
+    assert set(moduli.tolist()) == {23, 24, 25}
+    oscillator = 5e-9 + T_OSC * np.arange(int(np.sum(moduli)) + 1)
+    crossing = np.concatenate([[0], np.cumsum(moduli[:-1])])
+    delay = 5 * T_OSC - 10e-12 + 30e-12 * (np.concatenate([[24], moduli[:-1]]) - 24)
+    feedback = oscillator[crossing] + delay
+    reference = 5e-9 + PERIOD * np.arange(count)
+    time = np.arange(0, STOP, 0.1e-9)
+
+    counted = np.diff(np.searchsorted(oscillator, feedback))
+    assert not np.array_equal(counted, moduli[:-1])
+
+    result = lock.judge(time, 0.9 + 0 * time, reference, feedback, T_OSC, CHANNEL)
+    assert np.array_equal(result.moduli, moduli[:-1])
+    assert result.locked
+    final = result.times >= STOP - lock.RESIDUAL_WINDOW
+    assert abs(result.residual_rms - delay[final].std()) < 1e-13
+
+
+# slips
+
+def drop_edge(where):
+    def change(reference, feedback):
+        return reference, np.delete(feedback, np.argmin(np.abs(feedback - where)))
+    return change
+
+
+def extra_edge(where):
+    def change(reference, feedback):
+        index = np.argmin(np.abs(feedback - where))
+        return reference, np.insert(feedback, index + 1, feedback[index] + PERIOD / 2)
+    return change
+
+
+def extra_cycle(where):
+    def change(reference, feedback):
+        return reference, np.where(feedback > where, feedback + T_OSC, feedback)
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    drop_edge(1.2e-6), drop_edge(2.1e-6), extra_edge(1.2e-6), extra_edge(2.1e-6),
+    extra_cycle(1.2e-6), extra_cycle(2.0e-6),
+], ids=["drop-early", "drop-late", "extra-edge-early", "extra-edge-late",
+        "extra-cycle-early", "extra-cycle-late"])
+def test_slip_breaks_lock(change):
+    time, vctrl, reference, feedback = record(decaying)
+    reference, feedback = change(reference, feedback)
+    result = judge(time, vctrl, reference, feedback)
+    assert result.slipped and not result.locked
+    assert result.settle is None
+    assert 1.1e-6 < result.first_slip < STOP
+
+
+def test_divider_that_stops_in_the_final_window():
+    time, vctrl, reference, feedback = record(decaying)
+    result = judge(time, vctrl, reference, feedback[feedback < 2.1e-6])
+    assert result.slipped and not result.locked
+
+
+def test_reference_that_stops_in_the_final_window():
+    time, vctrl, reference, feedback = record(decaying)
+    result = judge(time, vctrl, reference[reference < 2.1e-6], feedback)
+    assert result.slipped and not result.locked
+
+
+def test_modulus_outside_the_divider_range():
+    # eight extra oscillator cycles in the last interval, too late for the count drift to show
+    time, vctrl, reference, feedback = record(decaying)
+    feedback[-1] += 8 * T_OSC
+    result = judge(time, vctrl, reference, feedback)
+    assert result.moduli[-1] > lock.MODULUS_MAX
+    assert result.slipped and not result.locked
+
+
+def test_slip_of_a_whole_reference_period():
+    # the oscillator gains one period at 100 ps a cycle, then holds a flat residual
+    def error(t):
+        return -PERIOD * np.clip((t - 0.1e-6) / 1e-6, 0, 1)
+
+    result = judge(*record(error))
+    assert np.ptp(result.residual[result.times > 1.2e-6]) < 1e-12
+    assert result.slipped and not result.locked
+    assert 0.5e-6 < result.first_slip < 0.7e-6
+
+
+# control voltage
 
 @pytest.mark.parametrize("slope", [+4e3, -4e3])
 def test_drifting_control_voltage_breaks_lock(slope):
-    # 4 mV/us moves the 0.4 us means 1.6 mV apart, either sign
-    time, vctrl, reference, feedback = loop_record(lambda t: 0 * t, lambda t: 0.9 + slope * t)
-    assert not lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+    # 4 mV/us moves the 0.4 us means 1.6 mV apart
+    result = judge(*record(decaying, slope))
+    assert not result.locked and not result.slipped
 
 
-def test_slow_drift_within_tolerance_keeps_lock():
-    time, vctrl, reference, feedback = loop_record(lambda t: 0 * t, lambda t: 0.9 + 2e3 * t)
-    assert lock.lock_test(time, vctrl, reference, feedback, PERIOD, time[-1])
+@pytest.mark.parametrize("slope", [+2e3, -2e3])
+def test_slow_drift_keeps_lock(slope):
+    assert judge(*record(decaying, slope)).locked
 
 
-def test_settle_time_of_an_exponential_tail():
-    amplitude, tau = 0.05, 0.2e-6
-    time, vctrl, reference, feedback = loop_record(
-        lambda t: 0 * t, lambda t: 0.9 + amplitude * np.exp(-t / tau))
-    settled = lock.settle_time(time, vctrl, reference, feedback, PERIOD)
+# dummy node and agreement
 
-    # closed form of the difference of the two 0.4 us means
-    def difference(stop):
-        def integral(a, b):
-            return amplitude * tau * (np.exp(-a / tau) - np.exp(-b / tau)) / 0.4e-6
-        return integral(stop - 0.8e-6, stop - 0.4e-6) - integral(stop - 0.4e-6, stop)
-
-    stops = np.arange(0.8e-6, 2.5e-6, 1e-9)
-    expected = stops[np.argmax(difference(stops) <= 1e-3)]
-    assert settled is not None
-    assert abs(settled - expected) < 2 * PERIOD
+@pytest.mark.parametrize("first, second", [(+30e-3, -40e-3), (-40e-3, +30e-3),
+                                           (-30e-3, +40e-3), (+40e-3, -30e-3)])
+def test_vdum_peak_keeps_the_sign_of_the_larger(first, second):
+    time = np.linspace(0, 2.3e-6, 23001)
+    icp = 0.9 + 0 * time
+    vdum = icp.copy()
+    vdum[np.argmin(np.abs(time - 1.0e-6))] -= 0.2
+    vdum[np.argmin(np.abs(time - 1.8e-6))] += first
+    vdum[np.argmin(np.abs(time - 2.1e-6))] += second
+    expected = first if abs(first) > abs(second) else second
+    assert abs(lock.vdum_peak(time, vdum, icp) - expected) < 1e-12
 
 
-def test_settle_time_is_none_when_unlocked():
-    time, vctrl, reference, feedback = loop_record(lambda t: 0 * t, lambda t: 0.9 + 1e4 * t)
-    assert lock.settle_time(time, vctrl, reference, feedback, PERIOD) is None
+def test_agreement_ignores_a_constant_offset():
+    result = judge(*record(decaying))
+    assert lock.agreement(result.times, result.residual, result.residual + 50e-12) < 1e-9
 
+
+def test_agreement_scales_with_the_first_record():
+    result = judge(*record(decaying))
+    centred = result.residual - result.final_mean
+    assert abs(lock.agreement(result.times, centred, 0.8 * centred) - 20) < 1e-9
+    assert abs(lock.agreement(result.times, 0.8 * centred, centred) - 25) < 1e-9
+
+
+# power and windows
 
 def test_supply_power_sign_and_scale():
     time = np.linspace(0, 1e-6, 1001)
@@ -126,10 +262,69 @@ def test_window_mean_needs_samples():
         lock.window_mean(time, time, 2e-6, 3e-6)
 
 
-def test_moduli_counts_oscillator_cycles():
-    oscillator = np.arange(0, 2000) * 0.42e-9
-    pattern = [23, 24, 24, 23, 25, 20, 28]
-    feedback = oscillator[np.cumsum([3] + pattern)] + 0.1e-9
-    counts = lock.moduli(oscillator, feedback)
-    assert list(counts) == pattern
-    assert len(set(counts)) == 5
+# input that cannot be judged
+
+def unequal(time, vctrl, reference, feedback):
+    return time, vctrl[:-1], reference, feedback, T_OSC, CHANNEL
+
+
+def nan_vctrl(time, vctrl, reference, feedback):
+    vctrl = vctrl.copy()
+    vctrl[100] = np.nan
+    return time, vctrl, reference, feedback, T_OSC, CHANNEL
+
+
+def few_edges(time, vctrl, reference, feedback):
+    return time, vctrl, reference, feedback[:10], T_OSC, CHANNEL
+
+
+def short_run(time, vctrl, reference, feedback):
+    keep = time < 0.7e-6
+    return time[keep], vctrl[keep], reference[reference < 0.69e-6], feedback[feedback < 0.69e-6], T_OSC, CHANNEL
+
+
+def swapped_edges(time, vctrl, reference, feedback):
+    feedback = feedback.copy()
+    feedback[[50, 51]] = feedback[[51, 50]]
+    return time, vctrl, reference, feedback, T_OSC, CHANNEL
+
+
+def bad_period(time, vctrl, reference, feedback):
+    return time, vctrl, reference, feedback, float("inf"), CHANNEL
+
+
+def no_partner(time, vctrl, reference, feedback):
+    return time, vctrl, reference[reference > 0.5e-6], feedback, T_OSC, CHANNEL
+
+
+def dead_divider(time, vctrl, reference, feedback):
+    return time, vctrl, reference, feedback[feedback < 1.5e-6], T_OSC, CHANNEL
+
+
+def late_divider(time, vctrl, reference, feedback):
+    return time, vctrl, reference, feedback[feedback > 1.85e-6], T_OSC, CHANNEL
+
+
+def edges_after_run(time, vctrl, reference, feedback):
+    keep = time < 2.0e-6
+    return time[keep], vctrl[keep], reference, feedback, T_OSC, CHANNEL
+
+
+@pytest.mark.parametrize("garble", [unequal, nan_vctrl, few_edges, short_run, swapped_edges,
+                                    bad_period, no_partner, dead_divider, late_divider,
+                                    edges_after_run])
+def test_input_that_cannot_be_judged(garble):
+    with pytest.raises(lock.MeasureError):
+        lock.judge(*garble(*record(decaying)))
+
+
+def test_other_measures_reject_garbled_input():
+    time = np.linspace(0, 2.3e-6, 2301)
+    with pytest.raises(lock.MeasureError):
+        lock.vdum_peak(time, time[:-1], time)
+    with pytest.raises(lock.MeasureError):
+        lock.vdum_peak(time[:100], time[:100], time[:100])
+    with pytest.raises(lock.MeasureError):
+        lock.agreement(time, time, time[:-1])
+    with pytest.raises(lock.MeasureError):
+        lock.agreement(time, 0 * time, time)
