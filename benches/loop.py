@@ -156,14 +156,12 @@ def main():
 
     level = bench.vdd / 2
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
-    late = oscillator[oscillator > stop - lock.FINAL_WINDOW]
-    period = (late[-1] - late[0]) / (late.size - 1)
+    period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
     judged = lock.judge(time, vectors["v(vctrl)"], lock.rising_edges(time, vectors["v(ref)"], level),
                         lock.rising_edges(time, vectors["v(fdiv)"], level), period, CHANNEL)
     power = lock.supply_power(time, bench.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)
-    vdum = lock.peak_difference(time, vectors["v(xpll.vdum)"], vectors["v(xpll.icp)"],
-                                stop - POWER_WINDOW, stop)
+    vdum = lock.vdum_peak(time, vectors["v(xpll.vdum)"], vectors["v(xpll.icp)"])
 
     print(f"locked = {int(judged.locked)}")
     print(f"slipped = {int(judged.slipped)}")
@@ -174,7 +172,7 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vdum_mv = {vdum * 1e3:.1f}")
     moduli = np.asarray(judged.moduli)
-    print(f"moduli = {len(set(moduli.tolist()))}")
+    print(f"moduli = {judged.distinct_moduli}")
     print(f"modulus_mean = {moduli.mean():.4f}")
     print(f"modulus_min = {moduli.min()}")
     print(f"modulus_max = {moduli.max()}")
