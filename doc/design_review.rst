@@ -90,3 +90,78 @@ These cases were found by reading the plan against the requirements, without sim
      - major
      - The integer and fraction are staged and applied, checked as a whole, by one commit write.
      - Not built (register block and logic bench).
+
+Review of the first loop
+------------------------
+
+The first transistor loop, its benches and its logs were read against the plan, and short runs of the closed-loop deck were timed. DR-14 to DR-18 come from a reading of the revised plan, and DR-19 from runs of the landed loop deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-8
+     - The divider divides correctly only up to 2.375 GHz at the slow corner. The top channel needs 2.42 GHz, and the band search counts bands up to 2.56 GHz with the divider at 31.
+     - critical
+     - The first two 2/3 cells must meet 2.75 GHz at every corner before the first cell is drawn.
+     - ``div`` bench, row divider_speed at every corner. Still missed at ss and listed in ``signoff/pending``.
+   * - DR-9
+     - The ±2 ns edge test passed from the first cycle, because the modulator moves fdiv by up to ±0.85 ns and a 1 ns step puts only 1.4 mV on C1, so ``locked`` could fail only on a slip.
+     - major
+     - Lock is judged on the residual phase error with the modulator's quantisation phase removed: within ±50 ps of its final mean over the last 0.5 µs, no slip over the run, and the control-voltage test.
+     - ``muntin.lock.judge`` with known-answer tests (a decaying error over a MASH sequence, a slip, a ringing error). The ``loop`` bench uses it.
+   * - DR-10
+     - The dummy branch cannot follow the pump in fractional mode, since each one-sided pulse of up to 0.85 ns moves vdum by about 120 mV.
+     - major
+     - The pump's charge is measured in the modulator's own pattern and vdum is held close to icp.
+     - The ``loop`` bench prints vdum_mv. The charge-error bench of the model is not built.
+   * - DR-11
+     - The charge of the PFD and pump against phase error is unmeasured over the modulator's span (95 fC of extra DN for fdiv 5 ps early in a bench).
+     - major
+     - The model's bench drives the PFD and pump with the modulator's phase sequence and a static sweep gives the early and late slopes.
+     - Not built (model bench).
+   * - DR-12
+     - A separate agreement run at every corner would add 40 to 50 CPU minutes a corner, which CI cannot hold.
+     - major
+     - One loop bench at every corner serves lock_typical, lock_corners, power and model_agreement.
+     - The ``loop`` bench runs at every corner. The model half is not built.
+   * - DR-13
+     - The upper varactor slice saw about 2.2 V gate to well at the fast corner, and the PFD's reset pulse is 315 ps at the slow corner.
+     - minor
+     - Both are held to their budgets at every corner.
+     - ``vco`` bench prints varactor_max_v, ``pfd`` bench prints the reset pulse.
+   * - DR-14
+     - At CI's load a 2.3 µs loop transient costs 67 minutes, so a retry of it or the model's full block benches cannot fit the bench's 90 minutes.
+     - critical
+     - The loop bench runs 2.0 to 2.3 µs, tries again only a failed operating point, never repeats a started transient, and is declared first.
+     - ``muntin.loopdeck.solve`` with its tests. The ``loop`` bench prints cpu_min_per_us.
+   * - DR-15
+     - Counting tank crossings between fdiv edges miscounts a correct loop where the fdiv delay, which moves with the modulus, straddles a crossing. Each miscount shifts the residual by 424 ps.
+     - major
+     - N_j = round(fdiv interval / T_osc).
+     - A known-answer test of ``muntin.lock`` whose fdiv delay straddles a tank crossing.
+   * - DR-16
+     - Slopes of +8 % late and −8 % early met the old ±10 % budget but fold 2.8 to 3.2 ps of modulator noise into the band.
+     - major
+     - Early and late slopes within 2 % of each other and their mean within 3 % of Icp.
+     - Not built (model bench).
+   * - DR-17
+     - A dummy held to vctrl leaves 34 to 44 mV against icp when a pulse ends, because vctrl sits behind R3 and C3.
+     - major
+     - vdum_mv is the peak of v(vdum) − v(icp).
+     - ``muntin.lock.vdum_peak`` with tests of both signs. The ``loop`` bench prints vdum_mv.
+   * - DR-18
+     - A perfect model failed the agreement row, because the transistor residual settles at the static offset and the model's at zero.
+     - major
+     - Each residual has its own final mean subtracted before the comparison.
+     - ``muntin.lock.agreement`` with a test in which a constant offset reads 0 %. The model is not built.
+   * - DR-19
+     - The kit varactor's charge expression log(cosh(V/0.125)) overflows once a Newton iterate on its internal node passes about 89 V, so the closed-loop deck stopped anywhere from 66 ns to 1.906 µs.
+     - critical
+     - VARACTOR_FIX
+     - The ``loop`` bench runs to its end. The ``vco`` bench measures tuning, gain, swing and the control node's load again.

@@ -28,7 +28,8 @@ class Run:
 def failure(text):
     """Return None for a clean log, else the error class and the lines that show it."""
     # a failed dynamic gmin stepping falls back to true gmin stepping, which can
-    # report success on a state far from any solution
+    # report success on a state far from any solution, so the transient that follows
+    # starts from a wrong state and counts as a failed operating point
     if "stepping failed" in text:
         return OperatingPointError, [line for line in text.splitlines() if "stepping failed" in line]
 
@@ -41,10 +42,6 @@ def failure(text):
     if errors:
         return SimulationError, errors
     return None
-
-
-def transient_started(text):
-    return "Initial Transient Solution" in text
 
 
 def run(deck, raw=True, poll_s=5):
@@ -63,8 +60,7 @@ def run(deck, raw=True, poll_s=5):
             try:
                 process.wait(timeout=poll_s)
             except subprocess.TimeoutExpired:
-                text = log.read_text(errors="replace")
-                if not transient_started(text) and "stepping failed" in text:
+                if "stepping failed" in log.read_text(errors="replace"):
                     process.kill()
                     process.wait()
         status = process.returncode
@@ -76,8 +72,6 @@ def run(deck, raw=True, poll_s=5):
         found = SimulationError, text.splitlines()
     if found is not None:
         kind, lines = found
-        if kind is OperatingPointError and transient_started(text):
-            kind = SimulationError
         tail = "\n".join(lines[-TAIL_LINES:])
         raise kind(f"ngspice failed on {deck.name} after {cpu / 60:.1f} CPU minutes (log {log}):\n{tail}")
 

@@ -25,14 +25,17 @@ def test_failed_gmin_stepping_is_an_operating_point_failure():
     kind, lines = ngspice.failure(log("operating_point.log"))
     assert kind is ngspice.OperatingPointError
     assert "stepping failed" in lines[0]
-    assert not ngspice.transient_started(log("operating_point.log"))
+
+
+def test_transient_after_true_gmin_stepping_is_still_an_operating_point_failure():
+    kind, lines = ngspice.failure(log("true_gmin.log"))
+    assert kind is ngspice.OperatingPointError
 
 
 def test_stopped_transient_is_a_plain_failure():
     kind, lines = ngspice.failure(log("transient.log"))
     assert kind is ngspice.SimulationError
     assert any("Timestep too small" in line for line in lines)
-    assert ngspice.transient_started(log("transient.log"))
 
 
 def fake_ngspice(folder, text, status=0):
