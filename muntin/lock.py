@@ -234,3 +234,17 @@ def agreement(times, transistor, model):
     if scale == 0:
         raise MeasureError("the transistor residual is flat, so the agreement has no scale")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / scale)
+
+
+def steady_edge(edges, period, low=0.8, high=1.25):
+    """First divider edge that opens an interval of about one reference period.
+
+    The divider's first edges after the operating point come from its initial
+    state and can be a few oscillator cycles apart, so they are skipped.
+    """
+    edges = _edges("fdiv", edges, 2)
+    intervals = np.diff(edges) / period
+    steady = np.nonzero((intervals >= low) & (intervals <= high))[0]
+    if steady.size == 0:
+        raise MeasureError("the divider gave no interval of about one reference period")
+    return edges[steady[0]]

@@ -328,3 +328,18 @@ def test_other_measures_reject_garbled_input():
         lock.agreement(time, time, time[:-1])
     with pytest.raises(lock.MeasureError):
         lock.agreement(time, 0 * time, time)
+
+
+def test_steady_edge_skips_the_divider_start():
+    edges = np.array([3.88e-9, 7.23e-9, 17.01e-9, 27.69e-9])
+    assert lock.steady_edge(edges, 10e-9) == 7.23e-9
+
+
+def test_steady_edge_of_a_clean_start_is_the_first():
+    edges = np.array([2.0e-9, 11.8e-9, 22.5e-9])
+    assert lock.steady_edge(edges, 10e-9) == 2.0e-9
+
+
+def test_steady_edge_needs_a_full_interval():
+    with pytest.raises(lock.MeasureError):
+        lock.steady_edge(np.array([1e-9, 4e-9, 7e-9]), 10e-9)
