@@ -54,12 +54,13 @@ cw_dmod dmod 0 2f
 
 .control
 set noaskquit
-save vdd_core vctrl_core tankp tankn clkp clkn vsense#branch vcore#branch vbank#branch vcml#branch vdiv#branch vtspc#branch vbias#branch
+save vdd_core vctrl_core tankp tankn xcore.mp xcore.mn clkp clkn vsense#branch vcore#branch vbank#branch vcml#branch vdiv#branch vtspc#branch vbias#branch
 op
 let vddv = v(vdd_core)
 let flo = vector(16)*0
 let fhi = vector(16)*0
 let swing = 0
+let vxmax = 0
 set base = $curplot
 
 * 16 bands at both ends of the control range
@@ -88,6 +89,16 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let fr = 6/(t1 - t0)/1e9
     end
     set frs = "$&fr"
+    let vc = v(vctrl_core)
+    let vx = abs(v(tankp))
+    foreach node tankp tankn xcore.mp xcore.mn
+      let a = abs(v($node))
+      let vx = (vx + a + abs(vx - a))/2
+      let a = abs(v($node) - vc)
+      let vx = (vx + a + abs(vx - a))/2
+    end
+    meas tran vxrun max vx from=6.5e-9
+    set vxs = "$&vxrun"
     if $k = 0
       let dout = v(clkp) - v(clkn)
       meas tran omax max dout from=8e-9
@@ -97,6 +108,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     set tp = $curplot
     setplot $base
+    if $vxs > vxmax
+      let vxmax = $vxs
+    end
     if $side = 0
       let flo[$k] = $frs
     else
@@ -238,6 +252,7 @@ echo "kvco_local_low_pct = $&dlo"
 echo "kvco_local_high_pct = $&dhi"
 echo "span_counts = $&span"
 echo "cvar_ff = $&cvar"
+echo "varactor_max_v = $&vxmax"
 let p = pw[0]
 echo "power_vco_core_mw = $&p"
 let p = pw[1]

@@ -23,27 +23,24 @@ xpp outp outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=
 xpn outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29.725 pd=205.8 ps=211.09 $ lvt for headroom, sets the common mode near 1 V
 
 * varactors
-* three slices with gate bias at the tank common mode, 0.8 vdd and vdda spread the gain over the control range
-xvp outp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=54 $ short gate for q near 8 at 2.4 ghz
-xvn outn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=54 $ short gate for q near 8 at 2.4 ghz
-xcmp outp mp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xcmn outn mn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xvmp mp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=9 $ middle slice, weights fitted for a flat gain
-xvmn mn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=9 $ middle slice, weights fitted for a flat gain
+* nmos inversion varactors with the gate on the tank keep every junction on the quiet vctrl, where a pmos source on the tank would forward-bias into its well
+* gain peaks near 0.45 V (thin oxide), 1.25 V (native) and above the range (native at 0.8 vdd) add up to a flat gain
+xvp vctrl outp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ native, gain peak near 1.25 V, 10 um fingers at the shortest gate for q
+xvn vctrl outn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ native, gain peak near 1.25 V, 10 um fingers at the shortest gate for q
+xvlp vctrl outp vctrl vssa sky130_fd_pr__nfet_01v8 w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xvln vctrl outn vctrl vssa sky130_fd_pr__nfet_01v8 w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xcmp1 outp mp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
+xcmp2 outp mp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
+xcmn1 outn mn sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
+xcmn2 outn mn sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
+xvmp vctrl mp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7 $ native at 0.8 vdd, weight fitted for a flat gain
+xvmn vctrl mn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7 $ native at 0.8 vdd, weight fitted for a flat gain
 xrmp mp vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
 xrmn mn vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xchp outp hp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xchn outn hn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xvhp hp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=27 $ upper slice, weights fitted for a flat gain
-xvhn hn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=27 $ upper slice, weights fitted for a flat gain
-xrhp hp vdda vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xrhn hn vdda vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
 cw_mp mp vssa 2f $ wire estimate
 cw_mn mn vssa 2f $ wire estimate
-cw_hp hp vssa 2f $ wire estimate
-cw_hn hn vssa 2f $ wire estimate
 
-* middle slice bias
+* coupled slice bias
 xrtop vdda vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ one unit over four sets 0.8 vdd
 xrb1 vmid vb1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 xrb2 vb1 vb2 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
