@@ -61,6 +61,7 @@ let flo = vector(16)*0
 let fhi = vector(16)*0
 let swing = 0
 let vxmax = 0
+let vtmax = 0
 set base = $curplot
 
 * 16 bands at both ends of the control range
@@ -89,16 +90,27 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let fr = 6/(t1 - t0)/1e9
     end
     set frs = "$&fr"
+
+    * gate voltage of every varactor against its channel and body
     let vc = v(vctrl_core)
-    let vx = abs(v(tankp))
-    foreach node tankp tankn xcore.mp xcore.mn
+    let vt = abs(v(tankp))
+    foreach node tankp tankn
+      let a = abs(v($node))
+      let vt = (vt + a + abs(vt - a))/2
+      let a = abs(v($node) - vc)
+      let vt = (vt + a + abs(vt - a))/2
+    end
+    let vx = vt
+    foreach node xcore.mp xcore.mn
       let a = abs(v($node))
       let vx = (vx + a + abs(vx - a))/2
       let a = abs(v($node) - vc)
       let vx = (vx + a + abs(vx - a))/2
     end
     meas tran vxrun max vx from=6.5e-9
+    meas tran vtrun max vt from=6.5e-9
     set vxs = "$&vxrun"
+    set vts = "$&vtrun"
     if $k = 0
       let dout = v(clkp) - v(clkn)
       meas tran omax max dout from=8e-9
@@ -110,6 +122,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     setplot $base
     if $vxs > vxmax
       let vxmax = $vxs
+    end
+    if $vts > vtmax
+      let vtmax = $vts
     end
     if $side = 0
       let flo[$k] = $frs
@@ -253,6 +268,7 @@ echo "kvco_local_high_pct = $&dhi"
 echo "span_counts = $&span"
 echo "cvar_ff = $&cvar"
 echo "varactor_max_v = $&vxmax"
+echo "varactor_tank_max_v = $&vtmax"
 let p = pw[0]
 echo "power_vco_core_mw = $&p"
 let p = pw[1]

@@ -24,26 +24,34 @@ xpn outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=
 
 * varactors
 * nmos inversion varactors with the gate on the tank keep every junction on the quiet vctrl, where a pmos source on the tank would forward-bias into its well
-* gain peaks near 0.45 V (thin oxide), 1.25 V (native) and above the range (native at 0.8 vdd) add up to a flat gain
-xvp vctrl outp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ native, gain peak near 1.25 V, 10 um fingers at the shortest gate for q
-xvn vctrl outn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ native, gain peak near 1.25 V, 10 um fingers at the shortest gate for q
-xvlp vctrl outp vctrl vssa sky130_fd_pr__nfet_01v8 w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ thin oxide, the long gate moves its gain peak down to 0.45 V
-xvln vctrl outn vctrl vssa sky130_fd_pr__nfet_01v8 w=95 l=0.5 nf=19 ad=14.5 as=14.5 pd=105.8 ps=105.8 $ thin oxide, the long gate moves its gain peak down to 0.45 V
-xcmp1 outp mp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
-xcmp2 outp mp sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
-xcmn1 outn mn sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
-xcmn2 outn mn sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling, five times the slice
-xvmp vctrl mp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7 $ native at 0.8 vdd, weight fitted for a flat gain
-xvmn vctrl mn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7 $ native at 0.8 vdd, weight fitted for a flat gain
-xrmp mp vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xrmn mn vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
+* gain peaks near 0.45 V (thin oxide on the tank) and 1.45 V (native at 7/11 of vdd) add up to a flat gain
+xvlp vctrl outp vctrl vssa sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xvln vctrl outn vctrl vssa sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xcp1 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp2 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp3 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp4 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn1 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn2 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn3 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn4 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xvmp vctrl mp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=520 l=0.5 nf=52 ad=75.4 as=78.3 pd=535.08 ps=555.66 $ native, 10 um fingers at the shortest gate for q, weight fitted for a flat gain
+xvmn vctrl mn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=520 l=0.5 nf=52 ad=75.4 as=78.3 pd=535.08 ps=555.66 $ native, 10 um fingers at the shortest gate for q, weight fitted for a flat gain
+xrmp mp vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
+xrmn mn vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
 cw_mp mp vssa 2f $ wire estimate
 cw_mn mn vssa 2f $ wire estimate
 
 * coupled slice bias
-xrtop vdda vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ one unit over four sets 0.8 vdd
-xrb1 vmid vb1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrt1 vdda vt1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ four units over seven set 7/11 of vdd
+xrt2 vt1 vt2 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrt3 vt2 vt3 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrt4 vt3 vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb1 vtap vb1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 xrb2 vb1 vb2 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 xrb3 vb2 vb3 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
-xrb4 vb3 vssa vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb4 vb3 vb4 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb5 vb4 vb5 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb6 vb5 vb6 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb7 vb6 vssa vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 .ends vco_core
