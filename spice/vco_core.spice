@@ -23,30 +23,35 @@ xpp outp outn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=
 xpn outn outp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29.725 pd=205.8 ps=211.09 $ lvt for headroom, sets the common mode near 1 V
 
 * varactors
-* three slices with gate bias at the tank common mode, 0.8 vdd and vdda spread the gain over the control range
-xvp outp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=54 $ short gate for q near 8 at 2.4 ghz
-xvn outn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=54 $ short gate for q near 8 at 2.4 ghz
-xcmp outp mp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xcmn outn mn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xvmp mp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=9 $ middle slice, weights fitted for a flat gain
-xvmn mn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=9 $ middle slice, weights fitted for a flat gain
-xrmp mp vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xrmn mn vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xchp outp hp sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xchn outn hn sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ coupling, large against the slice
-xvhp hp vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=27 $ upper slice, weights fitted for a flat gain
-xvhn hn vctrl vssa sky130_fd_pr__cap_var_lvt w=5 l=0.25 vm=27 $ upper slice, weights fitted for a flat gain
-xrhp hp vdda vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
-xrhn hn vdda vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
+* nmos inversion varactors with the gate on the tank keep every junction on the quiet vctrl, where a pmos source on the tank would forward-bias into its well
+* gain peaks near 0.45 V (thin oxide on the tank) and 1.45 V (native at 7/11 of vdd) add up to a flat gain
+xvlp vctrl outp vctrl vssa sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xvln vctrl outn vctrl vssa sky130_fd_pr__nfet_01v8 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12 $ thin oxide, the long gate moves its gain peak down to 0.45 V
+xcp1 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp2 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp3 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcp4 outp mp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn1 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn2 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn3 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xcn4 outn mn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ coupling, over six times the slice
+xvmp vctrl mp vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=520 l=0.5 nf=52 ad=75.4 as=78.3 pd=535.08 ps=555.66 $ native, 10 um fingers at the shortest gate for q, weight fitted for a flat gain
+xvmn vctrl mn vctrl vssa sky130_fd_pr__nfet_03v3_nvt w=520 l=0.5 nf=52 ad=75.4 as=78.3 pd=535.08 ps=555.66 $ native, 10 um fingers at the shortest gate for q, weight fitted for a flat gain
+xrmp mp vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
+xrmn mn vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ 6 kohm, light load on the tank
 cw_mp mp vssa 2f $ wire estimate
 cw_mn mn vssa 2f $ wire estimate
-cw_hp hp vssa 2f $ wire estimate
-cw_hn hn vssa 2f $ wire estimate
 
-* middle slice bias
-xrtop vdda vmid vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ one unit over four sets 0.8 vdd
-xrb1 vmid vb1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+* coupled slice bias
+xrt1 vdda vt1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ four units over seven set 7/11 of vdd
+xrt2 vt1 vt2 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrt3 vt2 vt3 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrt4 vt3 vtap vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb1 vtap vb1 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 xrb2 vb1 vb2 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 xrb3 vb2 vb3 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
-xrb4 vb3 vssa vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb4 vb3 vb4 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb5 vb4 vb5 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb6 vb5 vb6 vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
+xrb7 vb6 vssa vssa sky130_fd_pr__res_high_po_1p41 l=24.85 $ divider unit
 .ends vco_core
