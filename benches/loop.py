@@ -64,7 +64,7 @@ class Bench:
         levels = loopdeck.controls(band, level=cal.MID_LEVEL)
         self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
         written = (self.folder / "operating_point.ic").read_text().splitlines()
-        # block nodes only; internal nodes of kit device models have no matrix entry for KLU
+        # block nodes only; KLU takes no nodeset on a node inside a kit device's model
         keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
                 if line.startswith(".ic v(xpll.") and "xvco_core.x" not in line]
         if len(keep) < 100:
