@@ -43,8 +43,9 @@ review-runs:
 	signoff sim $(CONFIG) pump_dc
 	signoff sim $(CONFIG) pfd
 
+# after make sim-vco at every corner and make sim-loop
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py --vco build/signoff/pll.sim.vco/spec/vco --loop build/signoff/pll.sim.loop/spec/loop/tt
 
 # one bench at one corner while designing, for example make sim-vco CORNER=ss
 sim-%:

@@ -138,14 +138,15 @@ def main():
     vctrl, kvco = bench.lock_voltage(result.band)
     print_calibration(result, kvco, vctrl)
 
-    # the divider's first steady edge, then the reference leading it by the preset error
+    # the reference leads the divider's first steady edge by the preset error
     align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
     edges = lock.rising_edges(align["time"], align["v(fdiv)"], bench.vdd / 2)
     if edges.size < 2:
         raise BenchError("the divider gave fewer than two edges in the alignment run")
     first = lock.steady_edge(edges, REF_PERIOD)
-    delay = (first - PHASE_LEAD - DRIVER_DELAY) % REF_PERIOD
-    reference = f"pulse(0 {{vdd}} {delay:.4e} 40p 40p {REF_PERIOD / 2 - 40e-12:.4e} {REF_PERIOD:.4e})"
+    lead = PHASE_LEAD + DRIVER_DELAY
+    reference = loopdeck.reference_pwl(
+        loopdeck.reference_edges(edges, first, lead, REF_PERIOD, run_time + REF_PERIOD), bench.vdd)
 
     run = bench.closed_loop("loop", result, vctrl, reference, run_time)
     vectors = run.vectors
@@ -155,12 +156,13 @@ def main():
     if stop < run_time * 0.999:
         raise BenchError(f"the loop run stopped at {stop * 1e6:.3f} us")
 
-    # the divider's start-up edges, the same as in the alignment run, are left out
+    # the start-up edges, the same as in the alignment run, are left out
     level = bench.vdd / 2
     feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
-    judged = lock.judge(time, vectors["v(vctrl)"], lock.rising_edges(time, vectors["v(ref)"], level),
+    reference = lock.rising_edges(time, vectors["v(ref)"], level)
+    judged = lock.judge(time, vectors["v(vctrl)"], reference[reference > first - lead - REF_PERIOD / 4],
                         feedback[feedback > first - REF_PERIOD / 4], period, CHANNEL)
     power = lock.supply_power(time, bench.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)

@@ -25,9 +25,14 @@ The whole loop ran away once fdiv led the reference by more than about 0.4 ns. T
 
 Without the precharge the flip-flops' output nodes had no DC path, and the loop deck's operating point failed: dynamic gmin stepping gave up and true gmin stepping returned every PFD node near 0.88 V with the bias half on, so the oscillator never started. A weak keeper (W = 0.42 µm, L = 2 µm) on each output node gives the node a DC path. The keepers lengthen the reset pulse to 240 ps at tt and 315 ps at ss.
 
-Even so, the count run with the ladder at 5/8 of vdd still failed to find its operating point in the same way. Newton steps far from the solution overflow the kit varactor's log(cosh()) charge expression, and each overflow rejects the iteration. The loop bench now solves the operating point of the calibration state at mid-level first and writes its node voltages (wrnodev). A deck whose log shows a failed gmin or source stepping is run again with those voltages as a nodeset, and then once more with the initial direct iteration skipped (noopiter), before the bench stops. Giving the nodeset to every deck was tried first, but the count run in band 4 then stopped at its first time step with the varactor's expression overflowing, so the nodeset is kept for the decks that need it. The varactor's internal charge node is left out of it, because KLU cannot take a nodeset there.
+Even so, the count run with the ladder at 5/8 of vdd still failed to find its operating point in the same way. Newton steps far from the solution overflow the kit varactor's log(cosh()) charge expression, and each overflow rejects the iteration. The loop bench now solves the operating point of the calibration state at mid-level first and writes its node voltages (wrnodev). A deck whose log shows a failed gmin stepping is stopped at once and run again with the initial direct iteration skipped (noopiter), and then with those voltages as a nodeset, before the bench stops. A transient that has started from a good operating point is never run again, because the same deck stops at the same step. Giving the nodeset to every deck was tried first, but the count run in band 4 then stopped at its first time step with the varactor's expression overflowing, so the nodeset is kept for the decks that need it. The varactor's internal charge node is left out of it, because KLU cannot take a nodeset there.
 
 After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high and the flip-flops never armed. The device was restored.
+
+Oscillator
+----------
+
+The kit varactor (``sky130_fd_pr__cap_var_lvt``) made long transients of the whole loop stop by chance. Its charge is written as log(cosh(V/0.125)) on an internal node behind a voltage-dependent resistor, and a Newton iterate on that node past about 89 V overflows cosh and rejects the iteration. The closed-loop deck stopped anywhere from 66 ns to 1.906 µs ("out of range for cosh", then "timestep too small ... trouble with node b0"), and operating points failed in some bands. The varactor is now two slices of inversion-mode NMOS with the gate on the tank side and source, drain on vctrl: thin-oxide ``nfet_01v8`` directly on the tank, and native thick-oxide ``nfet_03v3_nvt`` coupled through MIM capacitors and biased at 7/11 of vdd. Their BSIM4 models have no such expression. The two slices are staggered by threshold and bias so that their gain peaks (about 0.45 V and 1.45 V) add up to a flat gain. The vco bench (schematic, ``signoff sim`` at tt, ss and ff) gives 101.6, 102.9 and 100.4 MHz/V at mid-level. The load on vctrl rose from 1.44 pF to 2.16 pF at tt, which puts fp2 at 2.53 MHz (filter bench at tt). The loop deck also runs about three times faster, because the kit varactor's behavioural charge source cost more than the transistors.
 
 Divider
 -------
@@ -54,6 +59,8 @@ The first count run of the loop stopped with "timestep too small" 50 ps into the
 
 With the keepers the PFD's flip-flops are bistable at DC, and the loop deck's operating point came up with DN held. The first reference edge was then cleared at once, each fdiv edge set DN until the next reference edge, and the control voltage fell from 0.88 V to 0.43 V in 50 ns although the reference led by 1 ns. The loop deck now starts both flip-flops idle by an initial condition on their output nodes.
 
+With the modulator acting, the divider's first edge after the operating point comes from its initial state and is followed by a short interval (3.35 ns at tt). The loop bench had aligned the reference 1 ns ahead of that first edge, so every later fdiv edge led the reference by about 5.5 ns. The loop pulled the control voltage from 0.91 V to 0.33 V in 0.1 µs. The reference is now aligned 1 ns ahead of the first edge that opens an interval of about one reference period, and the start-up edges are left out of the lock measure.
+
 Runs of the whole loop
 ----------------------
 
@@ -61,4 +68,5 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 
 1. 2.5 µs, first cut. The loop ran away once fdiv led the reference (the PFD precharge fault above) and stopped at 1.43 µs with "timestep too small".
 2. 2.5 µs, after the PFD fix. The operating point failed in the closed-loop deck, and the run was stopped to add the retries and the idle start of the PFD.
-3. 2.3 µs, with retries and the idle PFD start. The operating point converged and the transient ran for about 49 CPU minutes, then ngspice stopped with an error that the bench did not keep, and the retries could not finish within the bench's 90 minutes. The bench now prints the whole error of each failed attempt. The cause is not known yet. A 0.12 µs run of the same deck pulled the phase error from 1.0 ns toward 0.3 ns.
+3. 2.3 µs, with retries and the idle PFD start. The operating point converged and the transient ran for about 49 CPU minutes, then ngspice stopped with an error that the bench did not keep, and the retries could not finish within the bench's 90 minutes. The bench now prints the whole error of each failed attempt. A 0.12 µs run of the same deck pulled the phase error from 1.0 ns toward 0.3 ns.
+4. 2.3 µs, the CI run of the landed tree. The transient stopped at 1.906 µs with "timestep too small ... trouble with node b0" after 31 CPU minutes, and the retries repeated the same deck and stopped at 0.106 µs and 1.906 µs again. The stops follow "out of range for cosh" in the kit varactor's charge expression, which is the oscillator fault above. The varactor was replaced by MOS slices.

@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from muntin.ngspice import OperatingPointError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,3 +187,32 @@ def solve(deck, folder, ngspice_run, report):
             failures.append(f"hint {hint}: {error}")
             report(f"{deck.name}: operating point failed with hint {hint}, trying the next")
     raise OperatingPointError("\n".join(failures))
+
+
+def reference_edges(divider_edges, first, lead, period, stop):
+    """Reference edge times: one ahead of each divider start-up edge, then periodic.
+
+    The divider's start-up edges would each set DN in the phase detector and take the
+    next reference edge with them, so every later cycle would be paired one reference
+    period off. A reference edge ahead of each of them keeps the pairing.
+    """
+    early = [edge - lead for edge in divider_edges if edge < first]
+    steady = list(np.arange(first - lead, stop, period))
+    return np.array(early + steady)
+
+
+def reference_pwl(edges, vdd, rise=40e-12, high=None, period=10e-9):
+    """A PWL clock with a rising edge at each time, high for half a period or until the next edge."""
+    if edges[0] < rise:
+        raise ValueError(f"the first reference edge at {edges[0]:.3e} s is too early")
+    points = ["0 0"]
+    for index, edge in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else edge + period
+        width = min(period / 2, (following - edge) / 2) - rise if high is None else high
+        if width < rise:
+            raise ValueError(f"reference edges at {edge:.3e} and {following:.3e} s are too close")
+        for time, level in ((edge, 0), (edge + rise, vdd), (edge + rise + width, vdd),
+                            (edge + 2 * rise + width, 0)):
+            points.append(f"{time:.5e} {level}")
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"

@@ -47,16 +47,17 @@ def tuning_curves(vco_folder, out, run):
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 
 
-def lock_transient(raw, out, run):
-    vectors = read_raw(raw)
+def lock_transient(folder, out, run):
+    folder = Path(folder)
+    vectors = read_raw(folder / "loop.raw")
+    residual = np.loadtxt(folder / "residual.txt")
     time = vectors["time"]
     reference = lock.rising_edges(time, vectors["v(ref)"], 0.9)
-    feedback = lock.rising_edges(time, vectors["v(fdiv)"], 0.9)
-    errors = [(edge, feedback[np.argmin(np.abs(feedback - edge))] - edge) for edge in reference]
-    edges, error = np.array(errors).T
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    top.plot(edges * 1e6, error * 1e9, ".", ms=2)
-    top.set_ylabel("fdiv - ref (ns)")
+    top.plot(residual[:, 0] * 1e6, residual[:, 1] * 1e12, ".", ms=2)
+    top.set_ylabel("residual phase error (ps)")
+
     # mean of each reference cycle, since the tank couples a large ripple into vctrl
     means = [lock.window_mean(time, vectors["v(vctrl)"], start, stop)
              for start, stop in zip(reference[:-1], reference[1:])]
@@ -70,16 +71,18 @@ def lock_transient(raw, out, run):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--vco", default="build/signoff/pll.sim.vco/spec/vco")
-    parser.add_argument("--loop", default="build/signoff/pll.sim.loop/spec/loop/tt/loop.raw")
+    parser.add_argument("--vco", help="folder of a vco run at tt, ss and ff")
+    parser.add_argument("--loop", help="folder of a loop run at tt")
     parser.add_argument("--run", default="signoff sim signoff/pll.toml")
-    parser.add_argument("--loop-run", default="signoff sim signoff/pll.toml")
     args = parser.parse_args()
+    if not (args.vco or args.loop):
+        parser.error("give --vco, --loop or both")
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(args.vco, out / "tuning_curves.png", f"{args.run} vco")
-    if Path(args.loop).is_file():
-        lock_transient(args.loop, out / "lock_transient.png", f"{args.loop_run} loop")
+    if args.vco:
+        tuning_curves(args.vco, out / "tuning_curves.png", f"{args.run} vco")
+    if args.loop:
+        lock_transient(args.loop, out / "lock_transient.png", f"{args.run} loop")
 
 
 if __name__ == "__main__":

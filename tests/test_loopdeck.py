@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from muntin import loopdeck, ngspice
@@ -95,3 +96,35 @@ def test_solve_fails_when_every_hint_fails(tmp_path):
 
     with pytest.raises(ngspice.OperatingPointError):
         loopdeck.solve(deck(), tmp_path, run, lambda message: None)
+
+
+def pwl_points(text):
+    values = text.replace("pwl(", "").replace(")", "").replace("\n+", " ").split()
+    return np.array(values, dtype=float).reshape(-1, 2)
+
+
+def test_reference_leads_each_start_up_edge_and_then_runs_periodic():
+    divider = [3.88e-9, 7.23e-9, 17.01e-9]
+    edges = loopdeck.reference_edges(divider, 7.23e-9, 1.1e-9, 10e-9, 40e-9)
+    assert np.allclose(edges, [2.78e-9, 6.13e-9, 16.13e-9, 26.13e-9, 36.13e-9])
+
+
+def test_clean_divider_start_gives_a_periodic_reference():
+    edges = loopdeck.reference_edges([2.5e-9, 12.4e-9], 2.5e-9, 1.1e-9, 10e-9, 30e-9)
+    assert np.allclose(edges, [1.4e-9, 11.4e-9, 21.4e-9])
+
+
+def test_reference_pwl_rises_at_each_edge():
+    edges = np.array([2.78e-9, 6.13e-9, 16.13e-9])
+    points = pwl_points(loopdeck.reference_pwl(edges, 1.8))
+    rising = points[1:][0::4]
+    assert np.allclose(rising[:, 0], edges) and np.all(rising[:, 1] == 0)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    assert points[:, 1].max() == 1.8
+
+
+def test_reference_pwl_refuses_edges_too_close():
+    with pytest.raises(ValueError):
+        loopdeck.reference_pwl(np.array([2e-9, 2.05e-9]), 1.8)
+    with pytest.raises(ValueError):
+        loopdeck.reference_pwl(np.array([0.01e-9, 5e-9]), 1.8)
