@@ -11,9 +11,9 @@ xc1g c1top vssa sky130_fd_pr__cap_mim_m3_1 w=107 l=107 $ c1 plate
 xc1h c1top vssa sky130_fd_pr__cap_mim_m3_1 w=107 l=107 $ c1 plate
 
 * ripple poles at 6 fc and 12 fc
-xc2 icp vssa sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ c2 4.4p, fp2 = 6 mhz with r1
-xr3 icp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=63.9 $ r3 15k, fp3 = 12 mhz with c3
-xc3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, the varactor load makes up the rest of c3 = 0.9p
+xc2 icp vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ c2 2.1p, fp2 = 6 mhz with r1 and the varactor load behind r3
+xr3 icp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=21 $ r3 5.1k, fp3 = 12 mhz with c3 and the varactor's 2.2p
+xc3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, takes the tank's second harmonic off the varactors' common source
 
 cw_icp icp vssa 20f $ wire estimate, pump to filter
 cw_vctrl vctrl vssa 30f $ wire estimate, filter to varactors
