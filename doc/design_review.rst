@@ -78,7 +78,7 @@ These cases were found by reading the plan against the requirements, without sim
    * - R2-3
      - The varactors load the control node with more than the whole of C3. The vco bench (schematic, signoff sim) measures 1.44 pF at the typical corner (1.08 pF slow, 2.08 pF fast) against 0.36 pF planned for all of C3.
      - major
-     - The filter impedance was lowered 2.5 times (R1 = 6 kΩ, Icp = 253 µA at code 11, C1 = 185 pF, C2 = 4.4 pF). The load is still about 0.4 of C2, so fp2 falls to 2.96 MHz at the typical corner (filter bench, schematic, make review-runs). Lowering the tank swing or raising C2 again is open.
+     - The filter impedance was lowered 2.5 times (R1 = 6 kΩ, Icp = 253 µA at code 11, C1 = 185 pF, C2 = 4.4 pF). The MOS varactor that replaced the kit varactor (DR-19) loads vctrl with 2.16 pF at the typical corner. R3 was cut to 5.1 kΩ and C2 to 2.1 pF, which gives fp2 = 4.46 MHz and fp3 = 35.9 MHz at the typical corner and fp2 = 2.52 MHz at the slow corner (filter bench, schematic, make review-runs). Raising Icp and C2 together or lowering the tank swing is open.
      - ``filter`` bench, with the oscillator's varactors on vctrl, prints fz_khz, fp2_mhz and fp3_mhz at every corner.
    * - R2-4
      - In integer mode a fractional channel such as 23.9 is calibrated at 2.39 GHz while the divider uses 23, so the loop cannot lock and restarts for ever with no error flag.
@@ -163,5 +163,5 @@ The first transistor loop, its benches and its logs were read against the plan, 
    * - DR-19
      - The kit varactor's charge expression log(cosh(V/0.125)) overflows once a Newton iterate on its internal node passes about 89 V, so the closed-loop deck stopped anywhere from 66 ns to 1.906 µs.
      - critical
-     - VARACTOR_FIX
-     - The ``loop`` bench runs to its end. The ``vco`` bench measures tuning, gain, swing and the control node's load again.
+     - The kit varactor was replaced by inversion-mode NMOS slices of ``nfet_01v8`` and native ``nfet_03v3_nvt``, whose BSIM4 models have no such expression. The filter's R3 and C2 were resized for the new 2.2 pF load on vctrl.
+     - The ``loop`` bench ran to its end at tt and ss (schematic). The ``vco`` bench measures tuning, gain, swing, gate voltage and the control node's load at every corner.

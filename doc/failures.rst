@@ -61,6 +61,10 @@ With the keepers the PFD's flip-flops are bistable at DC, and the loop deck's op
 
 With the modulator acting, the divider's first edge after the operating point comes from its initial state and is followed by a short interval (3.35 ns at tt). The loop bench had aligned the reference 1 ns ahead of that first edge, so every later fdiv edge led the reference by about 5.5 ns. The loop pulled the control voltage from 0.91 V to 0.33 V in 0.1 µs. The reference is now aligned 1 ns ahead of the first edge that opens an interval of about one reference period, and the start-up edges are left out of the lock measure.
 
+The feedback flip-flop of the phase detector evaluated at once when the loop deck started with fdiv high at the operating point, because the initial condition made it idle but left it armed. DN then ran from time zero, and the control voltage fell by 0.6 V in 0.1 µs before the loop slipped a cycle. The loop deck now starts that flip-flop disarmed as well, so it waits for the divider's next rising edge.
+
+With the MOS varactor the closed loop settled far too slowly at tt. From a 1 ns preset the residual fell to 0.67 ns within 0.3 µs and then crept down by about 0.2 ns a microsecond, still 0.41 ns at 2.3 µs (loop bench, schematic). The control node sits 105 mV below icp in the closed loop, so about 7 µA flows through R3 (15 kΩ) into the varactors while the tank runs. A pump and phase-detector bench with fdiv-wide pulses gave a linear 227 fC/ns about zero, so the detector was not the cause. A phase-domain model with a 7 µA sink on vctrl reproduced the transistor trajectory. The preset puts C1 at the control voltage, so C1 had to climb by about 100 mV on the few µA that the residual's excess over its static offset gives. R3 was cut to 5.1 kΩ, which puts fp3 back above 12·fc with the varactor's 2.2 pF counted in C3 and divides the drop across R3 by three. C2 was cut to 2.1 pF, because the varactors now sit almost in parallel with it, which gives fp2 = 4.46 MHz at tt (filter bench). The source of the sink current is not settled. An isolated varactor driven by a 0.9 V sine at 2.36 GHz passes 0.3 to 1.5 µA from gate to source and drain depending on the time step, so part of it is numerical.
+
 Runs of the whole loop
 ----------------------
 
@@ -70,3 +74,6 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 2. 2.5 µs, after the PFD fix. The operating point failed in the closed-loop deck, and the run was stopped to add the retries and the idle start of the PFD.
 3. 2.3 µs, with retries and the idle PFD start. The operating point converged and the transient ran for about 49 CPU minutes, then ngspice stopped with an error that the bench did not keep, and the retries could not finish within the bench's 90 minutes. The bench now prints the whole error of each failed attempt. A 0.12 µs run of the same deck pulled the phase error from 1.0 ns toward 0.3 ns.
 4. 2.3 µs, the CI run of the landed tree. The transient stopped at 1.906 µs with "timestep too small ... trouble with node b0" after 31 CPU minutes, and the retries repeated the same deck and stopped at 0.106 µs and 1.906 µs again. The stops follow "out of range for cosh" in the kit varactor's charge expression, which is the oscillator fault above. The varactor was replaced by MOS slices.
+5. 2.3 µs, the first run with the MOS varactor (an earlier weighting of its slices), filter unchanged. The transient ran to its end at 9.5 CPU minutes per µs. The loop slipped a cycle in its first 0.2 µs, because the reference had been aligned to the divider's start-up edge (the alignment fault above), and was not locked at the end.
+6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
+7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.

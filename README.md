@@ -20,47 +20,58 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models. Each names the bench and the command that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
+Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest frequency covered (GHz) | at most 2.31 | 2.156 | 2.087 | 2.219 | vco |
-| highest frequency covered (GHz) | at least 2.42 | 2.636 | 2.556 | 2.700 | vco |
-| least band overlap (% of a step) | at least 20 | 214.6 | 128.1 | 306.8 | vco |
-| CML output swing (mV p-p differential) | at least 400 | 2009 | 1857 | 1877 | vco |
-| oscillator gain at mid-level (MHz/V) | | 101.3 | 91.6 | 103.5 | vco |
-| count span of the five ladder levels | | 28.0 | 23.2 | 30.2 | vco |
+| lowest frequency covered (GHz) | at most 2.31 | 2.116 | 2.033 | 2.194 | vco |
+| highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
+| least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 303.3 | vco |
+| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1900 | vco |
+| oscillator gain at mid-level (MHz/V) | | 101.6 | 102.9 | 100.4 | vco |
+| count span of the five ladder levels | | 29.2 | 28.3 | 29.5 | vco |
+| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.8, +2.0 | +0.2, −0.1 | −1.6, **+5.3** | vco |
+| varactor load on vctrl (pF) | | 2.16 | 2.22 | 2.14 | vco |
+| largest varactor gate voltage, thin and native oxide (V) | | 1.77, 1.88 | 1.62, 1.70 | 1.90, 2.04 | vco |
 | divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.0 | **2.375** | 4.0 | div |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
-| filter zero, fz (kHz) | fc/7 | 143.5 | 107.5 | 193.2 | filter |
-| filter poles, fp2 and fp3 (MHz) | 6·fc and 12·fc | 2.96, 12.7 | 2.66, 10.4 | 3.02, 15.4 | filter |
+| filter zero, fz (kHz) | fc/7 | 144.9 | 108.3 | 195.3 | filter |
+| filter poles, fp2 and fp3 (MHz) | 6·fc and 12·fc | **4.46**, 35.9 | **2.52**, 25.0 | **5.68**, 47.7 | filter |
 | pump current at codes 0, 11, 31 (µA) | | 151, 252, 431 | 122, 203, 345 | 188, 315, 540 | pump_dc |
 | UP/DN mismatch, 0.45 V to vdd − 0.45 V (%) | 2 | 1.0, 0.6, −1.0 | 1.7, 1.1, −0.7 | 1.0, 0.6, −0.9 | pump_dc |
-| PFD reset pulse (ps) | under 300 | 240 | **315** | 185 | pfd |
-| loop locked at channel 23.6 (1 = yes) | 1 | not met yet | | | loop |
-| supply power of the IP in the closed loop (mW) | at most 50 | 18.5 (0.12 µs run) | | | loop |
-| band and pump code chosen by the calibration | | 8, 12 | | | loop |
-| distinct divider moduli used | | 3 (0.12 µs run) | | | loop |
+| PFD reset pulse (ps) | under 300 | 242 | **317** | 185 | pfd |
+| loop locked at channel 23.6 (1 = yes) | 1 | 1 | SS_LOCK | no figure | loop |
+| settling time of the residual to ±50 ps (µs) | | 1.205 | SS_SETTLE | | loop |
+| residual rms over the last 0.5 µs (ps) | | 6.1 | SS_RMS | | loop |
+| static phase offset (ps) | | 627 | SS_OFFSET | | loop |
+| peak of v(vdum) − v(icp) (mV) | | −132 | SS_VDUM | | loop |
+| supply power of the IP in the closed loop (mW) | at most 50 | 18.2 | SS_POWER | | loop |
+| band and pump code chosen by the calibration | | 6, 9 | SS_CODES | | loop |
+| distinct divider moduli used | | 3 | SS_MODULI | | loop |
+| loop run CPU (minutes per simulated µs) | | 9.1 | SS_CPU | | loop |
 
-The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners, and the loop figures by `signoff sim` of the loop bench shortened to 0.12 µs (`benches/loop.py --run-us 0.12`) at tt. The full 2.3 µs loop run has not yet completed: in its last run ngspice stopped with an error after about 49 CPU minutes, so `lock_typical` and `power` stand in `signoff/pending`. The divider misses its speed at ss only, and that row stands in `signoff/pending` with its figure. The PFD's reset pulse misses its 300 ps budget at ss. The varactors load the control node with 1.44 pF at tt, which puts fp2 at about half of 6·fc. Both are listed in `signoff/pending` as well.
+The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners (`make review-runs` for the last three), and the loop figures by `signoff sim signoff/pll.toml loop` at each corner. The div and bias figures were not run again after the varactor changed, because neither bench contains the oscillator's core. At ff the loop bench stops before its transients, because the operating point of the calibration state does not converge at −40 °C, so `lock_corners` stands in `signoff/pending`. The divider misses its speed at ss, the PFD's reset pulse misses its 300 ps budget at ss, and the varactors' 2.2 pF on vctrl keeps fp2 below 6·fc at every corner. These items are listed in `signoff/pending` with their figures.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
-The plots in `doc/plots/` are generated by `scripts/plots.py` from the runs named above (schematic).
+![lock transient at tt](doc/plots/lock_transient.png)
+
+The plots in `doc/plots/` are generated by `scripts/plots.py` from the vco runs at the three corners and the loop run at tt named above (schematic).
 
 ## Loop bench
 
-The `loop` bench runs the whole loop in transistors at the typical corner. Every block of `spice/` is in the deck; the only other elements are the coil model, the bench's supplies, the reference source with its kit-transistor buffer, and the modulator, which is the RTL of `rtl/mash111.sv` running in Icarus inside ngspice (d_cosim) and clocked by fdiv.
+The `loop` bench runs the whole loop in transistors at each corner. Every block of `spice/` is in the deck, and the only other elements are the coil model, the bench's supplies, the reference source with its kit-transistor buffer, and the modulator, which is the RTL of `rtl/mash111.sv` running in Icarus inside ngspice (d_cosim) and clocked by fdiv.
 
 1. The oscillator is measured in short transistor transients with the ladder forcing the control voltage, the pump off and the divider held at 31. Each frequency gives the count that the logic's counter would see (4 µs windows for the bank search, 10 µs for the five levels).
-2. The calibration of `muntin/calibration.py` runs on those counts: a binary search over the bank at mid-level with a neighbour check, the least-squares slope of the five levels, and the pump code round(G·N/s) − 16 with G = 8.1.
-3. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz and the reference leading fdiv by 1 ns.
+2. The calibration of `muntin/calibration.py` runs on those counts. It makes a binary search over the bank at mid-level with a neighbour check, takes the least-squares slope of the five levels, and sets the pump code round(G·N/s) − 16 with G = 8.1.
+3. A 30 ns run of the closed-loop deck with the reference held low finds the divider's first edges. The divider's first edge after the operating point comes from its initial state, so the reference is placed 1 ns ahead of the first edge that opens a full cycle, with one extra reference edge ahead of each start-up edge so that the phase detector pairs every later cycle correctly.
+4. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz. The phase detector starts idle, with its feedback flip-flop disarmed, because fdiv can be high at the operating point.
 
-The operating point of this circuit is fragile, because Newton steps far from the solution overflow the kit varactor's charge expression. The bench stops any deck whose gmin stepping fails and runs it again, first with the initial iteration skipped and last with the calibration state's node voltages as a nodeset. The phase detector is started idle by an initial condition.
+Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
 
-`locked` is 1 when, over the last 0.8 µs, every fdiv edge lies within ±2 ns of its reference edge after the mean offset is removed, no cycle slips, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the first window end from which that test holds to the end of the run. `power_mw` is the mean supply power of the IP's analog and divider supplies over the last 0.8 µs. `moduli` counts the distinct divider moduli, measured as oscillator cycles between fdiv edges.
+The loop run costs 9.1 CPU minutes per simulated µs at tt, measured by the bench itself while another loop run shared the machine, so the 2.3 µs run takes about 21 CPU minutes and the whole bench about 27. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The bench uses KLU and device bypass.
 
-The loop run's CPU time was measured before the long runs, as the review asked. Two 40 ns trials of the closed-loop deck at tt took 35.7 CPU minutes per simulated µs with the default sparse solver and 28.8 with KLU, and device bypass gained little. A 0.12 µs run under the load of the other benches gave 34.9 (the figure includes the operating point). The bench therefore uses KLU and runs 2.3 µs, within the architecture's 2.5 µs, so that calibration, alignment and the closed loop fit its 90 minutes.
+A deck whose gmin stepping fails is stopped at once and run again with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. A transient that has started is never run again.
 
 ## Set-up
 
@@ -84,7 +95,7 @@ While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (f
 | `spice/` | one hand-written subcircuit a block, and the parents `mmd` and `pll_analog` |
 | `rtl/` | the MASH 1-1-1 modulator |
 | `benches/` | ngspice decks and the loop bench, with the modulator's co-simulation wrapper |
-| `muntin/` | waveform reading, lock and settling measurement, and the calibration algorithm |
+| `muntin/` | waveform reading, the lock measure on the residual phase error, tank frequency, the loop decks and their ngspice runs, and the calibration algorithm |
 | `scripts/` | the sizing-table generator and the modulator build for co-simulation |
 | `doc/` | sizing tables, the design review table and the design failures |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
