@@ -203,14 +203,14 @@ def reference_edges(divider_edges, first, lead, period, stop):
     return np.array(early + steady)
 
 
-def reference_pwl(edges, vdd, rise=40e-12, high=None, period=10e-9):
+def reference_pwl(edges, vdd, rise=40e-12, period=10e-9):
     """A PWL clock with a rising edge at each time, high for half a period or until the next edge."""
     if edges[0] < rise:
         raise ValueError(f"the first reference edge at {edges[0]:.3e} s is too early")
     points = ["0 0"]
     for index, edge in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else edge + period
-        width = min(period / 2, (following - edge) / 2) - rise if high is None else high
+        width = min(period / 2, (following - edge) / 2) - rise
         if width < rise:
             raise ValueError(f"reference edges at {edge:.3e} and {following:.3e} s are too close")
         for time, level in ((edge, 0), (edge + rise, vdd), (edge + rise + width, vdd),
