@@ -77,3 +77,4 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 5. 2.3 µs, the first run with the MOS varactor (an earlier weighting of its slices), filter unchanged. The transient ran to its end at 9.5 CPU minutes per µs. The loop slipped a cycle in its first 0.2 µs, because the reference had been aligned to the divider's start-up edge (the alignment fault above), and was not locked at the end.
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
+8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.

@@ -40,15 +40,15 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | pump current at codes 0, 11, 31 (µA) | | 151, 252, 431 | 122, 203, 345 | 188, 315, 540 | pump_dc |
 | UP/DN mismatch, 0.45 V to vdd − 0.45 V (%) | 2 | 1.0, 0.6, −1.0 | 1.7, 1.1, −0.7 | 1.0, 0.6, −0.9 | pump_dc |
 | PFD reset pulse (ps) | under 300 | 242 | **317** | 185 | pfd |
-| loop locked at channel 23.6 (1 = yes) | 1 | 1 | SS_LOCK | no figure | loop |
-| settling time of the residual to ±50 ps (µs) | | 1.205 | SS_SETTLE | | loop |
-| residual rms over the last 0.5 µs (ps) | | 6.1 | SS_RMS | | loop |
-| static phase offset (ps) | | 627 | SS_OFFSET | | loop |
-| peak of v(vdum) − v(icp) (mV) | | −132 | SS_VDUM | | loop |
-| supply power of the IP in the closed loop (mW) | at most 50 | 18.2 | SS_POWER | | loop |
-| band and pump code chosen by the calibration | | 6, 9 | SS_CODES | | loop |
-| distinct divider moduli used | | 3 | SS_MODULI | | loop |
-| loop run CPU (minutes per simulated µs) | | 9.1 | SS_CPU | | loop |
+| loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | no figure | loop |
+| settling time of the residual to ±50 ps (µs) | | 1.205 | 0.558 | | loop |
+| residual rms over the last 0.5 µs (ps) | | 6.1 | 8.6 | | loop |
+| static phase offset (ps) | | 627 | 458 | | loop |
+| peak of v(vdum) − v(icp) (mV) | | −132 | −77 | | loop |
+| supply power of the IP in the closed loop (mW) | at most 50 | 18.2 | 16.2 | | loop |
+| band and pump code chosen by the calibration | | 6, 9 | 2, 12 | | loop |
+| distinct divider moduli used | | 3 | 3 | | loop |
+| loop run CPU (minutes per simulated µs) | | 9.1 | 6.2 | | loop |
 
 The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners (`make review-runs` for the last three), and the loop figures by `signoff sim signoff/pll.toml loop` at each corner. The div and bias figures were not run again after the varactor changed, because neither bench contains the oscillator's core. At ff the loop bench stops before its transients, because the operating point of the calibration state does not converge at −40 °C, so `lock_corners` stands in `signoff/pending`. The divider misses its speed at ss, the PFD's reset pulse misses its 300 ps budget at ss, and the varactors' 2.2 pF on vctrl keeps fp2 below 6·fc at every corner. These items are listed in `signoff/pending` with their figures.
 
