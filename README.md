@@ -69,7 +69,7 @@ The `loop` bench runs the whole loop in transistors at each corner. Every block 
 
 Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
 
-The loop run costs 9.1 CPU minutes per simulated µs at tt, measured by the bench itself while another loop run shared the machine, so the 2.3 µs run takes about 21 CPU minutes and the whole bench about 27. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The bench uses KLU and device bypass.
+The loop run costs 9.1 CPU minutes per simulated µs at tt, measured by the bench itself while another loop run shared the machine, so the 2.3 µs run takes about 21 CPU minutes and the whole bench about 27. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The bench uses KLU and device bypass. In a run of `.ci/run` on a clean clone, with the loop bench at the three corners side by side with the other benches on 8 cores, it printed 7.0 CPU minutes per µs at tt and 6.1 at ss, and the whole of `.ci/run` took 18 minutes of wall time.
 
 A deck whose gmin stepping fails is stopped at once and run again with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. A transient that has started is never run again.
 
