@@ -32,7 +32,7 @@ After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high an
 Oscillator
 ----------
 
-The kit varactor (``sky130_fd_pr__cap_var_lvt``) made long transients of the whole loop stop by chance. Its charge is written as log(cosh(V/0.125)) on an internal node behind a voltage-dependent resistor, and a Newton iterate on that node past about 89 V overflows cosh and rejects the iteration. The closed-loop deck stopped anywhere from 66 ns to 1.906 µs ("out of range for cosh", then "timestep too small ... trouble with node b0"), and operating points failed in some bands. The varactor is now two slices of inversion-mode NMOS with the gate on the tank side and source, drain on vctrl: thin-oxide ``nfet_01v8`` directly on the tank, and native thick-oxide ``nfet_03v3_nvt`` coupled through MIM capacitors and biased at 7/11 of vdd. Their BSIM4 models have no such expression. The two slices are staggered by threshold and bias so that their gain peaks (about 0.45 V and 1.45 V) add up to a flat gain. The vco bench (schematic, ``signoff sim`` at tt, ss and ff) gives 101.6, 102.9 and 100.4 MHz/V at mid-level. The load on vctrl rose from 1.44 pF to 2.16 pF at tt, which puts fp2 at 2.53 MHz (filter bench at tt). The loop deck also runs about three times faster, because the kit varactor's behavioural charge source cost more than the transistors.
+The kit varactor (``sky130_fd_pr__cap_var_lvt``) made long transients of the whole loop stop by chance. Its charge is written as log(cosh(V/0.125)) on an internal node behind a voltage-dependent resistor, and a Newton iterate on that node past about 89 V overflows cosh and rejects the iteration. The closed-loop deck stopped anywhere from 66 ns to 1.906 µs ("out of range for cosh", then "timestep too small ... trouble with node b0"), and operating points failed in some bands. The varactor is now two slices of inversion-mode NMOS with the gate on the tank side and source, drain on vctrl: thin-oxide ``nfet_01v8`` directly on the tank, and native thick-oxide ``nfet_03v3_nvt`` coupled through MIM capacitors and biased at 7/11 of vdd. Their BSIM4 models have no such expression. The two slices are staggered by threshold and bias so that their gain peaks (about 0.45 V and 1.45 V) add up to a flat gain. The vco bench (schematic, ``signoff sim`` at tt, ss and ff) gives 101.6, 102.9 and 100.4 MHz/V at mid-level. The load on vctrl rose from 1.44 pF to 2.16 pF at tt, which put fp2 at 2.53 MHz with the filter of that time (filter bench at tt, schematic). The loop deck also runs about three times faster, because the kit varactor's behavioural charge source cost more than the transistors.
 
 Divider
 -------
@@ -63,7 +63,7 @@ With the modulator acting, the divider's first edge after the operating point co
 
 The feedback flip-flop of the phase detector evaluated at once when the loop deck started with fdiv high at the operating point, because the initial condition made it idle but left it armed. DN then ran from time zero, and the control voltage fell by 0.6 V in 0.1 µs before the loop slipped a cycle. The loop deck now starts that flip-flop disarmed as well, so it waits for the divider's next rising edge.
 
-With the MOS varactor the closed loop settled far too slowly at tt. From a 1 ns preset the residual fell to 0.67 ns within 0.3 µs and then crept down by about 0.2 ns a microsecond, still 0.41 ns at 2.3 µs (loop bench, schematic). The control node sits 105 mV below icp in the closed loop, so about 7 µA flows through R3 (15 kΩ) into the varactors while the tank runs. A pump and phase-detector bench with fdiv-wide pulses gave a linear 227 fC/ns about zero, so the detector was not the cause. A phase-domain model with a 7 µA sink on vctrl reproduced the transistor trajectory. The preset puts C1 at the control voltage, so C1 had to climb by about 100 mV on the few µA that the residual's excess over its static offset gives. R3 was cut to 5.1 kΩ, which puts fp3 back above 12·fc with the varactor's 2.2 pF counted in C3 and divides the drop across R3 by three. C2 was cut to 2.1 pF, because the varactors now sit almost in parallel with it, which gives fp2 = 4.46 MHz at tt (filter bench). The source of the sink current is not settled. An isolated varactor driven by a 0.9 V sine at 2.36 GHz passes 0.3 to 1.5 µA from gate to source and drain depending on the time step, so part of it is numerical.
+With the MOS varactor the closed loop settled far too slowly at tt. From a 1 ns preset the residual fell to 0.67 ns within 0.3 µs and then crept down by about 0.2 ns a microsecond, still 0.41 ns at 2.3 µs (loop bench, schematic). The control node sits 105 mV below icp in the closed loop, so about 7 µA flows through R3 (15 kΩ) into the varactors while the tank runs. A pump and phase-detector deck run by hand with fdiv-wide pulses (schematic, tt) gave a linear 227 fC/ns about zero, so the detector was not the cause. A phase-domain model with a 7 µA sink on vctrl reproduced the transistor trajectory. The preset puts C1 at the control voltage, so C1 had to climb by about 100 mV on the few µA that the residual's excess over its static offset gives. R3 was cut to 5.1 kΩ, which puts fp3 back above 12·fc with the varactor's 2.2 pF counted in C3 and divides the drop across R3 by three. C2 was cut to 2.1 pF, because the varactors now sit almost in parallel with it, which gives fp2 = 4.46 MHz at tt (filter bench, schematic). The source of the sink current is not settled. An isolated varactor in a deck run by hand (schematic, tt), driven by a 0.9 V sine at 2.36 GHz passes 0.3 to 1.5 µA from gate to source and drain depending on the time step, so part of it is numerical.
 
 Runs of the whole loop
 ----------------------
