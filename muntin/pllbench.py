@@ -1,0 +1,126 @@
+"""The whole transistor loop under signoff: calibration counts, lock voltage and closed-loop decks."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from muntin import calibration as cal
+from muntin import loopdeck, ngspice, tank
+from muntin.loopdeck import Deck
+
+ROOT = Path(__file__).resolve().parents[1]
+
+COUNT_RUN = 16e-9
+COUNT_SETTLE = 8e-9
+MIN_SWING = 0.4
+LOOP_SAVES = [
+    "v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)", "v(xpll.vdum)",
+    "i(vvdda)", "i(vvddd)", "v(xpll.tankp)", "v(xpll.tankn)",
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    """Header, netlist, run folder and supply that signoff hands a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run through signoff") from missing
+
+
+class PllBench:
+    def __init__(self, header, netlist, folder, vdd, channel, report):
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.channel = channel
+        self.report = report
+        self.frequencies = {}
+        self.nodeset = None
+
+    def deck(self, name, levels, body, tran=None, saves=()):
+        return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran,
+                    saves=list(saves), nodeset=self.nodeset)
+
+    def solve(self, deck):
+        return loopdeck.solve(deck, self.folder, ngspice.run, self.report)
+
+    def reference_point(self, band):
+        """Operating point of the calibration state, kept as a nodeset for later decks."""
+        levels = loopdeck.controls(band, level=cal.MID_LEVEL)
+        self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
+        written = (self.folder / "operating_point.ic").read_text().splitlines()
+        # block nodes only; KLU takes no nodeset on a node inside a kit device's model
+        keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
+                if line.startswith(".ic v(xpll.") and "xvco_core.x" not in line]
+        if len(keep) < 100:
+            raise BenchError("the reference operating point gave too few nodes")
+        self.nodeset = self.folder / "nodeset.inc"
+        self.nodeset.write_text("\n".join(keep) + "\n")
+
+    def frequency(self, band, level):
+        """Oscillator frequency with the ladder forcing a level and the pump off."""
+        if (band, level) not in self.frequencies:
+            body = loopdeck.held_divider() + [loopdeck.KICK]
+            deck = self.deck(f"count_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
+                             body, COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
+            vectors = self.solve(deck).vectors
+            self.frequencies[band, level] = tank.frequency(
+                vectors["time"], vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"],
+                COUNT_SETTLE, MIN_SWING)
+        return self.frequencies[band, level]
+
+    def count(self, band, level, cycles):
+        return cal.count_of(self.frequency(band, level), cycles)
+
+    def calibrate(self):
+        self.reference_point(2**cal.BANK_BITS // 2)
+        return cal.calibrate(self.count, self.channel)
+
+    def level_voltages(self):
+        return np.array([self.vdd * (2 + level) / 8 for level in range(cal.LEVELS)])
+
+    def lock_voltage(self, band):
+        """Control voltage for the channel, from a line through the five level frequencies."""
+        levels = self.level_voltages()
+        frequencies = np.array([self.frequency(band, level) for level in range(cal.LEVELS)])
+        slope, offset = np.polyfit(levels, frequencies, 1)
+        voltage = (self.channel * cal.REF_HZ - offset) / slope
+        if not levels[0] <= voltage <= levels[-1]:
+            raise BenchError(f"lock voltage {voltage:.3f} V lies outside the ladder's range")
+        return voltage, slope
+
+    def modulator(self):
+        integer = int(self.channel)
+        fraction = round((self.channel - integer) * 2**24)
+        folder = self.folder / "cosim"
+        subprocess.run(["sh", str(ROOT / "scripts/build_cosim.sh"), str(folder), str(integer), str(fraction)],
+                       check=True, stdout=subprocess.DEVNULL)
+        vvp = folder / "mash_cosim.vvp"
+        if not vvp.is_file():
+            raise BenchError(f"{vvp} was not built")
+        return loopdeck.modulator_lines(vvp)
+
+    def closed_loop(self, name, result, vctrl, reference, tran, saves=LOOP_SAVES):
+        levels = loopdeck.controls(result.band, code=result.code, pump=True)
+        body = loopdeck.reference_lines(reference) + self.modulator() + loopdeck.preset_lines(vctrl)
+        return self.solve(self.deck(name, levels, body, tran, saves))
+
+
+def print_calibration(result, kvco, vctrl):
+    print(f"band = {result.band}")
+    print(f"pump_code = {result.code}")
+    print(f"cal_slope = {result.slope:.2f}")
+    for band, value in sorted(result.bank_counts.items()):
+        print(f"bank_count_b{band:02d} = {value}")
+    for level, value in enumerate(result.counts):
+        print(f"level_count_{level} = {value}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
