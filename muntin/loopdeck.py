@@ -54,6 +54,7 @@ class Deck:
     saves: list = field(default_factory=list)
     hint: int = PLAIN
     nodeset: Path = None
+    temperature: float = None
 
     def text(self):
         options = ".option method=trap bypass=1 klu"
@@ -71,6 +72,10 @@ class Deck:
             f".include {ROOT}/spice/mmd.spice",
             f".include {ROOT}/spice/pll_analog.spice",
             options,
+        ]
+        if self.temperature is not None:
+            lines.append(f".temp {self.temperature}")
+        lines += [
             "",
             "* without this hint the operating point can land with the bias half on",
             start,
@@ -173,14 +178,14 @@ def preset_lines(vctrl):
     ]
 
 
-def solve(deck, folder, ngspice_run, report):
+def solve(deck, folder, ngspice_run, report, hints=HINTS):
     """Run a deck, trying the other hints only while its operating point fails.
 
     A transient that has started is never run again: the same deck would stop at the
     same step.
     """
     failures = []
-    for hint in HINTS:
+    for hint in hints:
         deck.hint = hint
         path = deck.write(folder)
         try:

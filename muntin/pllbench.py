@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 MIN_SWING = 0.4
+# the operating point of the whole deck fails at -40 C but converges from a warmer one
+WARM_TEMPERATURE = 0
 LOOP_SAVES = [
     "v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)", "v(xpll.vdum)",
     "i(vvdda)", "i(vvddd)", "v(xpll.tankp)", "v(xpll.tankn)",
@@ -44,26 +46,40 @@ class PllBench:
         self.report = report
         self.frequencies = {}
         self.nodeset = None
+        self.hints = loopdeck.HINTS
 
     def deck(self, name, levels, body, tran=None, saves=()):
         return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran,
                     saves=list(saves), nodeset=self.nodeset)
 
     def solve(self, deck):
-        return loopdeck.solve(deck, self.folder, ngspice.run, self.report)
+        return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
 
-    def reference_point(self, band):
-        """Operating point of the calibration state, kept as a nodeset for later decks."""
-        levels = loopdeck.controls(band, level=cal.MID_LEVEL)
-        self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
-        written = (self.folder / "operating_point.ic").read_text().splitlines()
+    def keep_nodes(self, name):
+        """A written operating point as the nodeset of later decks."""
+        written = (self.folder / f"{name}.ic").read_text().splitlines()
         # block nodes only; KLU takes no nodeset on a node inside a kit device's model
         keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
                 if line.startswith(".ic v(xpll.") and "xvco_core.x" not in line]
         if len(keep) < 100:
-            raise BenchError("the reference operating point gave too few nodes")
+            raise BenchError(f"the operating point {name} gave too few nodes")
         self.nodeset = self.folder / "nodeset.inc"
         self.nodeset.write_text("\n".join(keep) + "\n")
+
+    def reference_point(self, band):
+        """Operating point of the calibration state, kept as a nodeset for later decks."""
+        levels = loopdeck.controls(band, level=cal.MID_LEVEL)
+        try:
+            self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
+        except ngspice.OperatingPointError:
+            self.report(f"operating point failed, starting it from {WARM_TEMPERATURE} C")
+            warm = self.deck("operating_point_warm", levels, loopdeck.held_divider())
+            warm.temperature = WARM_TEMPERATURE
+            self.solve(warm)
+            self.keep_nodes("operating_point_warm")
+            self.hints = (loopdeck.NODESET,) + tuple(h for h in loopdeck.HINTS if h != loopdeck.NODESET)
+            self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
+        self.keep_nodes("operating_point")
 
     def frequency(self, band, level):
         """Oscillator frequency with the ladder forcing a level and the pump off."""

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -128,3 +130,23 @@ def test_reference_pwl_refuses_edges_too_close():
         loopdeck.reference_pwl(np.array([2e-9, 2.05e-9]), 1.8)
     with pytest.raises(ValueError):
         loopdeck.reference_pwl(np.array([0.01e-9, 5e-9]), 1.8)
+
+
+def test_temperature_override_follows_the_header():
+    text = deck(temperature=0).text()
+    lines = text.splitlines()
+    assert lines.index(".temp 0") > lines.index(".include h.spice")
+    assert ".temp" not in deck().text()
+
+
+def test_solve_keeps_the_given_order_of_hints(tmp_path):
+    tried = []
+
+    def fake_run(path, raw):
+        tried.append(Path(path).read_text())
+        return "done"
+
+    first = deck(nodeset=tmp_path / "n.inc")
+    assert loopdeck.solve(first, tmp_path, fake_run, lambda message: None,
+                          hints=(loopdeck.NODESET, loopdeck.PLAIN)) == "done"
+    assert len(tried) == 1 and f".include {tmp_path / 'n.inc'}" in tried[0]

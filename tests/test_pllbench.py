@@ -30,3 +30,31 @@ def test_lock_voltage_outside_the_ladder_fails():
         loop.frequencies[6, level] = 2.36e9 + 100e6 * (volts - 0.9)
     with pytest.raises(pllbench.BenchError):
         loop.lock_voltage(6)
+
+
+def test_a_cold_operating_point_is_started_from_a_warm_one(tmp_path, monkeypatch):
+    def fake_run(path, raw):
+        text = path.read_text()
+        cold = ".temp" not in text and "nodeset.inc" not in text
+        if cold:
+            raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
+        nodes = "\n".join(f".ic v(xpll.n{index}) = 0.5" for index in range(120))
+        path.with_suffix(".ic").write_text(nodes + "\n")
+        return pllbench.ngspice.Run({}, 0.0)
+
+    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
+    loop.reference_point(8)
+    assert (tmp_path / "operating_point_warm.sp").read_text().count(".temp 0") == 1
+    assert loop.hints[0] == pllbench.loopdeck.NODESET
+    assert "nodeset.inc" in (tmp_path / "operating_point.sp").read_text()
+
+
+def test_a_failed_warm_operating_point_fails_the_bench(tmp_path, monkeypatch):
+    def fake_run(path, raw):
+        raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
+
+    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
+    with pytest.raises(pllbench.ngspice.OperatingPointError):
+        loop.reference_point(8)
