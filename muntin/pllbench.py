@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 MIN_SWING = 0.4
+PORT_NODES = ("vctrl", "outp", "outn", "fdiv")
 # the operating point of the whole deck fails at -40 C but converges from a warmer one
 WARM_TEMPERATURE = 0
 LOOP_SAVES = [
@@ -58,9 +59,12 @@ class PllBench:
     def keep_nodes(self, name):
         """A written operating point as the nodeset of later decks."""
         written = (self.folder / f"{name}.ic").read_text().splitlines()
-        # block nodes only; KLU takes no nodeset on a node inside a kit device's model
+        # block nodes and the undriven ports only; KLU takes no nodeset on a node
+        # inside a kit device's model
+        ports = tuple(f".ic v({node})" for node in PORT_NODES)
         keep = [line.replace(".ic ", ".nodeset ", 1) for line in written
-                if line.startswith(".ic v(xpll.") and "xvco_core.x" not in line]
+                if (line.startswith(".ic v(xpll.") and "xvco_core.x" not in line)
+                or line.startswith(ports)]
         if len(keep) < 100:
             raise BenchError(f"the operating point {name} gave too few nodes")
         self.nodeset = self.folder / "nodeset.inc"
