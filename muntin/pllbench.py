@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +55,18 @@ class PllBench:
                     saves=list(saves), nodeset=self.nodeset)
 
     def solve(self, deck):
+        """Run a deck; an operating point that fails every hint is started from a warm one."""
+        try:
+            return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
+        except ngspice.OperatingPointError:
+            if deck.temperature is not None:
+                raise
+        self.report(f"{deck.name}: operating point failed, starting it from {WARM_TEMPERATURE} C")
+        warm = replace(deck, name=f"{deck.name}_warm", tran=None, temperature=WARM_TEMPERATURE)
+        loopdeck.solve(warm, self.folder, ngspice.run, self.report)
+        self.keep_nodes(warm.name)
+        self.hints = (loopdeck.NODESET,) + tuple(h for h in loopdeck.HINTS if h != loopdeck.NODESET)
+        deck.nodeset = self.nodeset
         return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
 
     def keep_nodes(self, name):
@@ -73,16 +86,7 @@ class PllBench:
     def reference_point(self, band):
         """Operating point of the calibration state, kept as a nodeset for later decks."""
         levels = loopdeck.controls(band, level=cal.MID_LEVEL)
-        try:
-            self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
-        except ngspice.OperatingPointError:
-            self.report(f"operating point failed, starting it from {WARM_TEMPERATURE} C")
-            warm = self.deck("operating_point_warm", levels, loopdeck.held_divider())
-            warm.temperature = WARM_TEMPERATURE
-            self.solve(warm)
-            self.keep_nodes("operating_point_warm")
-            self.hints = (loopdeck.NODESET,) + tuple(h for h in loopdeck.HINTS if h != loopdeck.NODESET)
-            self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
+        self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
         self.keep_nodes("operating_point")
 
     def frequency(self, band, level):
