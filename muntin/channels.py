@@ -256,3 +256,19 @@ def centred_gain(table, currents, filter_, vdd, channels=CHANNELS, target_hz=TAR
         needed.append(icp / unit * result.slope / channel)
     low, high = min(needed), max(needed)
     return 2 / (1 / low + 1 / high)
+
+
+def report_lines(points, target_hz=TARGET_HZ):
+    """Figures of a channel sweep, one `name = number` line each."""
+    judged = worst(points, target_hz)
+    lines = [f"bw_mhz = {judged.bw_worst.fc / 1e6:.3f}",
+             f"bw_channel = {judged.bw_worst.channel:.1f}",
+             f"bw_min_mhz = {judged.bw_min.fc / 1e6:.3f}",
+             f"bw_min_channel = {judged.bw_min.channel:.1f}",
+             f"bw_max_mhz = {judged.bw_max.fc / 1e6:.3f}",
+             f"bw_max_channel = {judged.bw_max.channel:.1f}",
+             f"pm_deg = {judged.pm_min.pm:.2f}",
+             f"pm_channel = {judged.pm_min.channel:.1f}"]
+    for point in points:
+        lines.append(f"pump_code_{point.channel * 10:.0f} = {point.code}")
+    return lines

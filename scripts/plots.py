@@ -1,6 +1,7 @@
-"""Datasheet plots from the vco and loop runs; writes PNG files to doc/plots."""
+"""Datasheet plots from the vco, loop and model runs; writes PNG files to doc/plots."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -69,20 +70,57 @@ def lock_transient(folder, out, run):
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 
 
+def read_noise(path):
+    """Offsets and L(f) by source from the model bench's noise table."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or rows[0][0] != "offset_hz" or rows[0][-1] != "total" or len(rows[0]) < 3:
+        raise SystemExit(f"{path}: expected offset_hz, a column per source and total")
+    try:
+        table = np.array([[float(cell) for cell in row] for row in rows[1:]])
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}") from error
+    if table.shape[1] != len(rows[0]) or not np.all(np.isfinite(table)):
+        raise SystemExit(f"{path}: a row is short or holds a value that is not finite")
+    return table[:, 0], {name: table[:, index] for index, name in enumerate(rows[0][1:], 1)}
+
+
+def phase_noise(path, out, run):
+    offsets, levels = read_noise(path)
+    figure, axis = plt.subplots(figsize=(7, 4.2))
+    for name, values in levels.items():
+        if name == "total":
+            axis.semilogx(offsets, values, color="black", lw=1.6, label="total")
+        else:
+            axis.semilogx(offsets, values, lw=0.9, label=name)
+    axis.axvspan(10e3, 40e6, color="0.93", zorder=0)
+    axis.set_ylim(max(np.min(levels["total"]) - 40, -200), np.max(levels["total"]) + 10)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"output phase noise by source, model, {run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", help="folder of a vco run at tt, ss and ff")
     parser.add_argument("--loop", help="folder of a loop run at tt")
+    parser.add_argument("--noise", help="phase noise table of a model run (offset_hz, sources, total)")
     parser.add_argument("--run", default="signoff sim signoff/pll.toml")
     args = parser.parse_args()
-    if not (args.vco or args.loop):
-        parser.error("give --vco, --loop or both")
+    if not (args.vco or args.loop or args.noise):
+        parser.error("give --vco, --loop, --noise or more than one")
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     if args.vco:
         tuning_curves(args.vco, out / "tuning_curves.png", f"{args.run} vco")
     if args.loop:
         lock_transient(args.loop, out / "lock_transient.png", f"{args.run} loop")
+    if args.noise:
+        phase_noise(args.noise, out / "phase_noise.png", f"{args.run} model")
 
 
 if __name__ == "__main__":

@@ -166,3 +166,11 @@ def test_centred_gain_centres_the_crossover():
         results.append(loopmodel.crossover(loop))
     low, high = min(results), max(results)
     assert 1e6 / low - 1 == pytest.approx(1 - 1e6 / high, abs=0.01)
+
+
+def test_report_names_the_worst_channels():
+    points = [point(23.1, 0.93e6, 66.0), point(23.5, 1.05e6, 61.5)]
+    lines = channels.report_lines(points)
+    assert "bw_mhz = 0.930" in lines and "bw_channel = 23.1" in lines
+    assert "pm_deg = 61.50" in lines and "pm_channel = 23.5" in lines
+    assert "pump_code_235 = 10" in lines
