@@ -279,8 +279,8 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     divider at loop.n). charge maps the phase error in seconds to the
     pump's net charge in coulombs per cycle; the default is the linear pump
     icp * (error - offset). The pulse starts at the earlier edge and lasts
-    |charge| / icp. The divider delay only shifts the static offset here, so
-    it is counted in the frequency-domain gain alone.
+    |charge| / icp. The PFD's sampling is in the cycle-by-cycle run itself,
+    and the divider delay is the lag of fdiv behind the oscillator's count.
     """
     cycles = int(cycles)
     if cycles < 2:
@@ -302,23 +302,28 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
             return loop.icp * (error - offset)
 
     step = _Propagator(loop)
+    half = period / 2
+    delay = loop.divider_delay
+    if delay >= half:
+        raise ModelError(f"a divider delay of {delay * 1e9:.2f} ns is not less than half a period")
     state = np.zeros(step.size + 1)
     state[:step.size] = vctrl
-    half = period / 2
-    # the run starts half a period before the first reference edge, with the preset lag at that edge
-    state[-1] = phase / period - step(state, half)[-1]
+    # the run starts half a period before the first reference edge, with the preset error at that edge
+    state[-1] = (phase - delay) / period - step(state, half - delay)[-1]
 
     result = {name: np.empty(cycles) for name in ("residual", "error", "charge", "vctrl", "displacement")}
     for k in range(cycles):
         quantisation = t_osc * accumulated[k]
         at_edge = step(state, half)
-        error = at_edge[-1] * period + quantisation
-        if error <= 0:
-            for _ in range(FIXED_POINT_STEPS):
-                error = step(state, half + min(error, 0.0))[-1] * period + quantisation
-        else:
-            for _ in range(FIXED_POINT_STEPS):
-                error = step(at_edge, max(error, 0.0), loop.icp)[-1] * period + quantisation
+        error = delay + step(state, half - delay)[-1] * period + quantisation
+
+        # fdiv follows the oscillator's count by the divider delay, and an UP pulse may run meanwhile
+        for _ in range(FIXED_POINT_STEPS):
+            lag = error - delay
+            if half + lag <= 0 or abs(error) >= half:
+                raise ModelError(f"cycle {k}: phase error {error * 1e9:.2f} ns, the loop slipped")
+            counted = step(state, half + lag) if lag <= 0 else step(at_edge, lag, loop.icp)
+            error = delay + counted[-1] * period + quantisation
         if abs(error) >= half:
             raise ModelError(f"cycle {k}: phase error {error * 1e9:.2f} ns, the loop slipped")
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from muntin import lock, loopmodel
 from muntin.loopmodel import Loop, ModelError
@@ -117,6 +118,23 @@ def test_preset_voltage_follows_the_second_order_formula():
     assert np.max(np.abs(run.residual - expected)) < 0.01 * scale
     # a high control voltage runs the oscillator fast, so fdiv comes early
     assert run.residual[50] < 0
+
+
+def test_third_order_preset_against_the_continuous_loop():
+    loop = Loop(**{**typical().__dict__, "divider_delay": 0.0})
+    c3 = loop.c_vctrl
+    a0 = loop.c1 + loop.c2 + c3
+    a1 = loop.r1 * loop.c1 * (loop.c2 + c3) + loop.r3 * c3 * (loop.c1 + loop.c2)
+    a2 = loop.r1 * loop.r3 * loop.c1 * loop.c2 * c3
+    k = loop.icp * loop.kvco / loop.n
+    # E(s) = e0 / (s (1 + G)) with G = k Z / s, no delay
+    numerator = np.polymul([1e-9], [a2, a1, a0, 0])
+    denominator = np.polyadd([a2, a1, a0, 0, 0], [k * loop.r1 * loop.c1, k])
+    run = loopmodel.simulate(loop, 300, phase=1e-9)
+    _, expected = signal.impulse((numerator, denominator), T=run.times)
+    difference = np.sqrt(np.mean((run.residual - expected) ** 2)) / np.sqrt(np.mean(expected**2))
+    # the pulses sample the phase, which the continuous loop leaves out
+    assert difference < 0.05
 
 
 def test_static_offset_sets_the_final_mean():
