@@ -143,55 +143,52 @@ def closed_loop(loop, frequency):
 # state space of the filter and the oscillator phase
 
 def _filter_matrices(loop):
-    """A, B, C, D of the filter from the pump current to vctrl, zero capacitors reduced out.
+    """A, B, C, D of the filter, zero capacitors reduced out.
 
-    Nodes are c1top, icp and vctrl. A zero R3 merges vctrl into icp.
+    Nodes are c1top, icp and vctrl, and a zero R3 merges vctrl into icp. The
+    two inputs are the pump current into icp and a sink current drawn from
+    vctrl; the output is vctrl.
     """
     caps = [loop.c1, loop.c2, loop.c_vctrl]
     conductance = np.zeros((3, 3))
     pairs = [(0, 1, 1 / loop.r1)]
     if loop.r3 > 0:
         pairs.append((1, 2, 1 / loop.r3))
-    for a, b, g in pairs:
-        conductance[a, a] += g
-        conductance[b, b] += g
-        conductance[a, b] -= g
-        conductance[b, a] -= g
-    nodes = [0, 1, 2]
+    for first, second, g in pairs:
+        conductance[first, first] += g
+        conductance[second, second] += g
+        conductance[first, second] -= g
+        conductance[second, first] -= g
+    inject = np.array([[0.0, 0.0], [1.0, 0.0], [0.0, -1.0]])
     output = 2
     if loop.r3 == 0:
-        caps[1] += caps[2]
-        nodes, output = [0, 1], 1
+        caps = [caps[0], caps[1] + caps[2]]
         conductance = conductance[:2, :2]
-        caps = caps[:2]
-    inject = np.zeros(len(nodes))
-    inject[1] = 1.0
+        inject = np.array([[0.0, 0.0], [1.0, -1.0]])
+        output = 1
 
-    dynamic = [i for i in range(len(nodes)) if caps[i] > 0]
-    algebraic = [i for i in range(len(nodes)) if caps[i] == 0]
+    dynamic = [i for i in range(len(caps)) if caps[i] > 0]
+    algebraic = [i for i in range(len(caps)) if caps[i] == 0]
     g_dd = conductance[np.ix_(dynamic, dynamic)]
     if algebraic:
         g_aa = conductance[np.ix_(algebraic, algebraic)]
-        g_ad = conductance[np.ix_(algebraic, dynamic)]
         g_da = conductance[np.ix_(dynamic, algebraic)]
-        solve_x = -np.linalg.solve(g_aa, g_ad)
+        solve_x = -np.linalg.solve(g_aa, conductance[np.ix_(algebraic, dynamic)])
         solve_i = np.linalg.solve(g_aa, inject[algebraic])
         g_red = g_dd + g_da @ solve_x
         b_red = inject[dynamic] - g_da @ solve_i
     else:
         g_red, b_red = g_dd, inject[dynamic]
     cap = np.array([caps[i] for i in dynamic])
-    a = -g_red / cap[:, None]
-    b = b_red / cap
 
     if output in dynamic:
         c = np.zeros(len(dynamic))
         c[dynamic.index(output)] = 1.0
-        d = 0.0
+        d = np.zeros(2)
     else:
         row = algebraic.index(output)
-        c, d = solve_x[row], float(solve_i[row])
-    return a, b, c, float(d)
+        c, d = solve_x[row], solve_i[row]
+    return -g_red / cap[:, None], b_red / cap[:, None], c, d
 
 
 def _expm(matrix):
@@ -216,24 +213,28 @@ def _expm(matrix):
 class _Propagator:
     """Exact propagation of the filter nodes and the fdiv displacement over constant pump current.
 
-    The last state is the displacement of the fdiv edges in reference
-    periods, which falls as the oscillator runs fast. In seconds the row
-    would reach 1e-10 and push expm into subnormal numbers, which run a
-    hundred times slower.
+    The filter nodes are held relative to the final control voltage. The
+    last state is the displacement of the oscillator's count in reference
+    periods, which falls as the oscillator runs fast. In seconds that row
+    would reach 1e-10 and push the exponential into subnormal numbers,
+    which run a hundred times slower.
     """
 
-    def __init__(self, loop):
+    def __init__(self, loop, sink=0.0):
         a, b, c, d = _filter_matrices(loop)
         size = a.shape[0]
         k = loop.kvco / loop.f_osc / loop.ref_period
-        # the input column is scaled to the pump current, which keeps expm well conditioned
-        matrix = np.zeros((size + 2, size + 2))
+        # the pump column is scaled to icp and the sink is a constant input, which keeps the exponential well conditioned
+        matrix = np.zeros((size + 3, size + 3))
         matrix[:size, :size] = a
-        matrix[:size, size + 1] = b * loop.icp
         matrix[size, :size] = -k * c
-        matrix[size, size + 1] = -k * d * loop.icp
+        matrix[:size, size + 1] = b[:, 0] * loop.icp
+        matrix[size, size + 1] = -k * d[0] * loop.icp
+        matrix[:size, size + 2] = b[:, 1] * sink
+        matrix[size, size + 2] = -k * d[1] * sink
         self.matrix = matrix
         self.icp = loop.icp
+        self.sink = sink
         self.size = size
         self.output = (c, d)
         self.cache = {}
@@ -246,11 +247,11 @@ class _Propagator:
             step = _expm(self.matrix * duration)
             if len(self.cache) < 8:
                 self.cache[duration] = step
-        return step[:-1, :-1] @ state + step[:-1, -1] * (current / self.icp)
+        return step[:-2, :-2] @ state + step[:-2, -2] * (current / self.icp) + step[:-2, -1]
 
     def vctrl(self, state, current=0.0):
         c, d = self.output
-        return float(c @ state[:self.size] + d * current)
+        return float(c @ state[:self.size] + d[0] * current + d[1] * self.sink)
 
 
 @dataclass
@@ -270,7 +271,7 @@ class Run:
     displacement: np.ndarray
 
 
-def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offset=0.0):
+def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offset=0.0, sink=0.0):
     """Charge-pump loop from a preset, one reference cycle at a time.
 
     phase is the preset fdiv lag behind the reference in seconds and vctrl
@@ -279,13 +280,14 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     divider at loop.n). charge maps the phase error in seconds to the
     pump's net charge in coulombs per cycle; the default is the linear pump
     icp * (error - offset). The pulse starts at the earlier edge and lasts
-    |charge| / icp. The PFD's sampling is in the cycle-by-cycle run itself,
+    |charge| / icp. sink is a steady current in A drawn from vctrl, such as
+    the varactors' leakage, which the pump must replace every cycle. The PFD's sampling is in the cycle-by-cycle run itself,
     and the divider delay is the lag of fdiv behind the oscillator's count.
     """
     cycles = int(cycles)
     if cycles < 2:
         raise ModelError("a run needs at least two cycles")
-    for name, value in (("phase", phase), ("vctrl", vctrl), ("offset", offset)):
+    for name, value in (("phase", phase), ("vctrl", vctrl), ("offset", offset), ("sink", sink)):
         if not math.isfinite(value):
             raise ModelError(f"{name} preset is not finite")
     period = loop.ref_period
@@ -301,7 +303,7 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
         def charge(error):
             return loop.icp * (error - offset)
 
-    step = _Propagator(loop)
+    step = _Propagator(loop, sink)
     half = period / 2
     delay = loop.divider_delay
     if delay >= half:
@@ -369,13 +371,13 @@ def settle_time(times, residual):
     return float(times[outside[-1] + 1] if outside.size else times[0])
 
 
-def settle(loop, phase, vctrl, cycles=SETTLE_CYCLES, offset=0.0):
-    """Settling time in seconds of the model from a preset."""
-    run = simulate(loop, cycles, phase, vctrl, offset=offset)
+def settle(loop, phase, vctrl, cycles=SETTLE_CYCLES, **options):
+    """Settling time in seconds of the model from a preset; options go to simulate."""
+    run = simulate(loop, cycles, phase, vctrl, **options)
     return settle_time(run.times, run.residual)
 
 
-def model_residual(loop, times, phase, vctrl, moduli=None, offset=0.0):
+def model_residual(loop, times, phase, vctrl, **options):
     """The model's residual at the reference edges of a transistor run.
 
     times are the transistor residual's times, one reference period apart,
@@ -387,16 +389,16 @@ def model_residual(loop, times, phase, vctrl, moduli=None, offset=0.0):
     steps = np.diff(times) / loop.ref_period
     if np.any(np.abs(steps - 1) > 0.05):
         raise ModelError("the residual times are not one reference period apart")
-    return simulate(loop, times.size, phase, vctrl, moduli, offset=offset).residual
+    return simulate(loop, times.size, phase, vctrl, **options).residual
 
 
-def step_err_pct(loop, times, transistor, phase, vctrl, moduli=None):
+def step_err_pct(loop, times, transistor, phase, vctrl, **options):
     """Agreement of the model with a transistor residual, as lock.agreement gives it."""
-    model = model_residual(loop, times, phase, vctrl, moduli)
+    model = model_residual(loop, times, phase, vctrl, **options)
     return lock.agreement(times, transistor, model)
 
 
-def lock_time(package, loop, phase, vctrl, cycles=SETTLE_CYCLES, offset=0.0):
+def lock_time(package, loop, phase, vctrl, cycles=SETTLE_CYCLES, **options):
     """Lock time in seconds from enable: the sequencer's states plus the model's settling from CLOSE."""
     states = rtlparams.sequence_cycles(package) * loop.ref_period
-    return states + settle(loop, phase, vctrl, cycles, offset)
+    return states + settle(loop, phase, vctrl, cycles, **options)

@@ -142,6 +142,17 @@ def test_static_offset_sets_the_final_mean():
     assert run.residual[-50:].mean() == pytest.approx(50e-12, abs=0.5e-12)
 
 
+def test_sink_on_vctrl_is_replaced_by_the_pump():
+    loop = typical()
+    sink = 6e-6
+    run = loopmodel.simulate(loop, 1500, phase=1e-9, sink=sink)
+    # the pump must give sink * T a cycle, so fdiv lags by that charge over icp
+    assert run.residual[-50:].mean() == pytest.approx(sink * loop.ref_period / loop.icp, rel=0.01)
+    # vctrl at the edges sits still, below its mean by the sink's ripple over C3
+    assert np.ptp(run.vctrl[-50:]) < 1e-5
+    assert -5e-3 < run.vctrl[-1] < 0
+
+
 def test_residual_matches_the_lock_measure_with_the_modulator():
     loop = typical()
     cycles = 300
