@@ -78,3 +78,16 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+
+Model
+-----
+
+The first open-loop gain of the phase-domain model left out the 1/2π of the phase detector's gain, so the typical loop crossed over at 4.2 MHz with 28° of margin instead of about 0.92 MHz and 66°. The known-answer test of a second-order loop, whose crossover and margin are known in closed form, now holds the gain to its formula.
+
+The cycle-by-cycle run first cost 11 to 23 ms a reference cycle. scipy's matrix exponential calls threaded LAPACK, which took about 5 ms for a 5 by 5 matrix on the loaded machine and 15 µs with one thread. The model now computes its small exponentials by scaling, a Taylor series and squaring, at about 0.4 ms a cycle.
+
+On a straight tuning line the lock voltage from the roots of the local parabola was 0.34 mV off, because a nearly straight parabola loses precision in its near root. Newton steps from the straight-line estimate now give the exact voltage.
+
+The first spur measure took the highest bin of a Blackman-Harris spectrum with its main lobe summed. With a 10 % pump mismatch it reported −41.8 dBc at 122 kHz, which is not a multiple of the 97.7 kHz fraction, because the folded noise in the lobe outweighed the tone. The spur is now read with a flat-top window at the exact multiples of the fraction, and the median level midway between them is given as the floor.
+
+The architecture's modulator term of the jitter budget (0.77 ps at tt) matches a single sideband of the shaped quantisation noise. The model integrates the one-sided density, which a pytest case checks against a cycle-by-cycle run of the Python modulator within 10 %. With the planned filter this gives 1.04 ps, and with the landed filter and the tt figures of the schematic benches (Kvco 101.6 MHz/V, pump code 9 of 9.3 µA units) 1.21 ps (model, not a bench run).

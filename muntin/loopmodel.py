@@ -215,9 +215,8 @@ class _Propagator:
 
     The filter nodes are held relative to the final control voltage. The
     last state is the displacement of the oscillator's count in reference
-    periods, which falls as the oscillator runs fast. In seconds that row
-    would reach 1e-10 and push the exponential into subnormal numbers,
-    which run a hundred times slower.
+    periods, which falls as the oscillator runs fast. Periods rather than
+    seconds keep the matrix entries within a few decades of each other.
     """
 
     def __init__(self, loop, sink=0.0):
