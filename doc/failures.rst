@@ -88,6 +88,6 @@ The cycle-by-cycle run first cost 11 to 23 ms a reference cycle. scipy's matrix 
 
 On a straight tuning line the lock voltage from the roots of the local parabola was 0.34 mV off, because a nearly straight parabola loses precision in its near root. Newton steps from the straight-line estimate now give the exact voltage.
 
-The first spur measure took the highest bin of a Blackman-Harris spectrum with its main lobe summed. With a 10 % pump mismatch it reported −41.8 dBc at 122 kHz, which is not a multiple of the 97.7 kHz fraction, because the folded noise in the lobe outweighed the tone. The spur is now read with a flat-top window at the exact multiples of the fraction, and the median level midway between them is given as the floor.
+The first spur measure took the highest bin of a Blackman-Harris spectrum with its main lobe summed. With a 10 % pump mismatch it reported −38.1 dBc at 122 kHz, which is not a multiple of the 97.7 kHz fraction, because the folded noise in the lobe outweighed the tone. The spur is now read with a flat-top window at the exact multiples of the fraction, and the median level midway between them is given as the floor.
 
 The architecture's modulator term of the jitter budget (0.77 ps at tt) matches a single sideband of the shaped quantisation noise. The model integrates the one-sided density, which a pytest case checks against a cycle-by-cycle run of the Python modulator within 10 %. With the planned filter this gives 1.04 ps, and with the landed filter and the tt figures of the schematic benches (Kvco 101.6 MHz/V, pump code 9 of 9.3 µA units) 1.21 ps (model, not a bench run).
