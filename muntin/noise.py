@@ -16,6 +16,7 @@ import numpy as np
 from scipy.signal import welch
 
 from muntin.loopmodel import ModelError, impedance, open_loop
+from muntin.mash import mash111
 
 BOLTZMANN = 1.380649e-23
 JITTER_LOW_HZ = 10e3
@@ -144,6 +145,18 @@ def edges(loop, frequency, rms_s):
     if not math.isfinite(rms_s) or rms_s < 0:
         raise ModelError(f"edge jitter {rms_s} s is invalid")
     return np.abs(reference_transfer(loop, frequency)) ** 2 * 2 * rms_s**2 / loop.ref_hz
+
+
+def conduction_duty(channel, offset_s, reset_s, ref_hz, cycles=4096):
+    """Mean fraction of a reference period in which the pump conducts.
+
+    Each cycle it conducts for the phase error, the static offset plus the
+    modulator's quantisation phase, and both halves conduct for the reset
+    pulse.
+    """
+    moduli = mash111(channel, cycles)
+    quantisation = np.concatenate([[0.0], np.cumsum(moduli[:-1] - channel)]) / (channel * ref_hz)
+    return float(np.mean(np.abs(offset_s + quantisation) + reset_s) * ref_hz)
 
 
 # sum

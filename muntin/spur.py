@@ -90,16 +90,17 @@ def spur_offsets(channel, ref_hz, high_hz):
     return step * np.arange(1, int(high_hz / step) + 1)
 
 
-def fractional_spur(loop, charge, channel=NEAR_INTEGER_CHANNEL,
+def fractional_spur(loop, charge, channel=NEAR_INTEGER_CHANNEL, sink=0.0,
                     settle_cycles=SETTLE_CYCLES, record_cycles=RECORD_CYCLES, high_hz=SPUR_HIGH_HZ):
     """Largest fractional spur of the output phase at a channel, the pump's charge given per cycle.
 
-    loop.n is replaced by the channel. The run starts at zero phase error
-    and the first settle_cycles are dropped.
+    loop.n is replaced by the channel, and sink (A) is drawn from vctrl.
+    The run starts at zero phase error and the first settle_cycles are
+    dropped.
     """
     at_channel = replace(loop, n=channel)
     cycles = settle_cycles + record_cycles
-    run = simulate(at_channel, cycles, moduli=mash111(channel, cycles), charge=charge)
+    run = simulate(at_channel, cycles, moduli=mash111(channel, cycles), charge=charge, sink=sink)
     phase = -2 * np.pi * at_channel.f_osc * run.displacement[settle_cycles:]
     frequencies = spur_offsets(channel, loop.ref_hz, high_hz)
     levels = tone_levels(phase, loop.ref_hz, frequencies)

@@ -131,3 +131,12 @@ def test_csv_has_every_source_and_the_total(tmp_path):
     assert rows[0] == ["offset_hz", "modulator", "oscillator", "r1", "r3", "total"]
     total = 10 * math.log10(sum(10 ** (float(value) / 10) for value in rows[2][1:5]))
     assert float(rows[2][5]) == pytest.approx(total, abs=0.01)
+
+
+def test_conduction_duty():
+    # an integer channel leaves only the offset and the reset pulse
+    assert noise.conduction_duty(24.0, 0.6e-9, 0.25e-9, REF_HZ) == pytest.approx(0.085)
+    assert noise.conduction_duty(24.0, -0.6e-9, 0.25e-9, REF_HZ) == pytest.approx(0.085)
+    # the modulator's quantisation phase averages about 0.19 ns in magnitude at 23.6
+    fractional = noise.conduction_duty(CHANNEL, 0.0, 0.25e-9, REF_HZ)
+    assert 0.042 < fractional < 0.046
