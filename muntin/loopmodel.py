@@ -85,18 +85,16 @@ def _s(frequency):
 
 
 def _node_parts(loop, frequency):
-    """Admittance of the R1-C1 branch, impedance at icp and the R3-C3 divider to vctrl."""
+    """Impedance at icp and the R3-C3 divider from icp to vctrl."""
     s = _s(frequency)
     y1 = s * loop.c1 / (1 + s * loop.r1 * loop.c1)
     y3 = s * loop.c_vctrl / (1 + s * loop.r3 * loop.c_vctrl)
-    z_icp = 1 / (y1 + s * loop.c2 + y3)
-    divider = 1 / (1 + s * loop.r3 * loop.c_vctrl)
-    return y1, z_icp, divider
+    return 1 / (y1 + s * loop.c2 + y3), 1 / (1 + s * loop.r3 * loop.c_vctrl)
 
 
 def impedance(loop, frequency):
     """Transimpedance from the pump current to vctrl, in ohms."""
-    _, z_icp, divider = _node_parts(loop, frequency)
+    z_icp, divider = _node_parts(loop, frequency)
     return z_icp * divider
 
 
@@ -109,7 +107,7 @@ def open_loop(loop, frequency):
 
 def open_loop_phase(loop, frequency):
     """Phase of G in degrees, unwrapped by parts, so that it can pass -180."""
-    _, z_icp, divider = _node_parts(loop, frequency)
+    z_icp, divider = _node_parts(loop, frequency)
     frequency = np.asarray(frequency, dtype=float)
     return np.degrees(np.angle(z_icp) + np.angle(divider)) - 90 - 360 * frequency * loop.loop_delay
 
@@ -132,12 +130,6 @@ def phase_margin(loop, fc=None):
     """Phase margin in degrees at the crossover."""
     fc = crossover(loop) if fc is None else fc
     return float(180 + open_loop_phase(loop, fc))
-
-
-def closed_loop(loop, frequency):
-    """Reference-to-output transfer G/(1+G) and the error transfer 1/(1+G)."""
-    gain = open_loop(loop, frequency)
-    return gain / (1 + gain), 1 / (1 + gain)
 
 
 # state space of the filter and the oscillator phase
@@ -223,7 +215,7 @@ class _Propagator:
         a, b, c, d = _filter_matrices(loop)
         size = a.shape[0]
         k = loop.kvco / loop.f_osc / loop.ref_period
-        # the pump column is scaled to icp and the sink is a constant input, which keeps the exponential well conditioned
+        # pump column in units of icp, sink as a constant input
         matrix = np.zeros((size + 3, size + 3))
         matrix[:size, :size] = a
         matrix[size, :size] = -k * c
@@ -280,8 +272,9 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     pump's net charge in coulombs per cycle; the default is the linear pump
     icp * (error - offset). The pulse starts at the earlier edge and lasts
     |charge| / icp. sink is a steady current in A drawn from vctrl, such as
-    the varactors' leakage, which the pump must replace every cycle. The PFD's sampling is in the cycle-by-cycle run itself,
-    and the divider delay is the lag of fdiv behind the oscillator's count.
+    the varactors' leakage, which the pump must replace every cycle. The
+    PFD's sampling is in the run itself, and the divider delay is the lag
+    of fdiv behind the oscillator's count.
     """
     cycles = int(cycles)
     if cycles < 2:

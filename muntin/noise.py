@@ -1,10 +1,9 @@
 """Output phase noise of the loop by source, and its integrated jitter.
 
-Every spectrum here is one-sided, S_phi in rad^2/Hz at the oscillator, so
-that the phase variance is its integral over positive offsets alone and
-L(f) = S_phi / 2. The modulator and every other sampled source are white or
-shaped sequences at the reference rate, whose two sidebands fold onto each
-positive offset; a one-sided density of a sequence of variance v is 2 v / fref.
+Every spectrum here is one-sided, S_phi in rad^2/Hz at the oscillator, whose
+integral over positive offsets is the phase variance, and L(f) = S_phi / 2.
+A sequence of variance v at the reference rate has a one-sided density of
+2 v / fref, because both sidebands of each offset fold onto it.
 """
 
 import csv
