@@ -91,3 +91,5 @@ On a straight tuning line the lock voltage from the roots of the local parabola 
 The first spur measure took the highest bin of a Blackman-Harris spectrum with its main lobe summed. With a 10 % pump mismatch it reported −38.1 dBc at 122 kHz, which is not a multiple of the 97.7 kHz fraction, because the folded noise in the lobe outweighed the tone. The spur is now read with a flat-top window at the exact multiples of the fraction, and the median level midway between them is given as the floor.
 
 The architecture's modulator term of the jitter budget (0.77 ps at tt) matches a single sideband of the shaped quantisation noise. The model integrates the one-sided density, which a pytest case checks against a cycle-by-cycle run of the Python modulator within 10 %. With the planned filter this gives 1.04 ps, and with the landed filter and the tt figures of the schematic benches (Kvco 101.6 MHz/V, pump code 9 of 9.3 µA units) 1.21 ps (model, not a bench run).
+
+The folded noise taken straight from 200 cycles of charge error read about half the level that 16k cycles give below 1 MHz, in cycle-by-cycle runs of the model at 23.6 with a 10 % slope mismatch, and it moved by a factor of three from one 200-cycle stretch to the next. The model now fits the charge error to the phase error of its own cycle and the cycle before, and runs the fit over a long stretch of the modulator's pattern. The pattern itself wanders, so 16k-cycle stretches at 23.6 still differ by up to a third.

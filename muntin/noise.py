@@ -88,6 +88,46 @@ def charge_spectrum(charges, ref_hz, frequency):
     return np.where(frequency < bins[0], floor, np.interp(frequency, bins, current))
 
 
+def extend_charges(errors, charges, channel, offset_s, ref_hz, cycles=16384, start=0, seed=1):
+    """A long charge error sequence from a short measured one, for the folded noise at low offsets.
+
+    A few hundred measured cycles resolve the spectrum no lower than a few
+    hundred kHz and read the level there about half too low. The charge
+    error is fitted by least squares to the phase error of its own cycle
+    and of the cycle before (e, |e|, e^2 of each), which holds the pump's
+    slope mismatch and the dummy node's memory. The fit is then run on the
+    modulator's own phase sequence from its reset state (cycles from
+    start on), and what it leaves unexplained is added back, drawn from its
+    own residuals with a fixed seed. Note that the modulator's pattern at a
+    channel wanders, so stretches of 16k cycles differ by up to a third in
+    their folded noise.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or errors.size < MIN_CHARGE_SAMPLES:
+        raise ModelError(f"the fit needs equal error and charge sequences of at least {MIN_CHARGE_SAMPLES} cycles")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ModelError("the error or charge sequence holds values that are not finite")
+    scale = np.max(np.abs(errors))
+    if scale == 0:
+        raise ModelError("the phase errors never move, so nothing can be fitted")
+
+    def features(phase):
+        now, before = phase[1:] / scale, phase[:-1] / scale
+        return np.column_stack([np.ones_like(now), now, np.abs(now), now**2,
+                                before, np.abs(before), before**2])
+
+    design = features(errors)
+    weights, *_ = np.linalg.lstsq(design, charges[1:], rcond=None)
+    leftover = charges[1:] - design @ weights
+
+    moduli = mash111(channel, start + cycles + 1)
+    phase = offset_s + np.concatenate([[0.0], np.cumsum(moduli[:-1] - channel)]) / (channel * ref_hz)
+    phase = phase[start:]
+    rng = np.random.default_rng(seed)
+    return features(phase) @ weights + rng.choice(leftover, size=cycles)
+
+
 def folded(loop, frequency, charges):
     """Modulator noise folded by the pump's nonlinearity, from its measured charge errors."""
     frequency = _frequency(frequency)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.signal import welch
 
-from muntin import loopmodel, noise
+from muntin import loopmodel, noise, spur
 from muntin.loopmodel import Loop, ModelError
 from muntin.mash import mash111
 
@@ -42,6 +42,45 @@ def test_modulator_jitter_against_the_cycle_by_cycle_loop():
     model = noise.jitter_of(loop, grid, noise.modulator(loop, grid))
     # a single sideband would read 29 % low
     assert model == pytest.approx(measured, rel=0.1)
+
+
+def mismatched_run(late_slope, cycles):
+    loop = typical()
+    errors = np.linspace(-2e-9, 2e-9, 81)
+    table = spur.ChargeTable(errors, np.where(errors > 0, late_slope, 1.0) * loop.icp * errors)
+    moduli = mash111(CHANNEL, cycles)
+    return loop, loopmodel.simulate(loop, cycles, moduli=moduli), \
+        loopmodel.simulate(loop, cycles, moduli=moduli, charge=table)
+
+
+def test_folded_noise_against_the_cycle_by_cycle_loop():
+    drop, record = 300, 4096
+    loop, linear, mismatched = mismatched_run(1.1, drop + record)
+    extra = 2 * np.pi * loop.f_osc * (mismatched.displacement - linear.displacement)[drop:]
+    bins, density = welch(extra, fs=REF_HZ, nperseg=512)
+    keep = (bins >= 400e3) & (bins <= 40e6)
+    measured = math.sqrt(np.trapezoid(density[keep], bins[keep])) / (2 * np.pi * loop.f_osc)
+    charges = (mismatched.charge - loop.icp * mismatched.error)[drop:]
+    grid = np.geomspace(400e3, 40e6, 2000)
+    model = noise.jitter_of(loop, grid, noise.folded(loop, grid, charges))
+    assert model == pytest.approx(measured, rel=0.25)
+
+
+def test_extended_charges_follow_a_known_pump():
+    loop, _, mismatched = mismatched_run(1.1, 260)
+    errors = mismatched.error[60:]
+    charges = (mismatched.charge - loop.icp * mismatched.error)[60:]
+    extended = noise.extend_charges(errors, charges, CHANNEL, 0.0, REF_HZ, cycles=1000)
+    moduli = mash111(CHANNEL, 1001)
+    phase = np.concatenate([[0.0], np.cumsum(moduli[:-1] - CHANNEL)]) * T_OSC
+    assert np.allclose(extended, 0.1 * loop.icp * np.maximum(phase[1:], 0), atol=1e-19)
+
+
+def test_extension_of_garbled_charges_raises():
+    with pytest.raises(ModelError):
+        noise.extend_charges(np.zeros(100), np.zeros(100), CHANNEL, 0.0, REF_HZ)
+    with pytest.raises(ModelError):
+        noise.extend_charges(np.ones(100) * 1e-10, np.ones(99), CHANNEL, 0.0, REF_HZ)
 
 
 def test_charge_spectrum_of_white_charge():
