@@ -12,7 +12,8 @@ REF_HZ = 100e6
 DIVIDER_DELAY = 1e-9
 SEARCH_LOW_HZ = 1e3
 SEARCH_POINTS = 400
-FIXED_POINT_STEPS = 2
+FIXED_POINT_STEPS = 3
+FIXED_POINT_TOLERANCE = 1e-16
 SETTLE_CYCLES = 800
 
 
@@ -317,7 +318,9 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
             if half + lag <= 0 or abs(error) >= half:
                 raise ModelError(f"cycle {k}: phase error {error * 1e9:.2f} ns, the loop slipped")
             counted = step(state, half + lag) if lag <= 0 else step(at_edge, lag, loop.icp)
-            error = delay + counted[-1] * period + quantisation
+            previous, error = error, delay + counted[-1] * period + quantisation
+            if abs(error - previous) < FIXED_POINT_TOLERANCE:
+                break
         if abs(error) >= half:
             raise ModelError(f"cycle {k}: phase error {error * 1e9:.2f} ns, the loop slipped")
 
