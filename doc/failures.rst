@@ -78,6 +78,8 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+9. ff, calibration state. Dynamic gmin stepping failed at −40 °C with every hint, and the true gmin stepping that followed reported success on a state with the bias's enable inverter at 0.79 V and the control node 0.13 V below the forced level, so it was rightly refused. The same deck converged at 0 °C and 27 °C, and at −40 °C from a nodeset of its own 0 °C solution with the control node and the outputs included (a nodeset of the block nodes alone failed). The bench now starts each deck whose operating point fails every hint from its own solution at 0 °C. With that the calibration ran at ff (band 9, pump code 6, 111.1 MHz/V).
+10. ff, closed-loop deck. Its operating point failed at −40 °C even from its own 0 °C solution. Stepping the temperature down from 27 °C, each step from the last solution, converged at 0, −20 and −30 °C and failed at −35 and −40 °C. Leaving out the preset initial conditions, the modulator, the pump enable, the ladder's release, the pump code or a band bit, and looser tolerances, a larger gmin, a shunt resistance and the sparse solver each still failed, so the cause is not yet found and lock_corners stays pending at ff.
 
 Model
 -----
