@@ -43,9 +43,10 @@ review-runs:
 	signoff sim $(CONFIG) pump_dc
 	signoff sim $(CONFIG) pfd
 
-# after make sim-vco at every corner and make sim-loop
+# after make sim-vco at every corner, make sim-loop and make sim-model
 plots:
-	$(PYTHON) scripts/plots.py --vco build/signoff/pll.sim.vco/spec/vco --loop build/signoff/pll.sim.loop/spec/loop/tt
+	$(PYTHON) scripts/plots.py --vco build/signoff/pll.sim.vco/spec/vco --loop build/signoff/pll.sim.loop/spec/loop/tt \
+	  --noise build/signoff/pll.sim.model/spec/model/tt/phase_noise.csv
 
 # one bench at one corner while designing, for example make sim-vco CORNER=ss
 sim-%:

@@ -56,7 +56,10 @@ def lock_transient(folder, out, run):
     reference = lock.rising_edges(time, vectors["v(ref)"], 0.9)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    top.plot(residual[:, 0] * 1e6, residual[:, 1] * 1e12, ".", ms=2)
+    top.plot(residual[:, 0] * 1e6, residual[:, 1] * 1e12, ".", ms=2, label="transistors")
+    if residual.shape[1] > 2:
+        top.plot(residual[:, 0] * 1e6, residual[:, 2] * 1e12, lw=0.8, label="model")
+        top.legend(fontsize=8)
     top.set_ylabel("residual phase error (ps)")
 
     # mean of each reference cycle, since the tank couples a large ripple into vctrl
@@ -65,7 +68,7 @@ def lock_transient(folder, out, run):
     bottom.plot(reference[:-1] * 1e6, means, lw=0.8)
     bottom.set_ylabel("vctrl, cycle mean (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"lock transient at channel 23.6, schematic, {run}", fontsize=9)
+    figure.suptitle(f"lock transient at channel 23.6, schematic and model, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 

@@ -1,0 +1,294 @@
+"""Phase-domain model fed by block runs at the corner, and the whole transistor loop against it.
+
+python3 benches/pll.py model   block runs, calibration at every channel, loop, noise, lock time, spur
+python3 benches/pll.py loop    calibration on transistor counts, the whole transistor loop, the model
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from muntin import blockdeck, channels, charge, lock, loopdeck, loopfilter, loopmodel  # noqa: E402
+from muntin import ngspice, noise, phasenoise, pllbench, pumpcurrent, pumpnoise, spur, tank, tuning  # noqa: E402
+from muntin import calibration as cal  # noqa: E402
+from muntin.blockdeck import BlockError, Corner  # noqa: E402
+from muntin.pllbench import BenchError  # noqa: E402
+
+CHANNEL = 23.6
+PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
+REF_PERIOD = 10e-9
+PHASE_LEAD = 1e-9
+DRIVER_DELAY = 0.1e-9
+# settling to 50 ps takes about 1.4 us in the linear loop, and the lock test needs 0.5 us after it
+RUN_TIME = 2.3e-6
+ALIGN_RUN = 30e-9
+POWER_WINDOW = 0.8e-6
+DROP_WINDOW = 0.4e-6
+# mid-level in the current table, the level at which the loop locks near the band's centre
+MID_INDEX = 1
+
+
+def report(message):
+    print(message, file=sys.stderr)
+
+
+def run(corner, name, text, values=None):
+    return blockdeck.run(corner.folder, name, text, values)
+
+
+def emit(lines):
+    for line in lines:
+        print(line)
+
+
+# block runs
+
+def tuning_table(corner):
+    result, values = run(corner, "tuning", tuning.deck(corner), tuning.VALUES_FILE)
+    table = tuning.measure(corner.folder, values, corner.vdd)
+    tuning.write_csv(corner.folder / "tuning.csv", table)
+    print(f"tuning_cpu_min = {result.cpu_s / 60:.2f}")
+    for level, value in sorted(table.varactor.items()):
+        print(f"varactor_l{level}_ff = {value * 1e15:.1f}")
+    return channels.tuning_array(table.frequency)
+
+
+def pump_currents(corner, codes=range(cal.CODE_MAX + 1)):
+    codes = list(codes)
+    result, values = run(corner, "pump_current", pumpcurrent.deck(corner, codes), pumpcurrent.VALUES_FILE)
+    table = pumpcurrent.measure(values, corner.vdd, codes)
+    pumpcurrent.write_csv(corner.folder / "pump_current.csv", table, corner.vdd)
+    print(f"pump_current_cpu_min = {result.cpu_s / 60:.2f}")
+    return {code: sum(table[code, MID_INDEX]) / 2 for code in codes}
+
+
+def loop_filter(corner):
+    result, _ = run(corner, "filter", loopfilter.deck(corner))
+    elements = loopfilter.measure(corner.folder / loopfilter.AC_FILE)
+    loopfilter.write_csv(corner.folder / "filter.csv", elements)
+    zero, pole2, pole3 = elements.poles()
+    print(f"filter_cpu_min = {result.cpu_s / 60:.2f}")
+    print(f"filter_c2_pf = {elements.c2 * 1e12:.3f}")
+    print(f"filter_c3_pf = {elements.c3 * 1e12:.3f}")
+    print(f"filter_fz_khz = {zero / 1e3:.1f}")
+    print(f"filter_fp2_mhz = {pole2 / 1e6:.2f}")
+    print(f"filter_fp3_mhz = {pole3 / 1e6:.2f}")
+    # the fitted c3 holds the varactors' load
+    return channels.Filter(elements.r1, elements.c1, elements.c2, elements.r3, elements.c3)
+
+
+def pump_charge(corner, code, vlock):
+    """Static sweep for the slopes, then the modulator's own pattern for the charge error."""
+    header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
+    _, log = run(corner, "charge_dc", charge.dc_deck(header, netlist, vdd, code, vlock))
+    up, down = charge.read_dc(log.read_text(errors="replace"))
+    icp = (up + down) / 2
+
+    steps = charge.sweep_steps(fine_span=charge.FINE_SPAN)
+    reference, feedback, measured = charge.sweep_edges(steps)
+    text = charge.transient_deck("sweep", header, netlist, vdd, code, vlock, reference, feedback,
+                                 reference[-1] + REF_PERIOD)
+    sweep = ngspice_run(folder, "sweep", text)
+    errors, charges = charge.measure(sweep.vectors, vdd, measured)
+    slopes = charge.fit_slopes(errors, charges)
+    print(f"charge_sweep_cpu_min = {sweep.cpu_s / 60:.2f}")
+    print(f"slope_early_ua = {slopes.early * 1e6:.2f}")
+    print(f"slope_late_ua = {slopes.late * 1e6:.2f}")
+    print(f"slope_mismatch_pct = {slopes.mismatch_pct():.3f}")
+    print(f"slope_mean_err_pct = {slopes.mean_err_pct(icp):.3f}")
+    print(f"charge_offset_fc = {slopes.offset * 1e15:.2f}")
+
+    skip = charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES)
+    reference, feedback = charge.pattern_edges(CHANNEL, charge.PATTERN_CYCLES, slopes.zero_phase, skip)
+    text = charge.transient_deck("pattern", header, netlist, vdd, code, vlock, reference, feedback,
+                                 reference[-1] + REF_PERIOD)
+    pattern = ngspice_run(folder, "pattern", text)
+    cycles = charge.WARM_CYCLES + np.arange(charge.PATTERN_CYCLES)
+    errors, charges = charge.measure(pattern.vectors, vdd, cycles)
+    charge.write_sequence(folder / "charge_error.csv", errors, charges, icp)
+    rest = charge.charge_error(errors, charges, icp)
+    start = reference[charge.WARM_CYCLES] - REF_PERIOD / 2
+    print(f"charge_pattern_cpu_min = {pattern.cpu_s / 60:.2f}")
+    print(f"charge_error_rms_fc = {np.std(rest) * 1e15:.3f}")
+    print(f"pattern_vdum_mv = {charge.vdum_peak(pattern.vectors, start) * 1e3:.1f}")
+    return slopes, errors, charges
+
+
+def ngspice_run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return ngspice.run(path)
+
+
+def pump_noise(corner, code):
+    result, _ = run(corner, "pump_noise", pumpnoise.deck(corner, code))
+    frequency, density = pumpnoise.measure(corner.folder / pumpnoise.NOISE_FILE)
+    pumpnoise.write_csv(corner.folder / "pump_noise.csv", frequency, density)
+    print(f"pump_noise_cpu_min = {result.cpu_s / 60:.2f}")
+    return pumpnoise.at(frequency, density, max(frequency[0], pumpnoise.OFFSETS_HZ[-1]))
+
+
+def oscillator_noise(corner, band, frequency):
+    text, times = phasenoise.isf_deck(corner, band, cal.MID_LEVEL, 1 / frequency)
+    kicks, _ = run(corner, "isf", text)
+    isf = phasenoise.read_isf(corner.folder, times, corner.vdd)
+    devices, _ = run(corner, "tank_noise", phasenoise.noise_deck(corner, band, cal.MID_LEVEL,
+                                                                 isf.positive, isf.negative))
+    estimate = phasenoise.read_noise(corner.folder, isf)
+    # estimates: no periodic noise analysis, and the devices are silent in a transient
+    print(f"vco_noise_cpu_min = {(kicks.cpu_s + devices.cpu_s) / 60:.2f}")
+    print(f"vco_pn_1mhz_dbc_hz = {estimate.phase_noise_dbc:.1f}")
+    print(f"vco_flicker_corner_khz = {estimate.corner_hz / 1e3:.1f}")
+    print(f"div_buf_jitter_fs = {estimate.buffer_jitter * 1e15:.1f}")
+    return estimate
+
+
+# model bench
+
+def model_bench():
+    corner = Corner.from_environment()
+    table = tuning_table(corner)
+    currents = pump_currents(corner)
+    filter_ = loop_filter(corner)
+
+    points = channels.sweep(table, currents, filter_, corner.vdd)
+    emit(channels.report_lines(points))
+    print(f"gain_centred = {channels.centred_gain(table, currents, filter_, corner.vdd):.3f}")
+
+    # the pump's pattern and the oscillator's noise at the channel of the loop bench
+    middle = channels.channel_point(table, currents, filter_, corner.vdd, CHANNEL)
+    slopes, errors, charges = pump_charge(corner, middle.code, middle.vctrl)
+    pump_psd = pump_noise(corner, middle.code)
+    estimate = oscillator_noise(corner, middle.band, CHANNEL * cal.REF_HZ)
+
+    # noise, lock time and spur at every channel, the worst printed
+    worst_noise, worst_lock = None, None
+    for point in points:
+        loop = channels.loop_at(filter_, point.icp, point.kvco, point.channel)
+        sources = noise.Sources(
+            charges=noise.extend_charges(errors, charges, point.channel, slopes.zero_phase, cal.REF_HZ),
+            l_1mhz_dbc=estimate.phase_noise_dbc, flicker_corner_hz=estimate.corner_hz,
+            pump_psd=pump_psd, pump_duty=noise.conduction_duty(point.channel, slopes.zero_phase,
+                                                               pumpnoise.LOCK_ON_TIME, cal.REF_HZ),
+            edge_rms_s=estimate.buffer_jitter)
+        result = noise.noise_sum(loop, sources)
+        if worst_noise is None or result.total_jitter > worst_noise[1].total_jitter:
+            worst_noise = (point, result)
+        # the CLOSE state releases the ladder from mid-level
+        settle = loopmodel.lock_time(PACKAGE, loop, 0.0, corner.vdd / 2 - point.vctrl)
+        if worst_lock is None or settle > worst_lock[1]:
+            worst_lock = (point, settle)
+
+    point, result = worst_noise
+    emit(noise.report_lines(result))
+    print(f"jitter_channel = {point.channel:.1f}")
+    noise.write_csv(corner.folder / "phase_noise.csv", result)
+    print(f"lock_us = {worst_lock[1] * 1e6:.2f}")
+    print(f"lock_channel = {worst_lock[0].channel:.1f}")
+
+    near = channels.channel_point(table, currents, filter_, corner.vdd, spur.NEAR_INTEGER_CHANNEL)
+    tone = spur.fractional_spur(channels.loop_at(filter_, near.icp, near.kvco, near.channel),
+                                spur.ChargeTable(errors, charges))
+    print(f"frac_spur_dbc = {tone.dbc:.1f}")
+    print(f"frac_spur_offset_khz = {tone.offset_hz / 1e3:.1f}")
+
+
+# loop bench
+
+def loop_bench(run_time):
+    corner = Corner.from_environment()
+    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report)
+    result = bench.calibrate()
+    vctrl, kvco_fit = bench.lock_voltage(result.band)
+    pllbench.print_calibration(result, kvco_fit, vctrl)
+
+    # the model's loop from the calibration runs, one dc point and one .ac
+    levels = [bench.frequency(result.band, level) for level in range(cal.LEVELS)]
+    _, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
+    icp = pump_currents(corner, [result.code])[result.code]
+    filter_ = loop_filter(corner)
+    loop = channels.loop_at(filter_, icp, kvco, CHANNEL)
+    print(f"model_icp_ua = {icp * 1e6:.2f}")
+    print(f"model_kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"model_bw_mhz = {loopmodel.crossover(loop) / 1e6:.3f}")
+    print(f"model_pm_deg = {loopmodel.phase_margin(loop):.2f}")
+
+    # the reference leads the divider's first steady edge by the preset error
+    align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
+    edges = lock.rising_edges(align["time"], align["v(fdiv)"], corner.vdd / 2)
+    if edges.size < 2:
+        raise BenchError("the divider gave fewer than two edges in the alignment run")
+    first = lock.steady_edge(edges, REF_PERIOD)
+    lead = PHASE_LEAD + DRIVER_DELAY
+    reference = loopdeck.reference_pwl(
+        loopdeck.reference_edges(edges, first, lead, REF_PERIOD, run_time + REF_PERIOD), corner.vdd)
+
+    closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
+    vectors = closed.vectors
+    time = vectors["time"]
+    stop = time[-1]
+    print(f"cpu_min_per_us = {closed.cpu_s / 60 / (stop * 1e6):.2f}")
+    if stop < run_time * 0.999:
+        raise BenchError(f"the loop run stopped at {stop * 1e6:.3f} us")
+
+    # the start-up edges, the same as in the alignment run, are left out
+    level = corner.vdd / 2
+    feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
+    oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
+    period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
+    references = lock.rising_edges(time, vectors["v(ref)"], level)
+    judged = lock.judge(time, vectors["v(vctrl)"], references[references > first - lead - REF_PERIOD / 4],
+                        feedback[feedback > first - REF_PERIOD / 4], period, CHANNEL)
+    power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
+                              stop - POWER_WINDOW, stop)
+    vdum = lock.vdum_peak(time, vectors["v(xpll.vdum)"], vectors["v(xpll.icp)"])
+
+    # the model from the same preset, with the run's own sink and offset
+    vctrl_end = lock.window_mean(time, vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
+    drop = lock.window_mean(time, vectors["v(xpll.icp)"] - vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
+    parts = loopmodel.static_parts(loop, judged.final_mean, drop)
+    preset = (judged.residual[0], vctrl - vctrl_end)
+    model = loopmodel.model_residual(loop, judged.times, *preset, **parts)
+    error = loopmodel.step_err_pct(loop, judged.times, judged.residual, *preset, **parts)
+
+    print(f"locked = {int(judged.locked)}")
+    print(f"slipped = {int(judged.slipped)}")
+    if judged.settle is not None:
+        print(f"settle_us = {judged.settle * 1e6:.3f}")
+    print(f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}")
+    print(f"phase_offset_ps = {judged.final_mean * 1e12:.1f}")
+    print(f"step_err_pct = {error:.2f}")
+    print(f"model_sink_ua = {parts['sink'] * 1e6:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"vdum_mv = {vdum * 1e3:.1f}")
+    moduli = np.asarray(judged.moduli)
+    print(f"moduli = {judged.distinct_moduli}")
+    print(f"modulus_mean = {moduli.mean():.4f}")
+    print(f"vctrl_end_v = {vctrl_end:.4f}")
+    np.savetxt(corner.folder / "residual.txt", np.column_stack([judged.times, judged.residual, model]),
+               header="time_s residual_s model_s")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "loop"])
+    parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
+                        help="length of the closed-loop run, shorter only while designing")
+    arguments = parser.parse_args()
+    if arguments.bench == "model":
+        model_bench()
+    else:
+        loop_bench(arguments.run_us * 1e-6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, BlockError, charge.ChargeError, loopmodel.ModelError, ngspice.SimulationError,
+            cal.CalibrationError, lock.MeasureError) as error:
+        sys.exit(f"{sys.argv[1] if len(sys.argv) > 1 else 'pll'} bench: {error}")
