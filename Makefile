@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test tables unit rtl-test synth-mash test signoff check review-runs plots sim-% clean
+.PHONY: all setup setup-test tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs plots sim-% clean
 
 all: check
 
@@ -23,14 +23,33 @@ build/rtl/mash111_tb.vvp: rtl/mash111.sv tests/rtl/mash111_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/mash111.sv tests/rtl/mash111_tb.sv
 
-rtl-test: build/rtl/mash111_tb.vvp
-	vvp -n $<
+CTRL_RTL = rtl/pll_pkg.sv rtl/mash111.sv rtl/freq_counter.sv rtl/lock_detect.sv \
+	rtl/cal_fsm.sv rtl/regs.sv rtl/sequencer.sv rtl/pll_ctrl.sv
+
+build/rtl/pll_ctrl_reset_tb.vvp: $(CTRL_RTL) tests/rtl/pll_ctrl_reset_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(CTRL_RTL) tests/rtl/pll_ctrl_reset_tb.sv
+
+rtl-test: build/rtl/mash111_tb.vvp build/rtl/pll_ctrl_reset_tb.vvp
+	vvp -n build/rtl/mash111_tb.vvp
+	vvp -n build/rtl/pll_ctrl_reset_tb.vvp | tee build/rtl/pll_ctrl_reset.log
+	grep -q "^unknown_outputs = 0$$" build/rtl/pll_ctrl_reset.log
 
 synth-mash:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/mash111_synth.log -p "read_slang rtl/mash111.sv; synth -top mash111; check -assert"
 
-test: unit rtl-test synth-mash
+# no latch may be inferred anywhere in the control logic
+synth-ctrl:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/pll_ctrl_synth.log -p "read_slang $(CTRL_RTL); synth -top pll_ctrl; check -assert; \
+	select -assert-none t:\$$_DLATCH* t:\$$_SR* t:\$$dlatch* t:\$$adlatch t:\$$sr"
+
+# the logic bench and the reset test, as the logic rows read them
+logic:
+	$(PYTHON) benches/logic.py
+
+test: unit rtl-test synth-mash synth-ctrl
 
 signoff:
 	signoff run $(CONFIG)

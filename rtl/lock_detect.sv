@@ -1,0 +1,47 @@
+`timescale 1ns / 1ps
+
+module lock_detect
+  import pll_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  enable,
+  input  logic [COUNT_BITS-1:0] fdiv_count,
+  output logic                  lock,
+  output logic                  slip
+);
+
+  logic [COUNT_BITS-1:0]        ref_count, phase, anchor;
+  logic signed [COUNT_BITS-1:0] move;
+  logic [9:0]                   quiet;
+  logic                         moved;
+
+  // Both edge counters run free and the phase count is their difference, so
+  // nothing is cleared while the loop is closed. The anchor is taken when the
+  // window opens and held, which also catches a slow drift.
+  assign phase = ref_count - fdiv_count;
+  assign move  = signed'(phase - anchor);
+  assign moved = (move >= LOCK_MOVE) || (move <= -LOCK_MOVE);
+  assign slip  = enable && moved;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ref_count <= '0;
+      anchor    <= '0;
+      quiet     <= '0;
+      lock      <= 1'b0;
+    end else begin
+      ref_count <= ref_count + 1'b1;
+      if (!enable || moved) begin
+        anchor <= phase;
+        quiet  <= '0;
+        lock   <= 1'b0;
+      end else if (quiet == 10'(LOCK_CYCLES - 1)) begin
+        lock <= 1'b1;
+      end else begin
+        quiet <= quiet + 1'b1;
+      end
+    end
+  end
+
+endmodule
