@@ -14,7 +14,7 @@ module lock_detect
   logic [COUNT_BITS-1:0]        ref_count, phase, anchor;
   logic signed [COUNT_BITS-1:0] move;
   logic [9:0]                   quiet;
-  logic                         moved;
+  logic                         moved, settled;
 
   // Both edge counters run free and the phase count is their difference, so
   // nothing is cleared while the loop is closed. The anchor is taken when the
@@ -23,21 +23,22 @@ module lock_detect
   assign move  = signed'(phase - anchor);
   assign moved = (move >= LOCK_MOVE) || (move <= -LOCK_MOVE);
   assign slip  = enable && moved;
+  assign lock  = enable && settled;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ref_count <= '0;
       anchor    <= '0;
       quiet     <= '0;
-      lock      <= 1'b0;
+      settled   <= 1'b0;
     end else begin
       ref_count <= ref_count + 1'b1;
       if (!enable || moved) begin
         anchor <= phase;
         quiet  <= '0;
-        lock   <= 1'b0;
+        settled <= 1'b0;
       end else if (quiet == 10'(LOCK_CYCLES - 1)) begin
-        lock <= 1'b1;
+        settled <= 1'b1;
       end else begin
         quiet <= quiet + 1'b1;
       end

@@ -75,6 +75,9 @@ module sequencer
   assign cal_start = next == STATE_BANK && (state != STATE_BANK || restart);
   assign cal_stop  = mode_changed || (restart && manual);
 
+  // unregistered, so that lock falls in the same cycle as the state leaves LOCK
+  assign lock_enable = state == STATE_LOCK;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= STATE_OFF;
@@ -104,7 +107,6 @@ module sequencer
       en           <= 1'b0;
       closed       <= 1'b0;
       modulate     <= 1'b0;
-      lock_enable  <= 1'b0;
     end else begin
       b            <= manual ? manual_band : cal_bank;
       c            <= manual ? manual_code : cal_code;
@@ -115,7 +117,6 @@ module sequencer
       en           <= state != STATE_OFF;
       closed       <= loop;
       modulate     <= loop && mode != MODE_INTEGER;
-      lock_enable  <= state == STATE_LOCK && next == STATE_LOCK;
     end
   end
 

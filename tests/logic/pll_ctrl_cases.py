@@ -1,0 +1,245 @@
+import cocotb
+
+from environment import CYCLES, Bench
+from muntin import calibration as cal
+
+LOCK_LIMIT = sum(CYCLES.values()) + 2000
+
+
+async def calibrate_and_lock(bench, channel, corner_counts=True):
+    start = bench.released
+    await bench.wait_lock(LOCK_LIMIT)
+    expected, flag = await bench.check_calibration(channel, corner_counts=corner_counts)
+    bench.check_durations(start)
+    if expected:
+        bench.check_closed_pins(expected.band, expected.code)
+    return expected
+
+
+async def channel_case(dut, corner, channel):
+    bench = await Bench.start(dut, corner)
+    await bench.set_channel(channel)
+    await calibrate_and_lock(bench, channel)
+    await bench.check_moduli(channel)
+    bench.finish()
+
+
+@cocotb.test()
+async def calibration_tt(dut):
+    await channel_case(dut, "tt", 23.6)
+
+
+@cocotb.test()
+async def calibration_ss(dut):
+    await channel_case(dut, "ss", 23.6)
+
+
+@cocotb.test()
+async def calibration_ff(dut):
+    await channel_case(dut, "ff", 23.6)
+
+
+@cocotb.test()
+async def channel_lowest(dut):
+    await channel_case(dut, "tt", 23.1)
+
+
+@cocotb.test()
+async def channel_highest(dut):
+    await channel_case(dut, "tt", 24.2)
+
+
+@cocotb.test()
+async def no_band_fits(dut):
+    # every band of this oscillator runs below 2.2 GHz
+    bench = await Bench.start(dut, "tt", scale=0.85)
+    await bench.set_channel(23.6)
+    status = await bench.wait_for("error", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    bench.check(status["err_bank"] and not status["err_pump"], f"status {status}")
+    expected, flag = await bench.check_calibration(23.6)
+    bench.check(flag == "err_bank", f"the copy gives {flag or 'a result'} on the RTL's counts")
+    bench.check_error_pins()
+    await bench.cycles(500)
+    bench.check((await bench.status())["state"] == "error", "the error state was left without a write")
+    bench.finish()
+
+
+@cocotb.test()
+async def pump_code_saturates(dut):
+    # a gain register of 30 asks for about 100 units of pump current
+    bench = await Bench.start(dut, "tt")
+    gain = 30 << cal.GAIN_FRACTION_BITS
+    await bench.write("gain", gain)
+    await bench.set_channel(23.6)
+    status = await bench.wait_for("error", sum(CYCLES.values()))
+    bench.check(status["err_pump"] and not status["err_bank"], f"status {status}")
+    expected, flag = await bench.check_calibration(23.6, gain=gain)
+    bench.check(flag == "err_pump", f"the copy gives {flag or 'a result'} on the RTL's counts")
+    bench.check_error_pins()
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_out_of_range(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    kept = cal.channel_word(23.6)
+    for channel in (24.3, 23.0, 28.3):
+        await bench.set_channel(channel)
+        status = await bench.status()
+        bench.check(status["err_chan"], f"channel {channel} gave no err_chan")
+        bench.check(await bench.read("channel") == kept, f"channel {channel} replaced the old channel")
+        await bench.cycles(100)
+        status = await bench.status()
+        bench.check(status["state"] == "lock" and status["lock"], f"channel {channel} disturbed the loop: {status}")
+    await bench.set_channel(23.7)
+    status = await bench.status()
+    bench.check(not status["err_chan"], "a legal channel left err_chan set")
+    await bench.wait_for("bank", 50)
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.7)
+    bench.finish()
+
+
+@cocotb.test()
+async def integer_mode_fraction(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.set_mode("integer")
+    status = await bench.status()
+    bench.check(status["err_chan"], "integer mode was taken with a fractional channel")
+    bench.check(await bench.read("mode") == 1, "the mode changed although it was refused")
+
+    # the mode is changed during the band search, which must start over from BIAS
+    await bench.set_channel(24)
+    await bench.wait_for("bank", CYCLES["bias"] + CYCLES["force"] + 100)
+    bench.released = bench.now()
+    await bench.set_mode("integer")
+    status = await bench.status()
+    bench.check(not status["err_chan"], f"integer mode with channel 24 was refused: {status}")
+    await calibrate_and_lock(bench, 24)
+    await bench.check_moduli(24, exact=True)
+
+    await bench.set_channel(23.5)
+    status = await bench.status()
+    bench.check(status["err_chan"], "a fractional channel was taken in integer mode")
+    bench.check(await bench.read("channel") == cal.channel_word(24), "the refused channel replaced 24")
+    bench.check(status["state"] == "lock", f"the refused channel restarted the loop: {status}")
+    bench.finish()
+
+
+@cocotb.test()
+async def frequency_offset_after_lock(dut):
+    # 0.5 % moves the phase count by 2 in about 400 cycles
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.cycles(1000)
+    bench.check(bench.level(dut.lock) == 1, "lock fell on a dithered but settled loop")
+    bench.offset = 0.005
+    disturbed = bench.now()
+    status = await bench.wait_for("bank", 800, "restart at BANK")
+    bench.check(not status["lock"], "lock stayed set after the restart")
+    drops = [time for time, value in bench.lock_trace if time > disturbed and not value]
+    bench.check(drops and (drops[0] - disturbed) / 10e-9 < 700,
+                f"lock fell {(drops[0] - disturbed) / 10e-9 if drops else 'never'} cycles after the offset")
+    bench.offset = 0.0
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def cycle_slip(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.cycles(200)
+    bench.slips = 1
+    await bench.cycles(100)
+    bench.slips = 1
+    slipped = bench.now()
+    await bench.cycles(20)
+    bench.check(bench.level(dut.lock) == 0, "lock survived two slipped cycles")
+    bench.check("bank" in bench.states_since(slipped - 1.1e-6), f"states after the slips {bench.states_since(slipped - 1.1e-6)}")
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    bench.finish()
+
+
+@cocotb.test()
+async def manual_restart_to_close(dut):
+    bench = await Bench.start(dut, "tt")
+    ideal = cal.calibrate(lambda band, level, cycles: cal.count_of(bench.tuning.frequency(band, level), cycles), 23.6)
+    await bench.write("manual", ideal.code << 8 | ideal.band)
+    await bench.set_channel(23.6)
+    await bench.set_mode("manual")
+    start = bench.now()
+    await bench.wait_lock(CYCLES["bias"] + CYCLES["force"] + CYCLES["close"] + CYCLES["lock"] + 500)
+    bench.check_closed_pins(ideal.band, ideal.code)
+    bench.slips = 2
+    slipped = bench.now()
+    await bench.wait_for("close", 100, "restart at CLOSE")
+    bench.check(bench.level(dut.b) == ideal.band and bench.level(dut.c) == ideal.code,
+                f"manual restart drives band {bench.level(dut.b)} code {bench.level(dut.c)}")
+    await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+    states = bench.states_since(start)
+    bench.check("bank" not in states and "kvco" not in states, f"manual mode ran {states}")
+    bench.check("close" in bench.states_since(slipped), "no restart after the slips")
+    bench.check_closed_pins(ideal.band, ideal.code)
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_change_either_order(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.9)
+    await calibrate_and_lock(bench, 23.9)
+    for old, new, order in ((23.9, 24.1, "integer first"), (24.1, 23.9, "fraction first")):
+        await bench.set_channel(new, order, commit=False)
+        bench.check(await bench.read("channel") == cal.channel_word(old),
+                    f"staged writes ({order}) reached the channel before the commit")
+        status = await bench.status()
+        bench.check(status["state"] == "lock" and not status["err_chan"], f"staged writes ({order}) gave {status}")
+        await bench.write("commit", 1)
+        status = await bench.status()
+        bench.check(not status["err_chan"], f"change {old} to {new} ({order}) refused")
+        bench.check(await bench.read("channel") == cal.channel_word(new), f"change to {new} not applied")
+        await bench.wait_for("bank", 50, "restart at BANK")
+        bench.released = bench.now()
+        await bench.wait_lock(LOCK_LIMIT)
+        await bench.check_calibration(new)
+        await bench.check_moduli(new, cycles=1000)
+    bench.finish()
+
+
+@cocotb.test()
+async def reset_in_calibration(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    await bench.cycles(1500)
+    await bench.reset(20)
+    bench.check(await bench.read("channel") == cal.channel_word(24), "reset kept the written channel")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def self_test_holds_the_level(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.write("hold_level", 4)
+    await bench.set_channel(23.6)
+    await bench.set_mode("self_test")
+    status = await bench.wait_for("hold", sum(CYCLES.values()))
+    expected, flag = await bench.check_calibration(23.6)
+    pins = bench.pins()
+    bench.check(pins["ladder_force"] == 1 and pins["sel"] == 16 and pins["pump_en"] == 0,
+                f"self-test hold pins {pins}")
+    if expected:
+        bench.check(pins["b"] == expected.band and pins["c"] == expected.code, f"self-test codes {pins}")
+    bench.finish()
