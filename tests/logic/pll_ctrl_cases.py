@@ -243,3 +243,41 @@ async def self_test_holds_the_level(dut):
     if expected:
         bench.check(pins["b"] == expected.band and pins["c"] == expected.code, f"self-test codes {pins}")
     bench.finish()
+
+
+async def search_edge_case(dut, scale, channel, band):
+    bench = await Bench.start(dut, "tt", scale=scale)
+    await bench.set_channel(channel)
+    expected = await calibrate_and_lock(bench, channel)
+    bench.check(expected is not None and expected.band == band,
+                f"band {expected.band if expected else None} where the scaled tuning puts band {band}")
+    bench.finish()
+
+
+@cocotb.test()
+async def search_ends_on_the_fastest_band(dut):
+    # band 0 is never a trial, so the neighbour step measures it
+    await search_edge_case(dut, 2.42 / 2.58, 24.2, 0)
+
+
+@cocotb.test()
+async def search_ends_on_the_slowest_band(dut):
+    # every trial is kept and band 15 has no slower neighbour
+    await search_edge_case(dut, 2.31 / 2.19, 23.1, 15)
+
+
+@cocotb.test()
+async def manual_band_out_of_reach(dut):
+    # the register band cannot hold the channel, so the loop never locks and
+    # every restart goes back to CLOSE without a band search
+    bench = await Bench.start(dut, "tt")
+    await bench.write("manual", 11 << 8 | 0)
+    await bench.set_channel(23.1)
+    await bench.set_mode("manual")
+    start = bench.now()
+    await bench.cycles(CYCLES["bias"] + CYCLES["force"] + 3 * (CYCLES["close"] + CYCLES["lock"]))
+    states = bench.states_since(start)
+    bench.check(not any(value for _, value in bench.lock_trace), "lock was set on a band that cannot reach")
+    bench.check("bank" not in states and "kvco" not in states, f"manual mode ran {states}")
+    bench.check(states.count("close") >= 2, f"no repeated restart at CLOSE: {states}")
+    bench.finish()
