@@ -78,3 +78,12 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+
+Control logic
+-------------
+
+In the first run of the logic bench (case calibration_tt, Icarus) the channel written just after reset was refused with ``err_chan``. The register block leaves reset two reference cycles after ``rst_n`` rises, because its reset passes through a two-stage synchroniser, so the write of the integer part was lost and the fraction alone made channel 24.6. The bench now waits four reference cycles after reset before it writes, and a register write must do the same.
+
+A channel commit in lock left ``lock`` set for one reference cycle after the state had moved to BANK (logic bench, case channel_out_of_range). The lock detector's enable was a register of the sequencer and lagged the state by a cycle, so a status read in that cycle showed BANK with ``lock`` set. The enable is now decoded from the state directly, and ``lock`` is gated by it.
+
+The reset test first reported ``p`` unknown. Its reset was held low from time zero, which gives no falling edge, so the asynchronous resets of the fdiv domain waited for the first fdiv edge. The test now takes reset low at 2 ns, before the first clock edge.
