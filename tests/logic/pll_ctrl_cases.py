@@ -1,7 +1,9 @@
 import cocotb
 
-from environment import CYCLES, Bench
+from environment import CYCLES, Bench, tuning_folder
 from muntin import calibration as cal
+from muntin import tuning
+
 
 LOCK_LIMIT = sum(CYCLES.values()) + 2000
 
@@ -49,10 +51,26 @@ async def channel_highest(dut):
     await channel_case(dut, "tt", 24.2)
 
 
+def table_scale(corner, band, channel, margin):
+    """Scale that puts a band's mid-level frequency a margin above the channel."""
+    tuned = tuning.load(corner, tuning_folder())
+    return channel * cal.REF_HZ * margin / tuned.frequency(band, cal.MID_LEVEL)
+
+
+def fastest(corner):
+    tuned = tuning.load(corner, tuning_folder())
+    return max(tuned.frequencies.values())
+
+
+def ideal_calibration(bench, channel):
+    return cal.calibrate(lambda band, level, cycles: cal.count_of(bench.tuning.frequency(band, level), cycles),
+                         channel)
+
+
 @cocotb.test()
 async def no_band_fits(dut):
-    # every band of this oscillator runs below 2.2 GHz
-    bench = await Bench.start(dut, "tt", scale=0.85)
+    # every band of this oscillator runs below 90 % of the channel
+    bench = await Bench.start(dut, "tt", scale=0.9 * 23.6 * cal.REF_HZ / fastest("tt"))
     await bench.set_channel(23.6)
     status = await bench.wait_for("error", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
     bench.check(status["err_bank"] and not status["err_pump"], f"status {status}")
@@ -66,9 +84,9 @@ async def no_band_fits(dut):
 
 @cocotb.test()
 async def pump_code_saturates(dut):
-    # a gain register of 30 asks for about 100 units of pump current
+    # a gain register that asks for about 60 units of pump current at the table's slope
     bench = await Bench.start(dut, "tt")
-    gain = 30 << cal.GAIN_FRACTION_BITS
+    gain = min(round(60 * ideal_calibration(bench, 23.6).slope / 23.6 * 2**cal.GAIN_FRACTION_BITS), 2**16 - 1)
     await bench.write("gain", gain)
     await bench.set_channel(23.6)
     status = await bench.wait_for("error", sum(CYCLES.values()))
@@ -173,7 +191,7 @@ async def cycle_slip(dut):
 @cocotb.test()
 async def manual_restart_to_close(dut):
     bench = await Bench.start(dut, "tt")
-    ideal = cal.calibrate(lambda band, level, cycles: cal.count_of(bench.tuning.frequency(band, level), cycles), 23.6)
+    ideal = ideal_calibration(bench, 23.6)
     await bench.write("manual", ideal.code << 8 | ideal.band)
     await bench.set_channel(23.6)
     await bench.set_mode("manual")
@@ -245,32 +263,37 @@ async def self_test_holds_the_level(dut):
     bench.finish()
 
 
-async def search_edge_case(dut, scale, channel, band):
-    bench = await Bench.start(dut, "tt", scale=scale)
+async def search_edge_case(dut, channel, band, margin):
+    bench = await Bench.start(dut, "tt", scale=table_scale("tt", band, channel, margin))
     await bench.set_channel(channel)
     expected = await calibrate_and_lock(bench, channel)
     bench.check(expected is not None and expected.band == band,
                 f"band {expected.band if expected else None} where the scaled tuning puts band {band}")
+    steps = [step for step, _ in (await bench.measured())[0]]
+    bench.check(steps[-1] == band, f"the neighbour step measured band {steps[-1]}, steps {steps}")
     bench.finish()
 
 
 @cocotb.test()
 async def search_ends_on_the_fastest_band(dut):
-    # band 0 is never a trial, so the neighbour step measures it
-    await search_edge_case(dut, 2.42 / 2.58, 24.2, 0)
+    # band 0 is never a trial, so the neighbour step measures it; its mid-level
+    # sits on the channel, so band 1 lies a whole band step below
+    await search_edge_case(dut, 24.2, 0, 1.0)
 
 
 @cocotb.test()
 async def search_ends_on_the_slowest_band(dut):
-    # every trial is kept and band 15 has no slower neighbour
-    await search_edge_case(dut, 2.31 / 2.19, 23.1, 15)
+    # every trial is kept and band 15 has no slower neighbour; its mid-level
+    # sits 0.5 % (about 1.5 counts) above the channel, so the last trial is kept
+    await search_edge_case(dut, 23.1, 15, 1.005)
 
 
 @cocotb.test()
 async def manual_band_out_of_reach(dut):
     # the register band cannot hold the channel, so the loop never locks and
     # every restart goes back to CLOSE without a band search
-    bench = await Bench.start(dut, "tt")
+    tuned = tuning.load("tt", tuning_folder())
+    bench = await Bench.start(dut, "tt", scale=1.05 * 23.1 * cal.REF_HZ / tuned.span(0)[0])
     await bench.write("manual", 11 << 8 | 0)
     await bench.set_channel(23.1)
     await bench.set_mode("manual")
