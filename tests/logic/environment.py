@@ -366,6 +366,7 @@ class Bench:
         spans = {}
         for (begin, name), (end, _) in zip(trace, trace[1:]):
             spans.setdefault(name, round((end - begin) / REF_PERIOD))
+        self.dut._log.info(f"state lengths in reference cycles: {spans}")
         for name in ("bias", "force", "bank", "close"):
             if name in spans:
                 self.check(abs(spans[name] - CYCLES[name]) <= 2,
@@ -379,6 +380,7 @@ class Bench:
         entered = [time for time, name in trace if name == "lock"]
         if rises and entered:
             wait = round((rises[0] - entered[0]) / REF_PERIOD)
+            self.dut._log.info(f"lock {round((rises[0] - start) / REF_PERIOD)} cycles after the start")
             self.check(CYCLES["lock"] <= wait <= CYCLES["lock"] + 3,
                        f"lock came {wait} cycles into the lock state against {CYCLES['lock']}")
 
