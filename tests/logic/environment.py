@@ -14,6 +14,7 @@ import random
 import re
 from pathlib import Path
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -98,15 +99,11 @@ class Bench:
         await Timer(2, unit="ns")
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
-        bench._spawn(bench.oscillator())
-        bench._spawn(bench.watch_state())
-        bench._spawn(bench.watch_lock())
+        cocotb.start_soon(bench.oscillator())
+        cocotb.start_soon(bench.watch_state())
+        cocotb.start_soon(bench.watch_lock())
         await bench.reset()
         return bench
-
-    def _spawn(self, coroutine):
-        import cocotb
-        cocotb.start_soon(coroutine)
 
     async def reset(self, cycles=10):
         self.dut.rst_n.value = 0
