@@ -1,0 +1,144 @@
+Control logic
+=============
+
+``pll_ctrl`` runs the start-up sequence, calibrates the oscillator band and the pump code, watches lock and drives the divider through the MASH 1-1-1 modulator. It runs on ``ref_clk`` (100 MHz), except the fdiv counter and the modulator, which run on ``fdiv``. Both domains are reset asynchronously by ``rst_n`` and leave reset on two edges of their own clock, so a register write must wait two reference cycles after ``rst_n`` rises.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``ref_clk``, ``fdiv``, ``rst_n``
+     - in
+     - reference, divider output, active-low reset
+   * - ``reg_write``, ``reg_address[4:0]``, ``reg_write_data[31:0]``
+     - in
+     - register write, taken on the rising edge of ``ref_clk``
+   * - ``reg_read_data[31:0]``
+     - out
+     - read-back of the addressed register, combinational
+   * - ``b[3:0]``, ``c[4:0]``
+     - out
+     - bank code (a higher code is slower) and pump code of pll_analog
+   * - ``sel[4:0]``, ``ladder_force``, ``ladder_en``
+     - out
+     - one-hot ladder tap, the ladder's ``force`` pin and its enable
+   * - ``pump_en``, ``en``
+     - out
+     - pump reference enable, bias and oscillator enable
+   * - ``p[3:0]``
+     - out
+     - divider code, N = 16 + p, changed just after the fdiv edge
+   * - ``lock``, ``err_bank``, ``err_pump``, ``err_chan``
+     - out
+     - status flags, also in the status register
+
+Sequence
+--------
+
+The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. KVCO lasts 25 cycles beyond its five levels while the gain product and the division run, so lock comes 9190 cycles after the release of reset.
+
+BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
+
+KVCO counts 1000 cycles at each of the five ladder levels after 100 settle cycles. The pump code is round(G·N/s) − 16 with s = (−2c1 − c2 + c4 + 2c5)/10, formed exactly from G in 11 and N in 24 fraction bits, with halves rounded up. A slope that is not positive or a code outside 0 to 31 stops the sequence with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off. ``muntin.calibration`` is a bit-exact copy of this arithmetic.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - mode
+     - behaviour
+   * - 0
+     - off
+     - every pin low, the sequence waits
+   * - 1
+     - fractional (reset)
+     - the whole sequence, the modulator dithers N
+   * - 2
+     - integer
+     - the whole sequence with the modulator bypassed, so p = N − 16
+   * - 3
+     - manual
+     - bank and pump codes from the manual register, no calibration; a restart goes to CLOSE
+   * - 4
+     - self-test
+     - calibration, then the codes and counts stay readable and the ladder holds the hold level
+
+A change of mode restarts the sequence at BIAS. A channel commit restarts it at BANK, or at CLOSE in manual mode.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+   * - 0
+     - mode
+     - [2:0] mode code; integer mode is refused with ``err_chan`` while the channel has a fraction
+     - 1
+   * - 1
+     - integer (staged)
+     - [4:0]
+     - 24
+   * - 2
+     - fraction (staged)
+     - [23:0], in units of 2^-24
+     - 0
+   * - 3
+     - commit
+     - any write applies both staged fields at once; a channel outside 23.1 to 24.2, or with a fraction in integer mode, is refused with ``err_chan`` and the old channel kept
+     -
+   * - 4
+     - manual
+     - [3:0] bank, [12:8] pump code
+     - 8, 11
+   * - 5
+     - gain G
+     - [15:0], 11 fraction bits
+     - 16589 (8.1)
+   * - 6
+     - zone
+     - [7:0] half-width in counts
+     - 3
+   * - 7
+     - hold level
+     - [2:0] ladder level held in self-test
+     - 2
+   * - 8
+     - status (read)
+     - [0] lock, [1] err_bank, [2] err_pump, [3] err_chan, [11:8] state
+     -
+   * - 9
+     - channel (read)
+     - [28:0] channel in use, integer above the fraction
+     - 24.0
+   * - 10
+     - result (read)
+     - [3:0] band, [12:8] pump code
+     -
+   * - 16 to 20
+     - bank steps (read)
+     - [19:16] band measured, [15:0] count
+     -
+   * - 24 to 28
+     - level counts (read)
+     - [15:0] count at ladder level 0 to 4
+     -
+
+The reset values of G and the zone come from the loop model. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
+
+Verification
+------------
+
+The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
