@@ -57,7 +57,7 @@ Modes
      - behaviour
    * - 0
      - off
-     - every pin low, the sequence waits
+     - every enable and code low; p keeps its last value, because fdiv stops
    * - 1
      - fractional (reset)
      - the whole sequence, the modulator dithers N

@@ -108,8 +108,8 @@ module sequencer
       closed       <= 1'b0;
       modulate     <= 1'b0;
     end else begin
-      b            <= manual ? manual_band : cal_bank;
-      c            <= manual ? manual_code : cal_code;
+      b            <= state == STATE_OFF ? '0 : manual ? manual_band : cal_bank;
+      c            <= state == STATE_OFF ? '0 : manual ? manual_code : cal_code;
       sel          <= forcing ? 5'(1) << level : '0;
       ladder_force <= forcing;
       ladder_en    <= forcing;

@@ -304,3 +304,20 @@ async def manual_band_out_of_reach(dut):
     bench.check("bank" not in states and "kvco" not in states, f"manual mode ran {states}")
     bench.check(states.count("close") >= 2, f"no repeated restart at CLOSE: {states}")
     bench.finish()
+
+
+@cocotb.test()
+async def off_and_back(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.set_mode("off")
+    await bench.cycles(5)
+    pins = bench.pins()
+    low = {name: pins[name] for name in ("b", "c", "sel", "ladder_force", "ladder_en", "pump_en", "en", "lock")}
+    bench.check(not any(low.values()), f"pins in mode off {low}")
+    bench.check((await bench.status())["state"] == "off", "mode off left the sequence running")
+    bench.released = bench.now()
+    await bench.set_mode("fractional")
+    await calibrate_and_lock(bench, 23.6)
+    bench.finish()
