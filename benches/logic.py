@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from muntin import logicbench, tuning  # noqa: E402
+from muntin import logicbench  # noqa: E402
+from muntin import tuningtable as tuning  # noqa: E402
 
 RTL = [ROOT / "rtl" / name for name in (
     "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv",

@@ -20,7 +20,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from muntin import calibration as cal
-from muntin import tuning
+from muntin import tuningtable as tuning
 
 ROOT = Path(__file__).resolve().parents[2]
 PACKAGE = (ROOT / "rtl" / "pll_pkg.sv").read_text()

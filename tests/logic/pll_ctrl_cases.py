@@ -2,7 +2,7 @@ import cocotb
 
 from environment import CYCLES, Bench, tuning_folder
 from muntin import calibration as cal
-from muntin import tuning
+from muntin import tuningtable as tuning
 
 
 LOCK_LIMIT = sum(CYCLES.values()) + 2000

@@ -32,12 +32,15 @@ class Tuning:
 
 
 def read_tuning(path):
-    """Table with one row for each band and level, as the model bench writes it."""
+    """Table with one row for each band and level, as the model bench writes it.
+
+    Lines that begin with # are comments, such as the generator's first line.
+    """
     path = Path(path)
     if not path.is_file():
         raise TuningError(f"{path} is missing")
     with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
+        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
     if not rows or [cell.strip() for cell in rows[0]] != HEADER:
         raise TuningError(f"{path}: header is not {','.join(HEADER)}")
     frequencies = {}
