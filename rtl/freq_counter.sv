@@ -11,7 +11,7 @@ module freq_counter
 );
 
   logic [COUNT_BITS-1:0] binary, binary_next, gray;
-  logic [COUNT_BITS-1:0] gray_meta, gray_ref;
+  logic [COUNT_BITS-1:0] gray_meta, gray_ref, decoded;
 
   // gray counter on fdiv
   // The gray word is a register of its own, so that exactly one bit changes
@@ -28,20 +28,21 @@ module freq_counter
     end
   end
 
-  // synchroniser on ref_clk
+  // synchroniser on ref_clk, then gray to binary in a register of its own
+  always_comb
+    for (int i = 0; i < COUNT_BITS; i++)
+      decoded[i] = ^(gray_ref >> i);
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       gray_meta <= '0;
       gray_ref  <= '0;
+      count     <= '0;
     end else begin
       gray_meta <= gray;
       gray_ref  <= gray_meta;
+      count     <= decoded;
     end
   end
-
-  // gray to binary
-  always_comb
-    for (int i = 0; i < COUNT_BITS; i++)
-      count[i] = ^(gray_ref >> i);
 
 endmodule

@@ -22,20 +22,22 @@ module lock_detect
   assign phase = ref_count - fdiv_count;
   assign move  = signed'(phase - anchor);
   assign moved = (move >= LOCK_MOVE) || (move <= -LOCK_MOVE);
-  assign slip  = enable && moved;
   assign lock  = enable && settled;
 
+  // slip is a register, which keeps the restart off the count's timing path
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ref_count <= '0;
       anchor    <= '0;
       quiet     <= '0;
       settled   <= 1'b0;
+      slip      <= 1'b0;
     end else begin
       ref_count <= ref_count + 1'b1;
+      slip      <= enable && moved && !slip;
       if (!enable || moved) begin
-        anchor <= phase;
-        quiet  <= '0;
+        anchor  <= phase;
+        quiet   <= '0;
         settled <= 1'b0;
       end else if (quiet == 10'(LOCK_CYCLES - 1)) begin
         settled <= 1'b1;

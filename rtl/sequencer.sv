@@ -60,8 +60,10 @@ module sequencer
         STATE_BIAS:  if (timer == 16'(BIAS_CYCLES - 1)) next = STATE_FORCE;
         STATE_FORCE: if (timer == 16'(FORCE_CYCLES - 1) && manual) next = STATE_CLOSE;
                      else if (timer == 16'(FORCE_CYCLES - 1)) next = STATE_BANK;
-        STATE_BANK:  if (cal_error) next = STATE_ERROR;
-                     else if (cal_leveling) next = STATE_KVCO;
+        // the calibration starts a cycle after BANK is entered, so its flags
+        // are read from the second cycle on
+        STATE_BANK:  if (timer != '0 && cal_error) next = STATE_ERROR;
+                     else if (timer != '0 && cal_leveling) next = STATE_KVCO;
         STATE_KVCO:  if (cal_error) next = STATE_ERROR;
                      else if (cal_done && mode == MODE_SELF_TEST) next = STATE_HOLD;
                      else if (cal_done) next = STATE_CLOSE;
@@ -70,21 +72,24 @@ module sequencer
       endcase
   end
 
-  // A restart from BANK re-enters BANK, so the start pulse is taken from the
-  // restart as well as from the change of state.
-  assign cal_start = next == STATE_BANK && (state != STATE_BANK || restart);
-  assign cal_stop  = mode_changed || (restart && manual);
 
   // unregistered, so that lock falls in the same cycle as the state leaves LOCK
   assign lock_enable = state == STATE_LOCK;
 
+  // A restart from BANK re-enters BANK, so the start pulse is taken from the
+  // restart as well as from the change of state. Both pulses are registered,
+  // because they enable most of the calibration's registers.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= STATE_OFF;
-      timer <= '0;
+      state     <= STATE_OFF;
+      timer     <= '0;
+      cal_start <= 1'b0;
+      cal_stop  <= 1'b0;
     end else begin
-      state <= next;
-      timer <= (next != state || restart) ? '0 : timer + 1'b1;
+      state     <= next;
+      timer     <= (next != state || restart) ? '0 : timer + 1'b1;
+      cal_start <= next == STATE_BANK && (state != STATE_BANK || restart);
+      cal_stop  <= mode_changed || (restart && manual);
     end
   end
 

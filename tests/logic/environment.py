@@ -56,8 +56,11 @@ CYCLES = {
     "lock": package_int("LOCK_CYCLES"),
 }
 
-# The gain product and the division take a few cycles after the last level.
+# The gain product and the division take a few cycles after the last level,
+# and a state can be entered or left up to three cycles off its calibration
+# phase (the registered start pulse, the band decision and the state register).
 ARITHMETIC_CYCLES = 30
+PIPELINE_CYCLES = 3
 
 OUTPUTS = ("b", "c", "sel", "ladder_force", "ladder_en", "pump_en", "en", "p",
            "lock", "err_bank", "err_pump", "err_chan")
@@ -366,12 +369,12 @@ class Bench:
         self.dut._log.info(f"state lengths in reference cycles: {spans}")
         for name in ("bias", "force", "bank", "close"):
             if name in spans:
-                self.check(abs(spans[name] - CYCLES[name]) <= 2,
+                self.check(abs(spans[name] - CYCLES[name]) <= PIPELINE_CYCLES,
                            f"{name} lasted {spans[name]} cycles against {CYCLES[name]}")
             else:
                 self.fail(f"state {name} never ran after {start * 1e6:.2f} us: {[name for _, name in trace]}")
         if "kvco" in spans:
-            self.check(CYCLES["kvco"] <= spans["kvco"] <= CYCLES["kvco"] + ARITHMETIC_CYCLES,
+            self.check(CYCLES["kvco"] - PIPELINE_CYCLES <= spans["kvco"] <= CYCLES["kvco"] + ARITHMETIC_CYCLES,
                        f"kvco lasted {spans['kvco']} cycles against {CYCLES['kvco']}")
         rises = [time for time, value in self.lock_trace if value and time >= start]
         entered = [time for time, name in trace if name == "lock"]
