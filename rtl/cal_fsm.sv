@@ -25,22 +25,22 @@ module cal_fsm
   output logic [COUNT_BITS-1:0]   level_count [LEVELS]
 );
 
-  localparam int TARGET_BITS = CHANNEL_BITS + 9;
+  localparam int TARGET_BITS = CHANNEL_BITS + 9 - FRACTION_BITS;
   localparam int QUOTIENT_BITS = 9;
-  localparam int WIDE = 64;
   localparam int SUM_BITS = COUNT_BITS + 2;
-  localparam logic [TARGET_BITS-1:0] CAL_UNIT = TARGET_BITS'(CAL_MODULUS) << FRACTION_BITS;
+  localparam int MULTIPLIER_BITS = GAIN_BITS + 3;
+  localparam int RATIO_BITS = 26;
 
   typedef enum logic [3:0] {
     IDLE,
     BANK_WAIT,
     BANK_MEASURE,
     BANK_DECIDE,
+    BANK_CHECK,
     LEVEL_WAIT,
     LEVEL_MEASURE,
     SLOPE,
     MULTIPLY,
-    SCALE,
     OFFSET,
     DIVIDE,
     FINISH
@@ -50,17 +50,24 @@ module cal_fsm
   logic [15:0]                   timer;
   logic [2:0]                    step;
   logic [COUNT_BITS-1:0]         window_start, window_count, measured;
-  logic [COUNT_BITS-1:0]         band_count, last_count;
+  logic [COUNT_BITS-1:0]         band_count, last_count, chosen;
+  logic                          step_up;
   logic [3:0]                    probe;
   logic signed [19:0]            slope_sum;
-  logic [WIDE-1:0]               product, multiplicand, remainder, divisor, difference;
-  logic [GAIN_BITS-1:0]          multiplier;
+  logic [CHANNEL_BITS:0]         product, product_sum;
+  logic [MULTIPLIER_BITS-1:0]    product_low;
+  logic [GAIN_BITS+2:0]          multiplier;
+  logic [RATIO_BITS-1:0]         remainder, divisor;
+  logic [RATIO_BITS:0]           difference;
   logic [4:0]                    counter;
   logic [6:0]                    units;
 
-  // target N*400/31 as floor q and remainder r, by restoring division in the first settle
+  // target T = N*400/31 as its floor and the remainder's two flags, by restoring
+  // division of the whole part of 400 N in the first settle; the 24 fraction
+  // bits below it only decide whether the remainder is zero or a half
   logic [3:0]                    prepare;
   logic [TARGET_BITS-1:0]        target_rest, target_step;
+  logic [FRACTION_BITS-1:0]      target_fraction;
   logic [QUOTIENT_BITS-1:0]      target_floor;
   logic [SUM_BITS-1:0]           twice_floor;
   logic                          twice_exact;
@@ -73,7 +80,7 @@ module cal_fsm
   // compares it with band 1.
   logic [COUNT_BITS-1:0]         own_count, next_count, chosen_count;
   logic [SUM_BITS-1:0]           pair_sum;
-  logic                          has_next, take_next, below_twice, above_twice, in_zone;
+  logic                          has_next, take_next, below_twice, above_twice, in_zone, banking;
 
   assign window_count = fdiv_count - window_start;
   assign own_count    = (band == 4'd0 || band == 4'd15) ? measured : band_count;
@@ -85,18 +92,20 @@ module cal_fsm
   assign take_next    = has_next && ((next_count > own_count && below_twice)
                                      || (next_count < own_count && above_twice));
   assign chosen_count = take_next ? next_count : own_count;
-  assign in_zone      = $signed({1'b0, SUM_BITS'(chosen_count)}) >= zone_low
-                        && $signed({1'b0, SUM_BITS'(chosen_count)}) <= zone_high;
+  assign in_zone      = $signed({1'b0, SUM_BITS'(chosen)}) >= zone_low
+                        && $signed({1'b0, SUM_BITS'(chosen)}) <= zone_high;
 
   assign probe = (step < 3'd4) ? (band | (4'b1000 >> step))
                : (band == 4'd0 || band == 4'd15) ? band
                : band + 1'b1;
 
   assign busy       = phase != IDLE;
-  assign leveling   = phase != IDLE && phase != BANK_WAIT && phase != BANK_MEASURE && phase != BANK_DECIDE;
-  assign bank       = (phase == BANK_WAIT || phase == BANK_MEASURE || phase == BANK_DECIDE) ? probe : band;
+  assign banking    = phase == BANK_WAIT || phase == BANK_MEASURE || phase == BANK_DECIDE || phase == BANK_CHECK;
+  assign leveling   = phase != IDLE && !banking;
+  assign bank       = banking ? probe : band;
   assign level      = (phase == LEVEL_WAIT || phase == LEVEL_MEASURE) ? step : 3'(MID_LEVEL);
-  assign difference = remainder - divisor;
+  assign difference  = {1'b0, remainder} - {1'b0, divisor};
+  assign product_sum = product + (multiplier[0] ? (CHANNEL_BITS + 1)'(channel) : '0);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,9 +116,11 @@ module cal_fsm
       measured     <= '0;
       band_count   <= '0;
       last_count   <= '0;
+      chosen       <= '0;
+      step_up      <= 1'b0;
       slope_sum    <= '0;
       product      <= '0;
-      multiplicand <= '0;
+      product_low  <= '0;
       multiplier   <= '0;
       remainder    <= '0;
       divisor      <= '0;
@@ -118,6 +129,7 @@ module cal_fsm
       prepare      <= '0;
       target_rest  <= '0;
       target_step  <= '0;
+      target_fraction <= '0;
       target_floor <= '0;
       twice_floor  <= '0;
       twice_exact  <= 1'b0;
@@ -148,8 +160,8 @@ module cal_fsm
       err_bank     <= 1'b0;
       err_pump     <= 1'b0;
       prepare      <= '0;
-      target_rest  <= TARGET_BITS'(channel) * BANK_COUNT;
-      target_step  <= CAL_UNIT << (QUOTIENT_BITS - 1);
+      {target_rest, target_fraction} <= (TARGET_BITS + FRACTION_BITS)'(channel) * BANK_COUNT;
+      target_step  <= TARGET_BITS'(CAL_MODULUS) << (QUOTIENT_BITS - 1);
       target_floor <= '0;
     end else begin
       done <= 1'b0;
@@ -163,10 +175,12 @@ module cal_fsm
         target_step <= target_step >> 1;
         prepare     <= prepare + 1'b1;
       end else if (prepare == 4'(QUOTIENT_BITS)) begin
-        twice_floor <= {target_floor, 1'b0} + SUM_BITS'(target_rest >= (CAL_UNIT >> 1));
-        twice_exact <= target_rest == '0 || target_rest == (CAL_UNIT >> 1);
+        // a half is 15 whole units of 1/31 and 2^23 of the fraction
+        twice_floor <= {target_floor, 1'b0} + SUM_BITS'({target_rest, target_fraction[FRACTION_BITS-1]} >= CAL_MODULUS);
+        twice_exact <= target_fraction == '0 && target_rest == '0
+                       || target_fraction == 24'h800000 && target_rest == TARGET_BITS'(15);
         zone_low    <= $signed({1'b0, SUM_BITS'(target_floor)}) - $signed({1'b0, SUM_BITS'(zone)})
-                       + (target_rest != '0);
+                       + (target_rest != '0 || target_fraction != '0);
         zone_high   <= $signed({1'b0, SUM_BITS'(target_floor)}) + $signed({1'b0, SUM_BITS'(zone)});
         prepare     <= prepare + 1'b1;
       end
@@ -194,8 +208,8 @@ module cal_fsm
           end
         end
 
-        // The decision takes the first cycle of the next settle, so a step
-        // still lasts 450 cycles.
+        // The decision takes the first cycle of the next settle (two before the
+        // levels), so a step still lasts 450 cycles.
         BANK_DECIDE: begin
           timer <= 16'd1;
           if (step < 3'd4) begin
@@ -207,15 +221,22 @@ module cal_fsm
             step  <= step + 1'b1;
             phase <= BANK_WAIT;
           end else begin
-            if (take_next)
-              band <= band + 1'b1;
-            step <= '0;
-            if (!in_zone) begin
-              err_bank <= 1'b1;
-              phase    <= IDLE;
-            end else begin
-              phase <= LEVEL_WAIT;
-            end
+            step_up <= take_next;
+            chosen  <= chosen_count;
+            phase   <= BANK_CHECK;
+          end
+        end
+
+        BANK_CHECK: begin
+          timer <= 16'd2;
+          step  <= '0;
+          if (step_up)
+            band <= band + 1'b1;
+          if (!in_zone) begin
+            err_bank <= 1'b1;
+            phase    <= IDLE;
+          end else begin
+            phase <= LEVEL_WAIT;
           end
         end
 
@@ -245,50 +266,46 @@ module cal_fsm
         end
 
         SLOPE: begin
-          slope_sum    <= 20'(-2 * signed'({1'b0, level_count[0]}) - signed'({1'b0, level_count[1]})
-                              + signed'({1'b0, level_count[3]}) + 2 * signed'({1'b0, level_count[4]}));
-          product      <= '0;
-          multiplicand <= WIDE'(channel);
-          multiplier   <= gain;
-          counter      <= '0;
-          phase        <= MULTIPLY;
+          slope_sum   <= 20'(-2 * signed'({1'b0, level_count[0]}) - signed'({1'b0, level_count[1]})
+                             + signed'({1'b0, level_count[3]}) + 2 * signed'({1'b0, level_count[4]}));
+          product     <= '0;
+          product_low <= '0;
+          multiplier  <= {gain, 2'b00} + MULTIPLIER_BITS'(gain);
+          counter     <= '0;
+          phase       <= MULTIPLY;
         end
 
-        // gain times channel, one multiplier bit a cycle
+        // 5 g N, one multiplier bit a cycle, the product shifting right
         MULTIPLY: begin
-          if (multiplier[0])
-            product <= product + multiplicand;
-          multiplicand <= multiplicand << 1;
-          multiplier   <= multiplier >> 1;
-          counter      <= counter + 1'b1;
-          if (counter == 5'(GAIN_BITS - 1)) begin
+          product     <= product_sum >> 1;
+          product_low <= {product_sum[0], product_low[MULTIPLIER_BITS-1:1]};
+          multiplier  <= multiplier >> 1;
+          counter     <= counter + 1'b1;
+          if (counter == 5'(MULTIPLIER_BITS - 1)) begin
             counter <= '0;
             if (slope_sum <= 0) begin
               err_pump <= 1'b1;
               phase    <= IDLE;
             end else begin
-              phase <= SCALE;
+              phase <= OFFSET;
             end
           end
         end
 
-        // units = floor((20 g N + d) / 2d) with d = s << 35, which rounds g N / s half up
-        SCALE: begin
-          remainder <= (product << 4) + (product << 2);
-          phase     <= OFFSET;
-        end
-
+        // units = floor((20 g N + s 2^35) / (s 2^36)), which rounds g N / s half up,
+        // is floor(h / s) with h = ((5 g N >> 33) + s) >> 1
         OFFSET: begin
-          remainder <= remainder + (WIDE'(unsigned'(slope_sum)) << (GAIN_FRACTION_BITS + FRACTION_BITS));
-          divisor   <= WIDE'(unsigned'(slope_sum)) << (GAIN_FRACTION_BITS + FRACTION_BITS + 1 + 6);
+          remainder <= (RATIO_BITS'(product[CHANNEL_BITS:33 - MULTIPLIER_BITS])
+                        + RATIO_BITS'(unsigned'(slope_sum))) >> 1;
+          divisor   <= RATIO_BITS'(unsigned'(slope_sum)) << 6;
           units     <= '0;
           counter   <= '0;
           phase     <= DIVIDE;
         end
 
         DIVIDE: begin
-          if (remainder >= divisor) begin
-            remainder          <= difference;
+          if (!difference[RATIO_BITS]) begin
+            remainder          <= difference[RATIO_BITS-1:0];
             units[6 - counter] <= 1'b1;
           end
           divisor <= divisor >> 1;
@@ -300,7 +317,8 @@ module cal_fsm
         // a remainder of a whole divisor or more left means 128 units or more
         FINISH: begin
           phase <= IDLE;
-          if (remainder >= (divisor << 1) || units < 7'(CODE_OFFSET) || units > 7'(CODE_OFFSET + 31)) begin
+          if (remainder >= RATIO_BITS'(unsigned'(slope_sum)) || units < 7'(CODE_OFFSET)
+              || units > 7'(CODE_OFFSET + 31)) begin
             err_pump <= 1'b1;
           end else begin
             code <= 5'(units - 7'(CODE_OFFSET));

@@ -57,10 +57,11 @@ CYCLES = {
 }
 
 # The gain product and the division take a few cycles after the last level,
-# and a state can be entered or left up to three cycles off its calibration
-# phase (the registered start pulse, the band decision and the state register).
+# and a state can be entered or left up to four cycles off its calibration
+# phase (the registered start pulse, the band decision's two cycles and the
+# state register).
 ARITHMETIC_CYCLES = 30
-PIPELINE_CYCLES = 3
+PIPELINE_CYCLES = 4
 
 OUTPUTS = ("b", "c", "sel", "ladder_force", "ladder_en", "pump_en", "en", "p",
            "lock", "err_bank", "err_pump", "err_chan")

@@ -264,13 +264,24 @@ async def self_test_holds_the_level(dut):
 
 
 async def search_edge_case(dut, channel, band, margin):
+    # only the band search is judged, because a scaled edge band may leave the
+    # pump code outside its range
     bench = await Bench.start(dut, "tt", scale=table_scale("tt", band, channel, margin))
     await bench.set_channel(channel)
-    expected = await calibrate_and_lock(bench, channel)
-    bench.check(expected is not None and expected.band == band,
-                f"band {expected.band if expected else None} where the scaled tuning puts band {band}")
-    steps = [step for step, _ in (await bench.measured())[0]]
-    bench.check(steps[-1] == band, f"the neighbour step measured band {steps[-1]}, steps {steps}")
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    steps, _, result_band, _ = await bench.measured()
+    replay = iter(steps)
+
+    def count(step_band, level, cycles):
+        measured_band, value = next(replay)
+        bench.check(measured_band == step_band, f"the RTL measured band {measured_band}, the copy {step_band}")
+        return value
+
+    expected, _ = cal.band_search(count, channel)
+    bench.check(result_band == expected == band, f"RTL band {result_band}, copy {expected}, table {band}")
+    bench.check(steps[-1][0] == band, f"the neighbour step measured band {steps[-1][0]}, steps {steps}")
+    for step_band, value in steps:
+        bench.check_count(step_band, cal.MID_LEVEL, cal.BANK_CYCLES, value)
     bench.finish()
 
 
