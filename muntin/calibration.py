@@ -75,13 +75,45 @@ def in_zone(count, word, zone=ZONE_HALF_WIDTH):
     return abs(deviation(count, word)) <= zone * CAL_MODULUS << FRACTION_BITS
 
 
+@dataclass(frozen=True)
+class Target:
+    """The target T = N*400/31 in the form that the logic compares counts with."""
+    floor: int
+    twice_floor: int
+    twice_exact: bool
+    zone_low: int
+    zone_high: int
+
+    def below(self, count):
+        return count <= self.floor
+
+    def holds(self, count):
+        return self.zone_low <= count <= self.zone_high
+
+    def closer(self, candidate, current):
+        """|candidate - T| < |current - T|, from (x - y)(x + y - 2T) < 0."""
+        total = candidate + current
+        if candidate > current:
+            return total < self.twice_floor if self.twice_exact else total <= self.twice_floor
+        if candidate < current:
+            return total > self.twice_floor
+        return False
+
+
+def target(word, zone=ZONE_HALF_WIDTH):
+    unit = CAL_MODULUS << FRACTION_BITS
+    floor, rest = divmod(BANK_CYCLES * word, unit)
+    return Target(floor, 2 * floor + (2 * rest >= unit), (2 * rest) % unit == 0,
+                  floor - zone + (rest != 0), floor + zone)
+
+
 def band_search(count, channel, zone=ZONE_HALF_WIDTH):
     """Successive approximation over the bank and one neighbour check.
 
     A higher code is slower. Returns the band and the five (band, count)
     steps in the order that the logic measures them.
     """
-    word = channel_word(channel)
+    bounds = target(channel_word(channel), zone)
     steps = []
 
     def measure(band):
@@ -94,7 +126,7 @@ def band_search(count, channel, zone=ZONE_HALF_WIDTH):
     for bit in reversed(range(BANK_BITS)):
         trial = band | 1 << bit
         last = measure(trial)
-        if deviation(last, word) > 0:
+        if not bounds.below(last):
             band, own = trial, last
 
     # neighbour check; band 0 is never a trial, so it is measured here
@@ -105,12 +137,11 @@ def band_search(count, channel, zone=ZONE_HALF_WIDTH):
         own, following = measure(top), None
     else:
         following = measure(band + 1)
-    if following is not None and abs(deviation(following, word)) < abs(deviation(own, word)):
+    if following is not None and bounds.closer(following, own):
         band, own = band + 1, following
 
-    if not in_zone(own, word, zone):
-        target = BANK_CYCLES * word / 2**FRACTION_BITS / CAL_MODULUS
-        raise CalibrationError("err_bank", f"best band {band} counts {own} against {target:.1f}")
+    if not bounds.holds(own):
+        raise CalibrationError("err_bank", f"best band {band} counts {own}, zone {bounds.zone_low} to {bounds.zone_high}")
     return band, tuple(steps)
 
 
@@ -129,14 +160,14 @@ def slope(counts):
 def pump_code(channel, level_slope_sum, gain=GAIN_WORD):
     """Pump code that holds (16 + code) times the slope proportional to N.
 
-    The units round(G*N/s) are formed as the logic divides them, with G in 11
-    and N in 24 fraction bits and half rounding up.
+    The units round(G*N/s), with G in 11 and N in 24 fraction bits and halves
+    rounded up, are formed as the logic forms them.
     """
     if level_slope_sum <= 0:
         raise CalibrationError("err_pump", f"slope sum {level_slope_sum} is not positive")
-    numerator = SLOPE_DIVISOR * gain * channel_word(channel)
-    divisor = level_slope_sum << (GAIN_FRACTION_BITS + FRACTION_BITS)
-    units = (2 * numerator + divisor) // (2 * divisor)
+    # floor((20 g N + s 2^35) / (s 2^36)), formed as the logic forms it
+    high = ((5 * gain * channel_word(channel) >> 33) + level_slope_sum) >> 1
+    units = high // level_slope_sum
     code = units - CODE_OFFSET
     if not 0 <= code <= CODE_MAX:
         raise CalibrationError("err_pump", f"code {code} outside 0 to {CODE_MAX}")

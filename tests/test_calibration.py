@@ -1,3 +1,4 @@
+import random
 import re
 from pathlib import Path
 
@@ -159,3 +160,37 @@ def test_calibrate_end_to_end():
     assert result.counts[4] > result.counts[0]
     assert result.code == 10
     assert len(result.bank_steps) == cal.BANK_STEPS
+
+
+def test_target_form_agrees_with_the_exact_deviation():
+    # T whole (N = 31), 2T whole and T not (31 << 19 gives T = 12.5), and ordinary channels
+    words = [cal.channel_word(31), 31 << 19, 31 << 20, cal.channel_word(23.1), cal.channel_word(24.2)]
+    words += [(23 << 24) + (1 << 23)]
+    draw = random.Random(3)
+    words += [draw.randrange(cal.CHANNEL_MIN, cal.CHANNEL_MAX + 1) for _ in range(40)]
+    for word in words:
+        bounds = cal.target(word)
+        centre = cal.BANK_CYCLES * word // (cal.CAL_MODULUS << cal.FRACTION_BITS)
+        counts = range(max(0, centre - 8), centre + 9)
+        assert bounds.floor == centre
+        for count in counts:
+            assert bounds.below(count) == (cal.deviation(count, word) <= 0)
+            assert bounds.holds(count) == cal.in_zone(count, word)
+            for other in counts:
+                exact = abs(cal.deviation(count, word)) < abs(cal.deviation(other, word))
+                assert bounds.closer(count, other) == exact, (word, count, other)
+
+
+def test_pump_units_agree_with_exact_rounding():
+    draw = random.Random(5)
+    for _ in range(2000):
+        gain = draw.randrange(1, 2**16)
+        word = draw.randrange(cal.CHANNEL_MIN, cal.CHANNEL_MAX + 1)
+        total = draw.randrange(1, 400)
+        exact = (2 * 10 * gain * word + (total << 35)) // (total << 36)
+        try:
+            code = cal.pump_code(word / 2**cal.FRACTION_BITS, total, gain)
+        except cal.CalibrationError:
+            assert not 16 <= exact <= 47
+        else:
+            assert code + cal.CODE_OFFSET == exact
