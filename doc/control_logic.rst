@@ -40,9 +40,9 @@ Pins
 Sequence
 --------
 
-The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. KVCO lasts 25 cycles beyond its five levels while the gain product and the division run, so lock comes 9190 cycles after the release of reset.
+The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. The registered start of the calibration, the reset synchronisers and the arithmetic after the last level (27 cycles) put lock 9196 reference cycles after the release of reset, 34 more than the sum of the table.
 
-BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
+BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The band decision takes the first cycle of the next settle, or the first two before the levels. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
 
 KVCO counts 1000 cycles at each of the five ladder levels after 100 settle cycles. The pump code is round(G·N/s) − 16 with s = (−2c1 − c2 + c4 + 2c5)/10, formed exactly from G in 11 and N in 24 fraction bits, with halves rounded up. A slope that is not positive or a code outside 0 to 31 stops the sequence with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off. ``muntin.calibration`` is a bit-exact copy of this arithmetic.
 

@@ -87,3 +87,5 @@ In the first run of the logic bench (case calibration_tt, Icarus) the channel wr
 A channel commit in lock left ``lock`` set for one reference cycle after the state had moved to BANK (logic bench, case channel_out_of_range). The lock detector's enable was a register of the sequencer and lagged the state by a cycle, so a status read in that cycle showed BANK with ``lock`` set. The enable is now decoded from the state directly, and ``lock`` is gated by it.
 
 The reset test first reported ``p`` unknown. Its reset was held low from time zero, which gives no falling edge, so the asynchronous resets of the fdiv domain waited for the first fdiv edge. The test now takes reset low at 2 ns, before the first clock edge.
+
+A timing estimate of the first control logic failed badly. Yosys and ABC mapped ``pll_ctrl`` to the sky130_fd_sc_hd cells at ss (1.60 V, 100 °C) and OpenSTA, without wires, gave −34 ns of slack on the 10 ns reference clock. The paths ran from the fdiv count through the lock detector's slip, the sequencer's restart and the calibration's start enable into hundreds of registers, and through 47-bit and 64-bit comparisons in the band decision and the pump-code division. The fdiv count, the slip and the calibration's start and stop are now registers, the target N·400/31 is divided out once per calibration so that the band decision compares 16-bit counts over two cycles, the product 5·G·N shifts right through a 30-bit adder, and the quotient is taken on 26 bits. The same estimate then meets 10 ns at tt (0.00 ns of slack) and still misses at ss (−11 ns on the reference clock, −16 ns in the modulator on fdiv), which the routed flow must settle.
