@@ -88,4 +88,4 @@ A channel commit in lock left ``lock`` set for one reference cycle after the sta
 
 The reset test first reported ``p`` unknown. Its reset was held low from time zero, which gives no falling edge, so the asynchronous resets of the fdiv domain waited for the first fdiv edge. The test now takes reset low at 2 ns, before the first clock edge.
 
-A timing estimate of the first control logic failed badly. Yosys and ABC mapped ``pll_ctrl`` to the sky130_fd_sc_hd cells at ss (1.60 V, 100 °C) and OpenSTA, without wires, gave −34 ns of slack on the 10 ns reference clock. The paths ran from the fdiv count through the lock detector's slip, the sequencer's restart and the calibration's start enable into hundreds of registers, and through 47-bit and 64-bit comparisons in the band decision and the pump-code division. The fdiv count, the slip and the calibration's start and stop are now registers, the target N·400/31 is divided out once per calibration so that the band decision compares 16-bit counts over two cycles, the product 5·G·N shifts right through a 30-bit adder, and the quotient is taken on 26 bits. The same estimate then meets 10 ns at tt (0.00 ns of slack) and still misses at ss (−11 ns on the reference clock, −16 ns in the modulator on fdiv), which the routed flow must settle.
+A timing estimate of the first control logic failed badly. Yosys and ABC mapped ``pll_ctrl`` to the sky130_fd_sc_hd cells at ss (1.60 V, 100 °C) and OpenSTA, without wires, gave −34 ns of slack on the 10 ns reference clock. The paths ran from the fdiv count through the lock detector's slip, the sequencer's restart and the calibration's start enable into hundreds of registers, and through 47-bit and 64-bit comparisons in the band decision and the pump-code division. The fdiv count, the slip and the calibration's start and stop are now registers, the target N·400/31 is divided out once per calibration so that the band decision compares 16-bit counts over two cycles, the product 5·G·N shifts right through a 30-bit adder, and the quotient is taken on 26 bits. The same estimate then meets 10 ns on the reference clock at tt (0.00 ns of slack) but misses at ss (−11 ns), and the modulator on a 10 ns fdiv clock misses by 2.0 ns at tt and 16 ns at ss. The routed flow, with buffering and sizing, must settle both.
