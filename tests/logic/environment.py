@@ -37,23 +37,21 @@ def package_values(prefix, width):
     return {name: int(value) for name, value in re.findall(pattern, PACKAGE)}
 
 
-def package_int(name):
-    return int(re.search(rf"localparam int {name} = (\d+);", PACKAGE).group(1))
-
 
 ADDRESS = {name[len("ADDRESS_"):].lower(): value for name, value in package_values("ADDRESS_", 5).items()}
 STATE = {name[len("STATE_"):].lower(): value for name, value in package_values("STATE_", 4).items()}
 STATE_NAME = {value: name for name, value in STATE.items()}
 MODE = {name[len("MODE_"):].lower(): value for name, value in package_values("MODE_", 3).items()}
 
-# the sequence table, in reference cycles
+# the sequence table, in reference cycles, kept apart from the RTL's package
+# so that the bench checks it
 CYCLES = {
-    "bias": package_int("BIAS_CYCLES"),
-    "force": package_int("FORCE_CYCLES"),
-    "bank": package_int("BANK_STEPS") * (package_int("BANK_SETTLE") + package_int("BANK_COUNT")),
-    "kvco": package_int("LEVELS") * (package_int("LEVEL_SETTLE") + package_int("LEVEL_COUNT")),
-    "close": package_int("CLOSE_CYCLES"),
-    "lock": package_int("LOCK_CYCLES"),
+    "bias": 200,
+    "force": 100,
+    "bank": 5 * (50 + 400),
+    "kvco": 5 * (100 + 1000),
+    "close": 600,
+    "lock": 512,
 }
 
 # The gain product and the division take a few cycles after the last level,
