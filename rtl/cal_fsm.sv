@@ -11,7 +11,6 @@ module cal_fsm
   input  logic [GAIN_BITS-1:0]    gain,
   input  logic [ZONE_BITS-1:0]    zone,
   input  logic [COUNT_BITS-1:0]   fdiv_count,
-  output logic                    busy,
   output logic                    leveling,
   output logic                    done,
   output logic                    err_bank,
@@ -55,7 +54,6 @@ module cal_fsm
   logic [3:0]                    probe;
   logic signed [19:0]            slope_sum;
   logic [CHANNEL_BITS:0]         product, product_sum;
-  logic [MULTIPLIER_BITS-1:0]    product_low;
   logic [GAIN_BITS+2:0]          multiplier;
   logic [RATIO_BITS-1:0]         remainder, divisor;
   logic [RATIO_BITS:0]           difference;
@@ -99,7 +97,6 @@ module cal_fsm
                : (band == 4'd0 || band == 4'd15) ? band
                : band + 1'b1;
 
-  assign busy       = phase != IDLE;
   assign banking    = phase == BANK_WAIT || phase == BANK_MEASURE || phase == BANK_DECIDE || phase == BANK_CHECK;
   assign leveling   = phase != IDLE && !banking;
   assign bank       = banking ? probe : band;
@@ -120,7 +117,6 @@ module cal_fsm
       step_up      <= 1'b0;
       slope_sum    <= '0;
       product      <= '0;
-      product_low  <= '0;
       multiplier   <= '0;
       remainder    <= '0;
       divisor      <= '0;
@@ -269,16 +265,15 @@ module cal_fsm
           slope_sum   <= 20'(-2 * signed'({1'b0, level_count[0]}) - signed'({1'b0, level_count[1]})
                              + signed'({1'b0, level_count[3]}) + 2 * signed'({1'b0, level_count[4]}));
           product     <= '0;
-          product_low <= '0;
           multiplier  <= {gain, 2'b00} + MULTIPLIER_BITS'(gain);
           counter     <= '0;
           phase       <= MULTIPLY;
         end
 
-        // 5 g N, one multiplier bit a cycle, the product shifting right
+        // 5 g N, one multiplier bit a cycle, the product shifting right; the bits
+        // shifted out lie below the 2^33 that the quotient keeps
         MULTIPLY: begin
           product     <= product_sum >> 1;
-          product_low <= {product_sum[0], product_low[MULTIPLIER_BITS-1:1]};
           multiplier  <= multiplier >> 1;
           counter     <= counter + 1'b1;
           if (counter == 5'(MULTIPLIER_BITS - 1)) begin

@@ -44,7 +44,7 @@ module pll_ctrl
   logic [3:0]              step_band [BANK_STEPS];
   logic [COUNT_BITS-1:0]   step_count [BANK_STEPS];
   logic [COUNT_BITS-1:0]   level_count [LEVELS];
-  logic                    cal_start, cal_stop, cal_busy, cal_leveling, cal_done;
+  logic                    cal_start, cal_stop, cal_leveling, cal_done;
   logic                    lock_enable, slip, closed, modulate;
   logic [1:0]              closed_fdiv, modulate_fdiv;
 
@@ -105,7 +105,6 @@ module pll_ctrl
     .gain        (gain),
     .zone        (zone),
     .fdiv_count  (fdiv_count),
-    .busy        (cal_busy),
     .leveling    (cal_leveling),
     .done        (cal_done),
     .err_bank    (err_bank),
