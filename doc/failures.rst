@@ -95,3 +95,15 @@ The first spur measure took the highest bin of a Blackman-Harris spectrum with i
 The architecture's modulator term of the jitter budget (0.77 ps at tt) matches a single sideband of the shaped quantisation noise. The model integrates the one-sided density, which a pytest case checks against a cycle-by-cycle run of the Python modulator within 10 %. With the planned filter this gives 1.04 ps, and with the landed filter and the tt figures of the schematic benches (Kvco 101.6 MHz/V, pump code 9 of 9.3 µA units) 1.21 ps (model, not a bench run).
 
 The folded noise taken straight from 200 cycles of charge error read about half the level that 16k cycles give below 1 MHz, in cycle-by-cycle runs of the model at 23.6 with a 10 % slope mismatch, and it moved by a factor of three from one 200-cycle stretch to the next. The model now fits the charge error to the phase error of its own cycle and the cycle before, and runs the fit over a long stretch of the modulator's pattern. The pattern itself wanders, so 16k-cycle stretches at 23.6 still differ by up to a third.
+
+
+Control logic
+-------------
+
+In the first run of the logic bench (case calibration_tt, Icarus) the channel written just after reset was refused with ``err_chan``. The register block leaves reset two reference cycles after ``rst_n`` rises, because its reset passes through a two-stage synchroniser, so the write of the integer part was lost and the fraction alone made channel 24.6. The bench now waits four reference cycles after reset before it writes, and a register write must do the same.
+
+A channel commit in lock left ``lock`` set for one reference cycle after the state had moved to BANK (logic bench, case channel_out_of_range). The lock detector's enable was a register of the sequencer and lagged the state by a cycle, so a status read in that cycle showed BANK with ``lock`` set. The enable is now decoded from the state directly, and ``lock`` is gated by it.
+
+The reset test first reported ``p`` unknown. Its reset was held low from time zero, which gives no falling edge, so the asynchronous resets of the fdiv domain waited for the first fdiv edge. The test now takes reset low at 2 ns, before the first clock edge.
+
+A timing estimate of the first control logic failed badly. Yosys and ABC mapped ``pll_ctrl`` to the sky130_fd_sc_hd cells at ss (1.60 V, 100 °C) and OpenSTA, without wires, gave −34 ns of slack on the 10 ns reference clock. The paths ran from the fdiv count through the lock detector's slip, the sequencer's restart and the calibration's start enable into hundreds of registers, and through 47-bit and 64-bit comparisons in the band decision and the pump-code division. The fdiv count, the slip and the calibration's start and stop are now registers, the target N·400/31 is divided out once per calibration so that the band decision compares 16-bit counts over two cycles, the product 5·G·N shifts right through a 30-bit adder, and the quotient is taken on 26 bits. The same estimate then meets 10 ns on the reference clock at tt (0.00 ns of slack) but misses at ss (−11 ns), and the modulator on a 10 ns fdiv clock misses by 2.0 ns at tt and 16 ns at ss. The routed flow, with buffering and sizing, must settle both.

@@ -1,0 +1,334 @@
+import cocotb
+
+from environment import CYCLES, Bench, tuning_folder
+from muntin import calibration as cal
+from muntin import tuningtable as tuning
+
+
+LOCK_LIMIT = sum(CYCLES.values()) + 2000
+
+
+async def calibrate_and_lock(bench, channel, corner_counts=True):
+    start = bench.released
+    await bench.wait_lock(LOCK_LIMIT)
+    expected, flag = await bench.check_calibration(channel, corner_counts=corner_counts)
+    bench.check_durations(start)
+    if expected:
+        bench.check_closed_pins(expected.band, expected.code)
+    return expected
+
+
+async def channel_case(dut, corner, channel):
+    bench = await Bench.start(dut, corner)
+    await bench.set_channel(channel)
+    await calibrate_and_lock(bench, channel)
+    await bench.check_moduli(channel)
+    bench.finish()
+
+
+@cocotb.test()
+async def calibration_tt(dut):
+    await channel_case(dut, "tt", 23.6)
+
+
+@cocotb.test()
+async def calibration_ss(dut):
+    await channel_case(dut, "ss", 23.6)
+
+
+@cocotb.test()
+async def calibration_ff(dut):
+    await channel_case(dut, "ff", 23.6)
+
+
+@cocotb.test()
+async def channel_lowest(dut):
+    await channel_case(dut, "tt", 23.1)
+
+
+@cocotb.test()
+async def channel_highest(dut):
+    await channel_case(dut, "tt", 24.2)
+
+
+def table_scale(corner, band, channel, margin):
+    """Scale that puts a band's mid-level frequency a margin above the channel."""
+    tuned = tuning.load(corner, tuning_folder())
+    return channel * cal.REF_HZ * margin / tuned.frequency(band, cal.MID_LEVEL)
+
+
+def fastest(corner):
+    tuned = tuning.load(corner, tuning_folder())
+    return max(tuned.frequencies.values())
+
+
+def ideal_calibration(bench, channel):
+    return cal.calibrate(lambda band, level, cycles: cal.count_of(bench.tuning.frequency(band, level), cycles),
+                         channel)
+
+
+@cocotb.test()
+async def no_band_fits(dut):
+    # every band of this oscillator runs below 90 % of the channel
+    bench = await Bench.start(dut, "tt", scale=0.9 * 23.6 * cal.REF_HZ / fastest("tt"))
+    await bench.set_channel(23.6)
+    status = await bench.wait_for("error", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    bench.check(status["err_bank"] and not status["err_pump"], f"status {status}")
+    expected, flag = await bench.check_calibration(23.6)
+    bench.check(flag == "err_bank", f"the copy gives {flag or 'a result'} on the RTL's counts")
+    bench.check_error_pins()
+    await bench.cycles(500)
+    bench.check((await bench.status())["state"] == "error", "the error state was left without a write")
+    bench.finish()
+
+
+@cocotb.test()
+async def pump_code_saturates(dut):
+    # a gain register that asks for about 60 units of pump current at the table's slope
+    bench = await Bench.start(dut, "tt")
+    gain = min(round(60 * ideal_calibration(bench, 23.6).slope / 23.6 * 2**cal.GAIN_FRACTION_BITS), 2**16 - 1)
+    await bench.write("gain", gain)
+    await bench.set_channel(23.6)
+    status = await bench.wait_for("error", sum(CYCLES.values()))
+    bench.check(status["err_pump"] and not status["err_bank"], f"status {status}")
+    expected, flag = await bench.check_calibration(23.6, gain=gain)
+    bench.check(flag == "err_pump", f"the copy gives {flag or 'a result'} on the RTL's counts")
+    bench.check_error_pins()
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_out_of_range(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    kept = cal.channel_word(23.6)
+    for channel in (24.3, 23.0, 28.3):
+        await bench.set_channel(channel)
+        status = await bench.status()
+        bench.check(status["err_chan"], f"channel {channel} gave no err_chan")
+        bench.check(await bench.read("channel") == kept, f"channel {channel} replaced the old channel")
+        await bench.cycles(100)
+        status = await bench.status()
+        bench.check(status["state"] == "lock" and status["lock"], f"channel {channel} disturbed the loop: {status}")
+    await bench.set_channel(23.7)
+    status = await bench.status()
+    bench.check(not status["err_chan"], "a legal channel left err_chan set")
+    await bench.wait_for("bank", 50)
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.7)
+    bench.finish()
+
+
+@cocotb.test()
+async def integer_mode_fraction(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.set_mode("integer")
+    status = await bench.status()
+    bench.check(status["err_chan"], "integer mode was taken with a fractional channel")
+    bench.check(await bench.read("mode") == 1, "the mode changed although it was refused")
+
+    # the mode is changed during the band search, which must start over from BIAS
+    await bench.set_channel(24)
+    await bench.wait_for("bank", CYCLES["bias"] + CYCLES["force"] + 100)
+    bench.released = bench.now()
+    await bench.set_mode("integer")
+    status = await bench.status()
+    bench.check(not status["err_chan"], f"integer mode with channel 24 was refused: {status}")
+    await calibrate_and_lock(bench, 24)
+    await bench.check_moduli(24, exact=True)
+
+    await bench.set_channel(23.5)
+    status = await bench.status()
+    bench.check(status["err_chan"], "a fractional channel was taken in integer mode")
+    bench.check(await bench.read("channel") == cal.channel_word(24), "the refused channel replaced 24")
+    bench.check(status["state"] == "lock", f"the refused channel restarted the loop: {status}")
+    bench.finish()
+
+
+@cocotb.test()
+async def frequency_offset_after_lock(dut):
+    # 0.5 % moves the phase count by 2 in about 400 cycles
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.cycles(1000)
+    bench.check(bench.level(dut.lock) == 1, "lock fell on a dithered but settled loop")
+    bench.offset = 0.005
+    disturbed = bench.now()
+    status = await bench.wait_for("bank", 800, "restart at BANK")
+    bench.check(not status["lock"], "lock stayed set after the restart")
+    drops = [time for time, value in bench.lock_trace if time > disturbed and not value]
+    bench.check(drops and (drops[0] - disturbed) / 10e-9 < 700,
+                f"lock fell {(drops[0] - disturbed) / 10e-9 if drops else 'never'} cycles after the offset")
+    bench.offset = 0.0
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def cycle_slip(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.cycles(200)
+    bench.slips = 1
+    await bench.cycles(100)
+    bench.slips = 1
+    slipped = bench.now()
+    await bench.cycles(20)
+    bench.check(bench.level(dut.lock) == 0, "lock survived two slipped cycles")
+    bench.check("bank" in bench.states_since(slipped - 1.1e-6), f"states after the slips {bench.states_since(slipped - 1.1e-6)}")
+    bench.released = bench.now()
+    await bench.wait_lock(LOCK_LIMIT)
+    bench.finish()
+
+
+@cocotb.test()
+async def manual_restart_to_close(dut):
+    bench = await Bench.start(dut, "tt")
+    ideal = ideal_calibration(bench, 23.6)
+    await bench.write("manual", ideal.code << 8 | ideal.band)
+    await bench.set_channel(23.6)
+    await bench.set_mode("manual")
+    start = bench.now()
+    await bench.wait_lock(CYCLES["bias"] + CYCLES["force"] + CYCLES["close"] + CYCLES["lock"] + 500)
+    bench.check_closed_pins(ideal.band, ideal.code)
+    bench.slips = 2
+    slipped = bench.now()
+    await bench.wait_for("close", 100, "restart at CLOSE")
+    bench.check(bench.level(dut.b) == ideal.band and bench.level(dut.c) == ideal.code,
+                f"manual restart drives band {bench.level(dut.b)} code {bench.level(dut.c)}")
+    await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+    states = bench.states_since(start)
+    bench.check("bank" not in states and "kvco" not in states, f"manual mode ran {states}")
+    bench.check("close" in bench.states_since(slipped), "no restart after the slips")
+    bench.check_closed_pins(ideal.band, ideal.code)
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_change_either_order(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.9)
+    await calibrate_and_lock(bench, 23.9)
+    for old, new, order in ((23.9, 24.1, "integer first"), (24.1, 23.9, "fraction first")):
+        await bench.set_channel(new, order, commit=False)
+        bench.check(await bench.read("channel") == cal.channel_word(old),
+                    f"staged writes ({order}) reached the channel before the commit")
+        status = await bench.status()
+        bench.check(status["state"] == "lock" and not status["err_chan"], f"staged writes ({order}) gave {status}")
+        await bench.write("commit", 1)
+        status = await bench.status()
+        bench.check(not status["err_chan"], f"change {old} to {new} ({order}) refused")
+        bench.check(await bench.read("channel") == cal.channel_word(new), f"change to {new} not applied")
+        await bench.wait_for("bank", 50, "restart at BANK")
+        bench.released = bench.now()
+        await bench.wait_lock(LOCK_LIMIT)
+        await bench.check_calibration(new)
+        await bench.check_moduli(new, cycles=1000)
+    bench.finish()
+
+
+@cocotb.test()
+async def reset_in_calibration(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    await bench.cycles(1500)
+    await bench.reset(20)
+    bench.check(await bench.read("channel") == cal.channel_word(24), "reset kept the written channel")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def self_test_holds_the_level(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.write("hold_level", 4)
+    await bench.set_channel(23.6)
+    await bench.set_mode("self_test")
+    status = await bench.wait_for("hold", sum(CYCLES.values()))
+    expected, flag = await bench.check_calibration(23.6)
+    pins = bench.pins()
+    bench.check(pins["ladder_force"] == 1 and pins["sel"] == 16 and pins["pump_en"] == 0,
+                f"self-test hold pins {pins}")
+    if expected:
+        bench.check(pins["b"] == expected.band and pins["c"] == expected.code, f"self-test codes {pins}")
+    bench.finish()
+
+
+async def search_edge_case(dut, channel, band, margin):
+    # only the band search is judged, because a scaled edge band may leave the
+    # pump code outside its range
+    bench = await Bench.start(dut, "tt", scale=table_scale("tt", band, channel, margin))
+    await bench.set_channel(channel)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    steps, _, result_band, _ = await bench.measured()
+    replay = iter(steps)
+
+    def count(step_band, level, cycles):
+        measured_band, value = next(replay)
+        bench.check(measured_band == step_band, f"the RTL measured band {measured_band}, the copy {step_band}")
+        return value
+
+    expected, _ = cal.band_search(count, channel)
+    bench.check(result_band == expected == band, f"RTL band {result_band}, copy {expected}, table {band}")
+    bench.check(steps[-1][0] == band, f"the neighbour step measured band {steps[-1][0]}, steps {steps}")
+    for step_band, value in steps:
+        bench.check_count(step_band, cal.MID_LEVEL, cal.BANK_CYCLES, value)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_ends_on_the_fastest_band(dut):
+    # band 0 is never a trial, so the neighbour step measures it; its mid-level
+    # sits on the channel, so band 1 lies a whole band step below
+    await search_edge_case(dut, 24.2, 0, 1.0)
+
+
+@cocotb.test()
+async def search_ends_on_the_slowest_band(dut):
+    # every trial is kept and band 15 has no slower neighbour; its mid-level
+    # sits 0.5 % (about 1.5 counts) above the channel, so the last trial is kept
+    await search_edge_case(dut, 23.1, 15, 1.005)
+
+
+@cocotb.test()
+async def manual_band_out_of_reach(dut):
+    # the register band cannot hold the channel, so the loop never locks and
+    # every restart goes back to CLOSE without a band search
+    tuned = tuning.load("tt", tuning_folder())
+    bench = await Bench.start(dut, "tt", scale=1.05 * 23.1 * cal.REF_HZ / tuned.span(0)[0])
+    await bench.write("manual", 11 << 8 | 0)
+    await bench.set_channel(23.1)
+    await bench.set_mode("manual")
+    start = bench.now()
+    await bench.cycles(CYCLES["bias"] + CYCLES["force"] + 3 * (CYCLES["close"] + CYCLES["lock"]))
+    states = bench.states_since(start)
+    bench.check(not any(value for _, value in bench.lock_trace), "lock was set on a band that cannot reach")
+    bench.check("bank" not in states and "kvco" not in states, f"manual mode ran {states}")
+    bench.check(states.count("close") >= 2, f"no repeated restart at CLOSE: {states}")
+    bench.finish()
+
+
+@cocotb.test()
+async def off_and_back(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await calibrate_and_lock(bench, 23.6)
+    await bench.set_mode("off")
+    await bench.cycles(5)
+    pins = bench.pins()
+    low = {name: pins[name] for name in ("b", "c", "sel", "ladder_force", "ladder_en", "pump_en", "en", "lock")}
+    bench.check(not any(low.values()), f"pins in mode off {low}")
+    bench.check((await bench.status())["state"] == "off", "mode off left the sequence running")
+    bench.released = bench.now()
+    await bench.set_mode("fractional")
+    await calibrate_and_lock(bench, 23.6)
+    bench.finish()
