@@ -31,6 +31,7 @@ POWER_WINDOW = 0.8e-6
 DROP_WINDOW = 0.4e-6
 # mid-level in the current table, the level at which the loop locks near the band's centre
 MID_INDEX = 1
+PUMP_NOISE_HZ = 1e6
 
 
 def report(message):
@@ -85,8 +86,8 @@ def loop_filter(corner):
 def pump_charge(corner, code, vlock):
     """Static sweep for the slopes, then the modulator's own pattern for the charge error."""
     header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
-    _, log = run(corner, "charge_dc", charge.dc_deck(header, netlist, vdd, code, vlock))
-    up, down = charge.read_dc(log.read_text(errors="replace"))
+    run(corner, "charge_dc", charge.dc_deck(header, netlist, vdd, code, vlock))
+    up, down = charge.read_dc((folder / "charge_dc.log").read_text(errors="replace"))
     icp = (up + down) / 2
 
     steps = charge.sweep_steps(fine_span=charge.FINE_SPAN)
@@ -130,7 +131,8 @@ def pump_noise(corner, code):
     frequency, density = pumpnoise.measure(corner.folder / pumpnoise.NOISE_FILE)
     pumpnoise.write_csv(corner.folder / "pump_noise.csv", frequency, density)
     print(f"pump_noise_cpu_min = {result.cpu_s / 60:.2f}")
-    return pumpnoise.at(frequency, density, max(frequency[0], pumpnoise.OFFSETS_HZ[-1]))
+    # the pump's white noise within the loop's band
+    return pumpnoise.at(frequency, density, PUMP_NOISE_HZ)
 
 
 def oscillator_noise(corner, band, frequency):
