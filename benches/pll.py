@@ -97,6 +97,7 @@ def pump_charge(corner, code, vlock):
     sweep = ngspice_run(folder, "sweep", text)
     errors, charges = charge.measure(sweep.vectors, vdd, measured)
     slopes = charge.fit_slopes(errors, charges)
+    static = spur.ChargeTable(errors, charges)
     print(f"charge_sweep_cpu_min = {sweep.cpu_s / 60:.2f}")
     print(f"slope_early_ua = {slopes.early * 1e6:.2f}")
     print(f"slope_late_ua = {slopes.late * 1e6:.2f}")
@@ -117,7 +118,7 @@ def pump_charge(corner, code, vlock):
     print(f"charge_pattern_cpu_min = {pattern.cpu_s / 60:.2f}")
     print(f"charge_error_rms_fc = {np.std(rest) * 1e15:.3f}")
     print(f"pattern_vdum_mv = {charge.vdum_peak(pattern.vectors, start) * 1e3:.1f}")
-    return slopes, errors, charges
+    return slopes, static, errors, charges
 
 
 def ngspice_run(folder, name, text):
@@ -164,7 +165,7 @@ def model_bench():
 
     # the pump's pattern and the oscillator's noise at the channel of the loop bench
     middle = channels.channel_point(table, currents, filter_, corner.vdd, CHANNEL)
-    slopes, errors, charges = pump_charge(corner, middle.code, middle.vctrl)
+    slopes, static, errors, charges = pump_charge(corner, middle.code, middle.vctrl)
     pump_psd = pump_noise(corner, middle.code)
     estimate = oscillator_noise(corner, middle.band, CHANNEL * cal.REF_HZ)
 
@@ -194,8 +195,8 @@ def model_bench():
     print(f"lock_channel = {worst_lock[0].channel:.1f}")
 
     near = channels.channel_point(table, currents, filter_, corner.vdd, spur.NEAR_INTEGER_CHANNEL)
-    tone = spur.fractional_spur(channels.loop_at(filter_, near.icp, near.kvco, near.channel),
-                                spur.ChargeTable(errors, charges))
+    # the static sweep gives the charge against phase error
+    tone = spur.fractional_spur(channels.loop_at(filter_, near.icp, near.kvco, near.channel), static)
     print(f"frac_spur_dbc = {tone.dbc:.1f}")
     print(f"frac_spur_offset_khz = {tone.offset_hz / 1e3:.1f}")
 
