@@ -78,3 +78,14 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+
+Divider at the corners
+----------------------
+
+The first static cell's modulus flop missed its window at the slow corner. At 2.75 GHz with the modulus held at 16 (a deck run by hand at ss, schematic), mod1 never rose. The flop must take mod2 and out1 within one out0 period, and its latch nodes reached only 1.28 V before the gate closed. Each latch node carried about 28 fF of gate from its W = 0.42, L = 4 keeper pair, far more than the transmission gates and inverters themselves. Every latch of div23_cmos now holds through a clocked feedback inverter of minimum devices, which is off while its gate is open, so nothing has to be overdriven.
+
+The first cell then divided by 4 in place of 3 once in each cycle at modulus 31 (32 counted, same deck). The guard flop's mb falls through its clocked pull-down only while clk is high, and at W = 0.6 it had reached only 0.74 V when clk fell. q_pre then had to rise through an mb gate at 0.74 V and missed the next edge. The pull-down was widened to 1.5 µm, and the precharge stack of q_pre now has clk nearest q_pre, with the p, mod_in and mb gates next to vddd, so the upper nodes are charged while clk is high.
+
+With p stepping through every modulus, the divider failed at 3.0 GHz at ss (div bench, schematic). After the cycle of 31 it gave an extra fdiv pulse two periods later and then a cycle of 18. The first cell reads p0 as soon as mod1 rises, about 500 ps after mod2 at that rate, but the capture flop took p0 only 700 ps after mod2, because its latches had minimum inverters driving long keepers. The capture flops now use clocked feedback as well, with a wider master inverter and slave gate, and p0 settles 220 ps after mod2.
+
+The div deck's operating point failed at ff (gmin and source stepping both failed, div bench, schematic). The clock from div_buf rests high at DC (1.865 V at ff), and with clk high the TSPC cell's q_pre, q_eval, m_pre and m_eval have no DC path in one of their states. At −40 °C their leakage no longer pins them within gmin, so the solution is not unique. A deck of the divider alone behind an ideal clock held high failed gmin and source stepping as well, and the divider buffer alone converged at once. The bench now sets a 1 GΩ shunt from every node to ground, which moves a 2 fF node by under 0.1 mV in a period.
