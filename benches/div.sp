@@ -2,6 +2,7 @@ div bench: multi-modulus divider speed, fdiv delay and p sampling margin
 
 .option method=trap
 .option num_threads=1
+.option klu
 
 * bench counter flop, toggles on the rising edge of clk
 .subckt bench_toggle clk q qb vdd vss

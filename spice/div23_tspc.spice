@@ -1,15 +1,15 @@
 .subckt div23_tspc clk p mod_in out mod_out vddd vssd
 * state flop, q+ = not(q or p and mod_in and mb)
 xq1 q_stack1 p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
-xq4 q_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mod_in gate kept small, it loads the slow static cell
+xq4 q_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mod_in gate, the size of the other inputs
 xq5 q_stack1 mb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
-xq2 q_stack2 q q_stack1 vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ three-high stack precharges within half a period at ss
-xq3 q_pre clk q_stack2 vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ clock nearest q_pre, the stack above is charged while clk is high
+xq2 q_stack2 q q_stack1 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
+xq3 q_pre clk q_stack2 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
 xq6 q_pre q vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-down
 xq7 q_pre p q_stack3 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
-xq8 q_stack3 mod_in q_stack4 vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mod_in gate kept small, it loads the slow static cell
+xq8 q_stack3 mod_in q_stack4 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
 xq9 q_stack4 mb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
-xq10 q_eval clk vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ precharge within half a period
+xq10 q_eval clk vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ precharge within half a period
 xq11 q_eval q_pre q_stack5 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge ahead of the output stage
 xq12 q_stack5 clk vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge ahead of the output stage
 xq13 q q_eval vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives feedback and output inverter
@@ -22,15 +22,15 @@ xm1 m_pre clk m_stack1 vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xm2 m_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mod_in gate kept small, it loads the slow static cell
 xm3 m_stack1 qb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high pull-up
 xm4 m_stack1 mb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two-high pull-up
-xm5 m_pre mod_in m_stack2 vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mod_in gate kept small, it loads the slow static cell
+xm5 m_pre mod_in m_stack2 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
 xm6 m_stack2 qb m_stack3 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
 xm7 m_stack3 mb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
 xm8 m_eval clk vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge within half a period
 xm9 m_eval m_pre m_stack4 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge against the mb glitch
 xm10 m_stack4 clk vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast discharge against the mb glitch
-xm11 mb m_eval vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives five gates
-xm12 mb m_eval m_stack5 vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mb must fall within half a period at ss
-xm13 m_stack5 clk vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mb must fall within half a period at ss
+xm11 mb m_eval vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives five gates
+xm12 mb m_eval m_stack5 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mb must fall within half a period at ss
+xm13 m_stack5 clk vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mb must fall within half a period at ss
 
 * static outputs
 xm14 mod_out mb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the fdiv buffer
