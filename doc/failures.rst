@@ -88,4 +88,10 @@ The first cell then divided by 4 in place of 3 once in each cycle at modulus 31 
 
 With p stepping through every modulus, the divider failed at 3.0 GHz at ss (div bench, schematic). After the cycle of 31 it gave an extra fdiv pulse two periods later and then a cycle of 18. The first cell reads p0 as soon as mod1 rises, about 500 ps after mod2 at that rate, but the capture flop took p0 only 700 ps after mod2, because its latches had minimum inverters driving long keepers. The capture flops now use clocked feedback as well, with a wider master inverter and slave gate, and p0 settles 220 ps after mod2.
 
-The div deck's operating point failed at ff (gmin and source stepping both failed, div bench, schematic). The clock from div_buf rests high at DC (1.865 V at ff), and with clk high the TSPC cell's q_pre, q_eval, m_pre and m_eval have no DC path in one of their states. At −40 °C their leakage no longer pins them within gmin, so the solution is not unique. A deck of the divider alone behind an ideal clock held high failed gmin and source stepping as well, and the divider buffer alone converged at once. The bench now sets a 1 GΩ shunt from every node to ground, which moves a 2 fF node by under 0.1 mV in a period.
+The div deck's operating point failed at ff (gmin and source stepping both failed, div bench, schematic). The clock from div_buf rests high at DC (1.865 V at ff), and with clk high the TSPC cell's q_pre, q_eval, m_pre and m_eval have no DC path in one of their states. At −40 °C their leakage no longer pins them within gmin, so the solution is not unique. A deck of the divider alone behind an ideal clock held high failed gmin and source stepping as well, and the divider buffer alone converged at once. The bench now sets a 1 GΩ shunt from every node to ground, which moves a 2 fF node by under 0.1 mV in a period, and dynamic gmin stepping then completes at ff.
+
+The calibration state of the loop deck fails at ff for the same reason. Its operating point (band 8, mid-level, divider held at 31, built from the loop deck's own writer and run by hand at ff) converged at once with mmd replaced by a stub, and failed dynamic gmin stepping with the divider in, old cells or new. The shunt alone did not cure it there, because the deck also sets bypass=1. With the shunt and without bypass the operating point converged, with the old divider and the new.
+
+The div bench loaded fdiv with 5 fF, against 10 fF of top-level wire and the phase detector's fb pin, whose rising-edge charge gave 6.7 fF at tt (a deck run by hand). The bench now carries the wire, two gates sized to that charge and the 5 fF clk wire of the top level.
+
+The div bench cost 7.5 to 12.5 CPU minutes a corner in six runs, one of 110 periods at 2.4 GHz and five bisection steps of 450 periods on a 0.125 GHz grid. It now makes four runs of 450 periods, one at 2.4 GHz that also gives the delay, its movement with the modulus and the p margin, and three bisection steps over 2.5 to 4 GHz on a 0.25 GHz grid. Each run still covers all sixteen moduli after the start-up edge, because the counter needs 376 periods for one pass.

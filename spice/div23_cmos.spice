@@ -29,7 +29,7 @@ xa5 a_stack1 q_masterb vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 
 xa6 q_master clkb a_stack1 vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds only
 xa7 q_master clk a_stack2 vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds only
 xa8 a_stack2 q_masterb vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds only
-xa9 q_masterb clk q_slave vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clk side first, out rises through it
+xa9 q_masterb clk q_slave vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gated by clk itself, so out rises without waiting for clkb
 xa10 q_masterb clkb q_slave vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no keeper to overdrive
 xa11 out q_slave vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the next cell clock
 xa12 out q_slave vssd vssd sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the next cell clock

@@ -1,7 +1,8 @@
 .subckt div23_tspc clk p mod_in out mod_out vddd vssd
 * state flop, q+ = not(q or p and mod_in and mb)
+* clk sits nearest q_pre, so the nodes above it are charged while clk is high.
 xq1 q_stack1 p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
-xq4 q_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mod_in gate, the size of the other inputs
+xq4 q_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mod_in gate kept to 2, it loads the static cell's modulus output
 xq5 q_stack1 mb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
 xq2 q_stack2 q q_stack1 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
 xq3 q_pre clk q_stack2 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
