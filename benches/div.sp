@@ -61,9 +61,9 @@ xi1 c1b p1 vdd 0 bench_inv
 xi2 c2b p2 vdd 0 bench_inv
 xi3 c3b p3 vdd 0 bench_inv
 
-* The divider's dynamic nodes float at DC while clk idles high, and at the cold fast corner
-* leakage no longer pins them, so the operating point had no unique solution. 1 Gohm to ground
-* from every node gives one and moves a 2 fF node by under 0.1 mV in a period.
+* The divider's dynamic nodes float at DC while clk rests high, and at the cold fast corner
+* leakage no longer pins them, so the operating point has no unique solution. 1 Gohm from
+* every node to ground gives it one and moves a 2 fF node by under 0.1 mV in a period.
 .option rshunt=1e9
 
 .control
