@@ -71,17 +71,18 @@ set noaskquit
 save v(clk) v(fdiv) v(xdut.mod2) v(p0) v(vdd)
 
 * run 0 at 2.4 GHz for the delay, its movement with the modulus and the p margin,
-* then three bisection steps over 2.5 to 4 GHz on a 0.25 GHz grid
+* then two bisection steps over 2.75, 3.25 and 3.75 GHz
 * Each run takes 18 fdiv edges, so that 16 intervals after the start-up edge hold every modulus.
 set lo = -1
-set hi = 7
+set hi = 3
 set nedge = 18
 let run = 0
-repeat 4
+let base_good = 0
+repeat 3
   let lo = $lo
   let hi = $hi
   let mid = floor((lo + hi)/2)
-  let freq = 2.5e9 + 0.25e9*mid
+  let freq = 2.75e9 + 0.5e9*mid
   if run = 0
     let freq = 2.4e9
   end
@@ -145,6 +146,8 @@ repeat 4
   echo "run $&run at $freq Hz, fdiv edges $&found, pass $&good"
 
   if run = 0
+    let base_good = good
+
     * fdiv delay from the clock edge that launches it
     meas tran tc0 when v(clk)=$vh rise=2
     let tf = edges[1]
@@ -179,8 +182,11 @@ repeat 4
   let run = run + 1
 end
 
-* 2.25 stands for a fail at 2.5 GHz
-let fmax = 2.5 + 0.25*$lo
+* highest frequency that passed, 0 if none did
+let fmax = 2.75 + 0.5*$lo
+if $lo lt 0
+  let fmax = 2.4*base_good
+end
 echo "fmax_ghz = $&fmax"
 .endc
 .end
