@@ -94,4 +94,4 @@ The calibration state of the loop deck fails at ff for the same reason. Its oper
 
 The div bench loaded fdiv with 5 fF, against 10 fF of top-level wire and the phase detector's fb pin, whose rising-edge charge gave 6.7 fF at tt (a deck run by hand). The bench now carries the wire, two gates sized to that charge and the 5 fF clk wire of the top level.
 
-The div bench cost 7.5 to 12.5 CPU minutes a corner in six runs, one of 110 periods at 2.4 GHz and five bisection steps of 450 periods on a 0.125 GHz grid. It now makes four runs of 450 periods, one at 2.4 GHz that also gives the delay, its movement with the modulus and the p margin, and three bisection steps over 2.5 to 4 GHz on a 0.25 GHz grid. Each run still covers all sixteen moduli after the start-up edge, because the counter needs 376 periods for one pass.
+The div bench cost 7.5 to 12.5 CPU minutes a corner in six runs, one of 110 periods at 2.4 GHz and five bisection steps of 450 periods on a 0.125 GHz grid. It now makes three runs of 450 periods, one at 2.4 GHz that also gives the delay, its movement with the modulus and the p margin, and two bisection steps over 2.75, 3.25 and 3.75 GHz. Each run still covers all sixteen moduli after the start-up edge, because the counter needs 376 periods for one pass. The bench then cost 3.2, 3.3 and 3.3 CPU minutes at tt, ss and ff, where the old bench cost 4.6 at ss on the same loaded machine (div bench, schematic).
