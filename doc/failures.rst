@@ -107,3 +107,21 @@ A channel commit in lock left ``lock`` set for one reference cycle after the sta
 The reset test first reported ``p`` unknown. Its reset was held low from time zero, which gives no falling edge, so the asynchronous resets of the fdiv domain waited for the first fdiv edge. The test now takes reset low at 2 ns, before the first clock edge.
 
 A timing estimate of the first control logic failed badly. Yosys and ABC mapped ``pll_ctrl`` to the sky130_fd_sc_hd cells at ss (1.60 V, 100 °C) and OpenSTA, without wires, gave −34 ns of slack on the 10 ns reference clock. The paths ran from the fdiv count through the lock detector's slip, the sequencer's restart and the calibration's start enable into hundreds of registers, and through 47-bit and 64-bit comparisons in the band decision and the pump-code division. The fdiv count, the slip and the calibration's start and stop are now registers, the target N·400/31 is divided out once per calibration so that the band decision compares 16-bit counts over two cycles, the product 5·G·N shifts right through a 30-bit adder, and the quotient is taken on 26 bits. The same estimate then meets 10 ns on the reference clock at tt (0.00 ns of slack) but misses at ss (−11 ns), and the modulator on a 10 ns fdiv clock misses by 2.0 ns at tt and 16 ns at ss. The routed flow, with buffering and sizing, must settle both.
+
+
+Divider at the corners
+----------------------
+
+The first static cell's modulus flop missed its window at the slow corner. At 2.75 GHz with the modulus held at 16 (a deck run by hand at ss, schematic), mod1 never rose. The flop must take mod2 and out1 within one out0 period, and its latch nodes reached only 1.28 V before the gate closed. Each latch node carried about 28 fF of gate from its W = 0.42, L = 4 keeper pair, far more than the transmission gates and inverters themselves. Every latch of div23_cmos now holds through a clocked feedback inverter of minimum devices, which is off while its gate is open, so nothing has to be overdriven.
+
+The first cell then divided by 4 in place of 3 once in each cycle at modulus 31 (32 counted, same deck). The guard flop's mb falls through its clocked pull-down only while clk is high, and at W = 0.6 it had reached only 0.74 V when clk fell. q_pre then had to rise through an mb gate at 0.74 V and missed the next edge. The pull-down was widened to 1.5 µm, and the precharge stack of q_pre now has clk nearest q_pre, with the p, mod_in and mb gates next to vddd, so the upper nodes are charged while clk is high.
+
+With p stepping through every modulus, the divider failed at 3.0 GHz at ss (div bench, schematic). After the cycle of 31 it gave an extra fdiv pulse two periods later and then a cycle of 18. The first cell reads p0 as soon as mod1 rises, about 500 ps after mod2 at that rate, but the capture flop took p0 only 700 ps after mod2, because its latches had minimum inverters driving long keepers. The capture flops now use clocked feedback as well, with a wider master inverter and slave gate, and p0 settles 220 ps after mod2.
+
+The div deck's operating point failed at ff (gmin and source stepping both failed, div bench, schematic). The clock from div_buf rests high at DC (1.865 V at ff), and with clk high the TSPC cell's q_pre, q_eval, m_pre and m_eval have no DC path in one of their states. At −40 °C their leakage no longer pins them within gmin, so the solution is not unique. A deck of the divider alone behind an ideal clock held high failed gmin and source stepping as well, and the divider buffer alone converged at once. The bench now sets a 1 GΩ shunt from every node to ground, which moves a 2 fF node by under 0.1 mV in a period, and dynamic gmin stepping then completes at ff.
+
+The calibration state of the loop deck fails at ff for the same reason. Its operating point (band 8, mid-level, divider held at 31, built from the loop deck's own writer and run by hand at ff) converged at once with mmd replaced by a stub, and failed dynamic gmin stepping with the divider in, old cells or new. The shunt alone did not cure it there, because the deck also sets bypass=1. With the shunt and without bypass the operating point converged, with the old divider and the new.
+
+The div bench loaded fdiv with 5 fF, against 10 fF of top-level wire and the phase detector's fb pin, whose rising-edge charge gave 6.7 fF at tt (a deck run by hand). The bench now carries the wire, two gates sized to that charge and the 5 fF clk wire of the top level.
+
+The div bench cost 7.5 to 12.5 CPU minutes a corner in six runs, one of 110 periods at 2.4 GHz and five bisection steps of 450 periods on a 0.125 GHz grid. It now makes three runs of 450 periods, one at 2.4 GHz that also gives the delay, its movement with the modulus and the p margin, and two bisection steps over 2.75, 3.25 and 3.75 GHz. Each run still covers all sixteen moduli after the start-up edge, because the counter needs 376 periods for one pass. The bench then cost 3.2, 3.3 and 3.3 CPU minutes at tt, ss and ff, where the old bench cost 4.6 at ss on the same loaded machine (div bench, schematic).
