@@ -17,8 +17,8 @@ CONTROL_PINS = (
 CONTROL_RESISTANCE = "1k"
 
 # operating-point hints, tried in this order on a failed operating point only
-PLAIN, NODESET, NO_INITIAL_ITERATION = 0, 1, 2
-HINTS = (PLAIN, NO_INITIAL_ITERATION, NODESET)
+PLAIN, NODESET, NO_INITIAL_ITERATION, NO_BYPASS = 0, 1, 2, 3
+HINTS = (PLAIN, NO_BYPASS, NO_INITIAL_ITERATION, NODESET)
 
 # an initial condition across the tank drives the coil's dc path and stalls the
 # operating point, so the oscillator is started through the output stage instead
@@ -57,7 +57,11 @@ class Deck:
     temperature: float = None
 
     def text(self):
-        options = ".option method=trap bypass=1 klu"
+        # the shunt gives the divider's dynamic nodes a dc path, which leakage no longer
+        # does at -40 C; device bypass then still stalls the operating point there
+        options = ".option method=trap klu rshunt=1e9"
+        if self.hint != NO_BYPASS:
+            options += " bypass=1"
         if self.hint == NO_INITIAL_ITERATION:
             options += " noopiter"
         if self.hint == NODESET and self.nodeset is not None:
