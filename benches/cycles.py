@@ -17,6 +17,7 @@ REF_PERIOD = 10e-9
 CYCLES = 10
 OFFSET = 100e-12
 ALIGN_RUN = 30e-9
+SAME_EDGE = 200e-12
 # one reference edge late in the alignment run times the reference drivers; it comes after
 # every divider edge that the later runs use from that run
 PROBE_EDGE = 25e-9
@@ -43,8 +44,12 @@ def run_cycles(bench, result, vctrl, name, error, divider_edges, first, driver_d
         raise BenchError(f"the {name} run stopped at {time[-1] * 1e9:.2f} ns")
 
     level = bench.vdd / 2
+    # a start-up edge can come a few oscillator cycles ahead of the first steady one
     feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
-    feedback = feedback[feedback > first - REF_PERIOD / 4][:CYCLES + 1]
+    opening = int(np.argmin(np.abs(feedback - first)))
+    if abs(feedback[opening] - first) > SAME_EDGE:
+        raise BenchError(f"the {name} run has no fdiv edge within {SAME_EDGE * 1e12:.0f} ps of the alignment run's")
+    feedback = feedback[opening:opening + CYCLES + 1]
     if feedback.size < CYCLES + 1:
         raise BenchError(f"the {name} run gave {feedback.size} steady fdiv edges, not {CYCLES + 1}")
     reference = lock.rising_edges(time, vectors["v(ref)"], level)
