@@ -54,6 +54,8 @@ class Deck:
     saves: list = field(default_factory=list)
     hint: int = PLAIN
     nodeset: Path = None
+    # another pll_analog in place of the whole one, with no output stage to load
+    top: Path = None
 
     def text(self):
         options = ".option method=trap bypass=1 klu"
@@ -68,8 +70,12 @@ class Deck:
             f"muntin-loop {self.name}",
             f".include {self.header}",
             f".include {self.netlist}",
-            f".include {ROOT}/spice/mmd.spice",
-            f".include {ROOT}/spice/pll_analog.spice",
+        ]
+        if self.top is None:
+            lines += [f".include {ROOT}/spice/mmd.spice", f".include {ROOT}/spice/pll_analog.spice"]
+        else:
+            lines += [f".include {self.top}"]
+        lines += [
             options,
             "",
             "* without this hint the operating point can land with the bias half on",
@@ -98,8 +104,10 @@ class Deck:
             "xpll ref fdiv p0 p1 p2 p3 b0 b1 b2 b3 c0 c1 c2 c3 c4",
             "+ sel0 sel1 sel2 sel3 sel4 force ladder_en pump_en en outp outn vctrl",
             "+ vdda 0 vddd 0 pll_analog",
-            "cloadp outp 0 200f",
-            "cloadn outn 0 200f",
+        ]
+        if self.top is None:
+            lines += ["cloadp outp 0 200f", "cloadn outn 0 200f"]
+        lines += [
             "",
         ]
         if self.tran is None:
@@ -140,6 +148,18 @@ def reference_lines(source):
         "rref_s ref_s ref_a 50",
         "xref1 ref_a ref_b vbench 0 bench_inv",
         "xref2 ref_b ref vbench 0 bench_inv",
+    ]
+
+
+def clock_lines(node, source):
+    """A bench clock on any pin, through a real edge and two inverters as the reference is."""
+    return [
+        "",
+        f"* {node} through a real edge and two inverters",
+        f"v{node}_s {node}_s 0 {source}",
+        f"r{node}_s {node}_s {node}_a 50",
+        f"x{node}1 {node}_a {node}_b vbench 0 bench_inv",
+        f"x{node}2 {node}_b {node} vbench 0 bench_inv",
     ]
 
 

@@ -128,3 +128,10 @@ def test_reference_pwl_refuses_edges_too_close():
         loopdeck.reference_pwl(np.array([2e-9, 2.05e-9]), 1.8)
     with pytest.raises(ValueError):
         loopdeck.reference_pwl(np.array([0.01e-9, 5e-9]), 1.8)
+
+
+def test_clock_lines_drive_their_own_pin():
+    lines = loopdeck.clock_lines("fdiv", "pulse(0 1.8 1n 40p 40p 5n 10n)")
+    assert "vfdiv_s fdiv_s 0 pulse(0 1.8 1n 40p 40p 5n 10n)" in lines
+    assert "xfdiv2 fdiv_b fdiv vbench 0 bench_inv" in lines
+    assert not any(" ref" in line for line in lines)

@@ -1,0 +1,43 @@
+`timescale 1ns / 1ps
+
+// The MASH 1-1-1 RTL with the phase-domain divider's threshold. fdiv rises when the
+// oscillator phase passes the threshold, and falls when the threshold, one pulse
+// width later, advances by the modulus of the interval that the rise opened.
+module phase_cosim #(
+  parameter int N_INT = 23,
+  parameter int FRAC = 10066330,
+  parameter int FIRST = 23,
+  parameter int WIDTH_PS = 1700
+) (
+  input  logic        clk,
+  output logic [17:0] q
+);
+
+  logic rst_n = 1'b1;
+  logic [3:0] p;
+  logic [13:0] threshold = 14'(FIRST);
+
+  // a pulse at #0, as in the loop bench's wrapper, so that the flip-flops already wait on their edge
+  initial begin
+    #0 rst_n = 1'b0;
+    #0.1 rst_n = 1'b1;
+  end
+
+  mash111 #(
+    .RESET_P(4'(N_INT - 16))
+  ) modulator (
+    .clk(clk),
+    .rst_n(rst_n),
+    .enable(1'b1),
+    .n_int(5'(N_INT)),
+    .frac(24'(FRAC)),
+    .p(p)
+  );
+
+  // p before the rise sets the interval that the rise opens, as in the divider; the
+  // delayed update is the model's pulse width and is no logic of the product
+  always @(posedge clk) threshold <= #(WIDTH_PS * 1ps) threshold + 14'd16 + 14'(p);
+
+  assign q = {p, threshold};
+
+endmodule

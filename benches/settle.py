@@ -1,0 +1,121 @@
+"""Settling run: loop blocks in transistors, oscillator and divider as a phase-domain model fitted at the corner."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from muntin import calibration as cal  # noqa: E402
+from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
+from muntin.pllbench import BenchError  # noqa: E402
+
+CHANNEL = 23.6
+REF_PERIOD = 10e-9
+PHASE_LEAD = 1e-9
+DRIVER_DELAY = 0.1e-9
+RUN_TIME = 2.3e-6
+ALIGN_RUN = 40e-9
+DIVIDER_RUN = 40e-9
+DIVIDER_MODULUS = 23
+LOAD_RUN = 40e-9
+# the tank has reached its swing by then
+LOAD_START = 8e-9
+SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
+
+
+def report(message):
+    print(message, file=sys.stderr)
+
+
+def load_run(bench, result, vctrl):
+    """The running tank's load on vctrl, with the pump and ladder off and the filter preset."""
+    path = bench.folder / "r3.sp"
+    path.write_text(phasedomain.resistor_deck(bench.header, bench.netlist))
+    ngspice.run(path, raw=False)
+    resistance = phasedomain.resistance_of(path.with_suffix(".log").read_text())
+
+    body = loopdeck.held_divider(DIVIDER_MODULUS) + loopdeck.preset_lines(vctrl)
+    saves = ["v(vctrl)", "v(xpll.icp)"]
+    deck = bench.deck("load", loopdeck.controls(result.band, code=result.code), body, LOAD_RUN, saves)
+    vectors = bench.solve(deck).vectors
+    capacitance, sink = phasedomain.load_fit(vectors["time"], vectors["v(vctrl)"], vectors["v(xpll.icp)"],
+                                             resistance, LOAD_START)
+    print(f"r3_kohm = {resistance / 1e3:.3f}")
+    print(f"tank_load_pf = {capacitance * 1e12:.3f}")
+    print(f"tank_sink_ua = {sink * 1e6:.2f}")
+    return capacitance, sink
+
+
+def model_run(bench, result, vctrl, name, reference, tran, lines, top):
+    levels = loopdeck.controls(result.band, code=result.code, pump=True)
+    preset = [line for line in loopdeck.preset_lines(vctrl) if line != loopdeck.KICK]
+    body = loopdeck.reference_lines(reference) + lines + preset
+    deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran,
+                         saves=SAVES, top=top)
+    return bench.solve(deck)
+
+
+def main():
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report)
+    result = bench.calibrate()
+    vctrl, kvco = bench.lock_voltage(result.band)
+    pllbench.print_calibration(result, kvco, vctrl)
+
+    # model fitted to this bench's own transistor runs
+    voltages = bench.level_voltages()
+    frequencies = [bench.frequency(result.band, level) for level in range(cal.LEVELS)]
+    delay, width, period = phasedomain.divider_run(bench, result.band, DIVIDER_MODULUS, DIVIDER_RUN)
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"fdiv_width_cycles = {width:.2f}")
+    top = bench.folder / "pll_model_top.spice"
+    top.write_text(phasedomain.reduced_top((ROOT / "spice/pll_analog.spice").read_text()))
+    vvp = phasedomain.build_cosim(bench.folder / "phase_cosim", CHANNEL, width * period)
+    load = load_run(bench, result, vctrl)
+    lines = phasedomain.model_lines(voltages, frequencies, delay / period, vvp, load)
+
+    # the reference leads the divider's first steady edge by the preset error
+    align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top).vectors
+    edges = lock.rising_edges(align["time"], align["v(fdiv)"], bench.vdd / 2)
+    first = lock.steady_edge(edges, REF_PERIOD)
+    lead = PHASE_LEAD + DRIVER_DELAY
+    reference = loopdeck.reference_pwl(
+        loopdeck.reference_edges(edges, first, lead, REF_PERIOD, RUN_TIME + REF_PERIOD), bench.vdd)
+
+    run = model_run(bench, result, vctrl, "settle", reference, RUN_TIME, lines, top)
+    vectors = run.vectors
+    time = vectors["time"]
+    stop = time[-1]
+    print(f"cpu_min_per_us = {run.cpu_s / 60 / (stop * 1e6):.2f}")
+    if stop < RUN_TIME * 0.999:
+        raise BenchError(f"the settling run stopped at {stop * 1e6:.3f} us")
+
+    level = bench.vdd / 2
+    feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
+    final = time > stop - lock.RESIDUAL_WINDOW
+    phase = vectors["v(phase)"]
+    oscillator = (time[final][-1] - time[final][0]) / (phase[final][-1] - phase[final][0])
+    driven = lock.rising_edges(time, vectors["v(ref)"], level)
+    judged = lock.judge(time, vectors["v(vctrl)"], driven[driven > first - lead - REF_PERIOD / 4],
+                        feedback[feedback > first - REF_PERIOD / 4], oscillator, CHANNEL)
+
+    print(f"locked = {int(judged.locked)}")
+    print(f"slipped = {int(judged.slipped)}")
+    if judged.settle is not None:
+        print(f"settle_us = {judged.settle * 1e6:.3f}")
+    print(f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}")
+    print(f"phase_offset_ps = {judged.final_mean * 1e12:.1f}")
+    print(f"moduli = {judged.distinct_moduli}")
+    print(f"vctrl_end_v = {lock.window_mean(time, vectors['v(vctrl)'], stop - 0.4e-6, stop):.4f}")
+    np.savetxt(bench.folder / "residual.txt", np.column_stack([judged.times, judged.residual]),
+               header="time_s residual_s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, cal.CalibrationError, lock.MeasureError,
+            phasedomain.ModelError) as error:
+        sys.exit(f"settle bench: {error}")
