@@ -101,6 +101,7 @@ def main():
     print(f"sign_ok = {int(cycles.sign_ok(early, late))}")
     print(f"dv_early_mv = {early * 1e3:.3f}")
     print(f"dv_late_mv = {late * 1e3:.3f}")
+    print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -109,6 +109,7 @@ def main():
     print(f"phase_offset_ps = {judged.final_mean * 1e12:.1f}")
     print(f"moduli = {judged.distinct_moduli}")
     print(f"vctrl_end_v = {lock.window_mean(time, vectors['v(vctrl)'], stop - 0.4e-6, stop):.4f}")
+    print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
     np.savetxt(bench.folder / "residual.txt", np.column_stack([judged.times, judged.residual]),
                header="time_s residual_s")
 

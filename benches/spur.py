@@ -60,7 +60,8 @@ def main():
              - lock.window_mean(time, vectors["v(xpll.c1top)"], WINDOW_START, WINDOW_START + REF_PERIOD))
     print(f"ripple_uv = {amplitude * 1e6:.2f}")
     print(f"c1_drift_mv_per_us = {drift * 1e3 / (stop - WINDOW_START - REF_PERIOD) * 1e-6:.3f}")
-    print(f"cpu_min = {run.cpu_s / 60:.2f}")
+    print(f"cpu_min_pump = {run.cpu_s / 60:.2f}")
+    print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
     print(f"spur_dbc = {ripple.spur_dbc(kvco, amplitude, 1 / REF_PERIOD):.1f}")
 
 

@@ -78,3 +78,12 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+
+Corner benches
+--------------
+
+The first ten-cycle run at tt (cycles bench, schematic) judged the correction by the control voltage's own move from the preset, and vctrl fell by 80 mV over ten cycles with the divider 64 ps early. Two effects larger than the correction were in that move. The sink current of the running tank builds its 29 mV drop across R3 within about 30 ns of the preset, and the modulator's quantisation phase over those ten cycles averaged −0.22 ns, which the phase detector sees as an error although the residual removes it. Both are the same in every run that starts from the same preset, so the bench now runs the ten cycles three times, with the divider 100 ps early, on time and 100 ps late, and takes the early and late moves against the run on time.
+
+The same run put the divider 64 ps early instead of 100 ps, because the reference drivers were taken to delay the edge by 0.1 ns as in the loop bench. The cycles bench now times the drivers on one reference edge late in its alignment run, after every divider edge that it uses from that run.
+
+The phase-domain divider first made its fdiv pulse as the difference of two ramps of the oscillator phase against the threshold, and the threshold advanced on the fall of fdiv. While the threshold's DAC ramped by the modulus, the phase passed back through the pulse's window, so every threshold gave a second fdiv rise four cycles after the first (model test deck, no kit). The threshold now advances one pulse width after the rise, by a delayed assignment in the co-simulation wrapper, so fdiv falls as the threshold passes the phase.

@@ -28,7 +28,7 @@ class ModelError(Exception):
 
 
 def reduced_top(text):
-    """pll_analog without the oscillator and divider, whose nets must then go unused."""
+    """pll_analog without the oscillator and divider, and without the wire loads of nets only they used."""
     kept, dropped = [], set()
     lines = text.splitlines()
     for index, line in enumerate(lines):
@@ -46,9 +46,9 @@ def reduced_top(text):
         return set(line.split("$")[0].split()[1:])
 
     # nets that only the replaced cells and their wire loads used
-    devices = [line for line in kept if line[:1].lower() in "xrcmv" and not line.lower().startswith("c")]
-    used = set().union(*(nets(line) for line in devices + [line for line in lines[:3] if line.startswith((".subckt", "+"))]))
-    inner = dropped - used
+    header = [line for line in lines[:3] if line.startswith((".subckt", "+"))]
+    devices = [line for line in kept if line[:1].lower() in "xrmv"]
+    inner = dropped - set().union(*(nets(line) for line in header + devices))
     result = [line for line in kept if not (line.lower().startswith("c") and nets(line) & inner)]
     return "\n".join(result) + "\n"
 
@@ -217,7 +217,7 @@ def model_lines(voltages, frequencies, delay, vvp, load=None):
     lines = [
         "",
         "* oscillator phase in cycles, from the tuning of the calibrated band",
-        "cphase phase 0 1p",
+        f"cphase phase 0 {PHASE_FARADS:g}",
         f"rphase phase 0 {PHASE_LEAK}",
         ".ic v(phase)=0",
         f"bphase 0 phase i=pwl(v(vctrl), {_pwl(voltages, frequencies)})",

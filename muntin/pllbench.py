@@ -1,6 +1,7 @@
 """The whole transistor loop under signoff: calibration counts, lock voltage and closed-loop decks."""
 
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -112,6 +113,11 @@ class PllBench:
         levels = loopdeck.controls(result.band, code=result.code, pump=True)
         body = loopdeck.reference_lines(reference) + self.modulator() + loopdeck.preset_lines(vctrl)
         return self.solve(self.deck(name, levels, body, tran, saves))
+
+
+def cpu_minutes():
+    """CPU time of this bench so far, its simulations included."""
+    return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
 def print_calibration(result, kvco, vctrl):

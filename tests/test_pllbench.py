@@ -30,3 +30,9 @@ def test_lock_voltage_outside_the_ladder_fails():
         loop.frequencies[6, level] = 2.36e9 + 100e6 * (volts - 0.9)
     with pytest.raises(pllbench.BenchError):
         loop.lock_voltage(6)
+
+
+def test_cpu_minutes_grow():
+    before = pllbench.cpu_minutes()
+    sum(index * index for index in range(2_000_000))
+    assert pllbench.cpu_minutes() > before
