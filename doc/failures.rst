@@ -89,5 +89,3 @@ The same run put the divider 64 ps early instead of 100 ps, because the referenc
 The phase-domain divider first made its fdiv pulse as the difference of two ramps of the oscillator phase against the threshold, and the threshold advanced on the fall of fdiv. While the threshold's DAC ramped by the modulus, the phase passed back through the pulse's window, so every threshold gave a second fdiv rise four cycles after the first (model test deck, no kit). The threshold now advances one pulse width after the rise, by a delayed assignment in the co-simulation wrapper, so fdiv falls as the threshold passes the phase.
 
 The pump bench at ss with ten mismatch samples gave spurs for eight of them, but samples 6 and 10 stopped before their first transient. The operating point of the calibration state, the whole pll_analog deck with the ladder at mid-level, failed with every hint (dynamic gmin stepping failed, and true gmin stepping returned a state that the bench refuses), as it does at ff without mismatch. The cause is not found yet, so those samples give no figure.
-
-The first run of the pump bench at ss started all ten samples at once, because ``signoff sim`` runs samples in parallel unless it is given ``-j 1``. The run was stopped and repeated with ``-j 1``.
