@@ -125,3 +125,15 @@ The calibration state of the loop deck fails at ff for the same reason. Its oper
 The div bench loaded fdiv with 5 fF, against 10 fF of top-level wire and the phase detector's fb pin, whose rising-edge charge gave 6.7 fF at tt (a deck run by hand). The bench now carries the wire, two gates sized to that charge and the 5 fF clk wire of the top level.
 
 The div bench cost 7.5 to 12.5 CPU minutes a corner in six runs, one of 110 periods at 2.4 GHz and five bisection steps of 450 periods on a 0.125 GHz grid. It now makes three runs of 450 periods, one at 2.4 GHz that also gives the delay, its movement with the modulus and the p margin, and two bisection steps over 2.75, 3.25 and 3.75 GHz. Each run still covers all sixteen moduli after the start-up edge, because the counter needs 376 periods for one pass. The bench then cost 3.2, 3.3 and 3.3 CPU minutes at tt, ss and ff, where the old bench cost 4.6 at ss on the same loaded machine (div bench, schematic).
+
+
+Corner benches
+--------------
+
+The first ten-cycle run at tt (cycles bench, schematic) judged the correction by the control voltage's own move from the preset, and vctrl fell by 80 mV over ten cycles with the divider 64 ps early. Two effects larger than the correction were in that move. The sink current of the running tank builds its 29 mV drop across R3 within about 30 ns of the preset, and the modulator's quantisation phase over those ten cycles averaged −0.22 ns, which the phase detector sees as an error although the residual removes it. Both are the same in every run that starts from the same preset, so the bench now runs the ten cycles three times, with the divider 100 ps early, on time and 100 ps late, and takes the early and late moves against the run on time.
+
+The same run put the divider 64 ps early instead of 100 ps, because the reference drivers were taken to delay the edge by 0.1 ns as in the loop bench. The cycles bench now times the drivers on one reference edge late in its alignment run, after every divider edge that it uses from that run.
+
+The phase-domain divider first made its fdiv pulse as the difference of two ramps of the oscillator phase against the threshold, and the threshold advanced on the fall of fdiv. While the threshold's DAC ramped by the modulus, the phase passed back through the pulse's window, so every threshold gave a second fdiv rise four cycles after the first (model test deck, no kit). The threshold now advances one pulse width after the rise, by a delayed assignment in the co-simulation wrapper, so fdiv falls as the threshold passes the phase.
+
+The pump bench at ss with ten mismatch samples gave spurs for eight of them, but samples 6 and 10 stopped before their first transient. The operating point of the calibration state, the whole pll_analog deck with the ladder at mid-level, failed with every hint (dynamic gmin stepping failed, and true gmin stepping returned a state that the bench refuses), as it does at ff without mismatch. The cause is not found yet, so those samples give no figure.

@@ -153,3 +153,9 @@ def test_solve_keeps_the_given_order_of_hints(tmp_path):
     assert loopdeck.solve(first, tmp_path, fake_run, lambda message: None,
                           hints=(loopdeck.NODESET, loopdeck.PLAIN)) == "done"
     assert len(tried) == 1 and f".include {tmp_path / 'n.inc'}" in tried[0]
+
+def test_clock_lines_drive_their_own_pin():
+    lines = loopdeck.clock_lines("fdiv", "pulse(0 1.8 1n 40p 40p 5n 10n)")
+    assert "vfdiv_s fdiv_s 0 pulse(0 1.8 1n 40p 40p 5n 10n)" in lines
+    assert "xfdiv2 fdiv_b fdiv vbench 0 bench_inv" in lines
+    assert not any(" ref" in line for line in lines)

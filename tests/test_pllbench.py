@@ -58,3 +58,8 @@ def test_a_failed_warm_operating_point_fails_the_bench(tmp_path, monkeypatch):
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
     with pytest.raises(pllbench.ngspice.OperatingPointError):
         loop.reference_point(8)
+
+def test_cpu_minutes_grow():
+    before = pllbench.cpu_minutes()
+    sum(index * index for index in range(2_000_000))
+    assert pllbench.cpu_minutes() > before
