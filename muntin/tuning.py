@@ -1,0 +1,217 @@
+"""Tuning table of the loaded oscillator: frequency for every band at the five ladder levels."""
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+from muntin import tank
+from muntin.blockdeck import BlockError, bits, echoed, read_wrdata
+from muntin.lock import MeasureError
+
+BANDS = 16
+LEVELS = 5
+STEP = 7e-12
+# the same window as the transistor loop's calibration counts
+SETTLE = 8e-9
+COUNT_WINDOW = 8e-9
+RUN = SETTLE + COUNT_WINDOW
+# the varactor bias and the tank's common mode are still settling after the window,
+# so one long run at a corner gives the drift that the short runs leave out
+DRIFT_RUN = 150e-9
+MIN_SWING = 0.4
+VARACTOR_HZ = 1e6
+HEADER = ["band", "level", "frequency_hz"]
+# values go to a file of their own, because ngspice's notes can split a line of the log
+VALUES_FILE = "tuning_values.txt"
+
+
+def level_voltage(vdd, level):
+    """Ladder tap voltage of a level, 2/8 to 6/8 of vdd."""
+    if not 0 <= level < LEVELS:
+        raise ValueError(f"level {level} is not 0 to {LEVELS - 1}")
+    return vdd * (2 + level) / 8
+
+
+def trace_name(band, level, prefix="tune"):
+    return f"{prefix}_b{band:02d}_l{level}.txt"
+
+
+@dataclass
+class Table:
+    frequency: dict
+    varactor: dict
+    vdd: float
+
+
+def trace_frequency(path, start=SETTLE, stop=None):
+    """Mean frequency of a written tank trace between start and stop."""
+    trace = read_wrdata(path, ["v(tankp)", "v(tankn)"])
+    time = trace["scale"]
+    keep = time <= (stop if stop is not None else time[-1])
+    return tank.frequency(time[keep], trace["v(tankp)"][keep], trace["v(tankn)"][keep], start, MIN_SWING)
+
+
+def drift(path, window=COUNT_WINDOW):
+    """Frequency in the counting window and in the last window of a long run of one point."""
+    trace = read_wrdata(path, ["v(tankp)", "v(tankn)"])
+    stop = trace["scale"][-1]
+    if stop < SETTLE + 2 * window:
+        raise BlockError(f"{path}: a run of {stop:.3e} s is too short for the drift")
+    early = trace_frequency(path, SETTLE, SETTLE + window)
+    late = trace_frequency(path, stop - window)
+    return early, late
+
+
+def oscillator_lines():
+    """Oscillator with its loads, the ladder forcing vctrl and c1top, and the filter.
+
+    The band and level controls start low and are set by alter.
+    """
+    lines = [
+        "vvdda vdda 0 {vdd}",
+        "vvddd vddd 0 {vdd}",
+        "",
+        "* static controls through a source resistance",
+        "ven en_s 0 {vdd}",
+        "ren en_s en 1k",
+        "vforce force_s 0 {vdd}",
+        "rforce force_s force 1k",
+    ]
+    for index in range(4):
+        lines += [f"vb{index} b{index}_s 0 0", f"rb{index} b{index}_s b{index} 1k"]
+    for index in range(LEVELS):
+        lines += [f"vsel{index} sel{index}_s 0 0", f"rsel{index} sel{index}_s sel{index} 1k"]
+    lines += [
+        "",
+        "* bias, ladder forcing vctrl and c1top, filter with the pump off",
+        "xbias en nbias pbias vdda 0 bias",
+        "xladder en sel0 sel1 sel2 sel3 sel4 force vctrl c1top vdda 0 ladder",
+        "xfilter icp vctrl c1top 0 filter",
+        "vsense vctrl vctrl_core dc 0 ac 0",
+        "",
+        "* oscillator",
+        "xcore tankp tankn vctrl_core en nbias pbias vdda 0 vco_core",
+        "xbank tankp tankn b0 b1 b2 b3 vdda 0 vco_bank",
+        "xcoil tankp tankn ct coil",
+        "",
+        "* output stage into its pads, divider buffer into the first 2/3 cell dividing by two",
+        "xcml tankp tankn outp outn nbias vdda 0 cml_buf",
+        "cloadp outp 0 200f",
+        "cloadn outn 0 200f",
+        "xdbuf tankp tankn clk vdda 0 div_buf",
+        "cw_clk clk 0 5f",
+        "xtspc clk vddd 0 dout dmod vddd 0 div23_tspc",
+        "cw_dout dout 0 5f",
+        "cw_dmod dmod 0 2f",
+        "",
+    ]
+    return lines
+
+
+def point_lines(vdd, band, level):
+    lines = [f"alter vb{index} dc = {vdd if bit else 0}" for index, bit in enumerate(bits(band, 4))]
+    lines += [f"alter vsel{index} dc = {vdd if index == level else 0}" for index in range(LEVELS)]
+    return lines
+
+
+def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RUN, prefix="tune"):
+    """One ngspice run: a short transient at each point, and the varactor load at each level."""
+    bands, levels = list(bands), list(levels)
+    lines = corner.preamble("oscillator tuning table, loaded, control voltage from the ladder")
+    lines += oscillator_lines()
+    lines += [
+        "* a small start imbalance, as the oscillator bench uses",
+        ".ic v(tankp)=1.05 v(tankn)=0.95",
+        "",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(tankp) v(tankn) v(vctrl_core) vsense#branch",
+        "alter @vsense[acmag] = 1",
+    ]
+    for band in bands:
+        lines.append(f"* band {band}")
+        for level in levels:
+            lines += point_lines(corner.vdd, band, level)
+            lines += [
+                f"tran {STEP:.3g} {run:.4g} 0 {STEP:.3g}",
+                f"wrdata {trace_name(band, level, prefix)} v(tankp) v(tankn)",
+                "destroy all",
+            ]
+            if varactor and band == bands[0]:
+                lines += [
+                    f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}",
+                    "let load = imag(vsense#branch/v(vctrl_core))/(2*pi*frequency)",
+                    f"echo \"varactor {level} = $&load\" >> {VALUES_FILE}",
+                    "destroy all",
+                ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure(folder, values_text, vdd, bands=range(BANDS), levels=range(LEVELS)):
+    """Frequencies from the tank traces and varactor loads from the values file."""
+    folder = Path(folder)
+    bands, levels = list(bands), list(levels)
+    frequency = {}
+    for band in bands:
+        for level in levels:
+            try:
+                frequency[band, level] = trace_frequency(folder / trace_name(band, level))
+            except MeasureError as error:
+                raise BlockError(f"band {band} level {level}: {error}") from error
+    loads = echoed(values_text, "varactor", len(levels))
+    varactor = {int(key[0]): value for key, value in loads.items()}
+    for level, value in varactor.items():
+        if not 0 < value < 1e-10:
+            raise BlockError(f"varactor load {value:.3e} F at level {level} is not a capacitance")
+    return Table(frequency, varactor, vdd)
+
+
+def write_csv(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(HEADER)
+        for (band, level), value in sorted(table.frequency.items()):
+            writer.writerow([band, level, f"{value:.1f}"])
+
+
+def read_csv(path):
+    """Frequencies keyed by (band, level) from a tuning table, comment lines skipped."""
+    path = Path(path)
+    try:
+        rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise BlockError(f"{path}: cannot read ({error.strerror})") from error
+    if not rows or rows[0].split(",") != HEADER:
+        raise BlockError(f"{path}: the first row is not {','.join(HEADER)}")
+    table = {}
+    for row in rows[1:]:
+        try:
+            band, level, value = row.split(",")
+            table[int(band), int(level)] = float(value)
+        except ValueError as error:
+            raise BlockError(f"{path}: unparsed row '{row}'") from error
+    if len(table) != BANDS * LEVELS:
+        raise BlockError(f"{path}: {len(table)} points, {BANDS * LEVELS} expected")
+    return table
+
+
+def five_level_slope(table, band, vdd):
+    """Least-squares gain of a band over the five levels, Hz/V, weighted as the calibration's slope."""
+    counts = [table[band, level] for level in range(LEVELS)]
+    return (-2 * counts[0] - counts[1] + counts[3] + 2 * counts[4]) / 10 / (vdd / 8)
+
+
+def nearest_band(table, target_hz, level=2):
+    """Band whose frequency at a level lies nearest a target."""
+    return min(range(BANDS), key=lambda band: abs(table[band, level] - target_hz))
+
+
+def varactor_csv(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["level", "vctrl_v", "capacitance_f"])
+        for level, value in sorted(table.varactor.items()):
+            writer.writerow([level, f"{level_voltage(table.vdd, level):.4f}", f"{value:.4e}"])
