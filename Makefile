@@ -45,9 +45,10 @@ review-runs:
 
 # the logic bench's tuning tables, copied from the bench's tuning.csv at each corner
 TUNING_BENCH ?= blocks
+TUNING_CORNERS ?= tt ss ff
 tuning-tables:
 	mkdir -p tests/cases/tuning
-	for corner in tt ss ff; do \
+	for corner in $(TUNING_CORNERS); do \
 	  signoff sim $(CONFIG) $(TUNING_BENCH) --corner $$corner || exit 1; \
 	  table=build/signoff/pll.sim.$(TUNING_BENCH)/spec/$(TUNING_BENCH)/$$corner/tuning.csv; \
 	  test -s $$table || exit 1; \

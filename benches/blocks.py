@@ -14,31 +14,33 @@ CHANNEL_HZ = 23.6 * 100e6
 
 
 def run(corner, name, text, values=None):
-    return blockdeck.run(corner.folder, name, text, values)
+    return blockdeck.run_at(corner, name, text, values)
 
 
 def tuning_table(corner, found):
-    result, values = run(corner, "tuning", tuning.deck(corner), tuning.VALUES_FILE)
-    table = tuning.measure(corner.folder, values, corner.vdd)
+    table, cpu = tuning.run_table(corner, lambda name, text, values: run(corner, name, text, values))
     tuning.write_csv(corner.folder / "tuning.csv", table)
     tuning.varactor_csv(corner.folder / "varactor.csv", table)
     frequency = table.frequency
     band = tuning.nearest_band(frequency, CHANNEL_HZ)
-    print(f"tuning_cpu_min = {result.cpu_s / 60:.2f}")
+    print(f"tuning_cpu_min = {cpu / 60:.2f}")
     print(f"tuning_fmin_ghz = {min(frequency.values()) / 1e9:.4f}")
     print(f"tuning_fmax_ghz = {max(frequency.values()) / 1e9:.4f}")
     print(f"tuning_band = {band}")
     print(f"tuning_band_mid_ghz = {frequency[band, 2] / 1e9:.4f}")
     print(f"tuning_slope5_mhz_v = {tuning.five_level_slope(frequency, band, corner.vdd) / 1e6:.2f}")
+    print(f"tuning_kvco_mid_mhz_v = {tuning.mid_gain(frequency, band, corner.vdd) / 1e6:.2f}")
     for level, value in sorted(table.varactor.items()):
         print(f"varactor_l{level}_ff = {value * 1e15:.1f}")
 
-    # the short runs leave out a slow settling, measured once at the channel's band
-    result, _ = run(corner, "drift", tuning.deck(corner, [band], [2], varactor=False,
+    # the short runs leave out a slow settling, measured at the channel's band
+    result, _ = run(corner, "drift", tuning.deck(corner, [band], varactor=False,
                                                  run=tuning.DRIFT_RUN, prefix="drift"))
-    early, late = tuning.drift(corner.folder / tuning.trace_name(band, 2, "drift"))
+    early, late = tuning.drift_table(corner.folder, band)
+    tuning.drift_csv(corner.folder / "drift.csv", early, late)
     print(f"tuning_drift_cpu_min = {result.cpu_s / 60:.2f}")
-    print(f"tuning_drift_mhz = {(late - early) / 1e6:.2f}")
+    print(f"tuning_drift_mhz = {(late[2] - early[2]) / 1e6:.2f}")
+    print(f"tuning_late_slope5_mhz_v = {tuning.slope_of(late, corner.vdd) / 1e6:.2f}")
     found["band"], found["frequency"] = band, frequency[band, 2]
 
 

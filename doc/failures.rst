@@ -78,3 +78,12 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 6. 2.3 µs, the final varactor, the reference aligned to the first steady edge and the feedback flip-flop started disarmed. No slip, but the residual was still falling by 0.2 ns a microsecond at the end (0.41 ns at 2.3 µs), so the run was not locked (the slow-settling fault above).
 7. 2.3 µs, R3 = 5.1 kΩ and C2 = 2.1 pF. Locked, with the residual within ±50 ps of its final mean of 627 ps from 1.205 µs, a residual rms of 6.1 ps over the last 0.5 µs, 18.2 mW, band 6 and pump code 9, at 9.1 CPU minutes per µs.
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
+
+Block measurements
+------------------
+
+The first tuning run of the blocks bench (tt, schematic) fitted an exponential settling to eight windows of each 30 ns run and stopped at band 12, level 3, where the fit did not converge. Runs of 100 to 150 ns showed why: after the tank's common mode settles (about 17 ns), the varactors' bias nodes behind their 6 kΩ resistors and coupling capacitors keep the frequency creeping up for well over 100 ns, so no single time constant fits. The bench now counts in the loop bench's own window (8 to 16 ns) and reports the drift from one 150 ns run at the channel's band (3.7 MHz at tt).
+
+The first pump-current run printed 191 of its 192 values, because an ngspice note split one echoed line of the log. The decks now append their values to a file of their own.
+
+The first impulse-sensitivity run read the kicks' phases on the reference run's crossings. The two runs start about 115 ps apart, so the phases were off by a quarter period and the sensitivity jumped at one phase. The phases are now read on the kicked run's crossings, and the sensitivity came out smooth and close to a cosine (oscillator noise of the blocks bench, tt, schematic).

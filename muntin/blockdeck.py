@@ -9,6 +9,12 @@ import numpy as np
 from muntin import ngspice
 
 
+# At -40 C the oscillator's operating point fails dynamic gmin stepping from a cold start,
+# so every deck starts from a nodeset of its own operating point at no colder than this.
+WARM_LIMIT = -20.0
+LEAST_NODES = 5
+
+
 class BlockError(Exception):
     pass
 
@@ -20,13 +26,14 @@ class Corner:
     folder: Path
     vdd: float
     name: str = "tt"
+    temperature: float = 27.0
 
     @classmethod
     def from_environment(cls):
         try:
             return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                       os.environ.get("SIGNOFF_CORNER", "tt"))
+                       os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_TEMP", "27")))
         except KeyError as missing:
             raise BlockError(f"{missing} is not set; run through signoff") from missing
 
@@ -121,3 +128,32 @@ def run(folder, name, text, values=None):
         return result, (Path(folder) / values).read_text()
     except OSError as error:
         raise BlockError(f"{name} wrote no {values}") from error
+
+
+def with_nodeset(corner, name, text):
+    """The deck with a nodeset from its own circuit's operating point at a warmer temperature."""
+    marker = text.find("\n.control")
+    if marker < 0:
+        raise BlockError(f"{name}: the deck has no control block")
+    circuit = [line for line in text[:marker].splitlines() if not line.startswith(".ic ")]
+    warm = max(corner.temperature, WARM_LIMIT)
+    states = f"{name}_warm.ic"
+    circuit += [f".temp {warm:g}", ".control", "op", f"wrnodev {states}", ".endc", ".end"]
+    warm_run, _ = run(corner.folder, f"{name}_warm", "\n".join(circuit) + "\n")
+    try:
+        written = (Path(corner.folder) / states).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"{name}: the warm operating point wrote no states") from error
+    nodes = [".nodeset " + line[len(".ic "):] for line in written if line.startswith(".ic v(")]
+    if len(nodes) < LEAST_NODES:
+        raise BlockError(f"{name}: the warm operating point gave {len(nodes)} nodes")
+    path = Path(corner.folder) / f"{name}.nodeset"
+    path.write_text("\n".join(nodes) + "\n")
+    return text[:marker] + f"\n.include {path}" + text[marker:], warm_run.cpu_s
+
+
+def run_at(corner, name, text, values=None):
+    """Run a deck at the corner, started from its warm nodeset; the CPU counts both runs."""
+    started, warm_cpu = with_nodeset(corner, name, text)
+    result, found = run(corner.folder, name, started, values)
+    return ngspice.Run(result.vectors, result.cpu_s + warm_cpu), found

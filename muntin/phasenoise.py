@@ -76,7 +76,7 @@ def isf_deck(corner, band, level, period):
     times = kick_times(period)
     stop = times[-1] + KICK_GAP + 2 * period
     lines = corner.preamble("oscillator impulse sensitivity from charge kicks")
-    lines += tuning.oscillator_lines()
+    lines += tuning.oscillator_lines(corner.vdd, band, level)
     lines += [
         "* charge kicks from tankn into tankp",
         kick_source(times),
@@ -155,7 +155,7 @@ def noise_deck(corner, band, level, positive, negative):
     """.noise of the oscillator with the tank held at each bias point of the cycle."""
     # the noise analysis's own operating point needs more iterations than the default
     lines = corner.preamble("oscillator noise at the cycle's bias points", "method=trap itl1=1000")
-    lines += tuning.oscillator_lines()
+    lines += tuning.oscillator_lines(corner.vdd, band, level)
     lines += [
         "* tank nodes held through noiseless resistors",
         "vholdp holdp 0 1 ac 1",

@@ -62,10 +62,10 @@ def drift(path, window=COUNT_WINDOW):
     return early, late
 
 
-def oscillator_lines():
+def oscillator_lines(vdd, band=0, level=None):
     """Oscillator with its loads, the ladder forcing vctrl and c1top, and the filter.
 
-    The band and level controls start low and are set by alter.
+    The controls start at a band and level, and alter moves them.
     """
     lines = [
         "vvdda vdda 0 {vdd}",
@@ -77,10 +77,11 @@ def oscillator_lines():
         "vforce force_s 0 {vdd}",
         "rforce force_s force 1k",
     ]
-    for index in range(4):
-        lines += [f"vb{index} b{index}_s 0 0", f"rb{index} b{index}_s b{index} 1k"]
+    for index, bit in enumerate(bits(band, 4)):
+        lines += [f"vb{index} b{index}_s 0 {vdd if bit else 0}", f"rb{index} b{index}_s b{index} 1k"]
     for index in range(LEVELS):
-        lines += [f"vsel{index} sel{index}_s 0 0", f"rsel{index} sel{index}_s sel{index} 1k"]
+        lines += [f"vsel{index} sel{index}_s 0 {vdd if index == level else 0}",
+                  f"rsel{index} sel{index}_s sel{index} 1k"]
     lines += [
         "",
         "* bias, ladder forcing vctrl and c1top, filter with the pump off",
@@ -118,7 +119,7 @@ def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RU
     """One ngspice run: a short transient at each point, and the varactor load at each level."""
     bands, levels = list(bands), list(levels)
     lines = corner.preamble("oscillator tuning table, loaded, control voltage from the ladder")
-    lines += oscillator_lines()
+    lines += oscillator_lines(corner.vdd, bands[0], levels[0])
     lines += [
         "* a small start imbalance, as the oscillator bench uses",
         ".ic v(tankp)=1.05 v(tankn)=0.95",
@@ -148,6 +149,24 @@ def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RU
                 ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_table(corner, runner, bands=range(BANDS)):
+    """Tuning table at the corner, one ngspice run a band so that each starts from its own nodeset.
+
+    runner(name, text, values) runs a deck and returns the run and the values text.
+    Returns the table and the CPU seconds of all runs.
+    """
+    bands = list(bands)
+    cpu = 0.0
+    values = None
+    for band in bands:
+        first = band == bands[0]
+        result, text = runner(f"tuning_b{band:02d}", deck(corner, [band], varactor=first),
+                              VALUES_FILE if first else None)
+        cpu += result.cpu_s
+        values = text if first else values
+    return measure(corner.folder, values, corner.vdd, bands), cpu
 
 
 def measure(folder, values_text, vdd, bands=range(BANDS), levels=range(LEVELS)):
@@ -198,10 +217,39 @@ def read_csv(path):
     return table
 
 
+def slope_of(frequencies, vdd):
+    """Least-squares gain over the five levels in Hz/V, weighted as the calibration's slope."""
+    return (-2 * frequencies[0] - frequencies[1] + frequencies[3] + 2 * frequencies[4]) / 10 / (vdd / 8)
+
+
 def five_level_slope(table, band, vdd):
-    """Least-squares gain of a band over the five levels, Hz/V, weighted as the calibration's slope."""
-    counts = [table[band, level] for level in range(LEVELS)]
-    return (-2 * counts[0] - counts[1] + counts[3] + 2 * counts[4]) / 10 / (vdd / 8)
+    return slope_of([table[band, level] for level in range(LEVELS)], vdd)
+
+
+def mid_gain(table, band, vdd):
+    """Gain in Hz/V between the levels either side of mid-level."""
+    return (table[band, 3] - table[band, 1]) / (vdd / 4)
+
+
+def drift_table(folder, band, prefix="drift"):
+    """Counting-window and late frequencies of the five levels of one band, from long runs."""
+    early, late = [], []
+    for level in range(LEVELS):
+        try:
+            first, last = drift(Path(folder) / trace_name(band, level, prefix))
+        except MeasureError as error:
+            raise BlockError(f"band {band} level {level}: {error}") from error
+        early.append(first)
+        late.append(last)
+    return early, late
+
+
+def drift_csv(path, early, late):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["level", "window_hz", "late_hz"])
+        for level, (first, last) in enumerate(zip(early, late)):
+            writer.writerow([level, f"{first:.1f}", f"{last:.1f}"])
 
 
 def nearest_band(table, target_hz, level=2):

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from muntin import blockdeck
-from muntin.blockdeck import BlockError
+from muntin import blockdeck, ngspice
+from muntin.blockdeck import BlockError, Corner
 
 CASES = Path(__file__).parent / "cases" / "blocks"
 
@@ -58,3 +58,36 @@ def test_bits_are_least_significant_first():
     assert blockdeck.bits(11, 5) == [1, 1, 0, 1, 0]
     with pytest.raises(ValueError):
         blockdeck.bits(16, 4)
+
+
+def test_nodeset_comes_from_a_warm_operating_point(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, text, values=None):
+        decks.append(text)
+        (tmp_path / f"{name}.ic").write_text("* states\n.ic v(a)=1\n.ic v(b)=0.5\n.ic v(c)=0.2\n"
+                                            ".ic v(d)=0.1\n.ic v(e)=0.3\n")
+        return ngspice.Run({}, 2.0), None
+
+    monkeypatch.setattr(blockdeck, "run", fake_run)
+    corner = Corner("h", "n", tmp_path, 1.89, "ff", -40.0)
+    text = "title\nr1 a 0 1k\n.ic v(a)=1.05\n.control\ntran 1p 1n\n.endc\n.end\n"
+    started, cpu = blockdeck.with_nodeset(corner, "deck", text)
+    assert cpu == 2.0
+    assert ".temp -20" in decks[0] and ".ic v(a)" not in decks[0]
+    assert (tmp_path / "deck.nodeset").read_text().startswith(".nodeset v(a)=1")
+    assert started.index(".include") < started.index(".control")
+    assert ".ic v(a)=1.05" in started
+    hot = Corner("h", "n", tmp_path, 1.71, "ss", 125.0)
+    blockdeck.with_nodeset(hot, "deck", text)
+    assert ".temp 125" in decks[1]
+
+
+def test_a_warm_point_with_too_few_nodes_fails(tmp_path, monkeypatch):
+    def fake_run(folder, name, text, values=None):
+        (tmp_path / f"{name}.ic").write_text("* states\n.ic v(a)=1\n")
+        return ngspice.Run({}, 1.0), None
+
+    monkeypatch.setattr(blockdeck, "run", fake_run)
+    with pytest.raises(BlockError, match="1 nodes"):
+        blockdeck.with_nodeset(Corner("h", "n", tmp_path, 1.8), "deck", "t\n.control\n.endc\n")

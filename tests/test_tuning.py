@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from muntin import tuning
+from muntin import ngspice, tuning
 from muntin.blockdeck import BlockError, Corner
 from muntin.lock import MeasureError
 
@@ -30,6 +30,20 @@ def test_drift_of_a_rising_tank(tmp_path):
     assert late == pytest.approx(2.3e9 + 5.6e6, abs=0.1e6)
     with pytest.raises(BlockError, match="too short"):
         tuning.drift(write_trace(tmp_path / "s.txt", lambda t: 2.3e9 + 0 * t, stop=20e-9))
+
+
+def test_drift_table_of_five_levels(tmp_path):
+    for level in range(5):
+        write_trace(tmp_path / tuning.trace_name(6, level, "drift"),
+                    lambda t, level=level: 2.3e9 + 20e6 * level + 1e6 * level * (t / 10e-9), stop=60e-9)
+    early, late = tuning.drift_table(tmp_path, 6)
+    assert late[4] - early[4] == pytest.approx(4 * 4.4e6, abs=0.1e6)
+    assert late[0] - early[0] == pytest.approx(0, abs=0.05e6)
+    tuning.drift_csv(tmp_path / "drift.csv", early, late)
+    assert (tmp_path / "drift.csv").read_text().splitlines()[0] == "level,window_hz,late_hz"
+    (tmp_path / tuning.trace_name(6, 3, "drift")).unlink()
+    with pytest.raises(BlockError, match="cannot read"):
+        tuning.drift_table(tmp_path, 6)
 
 
 def test_a_stalled_tank_is_refused(tmp_path):
@@ -78,6 +92,11 @@ def test_a_short_or_garbled_csv_fails(tmp_path):
 def test_five_level_slope_and_nearest_band():
     table = full_table(slope=100e6)
     assert tuning.five_level_slope(table, 6, 1.8) == pytest.approx(100e6)
+    assert tuning.mid_gain(table, 6, 1.8) == pytest.approx(100e6)
+    # a bend at the top level moves the five-level slope but not the gain at mid-level
+    table[6, 4] += 4e6
+    assert tuning.five_level_slope(table, 6, 1.8) == pytest.approx(100e6 + 8e6 / 10 / 0.225)
+    assert tuning.mid_gain(table, 6, 1.8) == pytest.approx(100e6)
     # frequency falls as the band rises, band 7 at mid-level is 2.368 ghz
     assert tuning.nearest_band(table, 2.37e9) == 7
     assert tuning.nearest_band(table, 2.55e9) == 0
@@ -102,3 +121,25 @@ def test_deck_drives_each_point_and_the_varactor_once_a_level(tmp_path):
     block = text[text.index("* band 6"):]
     assert block.splitlines()[1:5] == ["alter vb0 dc = 0", "alter vb1 dc = 1.8",
                                        "alter vb2 dc = 1.8", "alter vb3 dc = 0"]
+
+
+def test_run_table_runs_each_band_and_reads_the_varactor_once(tmp_path):
+    corner = Corner("header.spice", "cells.spice", tmp_path, 1.8)
+    names = []
+
+    def runner(name, text, values):
+        band = int(name[-2:])
+        names.append((name, values))
+        for level in range(5):
+            write_trace(tmp_path / tuning.trace_name(band, level),
+                        lambda t, band=band, level=level: 2.5e9 - 26e6 * band + 22e6 * level + 0 * t)
+        # the band's own controls start the deck, so its nodeset is the band's
+        assert f"vb1 b1_s 0 {1.8 if band & 2 else 0}" in text
+        loads = "".join(f"varactor {level} = {2.2e-12 - 1e-13 * level}\n" for level in range(5))
+        return ngspice.Run({}, 30.0), loads if values else None
+
+    table, cpu = tuning.run_table(corner, runner, bands=[2, 3])
+    assert names == [("tuning_b02", tuning.VALUES_FILE), ("tuning_b03", None)]
+    assert cpu == 60.0
+    assert table.frequency[3, 4] == pytest.approx(2.5e9 - 78e6 + 88e6, rel=2e-4)
+    assert table.varactor[4] == pytest.approx(1.8e-12)
