@@ -87,3 +87,5 @@ The first tuning run of the blocks bench (tt, schematic) fitted an exponential s
 The first pump-current run printed 191 of its 192 values, because an ngspice note split one echoed line of the log. The decks now append their values to a file of their own.
 
 The first impulse-sensitivity run read the kicks' phases on the reference run's crossings. The two runs start about 115 ps apart, so the phases were off by a quarter period and the sensitivity jumped at one phase. The phases are now read on the kicked run's crossings, and the sensitivity came out smooth and close to a cosine (oscillator noise of the blocks bench, tt, schematic).
+
+At ff the first tuning run of the blocks bench stopped at its first operating point, where dynamic gmin stepping failed at −40 °C (schematic). The oscillator bench passes there only because its deck accepts the true gmin stepping that follows. The same circuit converged at −20 °C, and at −40 °C from a nodeset of that solution. Each deck of the blocks bench now solves its own operating point at −20 °C or warmer first and starts from it, and the tuning table runs one band a deck, because a nodeset taken at band 0 did not carry the operating point of band 1 at ff.

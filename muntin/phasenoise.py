@@ -25,6 +25,7 @@ HOLD_OHMS = 0.1
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e10
 WHITE_REFERENCE_HZ = 10e6
+FLICKER_STOP_HZ = 100e3
 OFFSET_HZ = 1e6
 REFERENCE_FILE = "isf_reference.txt"
 BUFFER_NOISE_FILE = "clk_noise.txt"
@@ -220,7 +221,8 @@ def estimate(kick_phases, gains, bias_phases, frequency, densities, carrier, off
 
     densities holds one row a bias point over frequency. The white part uses the mean of
     h^2 times the density at the carrier. The flicker part is the density above its value
-    at WHITE_REFERENCE_HZ, taken as one source correlated over the cycle.
+    at WHITE_REFERENCE_HZ, taken as one source correlated over the cycle and fitted as a/f.
+    The corner is the offset where the two parts are equal.
     """
     frequency = np.asarray(frequency, dtype=float)
     densities = np.asarray(densities, dtype=float)
@@ -240,23 +242,15 @@ def estimate(kick_phases, gains, bias_phases, frequency, densities, carrier, off
         root = periodic_interp(bias_phases, np.sqrt(excess), kick_phases)
         return periodic_mean(kick_phases, gains * root) ** 2
 
+    # the flicker part is fitted as a/f well below the white reference, where the excess is clean
+    low = frequency[frequency <= FLICKER_STOP_HZ]
+    if low.size < 3:
+        raise BlockError("the noise sweep has too few points for the flicker fit")
+    coefficient = float(np.mean([flicker_term(hertz) * hertz for hertz in low]))
     omega = 2 * np.pi * offset
     white_l = white_term / (2 * omega**2)
-    flicker_l = flicker_term(offset) / (2 * omega**2)
-
-    # corner: the offset where the upconverted flicker equals the white part
-    low = frequency[frequency < WHITE_REFERENCE_HZ / 10]
-    ratio = np.array([flicker_term(hertz) / white_term for hertz in low])
-    above = np.nonzero(ratio >= 1)[0]
-    if above.size == 0:
-        corner = float(low[0])
-    else:
-        last = above[-1]
-        if last + 1 < low.size:
-            fraction = np.log(ratio[last]) / (np.log(ratio[last]) - np.log(ratio[last + 1]))
-            corner = float(np.exp(np.log(low[last]) + fraction * (np.log(low[last + 1]) - np.log(low[last]))))
-        else:
-            corner = float(low[last])
+    flicker_l = coefficient / offset / (2 * omega**2)
+    corner = coefficient / white_term
     rms = np.sqrt(periodic_mean(kick_phases, gains**2))
     return Estimate(10 * np.log10(white_l + flicker_l), 10 * np.log10(white_l),
                     10 * np.log10(max(flicker_l, 1e-300)), corner, rms,
