@@ -89,3 +89,5 @@ The first pump-current run printed 191 of its 192 values, because an ngspice not
 The first impulse-sensitivity run read the kicks' phases on the reference run's crossings. The two runs start about 115 ps apart, so the phases were off by a quarter period and the sensitivity jumped at one phase. The phases are now read on the kicked run's crossings, and the sensitivity came out smooth and close to a cosine (oscillator noise of the blocks bench, tt, schematic).
 
 At ff the first tuning run of the blocks bench stopped at its first operating point, where dynamic gmin stepping failed at −40 °C (schematic). The oscillator bench passes there only because its deck accepts the true gmin stepping that follows. The same circuit converged at −20 °C, and at −40 °C from a nodeset of that solution. Each deck of the blocks bench now solves its own operating point at −20 °C or warmer first and starts from it, and the tuning table runs one band a deck, because a nodeset taken at band 0 did not carry the operating point of band 1 at ff.
+
+The blocks bench's tuning table at tt gives pump code 11 through the calibration's own arithmetic, where the loop bench chose code 9. A deck run by hand (band 6, tt, schematic) counted the five levels in the same 8 to 16 ns window after two starts: the tank imbalance of the oscillator bench gave 94.3 MHz/V, and the loop bench's current pulse into the output stage gave 104.2 MHz/V. The 150 ns runs of the blocks bench give 96.5 MHz/V. A short count therefore measures the start-up as much as the gain, and the drift figures of the blocks bench give its size at each corner.
