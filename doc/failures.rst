@@ -137,3 +137,17 @@ The same run put the divider 64 ps early instead of 100 ps, because the referenc
 The phase-domain divider first made its fdiv pulse as the difference of two ramps of the oscillator phase against the threshold, and the threshold advanced on the fall of fdiv. While the threshold's DAC ramped by the modulus, the phase passed back through the pulse's window, so every threshold gave a second fdiv rise four cycles after the first (model test deck, no kit). The threshold now advances one pulse width after the rise, by a delayed assignment in the co-simulation wrapper, so fdiv falls as the threshold passes the phase.
 
 The pump bench at ss with ten mismatch samples gave spurs for eight of them, but samples 6 and 10 stopped before their first transient. The operating point of the calibration state, the whole pll_analog deck with the ladder at mid-level, failed with every hint (dynamic gmin stepping failed, and true gmin stepping returned a state that the bench refuses), as it does at ff without mismatch. The cause is not found yet, so those samples give no figure.
+
+
+Block measurements
+------------------
+
+The first tuning run of the blocks bench (tt, schematic) fitted an exponential settling to eight windows of each 30 ns run and stopped at band 12, level 3, where the fit did not converge. Runs of 100 to 150 ns showed why: after the tank's common mode settles (about 17 ns), the varactors' bias nodes behind their 6 kΩ resistors and coupling capacitors keep the frequency creeping up for well over 100 ns, so no single time constant fits. The bench now counts in the loop bench's own window (8 to 16 ns) and reports the drift from one 150 ns run at the channel's band (3.7 MHz at tt).
+
+The first pump-current run printed 191 of its 192 values, because an ngspice note split one echoed line of the log. The decks now append their values to a file of their own.
+
+The first impulse-sensitivity run read the kicks' phases on the reference run's crossings. The two runs start about 115 ps apart, so the phases were off by a quarter period and the sensitivity jumped at one phase. The phases are now read on the kicked run's crossings, and the sensitivity came out smooth and close to a cosine (oscillator noise of the blocks bench, tt, schematic).
+
+At ff the first tuning run of the blocks bench stopped at its first operating point, where dynamic gmin stepping failed at −40 °C (schematic). The oscillator bench passes there only because its deck accepts the true gmin stepping that follows. The same circuit converged at −20 °C, and at −40 °C from a nodeset of that solution. Each deck of the blocks bench now solves its own operating point at −20 °C or warmer first and starts from it, and the tuning table runs one band a deck, because a nodeset taken at band 0 did not carry the operating point of band 1 at ff.
+
+The blocks bench's tuning table at tt gives pump code 11 through the calibration's own arithmetic, where the loop bench chose code 9. A deck run by hand (band 6, tt, schematic) counted the five levels in the same 8 to 16 ns window after two starts: the tank imbalance of the oscillator bench gave 94.3 MHz/V, and the loop bench's current pulse into the output stage gave 104.2 MHz/V. The 150 ns runs of the blocks bench give 96.5 MHz/V. A short count therefore measures the start-up as much as the gain, and the drift figures of the blocks bench give its size at each corner.
