@@ -39,7 +39,8 @@ def report(message):
 
 
 def run(corner, name, text, values=None):
-    return blockdeck.run(corner.folder, name, text, values)
+    """A block deck at the corner, started from its own operating point at a warmer temperature."""
+    return blockdeck.run_at(corner, name, text, values)
 
 
 def emit(lines):
@@ -50,10 +51,9 @@ def emit(lines):
 # block runs
 
 def tuning_table(corner):
-    result, values = run(corner, "tuning", tuning.deck(corner), tuning.VALUES_FILE)
-    table = tuning.measure(corner.folder, values, corner.vdd)
+    table, cpu = tuning.run_table(corner, lambda name, text, values: run(corner, name, text, values))
     tuning.write_csv(corner.folder / "tuning.csv", table)
-    print(f"tuning_cpu_min = {result.cpu_s / 60:.2f}")
+    print(f"tuning_cpu_min = {cpu / 60:.2f}")
     for level, value in sorted(table.varactor.items()):
         print(f"varactor_l{level}_ff = {value * 1e15:.1f}")
     return channels.tuning_array(table.frequency)
@@ -94,7 +94,7 @@ def pump_charge(corner, code, vlock):
     reference, feedback, measured = charge.sweep_edges(steps)
     text = charge.transient_deck("sweep", header, netlist, vdd, code, vlock, reference, feedback,
                                  reference[-1] + REF_PERIOD)
-    sweep = ngspice_run(folder, "sweep", text)
+    sweep = transient(corner, "sweep", text)
     errors, charges = charge.measure(sweep.vectors, vdd, measured)
     slopes = charge.fit_slopes(errors, charges)
     static = spur.ChargeTable(errors, charges)
@@ -109,7 +109,7 @@ def pump_charge(corner, code, vlock):
     reference, feedback = charge.pattern_edges(CHANNEL, charge.PATTERN_CYCLES, slopes.zero_phase, skip)
     text = charge.transient_deck("pattern", header, netlist, vdd, code, vlock, reference, feedback,
                                  reference[-1] + REF_PERIOD)
-    pattern = ngspice_run(folder, "pattern", text)
+    pattern = transient(corner, "pattern", text)
     cycles = charge.WARM_CYCLES + np.arange(charge.PATTERN_CYCLES)
     errors, charges = charge.measure(pattern.vectors, vdd, cycles)
     charge.write_sequence(folder / "charge_error.csv", errors, charges, icp)
@@ -121,10 +121,12 @@ def pump_charge(corner, code, vlock):
     return slopes, static, errors, charges
 
 
-def ngspice_run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    return ngspice.run(path)
+def transient(corner, name, text):
+    started, warm_cpu = blockdeck.with_nodeset(corner, name, text)
+    path = corner.folder / f"{name}.sp"
+    path.write_text(started)
+    result = ngspice.run(path)
+    return ngspice.Run(result.vectors, result.cpu_s + warm_cpu)
 
 
 def pump_noise(corner, code):
