@@ -46,7 +46,7 @@ def main():
     print(f"dc_mismatch_pct = {200 * (iup - idn) / (iup + idn):.3f}")
 
     # static sweep
-    steps = charge.sweep_steps()
+    steps = charge.sweep_steps(fine_span=charge.FINE_SPAN)
     reference, feedback, measured = charge.sweep_edges(steps)
     stop = reference[-1] + charge.REF_PERIOD
     text = charge.transient_deck("sweep", header, netlist, vdd, code, vlock, reference, feedback, stop)
@@ -62,6 +62,7 @@ def main():
     print(f"slope_mean_err_pct = {slopes.mean_err_pct(icp):.3f}")
     print(f"offset_fc = {slopes.offset * 1e15:.2f}")
     print(f"zero_charge_ps = {slopes.zero_phase * 1e12:.1f}")
+    print(f"zero_departure_fc = {slopes.departure(errors, charges) * 1e15:.2f}")
 
     # the modulator's pattern around the zero-charge phase, so the filter stays near lock
     skip = charge.busiest_window(charge.CHANNEL, charge.PATTERN_CYCLES)

@@ -31,6 +31,8 @@ SWEEP_STEP = 0.1e-9
 SWEEP_HOLD = 3
 SLOPE_INNER = 0.2e-9
 SLOPE_OUTER = 1.5e-9
+FINE_SPAN = 0.1e-9
+FINE_STEP = 0.01e-9
 
 # varactor slices on vctrl at tt (vco bench, schematic), a MIM plate stands in
 VARACTOR_SIDE = 33
@@ -49,6 +51,20 @@ class Slopes:
     late: float
     offset: float
     zero_phase: float
+    early_intercept: float = 0.0
+    late_intercept: float = 0.0
+
+    def departure(self, errors, charges, within=FINE_SPAN):
+        """The largest departure, sign kept, of points near zero from the line fitted on their own side."""
+        errors = np.asarray(errors, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        near = np.abs(errors) <= within
+        if not np.any(near):
+            raise ChargeError("no sweep point lies near zero phase error")
+        line = np.where(errors < 0, self.early * errors + self.early_intercept,
+                        self.late * errors + self.late_intercept)
+        gap = (charges - line)[near]
+        return gap[np.argmax(np.abs(gap))]
 
     def mismatch_pct(self):
         return 100 * (self.early / self.late - 1)
@@ -85,11 +101,15 @@ def busiest_window(channel, cycles, search=SEARCH_CYCLES, stride=100):
     return starts[int(np.argmax(spans))]
 
 
-def sweep_steps(span=SWEEP_SPAN, step=SWEEP_STEP):
-    """Static phase steps from 0 outwards, alternating in sign so that the filter stays near lock."""
-    count = int(round(span / step))
+def sweep_steps(span=SWEEP_SPAN, step=SWEEP_STEP, fine_span=0.0, fine_step=FINE_STEP):
+    """Static phase steps from 0 outwards, alternating in sign so that the filter stays near lock.
+
+    Fine steps within fine_span of zero come first, for the dead zone and the glitches there.
+    """
     steps = [0.0]
-    for index in range(1, count + 1):
+    for index in range(1, int(round(fine_span / fine_step))):
+        steps += [-index * fine_step, index * fine_step]
+    for index in range(1, int(round(span / step)) + 1):
         steps += [-index * step, index * step]
     return np.array(steps)
 
@@ -284,8 +304,8 @@ def fit_slopes(errors, charges, inner=SLOPE_INNER, outer=SLOPE_OUTER):
         keep = (sign * errors >= inner) & (sign * errors <= outer)
         if np.count_nonzero(keep) < 3:
             raise ChargeError("fewer than three sweep points on one side")
-        fitted.append(np.polyfit(errors[keep], charges[keep], 1)[0])
-    early, late = fitted
+        fitted.append(np.polyfit(errors[keep], charges[keep], 1))
+    (early, early_intercept), (late, late_intercept) = fitted
 
     # charge at zero from the two points that straddle it
     order = np.argsort(errors)
@@ -303,7 +323,7 @@ def fit_slopes(errors, charges, inner=SLOPE_INNER, outer=SLOPE_OUTER):
         raise ChargeError("the charge does not change sign over the sweep")
     index = crossing[np.argmin(np.abs(errors[crossing]))]
     zero = np.interp(0.0, [charges[index], charges[index + 1]], [errors[index], errors[index + 1]])
-    return Slopes(early, late, offset, zero)
+    return Slopes(early, late, offset, zero, early_intercept, late_intercept)
 
 
 def charge_error(errors, charges, icp):

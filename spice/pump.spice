@@ -16,12 +16,12 @@ xca gp iu_in sa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40
 
 * pmos reference, self-biased cascode
 xrp dp gp vssa sky130_fd_pr__res_high_po_1p41 l=5 $ 3.2k, 0.2 v at 63u
-xcp dp gp pp vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=4 ad=14.5 as=14.5 pd=108 ps=108 $ cascode, quarter of the up leg
+xcp dp gp pp vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=7.25 pd=54 ps=54 $ cascode, quarter of xcu
 xmp pp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108 $ lvt so that the nmos leg below keeps its headroom
 
 * up leg
 xmu su dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=16 ad=58 as=58 pd=432 ps=432 $ four times xmp, 253u
-xcu nu gp su vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=16 ad=58 as=58 pd=432 ps=432 $ four times xcp
+xcu nu gp su vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=29 pd=216 ps=216 $ narrow, its drain follows icp through the switch and takes charge from each up pulse
 
 * steering switches
 xsdo vctrl dn nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small for low charge injection, 20 mv drop
