@@ -80,6 +80,7 @@ def main():
     print(f"pattern_span_ns = {np.ptp(errors) * 1e9:.3f}")
     print(f"charge_error_rms_fc = {np.std(residual) * 1e15:.3f}")
     print(f"charge_error_mean_fc = {np.mean(residual) * 1e15:.3f}")
+    print(f"charge_error_nonlinear_rms_fc = {np.std(charge.nonlinear_error(errors, charges)) * 1e15:.3f}")
     print(f"vdum_mv = {charge.vdum_peak(pattern.vectors, start) * 1e3:.1f}")
 
 

@@ -331,6 +331,15 @@ def charge_error(errors, charges, icp):
     return np.asarray(charges, dtype=float) - icp * np.asarray(errors, dtype=float)
 
 
+def nonlinear_error(errors, charges):
+    """Each cycle's charge less the straight line fitted through all cycles."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size < 3 or np.ptp(errors) == 0:
+        raise ChargeError("a line needs three cycles of differing phase error")
+    return charges - np.polyval(np.polyfit(errors, charges, 1), errors)
+
+
 def write_sequence(path, errors, charges, icp):
     residual = charge_error(errors, charges, icp)
     with open(path, "w", newline="") as handle:

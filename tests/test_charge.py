@@ -181,3 +181,13 @@ def test_departure_finds_a_glitch_near_zero(glitch):
     charges[np.argmin(np.abs(errors + 5e-12))] += glitch
     slopes = charge.fit_slopes(errors, charges)
     assert slopes.departure(errors, charges) == pytest.approx(glitch, rel=1e-3)
+
+
+def test_nonlinear_error_leaves_only_the_bend():
+    errors = np.linspace(-1e-9, 1e-9, 21)
+    bend = np.where(errors < 0, 220e-6, 240e-6) * errors
+    line = 230e-6 * errors + 3e-15
+    assert np.allclose(charge.nonlinear_error(errors, line), 0, atol=1e-20)
+    assert np.std(charge.nonlinear_error(errors, bend)) > 1e-15
+    with pytest.raises(ChargeError):
+        charge.nonlinear_error([1e-9, 1e-9, 1e-9], [1e-15, 2e-15, 3e-15])
