@@ -9,8 +9,9 @@ ven en 0 {vdd}
 xbias en nbias pbias vdd 0 bias
 
 * clocks through a source resistance, fb offset per cycle
+* fb is one oscillator period wide, as the divider gives it
 vref refs 0 pwl(0 0 2.000n 0 2.040n {vdd} 7.000n {vdd} 7.040n 0 12.000n 0 12.040n {vdd} 17.000n {vdd} 17.040n 0 22.000n 0 22.040n {vdd} 27.000n {vdd} 27.040n 0 32.000n 0 32.040n {vdd} 37.000n {vdd} 37.040n 0 42.000n 0 42.040n {vdd} 47.000n {vdd} 47.040n 0 52.000n 0 52.040n {vdd} 57.000n {vdd} 57.040n 0 62.000n 0 62.040n {vdd} 67.000n {vdd} 67.040n 0)
-vfb fbs 0 pwl(0 0 2.000n 0 2.040n {vdd} 7.000n {vdd} 7.040n 0 12.000n 0 12.040n {vdd} 17.000n {vdd} 17.040n 0 22.020n 0 22.060n {vdd} 27.020n {vdd} 27.060n 0 31.980n 0 32.020n {vdd} 36.980n {vdd} 37.020n 0 42.005n 0 42.045n {vdd} 47.005n {vdd} 47.045n 0 52.000n 0 52.040n {vdd} 57.000n {vdd} 57.040n 0 61.995n 0 62.035n {vdd} 66.995n {vdd} 67.035n 0)
+vfb fbs 0 pwl(0 0 2.000n 0 2.040n {vdd} 2.460n {vdd} 2.500n 0 12.000n 0 12.040n {vdd} 12.460n {vdd} 12.500n 0 22.020n 0 22.060n {vdd} 22.480n {vdd} 22.520n 0 31.980n 0 32.020n {vdd} 32.440n {vdd} 32.480n 0 42.005n 0 42.045n {vdd} 42.465n {vdd} 42.505n 0 52.000n 0 52.040n {vdd} 52.460n {vdd} 52.500n 0 61.995n 0 62.035n {vdd} 62.455n {vdd} 62.495n 0)
 rref refs ref 100
 rfb fbs fb 100
 
