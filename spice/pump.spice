@@ -15,7 +15,7 @@ xma sa gn vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58
 xca gp iu_in sa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ quarter of xcn
 
 * pmos reference, self-biased cascode
-xrp dp gp vssa sky130_fd_pr__res_high_po_1p41 l=10 $ 6.4k, 0.4 v at 63u, so that xmu keeps its drain headroom under the narrow cascode
+xrp dp gp vssa sky130_fd_pr__res_high_po_1p41 l=8 $ 5.1k, 0.32 v at 63u, so that xmu keeps its drain headroom under the narrow cascode; at 6.4k the closed-loop operating point failed
 xcp dp gp pp vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=2 ad=7.25 as=7.25 pd=54 ps=54 $ cascode, quarter of xcu
 xmp pp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108 $ lvt so that the nmos leg below keeps its headroom
 
