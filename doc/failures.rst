@@ -84,7 +84,7 @@ Pump charge in the modulator's pattern
 
 The charge bench (schematic, first cut) gave early and late slopes of 221.6 and 219.5 µA against a DC Icp of 232.9 µA at tt, a mean slope 5.3 % low, and 6.3 % low at ss and 5.8 % at ff. Each one-sided pulse moves icp by about 110 mV/ns on C2. The drain of the active current source follows icp through its switch and keeps the charge it took, and the drain of the idle source, parked on a vdum that lagged icp by up to 159 mV, jumps to icp when its switch closes. Both charges grow with the pulse width, so they lower the slope rather than add an offset. The UP cascode was narrowed from 400 to 200 µm (its replica from 100 to 50 µm) to halve the larger of the two drains, and the op-amp's tails were raised to 120 µA with 2.9 pF on vdum, so that vdum follows the ripple. The charge bench then gave 228.4 and 224.8 µA at tt (mean 2.7 % low, early against late 1.6 %) but a mean 3.05 % low at ff, so the tails went on to 200 µA. With them the bench gives a mean slope 2.4 % low at tt, 2.5 % at ss and 2.6 % at ff, early against late within 1.7 %, and v(vdum) − v(icp) peaks at 99, 87 and 136 mV in the pattern (159, 129 and 232 mV in the first cut).
 
-The narrower UP cascode raised the UP/DN mismatch at ss to 2.4 % at 0.45 V (pump_dc bench, schematic), because its larger gate-source voltage left the UP mirror too little drain voltage. The self-bias resistor of the PMOS reference was doubled to 6.4 kΩ, which gives 1.7 % at 0.45 V and −0.8 % at vdd − 0.45 V at ss.
+The narrower UP cascode raised the UP/DN mismatch at ss to 2.4 % at 0.45 V (pump_dc bench, schematic), because its larger gate-source voltage left the UP mirror too little drain voltage. The self-bias resistor of the PMOS reference was doubled to 6.4 kΩ, which gave 1.7 % at 0.45 V and −0.8 % at vdd − 0.45 V at ss. With it the loop bench at tt stopped before its alignment run, because dynamic gmin stepping failed on the closed-loop deck with all three hints, while the calibration decks with the pump off converged. In the PMOS reference the larger drop leaves the replica cascode almost no drain voltage. Decks of the same operating point run by hand converged with 5.1 kΩ and with the first cut's 3.2 kΩ, and the resistor is now 5.1 kΩ, which gives 1.9 % at 0.45 V and −0.9 % at vdd − 0.45 V at ss (pump_dc bench).
 
 The PFD's reset pulse was 317 ps at ss (pfd bench, schematic). The disarming devices were minimum width and the keepers' 2 µm gates loaded the first output stage inside the reset loop. Wider disarming devices, the NAND and the reset inverter, and keepers of 1 µm length shorten it. With the DN skew below, UP is 268 ps and DN 226 ps wide at ss (reset_ps 247) and 160 and 136 ps at ff, and the charge bench's 10 ps steps near zero show no dead zone.
 
