@@ -138,7 +138,7 @@ def bits(code):
     return [(code >> index) & 1 for index in range(5)]
 
 
-def _blocks(header, netlist, vdd, code, vlock):
+def _blocks(header, netlist, vdd, code):
     lines = [
         f".include {header}",
         f".include {netlist}",
@@ -178,7 +178,7 @@ def _blocks(header, netlist, vdd, code, vlock):
 def transient_deck(name, header, netlist, vdd, code, vlock, reference, feedback, stop):
     """Phase detector, pump and filter near lock, driven by two clocks of given edge times."""
     t_osc = REF_PERIOD / CHANNEL
-    lines = [f"phase detector and pump charge, {name}"] + _blocks(header, netlist, vdd, code, vlock)
+    lines = [f"phase detector and pump charge, {name}"] + _blocks(header, netlist, vdd, code)
     lines += [
         "",
         "* reference and fdiv through a real edge and two inverters each",
@@ -214,7 +214,7 @@ def transient_deck(name, header, netlist, vdd, code, vlock, reference, feedback,
 
 def dc_deck(header, netlist, vdd, code, vlock):
     """UP alone and DN alone into a control node held at the lock voltage."""
-    lines = ["pump dc current at the lock voltage"] + _blocks(header, netlist, vdd, code, vlock)
+    lines = ["pump dc current at the lock voltage"] + _blocks(header, netlist, vdd, code)
     lines += [
         "",
         "* steering held, vctrl forced",
