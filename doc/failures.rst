@@ -89,3 +89,5 @@ The narrower UP cascode raised the UP/DN mismatch at ss to 2.4 % at 0.45 V (pump
 The PFD's reset pulse was 317 ps at ss (pfd bench, schematic). The disarming devices were minimum width and the keepers' 2 µm gates loaded the first output stage inside the reset loop. Wider disarming devices, the NAND and the reset inverter, and keepers of 1 µm length shorten it. With the DN skew below, UP is 268 ps and DN 226 ps wide at ss (reset_ps 247) and 160 and 136 ps at ff, and the charge bench's 10 ps steps near zero show no dead zone.
 
 At zero phase error the phase detector and pump left −11.0 fC a cycle at tt (charge bench, code 9), because the DN switch turned on well before the wide UP switch. The DN driver's rising edge was weakened, which gives −6.2 fC at tt, or a zero-charge phase of 18 ps (−4.6 fC at ss, −6.5 fC at ff).
+
+With these blocks the loop bench at tt (schematic) locked from 0.90 µs with a static phase offset of 313 ps against 627 ps before, v(vdum) − v(icp) peaking at −80.5 mV against −132 mV, 18.75 mW and 8.1 CPU minutes per µs.
