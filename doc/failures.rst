@@ -151,3 +151,17 @@ The first impulse-sensitivity run read the kicks' phases on the reference run's 
 At ff the first tuning run of the blocks bench stopped at its first operating point, where dynamic gmin stepping failed at −40 °C (schematic). The oscillator bench passes there only because its deck accepts the true gmin stepping that follows. The same circuit converged at −20 °C, and at −40 °C from a nodeset of that solution. Each deck of the blocks bench now solves its own operating point at −20 °C or warmer first and starts from it, and the tuning table runs one band a deck, because a nodeset taken at band 0 did not carry the operating point of band 1 at ff.
 
 The blocks bench's tuning table at tt gives pump code 11 through the calibration's own arithmetic, where the loop bench chose code 9. A deck run by hand (band 6, tt, schematic) counted the five levels in the same 8 to 16 ns window after two starts: the tank imbalance of the oscillator bench gave 94.3 MHz/V, and the loop bench's current pulse into the output stage gave 104.2 MHz/V. The 150 ns runs of the blocks bench give 96.5 MHz/V. A short count therefore measures the start-up as much as the gain, and the drift figures of the blocks bench give its size at each corner.
+
+
+Pump charge in the modulator's pattern
+--------------------------------------
+
+The charge bench (schematic, first cut) gave early and late slopes of 221.6 and 219.5 µA against a DC Icp of 232.9 µA at tt, a mean slope 5.3 % low, and 6.3 % low at ss and 5.8 % at ff. Each one-sided pulse moves icp by about 110 mV/ns on C2. The drain of the active current source follows icp through its switch and keeps the charge it took, and the drain of the idle source, parked on a vdum that lagged icp by up to 159 mV, jumps to icp when its switch closes. Both charges grow with the pulse width, so they lower the slope rather than add an offset. The UP cascode was narrowed from 400 to 200 µm (its replica from 100 to 50 µm) to halve the larger of the two drains, and the op-amp's tails were raised to 120 µA with 2.9 pF on vdum, so that vdum follows the ripple. The charge bench then gave 228.4 and 224.8 µA at tt (mean 2.7 % low, early against late 1.6 %) but a mean 3.05 % low at ff, so the tails went on to 200 µA. With them the bench gives a mean slope 2.4 % low at tt, 2.5 % at ss and 2.6 % at ff, early against late within 1.7 %, and v(vdum) − v(icp) peaks at 99, 87 and 136 mV in the pattern (159, 129 and 232 mV in the first cut).
+
+The narrower UP cascode raised the UP/DN mismatch at ss to 2.4 % at 0.45 V (pump_dc bench, schematic), because its larger gate-source voltage left the UP mirror too little drain voltage. The self-bias resistor of the PMOS reference was doubled to 6.4 kΩ, which gave 1.7 % at 0.45 V and −0.8 % at vdd − 0.45 V at ss. With it the loop bench at tt stopped before its alignment run, because dynamic gmin stepping failed on the closed-loop deck with all three hints, while the calibration decks with the pump off converged. In the PMOS reference the larger drop leaves the replica cascode almost no drain voltage. Decks of the same operating point run by hand converged with 5.1 kΩ and with the first cut's 3.2 kΩ, and the resistor is now 5.1 kΩ, which gives 1.9 % at 0.45 V and −0.9 % at vdd − 0.45 V at ss (pump_dc bench).
+
+The PFD's reset pulse was 317 ps at ss (pfd bench, schematic). The disarming devices were minimum width and the keepers' 2 µm gates loaded the first output stage inside the reset loop. Wider disarming devices, the NAND and the reset inverter, and keepers of 1 µm length shorten it. With the DN skew below, UP is 268 ps and DN 226 ps wide at ss (reset_ps 247) and 160 and 136 ps at ff, and the charge bench's 10 ps steps near zero show no dead zone.
+
+At zero phase error the phase detector and pump left −11.0 fC a cycle at tt (charge bench, code 9), because the DN switch turned on well before the wide UP switch. The DN driver's rising edge was weakened, which gives −6.2 fC at tt, or a zero-charge phase of 18 ps (−4.6 fC at ss, −6.5 fC at ff).
+
+With these blocks the loop bench at tt (schematic) locked from 0.90 µs with a static phase offset of 313 ps against 627 ps before, v(vdum) − v(icp) peaking at −80.5 mV against −132 mV, 18.75 mW and 8.1 CPU minutes per µs.
