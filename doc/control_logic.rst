@@ -106,7 +106,7 @@ Registers
    * - 5
      - gain G
      - [15:0], 11 fraction bits
-     - 16589 (8.1)
+     - 17408 (8.5)
    * - 6
      - zone
      - [7:0] half-width in counts

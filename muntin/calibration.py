@@ -28,7 +28,7 @@ GAIN_FRACTION_BITS = 11
 
 # reset values of the zone and gain registers; the loop model sets them
 ZONE_HALF_WIDTH = 3
-GAIN = 8.1
+GAIN = 8.5
 GAIN_WORD = round(GAIN * 2**GAIN_FRACTION_BITS)
 
 

@@ -25,8 +25,8 @@ package pll_pkg;
   localparam int CODE_OFFSET = 16;
 
   // The loop model sets the reset values of the gain and zone registers
-  // (gain 8.1 with 11 fraction bits, zone half-width 3 counts).
-  localparam logic [GAIN_BITS-1:0] GAIN_RESET = 16'd16589;
+  // (gain 8.5 with 11 fraction bits, zone half-width 3 counts).
+  localparam logic [GAIN_BITS-1:0] GAIN_RESET = 16'd17408;
   localparam logic [ZONE_BITS-1:0] ZONE_RESET = 8'd3;
 
   // channel limits 23.1 and 24.2, and the reset channel 24.0, as integer and 24-bit fraction

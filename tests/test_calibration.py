@@ -132,9 +132,9 @@ def test_slope_refuses_a_short_list():
 
 def test_pump_code_at_the_design_point():
     # 8.1 x 23.6 / 7.3 = 26.2, so 26 units and code 10
-    assert cal.pump_code(23.6, 73) == 10
+    assert cal.pump_code(23.6, 73, gain=round(8.1 * 2**11)) == 10
     # a quarter more gain: 20.9 units, code 5
-    assert cal.pump_code(23.6, round(73 * 1.25)) == 5
+    assert cal.pump_code(23.6, round(73 * 1.25), gain=round(8.1 * 2**11)) == 5
 
 
 def test_pump_code_rounds_half_up():
@@ -155,7 +155,7 @@ def test_pump_code_saturation_is_an_error():
 
 
 def test_calibrate_end_to_end():
-    result = cal.calibrate(oscillator(), 23.6)
+    result = cal.calibrate(oscillator(), 23.6, gain=round(8.1 * 2**11))
     assert result.band == 8
     assert result.counts[4] > result.counts[0]
     assert result.code == 10
