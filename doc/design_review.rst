@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements and working concrete cases through it. Each finding below was shown by a failing case, and the design carries its fix. A second reading of the plan added the cases R2-1 to R2-5. Runs marked "not built" come with the logic, the model or the settling benches.
+The plan was reviewed before design work by reading it against the requirements and working concrete cases through it. Each finding below was shown by a failing case, and the design carries its fix. A second reading of the plan added the cases R2-1 to R2-5.
 
 Findings
 --------
@@ -19,37 +19,37 @@ Findings
      - At the slow corner the filter RC products are 1.35 times typical while calibration holds fc. With fz = fc/5, fp2 = 5·fc and fp3 = 10·fc the margin falls to 50° to 54° at fc = 1.2 MHz, below the 55° limit.
      - critical
      - fz = fc/7, fp2 = 6·fc, fp3 = 12·fc, C3 = 0.2·C2 with the varactor's load counted in C3. The model includes the PFD's sampling delay.
-     - ``filter`` bench (.ac at every corner, prints fz_khz, fp2_mhz, fp3_mhz). The phase_margin row of the model is not built.
+     - ``filter`` bench (.ac at every corner, prints fz_khz, fp2_mhz, fp3_mhz). The ``model`` bench fits R1, C1, C2, R3 and C3 from an .ac of the filter with its loads and prints pm_deg, the smallest margin over the channels, with the PFD's sampling delay. The planted fault ``filter_c2`` must fail it.
    * - DR-2
      - Taps at 4/12 to 8/12 of vdd span 0.6 V, so at 80 MHz/V the five 10 µs counts span 15.5 and the slope error reaches 15.5 %.
      - major
      - Taps at 2/8 to 6/8 of vdd and about 100 MHz/V, a span of about 29 counts.
-     - ``vco`` bench prints kvco_mhz_v and span_counts at every corner. The bandwidth row of the model and the logic case with a known gain are not built.
+     - ``vco`` bench prints kvco_mhz_v and span_counts at every corner. The ``model`` bench prints bw_mhz over the channels from the five-level counts, and a known-answer test of ``muntin.channels`` uses a known tuning line.
    * - DR-3
      - The modulator term alone is 0.87 ps at typical and 1.53 ps at the fast corner, and folding by a 2 % pump mismatch adds 0.35 ps that the budget left out.
      - major
      - Each term is budgeted at each corner with fc at its bounds, and the noise sum includes folding from the measured pump mismatch.
-     - Not built (model jitter row). ``pump_dc`` prints the UP/DN mismatch that the folding term will use.
+     - The ``model`` bench prints jitter_ps with each source, the folded term taken from the pump's charge error in the modulator's own pattern.
    * - DR-4
      - About 350 transistors at 20 CPU minutes per simulated µs make a 3 µs loop run cost 60 to 80 minutes, so the loop row would time out.
      - major
      - Loop run of at most 2.5 µs with a 90 minute limit, lean 2/3 cells after the first, device bypass.
-     - ``loop`` bench prints cpu_min_per_us, which the README records.
+     - ``loop`` bench prints cpu_min_per_us, which the README records. The ``settle`` bench (oscillator and divider as one phase-domain model, the other blocks in transistors) and the ten-cycle ``cycles`` bench run at every corner beside it.
    * - DR-5
      - A lock window that passes 127 to 129 edges never sees a steady offset under 1/128, so ``lock`` stays set while the loop slips a cycle every 2.3 µs.
      - major
      - A running phase count of reference minus fdiv edges, fdiv counted in Gray code in its own domain. A movement of 2 clears ``lock`` and restarts calibration.
-     - Not built (logic bench cases).
+     - Logic bench cases ``frequency_offset_after_lock`` and ``cycle_slip`` (cocotb on Icarus).
    * - DR-6
      - Channel 28.3 in manual mode gives p = 16, which wraps to 0 and divides by 16.
      - major
      - The register block refuses channels outside 23.1 to 24.2, p saturates at 0 and 15, and a manual-mode restart goes to CLOSE.
-     - Saturation of p is in the modulator and its Icarus test. The register cases are not built.
+     - Saturation of p is in the modulator and its Icarus test. Logic bench cases ``channel_out_of_range``, ``manual_restart_to_close`` and ``manual_band_out_of_reach``.
    * - DR-7
      - With the design point at code 16 the gain can drop by only 16 % before a valid slow corner stops with ``err_pump``.
      - major
      - Design point at code 11, near the geometric middle of 16 and 47 units.
-     - ``pump_dc`` prints the pump current at codes 0, 11 and 31. The model's code at each corner is not built.
+     - ``pump_dc`` prints the pump current at codes 0, 11 and 31, and the ``model`` bench prints the pump code at every channel.
 
 Second reading of the plan
 --------------------------
@@ -69,12 +69,12 @@ These cases were found by reading the plan against the requirements, without sim
      - The modulator's phase noise was integrated over one sideband only. Both sidebands give about 1.85 ps at the fast corner with fc = 1.2 MHz, and about 2.0 ps in all, against the 2 ps limit.
      - major
      - The model integrates both sidebands and is checked against a time-domain run of the modulator. Margin is regained by holding fc under about 1.1 MHz at the fast corner, or by trimming C2 and C3.
-     - Not built (model jitter row).
+     - ``muntin.noise`` integrates the one-sided density of both sidebands, and a test checks it against a cycle-by-cycle run of the Python modulator. The ``model`` bench prints jitter_modulator_ps.
    * - R2-2
      - The agreement figure divides the rms difference over 1 µs by the step, so a transistor loop with half the modelled bandwidth reads about 16 % and passes the 20 % row.
      - major
      - The rms difference is divided by the rms of the transistor loop's own phase-error response over the same window, which reads about 40 % for that case.
-     - Not built (agreement bench).
+     - ``muntin.lock.agreement`` with its tests. The ``loop`` bench prints step_err_pct.
    * - R2-3
      - The varactors load the control node with more than the whole of C3. The vco bench (schematic, signoff sim) measures 1.44 pF at the typical corner (1.08 pF slow, 2.08 pF fast) against 0.36 pF planned for all of C3.
      - major
@@ -84,12 +84,12 @@ These cases were found by reading the plan against the requirements, without sim
      - In integer mode a fractional channel such as 23.9 is calibrated at 2.39 GHz while the divider uses 23, so the loop cannot lock and restarts for ever with no error flag.
      - major
      - Integer mode accepts only a channel whose fraction is zero and sets ``err_chan`` otherwise. The check is repeated on a change of mode, and calibration uses the divider's own N.
-     - Not built (register block and logic bench).
+     - Logic bench case ``integer_mode_fraction``.
    * - R2-5
      - With separate integer and fraction registers, each checked on its own write, some legal channel changes (24.0 to 23.5) are refused in either write order, and others (23.9 to 24.1) lock 100 MHz away from the request.
      - major
      - The integer and fraction are staged and applied, checked as a whole, by one commit write.
-     - Not built (register block and logic bench).
+     - Logic bench case ``channel_change_either_order``.
 
 Review of the first loop
 ------------------------
@@ -109,7 +109,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - The divider divides correctly only up to 2.375 GHz at the slow corner. The top channel needs 2.42 GHz, and the band search counts bands up to 2.56 GHz with the divider at 31.
      - critical
      - The first two 2/3 cells must meet 2.75 GHz at every corner before the first cell is drawn.
-     - ``div`` bench, row divider_speed at every corner. Still missed at ss and listed in ``signoff/pending``.
+     - ``div`` bench, row divider_speed at every corner. The first static cell's latches now hold through small clocked feedback inverters and the TSPC guard node has a stronger pull-down, which gives 3.75, 3.25 and 3.75 GHz at tt, ss and ff (schematic).
    * - DR-9
      - The ±2 ns edge test passed from the first cycle, because the modulator moves fdiv by up to ±0.85 ns and a 1 ns step puts only 1.4 mV on C1, so ``locked`` could fail only on a slip.
      - major
@@ -119,17 +119,17 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - The dummy branch cannot follow the pump in fractional mode, since each one-sided pulse of up to 0.85 ns moves vdum by about 120 mV.
      - major
      - The pump's charge is measured in the modulator's own pattern and vdum is held close to icp.
-     - The ``loop`` bench prints vdum_mv. The charge-error bench of the model is not built.
+     - The ``loop`` bench prints vdum_mv, and the ``model`` bench prints pattern_vdum_mv and the charge error in the modulator's pattern. The op-amp's tails were raised to 200 µA with 2.9 pF on vdum. vdum still lags icp by about 90 to 140 mV, which is listed in ``signoff/pending``.
    * - DR-11
      - The charge of the PFD and pump against phase error is unmeasured over the modulator's span (95 fC of extra DN for fdiv 5 ps early in a bench).
      - major
      - The model's bench drives the PFD and pump with the modulator's phase sequence and a static sweep gives the early and late slopes.
-     - Not built (model bench).
+     - ``muntin.charge`` and the ``model`` bench (static sweep of ±2 ns and 200 cycles of the modulator's pattern). The ``pfd`` bench now drives fdiv-wide pulses and did not reproduce the 95 fC case.
    * - DR-12
      - A separate agreement run at every corner would add 40 to 50 CPU minutes a corner, which CI cannot hold.
      - major
      - One loop bench at every corner serves lock_typical, lock_corners, power and model_agreement.
-     - The ``loop`` bench runs at every corner. The model half is not built.
+     - The ``loop`` bench runs at every corner and compares the model from the same preset.
    * - DR-13
      - The upper varactor slice saw about 2.2 V gate to well at the fast corner, and the PFD's reset pulse is 315 ps at the slow corner.
      - minor
@@ -149,7 +149,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - Slopes of +8 % late and −8 % early met the old ±10 % budget but fold 2.8 to 3.2 ps of modulator noise into the band.
      - major
      - Early and late slopes within 2 % of each other and their mean within 3 % of Icp.
-     - Not built (model bench).
+     - The ``model`` bench prints slope_mismatch_pct and slope_mean_err_pct at every corner.
    * - DR-17
      - A dummy held to vctrl leaves 34 to 44 mV against icp when a pulse ends, because vctrl sits behind R3 and C3.
      - major
@@ -159,9 +159,9 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - A perfect model failed the agreement row, because the transistor residual settles at the static offset and the model's at zero.
      - major
      - Each residual has its own final mean subtracted before the comparison.
-     - ``muntin.lock.agreement`` with a test in which a constant offset reads 0 %. The model is not built.
+     - ``muntin.lock.agreement`` with a test in which a constant offset reads 0 %. The ``loop`` bench prints step_err_pct.
    * - DR-19
      - The kit varactor's charge expression log(cosh(V/0.125)) overflows once a Newton iterate on its internal node passes about 89 V, so the closed-loop deck stopped anywhere from 66 ns to 1.906 µs.
      - critical
      - The kit varactor was replaced by inversion-mode NMOS slices of ``nfet_01v8`` and native ``nfet_03v3_nvt``, whose BSIM4 models have no such expression. The filter's R3 and C2 were resized for the new 2.2 pF load on vctrl.
-     - The ``loop`` bench ran to its end at tt and ss (schematic). The ``vco`` bench measures tuning, gain, swing, gate voltage and the control node's load at every corner.
+     - The ``loop`` bench runs to its end at every corner (schematic). The ``vco`` bench measures tuning, gain, swing, gate voltage and the control node's load at every corner.
