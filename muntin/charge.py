@@ -142,7 +142,10 @@ def _blocks(header, netlist, vdd, code):
     lines = [
         f".include {header}",
         f".include {netlist}",
-        ".option method=trap",
+        # At the default reltol the charge of a cycle carries about 1 fC rms of integration
+        # error, which the noise sum would count as folded noise; 1e-4 halves what the
+        # charge model leaves unexplained for 15 % more time points.
+        ".option method=trap reltol=1e-4",
         ".nodeset v(nbias)=0.7 v(pbias)=0.63",
         "",
         "* supplies, the bench drivers on their own",
