@@ -53,8 +53,10 @@ def model_run(bench, result, vctrl, name, reference, tran, lines, top):
     levels = loopdeck.controls(result.band, code=result.code, pump=True)
     preset = [line for line in loopdeck.preset_lines(vctrl) if line != loopdeck.KICK]
     body = loopdeck.reference_lines(reference) + lines + preset
+    # no shunt, since the phase node holds thousands of volts and 1 GOhm would leak
+    # a frequency error of MHz out of it
     deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran,
-                         saves=SAVES, top=top)
+                         saves=SAVES, top=top, shunt=False)
     return bench.solve(deck)
 
 

@@ -80,6 +80,7 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 8. 2.3 µs at ss with the same filter. Locked from 0.558 µs, residual rms 8.6 ps, static offset 458 ps, 16.2 mW, band 2 and pump code 12, at 6.2 CPU minutes per µs. At ff the operating point of the calibration state does not converge, so the bench stops before its transients.
 9. ff, calibration state. Dynamic gmin stepping failed at −40 °C with every hint, and the true gmin stepping that followed reported success on a state with the bias's enable inverter at 0.79 V and the control node 0.13 V below the forced level, so it was rightly refused. The same deck converged at 0 °C and 27 °C, and at −40 °C from a nodeset of its own 0 °C solution with the control node and the outputs included (a nodeset of the block nodes alone failed). The bench now starts each deck whose operating point fails every hint from its own solution at 0 °C. With that the calibration ran at ff (band 9, pump code 6, 111.1 MHz/V).
 10. ff, closed-loop deck. Its operating point failed at −40 °C even from its own 0 °C solution. Stepping the temperature down from 27 °C, each step from the last solution, converged at 0, −20 and −30 °C and failed at −35 and −40 °C. Leaving out the preset initial conditions, the modulator, the pump enable, the ladder's release, the pump code or a band bit, and looser tolerances, a larger gmin, a shunt resistance and the sparse solver each still failed, so the cause is not yet found and lock_corners stays pending at ff.
+11. ff, closed-loop deck, after the divider's cause was found. The divider's TSPC nodes have no dc path while the buffer holds the clock high, and at −40 °C leakage no longer sets them (div bench notes above). The loop decks now put 1 GΩ from every node to ground (`rshunt`), and a failed operating point is tried again without device bypass, which was what still stalled it. The closed-loop deck at ff then converged without bypass, and its transient ran.
 
 Model
 -----
@@ -165,3 +166,12 @@ The PFD's reset pulse was 317 ps at ss (pfd bench, schematic). The disarming dev
 At zero phase error the phase detector and pump left −11.0 fC a cycle at tt (charge bench, code 9), because the DN switch turned on well before the wide UP switch. The DN driver's rising edge was weakened, which gives −6.2 fC at tt, or a zero-charge phase of 18 ps (−4.6 fC at ss, −6.5 fC at ff).
 
 With these blocks the loop bench at tt (schematic) locked from 0.90 µs with a static phase offset of 313 ps against 627 ps before, v(vdum) − v(icp) peaking at −80.5 mV against −132 mV, 18.75 mW and 8.1 CPU minutes per µs.
+
+Model against the transistors
+-----------------------------
+
+The first model runs at the three corners (model bench, schematic) put the gain register's centred value at 8.48 at tt, 8.65 at ss and 8.39 at ff against its reset value of 8.1, so the loop bandwidth sat 5 to 8 % low at most channels. The reset value is now 8.5 in the RTL and in the Python calibration, and the bandwidth over the channels is 0.963 to 1.056 MHz at the three corners.
+
+The jitter sum read 2.23 ps at tt, 2.04 ps at ss and 2.64 ps at ff (model bench, schematic), with the folded term the largest (1.69, 1.68 and 1.94 ps). Of the 2.56 fC rms charge error at tt, a least-squares fit on each cycle's phase error and the one before left 1.0 fC unexplained, and that remainder enters the sum as white current noise. The same pattern deck at tt run with a 4 ps time-step limit or at reltol 1e-4 left 0.56 fC, and its charge differed from the default run by 1.1 fC rms, so about half the remainder was integration error. The charge decks now run at reltol 1e-4, for 15 % more time points. This was the first attempt at the jitter row. The sum is now 2.12 ps at tt, 2.04 ps at ss and 2.57 ps at ff, still over 2 ps, because the pump's nonlinearity in the modulator's pattern (0.6 fC at tt and 1.4 fC at ff after the fit) and the modulator's own term (1.3 to 1.7 ps with both sidebands) remain. The 4 ps run itself stopped at 1.1 µs with "timestep too small" at the op-amp's tail, which is listed.
+
+The model's residual followed the transistor loop within 8.0 % at ss but 55.9 % at tt (loop bench, schematic, first runs with the agreement). At ss the two curves lie on each other from the 1 ns preset to the end. At tt the transistor residual falls to 670 ps within 0.25 µs and then creeps down to 595 ps over 2 µs, while the model falls more slowly and smoothly. The sink into the varactors, 7.6 µA at tt and 2.7 µA at ss at the end of the run, builds up while the oscillator settles, and the oscillator's frequency drifts for over 100 ns after start (3.7 MHz at tt and 0.8 MHz at ss, block runs), but the model holds the sink at its final value from the start. This was the first attempt at the agreement row, which stays pending at tt.

@@ -57,11 +57,12 @@ class Deck:
     temperature: float = None
     # another pll_analog in place of the whole one, with no output stage to load
     top: Path = None
+    shunt: bool = True
 
     def text(self):
         # the shunt gives the divider's dynamic nodes a dc path, which leakage no longer
         # does at -40 C; device bypass then still stalls the operating point there
-        options = ".option method=trap klu rshunt=1e9"
+        options = ".option method=trap klu" + (" rshunt=1e9" if self.shunt else "")
         if self.hint != NO_BYPASS:
             options += " bypass=1"
         if self.hint == NO_INITIAL_ITERATION:

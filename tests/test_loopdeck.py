@@ -159,3 +159,8 @@ def test_clock_lines_drive_their_own_pin():
     assert "vfdiv_s fdiv_s 0 pulse(0 1.8 1n 40p 40p 5n 10n)" in lines
     assert "xfdiv2 fdiv_b fdiv vbench 0 bench_inv" in lines
     assert not any(" ref" in line for line in lines)
+
+
+def test_a_deck_can_leave_out_the_shunt():
+    assert "rshunt" not in deck(shunt=False).text()
+    assert "rshunt=1e9" in deck().text()
