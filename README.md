@@ -12,66 +12,162 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
        └──────┤ mmd: div23_tspc ► div23_cmos ×3             │◄────────────────┘
               └───────────────▲─────────────────────────────┘
                           p[3:0]│  fdiv
-              ┌───────────────┴──────────────────┐
-              │ mash111 (SystemVerilog)           │
-              └──────────────────────────────────┘
+              ┌───────────────┴──────────────────────────────────────────────┐
+              │ pll_ctrl (SystemVerilog): mash111, freq_counter, cal_fsm,    │
+              │ sequencer, lock_detect, regs                                 │
+              └──────────────────────────────────────────────────────────────┘
    bias (beta multiplier with start-up) feeds vco_core, cml_buf, opamp and pump_ref
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low).
+Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Figures in bold miss their limit or budget and stand in `signoff/pending`.
+
+### Specification rows
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest frequency covered (GHz) | at most 2.31 | 2.116 | 2.033 | 2.194 | vco |
 | highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
-| least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 303.3 | vco |
+| least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 304.3 | vco |
+| whole transistor loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | 1 | loop |
+| settling of the residual to ±50 ps (µs) | | 1.301 | 0.398 | 1.190 | loop |
+| settling run locked, oscillator and divider as a phase-domain model (1 = yes) | 1 | 1 | 1 | 1 | settle |
+| settling run, residual to ±50 ps (µs) | | 0.559 | 0.299 | 0.819 | settle |
+| ten cycles started in lock: count errors | 0 | 0 | 0 | 0 | cycles |
+| ten cycles: correction of the right sign (1 = yes) | 1 | 1 | 1 | 1 | cycles |
+| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −9.7, +10.3 | −11.7, +11.7 | −10.3, +10.4 | cycles |
+| supply power in the closed loop (mW) | at most 50 | 18.62 | 16.61 | 20.71 | loop |
+| lock time from enable, worst channel (µs) | at most 150 | 94.7 | 95.8 | 93.7 | model |
+| loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 1.056 | 0.963 | 1.051 | model |
+| loop bandwidth, lowest and highest over the channels (MHz) | | 0.974, 1.056 | 0.963, 1.008 | 0.989, 1.051 | model |
+| phase margin, smallest over the channels (°) | at least 55 | 64.5 | 63.1 | 65.1 | model |
+| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 | **2.12** | **2.04** | **2.57** | model |
+| model against the transistor loop on the preset step (%) | at most 20 | **55.9** | 8.0 | 2.9 | loop |
+| reference spur with mismatch, worst of the samples (dBc) | at most −40 | | **−80.7 (9 of 10 samples)** | | pump |
+| divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div |
+| bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
+| fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −38.1 | −39.3 | −37.7 | model |
+
+The logic bench (cocotb on Icarus, no corner) ran 19 cases with no failure, and the reset test in Icarus left no output unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run` against the logic bench, the phase margin and the ten-cycle sign.
+
+### Jitter by source
+
+Each term is the model's estimate at the channel with the largest sum, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's own pattern.
+
+| term (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| modulator, both sidebands | 1.33 | 1.02 | 1.70 |
+| modulator folded by the pump's nonlinearity | 1.56 | 1.68 | 1.84 |
+| oscillator | 0.13 | 0.12 | 0.28 |
+| pump current | 0.54 | 0.51 | 0.51 |
+| R1 and R3 | 0.09, 0.09 | 0.09, 0.09 | 0.08, 0.07 |
+| divider buffer edges | 0.08 | 0.13 | 0.01 |
+| sum | **2.12** | **2.04** | **2.57** |
+| channel | 24.2 | 23.6 | 23.8 |
+
+### Block figures
+
+| figure | budget | tt | ss | ff | run |
+|---|---|---|---|---|---|
 | CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1900 | vco |
 | oscillator gain at mid-level (MHz/V) | | 101.6 | 102.9 | 100.4 | vco |
 | count span of the five ladder levels | | 29.2 | 28.3 | 29.5 | vco |
-| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.8, +2.0 | +0.2, −0.1 | −1.6, **+5.3** | vco |
+| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.7, +2.0 | +0.2, −0.1 | −1.6, **+5.3** | vco |
 | varactor load on vctrl (pF) | | 2.16 | 2.22 | 2.14 | vco |
 | largest varactor gate voltage, thin and native oxide (V) | | 1.77, 1.88 | 1.62, 1.70 | 1.90, 2.04 | vco |
-| divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.0 | **2.375** | 4.0 | div |
-| bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
+| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.4 | −123.1 | −119.9 | model |
+| fdiv delay after the divider's input edge (ps) | | 188 | 242 | 151 | div |
+| fdiv edge movement with the modulus (ps p-p) | | 2.8 | 3.7 | 2.3 | div |
 | filter zero, fz (kHz) | fc/7 | 144.9 | 108.3 | 195.3 | filter |
 | filter poles, fp2 and fp3 (MHz) | 6·fc and 12·fc | **4.46**, 35.9 | **2.52**, 25.0 | **5.68**, 47.7 | filter |
 | pump current at codes 0, 11, 31 (µA) | | 151, 252, 431 | 122, 203, 345 | 188, 315, 540 | pump_dc |
-| UP/DN mismatch, 0.45 V to vdd − 0.45 V (%) | 2 | 1.0, 0.6, −1.0 | 1.7, 1.1, −0.7 | 1.0, 0.6, −0.9 | pump_dc |
-| PFD reset pulse (ps) | under 300 | 242 | **317** | 185 | pfd |
-| loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | no figure | loop |
-| settling time of the residual to ±50 ps (µs) | | 1.205 | 0.558 | | loop |
-| residual rms over the last 0.5 µs (ps) | | 6.1 | 8.6 | | loop |
-| static phase offset (ps) | | 627 | 458 | | loop |
-| peak of v(vdum) − v(icp) (mV) | | −132 | −77 | | loop |
-| supply power of the IP in the closed loop (mW) | at most 50 | 18.2 | 16.2 | | loop |
-| band and pump code chosen by the calibration | | 6, 9 | 2, 12 | | loop |
-| distinct divider moduli used | | 3 | 3 | | loop |
-| loop run CPU (minutes per simulated µs) | | 9.1 | 6.2 | | loop |
+| UP/DN mismatch at 0.45 V, vdd/2, vdd − 0.45 V (%) | 2 | 1.07, 0.63, −1.18 | 1.93, 1.21, −0.90 | 1.01, 0.59, −1.09 | pump_dc |
+| pump, op-amp, reference and bias supply (µA) | | 1036 | 925 | 1201 | pump_dc |
+| early and late charge slopes (µA) | within 2 % | 265.9, 260.1 (**2.2 %**) | 217.3, 218.6 | 329.1, 328.4 | model |
+| mean slope against Icp (%) | within 3 | −2.4 | −2.6 | −2.5 | model |
+| charge at zero phase error (fC a cycle) | | −6.3 | −6.0 | −7.8 | model |
+| charge error in the modulator's pattern (fC rms) | | 1.93 | 1.17 | 1.89 | model |
+| peak of v(vdum) − v(icp) in the pattern (mV) | | **112** | **98** | **148** | model |
+| PFD reset pulse (ps) | under 300 | 194 | 247 | 148 | pfd |
+| gain register value that centres the bandwidth | | 8.49 | 8.67 | 8.39 | model |
 
-The vco, div, bias, filter, pump_dc and pfd figures were printed by `signoff sim signoff/pll.toml BENCH` at the three corners (`make review-runs` for the last three), and the loop figures by `signoff sim signoff/pll.toml loop` at each corner. The div and bias figures were not run again after the varactor changed, because neither bench contains the oscillator's core. At ff the loop bench stops before its transients, because the operating point of the calibration state does not converge at −40 °C, so `lock_corners` stands in `signoff/pending`. The divider misses its speed at ss, the PFD's reset pulse misses its 300 ps budget at ss, and the varactors' 2.2 pF on vctrl keeps fp2 below 6·fc at every corner. These items are listed in `signoff/pending` with their figures.
+### Whole transistor loop
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band and pump code chosen by the calibration | 6, 11 | 2, 14 | 9, 7 |
+| model crossover and margin from the calibration runs, one dc point and one .ac (MHz, °) | 0.997, 65.0 | 0.988, 63.3 | 1.048, 65.1 |
+| residual rms over the last 0.5 µs (ps) | 8.0 | 2.0 | 4.1 |
+| static phase offset (ps) | 595 | 143 | 257 |
+| peak of v(vdum) − v(icp) (mV) | **−90.5** | −49.2 | 63.7 |
+| distinct divider moduli used | 3 | 3 | 3 |
+| loop run CPU (minutes per simulated µs) | 8.1 | 7.1 | 12.0 |
+
+The figures of this section were printed by `signoff sim signoff/pll.toml BENCH` for each bench at the three corners (`make review-runs` for filter, pump_dc and pfd), on the tree that this README describes. The pump bench ran ten mismatch samples at ss, of which sample 6 stopped at the operating point of its calibration state, so the row has no figure for that sample.
+
+### CPU of the benches
+
+| bench | CPU minutes at tt, ss, ff |
+|---|---|
+| loop | 8.1, 7.1 and 12.0 a simulated µs, 2.3 µs a run, plus about 3 for the calibration runs |
+| model | about 8 of ngspice (tuning 3.2, charge 3.5, noise 0.7, dc and .ac runs 0.2) |
+| settle | 5.6, 5.6, 7.0 |
+| cycles | 4.3, 4.0, 7.0 |
+| pump | about 2 a sample, ten samples at ss |
+| div | 3.2 to 3.3 |
+| logic | 0.7, no corner |
+
+These were printed by the benches themselves while the loop bench ran at the three corners beside them on 8 cores.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
 ![lock transient at tt](doc/plots/lock_transient.png)
 
-The plots in `doc/plots/` are generated by `scripts/plots.py` from the vco runs at the three corners and the loop run at tt named above (schematic).
+![phase noise by source at tt](doc/plots/phase_noise.png)
+
+The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners, the loop run at tt and the model run at tt named above. The lock transient shows the transistor residual (schematic) against the model's from the same preset, and the phase noise is the model's estimate.
 
 ## Loop bench
 
-The `loop` bench runs the whole loop in transistors at each corner. Every block of `spice/` is in the deck, and the only other elements are the coil model, the bench's supplies, the reference source with its kit-transistor buffer, and the modulator, which is the RTL of `rtl/mash111.sv` running in Icarus inside ngspice (d_cosim) and clocked by fdiv.
+The `loop` bench runs the whole loop in transistors at each corner. Every block of `spice/` is in the deck, and the only other elements are the coil model, the bench's supplies, the reference source with its kit-transistor buffer, and the modulator, which is the RTL of `rtl/mash111.sv` running in Icarus inside ngspice (d_cosim) and clocked by fdiv. It is the second mode of `benches/pll.py`, whose first mode is the model bench.
 
 1. The oscillator is measured in short transistor transients with the ladder forcing the control voltage, the pump off and the divider held at 31. Each frequency gives the count that the logic's counter would see (4 µs windows for the bank search, 10 µs for the five levels).
-2. The calibration of `muntin/calibration.py` runs on those counts. It makes a binary search over the bank at mid-level with a neighbour check, takes the least-squares slope of the five levels, and sets the pump code round(G·N/s) − 16 with G = 8.5.
-3. A 30 ns run of the closed-loop deck with the reference held low finds the divider's first edges. The divider's first edge after the operating point comes from its initial state, so the reference is placed 1 ns ahead of the first edge that opens a full cycle, with one extra reference edge ahead of each start-up edge so that the phase detector pairs every later cycle correctly.
-4. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz. The phase detector starts idle, with its feedback flip-flop disarmed, because fdiv can be high at the operating point.
+2. The calibration of `muntin/calibration.py`, a bit-exact copy of the RTL's arithmetic, runs on those counts. It makes a binary search over the bank at mid-level with a neighbour check, takes the least-squares slope of the five levels, and sets the pump code round(G·N/s) − 16 with G = 8.5.
+3. The model's loop is taken from the same runs: the local gain at the lock voltage from the five levels, Icp at the chosen code from one dc point, and R1, C1, C2, R3 and C3 from one .ac of the filter with its loads.
+4. A 30 ns run of the closed-loop deck with the reference held low finds the divider's first edges. The divider's first edge after the operating point comes from its initial state, so the reference is placed 1 ns ahead of the first edge that opens a full cycle, with one extra reference edge ahead of each start-up edge so that the phase detector pairs every later cycle correctly.
+5. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz. The phase detector starts idle, with its feedback flip-flop disarmed, because fdiv can be high at the operating point.
+6. The model runs from the same preset, the residual's first value and the control voltage's offset from its final mean, with the run's own sink into vctrl (the drop across R3) and static offset.
 
-Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
+Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `step_err_pct` is the rms difference of the two residuals, each less its own final mean, over the rms of the transistor residual. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
 
-The loop run costs 9.1 CPU minutes per simulated µs at tt, measured by the bench itself while another loop run shared the machine, so the 2.3 µs run takes about 21 CPU minutes and the whole bench about 27. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The bench uses KLU and device bypass. In a run of `.ci/run` on a clean clone, with the loop bench at the three corners side by side with the other benches on 8 cores, it printed 7.0 CPU minutes per µs at tt and 6.1 at ss, and the whole of `.ci/run` took 18 minutes of wall time.
+The loop run costs 7 to 12 CPU minutes per simulated µs (8.1 at tt, 7.1 at ss and 12.0 at ff, measured by the bench while the loop ran at the three corners and the model bench beside it), so the whole bench takes about 25 CPU minutes at tt and 35 at ff. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The decks use KLU, device bypass and a 1 GΩ shunt from every node to ground, which gives the divider's dynamic nodes a dc path at −40 °C.
 
-A deck whose gmin stepping fails is stopped at once and run again with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. A transient that has started is never run again.
+A deck whose gmin stepping fails is stopped at once and run again without device bypass, then with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. If every hint fails, the deck's operating point is solved at 0 °C and used as its nodeset. A transient that has started is never run again.
+
+## Model bench
+
+The `model` bench measures the blocks at its corner in transistors and runs the phase-domain model (`muntin/loopmodel.py`, `channels.py`, `noise.py`, `spur.py`) on them.
+
+| run | gives |
+|---|---|
+| oscillator with its loads, 16 bands at the five ladder levels, 16 ns each | the tuning table (`tuning.csv`) and the varactor load on vctrl |
+| pump, DAC, reference and op-amp at dc, codes 0 to 31 | Icp per code |
+| .ac of the filter with the pump, op-amp, released ladder and varactors on it | R1, C1, C2, R3 and C3 by a fit (C3 holds the varactors) |
+| PFD, pump and filter with fdiv swept over ±2 ns | early and late charge slopes, charge at zero phase error |
+| the same with fdiv displaced by the modulator's own phase at channel 23.6, 200 cycles | the charge error of each cycle, the folded-noise source |
+| `.noise` of the pump with both switches on | the pump's noise current |
+| 32 charge kicks into the tank in one transient, and `.noise` at the cycle's bias points | the oscillator's impulse sensitivity and phase noise |
+
+The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 0.1, and the bench prints the bandwidth farthest from 1 MHz and the smallest phase margin, with the PFD's sampling delay and 1 ns of divider delay, the jitter by source at the worst channel, the lock time (the sequencer's state lengths read from `rtl/pll_pkg.sv` plus the model's settling from CLOSE with the ladder released from mid-level), the fractional spur at 24 + 2⁻¹⁰ from a cycle-by-cycle run with the pump's measured charge, and the gain register value that centres the bandwidth. The model bench costs about 8 CPU minutes of ngspice at each corner. `make tuning-tables` copies its tuning tables into `tests/cases/tuning/` for the logic bench.
+
+## Corner benches
+
+The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset as the loop bench, and judges lock by the same definition. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the blocks at lock with the calibrated code for each of ten mismatch samples at ss and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain.
+
+## Control logic
+
+`rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 19 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
 
 ## Set-up
 
@@ -84,7 +180,7 @@ apt-get install -y make && python3 -m pip install -r requirements.txt
 python3 -m pip install -r requirements-test.txt
 ```
 
-The test command is `make check`. It runs the unit tests of the measurement and calibration code, the Icarus test and a Yosys synthesis of the modulator, and then `signoff run signoff/pll.toml`. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
+The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, Yosys syntheses of the modulator and of `pll_ctrl`, and then `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command.
 
@@ -93,10 +189,10 @@ While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (f
 | path | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the parents `mmd` and `pll_analog` |
-| `rtl/` | the MASH 1-1-1 modulator |
-| `benches/` | ngspice decks and the loop bench, with the modulator's co-simulation wrapper |
-| `muntin/` | waveform reading, the lock measure on the residual phase error, tank frequency, the loop decks and their ngspice runs, and the calibration algorithm |
-| `scripts/` | the sizing-table generator and the modulator build for co-simulation |
-| `doc/` | sizing tables, the design review table and the design failures |
+| `rtl/` | the control logic `pll_ctrl` and the MASH 1-1-1 modulator |
+| `benches/` | ngspice decks, the model and loop bench, the settling, ten-cycle, spur and logic benches, and the co-simulation wrappers |
+| `muntin/` | waveform reading, the lock measure on the residual phase error, the decks and measurements of every bench, the calibration, and the phase-domain model with its noise sum and spur |
+| `scripts/` | the sizing-table generator, the plots and the modulator build for co-simulation |
+| `doc/` | sizing tables, the control logic's reference, the design review table and the design failures |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `tests/` | unit tests, the modulator's Icarus test, and test inputs in `tests/cases/` |
+| `tests/` | unit tests, the cocotb logic bench and Icarus tests, the planted faults' patches, and test inputs in `tests/cases/` |
