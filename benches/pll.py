@@ -118,7 +118,7 @@ def pump_charge(corner, code, vlock):
     print(f"charge_pattern_cpu_min = {pattern.cpu_s / 60:.2f}")
     print(f"charge_error_rms_fc = {np.std(rest) * 1e15:.3f}")
     print(f"pattern_vdum_mv = {charge.vdum_peak(pattern.vectors, start) * 1e3:.1f}")
-    return slopes, static, errors, charges
+    return slopes, static, errors, rest
 
 
 def transient(corner, name, text):
@@ -167,7 +167,7 @@ def model_bench():
 
     # the pump's pattern and the oscillator's noise at the channel of the loop bench
     middle = channels.channel_point(table, currents, filter_, corner.vdd, CHANNEL)
-    slopes, static, errors, charges = pump_charge(corner, middle.code, middle.vctrl)
+    slopes, static, errors, rest = pump_charge(corner, middle.code, middle.vctrl)
     pump_psd = pump_noise(corner, middle.code)
     estimate = oscillator_noise(corner, middle.band, CHANNEL * cal.REF_HZ)
 
@@ -176,7 +176,7 @@ def model_bench():
     for point in points:
         loop = channels.loop_at(filter_, point.icp, point.kvco, point.channel)
         sources = noise.Sources(
-            charges=noise.extend_charges(errors, charges, point.channel, slopes.zero_phase, cal.REF_HZ),
+            charges=noise.extend_charges(errors, rest, point.channel, slopes.zero_phase, cal.REF_HZ),
             l_1mhz_dbc=estimate.phase_noise_dbc, flicker_corner_hz=estimate.corner_hz,
             pump_psd=pump_psd, pump_duty=noise.conduction_duty(point.channel, slopes.zero_phase,
                                                                pumpnoise.LOCK_ON_TIME, cal.REF_HZ),
