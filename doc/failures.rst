@@ -172,6 +172,8 @@ Model against the transistors
 
 The first model runs at the three corners (model bench, schematic) put the gain register's centred value at 8.48 at tt, 8.65 at ss and 8.39 at ff against its reset value of 8.1, so the loop bandwidth sat 5 to 8 % low at most channels. The reset value is now 8.5 in the RTL and in the Python calibration, and the bandwidth over the channels is 0.963 to 1.056 MHz at the three corners.
 
-The jitter sum read 2.23 ps at tt, 2.04 ps at ss and 2.64 ps at ff (model bench, schematic), with the folded term the largest (1.69, 1.68 and 1.94 ps). Of the 2.56 fC rms charge error at tt, a least-squares fit on each cycle's phase error and the one before left 1.0 fC unexplained, and that remainder enters the sum as white current noise. The same pattern deck at tt run with a 4 ps time-step limit or at reltol 1e-4 left 0.56 fC, and its charge differed from the default run by 1.1 fC rms, so about half the remainder was integration error. The charge decks now run at reltol 1e-4, for 15 % more time points. This was the first attempt at the jitter row. The sum is now 2.12 ps at tt, 2.04 ps at ss and 2.57 ps at ff, still over 2 ps, because the pump's nonlinearity in the modulator's pattern (0.6 fC at tt and 1.4 fC at ff after the fit) and the modulator's own term (1.3 to 1.7 ps with both sidebands) remain. The 4 ps run itself stopped at 1.1 µs with "timestep too small" at the op-amp's tail, which is listed.
+The jitter sum read 2.23 ps at tt, 2.04 ps at ss and 2.64 ps at ff (model bench, schematic), with the folded term the largest (1.69, 1.68 and 1.94 ps). Of the 2.56 fC rms charge error at tt, a least-squares fit on each cycle's phase error and the one before left 1.0 fC unexplained, and that remainder enters the sum as white current noise. The same pattern deck at tt run with a 4 ps time-step limit or at reltol 1e-4 left 0.56 fC, and its charge differed from the default run by 1.1 fC rms, so about half the remainder was integration error. The charge decks now run at reltol 1e-4, for 15 % more time points. This was the first attempt at the jitter row. The sum was then 2.12 ps at tt, 2.04 ps at ss and 2.57 ps at ff, still over 2 ps. The 4 ps run itself stopped at 1.1 µs with "timestep too small" at the op-amp's tail, which is listed.
+
+The folded term then stood level with the modulator's own term from 1 to 40 MHz (−110 dBc/Hz at 9 MHz at tt in the model bench's phase noise table), where the pump's nonlinearity should leave it some 30 dB lower. The model bench handed the noise sum each cycle's whole charge instead of its charge error, so the sum counted the modulator's phase through the pump a second time. The bench now passes the charge error (net charge less Icp times the cycle's phase error). With that the sum is 1.57 ps at tt, 1.77 ps at ss and 1.91 ps at ff, within the 2 ps limit.
 
 The model's residual followed the transistor loop within 8.0 % at ss but 55.9 % at tt (loop bench, schematic, first runs with the agreement). At ss the two curves lie on each other from the 1 ns preset to the end. At tt the transistor residual falls to 670 ps within 0.25 µs and then creeps down to 595 ps over 2 µs, while the model falls more slowly and smoothly. The sink into the varactors, 7.6 µA at tt and 2.7 µA at ss at the end of the run, builds up while the oscillator settles, and the oscillator's frequency drifts for over 100 ns after start (3.7 MHz at tt and 0.8 MHz at ss, block runs), but the model holds the sink at its final value from the start. This was the first attempt at the agreement row, which stays pending at tt.

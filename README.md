@@ -42,7 +42,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 1.056 | 0.963 | 1.051 | model |
 | loop bandwidth, lowest and highest over the channels (MHz) | | 0.974, 1.056 | 0.963, 1.008 | 0.989, 1.051 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 64.5 | 63.1 | 65.1 | model |
-| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 | **2.12** | **2.04** | **2.57** | model |
+| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 | 1.57 | 1.77 | 1.91 | model |
 | model against the transistor loop on the preset step (%) | at most 20 | **55.9** | 8.0 | 2.9 | loop |
 | reference spur with mismatch, worst of the samples (dBc) | at most −40 | | **−80.7 (9 of 10 samples)** | | pump |
 | divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div |
@@ -53,18 +53,18 @@ The logic bench (cocotb on Icarus, no corner) ran 19 cases with no failure, and 
 
 ### Jitter by source
 
-Each term is the model's estimate at the channel with the largest sum, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's own pattern.
+Each term is the model's estimate at the channel with the largest sum. The sum meets the 2 ps limit at every corner and misses the 1.5 ps stretch goal at every corner. Its margin is smallest at ff, where the modulator's own term is largest. Every term is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's own pattern.
 
 | term (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| modulator, both sidebands | 1.33 | 1.02 | 1.70 |
-| modulator folded by the pump's nonlinearity | 1.56 | 1.68 | 1.84 |
-| oscillator | 0.13 | 0.12 | 0.28 |
+| modulator, both sidebands | 1.38 | 1.02 | 1.77 |
+| modulator folded by the pump's nonlinearity | 0.50 | 1.34 | 0.39 |
+| oscillator | 0.14 | 0.12 | 0.28 |
 | pump current | 0.54 | 0.51 | 0.51 |
-| R1 and R3 | 0.09, 0.09 | 0.09, 0.09 | 0.08, 0.07 |
+| R1 and R3 | 0.09, 0.08 | 0.09, 0.09 | 0.07, 0.07 |
 | divider buffer edges | 0.08 | 0.13 | 0.01 |
-| sum | **2.12** | **2.04** | **2.57** |
-| channel | 24.2 | 23.6 | 23.8 |
+| sum | 1.57 | 1.77 | 1.91 |
+| channel | 23.7 | 23.6 | 23.1 |
 
 ### Block figures
 
