@@ -6,6 +6,7 @@ python3 benches/pll.py loop    calibration on transistor counts, the whole trans
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,16 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from muntin import blockdeck, channels, charge, lock, loopdeck, loopfilter, loopmodel  # noqa: E402
-from muntin import ngspice, noise, phasenoise, pllbench, pumpcurrent, pumpnoise, spur, tank, tuning  # noqa: E402
+from muntin import ngspice, noise, phasenoise, pllbench, pumpcurrent, pumpnoise, spur, startup, tank, tuning  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
-from muntin.pllbench import BenchError  # noqa: E402
+from muntin.pllbench import PRESET_LEAD, REF_PERIOD, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
-REF_PERIOD = 10e-9
-PHASE_LEAD = 1e-9
-DRIVER_DELAY = 0.1e-9
 # settling to 50 ps takes about 1.4 us in the linear loop, and the lock test needs 0.5 us after it
 RUN_TIME = 2.3e-6
 ALIGN_RUN = 30e-9
@@ -225,15 +223,16 @@ def loop_bench(run_time):
 
     # the reference leads the divider's first steady edge by the preset error
     align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
-    edges = lock.rising_edges(align["time"], align["v(fdiv)"], corner.vdd / 2)
-    if edges.size < 2:
-        raise BenchError("the divider gave fewer than two edges in the alignment run")
-    first = lock.steady_edge(edges, REF_PERIOD)
-    lead = PHASE_LEAD + DRIVER_DELAY
-    reference = loopdeck.reference_pwl(
-        loopdeck.reference_edges(edges, first, lead, REF_PERIOD, run_time + REF_PERIOD), corner.vdd)
+    lead = PRESET_LEAD
+    reference, first = loopdeck.aligned_reference(align["time"], align["v(fdiv)"], corner.vdd, lead,
+                                                  REF_PERIOD, run_time + REF_PERIOD)
 
-    closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
+    # the oscillator's own start-up, with icp held at the preset, runs beside the loop
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        hold = pool.submit(bench.held_oscillator, "startup", result, vctrl, run_time + REF_PERIOD)
+        closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
+        held = hold.result()
+    print(f"startup_cpu_min = {held.cpu_s / 60:.2f}")
     vectors = closed.vectors
     time = vectors["time"]
     stop = time[-1]
@@ -242,41 +241,42 @@ def loop_bench(run_time):
         raise BenchError(f"the loop run stopped at {stop * 1e6:.3f} us")
 
     # the start-up edges, the same as in the alignment run, are left out
-    level = corner.vdd / 2
-    feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
-    references = lock.rising_edges(time, vectors["v(ref)"], level)
-    judged = lock.judge(time, vectors["v(vctrl)"], references[references > first - lead - REF_PERIOD / 4],
-                        feedback[feedback > first - REF_PERIOD / 4], period, CHANNEL)
+    judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
+                                  corner.vdd / 2, first, lead, REF_PERIOD, period, CHANNEL)
     power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)
     vdum = lock.vdum_peak(time, vectors["v(xpll.vdum)"], vectors["v(xpll.icp)"])
 
-    # the model from the same preset, with the run's own sink and offset
+    # the model from the same preset, with the sink through R3 and the oscillator's drift
+    # after start from the hold run, and the pump's offset from this run's final mean
     vctrl_end = lock.window_mean(time, vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
     drop = lock.window_mean(time, vectors["v(xpll.icp)"] - vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
-    parts = loopmodel.static_parts(loop, judged.final_mean, drop)
+    hv = held.vectors
+    start = startup.measure(hv["time"], hv["v(xpll.tankp)"], hv["v(xpll.tankn)"], hv["v(vctrl)"],
+                            hv["i(vhold)"], judged.times, REF_PERIOD, loop.kvco)
+    parts = {"sink": start.sink, "drift": start.drift,
+             "offset": loopmodel.pump_offset(loop, judged.final_mean, start.final_sink)}
     preset = (judged.residual[0], vctrl - vctrl_end)
     model = loopmodel.model_residual(loop, judged.times, *preset, **parts)
     error = loopmodel.step_err_pct(loop, judged.times, judged.residual, *preset, **parts)
 
-    print(f"locked = {int(judged.locked)}")
-    print(f"slipped = {int(judged.slipped)}")
-    if judged.settle is not None:
-        print(f"settle_us = {judged.settle * 1e6:.3f}")
-    print(f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}")
-    print(f"phase_offset_ps = {judged.final_mean * 1e12:.1f}")
+    emit(lock.report_lines(judged))
     print(f"step_err_pct = {error:.2f}")
-    print(f"model_sink_ua = {parts['sink'] * 1e6:.2f}")
+    print(f"loop_sink_ua = {drop / loop.r3 * 1e6:.2f}")
+    print(f"startup_sink_ua = {start.sink[0] * 1e6:.2f}")
+    print(f"startup_final_sink_ua = {start.final_sink * 1e6:.2f}")
+    print(f"startup_drift_peak_mhz = {start.drift[np.argmax(np.abs(start.drift))] / 1e6:.3f}")
+    print(f"startup_final_mhz = {start.final_hz / 1e6:.3f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vdum_mv = {vdum * 1e3:.1f}")
     moduli = np.asarray(judged.moduli)
-    print(f"moduli = {judged.distinct_moduli}")
     print(f"modulus_mean = {moduli.mean():.4f}")
     print(f"vctrl_end_v = {vctrl_end:.4f}")
-    np.savetxt(corner.folder / "residual.txt", np.column_stack([judged.times, judged.residual, model]),
-               header="time_s residual_s model_s")
+    np.savetxt(corner.folder / "residual.txt",
+               np.column_stack([judged.times, judged.residual, model, start.sink, start.drift]),
+               header="time_s residual_s model_s startup_sink_a startup_drift_hz")
 
 
 def main():

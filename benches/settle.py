@@ -10,12 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
-from muntin.pllbench import BenchError  # noqa: E402
+from muntin.pllbench import PRESET_LEAD, REF_PERIOD, BenchError  # noqa: E402
 
 CHANNEL = 23.6
-REF_PERIOD = 10e-9
-PHASE_LEAD = 1e-9
-DRIVER_DELAY = 0.1e-9
 RUN_TIME = 2.3e-6
 ALIGN_RUN = 40e-9
 DIVIDER_RUN = 40e-9
@@ -80,11 +77,9 @@ def main():
 
     # the reference leads the divider's first steady edge by the preset error
     align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top).vectors
-    edges = lock.rising_edges(align["time"], align["v(fdiv)"], bench.vdd / 2)
-    first = lock.steady_edge(edges, REF_PERIOD)
-    lead = PHASE_LEAD + DRIVER_DELAY
-    reference = loopdeck.reference_pwl(
-        loopdeck.reference_edges(edges, first, lead, REF_PERIOD, RUN_TIME + REF_PERIOD), bench.vdd)
+    lead = PRESET_LEAD
+    reference, first = loopdeck.aligned_reference(align["time"], align["v(fdiv)"], bench.vdd, lead,
+                                                  REF_PERIOD, RUN_TIME + REF_PERIOD)
 
     run = model_run(bench, result, vctrl, "settle", reference, RUN_TIME, lines, top)
     vectors = run.vectors
@@ -94,22 +89,13 @@ def main():
     if stop < RUN_TIME * 0.999:
         raise BenchError(f"the settling run stopped at {stop * 1e6:.3f} us")
 
-    level = bench.vdd / 2
-    feedback = lock.rising_edges(time, vectors["v(fdiv)"], level)
     final = time > stop - lock.RESIDUAL_WINDOW
     phase = vectors["v(phase)"]
     oscillator = (time[final][-1] - time[final][0]) / (phase[final][-1] - phase[final][0])
-    driven = lock.rising_edges(time, vectors["v(ref)"], level)
-    judged = lock.judge(time, vectors["v(vctrl)"], driven[driven > first - lead - REF_PERIOD / 4],
-                        feedback[feedback > first - REF_PERIOD / 4], oscillator, CHANNEL)
-
-    print(f"locked = {int(judged.locked)}")
-    print(f"slipped = {int(judged.slipped)}")
-    if judged.settle is not None:
-        print(f"settle_us = {judged.settle * 1e6:.3f}")
-    print(f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}")
-    print(f"phase_offset_ps = {judged.final_mean * 1e12:.1f}")
-    print(f"moduli = {judged.distinct_moduli}")
+    judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
+                                  bench.vdd / 2, first, lead, REF_PERIOD, oscillator, CHANNEL)
+    for line in lock.report_lines(judged):
+        print(line)
     print(f"vctrl_end_v = {lock.window_mean(time, vectors['v(vctrl)'], stop - 0.4e-6, stop):.4f}")
     print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
     np.savetxt(bench.folder / "residual.txt", np.column_stack([judged.times, judged.residual]),

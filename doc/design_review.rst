@@ -129,7 +129,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - A separate agreement run at every corner would add 40 to 50 CPU minutes a corner, which CI cannot hold.
      - major
      - One loop bench at every corner serves lock_typical, lock_corners, power and model_agreement.
-     - The ``loop`` bench runs at every corner and compares the model from the same preset.
+     - The ``loop`` bench runs at every corner and compares the model from the same preset. The model takes the oscillator's sink and drift after start from a run beside the loop on its own core (pump off, icp held at the preset), which adds CPU but not wall time.
    * - DR-13
      - The upper varactor slice saw about 2.2 V gate to well at the fast corner, and the PFD's reset pulse is 315 ps at the slow corner.
      - minor

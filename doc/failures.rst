@@ -139,6 +139,8 @@ The phase-domain divider first made its fdiv pulse as the difference of two ramp
 
 The pump bench at ss with ten mismatch samples gave spurs for eight of them, but samples 6 and 10 stopped before their first transient. The operating point of the calibration state, the whole pll_analog deck with the ladder at mid-level, failed with every hint (dynamic gmin stepping failed, and true gmin stepping returned a state that the bench refuses), as it does at ff without mismatch. The cause is not found yet, so those samples give no figure.
 
+Sample 10 ran once the deck's operating point was solved at 0 °C and used as a nodeset, but sample 6 failed from that warm start too, and a ladder of temperatures converged at 27, 75 and 100 °C and failed at 110 and 125 °C. ngspice's own operating point by a transient from zero (``optran 1 0 0 10n 3u 0``: gmin and source stepping skipped, 3 µs in 10 ns steps) finds it. In a run of sample 6's calibration deck by hand at ss (schematic), every bias node lay within about 15 mV of sample 5's Newton solution, and a 20 µs transient moved none of them by more than a few mV; only the divider's latches, its input buffer's output and fdiv took other states. Newton from those voltages as a nodeset still fell back to gmin stepping, so the divider's dynamic nodes, held at 125 °C only by leakage and the 1 GΩ shunt, leave the matrix badly conditioned rather than the bias without a solution. The closed-loop benches now take the transient's operating point as the last resort, after the warm start, and try it first for the later decks of the same run. Sample 6 then gave −85.7 dBc (pump bench run by hand on sample 6's header and netlist, schematic).
+
 
 Block measurements
 ------------------
@@ -177,3 +179,5 @@ The jitter sum read 2.23 ps at tt, 2.04 ps at ss and 2.64 ps at ff (model bench,
 The folded term then stood level with the modulator's own term from 1 to 40 MHz (−110 dBc/Hz at 9 MHz at tt in the model bench's phase noise table), where the pump's nonlinearity should leave it some 30 dB lower. The model bench handed the noise sum each cycle's whole charge instead of its charge error, so the sum counted the modulator's phase through the pump a second time. The bench now passes the charge error (net charge less Icp times the cycle's phase error). With that the sum is 1.57 ps at tt, 1.77 ps at ss and 1.91 ps at ff, within the 2 ps limit.
 
 The model's residual followed the transistor loop within 8.0 % at ss but 55.9 % at tt (loop bench, schematic, first runs with the agreement). At ss the two curves lie on each other from the 1 ns preset to the end. At tt the transistor residual falls to 670 ps within 0.25 µs and then creeps down to 595 ps over 2 µs, while the model falls more slowly and smoothly. The sink into the varactors, 7.6 µA at tt and 2.7 µA at ss at the end of the run, builds up while the oscillator settles, and the oscillator's frequency drifts for over 100 ns after start (3.7 MHz at tt and 0.8 MHz at ss, block runs), but the model holds the sink at its final value from the start. This was the first attempt at the agreement row, which stays pending at tt.
+
+For the second attempt the loop bench runs a second deck beside the closed loop: the same deck and preset with the pump off and the filter's main node icp held at the preset by an ideal source, so that R3, C3 and the varactors lie between it and vctrl as in the loop (``muntin.startup``). Its source current is the sink through R3, and the part of the tank's frequency change that kvco times the change of vctrl does not explain is the oscillator's own drift, both per reference cycle. At tt (schematic) the sink rises from 0 to 5.8 µA within 0.1 µs and to 6.8 µA by 0.6 µs, and the drift peaks at 1.4 MHz and falls below 0.1 MHz by 0.8 µs. The model takes both cycle by cycle. A first try held vctrl itself by the source, which removes the tank's ripple on vctrl; that run's sink fell from 6.9 to 6.3 µA while the loop's grew, and the model then read 26 % (the loop run of the clean-clone check of the previous tree, compared by hand). With icp held, the loop bench gave 10.1 % at tt (``signoff sim`` loop at tt, schematic), where the settled model had read 55.9 % from the same transistor run. The start-up run costs 18 CPU minutes at tt on its own core and does not lengthen the bench. The model bench's lock time does not use it, because the oscillator has run for the whole calibration by the time the loop closes.

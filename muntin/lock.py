@@ -207,6 +207,30 @@ def judge(time, vctrl, reference, feedback, t_osc, channel):
                 residual.moduli, residual.times, residual.values)
 
 
+def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
+    """Lock figures from a closed-loop run's waveforms.
+
+    first is the divider's first steady edge in the alignment run and lead
+    the preset's reference lead; the start-up edges before them, which the
+    alignment run also showed, are left out.
+    """
+    references = rising_edges(time, reference, level)
+    feedback = rising_edges(time, fdiv, level)
+    return judge(time, vctrl, references[references > first - lead - period / 4],
+                 feedback[feedback > first - period / 4], t_osc, channel)
+
+
+def report_lines(judged):
+    """The lock figures that every closed-loop bench prints."""
+    lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}"]
+    if judged.settle is not None:
+        lines.append(f"settle_us = {judged.settle * 1e6:.3f}")
+    lines += [f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}",
+              f"phase_offset_ps = {judged.final_mean * 1e12:.1f}",
+              f"moduli = {judged.distinct_moduli}"]
+    return lines
+
+
 def vdum_peak(time, vdum, icp, window=VDUM_WINDOW):
     """The largest v(vdum) - v(icp) in magnitude over the last window, sign kept."""
     time, vdum = _waveform(time, "vdum", vdum)

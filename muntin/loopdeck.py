@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from muntin import lock
 from muntin.ngspice import OperatingPointError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,8 +18,12 @@ CONTROL_PINS = (
 CONTROL_RESISTANCE = "1k"
 
 # operating-point hints, tried in this order on a failed operating point only
-PLAIN, NODESET, NO_INITIAL_ITERATION, NO_BYPASS = 0, 1, 2, 3
+PLAIN, NODESET, NO_INITIAL_ITERATION, NO_BYPASS, TRANSIENT_OP = 0, 1, 2, 3, 4
 HINTS = (PLAIN, NO_BYPASS, NO_INITIAL_ITERATION, NODESET)
+# the last resort: ngspice's operating point by a transient from zero, with its gmin
+# and source stepping skipped, since a failed gmin stepping can end on a false state;
+# 3 us in 10 ns steps settles every bias node, and latches keep whatever state they take
+TRANSIENT_OP_COMMAND = "optran 1 0 0 10n 3u 0"
 
 # an initial condition across the tank drives the coil's dc path and stalls the
 # operating point, so the oscillator is started through the output stage instead
@@ -120,13 +125,14 @@ class Deck:
         lines += [
             "",
         ]
+        control = [".control"] + ([TRANSIENT_OP_COMMAND] if self.hint == TRANSIENT_OP else [])
         if self.tran is None:
-            lines += [".control", "op", f"wrnodev {self.name}.ic", ".endc", ".end"]
+            lines += control + ["op", f"wrnodev {self.name}.ic", ".endc", ".end"]
         else:
             lines += [
                 ".save " + " ".join(self.saves),
                 f".tran {self.step} {self.tran} 0 {self.step}",
-                ".control",
+            ] + control + [
                 "set filetype=binary",
                 "run",
                 f"write {self.name}.raw " + " ".join(self.saves),
@@ -203,6 +209,21 @@ def preset_lines(vctrl):
     ]
 
 
+def hold_lines(vctrl):
+    """The filter's main node held by an ideal source at the preset, the oscillator kicked.
+
+    R3 and the varactors stay between that node and vctrl as in the closed
+    loop, so the source's current is the loop's sink through R3.
+    """
+    return [
+        "",
+        "* icp held at the preset; the source's current is what the oscillator draws through R3",
+        f"vhold xpll.icp 0 {vctrl:.4f}",
+        f".ic v(xpll.c1top)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
+        KICK,
+    ]
+
+
 def solve(deck, folder, ngspice_run, report, hints=HINTS):
     """Run a deck, trying the other hints only while its operating point fails.
 
@@ -231,6 +252,19 @@ def reference_edges(divider_edges, first, lead, period, stop):
     early = [edge - lead for edge in divider_edges if edge < first]
     steady = list(np.arange(first - lead, stop, period))
     return np.array(early + steady)
+
+
+def aligned_reference(time, fdiv, vdd, lead, period, stop):
+    """Reference PWL that leads the divider's first steady edge of an alignment run by lead.
+
+    Returns the PWL and that first steady edge, from which the closed-loop
+    run's edges are judged.
+    """
+    edges = lock.rising_edges(time, fdiv, vdd / 2)
+    if edges.size < 2:
+        raise lock.MeasureError("the divider gave fewer than two edges in the alignment run")
+    first = lock.steady_edge(edges, period)
+    return reference_pwl(reference_edges(edges, first, lead, period, stop), vdd), first
 
 
 def reference_pwl(edges, vdd, rise=40e-12, period=10e-9):

@@ -15,6 +15,8 @@ SEARCH_POINTS = 400
 FIXED_POINT_STEPS = 3
 FIXED_POINT_TOLERANCE = 1e-16
 SETTLE_CYCLES = 800
+SINK_UNIT = 1e-6
+DRIFT_UNIT = 1e6
 
 
 class ModelError(Exception):
@@ -204,34 +206,36 @@ def _expm(matrix):
 
 
 class _Propagator:
-    """Exact propagation of the filter nodes and the fdiv displacement over constant pump current.
+    """Exact propagation of the filter nodes and the fdiv displacement over constant inputs.
 
     The filter nodes are held relative to the final control voltage. The
     last state is the displacement of the oscillator's count in reference
-    periods, which falls as the oscillator runs fast. Periods rather than
-    seconds keep the matrix entries within a few decades of each other.
+    periods, which falls as the oscillator runs fast. The inputs are the
+    pump current in units of icp, a sink drawn from vctrl in microamperes
+    and a drift of the oscillator's frequency in megahertz, so that the
+    matrix entries stay within a few decades of each other.
     """
 
-    def __init__(self, loop, sink=0.0):
+    def __init__(self, loop):
         a, b, c, d = _filter_matrices(loop)
         size = a.shape[0]
         k = loop.kvco / loop.f_osc / loop.ref_period
-        # pump column in units of icp, sink as a constant input
-        matrix = np.zeros((size + 3, size + 3))
+        matrix = np.zeros((size + 4, size + 4))
         matrix[:size, :size] = a
         matrix[size, :size] = -k * c
         matrix[:size, size + 1] = b[:, 0] * loop.icp
         matrix[size, size + 1] = -k * d[0] * loop.icp
-        matrix[:size, size + 2] = b[:, 1] * sink
-        matrix[size, size + 2] = -k * d[1] * sink
+        matrix[:size, size + 2] = b[:, 1] * SINK_UNIT
+        matrix[size, size + 2] = -k * d[1] * SINK_UNIT
+        # a drift of df moves the count by df / f_osc of a reference period every period
+        matrix[size, size + 3] = -DRIFT_UNIT / loop.f_osc / loop.ref_period
         self.matrix = matrix
         self.icp = loop.icp
-        self.sink = sink
         self.size = size
         self.output = (c, d)
         self.cache = {}
 
-    def __call__(self, state, duration, current=0.0):
+    def __call__(self, state, duration, current=0.0, sink=0.0, drift=0.0):
         if duration < 0:
             raise ModelError(f"negative propagation time {duration:.3e} s")
         step = self.cache.get(duration)
@@ -239,11 +243,22 @@ class _Propagator:
             step = _expm(self.matrix * duration)
             if len(self.cache) < 8:
                 self.cache[duration] = step
-        return step[:-2, :-2] @ state + step[:-2, -2] * (current / self.icp) + step[:-2, -1]
+        inputs = np.array([current / self.icp, sink / SINK_UNIT, drift / DRIFT_UNIT])
+        return step[:-3, :-3] @ state + step[:-3, -3:] @ inputs
 
-    def vctrl(self, state, current=0.0):
+    def vctrl(self, state, current=0.0, sink=0.0):
         c, d = self.output
-        return float(c @ state[:self.size] + d[0] * current + d[1] * self.sink)
+        return float(c @ state[:self.size] + d[0] * current + d[1] * sink)
+
+
+def _per_cycle(name, value, cycles):
+    """A constant or one value per cycle, as an array of one value per cycle."""
+    values = np.asarray(value, dtype=float)
+    if values.ndim == 0:
+        values = np.full(cycles, float(values))
+    if values.shape != (cycles,) or not np.all(np.isfinite(values)):
+        raise ModelError(f"the {name} holds {values.size} values for {cycles} cycles, or one not finite")
+    return values
 
 
 @dataclass
@@ -263,7 +278,7 @@ class Run:
     displacement: np.ndarray
 
 
-def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offset=0.0, sink=0.0):
+def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offset=0.0, sink=0.0, drift=0.0):
     """Charge-pump loop from a preset, one reference cycle at a time.
 
     phase is the preset fdiv lag behind the reference in seconds and vctrl
@@ -272,17 +287,22 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     divider at loop.n). charge maps the phase error in seconds to the
     pump's net charge in coulombs per cycle; the default is the linear pump
     icp * (error - offset). The pulse starts at the earlier edge and lasts
-    |charge| / icp. sink is a steady current in A drawn from vctrl, such as
-    the varactors' leakage, which the pump must replace every cycle. The
-    PFD's sampling is in the run itself, and the divider delay is the lag
-    of fdiv behind the oscillator's count.
+    |charge| / icp. sink is a current in A drawn from vctrl, such as the
+    varactors' leakage, which the pump must replace every cycle, and drift
+    a shift in Hz of the oscillator's frequency at a given vctrl, such as
+    its bias settling after start; each is one value for the whole run or
+    one value per cycle, cycle k running from half a period before its
+    reference edge. The PFD's sampling is in the run itself, and the
+    divider delay is the lag of fdiv behind the oscillator's count.
     """
     cycles = int(cycles)
     if cycles < 2:
         raise ModelError("a run needs at least two cycles")
-    for name, value in (("phase", phase), ("vctrl", vctrl), ("offset", offset), ("sink", sink)):
+    for name, value in (("phase", phase), ("vctrl", vctrl), ("offset", offset)):
         if not math.isfinite(value):
             raise ModelError(f"{name} preset is not finite")
+    sinks = _per_cycle("sink", sink, cycles)
+    drifts = _per_cycle("drift", drift, cycles)
     period = loop.ref_period
     t_osc = period / loop.n
     if moduli is None:
@@ -296,28 +316,30 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
         def charge(error):
             return loop.icp * (error - offset)
 
-    step = _Propagator(loop, sink)
+    propagate = _Propagator(loop)
     half = period / 2
     delay = loop.divider_delay
     if delay >= half:
         raise ModelError(f"a divider delay of {delay * 1e9:.2f} ns is not less than half a period")
-    state = np.zeros(step.size + 1)
-    state[:step.size] = vctrl
+    state = np.zeros(propagate.size + 1)
+    state[:propagate.size] = vctrl
     # the run starts half a period before the first reference edge, with the preset error at that edge
-    state[-1] = (phase - delay) / period - step(state, half - delay)[-1]
+    state[-1] = (phase - delay) / period - propagate(state, half - delay, 0.0, sinks[0], drifts[0])[-1]
 
     result = {name: np.empty(cycles) for name in ("residual", "error", "charge", "vctrl", "displacement")}
     for k in range(cycles):
+        inputs = (sinks[k], drifts[k])
         quantisation = t_osc * accumulated[k]
-        at_edge = step(state, half)
-        error = delay + step(state, half - delay)[-1] * period + quantisation
+        at_edge = propagate(state, half, 0.0, *inputs)
+        error = delay + propagate(state, half - delay, 0.0, *inputs)[-1] * period + quantisation
 
         # fdiv follows the oscillator's count by the divider delay, and an UP pulse may run meanwhile
         for _ in range(FIXED_POINT_STEPS):
             lag = error - delay
             if half + lag <= 0 or abs(error) >= half:
                 raise ModelError(f"cycle {k}: phase error {error * 1e9:.2f} ns, the loop slipped")
-            counted = step(state, half + lag) if lag <= 0 else step(at_edge, lag, loop.icp)
+            counted = (propagate(state, half + lag, 0.0, *inputs) if lag <= 0
+                       else propagate(at_edge, lag, loop.icp, *inputs))
             previous, error = error, delay + counted[-1] * period + quantisation
             if abs(error - previous) < FIXED_POINT_TOLERANCE:
                 break
@@ -331,14 +353,14 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
         width = abs(pulse) / loop.icp
         if start + width > period:
             raise ModelError(f"cycle {k}: the pump pulse of {width * 1e9:.2f} ns runs into the next cycle")
-        before = step(state, start)
-        after = step(before, width, math.copysign(loop.icp, pulse))
-        state = step(after, period - start - width)
+        before = propagate(state, start, 0.0, *inputs)
+        after = propagate(before, width, math.copysign(loop.icp, pulse), *inputs)
+        state = propagate(after, period - start - width, 0.0, *inputs)
 
         result["residual"][k] = error - quantisation
         result["error"][k] = error
         result["charge"][k] = pulse
-        result["vctrl"][k] = step.vctrl(at_edge)
+        result["vctrl"][k] = propagate.vctrl(at_edge, 0.0, sinks[k])
         result["displacement"][k] = at_edge[-1] * period
 
     return Run(np.arange(cycles) * period, **result)
@@ -387,7 +409,15 @@ def static_parts(loop, final_mean, icp_above_vctrl):
         if not math.isfinite(value):
             raise ModelError(f"the {name} is not finite")
     sink = icp_above_vctrl / loop.r3
-    return {"sink": sink, "offset": final_mean - sink * loop.ref_period / loop.icp}
+    return {"sink": sink, "offset": pump_offset(loop, final_mean, sink)}
+
+
+def pump_offset(loop, final_mean, sink):
+    """The PFD and pump's own offset: the final mean less the lag that replaces the sink."""
+    for name, value in (("final mean", final_mean), ("sink", sink)):
+        if not math.isfinite(value):
+            raise ModelError(f"the {name} is not finite")
+    return final_mean - sink * loop.ref_period / loop.icp
 
 
 def model_residual(loop, times, phase, vctrl, **options):

@@ -1,7 +1,8 @@
 """Batch ngspice runs and the reading of their logs."""
 
-import resource
+import os
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,6 +10,7 @@ from muntin.rawfile import RawFileError, read_raw
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 TAIL_LINES = 15
+REAP_POLL_S = 0.05
 
 
 class SimulationError(Exception):
@@ -44,27 +46,36 @@ def failure(text):
     return None
 
 
+def _reap(process, log, poll_s):
+    """Exit status and user CPU seconds of a run, killing it once its log shows a failed operating point."""
+    checked = time.monotonic()
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime
+        # the log shows a failed operating point long before a long transient would end
+        if time.monotonic() - checked >= poll_s:
+            checked = time.monotonic()
+            if "stepping failed" in log.read_text(errors="replace"):
+                process.kill()
+        time.sleep(REAP_POLL_S)
+
+
 def run(deck, raw=True, poll_s=5):
-    """Run one deck in its own folder, stopping it early on a failed operating point."""
+    """Run one deck in its own folder, stopping it early on a failed operating point.
+
+    The CPU time is the run's own, read when it is reaped, so that runs
+    started side by side from threads each report their own.
+    """
     deck = Path(deck)
     folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT)
-
-        # the log shows a failed operating point long before a long transient would end
-        while process.poll() is None:
-            try:
-                process.wait(timeout=poll_s)
-            except subprocess.TimeoutExpired:
-                if "stepping failed" in log.read_text(errors="replace"):
-                    process.kill()
-                    process.wait()
-        status = process.returncode
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        status, cpu = _reap(process, log, poll_s)
 
     text = log.read_text(errors="replace")
     found = failure(text)

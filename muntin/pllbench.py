@@ -14,6 +14,11 @@ from muntin.loopdeck import Deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
+REF_PERIOD = 1 / cal.REF_HZ
+# a closed-loop run starts with fdiv this far behind the reference, whose two bench
+# inverters delay it by another 0.1 ns
+PHASE_LEAD = 1e-9
+PRESET_LEAD = PHASE_LEAD + 0.1e-9
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 MIN_SWING = 0.4
@@ -24,6 +29,7 @@ LOOP_SAVES = [
     "v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)", "v(xpll.vdum)",
     "i(vvdda)", "i(vvddd)", "v(xpll.tankp)", "v(xpll.tankn)",
 ]
+HOLD_SAVES = ["v(xpll.tankp)", "v(xpll.tankn)", "v(vctrl)", "i(vhold)"]
 
 
 class BenchError(Exception):
@@ -56,7 +62,11 @@ class PllBench:
                     saves=list(saves), nodeset=self.nodeset)
 
     def solve(self, deck):
-        """Run a deck; an operating point that fails every hint is started from a warm one."""
+        """Run a deck; an operating point that fails every hint is started from a warm one.
+
+        Where that fails too, the operating point comes from ngspice's
+        transient from zero, which later decks then try first.
+        """
         try:
             return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
         except ngspice.OperatingPointError:
@@ -64,11 +74,17 @@ class PllBench:
                 raise
         self.report(f"{deck.name}: operating point failed, starting it from {WARM_TEMPERATURE} C")
         warm = replace(deck, name=f"{deck.name}_warm", tran=None, temperature=WARM_TEMPERATURE)
-        loopdeck.solve(warm, self.folder, ngspice.run, self.report)
-        self.keep_nodes(warm.name)
-        self.hints = (loopdeck.NODESET,) + tuple(h for h in loopdeck.HINTS if h != loopdeck.NODESET)
-        deck.nodeset = self.nodeset
-        return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
+        try:
+            loopdeck.solve(warm, self.folder, ngspice.run, self.report)
+            self.keep_nodes(warm.name)
+            self.hints = (loopdeck.NODESET,) + tuple(h for h in loopdeck.HINTS if h != loopdeck.NODESET)
+            deck.nodeset = self.nodeset
+            return loopdeck.solve(deck, self.folder, ngspice.run, self.report, self.hints)
+        except ngspice.OperatingPointError:
+            self.report(f"{deck.name}: the warm start failed too, taking the operating point from a transient")
+        run = loopdeck.solve(deck, self.folder, ngspice.run, self.report, (loopdeck.TRANSIENT_OP,))
+        self.hints = (loopdeck.TRANSIENT_OP,) + self.hints
+        return run
 
     def keep_nodes(self, name):
         """A written operating point as the nodeset of later decks."""
@@ -137,6 +153,18 @@ class PllBench:
         levels = loopdeck.controls(result.band, code=result.code, pump=True)
         body = loopdeck.reference_lines(reference) + self.modulator() + loopdeck.preset_lines(vctrl)
         return self.solve(self.deck(name, levels, body, tran, saves))
+
+    def held_oscillator(self, name, result, vctrl, tran):
+        """The closed loop's deck from the same preset with the pump off and the filter's main node held.
+
+        An ideal source holds icp at the preset, with R3 and the varactors
+        between it and vctrl as in the loop, so the run records what the
+        oscillator does by itself after start: the current it draws through
+        R3 and the drift of its frequency while its bias nodes settle.
+        """
+        levels = loopdeck.controls(result.band, code=result.code, pump=False)
+        body = loopdeck.held_divider(round(self.channel)) + loopdeck.hold_lines(vctrl)
+        return self.solve(self.deck(name, levels, body, tran, HOLD_SAVES))
 
 
 def cpu_minutes():

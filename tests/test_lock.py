@@ -343,3 +343,29 @@ def test_steady_edge_of_a_clean_start_is_the_first():
 def test_steady_edge_needs_a_full_interval():
     with pytest.raises(lock.MeasureError):
         lock.steady_edge(np.array([1e-9, 4e-9, 7e-9]), 10e-9)
+
+
+def ramp_clock(time, edges, rise=0.4e-9, width=1e-9, high=1.8):
+    """A clock with linear edges longer than the time step, so its crossings are exact."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + rise, high), (edge + width, high), (edge + width + rise, 0.0)]
+    at, level = zip(*points)
+    assert np.all(np.diff(at) >= 0)
+    return np.interp(time, at, level)
+
+
+def test_waveforms_leave_out_the_start_up_edges():
+    time, vctrl, reference, feedback = record(decaying)
+    # two start-up divider edges with their own early reference edges, as the alignment gives them
+    start = np.array([0.8e-9, 2.6e-9])
+    lead = 1.1e-9
+    fdiv = np.concatenate([start, feedback])
+    refs = np.concatenate([start - 0.5e-9, reference])
+    judged = lock.judge_waveforms(time, vctrl, ramp_clock(time, refs[refs > 0]), ramp_clock(time, fdiv), 0.9,
+                                  feedback[0], lead, PERIOD, T_OSC, CHANNEL)
+    direct = judge(time, vctrl, reference, feedback)
+    assert judged.locked and direct.locked
+    assert np.allclose(judged.residual, direct.residual, atol=1e-13)
+    lines = lock.report_lines(judged)
+    assert lines[0] == "locked = 1" and any(line.startswith("settle_us = ") for line in lines)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muntin import loopdeck, ngspice
+from muntin import lock, loopdeck, ngspice
 from muntin.loopdeck import Deck
 
 
@@ -62,6 +62,11 @@ def test_hints_change_the_deck(tmp_path):
     assert f".include {nodeset}" not in deck(nodeset=nodeset).text()
     assert "bypass" not in deck(hint=loopdeck.NO_BYPASS).text()
     assert "rshunt=1e9" in deck().text() and "rshunt=1e9" in deck(hint=loopdeck.NO_BYPASS).text()
+    assert "optran" not in deck().text()
+    for tran in (None, 1e-6):
+        lines = deck(hint=loopdeck.TRANSIENT_OP, tran=tran).text().splitlines()
+        analysis = lines.index("op" if tran is None else "run")
+        assert lines.index(loopdeck.TRANSIENT_OP_COMMAND) == lines.index(".control") + 1 < analysis
 
 
 def test_operating_point_deck_writes_node_voltages():
@@ -164,3 +169,22 @@ def test_clock_lines_drive_their_own_pin():
 def test_a_deck_can_leave_out_the_shunt():
     assert "rshunt" not in deck(shunt=False).text()
     assert "rshunt=1e9" in deck().text()
+
+
+def test_aligned_reference_leads_the_first_steady_edge():
+    time = np.arange(0, 60e-9, 0.05e-9)
+    # start-up edges 0.8 ns apart, the last 7.2 ns before the first steady one
+    edges = [1.6e-9, 2.4e-9, 3.2e-9, 4.0e-9, 4.8e-9, 12e-9, 22e-9, 32e-9, 42e-9]
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 0.1e-9, 1.8), (edge + 0.3e-9, 1.8), (edge + 0.4e-9, 0.0)]
+    fdiv = np.interp(time, *zip(*points))
+    pwl, first = loopdeck.aligned_reference(time, fdiv, 1.8, 1.1e-9, 10e-9, 80e-9)
+    assert first == pytest.approx(12.05e-9, abs=1e-13)
+    assert pwl.startswith("pwl(0 0 ") and f"{first - 1.1e-9:.5e} 0" in pwl
+
+
+def test_aligned_reference_needs_divider_edges():
+    time = np.arange(0, 60e-9, 0.05e-9)
+    with pytest.raises(lock.MeasureError):
+        loopdeck.aligned_reference(time, np.zeros_like(time), 1.8, 1.1e-9, 10e-9, 80e-9)

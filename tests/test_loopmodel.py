@@ -153,6 +153,41 @@ def test_sink_on_vctrl_is_replaced_by_the_pump():
     assert -5e-3 < run.vctrl[-1] < 0
 
 
+def test_sink_per_cycle_of_one_value_is_the_steady_sink():
+    loop = typical()
+    steady = loopmodel.simulate(loop, 400, phase=1e-9, sink=6e-6)
+    per_cycle = loopmodel.simulate(loop, 400, phase=1e-9, sink=np.full(400, 6e-6))
+    assert np.array_equal(steady.residual, per_cycle.residual)
+
+
+def test_drift_met_by_its_preset_leaves_no_error():
+    # a steady drift of df is cancelled by a control voltage df / kvco lower
+    loop = typical()
+    drift = 2e6
+    run = loopmodel.simulate(loop, 300, vctrl=-drift / loop.kvco, drift=drift)
+    assert np.max(np.abs(run.residual)) < 1e-13
+
+
+def test_drift_step_is_integrated_away():
+    # the type-II loop ends at zero error with vctrl lowered by df / kvco
+    loop = typical()
+    cycles, drift = 1500, np.zeros(1500)
+    drift[100:] = 1e6
+    run = loopmodel.simulate(loop, cycles, drift=drift)
+    assert np.max(np.abs(run.residual[:100])) < 1e-15
+    # a faster oscillator pulls fdiv early, so the residual goes negative
+    assert run.residual[100:200].min() < -50e-12
+    assert abs(run.residual[-50:].mean()) < 1e-12
+    assert run.vctrl[-1] == pytest.approx(-1e6 / loop.kvco, rel=0.01)
+
+
+def test_disturbances_of_the_wrong_length_raise():
+    with pytest.raises(ModelError):
+        loopmodel.simulate(typical(), 100, sink=np.zeros(99))
+    with pytest.raises(ModelError):
+        loopmodel.simulate(typical(), 100, drift=np.full(100, np.nan))
+
+
 def test_static_parts_rebuild_a_final_state():
     loop = typical()
     parts = loopmodel.static_parts(loop, 627e-12, 29e-3)

@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 import stat
 from pathlib import Path
 
@@ -78,3 +79,27 @@ def test_run_with_a_nonzero_exit_fails(tmp_path, deck, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log("clean.log"), status=1) + os.pathsep + os.environ["PATH"])
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, raw=False)
+
+
+def test_runs_side_by_side_each_report_their_own_cpu(tmp_path, monkeypatch):
+    # the busy run spins and then leaves a mark; the idle one sleeps until the busy one has ended
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "if [ \"$2\" = busy.sp ]; then i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done;"
+                      " touch ../busy.done;"
+                      " else while [ ! -f ../busy.done ]; do sleep 0.05; done; sleep 0.3; fi\n"
+                      "echo done\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
+    decks = []
+    for name in ("busy", "idle"):
+        path = tmp_path / name / f"{name}.sp"
+        path.parent.mkdir()
+        path.write_text("title\n.end\n")
+        decks.append(path)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        idle = pool.submit(lambda: ngspice.run(decks[1], raw=False, poll_s=0.1))
+        busy = ngspice.run(decks[0], raw=False, poll_s=0.1)
+        idle = idle.result()
+    assert busy.cpu_s > 0.1
+    assert idle.cpu_s < 0.05

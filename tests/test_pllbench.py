@@ -50,7 +50,7 @@ def test_a_cold_operating_point_is_started_from_a_warm_one(tmp_path, monkeypatch
     assert "nodeset.inc" in (tmp_path / "operating_point.sp").read_text()
 
 
-def test_a_failed_warm_operating_point_fails_the_bench(tmp_path, monkeypatch):
+def test_an_operating_point_that_nothing_finds_fails_the_bench(tmp_path, monkeypatch):
     def fake_run(path, raw):
         raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
 
@@ -58,6 +58,27 @@ def test_a_failed_warm_operating_point_fails_the_bench(tmp_path, monkeypatch):
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
     with pytest.raises(pllbench.ngspice.OperatingPointError):
         loop.reference_point(8)
+
+
+def test_the_transient_operating_point_comes_last_and_then_first(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(path, raw):
+        text = path.read_text()
+        tried.append(path.name)
+        if pllbench.loopdeck.TRANSIENT_OP_COMMAND not in text:
+            raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
+        nodes = "\n".join(f".ic v(xpll.n{index}) = 0.5" for index in range(120))
+        path.with_suffix(".ic").write_text(nodes + "\n")
+        return pllbench.ngspice.Run({}, 0.0)
+
+    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
+    loop.reference_point(8)
+    # every hint, then the warm start's hints, then the transient
+    assert tried[-1] == "operating_point.sp" and "operating_point_warm.sp" in tried
+    assert len(tried) == len(pllbench.loopdeck.HINTS) * 2 + 1
+    assert loop.hints[0] == pllbench.loopdeck.TRANSIENT_OP
 
 def test_cpu_minutes_grow():
     before = pllbench.cpu_minutes()

@@ -137,13 +137,14 @@ The `loop` bench runs the whole loop in transistors at each corner. Every block 
 3. The model's loop is taken from the same runs: the local gain at the lock voltage from the five levels, Icp at the chosen code from one dc point, and R1, C1, C2, R3 and C3 from one .ac of the filter with its loads.
 4. A 30 ns run of the closed-loop deck with the reference held low finds the divider's first edges. The divider's first edge after the operating point comes from its initial state, so the reference is placed 1 ns ahead of the first edge that opens a full cycle, with one extra reference edge ahead of each start-up edge so that the phase detector pairs every later cycle correctly.
 5. The closed loop runs for 2.3 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz. The phase detector starts idle, with its feedback flip-flop disarmed, because fdiv can be high at the operating point.
-6. The model runs from the same preset, the residual's first value and the control voltage's offset from its final mean, with the run's own sink into vctrl (the drop across R3) and static offset.
+6. Beside the closed loop, on its own core, the same deck with the pump off and the filter's main node icp held at the preset by an ideal source runs for as long. R3, C3 and the varactors stay between icp and vctrl as in the loop, so the source's current is the sink into vctrl, and the tank's frequency change less Kvco times the change of vctrl is the oscillator's own drift while its bias nodes settle after start (`muntin/startup.py`). Both are taken per reference cycle.
+7. The model runs from the same preset, the residual's first value and the control voltage's offset from its final mean, with that sink and drift cycle by cycle, and with the pump's static offset that leaves the run's own final mean.
 
 Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `step_err_pct` is the rms difference of the two residuals, each less its own final mean, over the rms of the transistor residual. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
 
 The loop run costs 7 to 12 CPU minutes per simulated µs (8.1 at tt, 7.1 at ss and 12.0 at ff, measured by the bench while the loop ran at the three corners and the model bench beside it), so the whole bench takes about 25 CPU minutes at tt and 35 at ff. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The decks use KLU, device bypass and a 1 GΩ shunt from every node to ground, which gives the divider's dynamic nodes a dc path at −40 °C.
 
-A deck whose gmin stepping fails is stopped at once and run again without device bypass, then with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. If every hint fails, the deck's operating point is solved at 0 °C and used as its nodeset. A transient that has started is never run again.
+A deck whose gmin stepping fails is stopped at once and run again without device bypass, then with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. If every hint fails, the deck's operating point is solved at 0 °C and used as its nodeset. If that fails too, ngspice finds the operating point by a transient from zero with its gmin and source stepping skipped (`optran`), and the later decks of the run try that first. A transient that has started is never run again.
 
 ## Model bench
 
