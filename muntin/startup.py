@@ -49,6 +49,7 @@ def window_means(time, values, starts, stops):
     if np.any(stops <= starts) or starts.min() < time[0] or stops.max() > time[-1]:
         raise MeasureError("an averaging window lies outside the record or is empty")
     running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+
     # the integral up to a point inside a step, with the waveform linear across it
     def integral(at):
         index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)

@@ -32,17 +32,22 @@ def test_lock_voltage_outside_the_ladder_fails():
         loop.lock_voltage(6)
 
 
-def test_a_cold_operating_point_is_started_from_a_warm_one(tmp_path, monkeypatch):
+def operating_points(monkeypatch, converges, tried=None):
+    """An ngspice stand-in whose operating point converges only where converges(deck text) holds."""
     def fake_run(path, raw):
-        text = path.read_text()
-        cold = ".temp" not in text and "nodeset.inc" not in text
-        if cold:
+        if tried is not None:
+            tried.append(path.name)
+        if not converges(path.read_text()):
             raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
         nodes = "\n".join(f".ic v(xpll.n{index}) = 0.5" for index in range(120))
         path.with_suffix(".ic").write_text(nodes + "\n")
         return pllbench.ngspice.Run({}, 0.0)
 
     monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+
+
+def test_a_cold_operating_point_is_started_from_a_warm_one(tmp_path, monkeypatch):
+    operating_points(monkeypatch, lambda text: ".temp" in text or "nodeset.inc" in text)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
     loop.reference_point(8)
     assert (tmp_path / "operating_point_warm.sp").read_text().count(".temp 0") == 1
@@ -51,10 +56,7 @@ def test_a_cold_operating_point_is_started_from_a_warm_one(tmp_path, monkeypatch
 
 
 def test_an_operating_point_that_nothing_finds_fails_the_bench(tmp_path, monkeypatch):
-    def fake_run(path, raw):
-        raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
-
-    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+    operating_points(monkeypatch, lambda text: False)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
     with pytest.raises(pllbench.ngspice.OperatingPointError):
         loop.reference_point(8)
@@ -62,17 +64,7 @@ def test_an_operating_point_that_nothing_finds_fails_the_bench(tmp_path, monkeyp
 
 def test_the_transient_operating_point_comes_last_and_then_first(tmp_path, monkeypatch):
     tried = []
-
-    def fake_run(path, raw):
-        text = path.read_text()
-        tried.append(path.name)
-        if pllbench.loopdeck.TRANSIENT_OP_COMMAND not in text:
-            raise pllbench.ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
-        nodes = "\n".join(f".ic v(xpll.n{index}) = 0.5" for index in range(120))
-        path.with_suffix(".ic").write_text(nodes + "\n")
-        return pllbench.ngspice.Run({}, 0.0)
-
-    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+    operating_points(monkeypatch, lambda text: pllbench.loopdeck.TRANSIENT_OP_COMMAND in text, tried)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.89, 23.6, lambda message: None)
     loop.reference_point(8)
     # every hint, then the warm start's hints, then the transient
