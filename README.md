@@ -43,8 +43,8 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | loop bandwidth, lowest and highest over the channels (MHz) | | 0.974, 1.056 | 0.963, 1.008 | 0.989, 1.051 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 64.5 | 63.1 | 65.1 | model |
 | integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 | 1.57 | 1.77 | 1.91 | model |
-| model against the transistor loop on the preset step (%) | at most 20 | **55.9** | 8.0 | 2.9 | loop |
-| reference spur with mismatch, worst of the samples (dBc) | at most −40 | | **−80.7 (9 of 10 samples)** | | pump |
+| model against the transistor loop on the preset step (%) | at most 20 | 10.1 | 8.7 | 3.5 | loop |
+| reference spur with mismatch, worst of the ten samples (dBc) | at most −40 | | −80.7 | | pump |
 | divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
 | fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −38.1 | −39.3 | −37.7 | model |
@@ -102,15 +102,19 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 | static phase offset (ps) | 595 | 143 | 257 |
 | peak of v(vdum) − v(icp) (mV) | **−90.5** | −49.2 | 63.7 |
 | distinct divider moduli used | 3 | 3 | 3 |
-| loop run CPU (minutes per simulated µs) | 8.1 | 7.1 | 12.0 |
+| oscillator's sink through R3 after start, first cycle and settled, start-up run (µA) | −0.2, 6.8 | 0.0, 2.5 | −4.2, 0.2 |
+| oscillator's largest drift after start at a given vctrl, start-up run (MHz) | 1.45 | 1.64 | −3.38 |
+| sink through R3 at the end of the loop run (µA) | 7.63 | 2.66 | 0.04 |
+| loop run CPU with the start-up run beside it (minutes per simulated µs) | 9.7 | 9.7 | 15.7 |
+| start-up run CPU (minutes) | 18.3 | 18.7 | 26.0 |
 
-The figures of this section were printed by `signoff sim signoff/pll.toml BENCH` for each bench at the three corners (`make review-runs` for filter, pump_dc and pfd), on the tree that this README describes. The pump bench ran ten mismatch samples at ss, of which sample 6 stopped at the operating point of its calibration state, so the row has no figure for that sample.
+The figures of this section were printed by `signoff sim signoff/pll.toml BENCH` for each bench at the three corners (`make review-runs` for filter, pump_dc and pfd), on the tree that this README describes. The pump bench's ten mismatch samples at ss come from the clean-clone `.ci/run` of the previous tree (samples 1 to 5 and 7 to 10, −80.7 to −89.8 dBc), where sample 6 stopped at the operating point of its calibration state, and from a run of the pump bench by hand on sample 6's header and netlist with the operating point by a transient (−85.7 dBc). The loop rows at the three corners come from one `signoff sim` of the loop bench a corner on this tree.
 
 ### CPU of the benches
 
 | bench | CPU minutes at tt, ss, ff |
 |---|---|
-| loop | 8.1, 7.1 and 12.0 a simulated µs, 2.3 µs a run, plus about 3 for the calibration runs |
+| loop | 9.7, 9.7 and 15.7 a simulated µs, 2.3 µs a run, plus about 3 for the calibration runs, and the start-up run beside it on its own core (18.3, 18.7 and 26.0) |
 | model | about 8 of ngspice (tuning 3.2, charge 3.5, noise 0.7, dc and .ac runs 0.2) |
 | settle | 5.6, 5.6, 7.0 |
 | cycles | 4.3, 4.0, 7.0 |
@@ -142,7 +146,7 @@ The `loop` bench runs the whole loop in transistors at each corner. Every block 
 
 Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it. `settle_us` is the time from which the residual stays within that band. `residual_rms_ps` is its rms about the final mean over the last 0.5 µs, and `phase_offset_ps` the final mean. `step_err_pct` is the rms difference of the two residuals, each less its own final mean, over the rms of the transistor residual. `vdum_mv` is the peak of v(vdum) − v(icp) over the last 0.8 µs, `power_mw` the mean power of the analog and divider supplies over the same window, and `moduli` the number of distinct moduli that the divider used.
 
-The loop run costs 7 to 12 CPU minutes per simulated µs (8.1 at tt, 7.1 at ss and 12.0 at ff, measured by the bench while the loop ran at the three corners and the model bench beside it), so the whole bench takes about 25 CPU minutes at tt and 35 at ff. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The decks use KLU, device bypass and a 1 GΩ shunt from every node to ground, which gives the divider's dynamic nodes a dc path at −40 °C.
+The loop run costs 10 to 16 CPU minutes per simulated µs with the start-up run beside it (9.7 at tt, 9.7 at ss and 15.7 at ff, each corner run alone with `signoff sim`; 8.1, 7.1 and 12.0 without the start-up run, when the three corners ran together), and the start-up run 18 to 26 CPU minutes on its own core, so the whole bench takes about 25 minutes of wall time at tt and 40 at ff. With the kit varactor, whose charge is a behavioural expression, the same deck cost 29 to 35 CPU minutes per µs. The decks use KLU, device bypass and a 1 GΩ shunt from every node to ground, which gives the divider's dynamic nodes a dc path at −40 °C.
 
 A deck whose gmin stepping fails is stopped at once and run again without device bypass, then with the initial iteration skipped, and then with the calibration state's node voltages as a nodeset. If every hint fails, the deck's operating point is solved at 0 °C and used as its nodeset. If that fails too, ngspice finds the operating point by a transient from zero with its gmin and source stepping skipped (`optran`), and the later decks of the run try that first. A transient that has started is never run again.
 
