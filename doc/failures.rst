@@ -180,4 +180,4 @@ The folded term then stood level with the modulator's own term from 1 to 40 MHz 
 
 The model's residual followed the transistor loop within 8.0 % at ss but 55.9 % at tt (loop bench, schematic, first runs with the agreement). At ss the two curves lie on each other from the 1 ns preset to the end. At tt the transistor residual falls to 670 ps within 0.25 µs and then creeps down to 595 ps over 2 µs, while the model falls more slowly and smoothly. The sink into the varactors, 7.6 µA at tt and 2.7 µA at ss at the end of the run, builds up while the oscillator settles, and the oscillator's frequency drifts for over 100 ns after start (3.7 MHz at tt and 0.8 MHz at ss, block runs), but the model holds the sink at its final value from the start. This was the first attempt at the agreement row, which stays pending at tt.
 
-For the second attempt the loop bench runs a second deck beside the closed loop: the same deck and preset with the pump off and the filter's main node icp held at the preset by an ideal source, so that R3, C3 and the varactors lie between it and vctrl as in the loop (``muntin.startup``). Its source current is the sink through R3, and the part of the tank's frequency change that kvco times the change of vctrl does not explain is the oscillator's own drift, both per reference cycle. At tt (schematic) the sink rises from 0 to 5.8 µA within 0.1 µs and to 6.8 µA by 0.6 µs, and the drift peaks at 1.4 MHz and falls below 0.1 MHz by 0.8 µs. The model takes both cycle by cycle. A first try held vctrl itself by the source, which removes the tank's ripple on vctrl; that run's sink fell from 6.9 to 6.3 µA while the loop's grew, and the model then read 26 % (the loop run of the clean-clone check of the previous tree, compared by hand). With icp held, the loop bench gave 10.1 % at tt (``signoff sim`` loop at tt, schematic), where the settled model had read 55.9 % from the same transistor run. The start-up run costs 18 CPU minutes at tt on its own core and does not lengthen the bench. The model bench's lock time does not use it, because the oscillator has run for the whole calibration by the time the loop closes.
+For the second attempt the loop bench runs a second deck beside the closed loop: the same deck and preset with the pump off and the filter's main node icp held at the preset by an ideal source, so that R3, C3 and the varactors lie between it and vctrl as in the loop (``muntin.startup``). Its source current is the sink through R3, and the part of the tank's frequency change that kvco times the change of vctrl does not explain is the oscillator's own drift, both per reference cycle. At tt (schematic) the sink rises from 0 to 5.8 µA within 0.1 µs and to 6.8 µA by 0.6 µs, and the drift peaks at 1.4 MHz and falls below 0.1 MHz by 0.8 µs. The model takes both cycle by cycle. A first try held vctrl itself by the source, which removes the tank's ripple on vctrl; that run's sink fell from 6.9 to 6.3 µA while the loop's grew, and the model then read 26 % (the loop run of the clean-clone check of the previous tree, compared by hand). With icp held, the loop bench gave 10.1 % at tt, 8.7 % at ss and 3.5 % at ff (``signoff sim`` of the loop bench at each corner, schematic), where the settled model had read 55.9 %, 8.0 % and 2.9 % from the same transistor runs. The start-up run costs 18.3, 18.7 and 26.0 CPU minutes at tt, ss and ff on its own core; the loop run beside it slowed from 8.1 to 9.7 CPU minutes a simulated µs at tt and from 12.0 to 15.7 at ff. The model bench's lock time does not use it, because the oscillator has run for the whole calibration by the time the loop closes.
