@@ -139,7 +139,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - At CI's load a 2.3 µs loop transient costs 67 minutes, so a retry of it or the model's full block benches cannot fit the bench's 90 minutes.
      - critical
      - The loop bench runs 2.0 to 2.3 µs, tries again only a failed operating point, never repeats a started transient, and is declared first.
-     - ``muntin.loopdeck.solve`` with its tests. The ``loop`` bench prints cpu_min_per_us.
+     - ``muntin.loopdeck.solve`` with its tests. The ``loop`` bench prints cpu_min_per_us. In the clean-clone CI run of commit 497bfac the bench took 42, 39 and 58 minutes of wall time at tt, ss and ff.
    * - DR-15
      - Counting tank crossings between fdiv edges miscounts a correct loop where the fdiv delay, which moves with the modulus, straddles a crossing. Each miscount shifts the residual by 424 ps.
      - major
