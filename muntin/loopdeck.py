@@ -18,8 +18,8 @@ CONTROL_PINS = (
 CONTROL_RESISTANCE = "1k"
 
 # operating-point hints, tried in this order on a failed operating point only
-PLAIN, NODESET, NO_INITIAL_ITERATION, NO_BYPASS, TRANSIENT_OP = 0, 1, 2, 3, 4
-HINTS = (PLAIN, NO_BYPASS, NO_INITIAL_ITERATION, NODESET)
+PLAIN, NODESET, NO_INITIAL_ITERATION, TRANSIENT_OP = 0, 1, 2, 4
+HINTS = (PLAIN, NO_INITIAL_ITERATION, NODESET)
 # the last resort: ngspice's operating point by a transient from zero, with its gmin
 # and source stepping skipped, since a failed gmin stepping can end on a false state;
 # 3 us in 10 ns steps settles every bias node, and latches keep whatever state they take
@@ -66,10 +66,8 @@ class Deck:
 
     def text(self):
         # the shunt gives the divider's dynamic nodes a dc path, which leakage no longer
-        # does at -40 C; device bypass then still stalls the operating point there
+        # does at -40 C; device bypass is never set, because it loses the varactors' charge
         options = ".option method=trap klu" + (" rshunt=1e9" if self.shunt else "")
-        if self.hint != NO_BYPASS:
-            options += " bypass=1"
         if self.hint == NO_INITIAL_ITERATION:
             options += " noopiter"
         if self.hint == NODESET and self.nodeset is not None:

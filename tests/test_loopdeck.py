@@ -60,8 +60,7 @@ def test_hints_change_the_deck(tmp_path):
     assert "noopiter" in deck(hint=loopdeck.NO_INITIAL_ITERATION).text()
     assert f".include {nodeset}" in deck(hint=loopdeck.NODESET, nodeset=nodeset).text()
     assert f".include {nodeset}" not in deck(nodeset=nodeset).text()
-    assert "bypass" not in deck(hint=loopdeck.NO_BYPASS).text()
-    assert "rshunt=1e9" in deck().text() and "rshunt=1e9" in deck(hint=loopdeck.NO_BYPASS).text()
+    assert "rshunt=1e9" in deck().text()
     assert "optran" not in deck().text()
     for tran in (None, 1e-6):
         lines = deck(hint=loopdeck.TRANSIENT_OP, tran=tran).text().splitlines()
@@ -79,13 +78,19 @@ def test_solve_tries_the_next_hint_after_a_failed_operating_point(tmp_path):
 
     def run(path, raw):
         tried.append(path.read_text())
-        if len(tried) < 4:
+        if len(tried) < 3:
             raise ngspice.OperatingPointError("stepping failed")
         return "result"
 
     assert loopdeck.solve(deck(nodeset=tmp_path / "n.inc"), tmp_path, run, lambda message: None) == "result"
-    assert "bypass=1" in tried[0] and "bypass" not in tried[1]
-    assert "noopiter" in tried[2] and "n.inc" in tried[3]
+    assert "noopiter" not in tried[0] and "n.inc" not in tried[0]
+    assert "noopiter" in tried[1] and "n.inc" in tried[2]
+
+
+def test_no_deck_sets_device_bypass(tmp_path):
+    for hint in (loopdeck.PLAIN, loopdeck.NODESET, loopdeck.NO_INITIAL_ITERATION, loopdeck.TRANSIENT_OP):
+        for tran in (None, 1e-6):
+            assert "bypass" not in deck(hint=hint, tran=tran, nodeset=tmp_path / "n.inc").text()
 
 
 def test_solve_never_repeats_a_started_transient(tmp_path):
