@@ -141,6 +141,18 @@ The pump bench at ss with ten mismatch samples gave spurs for eight of them, but
 
 Sample 10 ran once the deck's operating point was solved at 0 °C and used as a nodeset, but sample 6 failed from that warm start too, and a ladder of temperatures converged at 27, 75 and 100 °C and failed at 110 and 125 °C. ngspice's own operating point by a transient from zero (``optran 1 0 0 10n 3u 0``: gmin and source stepping skipped, 3 µs in 10 ns steps) finds it. In a run of sample 6's calibration deck by hand at ss (schematic), every bias node lay within about 15 mV of sample 5's Newton solution, and a 20 µs transient moved none of them by more than a few mV; only the divider's latches, its input buffer's output and fdiv took other states. Newton from those voltages as a nodeset still fell back to gmin stepping, so the divider's dynamic nodes, held at 125 °C only by leakage and the 1 GΩ shunt, leave the matrix badly conditioned rather than the bias without a solution. The closed-loop benches now take the transient's operating point as the last resort, after the warm start, and try it first for the later decks of the same run. Sample 6 then gave −85.7 dBc (pump bench run by hand on sample 6's header and netlist, schematic).
 
+The pump bench ran no state of the loop. It left the oscillator out, so vctrl carried C3 and its 30 fF wire instead of the running tank's varactors, it drove ref and fdiv in phase although the loop sits at its own offset, and it left the modulator out, so its −80.7 dBc at ss described no state of the loop. The bench now loads vctrl with a MIM plate sized to the running tank's load, finds each sample's lock from the pump's own charge over the modulator's busiest window at 23.6, and drives fdiv in that pattern about the lock. At ss the ten samples gave −84.3 to −83.1 dBc with fdiv 14 to 36 ps late at the phase detector's pins (``signoff sim`` of the pump bench, schematic).
+
+The tank's load is measured in a 30 ns run of the bias, oscillator and buffers at the calibrated band, with vctrl held at the lock voltage plus a 10 mV tone at 100 MHz. The charge into the tank is fitted to a capacitance, a conductance and a dc current over the two tone cycles from 10 ns, and two MIM plates on the same tone give the plate's capacitance at the corner. At ss (band 2, no mismatch) it read 2.46 pF. Over a 160 ns run single cycles read 2.43 to 2.53 pF and pairs of cycles 2.46 to 2.48 pF. The fit's dc current moved from −0.8 µA to about zero over that run while the tank's bias settled, so it is no measure of the settled sink, and the pump deck draws none.
+
+Keeping the oscillator running in the pump deck was compared with the plate in 80 ns of the pattern at ss, both decks run side by side: 39.1 CPU s with the tank, at 20 ps steps where the tank needs 8 ps, against 8.9 CPU s with the plate, whose load run costs about 3 CPU s. The 100 MHz tone over four-cycle windows agreed within 8 % in the two larger windows. The bench uses the plate.
+
+The divider cost three quarters of a count run's CPU (24.2 against 5.7 CPU s for one 16 ns count at ss) and moved the tank by 10 ppm, so the pump bench calibrates without it. At ss it chose the same band, code and counts as with the divider, and no sample's operating point failed, sample 6 included. The fdiv pulses are one tank period wide (0.424 ns at ss) where a divider run gives 1.14 periods. The spur moved by 0.06 dB between the two widths.
+
+The first static sweep stopped at the first fdiv edge ahead of the reference with "timestep too small" at 8 ps steps. It stopped at other edges at 10 and 16 ps and ran at 12 and 20 ps. Each time the last accepted point lay about 2.5e-21 s short of a source breakpoint after a quiet stretch of full-length steps. At reltol 1e-4 the same deck ran at 8, 16 and 20 ps, and the swept charges agreed within 0.3 fC. The pump decks now run at reltol 1e-4 with 20 ps steps. In a paired pattern run at ss the tone agreed with the 8 ps run within 0.03 dB in every window, at 38.7 against 64.7 CPU s.
+
+The tone over a window of the pattern moves with the window's position, because the pattern's cycle charges are far from periodic. Over 30 cycles starting from the 2nd to the 10th cycle of one run at ss it read −83.7 to −89.7 dBc. The bench takes the 30 cycles of the busiest window after 10 warm cycles, where the pattern's phase spread is widest. The lock from the static sweep held, since the pattern run's own mean charge put every sample within 0.7 ps of its lock, and 10 ps more offset moved the spur by 0.4 to 1.0 dB.
+
 
 Block measurements
 ------------------
