@@ -1,15 +1,15 @@
 """Tuning table of the loaded oscillator: frequency for every band at the five ladder levels."""
 
 import csv
-from dataclasses import dataclass
 from pathlib import Path
 
 from muntin import tank
-from muntin.blockdeck import BlockError, bits, echoed, read_wrdata
+from muntin.blockdeck import BlockError, bits, read_wrdata
 from muntin.lock import MeasureError
 
 BANDS = 16
 LEVELS = 5
+MID_LEVEL = 2
 STEP = 7e-12
 # the same window as the transistor loop's calibration counts
 SETTLE = 8e-9
@@ -19,10 +19,7 @@ RUN = SETTLE + COUNT_WINDOW
 # so one long run at a corner gives the drift that the short runs leave out
 DRIFT_RUN = 150e-9
 MIN_SWING = 0.4
-VARACTOR_HZ = 1e6
 HEADER = ["band", "level", "frequency_hz"]
-# values go to a file of their own, because ngspice's notes can split a line of the log
-VALUES_FILE = "tuning_values.txt"
 
 
 def level_voltage(vdd, level):
@@ -34,13 +31,6 @@ def level_voltage(vdd, level):
 
 def trace_name(band, level, prefix="tune"):
     return f"{prefix}_b{band:02d}_l{level}.txt"
-
-
-@dataclass
-class Table:
-    frequency: dict
-    varactor: dict
-    vdd: float
 
 
 def trace_frequency(path, start=SETTLE, stop=None):
@@ -62,8 +52,8 @@ def drift(path, window=COUNT_WINDOW):
     return early, late
 
 
-def oscillator_lines(vdd, band=0, level=None):
-    """Oscillator with its loads, the ladder forcing vctrl and c1top, and the filter.
+def oscillator_lines(vdd, band=0, level=None, force=True):
+    """Oscillator with its loads, the ladder forcing vctrl and c1top or released, and the filter.
 
     The controls start at a band and level, and alter moves them.
     """
@@ -74,7 +64,7 @@ def oscillator_lines(vdd, band=0, level=None):
         "* static controls through a source resistance",
         "ven en_s 0 {vdd}",
         "ren en_s en 1k",
-        "vforce force_s 0 {vdd}",
+        "vforce force_s 0 " + ("{vdd}" if force else "0"),
         "rforce force_s force 1k",
     ]
     for index, bit in enumerate(bits(band, 4)):
@@ -115,8 +105,8 @@ def point_lines(vdd, band, level):
     return lines
 
 
-def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RUN, prefix="tune"):
-    """One ngspice run: a short transient at each point, and the varactor load at each level."""
+def deck(corner, bands=range(BANDS), levels=range(LEVELS), run=RUN, prefix="tune"):
+    """One ngspice run, a short transient at each point."""
     bands, levels = list(bands), list(levels)
     lines = corner.preamble("oscillator tuning table, loaded, control voltage from the ladder")
     lines += oscillator_lines(corner.vdd, bands[0], levels[0])
@@ -128,8 +118,7 @@ def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RU
         "set noaskquit",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(tankp) v(tankn) v(vctrl_core) vsense#branch",
-        "alter @vsense[acmag] = 1",
+        "save v(tankp) v(tankn)",
     ]
     for band in bands:
         lines.append(f"* band {band}")
@@ -140,59 +129,66 @@ def deck(corner, bands=range(BANDS), levels=range(LEVELS), varactor=True, run=RU
                 f"wrdata {trace_name(band, level, prefix)} v(tankp) v(tankn)",
                 "destroy all",
             ]
-            if varactor and band == bands[0]:
-                lines += [
-                    f"ac lin 1 {VARACTOR_HZ:g} {VARACTOR_HZ:g}",
-                    "let load = imag(vsense#branch/v(vctrl_core))/(2*pi*frequency)",
-                    f"echo \"varactor {level} = $&load\" >> {VALUES_FILE}",
-                    "destroy all",
-                ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run_table(corner, runner, bands=range(BANDS)):
-    """Tuning table at the corner, one ngspice run a band so that each starts from its own nodeset.
+class PointTable:
+    """Tuning points measured as the calibration asks for them.
 
-    runner(name, text, values) runs a deck and returns the run and the values text.
-    Returns the table and the CPU seconds of all runs.
+    The first point asked of a band is run alone when it is mid-level, which
+    is all that the band search reads, and otherwise the band's missing
+    levels are run in one deck. runner(name, text) runs a deck and returns
+    the run.
     """
-    bands = list(bands)
-    cpu = 0.0
-    values = None
-    for band in bands:
-        first = band == bands[0]
-        result, text = runner(f"tuning_b{band:02d}", deck(corner, [band], varactor=first),
-                              VALUES_FILE if first else None)
-        cpu += result.cpu_s
-        values = text if first else values
-    return measure(corner.folder, values, corner.vdd, bands), cpu
 
+    def __init__(self, corner, runner):
+        self.corner = corner
+        self.runner = runner
+        self.frequency = {}
+        self.cpu = 0.0
+        self.decks = 0
 
-def measure(folder, values_text, vdd, bands=range(BANDS), levels=range(LEVELS)):
-    """Frequencies from the tank traces and varactor loads from the values file."""
-    folder = Path(folder)
-    bands, levels = list(bands), list(levels)
-    frequency = {}
-    for band in bands:
+    def __call__(self, band, level):
+        if not (0 <= band < BANDS and 0 <= level < LEVELS):
+            raise BlockError(f"band {band} level {level} is not a tuning point")
+        if (band, level) not in self.frequency:
+            measured = any((band, other) in self.frequency for other in range(LEVELS))
+            if level == MID_LEVEL and not measured:
+                self.measure(band, [level])
+            else:
+                self.measure(band, [other for other in range(LEVELS) if (band, other) not in self.frequency])
+        return self.frequency[band, level]
+
+    def measure(self, band, levels):
+        name = f"tuning_b{band:02d}" if len(levels) == LEVELS else f"tuning_b{band:02d}_l{''.join(map(str, levels))}"
+        result = self.runner(name, deck(self.corner, [band], levels))
+        self.cpu += result.cpu_s
+        self.decks += 1
         for level in levels:
             try:
-                frequency[band, level] = trace_frequency(folder / trace_name(band, level))
+                self.frequency[band, level] = trace_frequency(self.corner.folder / trace_name(band, level))
             except MeasureError as error:
                 raise BlockError(f"band {band} level {level}: {error}") from error
-    loads = echoed(values_text, "varactor", len(levels))
-    varactor = {int(key[0]): value for key, value in loads.items()}
-    for level, value in varactor.items():
-        if not 0 < value < 1e-10:
-            raise BlockError(f"varactor load {value:.3e} F at level {level} is not a capacitance")
-    return Table(frequency, varactor, vdd)
+
+    def fill(self):
+        """Every band at every level, as the logic bench's tables need them."""
+        for band in range(BANDS):
+            missing = [level for level in range(LEVELS) if (band, level) not in self.frequency]
+            if missing:
+                self.measure(band, missing)
+
+    @property
+    def whole(self):
+        return len(self.frequency) == BANDS * LEVELS
 
 
-def write_csv(path, table):
+def write_csv(path, frequency):
+    """Frequencies keyed by (band, level), as many points as were measured."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(HEADER)
-        for (band, level), value in sorted(table.frequency.items()):
+        for (band, level), value in sorted(frequency.items()):
             writer.writerow([band, level, f"{value:.1f}"])
 
 
@@ -255,11 +251,3 @@ def drift_csv(path, early, late):
 def nearest_band(table, target_hz, level=2):
     """Band whose frequency at a level lies nearest a target."""
     return min(range(BANDS), key=lambda band: abs(table[band, level] - target_hz))
-
-
-def varactor_csv(path, table):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["level", "vctrl_v", "capacitance_f"])
-        for level, value in sorted(table.varactor.items()):
-            writer.writerow([level, f"{level_voltage(table.vdd, level):.4f}", f"{value:.4e}"])
