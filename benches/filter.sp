@@ -1,21 +1,44 @@
-loop filter impedance, pump current to control voltage, with the varactor load
+loop filter from the pump output to the control voltage, loaded as in the closed loop
 vvdda vdda 0 {vdd}
-iin 0 icp dc 0 ac 1
-xfilter icp vctrl c1top 0 filter
-rhold c1top c1top_ref 1g
-vhold c1top_ref 0 {vdd/2}
+ven en_s 0 {vdd}
+ren en_s en 1k
+voff off_s 0 0
+roff off_s off 1k
+vhigh high_s 0 {vdd}
+rhigh high_s high 1k
 
-* oscillator at rest so the varactors load vctrl at mid-level
-ven en 0 {vdd}
+* test current, and icp held at mid-level
+* 10 meg holds vctrl within a few mv of mid-level against the varactors' junction leakage at 125 c
+iin 0 icp dc 0 ac 1
+rhold icp icp_ref 10meg
+vhold icp_ref 0 {vdd/2}
+
+* filter, ladder released
+xfilter icp vctrl c1top 0 filter
+xladder off off off off off off off vctrl c1top vdda 0 ladder
+
+* pump idle with its reference, and the op-amp on icp
 xbias en nbias pbias vdda 0 bias
-xcore tankp tankn vctrl en nbias pbias vdda 0 vco_core
-xbank tankp tankn 0 0 0 0 vdda 0 vco_bank
+xref en nbias pbias iu vdda 0 pump_ref
+xdac off off off off off iu icp_ref_dac vdda 0 pump_dac
+xpump off high off high icp_ref_dac icp vdum vdda 0 pump
+xopamp icp vdum nbias pbias vdda 0 opamp
+
+* oscillator at rest behind a sense source, so that its own load on vctrl is known apart
+vsense vctrl vctrl_core dc 0
+xcore tankp tankn vctrl_core en nbias pbias vdda 0 vco_core
+xbank tankp tankn off off off off vdda 0 vco_bank
 xcoil tankp tankn ct coil
 
-.ac dec 40 1k 1g
 .control
-run
-wrdata filter_ac.txt v(vctrl)
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+op
+let held = v(vctrl)
+echo "vctrl_dc_v = $&held"
+ac dec 20 1k 1g
+wrdata filter_ac.txt v(icp) v(vctrl) i(vsense)
 let points = length(frequency)
 echo "ac_points = $&points"
 .endc

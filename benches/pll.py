@@ -5,8 +5,10 @@ python3 benches/pll.py loop    calibration on transistor counts, the whole trans
 """
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from muntin import blockruns, channels, charge, lock, loopdeck, loopmodel  # noqa: E402
+from muntin import blockruns, channels, charge, lock, loopdeck, loopfilter, loopmodel  # noqa: E402
 from muntin import ngspice, noise, pllbench, pumpnoise, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
@@ -27,6 +29,8 @@ RUN_TIME = 2.3e-6
 ALIGN_RUN = 30e-9
 POWER_WINDOW = 0.8e-6
 DROP_WINDOW = 0.4e-6
+# set to 1 for the whole tuning table, which the logic bench's tables need
+WHOLE_TABLE = "MUNTIN_WHOLE_TUNING"
 
 
 def report(message):
@@ -42,28 +46,49 @@ def emit(lines):
 
 def model_bench():
     corner = Corner.from_environment()
-    table = blockruns.tuning_table(corner)
+    table = blockruns.tuning_points(corner)
     currents = blockruns.pump_currents(corner)
     filter_ = blockruns.loop_filter(corner)
 
-    points = channels.sweep(table, currents, filter_, corner.vdd)
-    emit(channels.report_lines(points))
-    print(f"gain_centred = {channels.centred_gain(table, currents, filter_, corner.vdd):.3f}")
+    # the calibration at every channel picks the tuning points that are run
+    locks = {channel: channels.lock_of(table, corner.vdd, channel)
+             for channel in channels.CHANNELS + (spur.NEAR_INTEGER_CHANNEL,)}
+    if os.environ.get(WHOLE_TABLE) == "1":
+        table.fill()
+    blockruns.report_tuning(corner, table)
 
-    # the pump's pattern and the oscillator's noise at the channel of the loop bench
-    middle = channels.channel_point(table, currents, filter_, corner.vdd, CHANNEL)
-    slopes, static, errors, rest = blockruns.pump_charge(corner, middle.code, middle.vctrl)
+    # the running tank's load at the loop bench's channel, carried to the others by the load at rest
+    band, vlock = locks[CHANNEL]
+    loads = blockruns.running_load(corner, band, vlock, sorted({vctrl for _, vctrl in locks.values()}))
+    elements = loopfilter.Elements(filter_.r1, filter_.c1, filter_.c2, filter_.r3, filter_.c3)
+    emit(loopfilter.report_lines(elements, loads.running, prefix="model_filter_"))
+
+    def filter_at(band, vctrl):
+        return replace(filter_, varactor=loads.at(vctrl))
+
+    points = channels.sweep(table, currents, filter_at, corner.vdd)
+    emit(channels.report_lines(points))
+    print(f"gain_centred = {channels.centred_gain(table, currents, filter_at, corner.vdd):.3f}")
+    print(f"varactor_load_min_pf = {min(loads.at(point.vctrl) for point in points) * 1e12:.3f}")
+
+    # the pump's charge about the loop's own static offset, and the oscillator's noise
+    middle = channels.channel_point(table, currents, filter_at, corner.vdd, CHANNEL)
+    icp, slopes, static = blockruns.pump_sweep(corner, middle.code, middle.vctrl)
+    offsets = {point.channel: blockruns.loop_offset(static, point.channel) for point in points}
+    print(f"model_offset_ps = {offsets[CHANNEL] * 1e12:.1f}")
+    errors, rest = blockruns.pump_pattern(corner, middle.code, middle.vctrl, icp, offsets[CHANNEL])
     pump_psd = blockruns.pump_noise(corner, middle.code)
     estimate = blockruns.oscillator_noise(corner, middle.band, CHANNEL * cal.REF_HZ)
 
-    # noise, lock time and spur at every channel, the worst printed
+    # noise and lock time at every channel, the worst printed
     worst_noise, worst_lock = None, None
     for point in points:
-        loop = channels.loop_at(filter_, point.icp, point.kvco, point.channel)
+        loop = channels.loop_at(filter_at(point.band, point.vctrl), point.icp, point.kvco, point.channel)
+        offset = offsets[point.channel]
         sources = noise.Sources(
-            charges=noise.extend_charges(errors, rest, point.channel, slopes.zero_phase, cal.REF_HZ),
+            charges=noise.extend_charges(errors, rest, point.channel, offset, cal.REF_HZ),
             l_1mhz_dbc=estimate.phase_noise_dbc, flicker_corner_hz=estimate.corner_hz,
-            pump_psd=pump_psd, pump_duty=noise.conduction_duty(point.channel, slopes.zero_phase,
+            pump_psd=pump_psd, pump_duty=noise.conduction_duty(point.channel, offset,
                                                                pumpnoise.LOCK_ON_TIME, cal.REF_HZ),
             edge_rms_s=estimate.buffer_jitter)
         result = noise.noise_sum(loop, sources)
@@ -77,15 +102,18 @@ def model_bench():
     point, result = worst_noise
     emit(noise.report_lines(result))
     print(f"jitter_channel = {point.channel:.1f}")
+    print(f"jitter_offset_ps = {offsets[point.channel] * 1e12:.1f}")
     noise.write_csv(corner.folder / "phase_noise.csv", result)
     print(f"lock_us = {worst_lock[1] * 1e6:.2f}")
     print(f"lock_channel = {worst_lock[0].channel:.1f}")
 
-    near = channels.channel_point(table, currents, filter_, corner.vdd, spur.NEAR_INTEGER_CHANNEL)
     # the static sweep gives the charge against phase error
-    tone = spur.fractional_spur(channels.loop_at(filter_, near.icp, near.kvco, near.channel), static)
+    near = channels.channel_point(table, currents, filter_at, corner.vdd, spur.NEAR_INTEGER_CHANNEL)
+    loop = channels.loop_at(filter_at(near.band, near.vctrl), near.icp, near.kvco, near.channel)
+    tone = spur.fractional_spur(loop, static)
     print(f"frac_spur_dbc = {tone.dbc:.1f}")
     print(f"frac_spur_offset_khz = {tone.offset_hz / 1e3:.1f}")
+    print(f"model_cpu_min = {pllbench.cpu_minutes():.2f}")
 
 
 # loop bench

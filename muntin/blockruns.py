@@ -1,8 +1,9 @@
-"""Block runs at a corner that feed the phase-domain model: tuning, pump current, filter, charge and noise."""
+"""Block runs at a corner that feed the phase-domain model: tuning, pump current, filter, load, charge and noise."""
 
 import numpy as np
 
-from muntin import blockdeck, channels, charge, loopfilter, ngspice, phasenoise, pumpcurrent, pumpnoise, spur, tuning
+from muntin import blockdeck, channels, charge, lockpoint, loopfilter, ngspice, phasenoise, pumpcurrent, pumpnoise
+from muntin import spur, tuning, varactorload
 from muntin import calibration as cal
 
 CHANNEL = 23.6
@@ -10,6 +11,13 @@ REF_PERIOD = 1 / cal.REF_HZ
 # mid-level in the current table, the level at which the loop locks near the band's centre
 MID_INDEX = 1
 PUMP_NOISE_HZ = 1e6
+# the modulator's pattern over which the loop's static offset balances, as long as the conduction duty's
+OFFSET_CYCLES = 4096
+# the slopes are fitted out to 1.5 ns, and the modulator's phase stays within 0.85 ns of the offset
+SWEEP_SPAN = charge.SLOPE_OUTER
+# 50 ps in place of 20 ps left the jitter sum and every term of it unchanged at tt (1.231 ps)
+# and cost 40 % less in the charge decks
+CHARGE_STEP = 50e-12
 
 
 def run(corner, name, text, values=None):
@@ -17,13 +25,17 @@ def run(corner, name, text, values=None):
     return blockdeck.run_at(corner, name, text, values)
 
 
-def tuning_table(corner):
-    table, cpu = tuning.run_table(corner, lambda name, text, values: run(corner, name, text, values))
-    tuning.write_csv(corner.folder / "tuning.csv", table)
-    print(f"tuning_cpu_min = {cpu / 60:.2f}")
-    for level, value in sorted(table.varactor.items()):
-        print(f"varactor_l{level}_ff = {value * 1e15:.1f}")
-    return channels.tuning_array(table.frequency)
+def tuning_points(corner):
+    """Tuning points measured as the calibration reads them."""
+    return tuning.PointTable(corner, lambda name, text: run(corner, name, text)[0])
+
+
+def report_tuning(corner, table):
+    """The tuning table's cost, and the table itself: whole as tuning.csv, or the points measured."""
+    print(f"tuning_cpu_min = {table.cpu / 60:.2f}")
+    print(f"tuning_points = {len(table.frequency)}")
+    print(f"tuning_decks = {table.decks}")
+    tuning.write_csv(corner.folder / ("tuning.csv" if table.whole else "tuning_points.csv"), table.frequency)
 
 
 def pump_currents(corner, codes=range(cal.CODE_MAX + 1)):
@@ -36,56 +48,95 @@ def pump_currents(corner, codes=range(cal.CODE_MAX + 1)):
 
 
 def loop_filter(corner):
+    """The filter bench's deck: elements with C3 the filter's own, and the oscillator's load at rest."""
     result, _ = run(corner, "filter", loopfilter.deck(corner))
-    elements = loopfilter.measure(corner.folder / loopfilter.AC_FILE)
-    loopfilter.write_csv(corner.folder / "filter.csv", elements)
-    zero, pole2, pole3 = elements.poles()
+    measured = loopfilter.measure(corner.folder / loopfilter.AC_FILE)
+    rest = measured.rest_load()
+    loopfilter.write_csv(corner.folder / "filter.csv", measured.elements, rest)
     print(f"filter_cpu_min = {result.cpu_s / 60:.2f}")
-    print(f"filter_c2_pf = {elements.c2 * 1e12:.3f}")
-    print(f"filter_c3_pf = {elements.c3 * 1e12:.3f}")
-    print(f"filter_fz_khz = {zero / 1e3:.1f}")
-    print(f"filter_fp2_mhz = {pole2 / 1e6:.2f}")
-    print(f"filter_fp3_mhz = {pole3 / 1e6:.2f}")
-    # the fitted c3 holds the varactors' load
-    return channels.Filter(elements.r1, elements.c1, elements.c2, elements.r3, elements.c3)
+    for line in loopfilter.report_lines(measured.elements, rest):
+        print(line)
+    print(f"filter_load_rest_pf = {rest * 1e12:.3f}")
+    elements = measured.elements
+    return channels.Filter(elements.r1, elements.c1, elements.c2, elements.r3, elements.c3, varactor=rest)
 
 
-def pump_charge(corner, code, vlock):
-    """Static sweep for the slopes, then the modulator's own pattern for the charge error."""
+def running_load(corner, band, vctrl, rest_voltages=()):
+    """The oscillator's load on vctrl with the tank running at a band and lock voltage.
+
+    The loads at rest at rest_voltages come from the same deck. The result's
+    running field is the capacitance in farads that the loop's C3 holds
+    beside the filter's own.
+    """
+    name = "running_load"
+    text = varactorload.deck(corner, name, band, vctrl, rest_voltages)
+    started, warm_cpu = blockdeck.with_nodeset(corner, name, text)
+    path = corner.folder / f"{name}.sp"
+    path.write_text(started)
+    (corner.folder / varactorload.VALUES_FILE).unlink(missing_ok=True)
+    result = ngspice.run(path)
+    try:
+        values = (corner.folder / varactorload.VALUES_FILE).read_text()
+    except OSError as error:
+        raise varactorload.LoadError(f"{name} wrote no {varactorload.VALUES_FILE}") from error
+    voltages, rest = varactorload.read_rest(values, 1 + len(rest_voltages))
+    running = varactorload.checked_load(varactorload.read_run(result.vectors))
+    print(f"varactor_load_cpu_min = {(result.cpu_s + warm_cpu) / 60:.2f}")
+    print(f"varactor_load_rest_pf = {rest[0] * 1e12:.3f}")
+    print(f"varactor_load_running_pf = {running * 1e12:.3f}")
+    print(f"varactor_load_band = {band}")
+    print(f"varactor_load_vctrl_v = {vctrl:.4f}")
+    return varactorload.Loads(running, vctrl, voltages, rest)
+
+
+def pump_sweep(corner, code, vlock):
+    """The pump's dc current and a static sweep of its charge against phase error."""
     header, netlist, folder, vdd = corner.header, corner.netlist, corner.folder, corner.vdd
     run(corner, "charge_dc", charge.dc_deck(header, netlist, vdd, code, vlock))
     up, down = charge.read_dc((folder / "charge_dc.log").read_text(errors="replace"))
     icp = (up + down) / 2
 
-    steps = charge.sweep_steps(fine_span=charge.FINE_SPAN)
+    steps = charge.sweep_steps(SWEEP_SPAN, fine_span=charge.FINE_SPAN)
     reference, feedback, measured = charge.sweep_edges(steps)
     text = charge.transient_deck("sweep", header, netlist, vdd, code, vlock, reference, feedback,
-                                 reference[-1] + REF_PERIOD)
+                                 reference[-1] + REF_PERIOD, CHARGE_STEP)
     sweep = transient(corner, "sweep", text)
     errors, charges = charge.measure(sweep.vectors, vdd, measured)
     slopes = charge.fit_slopes(errors, charges)
-    static = spur.ChargeTable(errors, charges)
     print(f"charge_sweep_cpu_min = {sweep.cpu_s / 60:.2f}")
     print(f"slope_early_ua = {slopes.early * 1e6:.2f}")
     print(f"slope_late_ua = {slopes.late * 1e6:.2f}")
     print(f"slope_mismatch_pct = {slopes.mismatch_pct():.3f}")
     print(f"slope_mean_err_pct = {slopes.mean_err_pct(icp):.3f}")
     print(f"charge_offset_fc = {slopes.offset * 1e15:.2f}")
+    return icp, slopes, spur.ChargeTable(errors, charges)
 
-    skip = charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES)
-    reference, feedback = charge.pattern_edges(CHANNEL, charge.PATTERN_CYCLES, slopes.zero_phase, skip)
+
+def pump_pattern(corner, code, vlock, icp, offset, channel=CHANNEL):
+    """The charge error of each cycle in the modulator's busiest pattern about the loop's offset."""
+    header, netlist, vdd = corner.header, corner.netlist, corner.vdd
+    skip = charge.busiest_window(channel, charge.PATTERN_CYCLES)
+    reference, feedback = charge.pattern_edges(channel, charge.PATTERN_CYCLES, offset, skip)
     text = charge.transient_deck("pattern", header, netlist, vdd, code, vlock, reference, feedback,
-                                 reference[-1] + REF_PERIOD)
+                                 reference[-1] + REF_PERIOD, CHARGE_STEP)
     pattern = transient(corner, "pattern", text)
     cycles = charge.WARM_CYCLES + np.arange(charge.PATTERN_CYCLES)
     errors, charges = charge.measure(pattern.vectors, vdd, cycles)
-    charge.write_sequence(folder / "charge_error.csv", errors, charges, icp)
+    charge.write_sequence(corner.folder / "charge_error.csv", errors, charges, icp)
     rest = charge.charge_error(errors, charges, icp)
     start = reference[charge.WARM_CYCLES] - REF_PERIOD / 2
     print(f"charge_pattern_cpu_min = {pattern.cpu_s / 60:.2f}")
     print(f"charge_error_rms_fc = {np.std(rest) * 1e15:.3f}")
     print(f"pattern_vdum_mv = {charge.vdum_peak(pattern.vectors, start) * 1e3:.1f}")
-    return slopes, static, errors, rest
+    return errors, rest
+
+
+def loop_offset(table, channel, cycles=OFFSET_CYCLES):
+    """The loop's static offset at a channel, where the pump's mean charge over the modulator's pattern is zero."""
+    try:
+        return lockpoint.pattern_offset(table, charge.quantisation_phase(channel, cycles))
+    except lockpoint.LockPointError as error:
+        raise blockdeck.BlockError(f"channel {channel}: {error}") from error
 
 
 def transient(corner, name, text):

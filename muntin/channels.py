@@ -190,12 +190,32 @@ def fit_gain(frequencies, vdd):
     return float(np.polyfit(level_voltages(vdd), np.asarray(frequencies, dtype=float), 1)[0])
 
 
+def frequency_source(table):
+    """frequency(band, level) in Hz from a callable, an array or a {(band, level): hz} dict.
+
+    A callable is used as it is, so a table that measures its points on
+    demand runs only the points that the calibration reads.
+    """
+    if callable(table):
+        return table
+    array = tuning_array(table)
+
+    def frequency(band, level):
+        return float(array[band, level])
+    return frequency
+
+
+def band_levels(table, band):
+    frequency = frequency_source(table)
+    return np.array([frequency(band, level) for level in range(cal.LEVELS)])
+
+
 def counter(table):
     """Count source for the calibration from a tuning table."""
-    table = tuning_array(table)
+    frequency = frequency_source(table)
 
     def count(band, level, cycles):
-        return cal.count_of(table[band, level], cycles)
+        return cal.count_of(frequency(band, level), cycles)
     return count
 
 
@@ -206,16 +226,33 @@ def loop_at(filter_, icp, kvco, channel, **options):
                 varactor=filter_.varactor, kvco=kvco, n=channel, **options)
 
 
-def channel_point(table, currents, filter_, vdd, channel, **options):
-    """Calibrate at one channel and return the loop's crossover and margin there."""
-    table = tuning_array(table)
+def lock_of(table, vdd, channel):
+    """Band and lock voltage that the calibration gives a channel."""
+    table = frequency_source(table)
     result = cal.calibrate(counter(table), channel)
-    vctrl, kvco = lock_point(table[result.band], vdd, channel * cal.REF_HZ)
+    vctrl, _ = lock_point(band_levels(table, result.band), vdd, channel * cal.REF_HZ)
+    return result.band, vctrl
+
+
+def channel_point(table, currents, filter_, vdd, channel, **options):
+    """Calibrate at one channel and return the loop's crossover and margin there.
+
+    filter_ is a Filter, or a callable that gives the Filter for a band and
+    lock voltage, since the oscillator's load on vctrl moves with both.
+    """
+    table = frequency_source(table)
+    result = cal.calibrate(counter(table), channel)
+    levels = band_levels(table, result.band)
+    vctrl, kvco = lock_point(levels, vdd, channel * cal.REF_HZ)
     icp = pump_current(currents, result.code)
-    loop = loop_at(filter_, icp, kvco, channel, **options)
+    loop = loop_at(filter_at(filter_, result.band, vctrl), icp, kvco, channel, **options)
     fc = loopmodel.crossover(loop)
     return Channel(channel, result.band, result.code, result.slope, vctrl, kvco,
-                   fit_gain(table[result.band], vdd), icp, fc, loopmodel.phase_margin(loop, fc))
+                   fit_gain(levels, vdd), icp, fc, loopmodel.phase_margin(loop, fc))
+
+
+def filter_at(filter_, band, vctrl):
+    return filter_(band, vctrl) if callable(filter_) else filter_
 
 
 def sweep(table, currents, filter_, vdd, channels=CHANNELS, **options):
@@ -242,16 +279,17 @@ def centred_gain(table, currents, filter_, vdd, channels=CHANNELS, target_hz=TAR
     scales nearly as G, so the harmonic mean of the smallest and largest G
     leaves equal relative errors at both ends.
     """
-    table = tuning_array(table)
+    table = frequency_source(table)
     unit = unit_current(currents)
     needed = []
     for channel in channels:
         result = cal.calibrate(counter(table), channel)
-        _, kvco = lock_point(table[result.band], vdd, channel * cal.REF_HZ)
+        vctrl, kvco = lock_point(band_levels(table, result.band), vdd, channel * cal.REF_HZ)
+        at_lock = filter_at(filter_, result.band, vctrl)
 
         def excess(icp):
-            return loopmodel.crossover(loop_at(filter_, icp, kvco, channel, **options)) - target_hz
-        estimate = 2 * math.pi * channel * target_hz / (filter_.r1 * kvco)
+            return loopmodel.crossover(loop_at(at_lock, icp, kvco, channel, **options)) - target_hz
+        estimate = 2 * math.pi * channel * target_hz / (at_lock.r1 * kvco)
         icp = brentq(excess, estimate / 4, estimate * 4, xtol=1e-12)
         needed.append(icp / unit * result.slope / channel)
     low, high = min(needed), max(needed)

@@ -37,6 +37,7 @@ FINE_STEP = 0.01e-9
 # varactor slices on vctrl at tt (vco bench, schematic), a MIM plate stands in
 VARACTOR_SIDE = 33
 
+MAX_STEP = 20e-12
 # mmd's own output wire and the top-level route to the phase detector
 FDIV_WIRE = "15f"
 
@@ -178,7 +179,7 @@ def _blocks(header, netlist, vdd, code):
     return lines
 
 
-def transient_deck(name, header, netlist, vdd, code, vlock, reference, feedback, stop):
+def transient_deck(name, header, netlist, vdd, code, vlock, reference, feedback, stop, max_step=None):
     """Phase detector, pump and filter near lock, driven by two clocks of given edge times."""
     t_osc = REF_PERIOD / CHANNEL
     lines = [f"phase detector and pump charge, {name}"] + _blocks(header, netlist, vdd, code)
@@ -204,7 +205,7 @@ def transient_deck(name, header, netlist, vdd, code, vlock, reference, feedback,
         f".ic v(xpfd.br)={vdd} v(xpfd.bf)={vdd} v(xpfd.af)=0",
         "",
         ".save v(ref) v(fdiv) i(vsense) v(icp) v(vdum) v(vctrl)",
-        f".tran 5p {stop:.6e} 0 20p",
+        f".tran 5p {stop:.6e} 0 {(max_step or MAX_STEP) * 1e12:.0f}p",
         ".control",
         "set filetype=binary",
         "run",

@@ -1,19 +1,23 @@
 """Loop filter elements and poles fitted to its simulated impedances."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 from muntin.blockdeck import BlockError, read_complex
 
+DECK = Path(__file__).resolve().parents[1] / "benches" / "filter.sp"
 # icp is held at mid-level through this resistor, which the fit counts as a known element
 HOLD_OHMS = 10e6
-# the varactors' series resistance bends the curves above ten times fp3
-FIT_STOP_HZ = 100e6
+# the top of the jitter band; above it the lumped R3 and C3 fit the deck less closely
+FIT_STOP_HZ = 40e6
 FIT_START_HZ = 1e3
 TOLERANCE = 0.05
 AC_FILE = "filter_ac.txt"
+# the running load is measured with a tone at this frequency, so the load at rest is quoted there too
+REST_HZ = 20e6
 
 
 class FitError(BlockError):
@@ -39,22 +43,30 @@ class Elements:
         poles = np.sort(np.abs(roots)) / (2 * np.pi)
         return 1 / (2 * np.pi * numerator[0]), poles[0], poles[1]
 
+    def loaded(self, capacitance):
+        """The same filter with a load beside C3, as the loop sees it."""
+        return replace(self, c3=self.c3 + capacitance)
+
 
 # first-cut elements of the filter, a starting point for the fit only
-START = Elements(6.0e3, 185e-12, 2.1e-12, 5.1e3, 2.6e-12)
+START = Elements(6.0e3, 185e-12, 2.1e-12, 5.1e3, 0.45e-12)
 
 
-def impedances(elements, frequency, hold=HOLD_OHMS):
-    """Impedance at icp and transimpedance from icp to vctrl, ohms."""
+def impedances(elements, frequency, hold=HOLD_OHMS, load=0.0):
+    """Impedance at icp and transimpedance from icp to vctrl, ohms.
+
+    load is an admittance on vctrl beside C3, one value or one a frequency.
+    """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    at_vctrl = s * elements.c3 + load
     branch1 = 1 / (elements.r1 + 1 / (s * elements.c1))
-    branch3 = 1 / (elements.r3 + 1 / (s * elements.c3))
+    branch3 = at_vctrl / (1 + elements.r3 * at_vctrl)
     z11 = 1 / (branch1 + s * elements.c2 + branch3 + 1 / hold)
-    return z11, z11 / (1 + s * elements.r3 * elements.c3)
+    return z11, z11 / (1 + elements.r3 * at_vctrl)
 
 
-def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS):
-    """R1, C1, C2, R3 and C3 from both impedances; C3 includes the varactors and wire."""
+def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS, load=0.0):
+    """R1, C1, C2, R3 and C3 from both impedances, with a known admittance on vctrl beside C3."""
     frequency = np.asarray(frequency, dtype=float)
     z11 = np.asarray(z11, dtype=complex)
     z21 = np.asarray(z21, dtype=complex)
@@ -66,7 +78,7 @@ def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS):
 
     def residual(params):
         model = Elements(*np.exp(params))
-        m11, m21 = impedances(model, frequency, hold)
+        m11, m21 = impedances(model, frequency, hold, load)
         ratio = np.concatenate([np.log(m11 / z11), np.log(m21 / z21)])
         return np.concatenate([ratio.real, ratio.imag])
 
@@ -78,90 +90,67 @@ def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS):
     return Elements(*np.exp(result.x))
 
 
-def pole_model(params, omega):
-    gain, zero, pole2, pole3 = np.exp(params)
-    s = 1j * omega
-    return gain * (1 + s / zero) / (s * (1 + s / pole2) * (1 + s / pole3))
-
-
-def fit_poles(frequency, impedance):
-    """Zero and poles in Hz of a transimpedance with an integrator, one zero and two poles."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    low = np.abs(impedance[0]) * omega[0]
-    start = np.log([low, 2 * np.pi * 150e3, 2 * np.pi * 6e6, 2 * np.pi * 12e6])
-
-    def residual(params):
-        ratio = np.log(pole_model(params, omega) / impedance)
-        return np.concatenate([ratio.real, ratio.imag])
-
-    result = least_squares(residual, start)
-    if not result.success or np.max(np.abs(residual(result.x))) > TOLERANCE:
-        raise FitError("filter fit did not converge")
-    gain, zero, pole2, pole3 = np.exp(result.x)
-    pole2, pole3 = sorted([pole2, pole3])
-    return zero / (2 * np.pi), pole2 / (2 * np.pi), pole3 / (2 * np.pi)
-
-
 def deck(corner):
-    """An .ac of the filter from icp, loaded by the pump, op-amp, released ladder and varactors."""
-    lines = corner.preamble("loop filter from the pump output to the control voltage")
-    lines += [
-        "vvdda vdda 0 {vdd}",
-        "ven en_s 0 {vdd}",
-        "ren en_s en 1k",
-        "voff off_s 0 0",
-        "roff off_s off 1k",
-        "vhigh high_s 0 {vdd}",
-        "rhigh high_s high 1k",
-        "",
-        "* test current, and icp held at mid-level",
-        "iin 0 icp dc 0 ac 1",
-        f"rhold icp icp_ref {HOLD_OHMS:g}",
-        "vhold icp_ref 0 {vdd/2}",
-        "",
-        "* filter, ladder released as in the closed loop",
-        "xfilter icp vctrl c1top 0 filter",
-        "xladder off off off off off off off vctrl c1top vdda 0 ladder",
-        "",
-        "* pump idle with its reference, and the op-amp on icp",
-        "xbias en nbias pbias vdda 0 bias",
-        "xref en nbias pbias iu vdda 0 pump_ref",
-        "xdac off off off off off iu icp_ref vdda 0 pump_dac",
-        "xpump off high off high icp_ref icp vdum vdda 0 pump",
-        "xopamp icp vdum nbias pbias vdda 0 opamp",
-        "",
-        "* oscillator at rest, so the varactors load vctrl at mid-level",
-        "xcore tankp tankn vctrl en nbias pbias vdda 0 vco_core",
-        "xbank tankp tankn off off off off vdda 0 vco_bank",
-        "xcoil tankp tankn ct coil",
-        "",
-        ".control",
-        "set noaskquit",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "ac dec 20 1k 1g",
-        f"wrdata {AC_FILE} v(icp) v(vctrl)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    """The filter bench's own deck, with the corner's models and cells in place of its title."""
+    try:
+        lines = DECK.read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"{DECK}: cannot read ({error.strerror})") from error
+    return "\n".join(corner.preamble(lines[0]) + lines[1:]) + "\n"
+
+
+@dataclass
+class Measured:
+    """Fitted elements, C3 the filter's own, and the oscillator's load on vctrl at rest."""
+
+    elements: Elements
+    frequency: np.ndarray
+    load: np.ndarray
+
+    def rest_load(self, frequency=REST_HZ):
+        """Capacitance of the oscillator's load at rest, from its admittance at one frequency."""
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            raise FitError(f"{frequency:g} Hz lies outside the filter's sweep")
+        susceptance = np.interp(np.log(frequency), np.log(self.frequency), self.load.imag)
+        return float(susceptance / (2 * np.pi * frequency))
 
 
 def measure(path):
-    """Elements fitted to the written impedances, with the frequencies and impedances used."""
-    columns = read_complex(path, ["v(icp)", "v(vctrl)"])
+    """Elements fitted to the written impedances, the oscillator's measured admittance counted apart."""
+    columns = read_complex(path, ["v(icp)", "v(vctrl)", "i(vsense)"])
     frequency = columns["scale"].real
     keep = (frequency >= FIT_START_HZ) & (frequency <= FIT_STOP_HZ)
-    return fit_elements(frequency[keep], columns["v(icp)"][keep], columns["v(vctrl)"][keep])
+    if np.any(columns["v(vctrl)"][keep] == 0):
+        raise FitError(f"{path}: v(vctrl) holds zeros")
+    load = columns["i(vsense)"][keep] / columns["v(vctrl)"][keep]
+    elements = fit_elements(frequency[keep], columns["v(icp)"][keep], columns["v(vctrl)"][keep], load=load)
+    measured = Measured(elements, frequency[keep], load)
+    rest = measured.rest_load()
+    if not 0 < rest < 1e-10:
+        raise FitError(f"{path}: the oscillator's load of {rest:.3e} F at rest is not a capacitance")
+    return measured
 
 
-def write_csv(path, elements):
-    zero, pole2, pole3 = elements.poles()
+def write_csv(path, elements, load):
+    """Elements, the oscillator's load counted in C3, and the poles with it."""
+    zero, pole2, pole3 = elements.loaded(load).poles()
     rows = [("r1_ohm", elements.r1), ("c1_f", elements.c1), ("c2_f", elements.c2),
-            ("r3_ohm", elements.r3), ("c3_f", elements.c3),
+            ("r3_ohm", elements.r3), ("c3_f", elements.c3), ("load_f", load),
             ("fz_hz", zero), ("fp2_hz", pole2), ("fp3_hz", pole3)]
     with open(path, "w") as handle:
         handle.write("name,value\n")
         for name, value in rows:
             handle.write(f"{name},{value:.5e}\n")
+
+
+def report_lines(elements, load, prefix="filter_"):
+    """Elements and the zero and poles with a load on vctrl, one `name = number` line each."""
+    zero, pole2, pole3 = elements.loaded(load).poles()
+    return [f"{prefix}r1_kohm = {elements.r1 / 1e3:.3f}",
+            f"{prefix}c1_pf = {elements.c1 * 1e12:.2f}",
+            f"{prefix}c2_pf = {elements.c2 * 1e12:.3f}",
+            f"{prefix}r3_kohm = {elements.r3 / 1e3:.3f}",
+            f"{prefix}c3_pf = {elements.c3 * 1e12:.3f}",
+            f"{prefix}fz_khz = {zero / 1e3:.1f}",
+            f"{prefix}fp2_mhz = {pole2 / 1e6:.2f}",
+            f"{prefix}fp3_mhz = {pole3 / 1e6:.2f}"]

@@ -174,3 +174,35 @@ def test_report_names_the_worst_channels():
     assert "bw_mhz = 0.930" in lines and "bw_channel = 23.1" in lines
     assert "pm_deg = 61.50" in lines and "pm_channel = 23.5" in lines
     assert "pump_code_235 = 10" in lines
+
+
+def test_a_table_measured_on_demand_reads_only_what_the_calibration_needs():
+    table = linear_table()
+    asked = set()
+
+    def frequency(band, level):
+        asked.add((band, level))
+        return table[band, level]
+
+    point = channels.channel_point(frequency, CURRENTS, FILTER, VDD, 23.6)
+    assert point == channels.channel_point(table, CURRENTS, FILTER, VDD, 23.6)
+    assert {(8, level) for level in range(5)} <= asked
+    assert {level for _, level in asked - {(8, level) for level in range(5)}} == {2}
+    assert len(asked) < 16
+    assert channels.lock_of(frequency, VDD, 23.6) == (8, pytest.approx(point.vctrl))
+
+
+def test_a_filter_per_lock_voltage_moves_the_margin():
+    table = linear_table()
+    light = channels.channel_point(table, CURRENTS, FILTER, VDD, 23.6)
+    seen = []
+
+    def heavy(band, vctrl):
+        seen.append((band, vctrl))
+        return Filter(FILTER.r1, FILTER.c1, FILTER.c2, FILTER.r3, FILTER.c3, varactor=4.4e-12)
+
+    loaded = channels.channel_point(table, CURRENTS, heavy, VDD, 23.6)
+    assert seen == [(8, pytest.approx(light.vctrl))]
+    assert loaded.pm < light.pm - 2
+    assert channels.centred_gain(table, CURRENTS, heavy, VDD) != pytest.approx(
+        channels.centred_gain(table, CURRENTS, FILTER, VDD), rel=1e-3)
