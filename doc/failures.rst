@@ -181,3 +181,21 @@ The folded term then stood level with the modulator's own term from 1 to 40 MHz 
 The model's residual followed the transistor loop within 8.0 % at ss but 55.9 % at tt (loop bench, schematic, first runs with the agreement). At ss the two curves lie on each other from the 1 ns preset to the end. At tt the transistor residual falls to 670 ps within 0.25 µs and then creeps down to 595 ps over 2 µs, while the model falls more slowly and smoothly. The sink into the varactors, 7.6 µA at tt and 2.7 µA at ss at the end of the run, builds up while the oscillator settles, and the oscillator's frequency drifts for over 100 ns after start (3.7 MHz at tt and 0.8 MHz at ss, block runs), but the model holds the sink at its final value from the start. This was the first attempt at the agreement row, which stays pending at tt.
 
 For the second attempt the loop bench runs a second deck beside the closed loop: the same deck and preset with the pump off and the filter's main node icp held at the preset by an ideal source, so that R3, C3 and the varactors lie between it and vctrl as in the loop (``muntin.startup``). Its source current is the sink through R3, and the part of the tank's frequency change that kvco times the change of vctrl does not explain is the oscillator's own drift, both per reference cycle. At tt (schematic) the sink rises from 0 to 5.8 µA within 0.1 µs and to 6.8 µA by 0.6 µs, and the drift peaks at 1.4 MHz and falls below 0.1 MHz by 0.8 µs. The model takes both cycle by cycle. A first try held vctrl itself by the source, which removes the tank's ripple on vctrl; that run's sink fell from 6.9 to 6.3 µA while the loop's grew, and the model then read 26 % (the loop run of the clean-clone check of the previous tree, compared by hand). With icp held, the loop bench gave 10.1 % at tt, 8.7 % at ss and 3.5 % at ff (``signoff sim`` of the loop bench at each corner, schematic), where the settled model had read 55.9 %, 8.0 % and 2.9 % from the same transistor runs. The start-up run costs 18.3, 18.7 and 26.0 CPU minutes at tt, ss and ff on its own core; the loop run beside it slowed from 8.1 to 9.7 CPU minutes a simulated µs at tt and from 12.0 to 15.7 at ff. The model bench's lock time does not use it, because the oscillator has run for the whole calibration by the time the loop closes.
+
+
+Loop filter and the oscillator's load
+-------------------------------------
+
+The filter bench read fp2 = 2.52 MHz at ss where the model bench's element fit read 3.46 MHz (schematic, the filter of that time). The bench's deck held the filter only through 1 GΩ from c1top, and at 125 °C the varactors' junction leakage pulled vctrl from 0.855 V to 23 mV (an operating point of the same deck run by hand at ss), where the varactors load it more. The model bench's own deck also tied the pump DAC's output to the source that held icp, because both nodes were named icp_ref. Both benches now run the one deck in ``benches/filter.sp``, which holds icp at mid-level through 10 MΩ (vctrl at 0.864 V at ss) and measures the oscillator's load behind a sense source, and the element fit counts that load as a known admittance. With the filter of that time it read fp2 = 3.47 MHz at ss (filter bench, schematic).
+
+The model took the varactors' load on vctrl at rest and at mid-level for every channel (2.16 pF at tt), although the load moves with the control voltage and the tank's swing was not counted. A tone of 10 mV at 20 MHz on icp, with the tank running, now gives the running load from the current into the oscillator's control pin, averaged over whole tank periods and read over two tone periods after 100 ns of start-up. In development runs at tt in band 6 (schematic, tone at 10 MHz) it read 2.20 pF at 0.9 V against 2.12 pF at rest, 2.81 against 2.78 pF at 0.5 V and 1.68 against 1.64 pF at 1.3 V. A tone at 5 or 20 MHz, or of 20 mV, moved the running figure by under 1 %, and a window that started 50 ns after start-up read up to 3 % high, because the varactors' bias was still settling. The running load therefore stays within a few percent of the load at rest (the model bench reads 1.0, 4.8 and 7.9 % above it at tt, ss and ff), while both fall by a factor of 1.7 over the control range. The model bench now measures the running load at channel 23.6 and carries it to every other channel by the load at rest at that channel's own lock voltage, measured in the same deck.
+
+The planned filter ratios cannot all hold with that load. C3 = 0.2·C2 would give C3 = 0.88 pF with C2 = 4.4 pF, while the running tank alone puts 2.1 pF on vctrl. C2 and R3 were derived again from the architecture's own definitions of the poles, fp2 = 1/(2π·R1·C2) = 6·fc and fp3 = 1/(2π·R3·C3) = 12·fc at fc = 1 MHz, with R1 = 6.0 kΩ, C3 of 0.43 pF drawn and wired plus the running tank's 2.11 pF at tt, and 0.32 pF of pump and op-amp drains on icp counted in C2. This gives C2 = 4.1 pF drawn (4.4 pF in all) and R3 = 5.2 kΩ, so C3 is 0.58·C2. The filter's exact poles are then 3.49 and 21.5 MHz at tt with the load at rest (filter bench, schematic), where the first cut of 2.1 pF and 5.1 kΩ gave 4.4 and 31 MHz in the same deck. The pair whose exact poles lie nearest 6 and 12 MHz (C2 = 3.8 pF in all, R3 = 8.7 kΩ, 3.3 and 15.7 MHz) was also worked out, but a phase-domain estimate with the RC products scaled as at ss gave it 55.4° of margin against 57.5° for the chosen pair (model only, no bench run).
+
+With the larger C2, icp moves less for each pulse, and at tt the dummy node's peak in the modulator's pattern fell from 112 to 83 mV, the charge error from 1.93 to 1.05 fC rms and the gap between the early and late slopes from 2.23 to 1.05 % (model bench, schematic).
+
+
+Cost of the model bench
+-----------------------
+
+The model bench took 14.8 CPU minutes at tt (``signoff sim``, schematic, on a machine shared with three other benches): 6.1 for the tuning table of 16 bands at five levels, 6.8 for the charge decks, 1.3 for the oscillator's noise and about 0.5 for the model. The bench now runs only the tuning points that the calibration reads at the channels 23.1 to 24.2 and at 24 + 2⁻¹⁰, mid-level alone for a band that the search only passes and the other four levels for a band that it chooses (31 of the 80 points at tt, 2.1 CPU minutes). A development run at tt with the whole table gave those 31 points to the hertz, so every row is taken from the same figures as before. The whole table, which the logic bench's tables need, is run when ``MUNTIN_WHOLE_TUNING=1`` is set (5.8 CPU minutes at tt). The static sweep stops at ±1.5 ns, the outer end of the slope fit, because the modulator's phase stays within 0.85 ns of the offset. The charge decks run with a 50 ps time-step limit in place of 20 ps. At tt (development runs, schematic, the filter above) the jitter sum and each of its terms were the same in both runs (1.231 ps), the slopes moved by 0.04 % at most, the charge at zero phase error by 0.09 fC and the stretch figure of the fractional spur from −37.9 to −38.3 dBc, for 40 % less CPU in those decks. The bench then took 7.8, 7.3 and 8.4 CPU minutes at tt, ss and ff, and 8.0, 7.5 and 8.6 minutes of wall time (``signoff sim``, schematic, two corners side by side).

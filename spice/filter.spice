@@ -10,9 +10,10 @@ xc1f c1top vssa sky130_fd_pr__cap_mim_m3_1 w=107 l=107 $ c1 plate
 xc1g c1top vssa sky130_fd_pr__cap_mim_m3_1 w=107 l=107 $ c1 plate
 xc1h c1top vssa sky130_fd_pr__cap_mim_m3_1 w=107 l=107 $ c1 plate
 
-* ripple poles at 6 fc and 12 fc
-xc2 icp vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ c2 2.1p, fp2 = 6 mhz with r1 and the varactor load behind r3
-xr3 icp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=21 $ r3 5.1k, fp3 = 12 mhz with c3 and the varactor's 2.2p
+* ripple poles at 6 fc and 12 fc, each from its own rc
+* the running tank loads vctrl with 2.1p, so c3 is 0.58 c2 and not the planned 0.2 c2
+xc2 icp vssa sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ c2 4.1p, with 0.3p of pump and op-amp drains fp2 = 6 mhz with r1
+xr3 icp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=21.4 $ r3 5.2k, fp3 = 12 mhz with c3, its wire and the running tank's 2.1p
 xc3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4p, takes the tank's second harmonic off the varactors' common source
 
 cw_icp icp vssa 20f $ wire estimate, pump to filter
