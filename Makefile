@@ -66,7 +66,7 @@ review-runs:
 # signoff sim exits non-zero when a row misses, which leaves the tables good, so a missing
 # table is what fails this target
 tuning-tables:
-	-signoff sim $(CONFIG) model
+	-MUNTIN_WHOLE_TUNING=1 signoff sim $(CONFIG) model
 	mkdir -p tests/cases/tuning
 	for corner in tt ss ff; do \
 	  table=build/signoff/pll.sim.model/spec/model/$$corner/tuning.csv; \
