@@ -82,12 +82,14 @@ def test_run_with_a_nonzero_exit_fails(tmp_path, deck, monkeypatch):
 
 
 def test_runs_side_by_side_each_report_their_own_cpu(tmp_path, monkeypatch):
-    # the busy run spins and then leaves a mark; the idle one sleeps until the busy one has ended
+    # the busy run spins and then opens a fifo; the idle one blocks on it, which takes no CPU
+    # however long the busy one is kept waiting on a loaded machine
+    os.mkfifo(tmp_path / "gate")
     script = tmp_path / "ngspice"
     script.write_text("#!/bin/sh\n"
                       "if [ \"$2\" = busy.sp ]; then i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done;"
-                      " touch ../busy.done;"
-                      " else while [ ! -f ../busy.done ]; do sleep 0.05; done; sleep 0.3; fi\n"
+                      " echo go > ../gate;"
+                      " else read line < ../gate; sleep 0.3; fi\n"
                       "echo done\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
