@@ -12,7 +12,7 @@ xdac c0 c1 c2 c3 c4 iu iu_out vdd 0 pump_dac
 xpump up upb dn dnb iu_out vctrl vdum vdd 0 pump
 xop vctrl vdum nbias pbias vdd 0 opamp
 
-vctrl vctrl 0 {vdd/2}
+vctrl vctrl 0 dc {vdd/2} pulse({vdd/2} {vdd/2 + 0.02} 20n 10p 10p 30n 100n)
 
 * one resistor unit, as r1 of the filter
 xunit vdd unit 0 sky130_fd_pr__res_high_po_1p41 l=24.85
@@ -112,5 +112,29 @@ let track = 100*(32*i(viu)/i(vunit) - 1)
 echo "iu_track_pct = $&track"
 let isup = -1e6*(i(vsup) + i(vunit))
 echo "supply_ua = $&isup"
+* op-amp step of 20 mV at both ends of the input range and at mid-level, pump idle
+set names = ( lo mid hi )
+set k = 1
+foreach level $low $half $high
+  set name = $names[$k]
+  let next = $k + 1
+  set k = "$&next"
+  let top = $level + 0.02
+  alter @vctrl[pulse] = [ $level $&top 20n 10p 10p 30n 100n ]
+  tran 2p 40n 0 5p
+  meas tran vbefore avg v(vdum) from=18n to=20n
+  meas tran vafter avg v(vdum) from=38n to=40n
+  meas tran vpeak max v(vdum) from=20n to=40n
+  let offset = 1e3*(vbefore - $level)
+  let overshoot = 100*(vpeak - vafter)/(vafter - vbefore)
+  let low10 = vbefore + 0.1*(vafter - vbefore)
+  let high90 = vbefore + 0.9*(vafter - vbefore)
+  meas tran t10 when v(vdum)=$&low10 rise=1 from=20n
+  meas tran t90 when v(vdum)=$&high90 rise=1 from=20n
+  let rise = 1e12*(t90 - t10)
+  echo "opamp_offset_{$name}_mv = $&offset"
+  echo "opamp_overshoot_{$name}_pct = $&overshoot"
+  echo "opamp_rise_{$name}_ps = $&rise"
+end
 .endc
 .end

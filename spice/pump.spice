@@ -26,11 +26,32 @@ xcu nu gp su vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=29 pd=2
 * steering switches
 xsdo vctrl dn nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small for low charge injection, 20 mv drop
 xsdd vdum dnb nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xsdo
-xsuo vctrl upb nu vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=7 as=7 pd=52 ps=52 $ 25 mv drop at vdd - 0.45
-xsud vdum up nu vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=7 as=7 pd=52 ps=52 $ matched to xsuo
+xsuo vctrl upb nu vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=28 ps=28 $ 32 mv drop at vdd - 0.45, narrow because its channel charge follows icp and lowers the up slope
+xsud vdum up nu vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=28 ps=28 $ matched to xsuo
 
+* dummy branch feedforward
+* In a one-sided pulse the idle source keeps its whole current on vdum. A copy switched with the active source supplies it, with half as much again so that vdum ramps with icp, and the op-amp only trims the rest.
+* Each copy switches at its source, so its gate has a bias node of its own that takes the kick.
+xfeed_up_bias up_gate gn vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a sixteenth of xmn, icp/16
+xfeed_up_copy_sw up_copy vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ a twentieth of xfeed_up_sw, always on
+xfeed_up_copy up_gate up_gate up_copy vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xfeed_up
+xfeed_up_cap up_gate vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1p, the source's kick moves the gate by under 30 mv
+xfeed_up_sw up_source upb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=20 ps=20 $ on with xsuo, so the copy follows the up current off vdum
+xfeed_up vdum up_gate up_source vdda sky130_fd_pr__pfet_01v8_lvt w=54 l=0.5 nf=27 ad=7.83 as=7.83 pd=108 ps=108 $ 27 fingers, 1.5 icp while it conducts
+
+xfeed_dn_bias dn_gate dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ a quarter of xmp, icp/16
+xfeed_dn_copy_sw dn_copy vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a nineteenth of xfeed_dn_sw, always on
+xfeed_dn_copy dn_gate dn_gate dn_copy vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xfeed_dn
+xfeed_dn_cap dn_gate vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1p, as xfeed_up_cap
+xfeed_dn_sw dn_source dn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=12 ps=12 $ on with xsdo
+xfeed_dn vdum dn_gate dn_source vssa sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=25 ad=7.25 as=7.25 pd=100 ps=100 $ 25 fingers, 1.5 icp while it conducts
+
+xcap_nd nd vssa sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26f, brings nd to the 99f of nu at mid-level so that both drains take the same charge as icp moves
 cw_nd nd vssa 5f $ wire estimate
 cw_nu nu vssa 5f $ wire estimate
 cw_gn gn vssa 5f $ wire estimate
 cw_dp dp vssa 5f $ wire estimate
+cw_vdum vdum vssa 10f $ wire estimate, pump to op-amp
+cw_up_source up_source vssa 2f $ wire estimate
+cw_dn_source dn_source vssa 2f $ wire estimate
 .ends pump
