@@ -29,6 +29,37 @@ Even so, the count run with the ladder at 5/8 of vdd still failed to find its op
 
 After an edit the PFD's reset inverter lost its NMOS, so the reset stuck high and the flip-flops never armed. The device was restored.
 
+v(vdum) − v(icp) peaked at 112, 98 and 148 mV at tt, ss and ff in the modulator's pattern (model bench, schematic). In each one-sided pulse the idle source's whole Icp flows through vdum, and the op-amp's class-A tails of 200 µA could not both carry it and ramp the 2.9 pF on vdum with icp. The pump now carries that current itself. Each source has a copy of about 1.5 Icp whose drain sits on vdum and whose source is switched by the same gate signal as the source's switch to icp. The first Icp replaces the idle source's current and the extra half ramps vdum's own capacitance as icp ramps on C2, so the op-amp only trims the rest. Its output capacitor went from 2.9 to 0.8 pF and its tails from 200 to 100 µA. The copies switch at their sources, which kicks their gates through Cgs, so each copy has a bias node of its own with 1 pF on it rather than sharing gn or dp with the pump's mirrors.
+
+In the first version the copies gave 1.07 Icp instead of 1.5 Icp and vdum still lagged by 35 mV in a 1 ns UP pulse (pulse deck of a few cycles, tt, schematic). The one-finger copy devices were narrower than the fingers of the switched devices, and with 0.2 pF on each gate node the kick moved the gate by 70 mV. The switched devices now have fingers of the copy's width and the gate nodes 1 pF.
+
+The DN copy then came on about 150 ps after the idle DN current had left vdum, and vdum rose by 30 mV at the start of each DN pulse (same deck). dnb fell about 100 ps before dn rose, because the PFD delayed dn on purpose to balance the charge at zero phase error. During that gap neither DN switch conducted, the DN source discharged its own drain nd by 0.38 V, and the switch to icp then drew that charge back from icp. The charge against phase error also had a step of about 6 fC between −0.5 ns and zero (charge bench, tt), which the fix below reduced to about 4 fC. The PFD's output stages now move slowly on the edge that opens a switch, so each switch to icp closes before its partner to vdum opens. The copies are switched by upb and dn, which now lead, and nd stays within about 20 mV.
+
+With vdum following icp the early slope still exceeded the late one by 1.3 % at tt. The capacitance of nu was 113 fF against 73 fF for nd at mid-level (tt, an .ac of the pump with both switches open). A 41 fF MIM plate on nd closed the gap to 0.28 % at tt, but with it the mean slope later reached 3.01 % below Icp at ff (run 5 below), over its 3 % budget. The same sweep with the op-amp replaced by an ideal follower (development deck, ss) gave nearly the same gap, 1.33 % against 1.55 %, so the extra loss on UP came from the pump. The 48 µm UP switches hold about 60 fF of gate capacitance over their channels (an estimate from the device area), and that channel follows icp during the pulse. Switches of 24 µm drop 32 mV at vdd − 0.45 V and keep the UP/DN mismatch within 1.7 % (pump_dc bench). With them, a 26 fF plate on nd (nu 99 fF and nd 98 fF at mid-level, tt) and the copies at 1.5 Icp, the gap is 0.14, 0.71 and −0.11 % and the mean slope 1.9, 1.8 and 2.3 % low at tt, ss and ff (charge bench).
+
+The slow fall of dn stretched the DN pulse to 383 ps at its half level at ss (pfd bench, reset_ps 290.5). Its last two stages were widened on that edge (1 to 2 µm and 2 to 3 µm), which gives reset_ps 202, 260 and 155 ps at tt, ss and ff.
+
+Once the switches overlapped, the charge at zero phase error went from −4.5 to +1.9 fC at tt (charge bench), because the DN current reaches icp only in part until dnb has fallen, and the faster fall of dn took it to +3.6 fC (sweep with 10 ps steps near zero, development deck). The final NMOS of upb was narrowed from 12 to 6 µm and its PMOS widened from 12 to 20 µm, which starts the UP current later and ends it earlier. The charge bench then gives −0.35, −0.41 and +1.05 fC at tt, ss and ff.
+
+The op-amp's output sits 17.5 mV above its input at 0.45 V and 15.5 mV below it at vdd − 0.45 V (pump_dc step, tt), as it did with the 200 µA tails (17.1 and −13.8 mV, development deck). At each end of the range one input pair is starved, and its two devices still carry some 30 µA with very different drain voltages, so the other pair must cancel their difference. Input pairs of standard threshold cut off cleanly and gave 6.3 and −6.6 mV, but 3.5 mV at mid-level and a 10–90 % rise of 2.8 ns against 1.4 ns there, and v(vdum) − v(icp) in a pulse deck at tt rose from 10.8 to 18.8 mV at vdd/2. The low-threshold pairs were kept, because the loop locks near mid-level. Near the top of the range the UP copy also has less drain voltage, and the peak in the same pulse deck reaches −41 mV at 1.3 V against +28 mV at 0.5 V. At code 31 the copies reach only about 1.33 Icp, and the pulse deck gives −50 mV at ff and −35 mV at ss. Both stand in ``signoff/pending`` as pump_dummy_node_range.
+
+Runs of the charge bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the recorded attempts at the pump rows, each a run of ``benches/charge.py`` on the schematic at the corner's pump code (9, 12 and 11 at tt, ss and ff). The figures are the early against late slope gap, the mean slope against Icp, the charge at zero phase error, the rms charge error in the modulator's pattern and the peak of v(vdum) − v(icp) in it.
+
+1. The landed blocks, tt: 1.16 %, −2.24 %, −5.56 fC, 1.28 fC, 98.8 mV.
+2. The copies keyed by inverters from up and dnb, op-amp capacitor 0.8 pF, tt: 1.30 %, −1.85 %, −5.50 fC, 0.84 fC, −27.5 mV.
+3. With a 41 fF plate on nd, tt: 0.28 %, −2.28 %, −4.46 fC, 0.92 fC, −26.1 mV.
+4. Overlapping switches, copies keyed by upb and dn, tt: 0.58 %, −2.62 %, +1.86 fC, 0.85 fC, −15.3 mV; ss: 1.57 %, −2.41 %, +2.54 fC, 1.06 fC, −16.7 mV.
+5. Op-amp tails at 100 µA, tt: 0.60 %, −2.60 %, +1.87 fC, 0.87 fC, −17.3 mV; ff: 0.27 %, −3.01 %, +3.31 fC, 1.27 fC, −25.1 mV.
+6. UP switches of 24 µm, no plate, copies at 1.5 Icp, tt: 0.93 %, −1.65 %, +0.59 fC, 0.62 fC, 10.2 mV; ss: 1.57 %, −1.56 %, +0.87 fC, 0.85 fC, −15.5 mV; ff: 0.80 %, −1.95 %, +1.80 fC, 0.75 fC, 14.3 mV; tt at code 13: 1.22 %, −1.77 %, +0.41 fC, 0.77 fC, −12.2 mV.
+7. A 26 fF plate on nd, a faster fall of dn and the upb driver retimed, tt: 0.14 %, −1.91 %, −0.35 fC, 0.56 fC, 10.9 mV; ss: 0.71 %, −1.83 %, −0.41 fC, 0.77 fC, −16.8 mV; ff: −0.11 %, −2.26 %, +1.05 fC, 0.81 fC, −16.0 mV; tt at code 13: 0.35 %, −2.05 %, −0.68 fC, 0.72 fC, −14.4 mV.
+
+Each run cost 2.7 to 3.9 CPU minutes for the sweep (1.83 µs simulated) and 3.0 to 4.3 for the pattern (2.06 µs), about 1.6 to 2 CPU minutes a simulated µs.
+
+Run 7 at ss was repeated at code 14, the loop bench's code there: 0.78 %, −1.90 %, −0.56 fC, 0.86 fC, −17.7 mV. Its pattern deck at tt was also run with a 4 ps time-step limit in place of 20 ps, as a deck with the old op-amp had failed with "timestep too small" at its tail source. It ran to its end in 12.9 CPU minutes, and each cycle's charge differed from the 20 ps run by 0.024 fC rms (charge error 0.566 against 0.561 fC rms, peak of v(vdum) − v(icp) 10.9 mV in both).
+
 Oscillator
 ----------
 
