@@ -3,7 +3,14 @@
 module mash_cosim #(
   parameter int N_INT = 23,
   parameter int FRAC = 10066330,
-  parameter bit ENABLE = 1'b1
+  parameter bit ENABLE = 1'b1,
+  parameter int P_START = N_INT - 16,
+  parameter int ACC1 = 1,
+  parameter int ACC2 = 0,
+  parameter int ACC3 = 0,
+  parameter bit CARRY2_D = 1'b0,
+  parameter bit CARRY3_D = 1'b0,
+  parameter bit CARRY3_DD = 1'b0
 ) (
   input  logic       clk,
   output logic [3:0] p
@@ -13,13 +20,22 @@ module mash_cosim #(
 
   // A pulse at #0 is used, not a reset held from time zero, because the
   // flip-flop processes must already wait on their edge when it falls.
+  // The registers are then loaded with a state of the channel's sequence, so
+  // that a short run meets the modulator's later stages; the reset values
+  // are the default.
   initial begin
     #0 rst_n = 1'b0;
     #0.1 rst_n = 1'b1;
+    modulator.acc1 = 24'(ACC1);
+    modulator.acc2 = 24'(ACC2);
+    modulator.acc3 = 24'(ACC3);
+    modulator.carry2_d = CARRY2_D;
+    modulator.carry3_d = CARRY3_D;
+    modulator.carry3_dd = CARRY3_DD;
   end
 
   mash111 #(
-    .RESET_P(4'(N_INT - 16))
+    .RESET_P(4'(P_START))
   ) modulator (
     .clk(clk),
     .rst_n(rst_n),

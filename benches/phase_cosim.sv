@@ -7,7 +7,14 @@ module phase_cosim #(
   parameter int N_INT = 23,
   parameter int FRAC = 10066330,
   parameter int FIRST = 23,
-  parameter int WIDTH_PS = 1700
+  parameter int WIDTH_PS = 1700,
+  parameter int P_START = N_INT - 16,
+  parameter int ACC1 = 1,
+  parameter int ACC2 = 0,
+  parameter int ACC3 = 0,
+  parameter bit CARRY2_D = 1'b0,
+  parameter bit CARRY3_D = 1'b0,
+  parameter bit CARRY3_DD = 1'b0
 ) (
   input  logic        clk,
   output logic [17:0] q
@@ -17,14 +24,21 @@ module phase_cosim #(
   logic [3:0] p;
   logic [13:0] threshold = 14'(FIRST);
 
-  // a pulse at #0, as in the loop bench's wrapper, so that the flip-flops already wait on their edge
+  // a pulse at #0, as in the loop bench's wrapper, so that the flip-flops already wait on
+  // their edge, then the registers loaded with a state of the channel's sequence
   initial begin
     #0 rst_n = 1'b0;
     #0.1 rst_n = 1'b1;
+    modulator.acc1 = 24'(ACC1);
+    modulator.acc2 = 24'(ACC2);
+    modulator.acc3 = 24'(ACC3);
+    modulator.carry2_d = CARRY2_D;
+    modulator.carry3_d = CARRY3_D;
+    modulator.carry3_dd = CARRY3_DD;
   end
 
   mash111 #(
-    .RESET_P(4'(N_INT - 16))
+    .RESET_P(4'(P_START))
   ) modulator (
     .clk(clk),
     .rst_n(rst_n),

@@ -9,6 +9,7 @@ import numpy as np
 from muntin import loopdeck
 from muntin.calibration import MID_LEVEL
 from muntin.lock import MeasureError, rising_edges
+from muntin.mash import fraction_word, wrapper_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -182,19 +183,21 @@ def divider_run(bench, band, modulus, run):
                           vectors["v(fdiv)"], bench.vdd)
 
 
-def build_cosim(folder, channel, width, first=FIRST_THRESHOLD):
-    """The modulator and threshold wrapper in Icarus, for the model's d_cosim; width in seconds."""
-    integer = int(channel)
-    fraction = round((channel - integer) * 2**24)
+def build_cosim(folder, channel, width, first=FIRST_THRESHOLD, state=None):
+    """The modulator and threshold wrapper in Icarus, for the model's d_cosim; width in seconds.
+
+    With a state of the modulator, the first interval is the state's next modulus.
+    """
+    integer, fraction = fraction_word(channel)
+    loaded = {} if state is None else wrapper_parameters(channel, state)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "phase_cosim.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-s", "phase_cosim", f"-Pphase_cosim.N_INT={integer}",
-         f"-Pphase_cosim.FRAC={fraction}", f"-Pphase_cosim.FIRST={first}",
-         f"-Pphase_cosim.WIDTH_PS={round(width * 1e12)}", "-o", str(vvp),
-         str(ROOT / "rtl/mash111.sv"), str(ROOT / "benches/phase_cosim.sv")],
-        check=True, stdout=subprocess.DEVNULL)
+    settings = {"N_INT": integer, "FRAC": fraction, "FIRST": first, "WIDTH_PS": round(width * 1e12), **loaded}
+    subprocess.run(["iverilog", "-g2012", "-s", "phase_cosim", "-o", str(vvp)]
+                   + [f"-Pphase_cosim.{name}={value}" for name, value in settings.items()]
+                   + [str(ROOT / "rtl/mash111.sv"), str(ROOT / "benches/phase_cosim.sv")],
+                   check=True, stdout=subprocess.DEVNULL)
     if not vvp.is_file():
         raise ModelError(f"{vvp} was not built")
     return vvp

@@ -6,7 +6,7 @@ import pytest
 
 from muntin import lock, phasedomain
 from muntin.lock import MeasureError
-from muntin.mash import mash111
+from muntin.mash import mash111, state_after
 from muntin.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,9 +86,11 @@ def test_divider_timing_refuses_a_still_tank():
 
 # the model in ngspice
 
-def test_model_counts_the_modulator_pattern(tmp_path):
+@pytest.mark.parametrize("skip", [0, 4700])
+def test_model_counts_the_modulator_pattern(tmp_path, skip):
     """At a fixed control voltage the fdiv intervals are the modulator's moduli in model cycles."""
-    vvp = phasedomain.build_cosim(tmp_path / "cosim", 23.6, 1.7e-9)
+    state = state_after(23.6, skip) if skip else None
+    vvp = phasedomain.build_cosim(tmp_path / "cosim", 23.6, 1.7e-9, state=state)
     lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.25, vvp)
     deck = [
         "phase-domain model",
@@ -113,7 +115,10 @@ def test_model_counts_the_modulator_pattern(tmp_path):
     vectors = read_raw(tmp_path / "model.raw")
     edges = lock.rising_edges(vectors["time"], vectors["v(fdiv)"], VDD / 2)
     cycles = np.diff(edges) * 2.345e9
-    expected = np.concatenate([[23], mash111(23.6, cycles.size - 1)])
+    if state is None:
+        expected = np.concatenate([[23], mash111(23.6, cycles.size - 1)])
+    else:
+        expected = mash111(23.6, cycles.size, state)
     assert cycles.size > 15
     assert np.max(np.abs(cycles - expected)) < 0.01
     # the first rise comes after the first threshold, the delay and half the ramp
