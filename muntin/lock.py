@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from muntin.mash import accumulated_mean, mash111
+
 RESIDUAL_WINDOW = 0.5e-6
 RESIDUAL_BAND = 50e-12
 VCTRL_WINDOW = 0.4e-6
@@ -16,6 +18,13 @@ MODULUS_MAX = 28
 # within 0.12 cycle over every channel, so half a cycle marks a divider count error.
 COUNT_WINDOW = 32
 COUNT_TOLERANCE = 0.5
+
+# the run's moduli are found in the modulator's own sequence within its first cycles,
+# and the accumulated quantisation phase is averaged over a long stretch from there
+MATCH_SEARCH = 64
+PATTERN_CYCLES = 1 << 14
+# a stretch that repeats gives several fits, which must agree to within this share of a period
+PATTERN_AGREEMENT = 0.01
 
 
 class MeasureError(Exception):
@@ -220,13 +229,34 @@ def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_
                  feedback[feedback > first - period / 4], t_osc, channel)
 
 
-def report_lines(judged):
-    """The lock figures that every closed-loop bench prints."""
+def static_offset(judged, t_osc, channel, state=None):
+    """Mean of t_fdiv - t_ref over whole periods of the quantisation pattern.
+
+    The residual's final mean moves with the point of the pattern where its
+    sum starts, so the long-run mean of the accumulated quantisation phase
+    from that point is added back. state is the modulator's state at the
+    start of the run, whose sequence must hold the run's moduli.
+    """
+    measured = np.asarray(judged.moduli, dtype=int)
+    if measured.size < COUNT_WINDOW:
+        raise MeasureError(f"{measured.size} divider moduli are too few to place the run in the pattern")
+    sequence = mash111(channel, MATCH_SEARCH + max(PATTERN_CYCLES, measured.size), state)
+    means = [accumulated_mean(sequence[start:start + PATTERN_CYCLES], channel) for start in range(MATCH_SEARCH)
+             if np.array_equal(sequence[start:start + measured.size], measured)]
+    if not means:
+        raise MeasureError(f"the run's moduli {measured[:8].tolist()}... do not follow the modulator's sequence")
+    if np.ptp(means) > PATTERN_AGREEMENT:
+        raise MeasureError("the run's moduli fit the modulator's sequence at points of different phase")
+    return judged.final_mean + t_osc * float(np.mean(means))
+
+
+def report_lines(judged, offset):
+    """The lock figures that every closed-loop bench prints, with the static offset in seconds."""
     lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}"]
     if judged.settle is not None:
         lines.append(f"settle_us = {judged.settle * 1e6:.3f}")
     lines += [f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}",
-              f"phase_offset_ps = {judged.final_mean * 1e12:.1f}",
+              f"phase_offset_ps = {offset * 1e12:.1f}",
               f"moduli = {judged.distinct_moduli}"]
     return lines
 

@@ -367,5 +367,54 @@ def test_waveforms_leave_out_the_start_up_edges():
     direct = judge(time, vctrl, reference, feedback)
     assert judged.locked and direct.locked
     assert np.allclose(judged.residual, direct.residual, atol=1e-13)
-    lines = lock.report_lines(judged)
+    lines = lock.report_lines(judged, judged.final_mean)
     assert lines[0] == "locked = 1" and any(line.startswith("settle_us = ") for line in lines)
+
+
+# static offset over the quantisation pattern
+
+def pattern_run(start, offset, channel=CHANNEL):
+    from muntin import loopmodel
+    from muntin.mash import state_after
+
+    loop = loopmodel.Loop(icp=252e-6, r1=6e3, c1=185e-12, c2=2.4e-12, r3=5.1e3, c3=0.4e-12,
+                          varactor=2.1e-12, kvco=104e6, n=channel)
+    state = state_after(channel, start) if start else None
+    cycles = 800
+    run = loopmodel.simulate(loop, cycles, phase=offset, moduli=mash111(channel, cycles, state), offset=offset)
+    reference = 20e-9 + run.times
+    time = np.arange(0, reference[-1] + 5e-9, 1e-9)
+    judged = lock.judge(time, np.full(time.size, 0.9), reference, reference + run.error,
+                        PERIOD / channel, channel)
+    return judged, state
+
+
+def test_static_offset_does_not_move_with_the_start_of_the_pattern():
+    offsets = []
+    means = []
+    for start in (0, 4700):
+        judged, state = pattern_run(start, 40e-12)
+        assert judged.locked
+        offsets.append(lock.static_offset(judged, T_OSC, CHANNEL, state))
+        means.append(judged.final_mean)
+    assert abs(means[1] - means[0]) > 200e-12
+    assert offsets[0] == pytest.approx(40e-12, abs=3e-12)
+    assert offsets[1] == pytest.approx(40e-12, abs=3e-12)
+
+
+def test_static_offset_follows_the_pump_offset_in_sign():
+    judged, state = pattern_run(4700, -60e-12)
+    assert lock.static_offset(judged, T_OSC, CHANNEL, state) == pytest.approx(-60e-12, abs=3e-12)
+
+
+def test_static_offset_refuses_moduli_of_another_start():
+    judged, _ = pattern_run(4700, 40e-12)
+    with pytest.raises(lock.MeasureError):
+        lock.static_offset(judged, T_OSC, CHANNEL, None)
+
+
+def test_static_offset_refuses_a_short_record():
+    judged, state = pattern_run(0, 0.0)
+    judged.moduli = judged.moduli[:10]
+    with pytest.raises(lock.MeasureError):
+        lock.static_offset(judged, T_OSC, CHANNEL, state)
