@@ -17,6 +17,7 @@ FIXED_POINT_TOLERANCE = 1e-16
 SETTLE_CYCLES = 800
 SINK_UNIT = 1e-6
 DRIFT_UNIT = 1e6
+FILTER_NODES = ("c1top", "icp", "vctrl")
 
 
 class ModelError(Exception):
@@ -183,7 +184,9 @@ def _filter_matrices(loop):
     else:
         row = algebraic.index(output)
         c, d = solve_x[row], solve_i[row]
-    return -g_red / cap[:, None], b_red / cap[:, None], c, d
+    # the filter's own node of each dynamic state; a zero r3 merges vctrl into icp
+    nodes = [FILTER_NODES[i] if loop.r3 > 0 else ("c1top", "icp")[i] for i in dynamic]
+    return -g_red / cap[:, None], b_red / cap[:, None], c, d, nodes
 
 
 def _expm(matrix):
@@ -217,7 +220,7 @@ class _Propagator:
     """
 
     def __init__(self, loop):
-        a, b, c, d = _filter_matrices(loop)
+        a, b, c, d, nodes = _filter_matrices(loop)
         size = a.shape[0]
         k = loop.kvco / loop.f_osc / loop.ref_period
         matrix = np.zeros((size + 4, size + 4))
@@ -233,6 +236,7 @@ class _Propagator:
         self.icp = loop.icp
         self.size = size
         self.output = (c, d)
+        self.nodes = nodes
         self.cache = {}
 
     def __call__(self, state, duration, current=0.0, sink=0.0, drift=0.0):
@@ -249,6 +253,20 @@ class _Propagator:
     def vctrl(self, state, current=0.0, sink=0.0):
         c, d = self.output
         return float(c @ state[:self.size] + d[0] * current + d[1] * sink)
+
+
+def _node_preset(vctrl, nodes):
+    """Preset of each dynamic filter state from one voltage or from one for each filter node."""
+    if isinstance(vctrl, dict):
+        unknown = set(vctrl) - set(FILTER_NODES)
+        if unknown or set(vctrl) != set(FILTER_NODES):
+            raise ModelError(f"the filter preset needs {', '.join(FILTER_NODES)}, not {sorted(vctrl)}")
+        values = [float(vctrl[node]) for node in nodes]
+    else:
+        values = [float(vctrl)] * len(nodes)
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError("the filter preset is not finite")
+    return values
 
 
 def _per_cycle(name, value, cycles):
@@ -283,7 +301,7 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
 
     phase is the preset fdiv lag behind the reference in seconds and vctrl
     the preset control voltage minus its final value, applied to every
-    filter node. moduli is the divider sequence (None for an integer
+    filter node, or a mapping of c1top, icp and vctrl to each node's own. moduli is the divider sequence (None for an integer
     divider at loop.n). charge maps the phase error in seconds to the
     pump's net charge in coulombs per cycle; the default is the linear pump
     icp * (error - offset). The pulse starts at the earlier edge and lasts
@@ -298,7 +316,7 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     cycles = int(cycles)
     if cycles < 2:
         raise ModelError("a run needs at least two cycles")
-    for name, value in (("phase", phase), ("vctrl", vctrl), ("offset", offset)):
+    for name, value in (("phase", phase), ("offset", offset)):
         if not math.isfinite(value):
             raise ModelError(f"{name} preset is not finite")
     sinks = _per_cycle("sink", sink, cycles)
@@ -322,7 +340,7 @@ def simulate(loop, cycles, phase=0.0, vctrl=0.0, moduli=None, charge=None, offse
     if delay >= half:
         raise ModelError(f"a divider delay of {delay * 1e9:.2f} ns is not less than half a period")
     state = np.zeros(propagate.size + 1)
-    state[:propagate.size] = vctrl
+    state[:propagate.size] = _node_preset(vctrl, propagate.nodes)
     # the run starts half a period before the first reference edge, with the preset error at that edge
     state[-1] = (phase - delay) / period - propagate(state, half - delay, 0.0, sinks[0], drifts[0])[-1]
 

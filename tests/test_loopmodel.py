@@ -275,3 +275,39 @@ def test_lock_time_adds_the_sequence_and_the_settling():
 def test_lock_time_without_the_package_raises(tmp_path):
     with pytest.raises(ParameterError):
         loopmodel.lock_time(tmp_path / "pll_pkg.sv", typical(), 1e-9, 0.0)
+
+
+# preset of each filter node
+
+def test_node_preset_of_equal_voltages_is_the_common_preset():
+    loop = typical()
+    common = loopmodel.simulate(loop, 120, phase=0.5e-9, vctrl=-3e-3)
+    nodes = loopmodel.simulate(loop, 120, phase=0.5e-9, vctrl={"c1top": -3e-3, "icp": -3e-3, "vctrl": -3e-3})
+    assert np.allclose(common.residual, nodes.residual, rtol=0, atol=1e-18)
+
+
+def test_charge_on_vctrl_alone_leaves_a_small_phase_kick():
+    loop = typical()
+    # 15 mV on the control node alone is 38 fC, which R3 shares out within a few cycles
+    alone = loopmodel.simulate(loop, 200, vctrl={"c1top": 0.0, "icp": 0.0, "vctrl": 15e-3})
+    common = loopmodel.simulate(loop, 200, vctrl=15e-3)
+    assert 0 < np.max(np.abs(alone.residual)) < 0.2 * np.max(np.abs(common.residual))
+    assert alone.vctrl[0] > 10e-3 and abs(alone.vctrl[20]) < 2e-3
+
+
+def test_node_preset_needs_every_node():
+    with pytest.raises(ModelError):
+        loopmodel.simulate(typical(), 20, vctrl={"c1top": 0.0, "icp": 0.0})
+    with pytest.raises(ModelError):
+        loopmodel.simulate(typical(), 20, vctrl={"c1top": 0.0, "icp": 0.0, "vctrl": float("nan")})
+
+
+def test_half_the_pump_current_misses_the_agreement_on_a_half_nanosecond_step():
+    loop = typical()
+    nodes = {"c1top": 2e-3, "icp": 2.5e-3, "vctrl": 4e-3}
+    run = loopmodel.simulate(loop, 160, phase=0.6e-9, vctrl=nodes)
+    right = loopmodel.model_residual(loop, run.times, 0.6e-9, nodes)
+    assert lock.agreement(run.times, run.residual, right) == pytest.approx(0, abs=1e-6)
+    half = Loop(**{**loop.__dict__, "icp": loop.icp / 2})
+    wrong = loopmodel.model_residual(half, run.times, 0.6e-9, nodes)
+    assert lock.agreement(run.times, run.residual, wrong) > 20
