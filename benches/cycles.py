@@ -29,12 +29,14 @@ def report(message):
 
 
 def run_cycles(bench, result, vctrl, name, error, divider_edges, first, driver_delay):
-    """Ten cycles with the divider's first steady edge off the reference by error.
+    """Ten cycles with the divider's first steady edge off the loop's lock point by error.
 
-    Returns the count errors and the control voltage over the tenth cycle.
+    The lock point over the modulator's pattern lies its accumulated phase's
+    long-run mean behind that edge. Returns the count errors and the control
+    voltage over the tenth cycle.
     """
     stop = first + (CYCLES + 0.4) * REF_PERIOD
-    lead = error + driver_delay
+    lead = error + driver_delay - bench.pattern_shift(np.count_nonzero(divider_edges < first))
     reference = loopdeck.reference_pwl(
         loopdeck.reference_edges(divider_edges, first, lead, REF_PERIOD, stop), bench.vdd)
     run = bench.closed_loop(name, result, vctrl, reference, stop, SAVES)

@@ -1,12 +1,12 @@
 """Phase-domain model fed by block runs at the corner, and the whole transistor loop against it.
 
-python3 benches/pll.py model   block runs, calibration at every channel, loop, noise, lock time, spur
-python3 benches/pll.py loop    calibration on transistor counts, the whole transistor loop, the model
+python3 benches/pll.py model    block runs, calibration at every channel, loop, noise, lock time, spur
+python3 benches/pll.py loop     calibration on transistor counts, the whole transistor loop, the model
+python3 benches/pll.py startup  the oscillator's start-up from the loop's preset (make startup)
 """
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,18 +15,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from muntin import blockruns, channels, charge, lock, loopdeck, loopmodel  # noqa: E402
-from muntin import ngspice, noise, pllbench, pumpnoise, spur, startup, tank  # noqa: E402
+from muntin import ngspice, noise, pllbench, pumpnoise, ripple, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
-from muntin.pllbench import PRESET_LEAD, REF_PERIOD, BenchError  # noqa: E402
+from muntin.pllbench import REF_PERIOD, RUN_TIME, STEP_LEAD, STEP_TIME, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
-# settling to 50 ps takes about 1.4 us in the linear loop, and the lock test needs 0.5 us after it
-RUN_TIME = 2.3e-6
 ALIGN_RUN = 30e-9
 POWER_WINDOW = 0.8e-6
-DROP_WINDOW = 0.4e-6
+LOCKED_WINDOW = 0.4e-6
+STATE_WINDOW = 1e-9
+STARTUP_RUN = 0.6e-6
+STARTUP_FIRST = 12e-9
+STARTUP_DRIFT = 0.1e6
+STARTUP_SINK = 0.5e-6
 
 
 def report(message):
@@ -90,14 +93,8 @@ def model_bench():
 
 # loop bench
 
-def loop_bench(run_time):
-    corner = Corner.from_environment()
-    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report)
-    result = bench.calibrate()
-    vctrl, kvco_fit = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco_fit, vctrl)
-
-    # the model's loop from the calibration runs, one dc point and one .ac
+def loop_model(bench, corner, result):
+    """The model's loop from the calibration runs, one dc point and one .ac."""
     levels = [bench.frequency(result.band, level) for level in range(cal.LEVELS)]
     _, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
     icp = blockruns.pump_currents(corner, [result.code])[result.code]
@@ -107,75 +104,118 @@ def loop_bench(run_time):
     print(f"model_kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"model_bw_mhz = {loopmodel.crossover(loop) / 1e6:.3f}")
     print(f"model_pm_deg = {loopmodel.phase_margin(loop):.2f}")
+    return loop
 
-    # the reference leads the divider's first steady edge by the preset error
+
+def state_at(time, vectors, at, final):
+    """Deviation of each filter node from its final mean, averaged over a tank period or two about a time."""
+    nodes = {"c1top": "v(xpll.c1top)", "icp": "v(xpll.icp)", "vctrl": "v(vctrl)"}
+    return {node: lock.window_mean(time, vectors[name], at - STATE_WINDOW / 2, at + STATE_WINDOW / 2)
+            - lock.window_mean(time, vectors[name], final, time[-1]) for node, name in nodes.items()}
+
+
+def loop_bench(run_time, verilator):
+    corner = Corner.from_environment()
+    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
+                              verilator=verilator)
+    result = bench.calibrate()
+    vctrl, kvco_fit = bench.lock_voltage(result.band)
+    pllbench.print_calibration(result, kvco_fit, vctrl, bench.settling)
+    print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
+    loop = loop_model(bench, corner, result)
+
     align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
-    lead = PRESET_LEAD
-    reference, first = loopdeck.aligned_reference(align["time"], align["v(fdiv)"], corner.vdd, lead,
-                                                  REF_PERIOD, run_time + REF_PERIOD)
-
-    # the oscillator's own start-up, with icp held at the preset, runs beside the loop
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        hold = pool.submit(bench.held_oscillator, "startup", result, vctrl, run_time + REF_PERIOD)
-        closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
-        held = hold.result()
-    print(f"startup_cpu_min = {held.cpu_s / 60:.2f}")
+    reference, first, lead = bench.preset_reference(align, run_time + REF_PERIOD)
+    print(f"preset_lead_ps = {lead * 1e12:.1f}")
+    closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
     vectors = closed.vectors
     time = vectors["time"]
     stop = time[-1]
+    print(f"loop_cpu_min = {closed.cpu_s / 60:.2f}")
     print(f"cpu_min_per_us = {closed.cpu_s / 60 / (stop * 1e6):.2f}")
     if stop < run_time * 0.999:
         raise BenchError(f"the loop run stopped at {stop * 1e6:.3f} us")
 
-    # the start-up edges, the same as in the alignment run, are left out
+    # lock, offset and the locked loop's own figures
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
     judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
                                   corner.vdd / 2, first, lead, REF_PERIOD, period, CHANNEL)
+    offset = lock.static_offset(judged, period, CHANNEL, bench.pattern)
+    final = stop - LOCKED_WINDOW
     power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)
     vdum = lock.vdum_peak(time, vectors["v(xpll.vdum)"], vectors["v(xpll.icp)"])
+    drop = lock.window_mean(time, vectors["v(xpll.icp)"] - vectors["v(vctrl)"], final, stop)
+    vctrl_end = lock.window_mean(time, vectors["v(vctrl)"], final, stop)
+    cycles = int(round(LOCKED_WINDOW * cal.REF_HZ))
+    tone = ripple.tone(time, vectors["v(vctrl)"], cal.REF_HZ, stop - cycles * REF_PERIOD, cycles)
 
-    # the model from the same preset, with the sink through R3 and the oscillator's drift
-    # after start from the hold run, and the pump's offset from this run's final mean
-    vctrl_end = lock.window_mean(time, vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
-    drop = lock.window_mean(time, vectors["v(xpll.icp)"] - vectors["v(vctrl)"], stop - DROP_WINDOW, stop)
-    hv = held.vectors
-    start = startup.measure(hv["time"], hv["v(xpll.tankp)"], hv["v(xpll.tankn)"], hv["v(vctrl)"],
-                            hv["i(vhold)"], judged.times, REF_PERIOD, loop.kvco)
-    parts = {"sink": start.sink, "drift": start.drift,
-             "offset": loopmodel.pump_offset(loop, judged.final_mean, start.final_sink)}
-    preset = (judged.residual[0], vctrl - vctrl_end)
-    model = loopmodel.model_residual(loop, judged.times, *preset, **parts)
-    error = loopmodel.step_err_pct(loop, judged.times, judged.residual, *preset, **parts)
+    # the model from the transistor state at the reference step, with nothing else from this run;
+    # the moved edge falls at most the step's lead before the step's time
+    step = int(np.searchsorted(judged.times, STEP_TIME - STEP_LEAD))
+    if step >= judged.times.size - 2:
+        raise BenchError(f"the run holds no reference edge after the step at {STEP_TIME * 1e6:.2f} us")
+    times = judged.times[step:]
+    nodes = state_at(time, vectors, times[0] - REF_PERIOD / 2, final)
+    model = loopmodel.model_residual(loop, times, judged.residual[step] - judged.final_mean, nodes)
+    error = lock.agreement(times, judged.residual[step:], model)
 
-    emit(lock.report_lines(judged))
+    emit(lock.report_lines(judged, offset))
+    print(f"residual_mean_ps = {judged.final_mean * 1e12:.1f}")
+    print(f"step_us = {times[0] * 1e6:.3f}")
     print(f"step_err_pct = {error:.2f}")
-    print(f"loop_sink_ua = {drop / loop.r3 * 1e6:.2f}")
-    print(f"startup_sink_ua = {start.sink[0] * 1e6:.2f}")
-    print(f"startup_final_sink_ua = {start.final_sink * 1e6:.2f}")
-    print(f"startup_drift_peak_mhz = {start.drift[np.argmax(np.abs(start.drift))] / 1e6:.3f}")
-    print(f"startup_final_mhz = {start.final_hz / 1e6:.3f}")
+    print(f"loop_sink_ua = {drop / loop.r3 * 1e6:.3f}")
+    print(f"ripple_mv = {tone * 1e3:.4f}")
+    print(f"spur_dbc = {ripple.spur_dbc(kvco_fit, tone, cal.REF_HZ):.1f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vdum_mv = {vdum * 1e3:.1f}")
-    moduli = np.asarray(judged.moduli)
-    print(f"modulus_mean = {moduli.mean():.4f}")
+    print(f"modulus_mean = {np.asarray(judged.moduli).mean():.4f}")
     print(f"vctrl_end_v = {vctrl_end:.4f}")
+    print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
     np.savetxt(corner.folder / "residual.txt",
-               np.column_stack([judged.times, judged.residual, model, start.sink, start.drift]),
-               header="time_s residual_s model_s startup_sink_a startup_drift_hz")
+               np.column_stack([judged.times, judged.residual,
+                                np.concatenate([np.full(step, np.nan), model])]),
+               header="time_s residual_s model_s")
+
+
+# start-up record, a make target
+
+def startup_record(run_time):
+    """The oscillator's own start-up from the loop bench's preset, with the pump off and icp held."""
+    corner = Corner.from_environment()
+    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report)
+    result = bench.calibrate()
+    vctrl, kvco = bench.lock_voltage(result.band)
+    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
+
+    held = bench.held_oscillator("startup", result, vctrl, run_time)
+    vectors = held.vectors
+    edges = np.arange(STARTUP_FIRST, vectors["time"][-1] - REF_PERIOD / 2, REF_PERIOD)
+    start = startup.measure(vectors["time"], vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"],
+                            vectors["v(vctrl)"], vectors["i(vhold)"], edges, REF_PERIOD, kvco)
+    quiet = startup.quiet_from(start, STARTUP_DRIFT, STARTUP_SINK)
+    print(f"startup_drift_first_mhz = {start.drift[0] / 1e6:.3f}")
+    print(f"startup_sink_first_ua = {start.sink[0] * 1e6:.3f}")
+    print(f"startup_final_sink_ua = {start.final_sink * 1e6:.3f}")
+    print(f"startup_quiet_us = {quiet * 1e6:.3f}")
+    print(f"startup_cpu_min = {held.cpu_s / 60:.2f}")
+    np.savetxt(corner.folder / "startup.txt", np.column_stack([start.times, start.sink, start.drift]),
+               header="time_s sink_a drift_hz")
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "loop"])
-    parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
-                        help="length of the closed-loop run, shorter only while designing")
+    parser.add_argument("bench", choices=["model", "loop", "startup"])
+    parser.add_argument("--run-us", type=float, help="length of the closed-loop or start-up run")
+    parser.add_argument("--icarus", action="store_true", help="the modulator in Icarus, not Verilator")
     arguments = parser.parse_args()
     if arguments.bench == "model":
         model_bench()
+    elif arguments.bench == "loop":
+        loop_bench((arguments.run_us or RUN_TIME * 1e6) * 1e-6, not arguments.icarus)
     else:
-        loop_bench(arguments.run_us * 1e-6)
+        startup_record((arguments.run_us or STARTUP_RUN * 1e6) * 1e-6)
 
 
 if __name__ == "__main__":

@@ -10,16 +10,16 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
-from muntin.pllbench import PRESET_LEAD, REF_PERIOD, BenchError  # noqa: E402
+from muntin.pllbench import REF_PERIOD, RUN_TIME, BenchError  # noqa: E402
 
 CHANNEL = 23.6
-RUN_TIME = 2.3e-6
 ALIGN_RUN = 40e-9
 DIVIDER_RUN = 40e-9
 DIVIDER_MODULUS = 23
-LOAD_RUN = 40e-9
-# the tank has reached its swing by then
-LOAD_START = 8e-9
+# icp steps once the oscillator's start-up has died away, and vctrl has followed it by the end
+LOAD_STEP_TIME = 100e-9
+LOAD_STEP = 20e-3
+LOAD_RUN = 170e-9
 SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
 
 
@@ -28,32 +28,34 @@ def report(message):
 
 
 def load_run(bench, result, vctrl):
-    """The running tank's load on vctrl, with the pump and ladder off and the filter preset."""
+    """The running tank's load on vctrl: a step of icp through R3, with the tank and without it."""
     path = bench.folder / "r3.sp"
     path.write_text(phasedomain.resistor_deck(bench.header, bench.netlist))
     ngspice.run(path, raw=False)
     resistance = phasedomain.resistance_of(path.with_suffix(".log").read_text())
 
-    body = loopdeck.held_divider(DIVIDER_MODULUS) + loopdeck.preset_lines(vctrl)
-    saves = ["v(vctrl)", "v(xpll.icp)"]
-    deck = bench.deck("load", loopdeck.controls(result.band, code=result.code), body, LOAD_RUN, saves)
-    vectors = bench.solve(deck).vectors
-    capacitance, sink = phasedomain.load_fit(vectors["time"], vectors["v(vctrl)"], vectors["v(xpll.icp)"],
-                                             resistance, LOAD_START)
+    step = (LOAD_STEP_TIME, LOAD_STEP)
+    held = bench.held_oscillator("load", result, vctrl, LOAD_RUN, step=step, saves=["v(xpll.icp)", "v(vctrl)"])
+    vectors = held.vectors
+    loaded, sink = phasedomain.step_load(vectors["time"], vectors["v(vctrl)"], vectors["v(xpll.icp)"],
+                                         resistance, LOAD_STEP_TIME)
+    path = bench.folder / "filter_step.sp"
+    path.write_text(phasedomain.filter_step_deck(bench.header, bench.netlist, vctrl, step, LOAD_RUN))
+    vectors = ngspice.run(path).vectors
+    own, _ = phasedomain.step_load(vectors["time"], vectors["v(vctrl)"], vectors["v(icp)"], resistance,
+                                   LOAD_STEP_TIME)
     print(f"r3_kohm = {resistance / 1e3:.3f}")
-    print(f"tank_load_pf = {capacitance * 1e12:.3f}")
-    print(f"tank_sink_ua = {sink * 1e6:.2f}")
-    return capacitance, sink
+    print(f"filter_vctrl_pf = {own * 1e12:.3f}")
+    print(f"tank_load_pf = {(loaded - own) * 1e12:.3f}")
+    print(f"tank_sink_ua = {sink * 1e6:.3f}")
+    return loaded - own, sink
 
 
 def model_run(bench, result, vctrl, name, reference, tran, lines, top):
     levels = loopdeck.controls(result.band, code=result.code, pump=True)
     preset = [line for line in loopdeck.preset_lines(vctrl) if line != loopdeck.KICK]
     body = loopdeck.reference_lines(reference) + lines + preset
-    # no shunt, since the phase node holds thousands of volts and 1 GOhm would leak
-    # a frequency error of MHz out of it
-    deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran,
-                         saves=SAVES, top=top, shunt=False)
+    deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran, saves=SAVES, top=top)
     return bench.solve(deck)
 
 
@@ -71,15 +73,13 @@ def main():
     print(f"fdiv_width_cycles = {width:.2f}")
     top = bench.folder / "pll_model_top.spice"
     top.write_text(phasedomain.reduced_top((ROOT / "spice/pll_analog.spice").read_text()))
-    vvp = phasedomain.build_cosim(bench.folder / "phase_cosim", CHANNEL, width * period)
+    vvp = phasedomain.build_cosim(bench.folder / "phase_cosim", CHANNEL, width * period, state=bench.pattern)
     load = load_run(bench, result, vctrl)
     lines = phasedomain.model_lines(voltages, frequencies, delay / period, vvp, load)
 
-    # the reference leads the divider's first steady edge by the preset error
+    # the same preset and step as the loop bench's
     align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top).vectors
-    lead = PRESET_LEAD
-    reference, first = loopdeck.aligned_reference(align["time"], align["v(fdiv)"], bench.vdd, lead,
-                                                  REF_PERIOD, RUN_TIME + REF_PERIOD)
+    reference, first, lead = bench.preset_reference(align, RUN_TIME + REF_PERIOD)
 
     run = model_run(bench, result, vctrl, "settle", reference, RUN_TIME, lines, top)
     vectors = run.vectors
@@ -94,7 +94,7 @@ def main():
     oscillator = (time[final][-1] - time[final][0]) / (phase[final][-1] - phase[final][0])
     judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
                                   bench.vdd / 2, first, lead, REF_PERIOD, oscillator, CHANNEL)
-    for line in lock.report_lines(judged):
+    for line in lock.report_lines(judged, lock.static_offset(judged, oscillator, CHANNEL, bench.pattern)):
         print(line)
     print(f"vctrl_end_v = {lock.window_mean(time, vectors['v(vctrl)'], stop - 0.4e-6, stop):.4f}")
     print(f"cpu_min = {pllbench.cpu_minutes():.2f}")

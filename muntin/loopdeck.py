@@ -16,6 +16,7 @@ CONTROL_PINS = (
     + ["sel0", "sel1", "sel2", "sel3", "sel4", "force", "ladder_en", "pump_en", "en"]
 )
 CONTROL_RESISTANCE = "1k"
+SHUNT = "1e9"
 
 # operating-point hints, tried in this order on a failed operating point only
 PLAIN, NODESET, NO_INITIAL_ITERATION, TRANSIENT_OP = 0, 1, 2, 4
@@ -28,6 +29,7 @@ TRANSIENT_OP_COMMAND = "optran 1 0 0 10n 3u 0"
 # an initial condition across the tank drives the coil's dc path and stalls the
 # operating point, so the oscillator is started through the output stage instead
 KICK = "ikick 0 outp pulse(0 2m 0 20p 20p 100p 1)"
+STEP_EDGE = 100e-12
 
 
 def bits(value, width):
@@ -62,12 +64,12 @@ class Deck:
     temperature: float = None
     # another pll_analog in place of the whole one, with no output stage to load
     top: Path = None
-    shunt: bool = True
 
     def text(self):
-        # the shunt gives the divider's dynamic nodes a dc path, which leakage no longer
-        # does at -40 C; device bypass is never set, because it loses the varactors' charge
-        options = ".option method=trap klu" + (" rshunt=1e9" if self.shunt else "")
+        # the shunt gives every node a dc path, which the divider's dynamic nodes lack at -40 C
+        # and the settling deck's operating point needs; device bypass is never set, because
+        # it loses the varactors' charge
+        options = f".option method=trap klu rshunt={SHUNT}"
         if self.hint == NO_INITIAL_ITERATION:
             options += " noopiter"
         if self.hint == NODESET and self.nodeset is not None:
@@ -177,15 +179,25 @@ def clock_lines(node, source):
     ]
 
 
-def modulator_lines(vvp):
-    """MASH 1-1-1 RTL in Icarus, clocked by fdiv, driving p[3:0] through kit inverters."""
+def modulator_lines(library):
+    """MASH 1-1-1 RTL clocked by fdiv, driving p[3:0] through kit inverters.
+
+    library is an Icarus image (.vvp) or a Verilator library (.so).
+    """
+    library = Path(library)
+    if library.suffix == ".vvp":
+        model = f'.model mash d_cosim simulation="ivlng" sim_args=["{library}"] delay=20p'
+    elif library.suffix == ".so":
+        model = f'.model mash d_cosim simulation="{library}" delay=20p'
+    else:
+        raise ValueError(f"{library} is neither an Icarus image nor a Verilator library")
     lines = [
         "",
-        "* modulator, rtl in icarus",
+        f"* modulator, rtl in {'icarus' if library.suffix == '.vvp' else 'verilator'}",
         "afdiv [fdiv] [fdiv_d] mash_adc",
         ".model mash_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         "amash [fdiv_d] [p3_d p2_d p1_d p0_d] mash",
-        f'.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p',
+        model,
         "ap [p3_d p2_d p1_d p0_d] [p3_l p2_l p1_l p0_l] p_dac",
         ".model p_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p",
     ]
@@ -207,16 +219,21 @@ def preset_lines(vctrl):
     ]
 
 
-def hold_lines(vctrl):
+def hold_lines(vctrl, step=None):
     """The filter's main node held by an ideal source at the preset, the oscillator kicked.
 
     R3 and the varactors stay between that node and vctrl as in the closed
-    loop, so the source's current is the loop's sink through R3.
+    loop, so the current through R3 is what the oscillator draws. step, a
+    time and a voltage, raises the source by that voltage at that time.
     """
+    source = f"{vctrl:.4f}"
+    if step is not None:
+        at, size = step
+        source = f"pwl(0 {vctrl:.4f} {at:.4e} {vctrl:.4f} {at + STEP_EDGE:.4e} {vctrl + size:.4f})"
     return [
         "",
-        "* icp held at the preset; the source's current is what the oscillator draws through R3",
-        f"vhold xpll.icp 0 {vctrl:.4f}",
+        "* icp held at the preset",
+        f"vhold xpll.icp 0 {source}",
         f".ic v(xpll.c1top)={vctrl:.4f} v(vctrl)={vctrl:.4f}",
         KICK,
     ]
@@ -240,16 +257,30 @@ def solve(deck, folder, ngspice_run, report, hints=HINTS):
     raise OperatingPointError("\n".join(failures))
 
 
-def reference_edges(divider_edges, first, lead, period, stop):
+def reference_edges(divider_edges, first, lead, period, stop, step=None):
     """Reference edge times: one ahead of each divider start-up edge, then periodic.
 
     The divider's start-up edges would each set DN in the phase detector and take the
     next reference edge with them, so every later cycle would be paired one reference
-    period off. A reference edge ahead of each of them keeps the pairing.
+    period off. A reference edge ahead of each of them keeps the pairing. step, a time
+    and a lead, moves every edge from that time on earlier by the lead.
     """
     early = [edge - lead for edge in divider_edges if edge < first]
-    steady = list(np.arange(first - lead, stop, period))
-    return np.array(early + steady)
+    steady = np.arange(first - lead, stop, period)
+    if step is not None:
+        at, size = step
+        if not first - lead < at < stop or not 0 < size < period / 4:
+            raise ValueError(f"a step of {size:.3e} s at {at:.3e} s does not fit the reference")
+        steady = np.where(steady >= at, steady - size, steady)
+    return np.array(early + list(steady))
+
+
+def divider_start(time, fdiv, vdd, period):
+    """The divider's rising edges in an alignment run and its first steady one."""
+    edges = lock.rising_edges(time, fdiv, vdd / 2)
+    if edges.size < 2:
+        raise lock.MeasureError("the divider gave fewer than two edges in the alignment run")
+    return edges, lock.steady_edge(edges, period)
 
 
 def aligned_reference(time, fdiv, vdd, lead, period, stop):
@@ -258,10 +289,7 @@ def aligned_reference(time, fdiv, vdd, lead, period, stop):
     Returns the PWL and that first steady edge, from which the closed-loop
     run's edges are judged.
     """
-    edges = lock.rising_edges(time, fdiv, vdd / 2)
-    if edges.size < 2:
-        raise lock.MeasureError("the divider gave fewer than two edges in the alignment run")
-    first = lock.steady_edge(edges, period)
+    edges, first = divider_start(time, fdiv, vdd, period)
     return reference_pwl(reference_edges(edges, first, lead, period, stop), vdd), first
 
 

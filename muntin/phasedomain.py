@@ -8,7 +8,7 @@ import numpy as np
 
 from muntin import loopdeck
 from muntin.calibration import MID_LEVEL
-from muntin.lock import MeasureError, rising_edges
+from muntin.lock import MeasureError, rising_edges, window_mean
 from muntin.mash import fraction_word, wrapper_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +22,8 @@ RAMP_CYCLES = 0.125
 PHASE_FARADS = 1e-12
 # a path to ground for the operating point; it loses 1e-5 cycles over a 2.3 us run
 PHASE_LEAK = "1e15"
+LOAD_WINDOW = 10e-9
+STEP_RESOLUTION = 1e-3
 
 
 class ModelError(Exception):
@@ -109,40 +111,55 @@ def divider_timing(time, positive, negative, fdiv, vdd):
     return float(np.median(delays)), float(np.median(widths)), period
 
 
-def load_fit(time, vctrl, icp, resistance, start, points=4000, smoothing=2e-9):
-    """Capacitance and sink current that the running oscillator puts on vctrl.
+def step_load(time, vctrl, icp, resistance, at, window=LOAD_WINDOW):
+    """Capacitance and sink current on vctrl from a step of icp, which drives vctrl through R3.
 
-    With the pump and ladder off, the current through R3 from icp charges the
-    load and feeds the sink. The charge that it has carried since start is
-    fitted to the capacitance times vctrl plus the sink times the time. Both
-    sides pass the same running mean first, which keeps that relation and
-    takes out the tank's own ripple on vctrl.
+    The sink is the mean current through R3 over the window before the step.
+    The charge that R3 carries after it, less the sink's, over the change of
+    vctrl gives the capacitance. vctrl is averaged over the window at each
+    end, which takes out the tank's ripple.
     """
     time = np.asarray(time, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
     icp = np.asarray(icp, dtype=float)
     if time.shape != vctrl.shape or time.shape != icp.shape or time.size < 2:
-        raise MeasureError("the load fit needs equal time, vctrl and icp vectors")
+        raise MeasureError("the load needs equal time, vctrl and icp vectors")
     if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(icp))) or resistance <= 0:
-        raise MeasureError("the load fit needs finite voltages and a positive resistance")
-    if start < time[0] or start >= time[-1]:
-        raise MeasureError("the load fit starts outside the run")
+        raise MeasureError("the load needs finite voltages and a positive resistance")
+    if at - window < time[0] or at + 2 * window > time[-1]:
+        raise MeasureError("the step and its windows do not fit in the record")
     current = (icp - vctrl) / resistance
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
-    grid = np.linspace(start, time[-1], points)
-    width = int(round(smoothing / (grid[1] - grid[0])))
-    if width < 1 or width > points // 4:
-        raise MeasureError("the load fit's record is too short for its running mean")
-
-    def smooth(values):
-        return np.convolve(np.interp(grid, time, values), np.ones(width) / width, mode="valid")
-
-    level = smooth(vctrl)
-    design = np.column_stack([level, smooth(time) - start, np.ones(level.size)])
-    (capacitance, sink, _), *_ = np.linalg.lstsq(design, smooth(charge), rcond=None)
+    stop = time[-1]
+    sink = window_mean(time, current, at - window, at)
+    charge = window_mean(time, current, at, stop) * (stop - at) - sink * (stop - at)
+    change = window_mean(time, vctrl, stop - window, stop) - window_mean(time, vctrl, at - window, at)
+    if abs(change) < STEP_RESOLUTION:
+        raise MeasureError(f"vctrl moved by {change * 1e3:.3f} mV across the step")
+    capacitance = charge / change
     if capacitance <= 0:
-        raise MeasureError(f"the load fit gave a capacitance of {capacitance:.3g} F")
+        raise MeasureError(f"the step gave a capacitance of {capacitance:.3g} F")
     return float(capacitance), float(sink)
+
+
+def filter_step_deck(header, netlist, vctrl, step, stop):
+    """The filter alone with icp held and stepped as in the load run, for its own capacitance on vctrl."""
+    at, size = step
+    return "\n".join([
+        "muntin-loop filter step",
+        f".include {header}",
+        f".include {netlist}",
+        ".option method=trap",
+        f"vicp icp 0 pwl(0 {vctrl:.4f} {at:.4e} {vctrl:.4f} {at + loopdeck.STEP_EDGE:.4e} {vctrl + size:.4f})",
+        "xfilter icp vctrl c1top 0 filter",
+        f".ic v(vctrl)={vctrl:.4f} v(c1top)={vctrl:.4f}",
+        f".tran 20p {stop:.4e} 0 20p",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write filter_step.raw v(icp) v(vctrl)",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 def resistor_deck(header, netlist):
@@ -222,6 +239,8 @@ def model_lines(voltages, frequencies, delay, vvp, load=None):
         "* oscillator phase in cycles, from the tuning of the calibrated band",
         f"cphase phase 0 {PHASE_FARADS:g}",
         f"rphase phase 0 {PHASE_LEAK}",
+        # the phase node climbs to thousands of volts, so the deck's shunt is cancelled on it
+        f"bshunt 0 phase i=v(phase)/{loopdeck.SHUNT}",
         ".ic v(phase)=0",
         f"bphase 0 phase i=pwl(v(vctrl), {_pwl(voltages, frequencies)})",
     ]

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from muntin import calibration as cal
-from muntin import loopdeck, ngspice, tank
+from muntin import charge, lock, loopdeck, mash, ngspice, tank
 from muntin.loopdeck import Deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,14 +19,25 @@ REF_PERIOD = 1 / cal.REF_HZ
 # inverters delay it by another 0.1 ns
 PHASE_LEAD = 1e-9
 PRESET_LEAD = PHASE_LEAD + 0.1e-9
+# once the oscillator's start-up has died away at every corner (make startup), the
+# reference steps by another half nanosecond
+STEP_TIME = 0.2e-6
+STEP_LEAD = 0.5e-9
+# the control voltage's test waits on the filter zero's slow tail after both steps; at tt
+# 1.8 us missed it by 0.07 mV
+RUN_TIME = 2.3e-6
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
+# the oscillator settles for about 100 ns after start (mostly its tail mirror), so the
+# first count run is long and its settling is added to every short count
+SETTLE_RUN = 140e-9
+SETTLED_WINDOW = 30e-9
 MIN_SWING = 0.4
 PORT_NODES = ("vctrl", "outp", "outn", "fdiv")
 # the operating point of the whole deck fails at -40 C but converges from a warmer one
 WARM_TEMPERATURE = 0
 LOOP_SAVES = [
-    "v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)", "v(xpll.vdum)",
+    "v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)", "v(xpll.c1top)", "v(xpll.vdum)",
     "i(vvdda)", "i(vvddd)", "v(xpll.tankp)", "v(xpll.tankn)",
 ]
 HOLD_SAVES = ["v(xpll.tankp)", "v(xpll.tankn)", "v(vctrl)", "i(vhold)"]
@@ -46,7 +57,7 @@ def environment():
 
 
 class PllBench:
-    def __init__(self, header, netlist, folder, vdd, channel, report):
+    def __init__(self, header, netlist, folder, vdd, channel, report, verilator=False):
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
@@ -54,8 +65,13 @@ class PllBench:
         self.channel = channel
         self.report = report
         self.frequencies = {}
+        self.settling = None
+        self.cpu_s = 0.0
         self.nodeset = None
         self.hints = loopdeck.HINTS
+        self.verilator = verilator
+        # the modulator starts where the charge decks take the channel's pattern
+        self.pattern = mash.state_after(channel, charge.busiest_window(channel, charge.PATTERN_CYCLES))
 
     def deck(self, name, levels, body, tran=None, saves=()):
         return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran,
@@ -107,15 +123,26 @@ class PllBench:
         self.keep_nodes("operating_point")
 
     def frequency(self, band, level):
-        """Oscillator frequency with the ladder forcing a level and the pump off."""
+        """Settled oscillator frequency with the ladder forcing a level and the pump off.
+
+        Every count run reads the frequency from 8 to 16 ns after start. The
+        first is run on until the oscillator has settled, and the change of
+        its frequency since that window is added to every reading.
+        """
         if (band, level) not in self.frequencies:
+            first = self.settling is None
             body = loopdeck.held_divider() + [loopdeck.KICK]
             deck = self.deck(f"count_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
-                             body, COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
-            vectors = self.solve(deck).vectors
-            self.frequencies[band, level] = tank.frequency(
-                vectors["time"], vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"],
-                COUNT_SETTLE, MIN_SWING)
+                             body, SETTLE_RUN if first else COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
+            run = self.solve(deck)
+            self.cpu_s += run.cpu_s
+            time, positive, negative = (run.vectors[name] for name in ("time", "v(xpll.tankp)", "v(xpll.tankn)"))
+            early = time <= COUNT_RUN
+            reading = tank.frequency(time[early], positive[early], negative[early], COUNT_SETTLE, MIN_SWING)
+            if first:
+                self.settling = tank.frequency(time, positive, negative, SETTLE_RUN - SETTLED_WINDOW,
+                                               MIN_SWING) - reading
+            self.frequencies[band, level] = reading + self.settling
         return self.frequencies[band, level]
 
     def count(self, band, level, cycles):
@@ -138,12 +165,35 @@ class PllBench:
             raise BenchError(f"lock voltage {voltage:.3f} V lies outside the ladder's range")
         return voltage, slope
 
+    def pattern_shift(self, started):
+        """Lag of the loop's lock point over the modulator's pattern behind the run's first steady edge.
+
+        started is the number of divider edges before that edge, each of which
+        has clocked the modulator on from its loaded state.
+        """
+        sequence = mash.mash111(self.channel, started + lock.PATTERN_CYCLES, self.pattern)[started:]
+        return REF_PERIOD / self.channel * mash.accumulated_mean(sequence, self.channel)
+
+    def preset_reference(self, align, stop, lead=PRESET_LEAD, step=(STEP_TIME, STEP_LEAD)):
+        """Reference of a closed-loop run from its alignment run, and the divider's first steady edge.
+
+        The reference leads the loop's lock point over the pattern by lead at
+        that edge. Returns the PWL, the edge and the reference's own lead.
+        """
+        edges, first = loopdeck.divider_start(align["time"], align["v(fdiv)"], self.vdd, REF_PERIOD)
+        lead = lead - self.pattern_shift(np.count_nonzero(edges < first))
+        reference = loopdeck.reference_edges(edges, first, lead, REF_PERIOD, stop, step=step)
+        return loopdeck.reference_pwl(reference, self.vdd), first, lead
+
     def modulator(self):
-        integer = int(self.channel)
-        fraction = round((self.channel - integer) * 2**24)
+        integer, fraction = mash.fraction_word(self.channel)
+        parameters = mash.wrapper_parameters(self.channel, self.pattern)
         folder = self.folder / "cosim"
-        subprocess.run(["sh", str(ROOT / "scripts/build_cosim.sh"), str(folder), str(integer), str(fraction)],
-                       check=True, stdout=subprocess.DEVNULL)
+        if self.verilator:
+            return loopdeck.modulator_lines(verilator_library(folder, integer, fraction, parameters))
+        settings = [f"{name}={value}" for name, value in parameters.items()]
+        subprocess.run(["sh", str(ROOT / "scripts/build_cosim.sh"), str(folder), str(integer), str(fraction)]
+                       + settings, check=True, stdout=subprocess.DEVNULL)
         vvp = folder / "mash_cosim.vvp"
         if not vvp.is_file():
             raise BenchError(f"{vvp} was not built")
@@ -152,9 +202,11 @@ class PllBench:
     def closed_loop(self, name, result, vctrl, reference, tran, saves=LOOP_SAVES):
         levels = loopdeck.controls(result.band, code=result.code, pump=True)
         body = loopdeck.reference_lines(reference) + self.modulator() + loopdeck.preset_lines(vctrl)
-        return self.solve(self.deck(name, levels, body, tran, saves))
+        run = self.solve(self.deck(name, levels, body, tran, saves))
+        self.cpu_s += run.cpu_s
+        return run
 
-    def held_oscillator(self, name, result, vctrl, tran):
+    def held_oscillator(self, name, result, vctrl, tran, step=None, saves=HOLD_SAVES):
         """The closed loop's deck from the same preset with the pump off and the filter's main node held.
 
         An ideal source holds icp at the preset, with R3 and the varactors
@@ -163,8 +215,33 @@ class PllBench:
         R3 and the drift of its frequency while its bias nodes settle.
         """
         levels = loopdeck.controls(result.band, code=result.code, pump=False)
-        body = loopdeck.held_divider(round(self.channel)) + loopdeck.hold_lines(vctrl)
-        return self.solve(self.deck(name, levels, body, tran, HOLD_SAVES))
+        body = loopdeck.held_divider(round(self.channel)) + loopdeck.hold_lines(vctrl, step)
+        run = self.solve(self.deck(name, levels, body, tran, saves))
+        self.cpu_s += run.cpu_s
+        return run
+
+
+def verilator_library(folder, integer, fraction, parameters):
+    """The co-simulation wrapper as a Verilator library for d_cosim, built by ngspice's vlnggen."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # vlnggen names the library after the first source that ends in .v
+    sources = []
+    for source in (ROOT / "benches/mash_cosim.sv", ROOT / "rtl/mash111.sv"):
+        link = folder / source.with_suffix(".v").name
+        link.unlink(missing_ok=True)
+        link.symlink_to(source)
+        sources.append(link.name)
+    library = folder / "mash_cosim.so"
+    library.unlink(missing_ok=True)
+    settings = {"N_INT": integer, "FRAC": fraction, **parameters}
+    command = (["ngspice", "--", "vlnggen", "--timing", "--top-module", "mash_cosim"]
+               + [f"-G{name}={value}" for name, value in settings.items()] + sources)
+    with open(folder / "vlnggen.log", "w") as log:
+        subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    if not library.is_file():
+        raise BenchError(f"{library} was not built (log {folder / 'vlnggen.log'})")
+    return library
 
 
 def cpu_minutes():
@@ -172,7 +249,7 @@ def cpu_minutes():
     return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
-def print_calibration(result, kvco, vctrl):
+def print_calibration(result, kvco, vctrl, settling=None):
     print(f"band = {result.band}")
     print(f"pump_code = {result.code}")
     print(f"cal_slope = {result.slope:.2f}")
@@ -182,3 +259,5 @@ def print_calibration(result, kvco, vctrl):
         print(f"level_count_{level} = {value}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"vctrl_start_v = {vctrl:.4f}")
+    if settling is not None:
+        print(f"count_settling_mhz = {settling / 1e6:.3f}")

@@ -18,7 +18,7 @@ from muntin import tank
 from muntin.lock import MeasureError
 
 # the final frequency is the mean over the last cycles of the record
-FINAL_WINDOW = 0.5e-6
+FINAL_WINDOW = 0.3e-6
 MIN_CROSSINGS = 10
 
 
@@ -90,3 +90,11 @@ def measure(time, tankp, tankn, vctrl, source_current, edges, period, kvco):
     final_vctrl = float(control[final].mean())
     drift = frequency - final_hz - kvco * (control - final_vctrl)
     return Startup(edges, sink, drift, final_hz, float(sink[final].mean()), final_vctrl)
+
+
+def quiet_from(start, drift_limit, sink_limit):
+    """Time of the first cycle from which the drift and the sink both stay within their limits."""
+    loud = np.nonzero((np.abs(start.drift) >= drift_limit) | (np.abs(start.sink) >= sink_limit))[0]
+    if loud.size and loud[-1] == start.times.size - 1:
+        raise MeasureError("the oscillator's drift or sink is still outside its limit at the end of the record")
+    return float(start.times[loud[-1] + 1] if loud.size else start.times[0])

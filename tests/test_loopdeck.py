@@ -171,11 +171,6 @@ def test_clock_lines_drive_their_own_pin():
     assert not any(" ref" in line for line in lines)
 
 
-def test_a_deck_can_leave_out_the_shunt():
-    assert "rshunt" not in deck(shunt=False).text()
-    assert "rshunt=1e9" in deck().text()
-
-
 def test_aligned_reference_leads_the_first_steady_edge():
     time = np.arange(0, 60e-9, 0.05e-9)
     # start-up edges 0.8 ns apart, the last 7.2 ns before the first steady one
@@ -193,3 +188,38 @@ def test_aligned_reference_needs_divider_edges():
     time = np.arange(0, 60e-9, 0.05e-9)
     with pytest.raises(lock.MeasureError):
         loopdeck.aligned_reference(time, np.zeros_like(time), 1.8, 1.1e-9, 10e-9, 80e-9)
+
+
+def test_reference_step_moves_the_later_edges_earlier():
+    edges = loopdeck.reference_edges([2.5e-9, 12.4e-9], 2.5e-9, 1.1e-9, 10e-9, 50e-9, step=(20e-9, 0.5e-9))
+    assert np.allclose(edges, [1.4e-9, 11.4e-9, 20.9e-9, 30.9e-9, 40.9e-9])
+
+
+@pytest.mark.parametrize("step", [(60e-9, 0.5e-9), (20e-9, 3e-9), (20e-9, -0.5e-9)])
+def test_reference_step_outside_the_run_or_too_large_fails(step):
+    with pytest.raises(ValueError):
+        loopdeck.reference_edges([2.5e-9], 2.5e-9, 1.1e-9, 10e-9, 50e-9, step=step)
+
+
+def test_divider_start_counts_the_start_up_edges():
+    time = np.arange(0, 40e-9, 0.05e-9)
+    points = [(0.0, 0.0)]
+    for edge in [1.6e-9, 4.8e-9, 12e-9, 22e-9, 32e-9]:
+        points += [(edge, 0.0), (edge + 0.1e-9, 1.8), (edge + 0.3e-9, 1.8), (edge + 0.4e-9, 0.0)]
+    edges, first = loopdeck.divider_start(time, np.interp(time, *zip(*points)), 1.8, 10e-9)
+    assert np.count_nonzero(edges < first) == 2
+    assert first == pytest.approx(12.05e-9, abs=1e-13)
+
+
+def test_modulator_lines_name_the_simulator():
+    assert 'simulation="ivlng" sim_args=["/x/mash_cosim.vvp"]' in "\n".join(loopdeck.modulator_lines("/x/mash_cosim.vvp"))
+    assert 'simulation="/x/mash_cosim.so"' in "\n".join(loopdeck.modulator_lines("/x/mash_cosim.so"))
+    with pytest.raises(ValueError):
+        loopdeck.modulator_lines("/x/mash_cosim.v")
+
+
+def test_held_source_steps_when_asked():
+    plain = "\n".join(loopdeck.hold_lines(0.9))
+    assert "vhold xpll.icp 0 0.9000" in plain
+    stepped = "\n".join(loopdeck.hold_lines(0.9, step=(100e-9, 20e-3)))
+    assert "vhold xpll.icp 0 pwl(0 0.9000 1.0000e-07 0.9000 1.0010e-07 0.9200)" in stepped

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muntin import lock, phasedomain
+from muntin import lock, loopdeck, phasedomain
 from muntin.lock import MeasureError
 from muntin.mash import mash111, state_after
 from muntin.rawfile import read_raw
@@ -95,6 +95,7 @@ def test_model_counts_the_modulator_pattern(tmp_path, skip):
     deck = [
         "phase-domain model",
         ".param vdd=1.8",
+        f".option rshunt={loopdeck.SHUNT}",
         ".subckt bench_inv a y vdd vss",
         "b1 y vss v=v(vdd,vss)*(1-min(max((v(a,vss)-0.8)/0.2,0),1))",
         ".ends bench_inv",
@@ -131,32 +132,48 @@ def test_model_counts_the_modulator_pattern(tmp_path, skip):
 
 # the tank's load on vctrl
 
-def load_record(capacitance=2.2e-12, sink=6e-6, resistance=5.1e3, icp=0.93):
-    """vctrl falling from icp through R3 onto a load with a sink, with a tank ripple on it."""
-    tau = resistance * capacitance
-    time = np.arange(0, 40e-9, 1e-12)
-    vctrl = icp - sink * resistance * (1 - np.exp(-time / tau)) + 2e-3 * np.sin(2 * np.pi * 4.72e9 * time)
-    return time, vctrl, np.full_like(time, icp)
+def load_record(capacitance=2.2e-12, sink=0.2e-6, resistance=5.1e3, icp=0.9, step=20e-3, at=100e-9):
+    """vctrl behind R3 on a load with a sink, icp stepped at a time, with a tank ripple on vctrl."""
+    time = np.arange(0, 170e-9, 1e-12)
+    held = np.where(time < at, icp, icp + step)
+    vctrl = np.empty_like(time)
+    vctrl[0] = icp - sink * resistance
+    for index in range(1, time.size):
+        previous = vctrl[index - 1]
+        vctrl[index] = previous + 1e-12 * ((held[index] - previous) / resistance - sink) / capacitance
+    return time, vctrl + 2e-3 * np.sin(2 * np.pi * 4.72e9 * time), held
 
 
-def test_load_fit_of_a_known_load():
+def test_step_load_of_a_known_load():
     time, vctrl, icp = load_record()
-    capacitance, sink = phasedomain.load_fit(time, vctrl, icp, 5.1e3, 8e-9)
-    assert capacitance == pytest.approx(2.2e-12, rel=0.03)
-    assert sink == pytest.approx(6e-6, rel=0.03)
+    capacitance, sink = phasedomain.step_load(time, vctrl, icp, 5.1e3, 100e-9)
+    assert capacitance == pytest.approx(2.2e-12, rel=0.02)
+    assert sink == pytest.approx(0.2e-6, abs=0.02e-6)
 
 
-def test_load_fit_keeps_the_sink_sign():
-    time, vctrl, icp = load_record(sink=-4e-6)
-    assert phasedomain.load_fit(time, vctrl, icp, 5.1e3, 8e-9)[1] == pytest.approx(-4e-6, rel=0.03)
+def test_step_load_keeps_the_sink_sign_and_a_falling_step():
+    time, vctrl, icp = load_record(capacitance=0.43e-12, sink=-4e-6, step=-20e-3)
+    capacitance, sink = phasedomain.step_load(time, vctrl, icp, 5.1e3, 100e-9)
+    assert capacitance == pytest.approx(0.43e-12, rel=0.02)
+    assert sink == pytest.approx(-4e-6, rel=0.02)
 
 
-def test_load_fit_refuses_garbled_records():
+def test_step_load_refuses_garbled_records():
     time, vctrl, icp = load_record()
     with pytest.raises(MeasureError):
-        phasedomain.load_fit(time, vctrl[:-1], icp, 5.1e3, 8e-9)
+        phasedomain.step_load(time, vctrl[:-1], icp, 5.1e3, 100e-9)
     with pytest.raises(MeasureError):
-        phasedomain.load_fit(time, vctrl, icp, 5.1e3, 50e-9)
+        phasedomain.step_load(time, vctrl, icp, 5.1e3, 165e-9)
+    # no step, so no capacitance to read
+    flat, vctrl, icp = load_record(step=0.0)
+    with pytest.raises(MeasureError):
+        phasedomain.step_load(flat, vctrl, icp, 5.1e3, 100e-9)
+
+
+def test_filter_step_deck_steps_icp_alone():
+    text = phasedomain.filter_step_deck("h.spice", "n.spice", 0.9, (100e-9, 20e-3), 170e-9)
+    assert "vicp icp 0 pwl(0 0.9000 1.0000e-07 0.9000 1.0010e-07 0.9200)" in text
+    assert "xfilter icp vctrl c1top 0 filter" in text and "bypass" not in text
 
 
 def test_resistance_from_the_r3_log():
@@ -171,3 +188,8 @@ def test_model_lines_carry_the_load():
     assert "isink vctrl 0 6.0000e-06" in lines
     with pytest.raises(phasedomain.ModelError):
         phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.3, "m.vvp", (-1e-12, 6e-6))
+
+
+def test_model_lines_cancel_the_shunt_on_the_phase_node():
+    lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.3, "m.vvp")
+    assert f"bshunt 0 phase i=v(phase)/{loopdeck.SHUNT}" in lines

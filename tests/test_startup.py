@@ -69,3 +69,25 @@ def test_a_stopped_tank_or_a_short_record_fails():
         measure((time, flat, flat, vctrl, current), edges)
     with pytest.raises(MeasureError):
         measure((time, tankp, tankn, vctrl, current), np.arange(10e-9, 0.4e-6, PERIOD))
+
+
+def settled(times, sink, drift):
+    return startup.Startup(times, sink, drift, F_FINAL, float(sink[-1]), 0.9)
+
+
+def test_quiet_from_the_later_of_the_drift_and_the_sink():
+    times = np.arange(12e-9, 600e-9, PERIOD)
+    drift = 3e6 * np.exp(-times / 20e-9)
+    # 0.1 MHz is passed at 20 ns times ln 30, 68 ns, so the cycle at 72 ns is the first quiet one
+    assert startup.quiet_from(settled(times, np.full(times.size, 0.2e-6), drift), 0.1e6, 0.5e-6) == \
+        pytest.approx(72e-9)
+    sink = np.where(times < 150e-9, -2e-6, 0.2e-6)
+    assert startup.quiet_from(settled(times, sink, drift), 0.1e6, 0.5e-6) == pytest.approx(152e-9)
+    assert startup.quiet_from(settled(times, np.zeros(times.size), np.zeros(times.size)), 0.1e6, 0.5e-6) == \
+        pytest.approx(12e-9)
+
+
+def test_quiet_from_fails_on_a_record_that_never_settles():
+    times = np.arange(12e-9, 600e-9, PERIOD)
+    with pytest.raises(MeasureError):
+        startup.quiet_from(settled(times, np.full(times.size, 0.7e-6), np.zeros(times.size)), 0.1e6, 0.5e-6)
