@@ -87,8 +87,8 @@ startup:
 	  SIGNOFF_DIR=$(STARTUP_RUN) SIGNOFF_CORNER=$(CORNER) \
 	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(LOOP_RUN)/header.spice) \
 	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(LOOP_RUN)/header.spice) \
-	  $(PYTHON) benches/pll.py startup > $(STARTUP_RUN)/startup.log; \
-	  status=$$?; cat $(STARTUP_RUN)/startup.log; exit $$status
+	  $(PYTHON) benches/pll.py startup > $(STARTUP_RUN)/record.log; \
+	  status=$$?; cat $(STARTUP_RUN)/record.log; exit $$status
 
 # after make sim-vco at every corner, make sim-loop and make sim-model
 plots:

@@ -70,10 +70,10 @@ def run_cycles(bench, result, vctrl, name, error, divider_edges, first, driver_d
 
 
 def main():
-    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report)
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl)
+    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
 
     probe = loopdeck.reference_pwl(np.array([PROBE_EDGE]), bench.vdd)
     align = bench.closed_loop("align", result, vctrl, probe, ALIGN_RUN).vectors

@@ -117,7 +117,7 @@ def state_at(time, vectors, at, final):
 def loop_bench(run_time, verilator):
     corner = Corner.from_environment()
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
-                              verilator=verilator)
+                              verilator=verilator, settled=True)
     result = bench.calibrate()
     vctrl, kvco_fit = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco_fit, vctrl, bench.settling)
@@ -184,7 +184,8 @@ def loop_bench(run_time, verilator):
 def startup_record(run_time):
     """The oscillator's own start-up from the loop bench's preset, with the pump off and icp held."""
     corner = Corner.from_environment()
-    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report)
+    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
+                              settled=True)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco, vctrl, bench.settling)

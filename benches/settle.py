@@ -60,10 +60,10 @@ def model_run(bench, result, vctrl, name, reference, tran, lines, top):
 
 
 def main():
-    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report)
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl)
+    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
 
     # model fitted to this bench's own transistor runs
     voltages = bench.level_voltages()

@@ -52,6 +52,8 @@ A reset held low from time zero in the co-simulation wrapper could miss the flip
 
 Channel 23.5 from a zero accumulator state repeated a short cycle (N from 22 to 25 over 2^16 cycles). The first accumulator now resets to 1, which gives N from 21 to 26 and a long period.
 
+From reset at 23.6 the co-simulated modulator repeats 23, 25, 23, 23, 24 for hundreds of cycles, so the loop run met three moduli and never the third order (22 and 26 first come near cycle 466). The co-simulation wrappers now load the modulator's registers with its state at the charge decks' busiest window of the channel's sequence (cycle 4700 at 23.6), which the Python copy gives. The divider counts its first interval with the code that the wrapper starts with, so the registers are loaded one fdiv edge further on. In a deck run by hand, the wrapper in Icarus and in Verilator (vlnggen) gave the Python sequence over 239 cycles, and the loop run at tt met eight moduli (20 to 27). Two Verilator libraries in one ngspice deck crashed it (segmentation fault), since both export the same symbols, so a deck holds one.
+
 Loop
 ----
 
@@ -70,6 +72,8 @@ The loop decks set device bypass (``.option bypass=1``), and with it the kit's B
 Without bypass the loop bench at tt (schematic, 2.3 µs from the 1 ns preset, the modulator from reset) read 0.05 µA through R3 against 7.63 µA, a residual mean of 243 ps against 595 ps and a dummy-node peak of 56.9 mV against −90.5 mV. It locked from 1.241 µs with a residual rms of 5.5 ps, 18.55 mW and an agreement of 6.1 % with the start-up run's sink and drift fed to the model. That start-up run read −2.6 µA through R3 in the first cycle and 0.22 µA once settled, and a drift of −2.63 MHz at its peak. The loop run cost 19.5 CPU minutes a simulated µs against 9.7 with bypass, and the start-up run beside it 36.5 CPU minutes against 18.3. The ten-cycle bench at tt gave no count error and the right sign (−11.5 and +11.1 mV against −9.7 and +10.3 mV) for 10.8 CPU minutes against 4.3. The settling bench stopped at tt, because its load fit gave a negative capacitance (see the corner benches).
 
 The calibration's count runs read the oscillator 8 to 16 ns after a cold start, while the logic counts for 4 and 10 µs after the oscillator has run for a microsecond or more. Runs of 300 to 400 ns at tt (band 8 at mid-level and band 6 at the lowest and highest levels, decks run by hand on the loop bench's header, schematic) rose by 2.11, 2.39 and 1.70 MHz from that window to 110 to 140 ns, and by a further 0.15, −0.01 and −0.23 MHz by their end. The drift follows the tail mirror's gate (ntail), which the tank's start lifts by about 5 mV and which recovers through the 20 µA diode in about 20 ns. Presetting the varactors' bias nodes (mp, mn) moved nothing. Presetting every oscillator node to its mean in a settled run removed the drift at the same band and level (within 0.2 MHz from 8 ns), but not at another level (2.2 MHz low at the lowest level from a mid-level state). A start from the settled run's whole state (``uic``) cannot work, because the kit's BSIM4 body-network nodes take no initial condition and start at 0 V. The bench now runs its first count run (band 8 at mid-level) for 140 ns and adds that run's change from the count window to 110 to 140 ns to every count. At tt this adds 2.11 MHz, which leaves the counts from 0.28 MHz low to 0.41 MHz high against the settled runs, and the slope through the lowest and highest levels 0.8 % above the settled one. The preset control voltage moved from 0.902 V to 0.882 V (the earlier loop run had ended at 0.885 V). The long run costs about 1.5 CPU minutes more than a count run.
+
+The printed static offset was the residual's final mean, which moves with the point of the modulator's pattern where the sum of quantisation phase starts. The model loop of the tests, with a 40 ps pump offset, read 39.8 ps from reset and −383.8 ps from cycle 4700, because the accumulated phase's long-run mean from cycle 4700 lies one oscillator period away. ``phase_offset_ps`` now adds T_osc times that long-run mean, taken over 16,384 cycles of the Python sequence from the run's first edge (found by matching the run's moduli), and both starts read 40.0 ps. The loop's preset lead is taken from the same lock point, so the residual still steps by about 1 ns.
 
 Runs of the whole loop
 ----------------------
@@ -146,6 +150,12 @@ The phase-domain divider first made its fdiv pulse as the difference of two ramp
 The pump bench at ss with ten mismatch samples gave spurs for eight of them, but samples 6 and 10 stopped before their first transient. The operating point of the calibration state, the whole pll_analog deck with the ladder at mid-level, failed with every hint (dynamic gmin stepping failed, and true gmin stepping returned a state that the bench refuses), as it does at ff without mismatch. The cause is not found yet, so those samples give no figure.
 
 Sample 10 ran once the deck's operating point was solved at 0 °C and used as a nodeset, but sample 6 failed from that warm start too, and a ladder of temperatures converged at 27, 75 and 100 °C and failed at 110 and 125 °C. ngspice's own operating point by a transient from zero (``optran 1 0 0 10n 3u 0``: gmin and source stepping skipped, 3 µs in 10 ns steps) finds it. In a run of sample 6's calibration deck by hand at ss (schematic), every bias node lay within about 15 mV of sample 5's Newton solution, and a 20 µs transient moved none of them by more than a few mV; only the divider's latches, its input buffer's output and fdiv took other states. Newton from those voltages as a nodeset still fell back to gmin stepping, so the divider's dynamic nodes, held at 125 °C only by leakage and the 1 GΩ shunt, leave the matrix badly conditioned rather than the bias without a solution. The closed-loop benches now take the transient's operating point as the last resort, after the warm start, and try it first for the later decks of the same run. Sample 6 then gave −85.7 dBc (pump bench run by hand on sample 6's header and netlist, schematic).
+
+Without device bypass the settling bench stopped at tt, because its load fit gave −0.09 pF. The fit read the tank's load from the charge through R3 in the first 40 ns after the tank's start, with the pump and ladder off. Without the artefact's sink that charge is the start-up's own, so it gives neither a capacitance nor a sink. The load run now holds icp at the preset, waits 100 ns for the start-up to die away and steps icp by 20 mV. The charge through R3 over the next 70 ns, less the sink's before the step, over the change of vctrl gives the capacitance, and the same step on the filter alone gives the filter's own 0.43 pF, which is taken off (the old fit counted C3 twice, since the reduced deck keeps the filter). At tt the tank's load is 2.27 pF and its sink 0.03 µA (settle bench, schematic).
+
+The settling deck's operating point then failed every hint at tt. Dynamic and true gmin stepping failed, and the transient operating point stopped on "too many analog/event-driven solution alternations". The same deck converged at once with the 1 GΩ shunt that the loop decks carry, which the settling deck had left out because its phase node climbs to thousands of volts. The deck now carries the shunt, and a behavioural source cancels the shunt's current on the phase node.
+
+With the loop bench's preset and its half-nanosecond step at 0.2 µs, the settling run at tt was not locked after 1.8 µs. The mean control voltage of the last 0.4 µs was 1.12 mV above that of the 0.4 µs before, while the residual stayed within 18 ps of its final mean over the last 0.5 µs. The filter zero's slow tail after both steps sets this (3.1 CPU minutes a simulated µs, 12.5 CPU minutes in all, settle bench, schematic). The run is 2.3 µs again.
 
 
 Block measurements

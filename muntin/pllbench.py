@@ -57,7 +57,7 @@ def environment():
 
 
 class PllBench:
-    def __init__(self, header, netlist, folder, vdd, channel, report, verilator=False):
+    def __init__(self, header, netlist, folder, vdd, channel, report, verilator=False, settled=False):
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
@@ -65,7 +65,7 @@ class PllBench:
         self.channel = channel
         self.report = report
         self.frequencies = {}
-        self.settling = None
+        self.settling = None if settled else 0.0
         self.cpu_s = 0.0
         self.nodeset = None
         self.hints = loopdeck.HINTS
@@ -125,9 +125,10 @@ class PllBench:
     def frequency(self, band, level):
         """Settled oscillator frequency with the ladder forcing a level and the pump off.
 
-        Every count run reads the frequency from 8 to 16 ns after start. The
-        first is run on until the oscillator has settled, and the change of
-        its frequency since that window is added to every reading.
+        Every count run reads the frequency from 8 to 16 ns after start. For
+        settled counts the first is run on until the oscillator has settled,
+        and the change of its frequency since that window is added to every
+        reading.
         """
         if (band, level) not in self.frequencies:
             first = self.settling is None
@@ -249,7 +250,7 @@ def cpu_minutes():
     return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
-def print_calibration(result, kvco, vctrl, settling=None):
+def print_calibration(result, kvco, vctrl, settling=0.0):
     print(f"band = {result.band}")
     print(f"pump_code = {result.code}")
     print(f"cal_slope = {result.slope:.2f}")
@@ -259,5 +260,5 @@ def print_calibration(result, kvco, vctrl, settling=None):
         print(f"level_count_{level} = {value}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"vctrl_start_v = {vctrl:.4f}")
-    if settling is not None:
+    if settling:
         print(f"count_settling_mhz = {settling / 1e6:.3f}")

@@ -1,3 +1,6 @@
+import re
+
+import numpy as np
 import pytest
 
 from muntin import pllbench
@@ -76,3 +79,61 @@ def test_cpu_minutes_grow():
     before = pllbench.cpu_minutes()
     sum(index * index for index in range(2_000_000))
     assert pllbench.cpu_minutes() > before
+
+
+def settling_tank(monkeypatch, runs, drift=2e6, tau=20e-9):
+    """An ngspice stand-in whose tank starts drift low at every band and settles with tau."""
+    def fake_run(path, raw):
+        text = path.read_text()
+        stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1))
+        band = sum(int(float(re.search(rf"^vb{bit} \S+ 0 (\S+)", text, re.M).group(1)) > 0.9) << bit
+                   for bit in range(4))
+        final = 2.3e9 + 26e6 * band
+        time = np.arange(0, stop, 2e-12)
+        phase = 2 * np.pi * np.cumsum(final - drift * np.exp(-time / tau)) * 2e-12
+        runs.append(stop)
+        return pllbench.ngspice.Run({"time": time, "v(xpll.tankp)": 0.9 + 0.5 * np.sin(phase),
+                                     "v(xpll.tankn)": 0.9 - 0.5 * np.sin(phase)}, 0.0)
+
+    monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
+
+
+def test_settled_counts_add_the_first_run_s_settling(tmp_path, monkeypatch):
+    runs = []
+    settling_tank(monkeypatch, runs)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
+    assert loop.frequency(8, 2) == pytest.approx(2.3e9 + 26e6 * 8, abs=20e3)
+    assert loop.frequency(5, 2) == pytest.approx(2.3e9 + 26e6 * 5, abs=20e3)
+    # the window from 8 to 16 ns reads 2.5 (exp(-0.4) - exp(-0.8)) of a 2 MHz start low, 1.1 MHz
+    assert loop.settling == pytest.approx(1.1e6, rel=0.03)
+    assert runs == [pllbench.SETTLE_RUN, pllbench.COUNT_RUN]
+
+
+def test_counts_from_a_cold_start_read_low(tmp_path, monkeypatch):
+    runs = []
+    settling_tank(monkeypatch, runs)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None)
+    assert 1.05e6 < 2.3e9 + 26e6 * 8 - loop.frequency(8, 2) < 1.15e6
+    assert runs == [pllbench.COUNT_RUN]
+
+
+def test_preset_leads_the_lock_point_over_the_pattern():
+    loop = bench()
+    time = np.arange(0, 40e-9, 0.05e-9)
+    points = [(0.0, 0.0)]
+    for edge in [12e-9, 22e-9, 32e-9]:
+        points += [(edge, 0.0), (edge + 0.1e-9, 1.8), (edge + 0.3e-9, 1.8), (edge + 0.4e-9, 0.0)]
+    align = {"time": time, "v(fdiv)": np.interp(time, *zip(*points))}
+    pwl, first, lead = loop.preset_reference(align, 0.3e-6)
+    # the accumulated phase from the busiest window at 23.6 averages one oscillator period
+    assert lead == pytest.approx(pllbench.PRESET_LEAD - 10e-9 / 23.6, abs=2e-12)
+    rising = pwl_points(pwl)[1::4, 0]
+    assert rising[0] == pytest.approx(first - lead, abs=1e-13)
+    step = np.nonzero(np.diff(rising) < 9.9e-9)[0]
+    assert step.size == 1 and rising[step[0] + 1] >= pllbench.STEP_TIME - pllbench.STEP_LEAD
+    assert np.diff(rising)[step[0]] == pytest.approx(10e-9 - pllbench.STEP_LEAD, abs=2e-13)
+
+
+def pwl_points(text):
+    values = text.replace("pwl(", "").replace(")", "").replace("\n+", " ").split()
+    return np.array(values, dtype=float).reshape(-1, 2)
