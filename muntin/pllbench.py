@@ -19,13 +19,13 @@ REF_PERIOD = 1 / cal.REF_HZ
 # inverters delay it by another 0.1 ns
 PHASE_LEAD = 1e-9
 PRESET_LEAD = PHASE_LEAD + 0.1e-9
-# once the oscillator's start-up has died away at every corner (make startup), the
-# reference steps by another half nanosecond
-STEP_TIME = 0.2e-6
+# once the oscillator's start-up has died away at every corner (make startup, 0.32 us at
+# ss), the reference steps by another half nanosecond
+STEP_TIME = 0.35e-6
 STEP_LEAD = 0.5e-9
 # the control voltage's test waits on the filter zero's slow tail after both steps; at tt
-# 1.8 us missed it by 0.07 mV
-RUN_TIME = 2.3e-6
+# 1.8 us with the step at 0.2 us missed it by 0.07 mV
+RUN_TIME = 2.4e-6
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 # the oscillator settles for about 100 ns after start (mostly its tail mirror), so the
