@@ -124,7 +124,7 @@ def test_preset_leads_the_lock_point_over_the_pattern():
     for edge in [12e-9, 22e-9, 32e-9]:
         points += [(edge, 0.0), (edge + 0.1e-9, 1.8), (edge + 0.3e-9, 1.8), (edge + 0.4e-9, 0.0)]
     align = {"time": time, "v(fdiv)": np.interp(time, *zip(*points))}
-    pwl, first, lead = loop.preset_reference(align, 0.3e-6)
+    pwl, first, lead = loop.preset_reference(align, 0.6e-6)
     # the accumulated phase from the busiest window at 23.6 averages one oscillator period
     assert lead == pytest.approx(pllbench.PRESET_LEAD - 10e-9 / 23.6, abs=2e-12)
     rising = pwl_points(pwl)[1::4, 0]
