@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from muntin import blockruns, channels, charge, lock, loopdeck, loopmodel  # noqa: E402
+from muntin import blockruns, channels, charge, lock, loopmodel  # noqa: E402
 from muntin import ngspice, noise, pllbench, pumpnoise, ripple, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402

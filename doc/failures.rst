@@ -54,6 +54,8 @@ Channel 23.5 from a zero accumulator state repeated a short cycle (N from 22 to 
 
 From reset at 23.6 the co-simulated modulator repeats 23, 25, 23, 23, 24 for hundreds of cycles, so the loop run met three moduli and never the third order (22 and 26 first come near cycle 466). The co-simulation wrappers now load the modulator's registers with its state at the charge decks' busiest window of the channel's sequence (cycle 4700 at 23.6), which the Python copy gives. The divider counts its first interval with the code that the wrapper starts with, so the registers are loaded one fdiv edge further on. In a deck run by hand, the wrapper in Icarus and in Verilator (vlnggen) gave the Python sequence over 239 cycles, and the loop run at tt met eight moduli (20 to 27). Two Verilator libraries in one ngspice deck crashed it (segmentation fault), since both export the same symbols, so a deck holds one.
 
+In a paired 0.2 µs run of the closed-loop deck at tt (band 6, code 11, the two run side by side), the modulator in Verilator gave the same fdiv edges as in Icarus within 0.02 ps and cost 3.83 CPU minutes against 3.95, 3 % less, for about 20 s of compiling. The loop bench uses Verilator. The ten-cycle and settling benches keep Icarus, because their runs are too short to repay the build.
+
 Loop
 ----
 
@@ -74,6 +76,8 @@ Without bypass the loop bench at tt (schematic, 2.3 µs from the 1 ns preset, th
 The calibration's count runs read the oscillator 8 to 16 ns after a cold start, while the logic counts for 4 and 10 µs after the oscillator has run for a microsecond or more. Runs of 300 to 400 ns at tt (band 8 at mid-level and band 6 at the lowest and highest levels, decks run by hand on the loop bench's header, schematic) rose by 2.11, 2.39 and 1.70 MHz from that window to 110 to 140 ns, and by a further 0.15, −0.01 and −0.23 MHz by their end. The drift follows the tail mirror's gate (ntail), which the tank's start lifts by about 5 mV and which recovers through the 20 µA diode in about 20 ns. Presetting the varactors' bias nodes (mp, mn) moved nothing. Presetting every oscillator node to its mean in a settled run removed the drift at the same band and level (within 0.2 MHz from 8 ns), but not at another level (2.2 MHz low at the lowest level from a mid-level state). A start from the settled run's whole state (``uic``) cannot work, because the kit's BSIM4 body-network nodes take no initial condition and start at 0 V. The bench now runs its first count run (band 8 at mid-level) for 140 ns and adds that run's change from the count window to 110 to 140 ns to every count. At tt this adds 2.11 MHz, which leaves the counts from 0.28 MHz low to 0.41 MHz high against the settled runs, and the slope through the lowest and highest levels 0.8 % above the settled one. The preset control voltage moved from 0.902 V to 0.882 V (the earlier loop run had ended at 0.885 V). The long run costs about 1.5 CPU minutes more than a count run.
 
 The printed static offset was the residual's final mean, which moves with the point of the modulator's pattern where the sum of quantisation phase starts. The model loop of the tests, with a 40 ps pump offset, read 39.8 ps from reset and −383.8 ps from cycle 4700, because the accumulated phase's long-run mean from cycle 4700 lies one oscillator period away. ``phase_offset_ps`` now adds T_osc times that long-run mean, taken over 16,384 cycles of the Python sequence from the run's first edge (found by matching the run's moduli), and both starts read 40.0 ps. The loop's preset lead is taken from the same lock point, so the residual still steps by about 1 ns.
+
+The model was fed the start-up run's sink and drift cycle by cycle, which put a second transistor run into the agreement. That run has left the bench (``make startup``). Started cold from the loop's preset, the oscillator drifted by −2.56, −0.76 and −3.02 MHz in the first reference cycle at tt, ss and ff and drew −2.2, −0.9 and −3.9 µA through R3, as the varactors' charge lifts vctrl while the tank starts (start-up record, schematic, 0.6 µs, 9.0, 8.1 and 9.1 CPU minutes). Both stayed within 0.1 MHz and 0.5 µA from 72, 322 and 82 ns. At ss the drift overshoots to +0.39 MHz at 80 ns and then creeps down by about 0.5 MHz a microsecond, still moving at the end of the record. The preset step is therefore not clean, so the agreement is judged on a 0.5 ns step of the reference at 0.35 µs. The model starts from the transistor state at that edge (the residual, c1top, icp and vctrl, each less its final mean) and takes nothing else from the run.
 
 Runs of the whole loop
 ----------------------

@@ -283,16 +283,6 @@ def divider_start(time, fdiv, vdd, period):
     return edges, lock.steady_edge(edges, period)
 
 
-def aligned_reference(time, fdiv, vdd, lead, period, stop):
-    """Reference PWL that leads the divider's first steady edge of an alignment run by lead.
-
-    Returns the PWL and that first steady edge, from which the closed-loop
-    run's edges are judged.
-    """
-    edges, first = divider_start(time, fdiv, vdd, period)
-    return reference_pwl(reference_edges(edges, first, lead, period, stop), vdd), first
-
-
 def reference_pwl(edges, vdd, rise=40e-12, period=10e-9):
     """A PWL clock with a rising edge at each time, high for half a period or until the next edge."""
     if edges[0] < rise:

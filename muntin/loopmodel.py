@@ -412,32 +412,6 @@ def settle(loop, phase, vctrl, cycles=SETTLE_CYCLES, **options):
     return settle_time(run.times, run.residual)
 
 
-def static_parts(loop, final_mean, icp_above_vctrl):
-    """Sink on vctrl and remaining phase offset that give a transistor run's final state.
-
-    The sink is read from the drop across R3 (v(icp) - v(vctrl), averaged
-    at the end of the run), and the pump replaces it with sink * T of UP
-    charge every cycle. What is left of the final mean of the residual is
-    the PFD and pump's own offset. Both shape the preset response, because
-    the preset leaves icp and vctrl equal.
-    """
-    if loop.r3 <= 0:
-        raise ModelError("the sink is read across R3, which is zero")
-    for name, value in (("final mean", final_mean), ("drop across R3", icp_above_vctrl)):
-        if not math.isfinite(value):
-            raise ModelError(f"the {name} is not finite")
-    sink = icp_above_vctrl / loop.r3
-    return {"sink": sink, "offset": pump_offset(loop, final_mean, sink)}
-
-
-def pump_offset(loop, final_mean, sink):
-    """The PFD and pump's own offset: the final mean less the lag that replaces the sink."""
-    for name, value in (("final mean", final_mean), ("sink", sink)):
-        if not math.isfinite(value):
-            raise ModelError(f"the {name} is not finite")
-    return final_mean - sink * loop.ref_period / loop.icp
-
-
 def model_residual(loop, times, phase, vctrl, **options):
     """The model's residual at the reference edges of a transistor run.
 

@@ -171,23 +171,10 @@ def test_clock_lines_drive_their_own_pin():
     assert not any(" ref" in line for line in lines)
 
 
-def test_aligned_reference_leads_the_first_steady_edge():
-    time = np.arange(0, 60e-9, 0.05e-9)
-    # start-up edges 0.8 ns apart, the last 7.2 ns before the first steady one
-    edges = [1.6e-9, 2.4e-9, 3.2e-9, 4.0e-9, 4.8e-9, 12e-9, 22e-9, 32e-9, 42e-9]
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge, 0.0), (edge + 0.1e-9, 1.8), (edge + 0.3e-9, 1.8), (edge + 0.4e-9, 0.0)]
-    fdiv = np.interp(time, *zip(*points))
-    pwl, first = loopdeck.aligned_reference(time, fdiv, 1.8, 1.1e-9, 10e-9, 80e-9)
-    assert first == pytest.approx(12.05e-9, abs=1e-13)
-    assert pwl.startswith("pwl(0 0 ") and f"{first - 1.1e-9:.5e} 0" in pwl
-
-
-def test_aligned_reference_needs_divider_edges():
+def test_divider_start_needs_divider_edges():
     time = np.arange(0, 60e-9, 0.05e-9)
     with pytest.raises(lock.MeasureError):
-        loopdeck.aligned_reference(time, np.zeros_like(time), 1.8, 1.1e-9, 10e-9, 80e-9)
+        loopdeck.divider_start(time, np.zeros_like(time), 1.8, 10e-9)
 
 
 def test_reference_step_moves_the_later_edges_earlier():

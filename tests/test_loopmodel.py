@@ -188,16 +188,6 @@ def test_disturbances_of_the_wrong_length_raise():
         loopmodel.simulate(typical(), 100, drift=np.full(100, np.nan))
 
 
-def test_static_parts_rebuild_a_final_state():
-    loop = typical()
-    parts = loopmodel.static_parts(loop, 627e-12, 29e-3)
-    assert parts["sink"] == pytest.approx(29e-3 / 5.1e3)
-    run = loopmodel.simulate(loop, 1500, phase=1e-9, **parts)
-    assert run.residual[-50:].mean() == pytest.approx(627e-12, abs=2e-12)
-    with pytest.raises(ModelError):
-        loopmodel.static_parts(loop, float("nan"), 29e-3)
-
-
 def test_residual_matches_the_lock_measure_with_the_modulator():
     loop = typical()
     cycles = 300
