@@ -95,6 +95,9 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 9. ff, calibration state. Dynamic gmin stepping failed at −40 °C with every hint, and the true gmin stepping that followed reported success on a state with the bias's enable inverter at 0.79 V and the control node 0.13 V below the forced level, so it was rightly refused. The same deck converged at 0 °C and 27 °C, and at −40 °C from a nodeset of its own 0 °C solution with the control node and the outputs included (a nodeset of the block nodes alone failed). The bench now starts each deck whose operating point fails every hint from its own solution at 0 °C. With that the calibration ran at ff (band 9, pump code 6, 111.1 MHz/V).
 10. ff, closed-loop deck. Its operating point failed at −40 °C even from its own 0 °C solution. Stepping the temperature down from 27 °C, each step from the last solution, converged at 0, −20 and −30 °C and failed at −35 and −40 °C. Leaving out the preset initial conditions, the modulator, the pump enable, the ladder's release, the pump code or a band bit, and looser tolerances, a larger gmin, a shunt resistance and the sparse solver each still failed, so the cause is not yet found and lock_corners stays pending at ff.
 11. ff, closed-loop deck, after the divider's cause was found. The divider's TSPC nodes have no dc path while the buffer holds the clock high, and at −40 °C leakage no longer sets them (div bench notes above). The loop decks now put 1 GΩ from every node to ground (`rshunt`), and a failed operating point is tried again without device bypass, which was what still stalled it. The closed-loop deck at ff then converged without bypass, and its transient ran.
+12. 2.3 µs at tt without device bypass, the modulator from reset and the start-up run beside the loop. Locked from 1.241 µs, residual rms 5.5 ps, residual mean 243 ps, 0.05 µA through R3, agreement 6.1 %, 19.5 CPU minutes a simulated µs.
+13. 1.8 µs at tt with the modulator from its busiest window under Verilator, settled counts and the reference stepping by 0.5 ns at 0.2 µs. Not locked: the residual stayed within 22 ps of its final mean over the last 0.5 µs, but the mean control voltage of the last 0.4 µs lay 1.07 mV above that of the 0.4 µs before, because the filter zero's slow tail after both steps had not died away. Eight moduli, agreement 12.9 %, 0.12 µA through R3, 16.7 CPU minutes a simulated µs.
+14. 2.4 µs at tt, ss and ff with the step at 0.35 µs, the three corners side by side. Locked at every corner, from 1.331, 0.611 and 1.400 µs, with the control voltage's windows 0.56, 0.17 and 0.75 mV apart. The run cost 21.2, 18.8 and 24.9 CPU minutes a simulated µs and the bench 57.1, 51.4 and 66.4 CPU minutes in all, against the architecture's 20.
 
 Model
 -----
@@ -155,7 +158,7 @@ The pump bench at ss with ten mismatch samples gave spurs for eight of them, but
 
 Sample 10 ran once the deck's operating point was solved at 0 °C and used as a nodeset, but sample 6 failed from that warm start too, and a ladder of temperatures converged at 27, 75 and 100 °C and failed at 110 and 125 °C. ngspice's own operating point by a transient from zero (``optran 1 0 0 10n 3u 0``: gmin and source stepping skipped, 3 µs in 10 ns steps) finds it. In a run of sample 6's calibration deck by hand at ss (schematic), every bias node lay within about 15 mV of sample 5's Newton solution, and a 20 µs transient moved none of them by more than a few mV; only the divider's latches, its input buffer's output and fdiv took other states. Newton from those voltages as a nodeset still fell back to gmin stepping, so the divider's dynamic nodes, held at 125 °C only by leakage and the 1 GΩ shunt, leave the matrix badly conditioned rather than the bias without a solution. The closed-loop benches now take the transient's operating point as the last resort, after the warm start, and try it first for the later decks of the same run. Sample 6 then gave −85.7 dBc (pump bench run by hand on sample 6's header and netlist, schematic).
 
-Without device bypass the settling bench stopped at tt, because its load fit gave −0.09 pF. The fit read the tank's load from the charge through R3 in the first 40 ns after the tank's start, with the pump and ladder off. Without the artefact's sink that charge is the start-up's own, so it gives neither a capacitance nor a sink. The load run now holds icp at the preset, waits 100 ns for the start-up to die away and steps icp by 20 mV. The charge through R3 over the next 70 ns, less the sink's before the step, over the change of vctrl gives the capacitance, and the same step on the filter alone gives the filter's own 0.43 pF, which is taken off (the old fit counted C3 twice, since the reduced deck keeps the filter). At tt the tank's load is 2.27 pF and its sink 0.03 µA (settle bench, schematic).
+Without device bypass the settling bench stopped at tt, because its load fit gave −0.09 pF. The fit read the tank's load from the charge through R3 in the first 40 ns after the tank's start, with the pump and ladder off. Without the artefact's sink that charge is the start-up's own, so it gives neither a capacitance nor a sink. The load run now holds icp at the preset, waits 100 ns for the start-up to die away and steps icp by 20 mV. The charge through R3 over the next 70 ns, less the sink's before the step, over the change of vctrl gives the capacitance, and the same step on the filter alone gives the filter's own 0.43 pF, which is taken off (the old fit counted C3 twice, since the reduced deck keeps the filter). The tank's load is 2.27, 2.79 and 2.47 pF at tt, ss and ff and its sink 0.03, −0.11 and 0.06 µA (settle bench, schematic).
 
 The settling deck's operating point then failed every hint at tt. Dynamic and true gmin stepping failed, and the transient operating point stopped on "too many analog/event-driven solution alternations". The same deck converged at once with the 1 GΩ shunt that the loop decks carry, which the settling deck had left out because its phase node climbs to thousands of volts. The deck now carries the shunt, and a behavioural source cancels the shunt's current on the phase node.
 
