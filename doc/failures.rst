@@ -69,11 +69,11 @@ The feedback flip-flop of the phase detector evaluated at once when the loop dec
 
 With the MOS varactor the closed loop settled far too slowly at tt. From a 1 ns preset the residual fell to 0.67 ns within 0.3 µs and then crept down by about 0.2 ns a microsecond, still 0.41 ns at 2.3 µs (loop bench, schematic). The control node sits 105 mV below icp in the closed loop, so about 7 µA flows through R3 (15 kΩ) into the varactors while the tank runs. A pump and phase-detector deck run by hand with fdiv-wide pulses (schematic, tt) gave a linear 227 fC/ns about zero, so the detector was not the cause. A phase-domain model with a 7 µA sink on vctrl reproduced the transistor trajectory. The preset puts C1 at the control voltage, so C1 had to climb by about 100 mV on the few µA that the residual's excess over its static offset gives. R3 was cut to 5.1 kΩ, which puts fp3 back above 12·fc with the varactor's 2.2 pF counted in C3 and divides the drop across R3 by three. C2 was cut to 2.1 pF, because the varactors now sit almost in parallel with it, which gives fp2 = 4.46 MHz at tt (filter bench, schematic). The source of the sink current is not settled. An isolated varactor in a deck run by hand (schematic, tt), driven by a 0.9 V sine at 2.36 GHz passes 0.3 to 1.5 µA from gate to source and drain depending on the time step, so part of it is numerical.
 
-The loop decks set device bypass (``.option bypass=1``), and with it the kit's BSIM4 devices lose the varactor slices' charge while the tank drives their gates, which makes a dc current that no device in them can conduct (the models carry no gate current and no GIDL). The oscillator at band 6 and pump code 11 with icp held at 0.90 V behind R3 and C3 (tt, 80 ns, divider held at 24, a deck run by hand on the loop bench's header, schematic) drew 5.41 µA through R3 with bypass and 0.08 µA without it. vctrl settled at 0.873 V against 0.900 V, and the tank ran at 2.3577 GHz against 2.3614 GHz. The run cost 1.27 CPU minutes with bypass and 1.07 without. No deck sets bypass now.
+The loop decks used device bypass (``.option bypass=1``). With it the kit's BSIM4 devices lose the varactor slices' charge while the tank drives their gates, which makes a dc current that no device in them can conduct (the models carry no gate current and no GIDL). The oscillator at band 6 and pump code 11 with icp held at 0.90 V behind R3 and C3 (tt, 80 ns, divider held at 24, a deck run by hand on the loop bench's header, schematic) drew 5.41 µA through R3 with bypass and 0.08 µA without it. vctrl settled at 0.873 V against 0.900 V, and the tank ran at 2.3577 GHz against 2.3614 GHz. The run cost 1.27 CPU minutes with bypass and 1.07 without. No deck sets bypass now.
 
 Without bypass the loop bench at tt (schematic, 2.3 µs from the 1 ns preset, the modulator from reset) read 0.05 µA through R3 against 7.63 µA, a residual mean of 243 ps against 595 ps and a dummy-node peak of 56.9 mV against −90.5 mV. It locked from 1.241 µs with a residual rms of 5.5 ps, 18.55 mW and an agreement of 6.1 % with the start-up run's sink and drift fed to the model. That start-up run read −2.6 µA through R3 in the first cycle and 0.22 µA once settled, and a drift of −2.63 MHz at its peak. The loop run cost 19.5 CPU minutes a simulated µs against 9.7 with bypass, and the start-up run beside it 36.5 CPU minutes against 18.3. The ten-cycle bench at tt gave no count error and the right sign (−11.5 and +11.1 mV against −9.7 and +10.3 mV) for 10.8 CPU minutes against 4.3. The settling bench stopped at tt, because its load fit gave a negative capacitance (see the corner benches).
 
-The calibration's count runs read the oscillator 8 to 16 ns after a cold start, while the logic counts for 4 and 10 µs after the oscillator has run for a microsecond or more. Runs of 300 to 400 ns at tt (band 8 at mid-level and band 6 at the lowest and highest levels, decks run by hand on the loop bench's header, schematic) rose by 2.11, 2.39 and 1.70 MHz from that window to 110 to 140 ns, and by a further 0.15, −0.01 and −0.23 MHz by their end. The drift follows the tail mirror's gate (ntail), which the tank's start lifts by about 5 mV and which recovers through the 20 µA diode in about 20 ns. Presetting the varactors' bias nodes (mp, mn) moved nothing. Presetting every oscillator node to its mean in a settled run removed the drift at the same band and level (within 0.2 MHz from 8 ns), but not at another level (2.2 MHz low at the lowest level from a mid-level state). A start from the settled run's whole state (``uic``) cannot work, because the kit's BSIM4 body-network nodes take no initial condition and start at 0 V. The bench now runs its first count run (band 8 at mid-level) for 140 ns and adds that run's change from the count window to 110 to 140 ns to every count. At tt this adds 2.11 MHz, which leaves the counts from 0.28 MHz low to 0.41 MHz high against the settled runs, and the slope through the lowest and highest levels 0.8 % above the settled one. The preset control voltage moved from 0.902 V to 0.882 V (the earlier loop run had ended at 0.885 V). The long run costs about 1.5 CPU minutes more than a count run.
+The calibration's count runs read the oscillator 8 to 16 ns after a cold start, while the logic counts for 4 and 10 µs after the oscillator has run for a microsecond or more. Runs of 300 to 400 ns at tt (band 8 at mid-level and band 6 at the lowest and highest levels, decks run by hand on the loop bench's header, schematic) rose by 2.11, 2.39 and 1.70 MHz from that window to 110 to 140 ns, and by a further 0.15, −0.01 and −0.23 MHz by their end. The drift follows the tail mirror's gate (ntail), which the tank's start lifts by about 5 mV and which recovers through the 20 µA diode in about 20 ns. Presetting the varactors' bias nodes (mp, mn) moved nothing. Presetting every oscillator node to its mean in a settled run removed the drift at the same band and level (within 0.2 MHz from 8 ns), but not at another level (2.2 MHz low at the lowest level from a mid-level state). A start from the settled run's whole state (``uic``) cannot work, because the kit's BSIM4 body-network nodes take no initial condition and start at 0 V. The bench now runs its first count run (band 8 at mid-level) for 140 ns and adds that run's change from the count window to 110 to 140 ns to every count. At tt this adds 2.11 MHz, which leaves the counts from 0.28 MHz low to 0.41 MHz high against the settled runs, and the slope through the lowest and highest levels 0.8 % above the settled one. The preset control voltage moved from 0.902 V to 0.882 V (the earlier loop run had ended at 0.885 V). The calibration now costs 4.8 to 5.2 CPU minutes a corner.
 
 The printed static offset was the residual's final mean, which moves with the point of the modulator's pattern where the sum of quantisation phase starts. The model loop of the tests, with a 40 ps pump offset, read 39.8 ps from reset and −383.8 ps from cycle 4700, because the accumulated phase's long-run mean from cycle 4700 lies one oscillator period away. ``phase_offset_ps`` now adds T_osc times that long-run mean, taken over 16,384 cycles of the Python sequence from the run's first edge (found by matching the run's moduli), and both starts read 40.0 ps. The loop's preset lead is taken from the same lock point, so the residual still steps by about 1 ns.
 
@@ -162,7 +162,7 @@ Without device bypass the settling bench stopped at tt, because its load fit gav
 
 The settling deck's operating point then failed every hint at tt. Dynamic and true gmin stepping failed, and the transient operating point stopped on "too many analog/event-driven solution alternations". The same deck converged at once with the 1 GΩ shunt that the loop decks carry, which the settling deck had left out because its phase node climbs to thousands of volts. The deck now carries the shunt, and a behavioural source cancels the shunt's current on the phase node.
 
-With the loop bench's preset and its half-nanosecond step at 0.2 µs, the settling run at tt was not locked after 1.8 µs. The mean control voltage of the last 0.4 µs was 1.12 mV above that of the 0.4 µs before, while the residual stayed within 18 ps of its final mean over the last 0.5 µs. The filter zero's slow tail after both steps sets this (3.1 CPU minutes a simulated µs, 12.5 CPU minutes in all, settle bench, schematic). The run is 2.3 µs again.
+With the loop bench's preset and its half-nanosecond step at 0.2 µs, the settling run at tt was not locked after 1.8 µs. The mean control voltage of the last 0.4 µs was 1.12 mV above that of the 0.4 µs before, while the residual stayed within 18 ps of its final mean over the last 0.5 µs. The filter zero's slow tail after both steps sets this (3.1 CPU minutes a simulated µs, 12.5 CPU minutes in all, settle bench, schematic). The run is now 2.4 µs with the step at 0.35 µs, as in the loop bench, and it locks at every corner.
 
 
 Block measurements
