@@ -70,6 +70,7 @@ class PllBench:
         self.nodeset = None
         self.hints = loopdeck.HINTS
         self.verilator = verilator
+        self.library = None
         # the modulator starts where the charge decks take the channel's pattern
         self.pattern = mash.state_after(channel, charge.busiest_window(channel, charge.PATTERN_CYCLES))
 
@@ -187,18 +188,21 @@ class PllBench:
         return loopdeck.reference_pwl(reference, self.vdd), first, lead
 
     def modulator(self):
-        integer, fraction = mash.fraction_word(self.channel)
-        parameters = mash.wrapper_parameters(self.channel, self.pattern)
-        folder = self.folder / "cosim"
-        if self.verilator:
-            return loopdeck.modulator_lines(verilator_library(folder, integer, fraction, parameters))
-        settings = [f"{name}={value}" for name, value in parameters.items()]
-        subprocess.run(["sh", str(ROOT / "scripts/build_cosim.sh"), str(folder), str(integer), str(fraction)]
-                       + settings, check=True, stdout=subprocess.DEVNULL)
-        vvp = folder / "mash_cosim.vvp"
-        if not vvp.is_file():
-            raise BenchError(f"{vvp} was not built")
-        return loopdeck.modulator_lines(vvp)
+        """Deck lines of the co-simulated modulator, built once a bench."""
+        if self.library is None:
+            integer, fraction = mash.fraction_word(self.channel)
+            parameters = mash.wrapper_parameters(self.channel, self.pattern)
+            folder = self.folder / "cosim"
+            if self.verilator:
+                self.library = verilator_library(folder, integer, fraction, parameters)
+            else:
+                settings = [f"{name}={value}" for name, value in parameters.items()]
+                subprocess.run(["sh", str(ROOT / "scripts/build_cosim.sh"), str(folder), str(integer), str(fraction)]
+                               + settings, check=True, stdout=subprocess.DEVNULL)
+                self.library = folder / "mash_cosim.vvp"
+                if not self.library.is_file():
+                    raise BenchError(f"{self.library} was not built")
+        return loopdeck.modulator_lines(self.library)
 
     def closed_loop(self, name, result, vctrl, reference, tran, saves=LOOP_SAVES):
         levels = loopdeck.controls(result.band, code=result.code, pump=True)
