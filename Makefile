@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge plots sim-% clean
+.PHONY: all setup setup-test tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
 
 all: check
 
@@ -83,6 +83,21 @@ charge:
 	printf 'include = "%s"\n\n[[bench]]\nname = "charge"\ncommand = "python3 benches/charge.py"\ncell = ["bias", "pump_ref", "pfd", "pump", "pump_dac", "opamp", "filter"]\nminutes = 20\n' \
 	  $(CONFIG) > build/charge/charge_$(CORNER).toml
 	signoff sim build/charge/charge_$(CORNER).toml charge --corner $(CORNER)
+
+# the oscillator's start-up from the loop bench's preset with icp held, on the header and
+# netlist that make sim-loop left at the corner, for example make startup CORNER=ff
+LOOP_RUN = $(CURDIR)/build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+STARTUP_RUN = $(CURDIR)/build/startup/$(CORNER)
+
+startup:
+	test -s $(LOOP_RUN)/header.spice && test -s $(LOOP_RUN)/cells.spice
+	mkdir -p $(STARTUP_RUN)
+	SIGNOFF_HEADER=$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(LOOP_RUN)/cells.spice \
+	  SIGNOFF_DIR=$(STARTUP_RUN) SIGNOFF_CORNER=$(CORNER) \
+	  SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $(LOOP_RUN)/header.spice) \
+	  SIGNOFF_TEMP=$$(sed -n 's/^\.temp //p' $(LOOP_RUN)/header.spice) \
+	  $(PYTHON) benches/pll.py startup > $(STARTUP_RUN)/record.log; \
+	  status=$$?; cat $(STARTUP_RUN)/record.log; exit $$status
 
 # after make sim-vco at every corner, make sim-loop and make sim-model
 plots:

@@ -83,6 +83,10 @@ A reset held low from time zero in the co-simulation wrapper could miss the flip
 
 Channel 23.5 from a zero accumulator state repeated a short cycle (N from 22 to 25 over 2^16 cycles). The first accumulator now resets to 1, which gives N from 21 to 26 and a long period.
 
+From reset at 23.6 the co-simulated modulator repeats 23, 25, 23, 23, 24 for hundreds of cycles, so the loop run met three moduli and never the third order (22 and 26 first come near cycle 466). The co-simulation wrappers now load the modulator's registers with its state at the charge decks' busiest window of the channel's sequence (cycle 4700 at 23.6), which the Python copy gives. The divider counts its first interval with the code that the wrapper starts with, so the registers are loaded one fdiv edge further on. In a deck run by hand, the wrapper in Icarus and in Verilator (vlnggen) gave the Python sequence over 239 cycles, and the loop run at tt met eight moduli (20 to 27). Two Verilator libraries in one ngspice deck crashed it (segmentation fault), since both export the same symbols, so a deck holds one.
+
+In a paired 0.2 µs run of the closed-loop deck at tt (band 6, code 11, the two run side by side), the modulator in Verilator gave the same fdiv edges as in Icarus within 0.02 ps and cost 3.83 CPU minutes against 3.95, 3 % less, for about 20 s of compiling. The loop bench uses Verilator. The ten-cycle and settling benches keep Icarus, because their runs are too short to repay the build.
+
 Loop
 ----
 
@@ -95,6 +99,16 @@ With the modulator acting, the divider's first edge after the operating point co
 The feedback flip-flop of the phase detector evaluated at once when the loop deck started with fdiv high at the operating point, because the initial condition made it idle but left it armed. DN then ran from time zero, and the control voltage fell by 0.6 V in 0.1 µs before the loop slipped a cycle. The loop deck now starts that flip-flop disarmed as well, so it waits for the divider's next rising edge.
 
 With the MOS varactor the closed loop settled far too slowly at tt. From a 1 ns preset the residual fell to 0.67 ns within 0.3 µs and then crept down by about 0.2 ns a microsecond, still 0.41 ns at 2.3 µs (loop bench, schematic). The control node sits 105 mV below icp in the closed loop, so about 7 µA flows through R3 (15 kΩ) into the varactors while the tank runs. A pump and phase-detector deck run by hand with fdiv-wide pulses (schematic, tt) gave a linear 227 fC/ns about zero, so the detector was not the cause. A phase-domain model with a 7 µA sink on vctrl reproduced the transistor trajectory. The preset puts C1 at the control voltage, so C1 had to climb by about 100 mV on the few µA that the residual's excess over its static offset gives. R3 was cut to 5.1 kΩ, which puts fp3 back above 12·fc with the varactor's 2.2 pF counted in C3 and divides the drop across R3 by three. C2 was cut to 2.1 pF, because the varactors now sit almost in parallel with it, which gives fp2 = 4.46 MHz at tt (filter bench, schematic). The source of the sink current is not settled. An isolated varactor in a deck run by hand (schematic, tt), driven by a 0.9 V sine at 2.36 GHz passes 0.3 to 1.5 µA from gate to source and drain depending on the time step, so part of it is numerical.
+
+The loop decks used device bypass (``.option bypass=1``). With it the kit's BSIM4 devices lose the varactor slices' charge while the tank drives their gates, which makes a dc current that no device in them can conduct (the models carry no gate current and no GIDL). The oscillator at band 6 and pump code 11 with icp held at 0.90 V behind R3 and C3 (tt, 80 ns, divider held at 24, a deck run by hand on the loop bench's header, schematic) drew 5.41 µA through R3 with bypass and 0.08 µA without it. vctrl settled at 0.873 V against 0.900 V, and the tank ran at 2.3577 GHz against 2.3614 GHz. The run cost 1.27 CPU minutes with bypass and 1.07 without. No deck sets bypass now.
+
+Without bypass the loop bench at tt (schematic, 2.3 µs from the 1 ns preset, the modulator from reset) read 0.05 µA through R3 against 7.63 µA, a residual mean of 243 ps against 595 ps and a dummy-node peak of 56.9 mV against −90.5 mV. It locked from 1.241 µs with a residual rms of 5.5 ps, 18.55 mW and an agreement of 6.1 % with the start-up run's sink and drift fed to the model. That start-up run read −2.6 µA through R3 in the first cycle and 0.22 µA once settled, and a drift of −2.63 MHz at its peak. The loop run cost 19.5 CPU minutes a simulated µs against 9.7 with bypass, and the start-up run beside it 36.5 CPU minutes against 18.3. The ten-cycle bench at tt gave no count error and the right sign (−11.5 and +11.1 mV against −9.7 and +10.3 mV) for 10.8 CPU minutes against 4.3. The settling bench stopped at tt, because its load fit gave a negative capacitance (see the corner benches).
+
+The calibration's count runs read the oscillator 8 to 16 ns after a cold start, while the logic counts for 4 and 10 µs after the oscillator has run for a microsecond or more. Runs of 300 to 400 ns at tt (band 8 at mid-level and band 6 at the lowest and highest levels, decks run by hand on the loop bench's header, schematic) rose by 2.11, 2.39 and 1.70 MHz from that window to 110 to 140 ns, and by a further 0.15, −0.01 and −0.23 MHz by their end. The drift follows the tail mirror's gate (ntail), which the tank's start lifts by about 5 mV and which recovers through the 20 µA diode in about 20 ns. Presetting the varactors' bias nodes (mp, mn) moved nothing. Presetting every oscillator node to its mean in a settled run removed the drift at the same band and level (within 0.2 MHz from 8 ns), but not at another level (2.2 MHz low at the lowest level from a mid-level state). A start from the settled run's whole state (``uic``) cannot work, because the kit's BSIM4 body-network nodes take no initial condition and start at 0 V. The bench now runs its first count run (band 8 at mid-level) for 140 ns and adds that run's change from the count window to 110 to 140 ns to every count. At tt this adds 2.11 MHz, which leaves the counts from 0.28 MHz low to 0.41 MHz high against the settled runs, and the slope through the lowest and highest levels 0.8 % above the settled one. The preset control voltage moved from 0.902 V to 0.882 V (the earlier loop run had ended at 0.885 V). The calibration now costs 4.8 to 5.2 CPU minutes a corner.
+
+The printed static offset was the residual's final mean, which moves with the point of the modulator's pattern where the sum of quantisation phase starts. The model loop of the tests, with a 40 ps pump offset, read 39.8 ps from reset and −383.8 ps from cycle 4700, because the accumulated phase's long-run mean from cycle 4700 lies one oscillator period away. ``phase_offset_ps`` now adds T_osc times that long-run mean, taken over 16,384 cycles of the Python sequence from the run's first edge (found by matching the run's moduli), and both starts read 40.0 ps. The loop's preset lead is taken from the same lock point, so the residual still steps by about 1 ns.
+
+The model was fed the start-up run's sink and drift cycle by cycle, which put a second transistor run into the agreement. That run has left the bench (``make startup``). Started cold from the loop's preset, the oscillator drifted by −2.56, −0.76 and −3.02 MHz in the first reference cycle at tt, ss and ff and drew −2.2, −0.9 and −3.9 µA through R3, as the varactors' charge lifts vctrl while the tank starts (start-up record, schematic, 0.6 µs, 9.0, 8.1 and 9.1 CPU minutes). Both stayed within 0.1 MHz and 0.5 µA from 72, 322 and 82 ns. At ss the drift overshoots to +0.39 MHz at 80 ns and then creeps down by about 0.5 MHz a microsecond, still moving at the end of the record. The preset step is therefore not clean, so the agreement is judged on a 0.5 ns step of the reference at 0.35 µs. The model starts from the transistor state at that edge (the residual, c1top, icp and vctrl, each less its final mean) and takes nothing else from the run.
 
 Runs of the whole loop
 ----------------------
@@ -112,6 +126,9 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 9. ff, calibration state. Dynamic gmin stepping failed at −40 °C with every hint, and the true gmin stepping that followed reported success on a state with the bias's enable inverter at 0.79 V and the control node 0.13 V below the forced level, so it was rightly refused. The same deck converged at 0 °C and 27 °C, and at −40 °C from a nodeset of its own 0 °C solution with the control node and the outputs included (a nodeset of the block nodes alone failed). The bench now starts each deck whose operating point fails every hint from its own solution at 0 °C. With that the calibration ran at ff (band 9, pump code 6, 111.1 MHz/V).
 10. ff, closed-loop deck. Its operating point failed at −40 °C even from its own 0 °C solution. Stepping the temperature down from 27 °C, each step from the last solution, converged at 0, −20 and −30 °C and failed at −35 and −40 °C. Leaving out the preset initial conditions, the modulator, the pump enable, the ladder's release, the pump code or a band bit, and looser tolerances, a larger gmin, a shunt resistance and the sparse solver each still failed, so the cause is not yet found and lock_corners stays pending at ff.
 11. ff, closed-loop deck, after the divider's cause was found. The divider's TSPC nodes have no dc path while the buffer holds the clock high, and at −40 °C leakage no longer sets them (div bench notes above). The loop decks now put 1 GΩ from every node to ground (`rshunt`), and a failed operating point is tried again without device bypass, which was what still stalled it. The closed-loop deck at ff then converged without bypass, and its transient ran.
+12. 2.3 µs at tt without device bypass, the modulator from reset and the start-up run beside the loop. Locked from 1.241 µs, residual rms 5.5 ps, residual mean 243 ps, 0.05 µA through R3, agreement 6.1 %, 19.5 CPU minutes a simulated µs.
+13. 1.8 µs at tt with the modulator from its busiest window under Verilator, settled counts and the reference stepping by 0.5 ns at 0.2 µs. Not locked: the residual stayed within 22 ps of its final mean over the last 0.5 µs, but the mean control voltage of the last 0.4 µs lay 1.07 mV above that of the 0.4 µs before, because the filter zero's slow tail after both steps had not died away. Eight moduli, agreement 12.9 %, 0.12 µA through R3, 16.7 CPU minutes a simulated µs.
+14. 2.4 µs at tt, ss and ff with the step at 0.35 µs, the three corners side by side. Locked at every corner, from 1.331, 0.611 and 1.400 µs, with the control voltage's windows 0.56, 0.17 and 0.75 mV apart. The run cost 21.2, 18.8 and 24.9 CPU minutes a simulated µs and the bench 57.1, 51.4 and 66.4 CPU minutes in all, against the architecture's 20.
 
 Model
 -----
@@ -183,6 +200,12 @@ The divider cost three quarters of a count run's CPU (24.2 against 5.7 CPU s for
 The first static sweep stopped at the first fdiv edge ahead of the reference with "timestep too small" at 8 ps steps. It stopped at other edges at 10 and 16 ps and ran at 12 and 20 ps. Each time the last accepted point lay about 2.5e-21 s short of a source breakpoint after a quiet stretch of full-length steps. At reltol 1e-4 the same deck ran at 8, 16 and 20 ps, and the swept charges agreed within 0.3 fC. The pump decks now run at reltol 1e-4 with 20 ps steps. In a paired pattern run at ss the tone agreed with the 8 ps run within 0.03 dB in every window, at 38.7 against 64.7 CPU s.
 
 The tone over a window of the pattern moves with the window's position, because the pattern's cycle charges are far from periodic. Over 30 cycles starting from the 2nd to the 10th cycle of one run at ss it read −83.7 to −89.7 dBc. The bench takes the 30 cycles of the busiest window after 10 warm cycles, where the pattern's phase spread is widest. The lock from the static sweep held, since the pattern run's own mean charge put every sample within 0.7 ps of its lock, and 10 ps more offset moved the spur by 0.4 to 1.0 dB.
+
+Without device bypass the settling bench stopped at tt, because its load fit gave −0.09 pF. The fit read the tank's load from the charge through R3 in the first 40 ns after the tank's start, with the pump and ladder off. Without the artefact's sink that charge is the start-up's own, so it gives neither a capacitance nor a sink. The load run now holds icp at the preset, waits 100 ns for the start-up to die away and steps icp by 20 mV. The charge through R3 over the next 70 ns, less the sink's before the step, over the change of vctrl gives the capacitance, and the same step on the filter alone gives the filter's own 0.43 pF, which is taken off (the old fit counted C3 twice, since the reduced deck keeps the filter). The tank's load is 2.27, 2.79 and 2.47 pF at tt, ss and ff and its sink 0.03, −0.11 and 0.06 µA (settle bench, schematic).
+
+The settling deck's operating point then failed every hint at tt. Dynamic and true gmin stepping failed, and the transient operating point stopped on "too many analog/event-driven solution alternations". The same deck converged at once with the 1 GΩ shunt that the loop decks carry, which the settling deck had left out because its phase node climbs to thousands of volts. The deck now carries the shunt, and a behavioural source cancels the shunt's current on the phase node.
+
+With the loop bench's preset and its half-nanosecond step at 0.2 µs, the settling run at tt was not locked after 1.8 µs. The mean control voltage of the last 0.4 µs was 1.12 mV above that of the 0.4 µs before, while the residual stayed within 18 ps of its final mean over the last 0.5 µs. The filter zero's slow tail after both steps sets this (3.1 CPU minutes a simulated µs, 12.5 CPU minutes in all, settle bench, schematic). The run is now 2.4 µs with the step at 0.35 µs, as in the loop bench, and it locks at every corner.
 
 
 Block measurements

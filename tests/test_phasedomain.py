@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muntin import lock, phasedomain
+from muntin import lock, loopdeck, phasedomain
 from muntin.lock import MeasureError
-from muntin.mash import mash111
+from muntin.mash import mash111, state_after
 from muntin.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,13 +86,16 @@ def test_divider_timing_refuses_a_still_tank():
 
 # the model in ngspice
 
-def test_model_counts_the_modulator_pattern(tmp_path):
+@pytest.mark.parametrize("skip", [0, 4700])
+def test_model_counts_the_modulator_pattern(tmp_path, skip):
     """At a fixed control voltage the fdiv intervals are the modulator's moduli in model cycles."""
-    vvp = phasedomain.build_cosim(tmp_path / "cosim", 23.6, 1.7e-9)
+    state = state_after(23.6, skip) if skip else None
+    vvp = phasedomain.build_cosim(tmp_path / "cosim", 23.6, 1.7e-9, state=state)
     lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.25, vvp)
     deck = [
         "phase-domain model",
         ".param vdd=1.8",
+        f".option rshunt={loopdeck.SHUNT}",
         ".subckt bench_inv a y vdd vss",
         "b1 y vss v=v(vdd,vss)*(1-min(max((v(a,vss)-0.8)/0.2,0),1))",
         ".ends bench_inv",
@@ -113,7 +116,10 @@ def test_model_counts_the_modulator_pattern(tmp_path):
     vectors = read_raw(tmp_path / "model.raw")
     edges = lock.rising_edges(vectors["time"], vectors["v(fdiv)"], VDD / 2)
     cycles = np.diff(edges) * 2.345e9
-    expected = np.concatenate([[23], mash111(23.6, cycles.size - 1)])
+    if state is None:
+        expected = np.concatenate([[23], mash111(23.6, cycles.size - 1)])
+    else:
+        expected = mash111(23.6, cycles.size, state)
     assert cycles.size > 15
     assert np.max(np.abs(cycles - expected)) < 0.01
     # the first rise comes after the first threshold, the delay and half the ramp
@@ -126,32 +132,48 @@ def test_model_counts_the_modulator_pattern(tmp_path):
 
 # the tank's load on vctrl
 
-def load_record(capacitance=2.2e-12, sink=6e-6, resistance=5.1e3, icp=0.93):
-    """vctrl falling from icp through R3 onto a load with a sink, with a tank ripple on it."""
-    tau = resistance * capacitance
-    time = np.arange(0, 40e-9, 1e-12)
-    vctrl = icp - sink * resistance * (1 - np.exp(-time / tau)) + 2e-3 * np.sin(2 * np.pi * 4.72e9 * time)
-    return time, vctrl, np.full_like(time, icp)
+def load_record(capacitance=2.2e-12, sink=0.2e-6, resistance=5.1e3, icp=0.9, step=20e-3, at=100e-9):
+    """vctrl behind R3 on a load with a sink, icp stepped at a time, with a tank ripple on vctrl."""
+    time = np.arange(0, 170e-9, 1e-12)
+    held = np.where(time < at, icp, icp + step)
+    vctrl = np.empty_like(time)
+    vctrl[0] = icp - sink * resistance
+    for index in range(1, time.size):
+        previous = vctrl[index - 1]
+        vctrl[index] = previous + 1e-12 * ((held[index] - previous) / resistance - sink) / capacitance
+    return time, vctrl + 2e-3 * np.sin(2 * np.pi * 4.72e9 * time), held
 
 
-def test_load_fit_of_a_known_load():
+def test_step_load_of_a_known_load():
     time, vctrl, icp = load_record()
-    capacitance, sink = phasedomain.load_fit(time, vctrl, icp, 5.1e3, 8e-9)
-    assert capacitance == pytest.approx(2.2e-12, rel=0.03)
-    assert sink == pytest.approx(6e-6, rel=0.03)
+    capacitance, sink = phasedomain.step_load(time, vctrl, icp, 5.1e3, 100e-9)
+    assert capacitance == pytest.approx(2.2e-12, rel=0.02)
+    assert sink == pytest.approx(0.2e-6, abs=0.02e-6)
 
 
-def test_load_fit_keeps_the_sink_sign():
-    time, vctrl, icp = load_record(sink=-4e-6)
-    assert phasedomain.load_fit(time, vctrl, icp, 5.1e3, 8e-9)[1] == pytest.approx(-4e-6, rel=0.03)
+def test_step_load_keeps_the_sink_sign_and_a_falling_step():
+    time, vctrl, icp = load_record(capacitance=0.43e-12, sink=-4e-6, step=-20e-3)
+    capacitance, sink = phasedomain.step_load(time, vctrl, icp, 5.1e3, 100e-9)
+    assert capacitance == pytest.approx(0.43e-12, rel=0.02)
+    assert sink == pytest.approx(-4e-6, rel=0.02)
 
 
-def test_load_fit_refuses_garbled_records():
+def test_step_load_refuses_garbled_records():
     time, vctrl, icp = load_record()
     with pytest.raises(MeasureError):
-        phasedomain.load_fit(time, vctrl[:-1], icp, 5.1e3, 8e-9)
+        phasedomain.step_load(time, vctrl[:-1], icp, 5.1e3, 100e-9)
     with pytest.raises(MeasureError):
-        phasedomain.load_fit(time, vctrl, icp, 5.1e3, 50e-9)
+        phasedomain.step_load(time, vctrl, icp, 5.1e3, 165e-9)
+    # no step, so no capacitance to read
+    flat, vctrl, icp = load_record(step=0.0)
+    with pytest.raises(MeasureError):
+        phasedomain.step_load(flat, vctrl, icp, 5.1e3, 100e-9)
+
+
+def test_filter_step_deck_steps_icp_alone():
+    text = phasedomain.filter_step_deck("h.spice", "n.spice", 0.9, (100e-9, 20e-3), 170e-9)
+    assert "vicp icp 0 pwl(0 0.9000 1.0000e-07 0.9000 1.0010e-07 0.9200)" in text
+    assert "xfilter icp vctrl c1top 0 filter" in text and "bypass" not in text
 
 
 def test_resistance_from_the_r3_log():
@@ -166,3 +188,8 @@ def test_model_lines_carry_the_load():
     assert "isink vctrl 0 6.0000e-06" in lines
     with pytest.raises(phasedomain.ModelError):
         phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.3, "m.vvp", (-1e-12, 6e-6))
+
+
+def test_model_lines_cancel_the_shunt_on_the_phase_node():
+    lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.3, "m.vvp")
+    assert f"bshunt 0 phase i=v(phase)/{loopdeck.SHUNT}" in lines
