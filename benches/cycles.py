@@ -1,5 +1,6 @@
 """Ten reference cycles of the whole transistor loop, started in lock with the divider early and late."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import cycles, lock, loopdeck, ngspice, pllbench, tank  # noqa: E402
-from muntin.pllbench import BenchError  # noqa: E402
+from muntin.pllbench import LOOP_STEP, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 REF_PERIOD = 10e-9
@@ -69,8 +70,8 @@ def run_cycles(bench, result, vctrl, name, error, divider_edges, first, driver_d
     return cycles.count_errors(counted, moduli), final
 
 
-def main():
-    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True)
+def main(time_step):
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True, time_step=time_step)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco, vctrl, bench.settling)
@@ -107,7 +108,11 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step-ps", type=float, default=LOOP_STEP * 1e12,
+                        help="time-step limit of the count and closed-loop runs")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.step_ps * 1e-12)
     except (BenchError, ngspice.SimulationError, cal.CalibrationError, lock.MeasureError) as error:
         sys.exit(f"cycles bench: {error}")

@@ -20,7 +20,7 @@ from muntin import blockruns, channels, charge, lock, loopfilter, loopmodel  # n
 from muntin import ngspice, noise, pllbench, pumpnoise, ripple, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
-from muntin.pllbench import REF_PERIOD, RUN_TIME, STEP_LEAD, STEP_TIME, BenchError  # noqa: E402
+from muntin.pllbench import LOOP_STEP, REF_PERIOD, RUN_TIME, STEP_LEAD, STEP_TIME, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 PACKAGE = ROOT / "rtl" / "pll_pkg.sv"
@@ -142,10 +142,10 @@ def state_at(time, vectors, at, final):
             - lock.window_mean(time, vectors[name], final, time[-1]) for node, name in nodes.items()}
 
 
-def loop_bench(run_time, verilator):
+def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     corner = Corner.from_environment()
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
-                              verilator=verilator, settled=True)
+                              verilator=verilator, settled=True, time_step=time_step)
     result = bench.calibrate()
     vctrl, kvco_fit = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco_fit, vctrl, bench.settling)
@@ -180,8 +180,8 @@ def loop_bench(run_time, verilator):
     tone = ripple.tone(time, vectors["v(vctrl)"], cal.REF_HZ, stop - cycles * REF_PERIOD, cycles)
 
     # the model from the transistor state at the reference step, with nothing else from this run;
-    # the moved edge falls at most the step's lead before the step's time
-    step = int(np.searchsorted(judged.times, STEP_TIME - STEP_LEAD))
+    # the first edge that the step moved lies over half the step past the step's time
+    step = int(np.searchsorted(judged.times, STEP_TIME - STEP_LEAD / 2))
     if step >= judged.times.size - 2:
         raise BenchError(f"the run holds no reference edge after the step at {STEP_TIME * 1e6:.2f} us")
     times = judged.times[step:]
@@ -213,7 +213,7 @@ def startup_record(run_time):
     """The oscillator's own start-up from the loop bench's preset, with the pump off and icp held."""
     corner = Corner.from_environment()
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
-                              settled=True)
+                              settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco, vctrl, bench.settling)
@@ -238,11 +238,14 @@ def main():
     parser.add_argument("bench", choices=["model", "loop", "startup"])
     parser.add_argument("--run-us", type=float, help="length of the closed-loop or start-up run")
     parser.add_argument("--icarus", action="store_true", help="the modulator in Icarus, not Verilator")
+    parser.add_argument("--step-ps", type=float,
+                        help="time-step limit of the loop bench's count and closed-loop runs")
     arguments = parser.parse_args()
     if arguments.bench == "model":
         model_bench()
     elif arguments.bench == "loop":
-        loop_bench((arguments.run_us or RUN_TIME * 1e6) * 1e-6, not arguments.icarus)
+        loop_bench((arguments.run_us or RUN_TIME * 1e6) * 1e-6, not arguments.icarus,
+                   (arguments.step_ps or LOOP_STEP * 1e12) * 1e-12)
     else:
         startup_record((arguments.run_us or STARTUP_RUN * 1e6) * 1e-6)
 

@@ -1,5 +1,6 @@
 """Settling run: loop blocks in transistors, oscillator and divider as a phase-domain model fitted at the corner."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
-from muntin.pllbench import REF_PERIOD, RUN_TIME, BenchError  # noqa: E402
+from muntin.pllbench import LOOP_STEP, REF_PERIOD, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 ALIGN_RUN = 40e-9
@@ -20,6 +21,11 @@ DIVIDER_MODULUS = 23
 LOAD_STEP_TIME = 100e-9
 LOAD_STEP = 20e-3
 LOAD_RUN = 170e-9
+# no oscillator starts in the settling deck, so the preset step alone is judged; the control
+# voltage's test passes with margin from 1.6 us in the linear model at every corner
+RUN_TIME = 1.6e-6
+# the deck holds no tank, and its fastest edges are the pump's and the phase detector's
+SETTLE_STEP = 8e-12
 SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
 
 
@@ -27,7 +33,7 @@ def report(message):
     print(message, file=sys.stderr)
 
 
-def load_run(bench, result, vctrl):
+def load_run(bench, result, vctrl, divider):
     """The running tank's load on vctrl: a step of icp through R3, with the tank and without it."""
     path = bench.folder / "r3.sp"
     path.write_text(phasedomain.resistor_deck(bench.header, bench.netlist))
@@ -35,7 +41,8 @@ def load_run(bench, result, vctrl):
     resistance = phasedomain.resistance_of(path.with_suffix(".log").read_text())
 
     step = (LOAD_STEP_TIME, LOAD_STEP)
-    held = bench.held_oscillator("load", result, vctrl, LOAD_RUN, step=step, saves=["v(xpll.icp)", "v(vctrl)"])
+    held = bench.held_oscillator("load", result, vctrl, LOAD_RUN, step=step, saves=["v(xpll.icp)", "v(vctrl)"],
+                                 divider=divider)
     vectors = held.vectors
     loaded, sink = phasedomain.step_load(vectors["time"], vectors["v(vctrl)"], vectors["v(xpll.icp)"],
                                          resistance, LOAD_STEP_TIME)
@@ -51,16 +58,17 @@ def load_run(bench, result, vctrl):
     return loaded - own, sink
 
 
-def model_run(bench, result, vctrl, name, reference, tran, lines, top):
+def model_run(bench, result, vctrl, name, reference, tran, lines, top, step):
     levels = loopdeck.controls(result.band, code=result.code, pump=True)
     preset = [line for line in loopdeck.preset_lines(vctrl) if line != loopdeck.KICK]
     body = loopdeck.reference_lines(reference) + lines + preset
-    deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran, saves=SAVES, top=top)
+    deck = loopdeck.Deck(name, bench.header, bench.netlist, bench.vdd, levels, body, tran, step=step, saves=SAVES,
+                         top=top)
     return bench.solve(deck)
 
 
-def main():
-    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True)
+def main(run_time, step, divider):
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco, vctrl, bench.settling)
@@ -74,19 +82,19 @@ def main():
     top = bench.folder / "pll_model_top.spice"
     top.write_text(phasedomain.reduced_top((ROOT / "spice/pll_analog.spice").read_text()))
     vvp = phasedomain.build_cosim(bench.folder / "phase_cosim", CHANNEL, width * period, state=bench.pattern)
-    load = load_run(bench, result, vctrl)
+    load = load_run(bench, result, vctrl, divider)
     lines = phasedomain.model_lines(voltages, frequencies, delay / period, vvp, load)
 
-    # the same preset and step as the loop bench's
-    align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top).vectors
-    reference, first, lead = bench.preset_reference(align, RUN_TIME + REF_PERIOD)
+    # the same preset as the loop bench's
+    align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top, step).vectors
+    reference, first, lead = bench.preset_reference(align, run_time + REF_PERIOD, step=None)
 
-    run = model_run(bench, result, vctrl, "settle", reference, RUN_TIME, lines, top)
+    run = model_run(bench, result, vctrl, "settle", reference, run_time, lines, top, step)
     vectors = run.vectors
     time = vectors["time"]
     stop = time[-1]
     print(f"cpu_min_per_us = {run.cpu_s / 60 / (stop * 1e6):.2f}")
-    if stop < RUN_TIME * 0.999:
+    if stop < run_time * 0.999:
         raise BenchError(f"the settling run stopped at {stop * 1e6:.3f} us")
 
     final = time > stop - lock.RESIDUAL_WINDOW
@@ -103,8 +111,14 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6, help="length of the settling run")
+    parser.add_argument("--step-ps", type=float, default=SETTLE_STEP * 1e12,
+                        help="time-step limit of the settling run")
+    parser.add_argument("--load-divider", action="store_true", help="the divider in the tank's load run")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.run_us * 1e-6, arguments.step_ps * 1e-12, arguments.load_divider)
     except (BenchError, ngspice.SimulationError, cal.CalibrationError, lock.MeasureError,
             phasedomain.ModelError) as error:
         sys.exit(f"settle bench: {error}")

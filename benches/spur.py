@@ -21,7 +21,7 @@ def report(message):
 
 def main():
     analog = (ROOT / "spice/pll_analog.spice").read_text()
-    bench = pumpbench.SpurBench(*pllbench.environment(), CHANNEL, report, analog)
+    bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, analog=analog)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(result, kvco, vctrl)

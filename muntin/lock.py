@@ -50,6 +50,7 @@ class Lock:
     moduli: np.ndarray
     times: np.ndarray
     residual: np.ndarray
+    vctrl_change: float = 0.0
 
     @property
     def distinct_moduli(self):
@@ -213,7 +214,7 @@ def judge(time, vctrl, reference, feedback, t_osc, channel):
         settle = float(residual.times[outside[-1] + 1] if outside.size else residual.times[0])
 
     return Lock(locked, slipped, residual.first_slip, settle, residual_rms, final_mean,
-                residual.moduli, residual.times, residual.values)
+                residual.moduli, residual.times, residual.values, float(late - early))
 
 
 def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
@@ -257,7 +258,8 @@ def report_lines(judged, offset):
         lines.append(f"settle_us = {judged.settle * 1e6:.3f}")
     lines += [f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}",
               f"phase_offset_ps = {offset * 1e12:.1f}",
-              f"moduli = {judged.distinct_moduli}"]
+              f"moduli = {judged.distinct_moduli}",
+              f"vctrl_change_mv = {judged.vctrl_change * 1e3:.3f}"]
     return lines
 
 

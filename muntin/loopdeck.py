@@ -18,6 +18,10 @@ CONTROL_PINS = (
 CONTROL_RESISTANCE = "1k"
 SHUNT = "1e9"
 
+DIVIDER = ("mmd",)
+# the next stage of the output buffer, which a reduced top leaves to the deck
+OUTPUT_LOAD = ["", "* output stage load", "cloadp outp 0 200f", "cloadn outn 0 200f"]
+
 # operating-point hints, tried in this order on a failed operating point only
 PLAIN, NODESET, NO_INITIAL_ITERATION, TRANSIENT_OP = 0, 1, 2, 4
 HINTS = (PLAIN, NO_INITIAL_ITERATION, NODESET)
@@ -30,6 +34,8 @@ TRANSIENT_OP_COMMAND = "optran 1 0 0 10n 3u 0"
 # operating point, so the oscillator is started through the output stage instead
 KICK = "ikick 0 outp pulse(0 2m 0 20p 20p 100p 1)"
 STEP_EDGE = 100e-12
+# time-step limit, 50 steps a tank period at 2.4 GHz
+STEP = 8e-12
 
 
 def bits(value, width):
@@ -57,7 +63,7 @@ class Deck:
     levels: dict
     body: list = field(default_factory=list)
     tran: float = None
-    step: float = 8e-12
+    step: float = STEP
     saves: list = field(default_factory=list)
     hint: int = PLAIN
     nodeset: Path = None
@@ -145,6 +151,32 @@ class Deck:
         path = Path(folder) / f"{self.name}.sp"
         path.write_text(self.text())
         return path
+
+
+def _nets(line):
+    return set(line.split("$")[0].split()[1:])
+
+
+def top_without(text, cells):
+    """pll_analog without the instances of the given cells and the wire loads of nets that only they used."""
+    lines = text.splitlines()
+    kept, dropped, found = [], set(), set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        following = index + 1 < len(lines) and lines[index + 1].startswith("+")
+        if words and words[0].lower().startswith("x") and not following and words[-1] in cells:
+            found.add(words[-1])
+            dropped.update(words[1:-1])
+            continue
+        kept.append(line)
+    if found != set(cells):
+        raise ValueError(f"the top netlist lacks {sorted(set(cells) - found)}")
+
+    header = [line for line in lines[:3] if line.startswith((".subckt", "+"))]
+    devices = [line for line in kept if line[:1].lower() in "xrmv"]
+    inner = dropped - set().union(*(_nets(line) for line in header + devices))
+    result = [line for line in kept if not (line.lower().startswith("c") and _nets(line) & inner)]
+    return "\n".join(result) + "\n"
 
 
 def held_divider(modulus=31):
@@ -263,13 +295,14 @@ def reference_edges(divider_edges, first, lead, period, stop, step=None):
     The divider's start-up edges would each set DN in the phase detector and take the
     next reference edge with them, so every later cycle would be paired one reference
     period off. A reference edge ahead of each of them keeps the pairing. step, a time
-    and a lead, moves every edge from that time on earlier by the lead.
+    and a lead, moves every edge from that time on earlier by the lead, or later for a
+    negative lead.
     """
     early = [edge - lead for edge in divider_edges if edge < first]
     steady = np.arange(first - lead, stop, period)
     if step is not None:
         at, size = step
-        if not first - lead < at < stop or not 0 < size < period / 4:
+        if not first - lead < at < stop or not 0 < abs(size) < period / 4:
             raise ValueError(f"a step of {size:.3e} s at {at:.3e} s does not fit the reference")
         steady = np.where(steady >= at, steady - size, steady)
     return np.array(early + list(steady))

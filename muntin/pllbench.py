@@ -20,12 +20,16 @@ REF_PERIOD = 1 / cal.REF_HZ
 PHASE_LEAD = 1e-9
 PRESET_LEAD = PHASE_LEAD + 0.1e-9
 # once the oscillator's start-up has died away at every corner (make startup, 0.32 us at
-# ss), the reference steps by another half nanosecond
+# ss), the reference steps half a nanosecond back, against the preset's lead, so that the
+# slow tails of the two steps through the filter zero cancel in part and the control
+# voltage's test is met sooner (1.9 us with margin in the linear model at every corner)
 STEP_TIME = 0.35e-6
-STEP_LEAD = 0.5e-9
-# the control voltage's test waits on the filter zero's slow tail after both steps; at tt
-# 1.8 us with the step at 0.2 us missed it by 0.07 mV
-RUN_TIME = 2.4e-6
+STEP_LEAD = -0.5e-9
+RUN_TIME = 1.9e-6
+# trapezoidal integration slows the tank by (omega h)^2 / 12, 0.26 % at 12 ps, which moves
+# the calibration counts by one against 8 ps; the count and closed-loop runs share the step,
+# so that the preset sees the same tank as the loop
+LOOP_STEP = 12e-12
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 # the oscillator settles for about 100 ns after start (mostly its tail mirror), so the
@@ -57,7 +61,8 @@ def environment():
 
 
 class PllBench:
-    def __init__(self, header, netlist, folder, vdd, channel, report, verilator=False, settled=False):
+    def __init__(self, header, netlist, folder, vdd, channel, report, verilator=False, settled=False,
+                 analog=None, time_step=loopdeck.STEP):
         self.header = header
         self.netlist = netlist
         self.folder = Path(folder)
@@ -71,12 +76,28 @@ class PllBench:
         self.hints = loopdeck.HINTS
         self.verilator = verilator
         self.library = None
+        self.analog = analog
+        self.time_step = time_step
+        self.count_top = None
         # the modulator starts where the charge decks take the channel's pattern
         self.pattern = mash.state_after(channel, charge.busiest_window(channel, charge.PATTERN_CYCLES))
 
     def deck(self, name, levels, body, tran=None, saves=()):
-        return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran,
+        return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran, step=self.time_step,
                     saves=list(saves), nodeset=self.nodeset)
+
+    def calibration_deck(self, name, levels, body, tran=None, saves=()):
+        """A deck of the calibration state, on the top without the divider.
+
+        The divider costs three quarters of a count run's CPU, and the
+        settled tank moves by well under a count without it.
+        """
+        if self.count_top is None:
+            analog = self.analog if self.analog is not None else (ROOT / "spice/pll_analog.spice").read_text()
+            self.count_top = self.folder / "pll_count_top.spice"
+            self.count_top.write_text(loopdeck.top_without(analog, loopdeck.DIVIDER))
+        return Deck(name, self.header, self.netlist, self.vdd, levels, list(body) + loopdeck.OUTPUT_LOAD, tran,
+                    step=self.time_step, saves=list(saves), nodeset=self.nodeset, top=self.count_top)
 
     def solve(self, deck):
         """Run a deck; an operating point that fails every hint is started from a warm one.
@@ -120,7 +141,7 @@ class PllBench:
     def reference_point(self, band):
         """Operating point of the calibration state, kept as a nodeset for later decks."""
         levels = loopdeck.controls(band, level=cal.MID_LEVEL)
-        self.solve(self.deck("operating_point", levels, loopdeck.held_divider()))
+        self.solve(self.calibration_deck("operating_point", levels, loopdeck.held_divider()))
         self.keep_nodes("operating_point")
 
     def frequency(self, band, level):
@@ -134,8 +155,8 @@ class PllBench:
         if (band, level) not in self.frequencies:
             first = self.settling is None
             body = loopdeck.held_divider() + [loopdeck.KICK]
-            deck = self.deck(f"count_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
-                             body, SETTLE_RUN if first else COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
+            deck = self.calibration_deck(f"count_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
+                                         body, SETTLE_RUN if first else COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
             run = self.solve(deck)
             self.cpu_s += run.cpu_s
             time, positive, negative = (run.vectors[name] for name in ("time", "v(xpll.tankp)", "v(xpll.tankn)"))
@@ -211,17 +232,19 @@ class PllBench:
         self.cpu_s += run.cpu_s
         return run
 
-    def held_oscillator(self, name, result, vctrl, tran, step=None, saves=HOLD_SAVES):
+    def held_oscillator(self, name, result, vctrl, tran, step=None, saves=HOLD_SAVES, divider=True):
         """The closed loop's deck from the same preset with the pump off and the filter's main node held.
 
         An ideal source holds icp at the preset, with R3 and the varactors
         between it and vctrl as in the loop, so the run records what the
         oscillator does by itself after start: the current it draws through
         R3 and the drift of its frequency while its bias nodes settle.
+        Without the divider the run is the calibration state's top.
         """
         levels = loopdeck.controls(result.band, code=result.code, pump=False)
         body = loopdeck.held_divider(round(self.channel)) + loopdeck.hold_lines(vctrl, step)
-        run = self.solve(self.deck(name, levels, body, tran, saves))
+        deck = self.deck if divider else self.calibration_deck
+        run = self.solve(deck(name, levels, body, tran, saves))
         self.cpu_s += run.cpu_s
         return run
 

@@ -4,19 +4,18 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from muntin import charge, lockpoint, loopdeck, pllbench, ripple, spur, tank
+from muntin import charge, lockpoint, loopdeck, ripple, spur, tank
 from muntin.lock import MeasureError
 
 REF_PERIOD = 10e-9
 CHANNEL = 23.6
 
 # cells of pll_analog left out of each reduced top
-DIVIDER = ("mmd",)
+DIVIDER = loopdeck.DIVIDER
 PUMP_SIDE = ("pfd", "pump", "pump_ref", "pump_dac", "opamp", "filter", "ladder")
 OSCILLATOR = ("vco_core", "vco_bank", "coil", "cml_buf", "div_buf")
 
-# the next stage of the output buffer, which a reduced top leaves to the deck
-OUTPUT_LOAD = ["", "* output stage load", "cloadp outp 0 200f", "cloadn outn 0 200f"]
+OUTPUT_LOAD = loopdeck.OUTPUT_LOAD
 
 # load run: a small tone on vctrl once the tank has reached its swing
 TONE_HZ = 1 / REF_PERIOD
@@ -51,30 +50,11 @@ class PumpBenchError(Exception):
     pass
 
 
-def _nets(line):
-    return set(line.split("$")[0].split()[1:])
-
-
 def top_without(text, cells):
-    """pll_analog without the instances of the given cells and the wire loads of nets that only they used."""
-    lines = text.splitlines()
-    kept, dropped, found = [], set(), set()
-    for index, line in enumerate(lines):
-        words = line.split()
-        following = index + 1 < len(lines) and lines[index + 1].startswith("+")
-        if words and words[0].lower().startswith("x") and not following and words[-1] in cells:
-            found.add(words[-1])
-            dropped.update(words[1:-1])
-            continue
-        kept.append(line)
-    if found != set(cells):
-        raise PumpBenchError(f"the top netlist lacks {sorted(set(cells) - found)}")
-
-    header = [line for line in lines[:3] if line.startswith((".subckt", "+"))]
-    devices = [line for line in kept if line[:1].lower() in "xrmv"]
-    inner = dropped - set().union(*(_nets(line) for line in header + devices))
-    result = [line for line in kept if not (line.lower().startswith("c") and _nets(line) & inner)]
-    return "\n".join(result) + "\n"
+    try:
+        return loopdeck.top_without(text, cells)
+    except ValueError as error:
+        raise PumpBenchError(str(error)) from error
 
 
 def sensed_pump(text):
@@ -98,23 +78,6 @@ def load_top(analog):
 
 def pump_top(analog):
     return sensed_pump(top_without(analog, OSCILLATOR + DIVIDER))
-
-
-class SpurBench(pllbench.PllBench):
-    """The loop bench's calibration, with the divider left out of the count decks.
-
-    The divider costs three quarters of a count run's CPU and loads the tank
-    so little that no count changes.
-    """
-
-    def __init__(self, header, netlist, folder, vdd, channel, report, analog):
-        super().__init__(header, netlist, folder, vdd, channel, report)
-        self.count_top = self.folder / "pll_count_top.spice"
-        self.count_top.write_text(top_without(analog, DIVIDER))
-
-    def deck(self, name, levels, body, tran=None, saves=()):
-        return loopdeck.Deck(name, self.header, self.netlist, self.vdd, levels, list(body) + OUTPUT_LOAD, tran,
-                             saves=list(saves), nodeset=self.nodeset, top=self.count_top)
 
 
 # running tank's load

@@ -211,6 +211,7 @@ def test_drifting_control_voltage_breaks_lock(slope):
     # 4 mV/us moves the 0.4 us means 1.6 mV apart
     result = judge(*record(decaying, slope))
     assert not result.locked and not result.slipped
+    assert result.vctrl_change == pytest.approx(slope * lock.VCTRL_WINDOW, rel=0.02)
 
 
 @pytest.mark.parametrize("slope", [+2e3, -2e3])

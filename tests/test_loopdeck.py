@@ -182,7 +182,12 @@ def test_reference_step_moves_the_later_edges_earlier():
     assert np.allclose(edges, [1.4e-9, 11.4e-9, 20.9e-9, 30.9e-9, 40.9e-9])
 
 
-@pytest.mark.parametrize("step", [(60e-9, 0.5e-9), (20e-9, 3e-9), (20e-9, -0.5e-9)])
+def test_a_negative_step_moves_the_later_edges_later():
+    edges = loopdeck.reference_edges([2.5e-9, 12.4e-9], 2.5e-9, 1.1e-9, 10e-9, 50e-9, step=(20e-9, -0.5e-9))
+    assert np.allclose(edges, [1.4e-9, 11.4e-9, 21.9e-9, 31.9e-9, 41.9e-9])
+
+
+@pytest.mark.parametrize("step", [(60e-9, 0.5e-9), (20e-9, 3e-9), (20e-9, -3e-9), (20e-9, 0.0)])
 def test_reference_step_outside_the_run_or_too_large_fails(step):
     with pytest.raises(ValueError):
         loopdeck.reference_edges([2.5e-9], 2.5e-9, 1.1e-9, 10e-9, 50e-9, step=step)

@@ -17,6 +17,17 @@ def test_environment_refuses_a_run_outside_signoff(monkeypatch):
         pllbench.environment()
 
 
+def test_calibration_decks_run_the_top_without_divider_and_load_the_output(tmp_path):
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None)
+    text = loop.calibration_deck("count", {}, ["* body"], 16e-9, ["v(outp)"]).text()
+    assert f".include {tmp_path / 'pll_count_top.spice'}" in text
+    assert "mmd.spice" not in text and "xmmd" not in (tmp_path / "pll_count_top.spice").read_text()
+    assert "cloadp outp 0 200f" in text and "cloadn outn 0 200f" in text
+    # the closed loop keeps the divider
+    closed = loop.deck("loop", {}, ["* body"], 16e-9, ["v(fdiv)"]).text()
+    assert "mmd.spice" in closed and "pll_count_top" not in closed
+
+
 def test_lock_voltage_on_a_known_tuning_line():
     loop = bench()
     # 100 MHz/V through 2.36 GHz at 0.9 V
@@ -129,8 +140,11 @@ def test_preset_leads_the_lock_point_over_the_pattern():
     assert lead == pytest.approx(pllbench.PRESET_LEAD - 10e-9 / 23.6, abs=2e-12)
     rising = pwl_points(pwl)[1::4, 0]
     assert rising[0] == pytest.approx(first - lead, abs=1e-13)
-    step = np.nonzero(np.diff(rising) < 9.9e-9)[0]
-    assert step.size == 1 and rising[step[0] + 1] >= pllbench.STEP_TIME - pllbench.STEP_LEAD
+    # the step moves the reference back, against the preset's lead
+    step = np.nonzero(np.abs(np.diff(rising) - 10e-9) > 0.1e-9)[0]
+    assert pllbench.STEP_LEAD < 0
+    assert step.size == 1 and rising[step[0] + 1] >= pllbench.STEP_TIME
+    assert rising[step[0]] < pllbench.STEP_TIME
     assert np.diff(rising)[step[0]] == pytest.approx(10e-9 - pllbench.STEP_LEAD, abs=2e-13)
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from muntin import ngspice, pumpbench, spur
+from muntin import ngspice, pllbench, pumpbench, spur
 from muntin.lock import MeasureError
 from muntin.pumpbench import PumpBenchError
 
@@ -58,14 +58,7 @@ def test_a_top_without_a_named_cell_or_pump_fails():
 # decks
 
 def bench(tmp_path):
-    return pumpbench.SpurBench("h.spice", "n.spice", tmp_path, VDD, 23.6, lambda message: None, ANALOG)
-
-
-def test_count_decks_run_the_top_without_divider_and_load_the_output(tmp_path):
-    text = bench(tmp_path).deck("count", {}, ["* body"], 16e-9, ["v(outp)"]).text()
-    assert f".include {tmp_path / 'pll_count_top.spice'}" in text
-    assert "mmd.spice" not in text
-    assert "cloadp outp 0 200f" in text and "cloadn outn 0 200f" in text
+    return pllbench.PllBench("h.spice", "n.spice", tmp_path, VDD, 23.6, lambda message: None, analog=ANALOG)
 
 
 def test_pump_deck_carries_the_tank_load_and_the_tighter_tolerance(tmp_path):
