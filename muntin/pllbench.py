@@ -26,10 +26,10 @@ PRESET_LEAD = PHASE_LEAD + 0.1e-9
 STEP_TIME = 0.35e-6
 STEP_LEAD = -0.5e-9
 RUN_TIME = 1.9e-6
-# trapezoidal integration slows the tank by (omega h)^2 / 12, 0.26 % at 12 ps, which moves
-# the calibration counts by one against 8 ps; the count and closed-loop runs share the step,
-# so that the preset sees the same tank as the loop
-LOOP_STEP = 12e-12
+# the count and closed-loop runs share their time-step limit, because trapezoidal
+# integration slows the tank by (omega h)^2 / 12; 12 ps cost more CPU than 8 ps at tt and
+# moved the residual and the agreement (design failures, runs of the whole loop)
+LOOP_STEP = loopdeck.STEP
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
 # the oscillator settles for about 100 ns after start (mostly its tail mirror), so the
