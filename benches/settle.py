@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
-from muntin.pllbench import LOOP_STEP, REF_PERIOD, BenchError  # noqa: E402
+from muntin.pllbench import LOOP_STEP, REF_PERIOD, RUN_TIME, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 ALIGN_RUN = 40e-9
@@ -21,9 +21,6 @@ DIVIDER_MODULUS = 23
 LOAD_STEP_TIME = 100e-9
 LOAD_STEP = 20e-3
 LOAD_RUN = 170e-9
-# no oscillator starts in the settling deck, so the preset step alone is judged; the control
-# voltage's test passes with margin from 1.6 us in the linear model at every corner
-RUN_TIME = 1.6e-6
 # the deck holds no tank, and its fastest edges are the pump's and the phase detector's
 SETTLE_STEP = 8e-12
 SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
@@ -85,9 +82,9 @@ def main(run_time, step, divider):
     load = load_run(bench, result, vctrl, divider)
     lines = phasedomain.model_lines(voltages, frequencies, delay / period, vvp, load)
 
-    # the same preset as the loop bench's
+    # the same preset and reference step as the loop bench's
     align = model_run(bench, result, vctrl, "align", "0", ALIGN_RUN, lines, top, step).vectors
-    reference, first, lead = bench.preset_reference(align, run_time + REF_PERIOD, step=None)
+    reference, first, lead = bench.preset_reference(align, run_time + REF_PERIOD)
 
     run = model_run(bench, result, vctrl, "settle", reference, run_time, lines, top, step)
     vectors = run.vectors
