@@ -208,7 +208,7 @@ The settling deck's operating point then failed every hint at tt. Dynamic and tr
 
 With the loop bench's preset and its half-nanosecond step at 0.2 µs, the settling run at tt was not locked after 1.8 µs. The mean control voltage of the last 0.4 µs was 1.12 mV above that of the 0.4 µs before, while the residual stayed within 18 ps of its final mean over the last 0.5 µs. The filter zero's slow tail after both steps sets this (3.1 CPU minutes a simulated µs, 12.5 CPU minutes in all, settle bench, schematic). The run is now 2.4 µs with the step at 0.35 µs, as in the loop bench, and it locks at every corner.
 
-The settling run was cut to 1.6 µs with the preset step alone, since its deck holds no oscillator whose start-up the second step has to wait out. It locked at tt and ss, but the control voltage's windows lay 0.80 and 0.63 mV apart against the 1 mV test (settle bench, schematic, count runs without the divider, 8.4 and 8.0 CPU minutes). The linear model gives the same slow tail after the preset alone (0.69 mV at 1.6 µs and 0.46 mV at 1.9 µs at tt), while the loop bench's step of 0.5 ns back against the preset's lead cancels most of it (0.12 mV at 1.9 µs). The settling run now takes the loop bench's preset, step and 1.9 µs. The tank's load that its load run fits without the divider is 2.256 and 2.768 pF at tt and ss, within 0.8 % of the run with the divider (2.27 and 2.79 pF).
+The settling run was cut to 1.6 µs with the preset step alone, since its deck holds no oscillator whose start-up the second step has to wait out. It locked at tt and ss, but the control voltage's windows lay 0.80 and 0.63 mV apart against the 1 mV test (settle bench, schematic, count runs without the divider, 8.4 and 8.0 CPU minutes). The linear model gives the same slow tail after the preset alone (0.69 mV at 1.6 µs and 0.46 mV at 1.9 µs at tt), while the loop bench's step of 0.5 ns back against the preset's lead cancels most of it (0.12 mV at 1.9 µs). The settling run now takes the loop bench's preset, step and 1.9 µs. The tank's load that its load run fits without the divider is 2.256 and 2.768 pF at tt and ss, within 0.8 % of earlier runs with the divider (2.27 and 2.79 pF). At ff the same load run with and without the divider, paired on one calibration (a development script on the bench's header, schematic), gave 2.508 and 2.545 pF and a sink of 0.05 and 0.14 µA, and the run with the divider alone took more than 4.5 CPU minutes, so the bench's load run leaves the divider out.
 
 
 Block measurements
