@@ -16,7 +16,7 @@ xln1 lp lp vssa vssa sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=3.6 as=3.6 pd=30 p
 xln2 out lp vssa vssa sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=3.6 as=3.6 pd=30 ps=30 $ matched to xln1
 
 * output
-xco out vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8p, dominant pole, and it soaks up the switching glitches of the pump's feedforward
+xco out vssa sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5p, dominant pole; with it vdum ramps with icp on 4.4p when the pump's copies give 1.5 icp
 
 cw_ln ln vssa 6f $ wire estimate
 cw_lp lp vssa 6f $ wire estimate

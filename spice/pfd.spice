@@ -3,23 +3,28 @@
 * reference flip-flop
 * The output node has no clocked precharge and is lifted only by reset. fdiv is one oscillator period wide, so a precharge on the falling clock dropped DN before the reference arrived and turned a late reference into UP.
 * A weak keeper holds the node between edges instead.
+* While a flip-flop is set, its own outputs open its arming and pull-down stacks, so reset meets the same load in every cycle. fdiv has often fallen by the time reset comes, and its state used to move the end of DN by up to 13 ps.
 xarp1 ar1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arming stack, minimum size
-xarp2 ar ref ar1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rearms while the clock is low
+xarp2 ar2 ref ar1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rearms while the clock is low
+xarp3 ar ua ar2 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while up is set, so ar1 and ar2 never share charge with ar during reset
 xarn ar rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ disarms on reset, twice minimum to keep the reset pulse short at ss
 xbrp2 br ar vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts the node on reset, so the output is static
 xbrn1 br ar br1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked pull-down, four times minimum for a fast falling edge
-xbrn2 br1 ref vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked foot
+xbrn4 br1 ub br2 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens once up is set, so reset lifts br against the keeper alone
+xbrn2 br2 ref vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked foot
 
 xkrp br ua vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, loses to the w=4 stack and reset; l=1 halves its load on ua
 xkrn br ua vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 
 * feedback flip-flop
 xafp1 af1 rst vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xafp2 af fb af1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xafp2 af2 fb af1 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xafp3 af da af2 vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xafn af rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 xbfp2 bf af vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xbfn1 bf af bf1 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-xbfn2 bf1 fb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xbfn4 bf1 db bf2 vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
+xbfn2 bf2 fb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xkfp bf da vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, as above
 xkfn bf da vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper
 
@@ -66,6 +71,8 @@ cw_br br vssd 1f $ wire estimate
 cw_bf bf vssd 1f $ wire estimate
 cw_br1 br1 vssd 1f $ wire estimate
 cw_bf1 bf1 vssd 1f $ wire estimate
+cw_br2 br2 vssd 1f $ wire estimate
+cw_bf2 bf2 vssd 1f $ wire estimate
 cw_ua ua vssd 1f $ wire estimate
 cw_ub ub vssd 1f $ wire estimate
 cw_tr tr vssd 1f $ wire estimate

@@ -24,8 +24,10 @@ xmu su dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=16 ad=58 as=58 pd=4
 xcu nu gp su vdda sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=29 as=29 pd=216 ps=216 $ narrow, its drain follows icp through the switch and takes charge from each up pulse
 
 * steering switches
-xsdo vctrl dn nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small for low charge injection, 20 mv drop
-xsdd vdum dnb nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xsdo
+* The up switch runs in triode and its drain nu follows icp by about a third during a pulse, which costs the up slope C(nu) times that rate.
+* The dn switches run in triode as well, so that nd follows icp alike and both slopes lose the same. A 4 um switch of standard threshold saturated and pinned nd, and up then lost 0.9 % against dn in the pattern.
+xsdo vctrl dn nd vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ lvt and 8 um, 0.1 v drop at 270u
+xsdd vdum dnb nd vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ matched to xsdo
 xsuo vctrl upb nu vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=28 ps=28 $ 32 mv drop at vdd - 0.45, narrow because its channel charge follows icp and lowers the up slope
 xsud vdum up nu vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=3.48 pd=28 ps=28 $ matched to xsuo
 
@@ -46,7 +48,6 @@ xfeed_dn_cap dn_gate vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1p, as xfeed_up
 xfeed_dn_sw dn_source dn vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=12 ps=12 $ on with xsdo
 xfeed_dn vdum dn_gate dn_source vssa sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=25 ad=7.25 as=7.25 pd=100 ps=100 $ 25 fingers, 1.5 icp while it conducts
 
-xcap_nd nd vssa sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ 26f, brings nd to the 99f of nu at mid-level so that both drains take the same charge as icp moves
 cw_nd nd vssa 5f $ wire estimate
 cw_nu nu vssa 5f $ wire estimate
 cw_gn gn vssa 5f $ wire estimate
