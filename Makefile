@@ -75,12 +75,13 @@ tuning-tables:
 	    cat $$table; } > tests/cases/tuning/$$corner.csv; \
 	done
 
-# the pump's charge at one corner, for example make charge CORNER=ss: a static sweep for the
-# slopes, then the modulator's own pattern; the bench has no row, so it runs under a configuration
-# of its own in build/, one a corner so that corners can run side by side
+# the pump's charge at one corner, for example make charge CORNER=ss VLOCK=0.716: a static sweep
+# for the slopes, then the modulator's own pattern, at vdd/2 unless VLOCK is given; the bench has no
+# row, so it runs under a configuration of its own in build/, one a corner so that corners can run
+# side by side
 charge:
 	mkdir -p build/charge
-	printf 'include = "%s"\n\n[[bench]]\nname = "charge"\ncommand = "python3 benches/charge.py"\ncell = ["bias", "pump_ref", "pfd", "pump", "pump_dac", "opamp", "filter"]\nminutes = 20\n' \
+	printf 'include = "%s"\n\n[[bench]]\nname = "charge"\ncommand = "python3 benches/charge.py$(if $(VLOCK), --vlock $(VLOCK))"\ncell = ["bias", "pump_ref", "pfd", "pump", "pump_dac", "opamp", "filter"]\nminutes = 20\n' \
 	  $(CONFIG) > build/charge/charge_$(CORNER).toml
 	signoff sim build/charge/charge_$(CORNER).toml charge --corner $(CORNER)
 

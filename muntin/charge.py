@@ -22,8 +22,8 @@ SEARCH_CYCLES = 40000
 EDGE = 40e-12
 SOURCE_RESISTANCE = 50
 
-# calibrated pump code at each corner (loop bench, schematic); ff has no loop figure yet
-CODES = {"tt": 9, "ss": 12, "ff": 11}
+# pump code of channel 23.6 at each corner (model bench, schematic)
+CODES = {"tt": 13, "ss": 14, "ff": 13}
 
 # static sweep
 SWEEP_SPAN = 2e-9
