@@ -60,6 +60,72 @@ Each run cost 2.7 to 3.9 CPU minutes for the sweep (1.83 µs simulated) and 3.0 
 
 Run 7 at ss was repeated at code 14, the loop bench's code there: 0.78 %, −1.90 %, −0.56 fC, 0.86 fC, −17.7 mV. Its pattern deck at tt was also run with a 4 ps time-step limit in place of 20 ps, as a deck with the old op-amp had failed with "timestep too small" at its tail source. It ran to its end in 12.9 CPU minutes, and each cycle's charge differed from the 20 ps run by 0.024 fC rms (charge error 0.566 against 0.561 fC rms, peak of v(vdum) − v(icp) 10.9 mV in both).
 
+The pump in the filter of 4.4 pF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the filter derived again (C2 4.1 pF drawn, about 4.4 pF with the drains), the model bench at tt gave a folded term of 1.132 ps and 1.173 fC rms of charge error, where the pump before the switched copies had given 0.450 ps and 1.05 fC in the same filter, and v(vdum) − v(icp) peaked at −30.5 mV (schematic, code 13 at 0.954 V). Cycles of equal phase error carried the same charge error within 0.05 fC, so the error was a fixed function of the phase error rather than a memory of earlier pulses. The static sweep, read against Icp times the phase error, showed two faults in that function, and the dummy node had a third.
+
+The first was in the phase detector. fdiv is one oscillator period wide, so for phase errors below about −0.25 ns it has fallen before reset comes. With fdiv low, xafp2 joined af1 to af and bf1 floated, which changed what reset had to move, and DN ended 9 to 13 ps later than with fdiv high (a deck of the pattern's first 16 cycles with the flip-flops' nodes saved, tt). The charge therefore stepped by about 3 fC near −0.3 ns, where the pattern spends much of its time. Each flip-flop's stacks are now opened by its own outputs while it is set, by a third arming device on ua or da and a series pull-down device on ub or db. Reset meets the same load in every cycle and lifts br and bf against the keeper alone. A second foot in parallel, held on by da, also removed the step, but it fought reset and lengthened the reset pulse to 281 ps at ss.
+
+The second was a slope mismatch. During a pulse icp ramps by about 60 mV/ns at tt. The UP switch runs in triode, and nu followed icp at 22 mV/ns, which costs the UP current about 2.2 µA. The 4 µm DN switch of standard threshold was saturated 0.26 V below icp, so nd moved by 1 mV/ns, DN lost nothing, and the 26 fF plate on nd had no effect. In the pattern UP then delivered 0.9 % less than DN for each nanosecond of pulse. The DN switches are now low-threshold devices of 8 µm, which run in triode 0.1 V below icp, and nd follows icp at 34 mV/ns. The nfet switch goes deeper into triode as the control voltage falls and the pfet switch does the opposite, so the two slopes match at one voltage only. With the plate kept the folded term was 0.18 ps at tt (0.954 V) and 0.62 ps at ss (0.716 V), and without it 0.29 and 0.45 ps, so the plate was removed.
+
+The copies' extra half Icp ramps vdum's own capacitance, and it was sized for C2 of 2.1 pF. With 4.4 pF icp ramps half as fast, and vdum ran at 83 to 98 mV/ns against 60 mV/ns. The op-amp's output capacitor went from 0.8 to 1.5 pF, which matches the two ramps again. The op-amp's 20 mV step now rises in 2.0 ns at mid-level against 1.4 ns (pump_dc bench, tt).
+
+At the ends of the control range the same 16-cycle deck, which holds the pattern's widest pulses (up to 0.79 ns), gives these peaks of v(vdum) − v(icp) in mV (schematic, the corner's code of channel 23.6, or code 31 at vdd/2).
+
+======  =======================  =======================  ==========================
+corner  0.5 V, before and after  1.3 V, before and after  code 31, before and after
+======  =======================  =======================  ==========================
+tt      42.9, 23.7               −43.0, −26.4             −39.9, −16.6
+ss      40.1, 23.2               −51.5, −32.9             −52.0, −20.5
+ff      44.9, 25.7               −40.1, −25.5             −37.9, −22.1
+======  =======================  =======================  ==========================
+
+At ss and 1.3 V the peak stays over 30 mV with an output capacitor of 1.8 or 2.3 pF as well (−32.8 and −35.3 mV), because the op-amp sits about 15 mV below icp there before any pulse (pump_dc step). That case stays in ``signoff/pending`` as pump_dummy_node_range.
+
+One step remains near zero phase error. The flip-flop that was set last is still settling when reset comes (its first inverter at 1.49 V against 1.73 V, 20 ps before reset, tt), so its pulse ends about 1.9 ps sooner than that of the flip-flop set first. The charge therefore steps by about 1 fC between early and late fdiv. A later reset would remove the step, but it would lengthen the reset pulse past 300 ps at ss, so it was left.
+
+The changes were sorted out in development runs of the model bench's own sweep and pattern decks at the corner's code and lock voltage (schematic). Their folded term takes Kvco as 100 MHz/V and the code of channel 23.6 at every channel, and it gave 1.108 ps for the merged blocks at tt where the model bench printed 1.132 ps.
+
+===================================================  ==========  ==========  ==========  ============
+blocks                                               folded, tt  folded, ss  folded, ff  reset_ps, ss
+===================================================  ==========  ==========  ==========  ============
+merged                                               1.108       0.718       0.493       260
+arming stacks opened while set                       0.614
+DN switches of low threshold, 8 µm                   0.735
+both                                                 0.257                               267
+both, parallel foot held by da                       0.183                               281
+both, pull-down stacks opened while set              0.184       0.618       0.464       267
+as above, without the plate on nd                    0.291       0.453       0.408
+as above, op-amp capacitor 1.5 pF                    0.275       0.455       0.404       267
+===================================================  ==========  ==========  ==========  ============
+
+Each development run cost 1.5 to 2.6 CPU minutes for the sweep (1.54 µs simulated) and 2.0 to 2.5 for the pattern (2.07 µs), on a machine shared with other runs.
+
+Runs of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the recorded attempts at the pump in the filter of 4.4 pF, each a run of ``signoff sim signoff/pll.toml model`` on the schematic, with the charge decks at the code and lock voltage of channel 23.6 (13 at 0.954 V, 14 at 0.716 V and 13 at 0.905 V at tt, ss and ff). The merged blocks had given a peak of v(vdum) − v(icp) of −30.5, 31.2 and 26.7 mV, slopes 1.166, −1.086 and −0.045 % apart, mean slopes −0.789, −0.628 and −0.912 % from Icp and a folded term of 1.132, 0.711 and 0.481 ps.
+
+1. The PFD's stacks opened by their own outputs while set, DN switches of low threshold and 8 µm, no plate on nd, op-amp capacitor 1.5 pF.
+
+======================  ======  ======  ======
+figure                  tt      ss      ff
+======================  ======  ======  ======
+pattern_vdum_mv         −10.7   13.8    7.9
+slope_mismatch_pct      0.598   −0.767  −0.183
+slope_mean_err_pct      −1.344  −0.749  −1.341
+charge_offset_fc        −1.31   1.82    1.59
+charge_error_rms_fc     0.638   0.483   0.895
+jitter_folded_ps        0.257   0.454   0.387
+jitter_ps               1.168   0.991   1.446
+bw_mhz                  0.954   0.935   0.970
+pm_deg                  60.29   57.35   61.42
+model_cpu_min           9.29    7.84    8.90
+======================  ======  ======  ======
+
+The sweep cost 1.80, 1.54 and 1.88 CPU minutes (1.0 to 1.2 a simulated µs) and the pattern 2.15, 2.20 and 2.38 (1.0 to 1.2 a simulated µs). The pfd bench gives a reset pulse of 209, 267 and 161 ps, and the pump_dc bench a mismatch within 1.45 % from 0.45 V to vdd − 0.45 V, at tt, ss and ff.
+
 Oscillator
 ----------
 
