@@ -55,6 +55,7 @@ These are the recorded attempts at the pump rows, each a run of ``benches/charge
 5. Op-amp tails at 100 µA, tt: 0.60 %, −2.60 %, +1.87 fC, 0.87 fC, −17.3 mV; ff: 0.27 %, −3.01 %, +3.31 fC, 1.27 fC, −25.1 mV.
 6. UP switches of 24 µm, no plate, copies at 1.5 Icp, tt: 0.93 %, −1.65 %, +0.59 fC, 0.62 fC, 10.2 mV; ss: 1.57 %, −1.56 %, +0.87 fC, 0.85 fC, −15.5 mV; ff: 0.80 %, −1.95 %, +1.80 fC, 0.75 fC, 14.3 mV; tt at code 13: 1.22 %, −1.77 %, +0.41 fC, 0.77 fC, −12.2 mV.
 7. A 26 fF plate on nd, a faster fall of dn and the upb driver retimed, tt: 0.14 %, −1.91 %, −0.35 fC, 0.56 fC, 10.9 mV; ss: 0.71 %, −1.83 %, −0.41 fC, 0.77 fC, −16.8 mV; ff: −0.11 %, −2.26 %, +1.05 fC, 0.81 fC, −16.0 mV; tt at code 13: 0.35 %, −2.05 %, −0.68 fC, 0.72 fC, −14.4 mV.
+8. The blocks of the model bench's first attempt below (the filter of 4.4 pF), tt at code 13 and 0.954 V (``make charge CORNER=tt VLOCK=0.9535``): 0.62 %, −1.34 %, −1.30 fC, 0.65 fC, −10.7 mV, for 3.6 CPU minutes in the sweep and 4.2 in the pattern.
 
 Each run cost 2.7 to 3.9 CPU minutes for the sweep (1.83 µs simulated) and 3.0 to 4.3 for the pattern (2.06 µs), about 1.6 to 2 CPU minutes a simulated µs.
 
