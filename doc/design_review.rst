@@ -198,8 +198,8 @@ A reading of the landed loop against its own runs found that its largest non-ide
    * - DR-23
      - The class-A op-amp could not carry the dummy branch's whole Icp in a one-sided pulse, so vdum − icp peaked at 112, 98 and 148 mV, and the UP and DN drains shared unequal, history-dependent charge.
      - major
-     - Switched copies of the sources drive vdum, so the op-amp only trims it, the drains carry equal capacitance (26 fF on nd), and the PFD's outputs make before they break.
-     - Model bench pattern_vdum_mv, slope_mismatch_pct and slope_mean_err_pct at every corner (@VDUM@). The ``pump_dc`` bench's op-amp step. Pending rows pump_dummy_node and pump_dummy_node_range hold what is unmet.
+     - Switched copies of the sources drive vdum, so the op-amp only trims it and its output carries 1.5 pF. The DN switches run in triode like the UP switch, so both drains follow icp alike. The PFD's outputs make before they break, and each flip-flop opens its own stacks while set, so reset meets the same load in every cycle.
+     - Model bench pattern_vdum_mv, slope_mismatch_pct and slope_mean_err_pct at every corner (@VDUM@). The ``pump_dc`` bench's op-amp step. The pending row pump_dummy_node_range holds what is unmet near the ends of the control range.
    * - DR-24
      - From reset at 23.6 the co-simulated modulator met only the moduli 23 to 25 in a loop run.
      - major
