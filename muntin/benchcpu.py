@@ -20,6 +20,15 @@ class Run:
     printed: bool
 
 
+def bench_of(folder):
+    """A run's bench, with the planted fault that ran it, if any."""
+    parts = Path(folder).parts
+    bench = parts[-2]
+    if "faults" in parts:
+        return f"{parts[parts.index('faults') + 1]}/{bench}"
+    return bench
+
+
 def run_of(folder):
     """A run's CPU minutes: the total that a command bench prints, else its files' time span.
 
@@ -31,17 +40,18 @@ def run_of(folder):
     if log.exists():
         found = PRINTED.findall(log.read_text(errors="replace"))
         if found:
-            return Run(folder.parent.name, folder.name, float(found[-1]), True)
+            return Run(bench_of(folder), folder.name, float(found[-1]), True)
     files = [path for path in folder.iterdir() if path.is_file()]
     if not files:
         raise CpuError(f"{folder} holds no files")
     times = [path.stat().st_mtime for path in files]
-    return Run(folder.parent.name, folder.name, (max(times) - min(times)) / 60, False)
+    return Run(bench_of(folder), folder.name, (max(times) - min(times)) / 60, False)
 
 
 def runs(root):
-    """Every run folder under root, found by its command or deck log."""
-    folders = {log.parent for pattern in ("command.log", "run.log") for log in Path(root).rglob(pattern)}
+    """Every bench run under root: a folder with a command or deck log in spec/BENCH/."""
+    folders = {log.parent for pattern in ("command.log", "run.log") for log in Path(root).rglob(pattern)
+               if log.parent.parent.parent.name == "spec"}
     if not folders:
         raise CpuError(f"no bench run under {root}")
     return [run_of(folder) for folder in sorted(folders)]
@@ -55,6 +65,6 @@ def table(found):
     for bench, items in sorted(benches.items(), key=lambda item: -sum(run.minutes for run in item[1])):
         total = sum(run.minutes for run in items)
         kind = "printed" if all(run.printed for run in items) else "file times"
-        lines.append(f"{bench:<10} {total:8.1f}  {len(items):3d} runs  ({kind})")
-    lines.append(f"{'sum':<10} {sum(run.minutes for run in found):8.1f}")
+        lines.append(f"{bench:<18} {total:8.1f}  {len(items):3d} runs  ({kind})")
+    lines.append(f"{'sum':<18} {sum(run.minutes for run in found):8.1f}")
     return lines

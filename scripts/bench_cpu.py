@@ -11,7 +11,7 @@ from muntin import benchcpu  # noqa: E402
 if __name__ == "__main__":
     root = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
     try:
-        print("bench   CPU minutes")
+        print(f"{'bench':<18} CPU minutes")
         print("\n".join(benchcpu.table(benchcpu.runs(root))))
     except benchcpu.CpuError as error:
         sys.exit(f"bench CPU: {error}")

@@ -6,14 +6,14 @@ from muntin import benchcpu
 
 
 def command_run(root, bench, corner, text):
-    folder = root / bench / corner
+    folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(text)
     return folder
 
 
 def deck_run(root, bench, corner, span):
-    folder = root / bench / corner
+    folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
     for name, offset in (("run.sp", 0), ("run.log", span)):
         (folder / name).write_text("x")
@@ -43,6 +43,14 @@ def test_table_sums_in_both_orders(tmp_path):
 def test_empty_folder_or_no_run_fails(tmp_path):
     with pytest.raises(benchcpu.CpuError):
         benchcpu.runs(tmp_path)
-    (tmp_path / "loop" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "loop" / "tt").mkdir(parents=True)
     with pytest.raises(benchcpu.CpuError):
         benchcpu.runs(tmp_path)
+
+
+def test_fault_runs_are_named_by_their_fault_and_tool_logs_left_out(tmp_path):
+    command_run(tmp_path, "cycles", "tt", "cpu_min = 9\n")
+    command_run(tmp_path / "faults" / "pump_sign" / "run", "cycles", "tt", "cpu_min = 8\n")
+    (tmp_path / "faults" / "pump_sign" / "run.log").write_text("signoff's own log\n")
+    found = {run.bench: run.minutes for run in benchcpu.runs(tmp_path)}
+    assert found == {"cycles": 9.0, "pump_sign/cycles": 8.0}
