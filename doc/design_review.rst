@@ -184,7 +184,7 @@ A reading of the landed loop against its own runs found that its largest non-ide
      - Device bypass in the loop decks lost the MOS varactor slices' charge, which made a dc current that no device in them can conduct (the kit's models carry no gate current and no GIDL). The loop's 7.6 µA sink at tt, its 595 ps offset and much of the dummy node's −90 mV came from it.
      - critical
      - No deck sets device bypass. The sink, offset, dummy node, counts and start-up drift were measured again, and R3 and C2 derived again from the planned poles with the running tank's load counted (C2 4.1 pF drawn, R3 5.2 kΩ).
-     - ``test_no_deck_sets_device_bypass`` in ``tests/test_loopdeck.py``. Row vctrl_leak (loop bench at every corner, @SINK@ µA, @RUN@).
+     - ``test_no_deck_sets_device_bypass`` in ``tests/test_loopdeck.py``. Row vctrl_leak (loop bench at every corner, 0.013, 0.026 and 0.027 µA, clean-clone CI run of commit 159bb76, schematic).
    * - DR-21
      - The printed static offset was the residual's final mean, which moves by about −340 to +250 ps with the point of the modulator's pattern where the sum of quantisation phase starts.
      - major
@@ -194,32 +194,32 @@ A reading of the landed loop against its own runs found that its largest non-ide
      - The reference-spur bench removed the oscillator, so vctrl carried C3 and 30 fF instead of the running tank's load, drove ref and fdiv in phase and left out the modulator.
      - major
      - The pump bench loads vctrl with the running tank's load, finds each mismatch sample's own lock (zero net charge a cycle over the busiest window) and drives fdiv in that window's pattern. The loop bench prints the 100 MHz tone of its own locked vctrl.
-     - Rows ref_spur (pump bench, ss, ten samples, @PUMPSPUR@) and ref_spur_loop (loop bench, @LOOPSPUR@). ``tests/test_pumpbench.py`` and ``tests/test_lockpoint.py``.
+     - Rows ref_spur (pump bench, ss, ten samples, −89.2 to −91.1 dBc, clean-clone CI run of commit 159bb76, schematic) and ref_spur_loop (loop bench, −87.6, −90.0 and −93.3 dBc at tt, ss and ff, clean-clone CI run of commit 159bb76, schematic). ``tests/test_pumpbench.py`` and ``tests/test_lockpoint.py``.
    * - DR-23
      - The class-A op-amp could not carry the dummy branch's whole Icp in a one-sided pulse, so vdum − icp peaked at 112, 98 and 148 mV, and the UP and DN drains shared unequal, history-dependent charge.
      - major
      - Switched copies of the sources drive vdum, so the op-amp only trims it and its output carries 1.5 pF. The DN switches run in triode like the UP switch, so both drains follow icp alike. The PFD's outputs make before they break, and each flip-flop opens its own stacks while set, so reset meets the same load in every cycle.
-     - Model bench pattern_vdum_mv, slope_mismatch_pct and slope_mean_err_pct at every corner (@VDUM@). The ``pump_dc`` bench's op-amp step. The pending row pump_dummy_node_range holds what is unmet near the ends of the control range.
+     - Model bench pattern_vdum_mv, slope_mismatch_pct and slope_mean_err_pct at every corner (−10.7, 13.8 and 7.9 mV, slopes 0.60, −0.77 and −0.18 % apart, clean-clone CI run of commit 159bb76, schematic). The ``pump_dc`` bench's op-amp step. The pending row pump_dummy_node_range holds what is unmet near the ends of the control range.
    * - DR-24
      - From reset at 23.6 the co-simulated modulator met only the moduli 23 to 25 in a loop run.
      - major
      - The co-simulation wrappers load the modulator's registers with its state at the busiest window of the channel's sequence, as the charge decks pick it.
-     - ``test_loaded_wrapper_follows_the_sequence_from_the_busiest_window`` in ``tests/test_mash.py``, the Icarus test of ``benches/mash_cosim_tb.sv``, and row loop_pattern (@MODULI@ moduli).
+     - ``test_loaded_wrapper_follows_the_sequence_from_the_busiest_window`` in ``tests/test_mash.py``, which runs the wrapper in Icarus (``tests/rtl/mash_cosim_tb.sv``), and row loop_pattern (eight at every corner, clean-clone CI run of commit 159bb76, schematic moduli).
    * - DR-25
      - The agreement compared a mixed transient, because the model was fed the sink and drift of a second transistor run.
      - major
      - The start-up run left the bench (``make startup``). It shows the oscillator's own drift outside 0.1 MHz until 72, 322 and 82 ns at tt, ss and ff, so the agreement is judged on a 0.5 ns step of the reference at 0.35 µs, with the model started from the transistor state at the step.
-     - ``test_half_the_pump_current_misses_the_agreement_on_a_half_nanosecond_step`` in ``tests/test_loopmodel.py``, and row model_agreement (@AGREE@).
+     - ``test_half_the_pump_current_misses_the_agreement_on_a_half_nanosecond_step`` in ``tests/test_loopmodel.py``, and row model_agreement (4.31, 6.61 and 4.54 % at tt, ss and ff, clean-clone CI run of commit 159bb76, schematic).
    * - DR-26
      - The model loaded vctrl with the varactors at rest (2.16 pF at tt). The running tank's load was not measured.
      - major
      - The model bench measures it with the tank running at the channel's band and lock voltage (a small tone through R3, the current's quadrature part over whole tank periods), prints ``varactor_load_running_pf`` beside the rest value and feeds it to C3.
-     - ``tests/test_varactorload.py``. Model bench at every corner (2.11, 2.47 and 2.25 pF at tt, ss and ff).
+     - ``tests/test_varactorload.py``. Model bench at every corner (2.11, 2.47 and 2.25 pF at tt, ss and ff, clean-clone CI run of commit 159bb76, schematic).
    * - DR-27
      - The pump-noise duty and the folded-noise pattern were centred at the pump's zero-phase point, not at the loop's offset.
      - minor
      - Both are centred at the loop's own offset, where the pump's mean charge over the channel's quantisation pattern is zero (``muntin.lockpoint``).
-     - The model bench prints ``model_offset_ps`` (4.1, −0.2 and −4.0 ps at tt, ss and ff).
+     - The model bench prints ``model_offset_ps`` (4.0, −9.8 and −6.2 ps at tt, ss and ff, clean-clone CI run of commit 159bb76, schematic).
    * - DR-28
      - The phase margin used the model bench's filter fit, which disagreed with the filter bench at ss.
      - minor
@@ -228,5 +228,5 @@ A reading of the landed loop against its own runs found that its largest non-ide
    * - DR-33
      - A clean clone failed CI on 8 cores. The loop bench ran two simulations side by side, so the machine carried more simulations than cores, and the loop, model, ten-cycle and settling benches ran past their limits.
      - critical
-     - Every bench runs one ngspice at a time. The loop, settling and ten-cycle benches calibrate on count runs without the divider, the loop and ten-cycle runs take a 12 ps time-step limit shared with their count runs, the closed-loop run is 1.9 µs and the settling run 1.6 µs, and every limit is at least 2.5 times its wall time in a clean-clone run.
-     - ``.ci/run`` prints each bench's CPU and their sum (@CI@).
+     - Every bench runs one ngspice at a time, and the start-up run left CI. The loop, settling and ten-cycle benches calibrate on count runs without the divider, and the loop and settling runs are 1.9 µs, with the reference stepping 0.5 ns back against the preset's lead so that the control voltage's test is met sooner. A 12 ps time-step limit cost more than 8 ps and moved the loop's figures, so it was not kept. Every limit is at least 2.5 times its wall time in a clean-clone run.
+     - ``.ci/run`` prints each bench's CPU and their sum (the clean-clone run of commit 159bb76 took 68.8 minutes and about 330 CPU minutes, so CI's time and the loop bench's CPU stand in the pending list).

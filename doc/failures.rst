@@ -197,6 +197,7 @@ These are the recorded attempts at the full-length loop run at tt, all on the sc
 13. 1.8 µs at tt with the modulator from its busiest window under Verilator, settled counts and the reference stepping by 0.5 ns at 0.2 µs. Not locked: the residual stayed within 22 ps of its final mean over the last 0.5 µs, but the mean control voltage of the last 0.4 µs lay 1.07 mV above that of the 0.4 µs before, because the filter zero's slow tail after both steps had not died away. Eight moduli, agreement 12.9 %, 0.12 µA through R3, 16.7 CPU minutes a simulated µs.
 14. 2.4 µs at tt, ss and ff with the step at 0.35 µs, the three corners side by side. Locked at every corner, from 1.331, 0.611 and 1.400 µs, with the control voltage's windows 0.56, 0.17 and 0.75 mV apart. The run cost 21.2, 18.8 and 24.9 CPU minutes a simulated µs and the bench 57.1, 51.4 and 66.4 CPU minutes in all, against the architecture's 20.
 15. 1.9 µs at tt, the count runs without the divider and the reference stepping 0.5 ns back at 0.35 µs, against the preset's lead, at time-step limits of 8 and 12 ps (the same deck, run beside other loop runs). The 12 ps run was meant to save CPU, because the first 40 ns of the deck took 0.6 of the time at 12 ps. Over the whole run it cost more (36.9 against 34.0 CPU minutes for the transient, 19.4 against 17.9 a simulated µs) and it moved the loop's figures. At 8 and 12 ps the residual rms was 1.98 and 5.84 ps, the static offset −5.0 and −33.7 ps, settle_us 0.712 and 0.902, step_err_pct 1.67 and 6.44, and spur_dbc −94.1 and −87.1. The 12 ps step also slows the simulated tank by 0.14 % more, which shifted the calibration counts by one. Every run stays at 8 ps. At 8 ps the count runs without the divider gave the same band and pump code as with it at tt, ss and ff, and the same counts but one level count at tt that moved by one (the calibration alone, development runs on the bench's header, schematic, and the loop run at tt). The calibration cost 1.54, 1.37 and 1.55 CPU minutes against 3.87, 3.79 and 4.54.
+16. 1.9 µs at tt, ss and ff at 8 ps, with the PFD's stacks opened while set and the DN switches in triode, in the clean-clone CI run of commit 159bb76. Locked at every corner from 0.747, 0.940 and 0.711 µs, with residual rms 2.33, 5.73 and 1.91 ps, the control voltage's windows 0.010, 0.364 and 0.197 mV apart, eight moduli, 0.013 to 0.027 µA through R3, an agreement of 4.31, 6.61 and 4.54 %, a dummy-node peak of 8.5, 14.8 and 14.6 mV and a reference spur of −87.6, −90.0 and −93.3 dBc. The bench cost 43.4, 38.6 and 49.2 CPU minutes (21.0, 18.6 and 24.0 a simulated µs for the run), with eight simulations on 8 cores. The loop bench at ff sets CI's wall time, 68.8 minutes in all, which stays in the pending list with the bench's CPU.
 
 Model
 -----

@@ -58,7 +58,10 @@ def lock_transient(folder, out, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     top.plot(residual[:, 0] * 1e6, residual[:, 1] * 1e12, ".", ms=2, label="transistors")
     if residual.shape[1] > 2:
-        top.plot(residual[:, 0] * 1e6, residual[:, 2] * 1e12, lw=0.8, label="model")
+        # the model runs about the final mean, so it is drawn about the transistor loop's own
+        final = residual[:, 0] >= residual[-1, 0] - lock.RESIDUAL_WINDOW
+        shift = residual[final, 1].mean()
+        top.plot(residual[:, 0] * 1e6, (residual[:, 2] + shift) * 1e12, lw=0.8, label="model")
         top.legend(fontsize=8)
     top.set_ylabel("residual phase error (ps)")
 

@@ -21,7 +21,7 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 159bb76. Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -30,101 +30,105 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 | lowest frequency covered (GHz) | at most 2.31 | 2.116 | 2.033 | 2.194 | vco |
 | highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
 | least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 304.3 | vco |
+| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1900 | vco |
 | whole transistor loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | 1 | loop |
-| settling of the residual to ±50 ps (µs) | | 1.301 | 0.398 | 1.190 | loop |
+| settling of the residual to ±50 ps (µs) | | 0.747 | 0.940 | 0.711 | loop |
+| distinct divider moduli in the loop run | at least 5 | 8 | 8 | 8 | loop |
+| current through R3 in lock (µA) | within ±0.5 | 0.013 | 0.026 | 0.027 | loop |
+| reference spur of the locked loop's vctrl (dBc) | at most −40 | −87.6 | −90.0 | −93.3 | loop |
+| reference spur with mismatch, worst and best of ten samples (dBc) | at most −40 | | −89.2, −91.1 | | pump |
+| model against the transistor loop on the 0.5 ns reference step (%) | at most 20 | 4.31 | 6.61 | 4.54 | loop |
+| supply power in the closed loop (mW) | at most 50 at tt | 18.30 | 16.26 | 20.49 | loop |
 | settling run locked, oscillator and divider as a phase-domain model (1 = yes) | 1 | 1 | 1 | 1 | settle |
-| settling run, residual to ±50 ps (µs) | | 0.559 | 0.299 | 0.819 | settle |
+| settling run, residual to ±50 ps (µs) | | 0.760 | 0.730 | 0.690 | settle |
 | ten cycles started in lock: count errors | 0 | 0 | 0 | 0 | cycles |
 | ten cycles: correction of the right sign (1 = yes) | 1 | 1 | 1 | 1 | cycles |
-| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −9.7, +10.3 | −11.7, +11.7 | −10.3, +10.4 | cycles |
-| supply power in the closed loop (mW) | at most 50 | 18.62 | 16.61 | 20.71 | loop |
+| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.0 | −10.7, +10.5 | −10.6, +11.0 | cycles |
 | lock time from enable, worst channel (µs) | at most 150 | 94.7 | 95.8 | 93.7 | model |
-| loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 1.056 | 0.963 | 1.051 | model |
-| loop bandwidth, lowest and highest over the channels (MHz) | | 0.974, 1.056 | 0.963, 1.008 | 0.989, 1.051 | model |
-| phase margin, smallest over the channels (°) | at least 55 | 64.5 | 63.1 | 65.1 | model |
-| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 | 1.57 | 1.77 | 1.91 | model |
-| model against the transistor loop on the preset step (%) | at most 20 | 10.1 | 8.7 | 3.5 | loop |
-| reference spur with mismatch, worst of the ten samples (dBc) | at most −40 | | −80.7 | | pump |
+| loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
+| loop bandwidth, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
+| phase margin, smallest over the channels (°) | at least 55 | 60.3 | 57.4 | 61.4 | model |
+| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.17 | 0.99 | 1.45 | model |
+| fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.8 | −45.3 | −42.4 | model |
 | divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
-| fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −38.1 | −39.3 | −37.7 | model |
 
-The logic bench (cocotb on Icarus, no corner) ran 19 cases with no failure, and the reset test in Icarus left no output unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run` against the logic bench, the phase margin and the ten-cycle sign.
+The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run` against the logic bench, the phase margin and the ten-cycle sign. The three flow rows wait for the OpenROAD flow of the control logic and stand in `signoff/pending`. The fractional spur misses its stretch goal, which gates nothing.
 
 ### Jitter by source
 
-Each term is the model's estimate at the channel with the largest sum. The sum meets the 2 ps limit at every corner and misses the 1.5 ps stretch goal at every corner. Its margin is smallest at ff, where the modulator's own term is largest. Every term is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's own pattern.
+Each term is the model's estimate at the channel with the largest sum. The sum meets the 2 ps limit and the 1.5 ps stretch goal at every corner. Its margin is smallest at ff, where the modulator's own term is largest. Every term is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's busiest window, centred at the loop's own offset.
 
 | term (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| modulator, both sidebands | 1.38 | 1.02 | 1.77 |
-| modulator folded by the pump's nonlinearity | 0.50 | 1.34 | 0.39 |
-| oscillator | 0.14 | 0.12 | 0.28 |
-| pump current | 0.54 | 0.51 | 0.51 |
-| R1 and R3 | 0.09, 0.08 | 0.09, 0.09 | 0.07, 0.07 |
-| divider buffer edges | 0.08 | 0.13 | 0.01 |
-| sum | 1.57 | 1.77 | 1.91 |
-| channel | 23.7 | 23.6 | 23.1 |
+| modulator, both sidebands | 0.98 | 0.68 | 1.26 |
+| modulator folded by the pump's nonlinearity | 0.26 | 0.45 | 0.39 |
+| oscillator | 0.14 | 0.13 | 0.26 |
+| pump current | 0.54 | 0.51 | 0.53 |
+| R1 and R3 | 0.09, 0.09 | 0.09, 0.10 | 0.07, 0.07 |
+| divider buffer edges | 0.09 | 0.13 | 0.01 |
+| sum | 1.17 | 0.99 | 1.45 |
+| channel | 23.7 | 23.6 | 23.7 |
 
 ### Block figures
 
 | figure | budget | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1900 | vco |
-| oscillator gain at mid-level (MHz/V) | | 101.6 | 102.9 | 100.4 | vco |
+| oscillator gain at mid-level (MHz/V) | | 101.7 | 102.8 | 100.3 | vco |
 | count span of the five ladder levels | | 29.2 | 28.3 | 29.5 | vco |
-| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.7, +2.0 | +0.2, −0.1 | −1.6, **+5.3** | vco |
-| varactor load on vctrl (pF) | | 2.16 | 2.22 | 2.14 | vco |
-| largest varactor gate voltage, thin and native oxide (V) | | 1.77, 1.88 | 1.62, 1.70 | 1.90, 2.04 | vco |
-| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.4 | −123.1 | −119.9 | model |
+| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.7, +2.0 | +0.2, −0.0 | −1.7, **+5.4** | vco |
+| varactor load on vctrl, tank at rest and running at the channel's lock (pF) | | 2.09, 2.11 | 2.35, 2.46 | 2.08, 2.25 | model |
+| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.4 | −122.9 | −120.3 | model |
+| filter R1, C1, C2, R3, C3 from the filter deck (kΩ, pF) | | 6.00, 184, 4.38, 5.28, 0.40 | 7.18, 205, 4.87, 6.33, 0.45 | 5.02, 163, 3.91, 4.41, 0.36 | model |
+| filter zero fz (kHz), and poles fp2, fp3 with the running load (MHz) | fc/7, 6·fc, 12·fc | 144.4, 3.49, 21.6 | 108.1, 2.57, 15.9 | 194.3, 4.31, 27.1 | model |
+| early and late charge slopes at the channel's code (µA) | within 2 % | 266.4, 264.8 (+0.60 %) | 220.8, 222.6 (−0.77 %) | 332.0, 332.6 (−0.18 %) | model |
+| mean slope against Icp (%) | within 3 | −1.34 | −0.75 | −1.34 | model |
+| charge at zero phase error (fC a cycle) | | −1.31 | +1.82 | +1.59 | model |
+| charge error in the modulator's pattern (fC rms) | | 0.64 | 0.48 | 0.90 | model |
+| peak of v(vdum) − v(icp) in the pattern (mV) | within 30 | −10.7 | +13.8 | +7.9 | model |
+| loop's static offset that centres the pump's noise (ps) | | +4.0 | −9.8 | −6.2 | model |
+| gain register value that centres the bandwidth | | 8.72 | 9.01 | 8.55 | model |
 | fdiv delay after the divider's input edge (ps) | | 188 | 242 | 151 | div |
 | fdiv edge movement with the modulus (ps p-p) | | 2.8 | 3.7 | 2.3 | div |
-| filter zero, fz (kHz) | fc/7 | 144.9 | 108.3 | 195.3 | filter |
-| filter poles, fp2 and fp3 (MHz) | 6·fc and 12·fc | **4.46**, 35.9 | **2.52**, 25.0 | **5.68**, 47.7 | filter |
-| pump current at codes 0, 11, 31 (µA) | | 151, 252, 431 | 122, 203, 345 | 188, 315, 540 | pump_dc |
-| UP/DN mismatch at 0.45 V, vdd/2, vdd − 0.45 V (%) | 2 | 1.07, 0.63, −1.18 | 1.93, 1.21, −0.90 | 1.01, 0.59, −1.09 | pump_dc |
-| pump, op-amp, reference and bias supply (µA) | | 1036 | 925 | 1201 | pump_dc |
-| early and late charge slopes (µA) | within 2 % | 265.9, 260.1 (**2.2 %**) | 217.3, 218.6 | 329.1, 328.4 | model |
-| mean slope against Icp (%) | within 3 | −2.4 | −2.6 | −2.5 | model |
-| charge at zero phase error (fC a cycle) | | −6.3 | −6.0 | −7.8 | model |
-| charge error in the modulator's pattern (fC rms) | | 1.93 | 1.17 | 1.89 | model |
-| peak of v(vdum) − v(icp) in the pattern (mV) | | **112** | **98** | **148** | model |
-| PFD reset pulse (ps) | under 300 | 194 | 247 | 148 | pfd |
-| gain register value that centres the bandwidth | | 8.49 | 8.67 | 8.39 | model |
+| pump current at codes 0, 11, 31 (µA) | | 151, 251, 430 | 122, 202, 344 | 188, 315, 539 | pump_dc |
+| UP/DN mismatch at 0.45 V, vdd/2, vdd − 0.45 V (%) | within 2 | +0.78, +0.36, −1.57 | +1.45, +0.88, −1.37 | +0.80, +0.37, −1.44 | pump_dc |
+| op-amp offset at 0.45 V and vdd − 0.45 V (mV) | | +17.4, −15.6 | +17.7, −15.1 | +18.1, −15.2 | pump_dc |
+| pump, op-amp, reference and bias supply (µA) | | 876 | 753 | 1044 | pump_dc |
+| PFD reset pulse (ps) | under 300 | 209 | 267 | 161 | pfd |
 
 ### Whole transistor loop
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band and pump code chosen by the calibration | 6, 11 | 2, 14 | 9, 7 |
-| model crossover and margin from the calibration runs, one dc point and one .ac (MHz, °) | 0.997, 65.0 | 0.988, 63.3 | 1.048, 65.1 |
-| residual rms over the last 0.5 µs (ps) | 8.0 | 2.0 | 4.1 |
-| static phase offset (ps) | 595 | 143 | 257 |
-| peak of v(vdum) − v(icp) (mV) | **−90.5** | −49.2 | 63.7 |
-| distinct divider moduli used | 3 | 3 | 3 |
-| oscillator's sink through R3 after start, first cycle and settled, start-up run (µA) | −0.2, 6.8 | 0.0, 2.5 | −4.2, 0.2 |
-| oscillator's largest drift after start at a given vctrl, start-up run (MHz) | 1.45 | 1.64 | −3.38 |
-| sink through R3 at the end of the loop run (µA) | 7.63 | 2.66 | 0.04 |
-| loop run CPU with the start-up run beside it (minutes per simulated µs) | 9.7 | 9.7 | 15.7 |
-| start-up run CPU (minutes) | 18.3 | 18.7 | 26.0 |
+| band and pump code chosen by the calibration | 6, 11 | 2, 13 | 9, 8 |
+| oscillator gain from the five levels (MHz/V), preset control voltage (V) | 102.0, 0.886 | 98.4, 0.693 | 109.4, 0.784 |
+| model crossover and margin from the calibration runs (MHz, °) | 0.986, 61.1 | 0.938, 59.1 | 1.031, 62.1 |
+| residual rms over the last 0.5 µs (ps) | 2.33 | 5.73 | 1.91 |
+| static phase offset over the pattern (ps) | −12.0 | 46.0 | −12.9 |
+| control voltage's 0.4 µs windows apart (mV, test at most 1) | −0.010 | −0.364 | −0.197 |
+| peak of v(vdum) − v(icp) over the last 0.8 µs (mV) | +8.5 | +14.8 | +14.6 |
+| 100 MHz ripple on vctrl (µV) | 81.7 | 64.5 | 39.4 |
+| loop run CPU (minutes a simulated µs) | 21.0 | 18.6 | 24.0 |
 
-The figures of this section were printed by `signoff sim signoff/pll.toml BENCH` for each bench at the three corners (`make review-runs` for filter, pump_dc and pfd), on the tree that this README describes. The pump bench's ten mismatch samples at ss come from the clean-clone `.ci/run` of commit 497bfac (−80.7 dBc at sample 7 to −89.8 dBc; sample 6, whose calibration state's operating point now comes from the transient, −85.7 dBc). The loop rows at the three corners come from one `signoff sim` of the loop bench a corner on this tree, and the same CI run printed the same lock, power and agreement figures.
+The reference spur stands at −87.6, −90.0 and −93.3 dBc in the locked loop at tt, ss and ff, and between −89.2 and −91.1 dBc over the pump bench's ten mismatch samples at ss, which run the pump side alone at each sample's own lock. Both read the 100 MHz tone on vctrl through the calibrated gain.
+
+The oscillator's own start-up from the loop's preset (`make startup`, schematic, 0.6 µs at each corner on the tree before the calibration left out the divider, 9.0, 8.1 and 9.1 CPU minutes) drifts by −2.56, −0.76 and −3.02 MHz in the first reference cycle at tt, ss and ff and draws −2.2, −0.9 and −3.9 µA through R3. Both stay within 0.1 MHz and 0.5 µA from 72, 322 and 82 ns, and at ss the drift then creeps by about 0.5 MHz a microsecond. The loop bench therefore judges the agreement on the reference step at 0.35 µs and not on the preset.
 
 ### CPU of the benches
 
-| bench | CPU minutes at tt, ss, ff |
-|---|---|
-| loop | 9.7, 9.7 and 15.7 a simulated µs, 2.3 µs a run, plus about 3 for the calibration runs, and the start-up run beside it on its own core (18.3, 18.7 and 26.0) |
-| model | about 8 of ngspice (tuning 3.2, charge 3.5, noise 0.7, dc and .ac runs 0.2) |
-| settle | 5.6, 5.6, 7.0 |
-| cycles | 4.3, 4.0, 7.0 |
-| pump | about 2 a sample, ten samples at ss |
-| div | 3.2 to 3.3 |
-| logic | 0.7, no corner |
+| bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
+|---|---|---|---|
+| loop | 43.4, 38.6, 49.2 (the 1.9 µs run at 21.0, 18.6 and 24.0 a simulated µs) | 51.0 | 170 |
+| settle | 11.9, 12.1, 12.7 | 12.9 | 45 |
+| model | 10.0, 9.0, 10.5 | 10.6 | 60 |
+| cycles | 9.7, 8.6, 11.6 | 11.8 | 40 |
+| pump | 2.5 to 2.9 a sample, 27.1 for ten samples at ss | 3.0 | 20 |
+| div | 6.0, 5.5, 6.3 (file times) | 6.3 | 20 |
+| vco | 1.8, 1.7, 2.0 (file times) | 2.0 | |
+| logic | 0.8, no corner (file times) | 0.8 | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 25.9, 25.0 and 0.6 over the three corners | | |
 
-These were printed by the benches themselves while the loop bench ran at the three corners beside them on 8 cores.
-
-The clean-clone `.ci/run` of commit 497bfac, with an empty HOME on this machine's 8 cores, took 78.5 minutes of wall time and ended SIGNOFF OPEN with exit 0: the unit tests about 1 minute, the spec checks 3500 s with 21 of 24 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1172 s, each caught. Under that load the loop bench took 42, 39 and 58 minutes of wall time at tt, ss and ff, its loop run cost 13.2, 11.7 and 19.9 CPU minutes a simulated µs and its start-up run 24.1, 22.7 and 32.5 CPU minutes. The previous tree, without the start-up run, took 49 minutes.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 159bb76 with an empty HOME on this machine's 8 cores, which took 68.8 minutes of wall time (4129 s) and ended SIGNOFF OPEN with exit 0: the installs, unit tests, Icarus tests and syntheses about 100 s, the spec checks 2963 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1067 s, each caught. Its benches took about 330 CPU minutes in all, of which the faults 51. The loop bench at ff alone takes 51 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -132,7 +136,7 @@ The clean-clone `.ci/run` of commit 497bfac, with an empty HOME on this machine'
 
 ![phase noise by source at tt](doc/plots/phase_noise.png)
 
-The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners and the model run at tt named above, and the lock transient from the loop run at tt of the clean-clone `.ci/run` of commit 497bfac. The lock transient shows the transistor residual (schematic) against the model's from the same preset, with the oscillator's start-up from the run beside it, and the phase noise is the model's estimate.
+The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners, the loop run at tt and the model run at tt of the clean-clone `.ci/run` of commit 159bb76. The lock transient shows the transistor residual (schematic) and the model's from the transistor state at the reference step, drawn about the transistor loop's final mean, and the phase noise is the model's estimate.
 
 ## Loop bench
 
