@@ -193,7 +193,7 @@ python3 -m pip install -r requirements-test.txt
 
 The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, Yosys syntheses of the modulator and of `pll_ctrl`, and then `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
 
-While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
+While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
 
 ## Layout of the repository
 
