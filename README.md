@@ -203,7 +203,7 @@ While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (f
 | `rtl/` | the control logic `pll_ctrl` and the MASH 1-1-1 modulator |
 | `benches/` | ngspice decks, the model and loop bench, the settling, ten-cycle, spur and logic benches, and the co-simulation wrappers |
 | `muntin/` | waveform reading, the lock measure on the residual phase error, the decks and measurements of every bench, the calibration, and the phase-domain model with its noise sum and spur |
-| `scripts/` | the sizing-table generator, the plots and the modulator build for co-simulation |
+| `scripts/` | the sizing-table generator, the plots, the modulator build for co-simulation and the bench CPU print |
 | `doc/` | sizing tables, the control logic's reference, the design review table and the design failures |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `tests/` | unit tests, the cocotb logic bench and Icarus tests, the planted faults' patches, and test inputs in `tests/cases/` |
