@@ -128,7 +128,7 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 | logic | 0.8, no corner (file times) | 0.8 | |
 | faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 25.9, 25.0 and 0.6 over the three corners | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 159bb76 with an empty HOME on this machine's 8 cores, which took 68.8 minutes of wall time (4129 s) and ended SIGNOFF OPEN with exit 0: the installs, unit tests, Icarus tests and syntheses about 100 s, the spec checks 2963 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1067 s, each caught. Its benches took about 330 CPU minutes in all, of which the faults 51. The loop bench at ff alone takes 51 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu).
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 159bb76 with an empty HOME on this machine's 8 cores, which took 68.8 minutes of wall time (4129 s) and ended SIGNOFF OPEN with exit 0: the installs, unit tests, Icarus tests and syntheses about 100 s, the spec checks 2963 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1067 s, each caught. Its benches took about 330 CPU minutes in all, of which the faults 51. The loop bench at ff alone takes 51 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu). A second clean-clone run, of commit 207b437, gave the same figures for every deterministic bench and took 77.3 minutes (spec checks 3343 s, faults 1222 s, 344.5 CPU minutes of benches).
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
