@@ -294,9 +294,9 @@ def reference_edges(divider_edges, first, lead, period, stop, step=None):
 
     The divider's start-up edges would each set DN in the phase detector and take the
     next reference edge with them, so every later cycle would be paired one reference
-    period off. A reference edge ahead of each of them keeps the pairing. step, a time
-    and a lead, moves every edge from that time on earlier by the lead, or later for a
-    negative lead.
+    period off. A reference edge ahead of each of them keeps the pairing. step is a
+    pair (time, shift): every edge from that time on moves earlier by the shift, or
+    later when the shift is negative.
     """
     early = [edge - lead for edge in divider_edges if edge < first]
     steady = np.arange(first - lead, stop, period)

@@ -174,7 +174,7 @@ The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 
 
 ## Corner benches
 
-The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.04 µA or less through R3 at every corner (loop bench), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
+The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.013 to 0.027 µA through R3 (loop bench, schematic, clean-clone CI run of commit 159bb76), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
 
 ## Control logic
 
