@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
+.PHONY: all setup setup-test layout layout-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
 
 all: check
 
@@ -51,13 +51,23 @@ logic:
 
 test: unit rtl-test synth-mash synth-ctrl
 
-signoff:
-	signoff run $(CONFIG)
+layout:
+	$(PYTHON) layout/div23_tspc.py build/gds/div23_tspc.gds
+
+# the committed picture of the drawn cell; KLayout's Python module is in $PYTHON_EXE
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/div23_tspc.gds doc/plots/div23_tspc_layout.png
+
+# the drawn cell's own configuration first, then the loop's; both run, either can fail the target
+CONFIGS ?= signoff/div23_tspc.toml signoff/pll.toml
+
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 # benches with no row of their own, printed at every corner: filter poles, pump currents, phase detector
-review-runs:
+review-runs: layout
 	signoff sim $(CONFIG) filter
 	signoff sim $(CONFIG) pump_dc
 	signoff sim $(CONFIG) pfd
@@ -65,7 +75,7 @@ review-runs:
 # the logic bench's tuning tables, copied from the model bench's tuning.csv at each corner
 # signoff sim exits non-zero when a row misses, which leaves the tables good, so a missing
 # table is what fails this target
-tuning-tables:
+tuning-tables: layout
 	-MUNTIN_WHOLE_TUNING=1 signoff sim $(CONFIG) model
 	mkdir -p tests/cases/tuning
 	for corner in tt ss ff; do \
@@ -106,7 +116,7 @@ plots:
 	  --noise build/signoff/pll.sim.model/spec/model/tt/phase_noise.csv
 
 # one bench at one corner while designing, for example make sim-vco CORNER=ss
-sim-%:
+sim-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean:

@@ -1,11 +1,11 @@
 .subckt div23_tspc clk p mod_in out mod_out vddd vssd
 * state flop, q+ = not(q or p and mod_in and mb)
 * clk sits nearest q_pre, so the nodes above it are charged while clk is high.
-xq1 q_stack1 p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
+xq1 q_stack1 p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ any of p, mod_in and mb low lets q_pre rise
 xq4 q_stack1 mod_in vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mod_in gate kept to 2, it loads the static cell's modulus output
-xq5 q_stack1 mb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ any of p, mod_in and mb low lets q_pre rise
-xq2 q_stack2 q q_stack1 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
-xq3 q_pre clk q_stack2 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ three-high stack charges q_pre within half a period at ss
+xq5 q_stack1 mb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ any of p, mod_in and mb low lets q_pre rise
+xq2 q_stack2 q q_stack1 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack charges q_pre within half a period at ss
+xq3 q_pre clk q_stack2 vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three-high stack charges q_pre within half a period at ss
 xq6 q_pre q vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single pull-down
 xq7 q_pre p q_stack3 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
 xq8 q_stack3 mod_in q_stack4 vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high pull-down
@@ -38,15 +38,7 @@ xm14 mod_out mb vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xm15 mod_out mb vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the fdiv buffer
 xo1 qb q vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ first buffer stage, light on q
 xo2 qb q vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first buffer stage, light on q
-xo3 out qb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ drives the next cell clock
+xo3 out qb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the next cell clock
 xo4 out qb vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the next cell clock
 
-cw_q_pre q_pre vssd 0.5f $ wire estimate
-cw_q_eval q_eval vssd 0.5f $ wire estimate
-cw_q q vssd 1f $ wire estimate
-cw_m_pre m_pre vssd 0.5f $ wire estimate
-cw_m_eval m_eval vssd 0.5f $ wire estimate
-cw_mb mb vssd 1f $ wire estimate
-cw_qb qb vssd 1f $ wire estimate
-cw_mod_out mod_out vssd 0.5f $ wire estimate
 .ends div23_tspc
