@@ -63,7 +63,7 @@ let fstart = 2.0
 let fstep = 0.05
 let steps = 160
 
-* each run: settling input periods, then judged output periods of each cell
+* settling input periods, judged output periods of each cell, slip allowed in input periods
 let settle = 24
 let judged0 = 16
 let judged1 = 8
@@ -88,12 +88,16 @@ repeat 2
     let freq = (fstart + fstep*index)*1e9
     let per = 1/freq
     let tstep = per/50
+
+    * 48 periods hold the second cell's first edge and 8 periods of 5 after it
     let tstop = (settle + 48)*per
     let tsettle = settle*per
     set per = "$&per"
     alterparam period = $&per
     reset
     tran $&tstep $&tstop
+
+    * count against the period as the source got it, rounded in the string
     let per = $per
     let vh = v(vdd)[0]/2
     set vh = "$&vh"

@@ -336,3 +336,11 @@ Cost of the model bench
 -----------------------
 
 The model bench took 14.8 CPU minutes at tt (``signoff sim``, schematic, on a machine shared with three other benches): 6.1 for the tuning table of 16 bands at five levels, 6.8 for the charge decks, 1.3 for the oscillator's noise and about 0.5 for the model. The bench now runs only the tuning points that the calibration reads at the channels 23.1 to 24.2 and at 24 + 2⁻¹⁰, mid-level alone for a band that the search only passes and the other four levels for a band that it chooses (31 of the 80 points at tt, 2.1 CPU minutes). A development run at tt with the whole table gave those 31 points to the hertz, so every row is taken from the same figures as before. The whole table, which the logic bench's tables need, is run when ``MUNTIN_WHOLE_TUNING=1`` is set (5.8 CPU minutes at tt). The static sweep stops at ±1.5 ns, the outer end of the slope fit, because the modulator's phase stays within 0.85 ns of the offset. The charge decks run with a 50 ps time-step limit in place of 20 ps. At tt (development runs, schematic, the filter above) the jitter sum and each of its terms were the same in both runs (1.231 ps), the slopes moved by 0.04 % at most, the charge at zero phase error by 0.09 fC and the stretch figure of the fractional spur from −37.9 to −38.3 dBc, for 40 % less CPU in those decks. The bench then took 7.8, 7.3 and 8.4 CPU minutes at tt, ss and ff, and 8.0, 7.5 and 8.6 minutes of wall time (``signoff sim``, schematic, two corners side by side).
+
+
+First 2/3 cell
+--------------
+
+The drawn cell failed LVS in its own configuration (``signoff run``, layout of 194 µm² with 34.0 fF of extracted wiring), because its schematic still holds the eight estimated wire loads (cw_q_pre and the rest), which LVS refuses as ideal elements that cannot be drawn. DRC and extraction passed, and the speed row was met on the extracted netlist. A copy of the schematic without those loads matched the same layout (``signoff run --only lvs`` of a development configuration). The estimated loads must leave the schematic now that the cell is drawn, so that the extracted wiring takes their place.
+
+Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, an earlier layout of 181 µm²), so the bench's bisection finds the same edge as a sweep would.
