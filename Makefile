@@ -56,7 +56,7 @@ layout:
 
 # the committed picture of the drawn cell; KLayout's Python module is in $PYTHON_EXE
 layout-png: layout
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/div23_tspc.gds doc/plots/div23_tspc_layout.png
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/div23_tspc.gds doc/plots/div23_tspc_layout.png --width 1000
 
 # the drawn cell's own configuration first, then the loop's; both run, either can fail the target
 CONFIGS ?= signoff/div23_tspc.toml signoff/pll.toml

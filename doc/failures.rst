@@ -341,6 +341,12 @@ The model bench took 14.8 CPU minutes at tt (``signoff sim``, schematic, on a ma
 First 2/3 cell
 --------------
 
-The drawn cell failed LVS in its own configuration (``signoff run``, layout of 194 µm² with 34.0 fF of extracted wiring), because its schematic still holds the eight estimated wire loads (cw_q_pre and the rest), which LVS refuses as ideal elements that cannot be drawn. DRC and extraction passed, and the speed row was met on the extracted netlist. A copy of the schematic without those loads matched the same layout (``signoff run --only lvs`` of a development configuration). The estimated loads must leave the schematic now that the cell is drawn, so that the extracted wiring takes their place.
+The first layout failed DRC on li and mcon spacing (li.3, ct.2) at one column only, where the pmos contact of q_pre stood beside the nmos gate of xq11. The script spaced each column by the slots of its own row, 0.29 µm between a contact and an empty slot, so the contact's li down to its track and the gate's li pad on the same track lay 0.12 µm apart. The column pitch now also holds each pmos slot against the nmos slot beside it, 0.36 µm for li beside li and 0.5 µm for a poly pad beside a pad.
 
-Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, an earlier layout of 181 µm²), so the bench's bisection finds the same edge as a sweep would.
+Thinning the first-metal tracks to 0.14 µm between mcon pads then failed m1.2 where two pads of one net stood 0.36 µm apart, because the line between them left a notch of 0.07 µm. Pads closer than the metal spacing are now drawn as one.
+
+The drawn cell then failed LVS in its own configuration, because the schematic still held its eight estimated wire loads (cw_q_pre and the rest), which LVS refuses as ideal elements. They were removed, since the extracted wiring now takes their place, and the match passed.
+
+The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
+
+Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.

@@ -39,7 +39,9 @@ LICON_DIFF_END = 0.06       # licon.5c, diffusion past licon
 LICON_TO_GATE = 0.055       # licon.11
 LICON_POLY_ENCL = 0.08      # licon.8a
 LICON_TAP_END = 0.12        # licon.7
+LI_WIDTH = 0.17             # li.1
 LI_LICON_END = 0.08         # li.5
+LI_PAD_LENGTH = 0.37        # li.6, area 0.0561 at li.1 width
 MCON_SIZE = 0.17            # ct.1
 MCON_SPACE = 0.19           # ct.2
 MET1_WIDTH = 0.14           # m1.1
@@ -59,6 +61,10 @@ PITCH = {
     ("c", "d"): 0.2, ("d", "c"): 0.2,
     ("c", "-"): 0.29, ("-", "c"): 0.29,
 }
+
+# a contact region wider than the gate beside it steps down 0.1 from that gate's poly
+CONTACT_REACH = PITCH[("c", "g")] - POLY_WIDTH / 2 - POLY_TO_DIFF - 0.025
+assert PITCH[("c", "g")] - POLY_WIDTH / 2 - LICON_SIZE / 2 >= LICON_TO_GATE
 
 # a pmos slot beside an nmos slot meets it only in the channel, as li beside li or pad beside pad
 ACROSS = {("g", "c"): 0.36, ("c", "g"): 0.36, ("c", "c"): 0.36, ("g", "g"): 0.5}
@@ -232,8 +238,8 @@ def draw(name="div23_tspc"):
                 top.rect(DIFF, left, y0, right, y1)
             else:
                 reach = LICON_SIZE / 2 + LICON_DIFF_END
-                x0 = x - reach if left is None else max(x - 0.185, left)
-                x1 = x + reach if right is None else min(x + 0.185, right)
+                x0 = x - reach if left is None else max(x - CONTACT_REACH, left)
+                x1 = x + reach if right is None else min(x + CONTACT_REACH, right)
                 top.rect(DIFF, x0, y0, x1, y1)
                 count = int((y1 - y0 - 2 * LICON_DIFF_END - LICON_SIZE) // (LICON_SIZE + LICON_SPACE)) + 1
                 span = count * LICON_SIZE + (count - 1) * LICON_SPACE
@@ -250,7 +256,7 @@ def draw(name="div23_tspc"):
         x = xs[k]
         if net in rail_y:
             y_end = rail_y[net]
-            top.rect(LI, x - 0.085, min(lo, y_end), x + 0.085, max(hi, y_end))
+            top.rect(LI, x - LI_WIDTH / 2, min(lo, y_end), x + LI_WIDTH / 2, max(hi, y_end))
             continue
         other = columns[k][1 - row]
         if other[0] == "c" and other[1] == net:
@@ -259,7 +265,7 @@ def draw(name="div23_tspc"):
             joined.add(k)
             n_lo = min(c[3] for c in contacts if c[0] == k and c[1] == 1)
             p_hi = max(c[4] for c in contacts if c[0] == k and c[1] == 0)
-            top.rect(LI, x - 0.085, n_lo, x + 0.085, p_hi)
+            top.rect(LI, x - LI_WIDTH / 2, n_lo, x + LI_WIDTH / 2, p_hi)
             track = track_of(net)
             if track is not None:
                 top.square(MCON, x, track_y[track], MCON_SIZE)
@@ -268,9 +274,9 @@ def draw(name="div23_tspc"):
         assert track is not None, f"no track for {net}"
         ty = track_y[track]
         if row == 0:
-            top.rect(LI, x - 0.085, ty - MCON_SIZE / 2, x + 0.085, hi)
+            top.rect(LI, x - LI_WIDTH / 2, ty - MCON_SIZE / 2, x + LI_WIDTH / 2, hi)
         else:
-            top.rect(LI, x - 0.085, lo, x + 0.085, ty + MCON_SIZE / 2)
+            top.rect(LI, x - LI_WIDTH / 2, lo, x + LI_WIDTH / 2, ty + MCON_SIZE / 2)
         top.square(MCON, x, ty, MCON_SIZE)
 
     # gates: one poly line where both rows share the net, a pad on the net's track
@@ -288,7 +294,7 @@ def draw(name="div23_tspc"):
         top.rect(POLY, x - POLY_WIDTH / 2, y_lo, x + POLY_WIDTH / 2, y_hi)
         top.square(POLY, x, ty, pad)
         top.square(LICON, x, ty, LICON_SIZE)
-        top.rect(LI, x - 0.085, ty - 0.185, x + 0.085, ty + 0.185)
+        top.rect(LI, x - LI_WIDTH / 2, ty - LI_PAD_LENGTH / 2, x + LI_WIDTH / 2, ty + LI_PAD_LENGTH / 2)
         top.square(MCON, x, ty, MCON_SIZE)
 
     # tracks: a minimum-width line of first metal with a pad at each mcon
@@ -351,7 +357,7 @@ def draw(name="div23_tspc"):
         count = int((x1 - x0 - 2 * LICON_TAP_END - LICON_SIZE) // (LICON_SIZE + LICON_SPACE)) + 1
         for i in range(count):
             top.square(LICON, x0 + LICON_TAP_END + LICON_SIZE / 2 + i * (LICON_SIZE + LICON_SPACE), yc, LICON_SIZE)
-        top.rect(LI, x0 + LICON_TAP_END - LI_LICON_END, yc - 0.085, x1 - LICON_TAP_END + LI_LICON_END, yc + 0.085)
+        top.rect(LI, x0 + LICON_TAP_END - LI_LICON_END, yc - LI_WIDTH / 2, x1 - LICON_TAP_END + LI_LICON_END, yc + LI_WIDTH / 2)
         count = int((x1 - x0 - 0.24 - MCON_SIZE) // (MCON_SIZE + MCON_SPACE)) + 1
         for i in range(count):
             top.square(MCON, x0 + 0.12 + MCON_SIZE / 2 + i * (MCON_SIZE + MCON_SPACE), yc, MCON_SIZE)

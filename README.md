@@ -180,6 +180,16 @@ The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder an
 
 `rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 19 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
 
+## Layout
+
+`div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194 µm²). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
+
+The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the `tspc` bench on the capacitance-extracted netlist at tt, ss and ff. `signoff/pll.toml` gives the cell its layout too, so the loop, model, settling, ten-cycle and div benches simulate the extracted cell, while every other block stays schematic. The planted fault `tspc_wire` takes one li strip to the wrong diffusion and must fail LVS.
+
+![layout of div23_tspc](doc/plots/div23_tspc_layout.png)
+
+The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout's Python module) from the GDS of the same commit, with implants and the nitride cut left out.
+
 ## Set-up
 
 The project runs on a machine with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
@@ -191,7 +201,7 @@ apt-get install -y make && python3 -m pip install -r requirements.txt
 python3 -m pip install -r requirements-test.txt
 ```
 
-The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, Yosys syntheses of the modulator and of `pll_ctrl`, and then `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
+The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, and Yosys syntheses of the modulator and of `pll_ctrl`. It then draws the first 2/3 cell (`make layout`) and runs `signoff run signoff/div23_tspc.toml`, which checks the drawn cell and runs its speed bench and planted fault, and `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
 
@@ -203,7 +213,8 @@ While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (f
 | `rtl/` | the control logic `pll_ctrl` and the MASH 1-1-1 modulator |
 | `benches/` | ngspice decks, the model and loop bench, the settling, ten-cycle, spur and logic benches, and the co-simulation wrappers |
 | `muntin/` | waveform reading, the lock measure on the residual phase error, the decks and measurements of every bench, the calibration, and the phase-domain model with its noise sum and spur |
-| `scripts/` | the sizing-table generator, the plots, the modulator build for co-simulation and the bench CPU print |
+| `scripts/` | the sizing-table generator, the plots and the layout picture, the modulator build for co-simulation and the bench CPU print |
 | `doc/` | sizing tables, the control logic's reference, the design review table and the design failures |
-| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `layout/` | the gdstk script of the drawn first 2/3 cell |
+| `signoff/` | the locked limits, the configurations of the loop and of the drawn cell, and the pending list |
 | `tests/` | unit tests, the cocotb logic bench and Icarus tests, the planted faults' patches, and test inputs in `tests/cases/` |
