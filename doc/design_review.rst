@@ -109,7 +109,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
      - The divider divides correctly only up to 2.375 GHz at the slow corner. The top channel needs 2.42 GHz, and the band search counts bands up to 2.56 GHz with the divider at 31.
      - critical
      - The first two 2/3 cells must meet 2.75 GHz at every corner before the first cell is drawn.
-     - ``div`` bench, row divider_speed at every corner. The first static cell's latches now hold through small clocked feedback inverters and the TSPC guard node has a stronger pull-down, which gives 3.75, 3.25 and 3.75 GHz at tt, ss and ff (schematic). With the first cell drawn and extracted the divider passes 3.75, 2.75 and 3.75 GHz of that grid, and the cell alone divides by 2 and by 3 up to 4.0, 3.15 and 4.85 GHz (``div`` bench of ``signoff/pll.toml`` and ``tspc`` bench of ``signoff/div23_tspc.toml``, extracted layout, row cell_speed).
+     - ``div`` bench, row divider_speed at every corner. The first static cell's latches now hold through small clocked feedback inverters and the TSPC guard node has a stronger pull-down, which gives 3.75, 3.25 and 3.75 GHz at tt, ss and ff (schematic). With the first cell drawn and extracted the divider passes 3.75, 2.75 and 3.75 GHz of that grid, and the cell alone divides by 2 and by 3 up to 4.0, 3.15 and 4.85 GHz (``div`` bench of ``signoff/pll.toml`` and ``tspc`` bench of ``signoff/div23_tspc.toml``, row cell_speed, extracted layout, clean-clone ``.ci/run`` of commit 37a8da5).
    * - DR-9
      - The ±2 ns edge test passed from the first cycle, because the modulator moves fdiv by up to ±0.85 ns and a 1 ns step puts only 1.4 mV on C1, so ``locked`` could fail only on a slip.
      - major

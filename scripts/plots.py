@@ -43,7 +43,7 @@ def tuning_curves(vco_folder, out, run):
         axis.set_title(corner)
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle(f"16 bands, schematic, {run}", fontsize=9)
+    figure.suptitle(f"16 bands, schematic with the first divider cell extracted as the load, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 
@@ -71,7 +71,7 @@ def lock_transient(folder, out, run):
     bottom.plot(reference[:-1] * 1e6, means, lw=0.8)
     bottom.set_ylabel("vctrl, cycle mean (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"lock transient at channel 23.6, schematic and model, {run}", fontsize=9)
+    figure.suptitle(f"lock transient at channel 23.6, transistors with the first divider cell extracted, and model, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 

@@ -21,7 +21,7 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 159bb76. Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 37a8da5. Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -29,31 +29,34 @@ Every figure below comes from the schematic (no block is drawn yet), simulated b
 |---|---|---|---|---|---|
 | lowest frequency covered (GHz) | at most 2.31 | 2.116 | 2.033 | 2.194 | vco |
 | highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
-| least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 304.3 | vco |
-| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1900 | vco |
+| least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 303.7 | vco |
+| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1901 | vco |
 | whole transistor loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | 1 | loop |
-| settling of the residual to ±50 ps (µs) | | 0.747 | 0.940 | 0.711 | loop |
+| settling of the residual to ±50 ps (µs) | | 0.747 | 0.942 | 0.711 | loop |
 | distinct divider moduli in the loop run | at least 5 | 8 | 8 | 8 | loop |
-| current through R3 in lock (µA) | within ±0.5 | 0.013 | 0.026 | 0.027 | loop |
-| reference spur of the locked loop's vctrl (dBc) | at most −40 | −87.6 | −90.0 | −93.3 | loop |
+| current through R3 in lock (µA) | within ±0.5 | 0.005 | 0.020 | 0.034 | loop |
+| reference spur of the locked loop's vctrl (dBc) | at most −40 | −87.8 | −90.0 | −93.7 | loop |
 | reference spur with mismatch, worst and best of ten samples (dBc) | at most −40 | | −89.2, −91.1 | | pump |
-| model against the transistor loop on the 0.5 ns reference step (%) | at most 20 | 4.31 | 6.61 | 4.54 | loop |
-| supply power in the closed loop (mW) | at most 50 at tt | 18.30 | 16.26 | 20.49 | loop |
+| model against the transistor loop on the 0.5 ns reference step (%) | at most 20 | 4.66 | 7.25 | 4.42 | loop |
+| supply power in the closed loop (mW) | at most 50 at tt | 18.40 | 16.36 | 20.62 | loop |
 | settling run locked, oscillator and divider as a phase-domain model (1 = yes) | 1 | 1 | 1 | 1 | settle |
-| settling run, residual to ±50 ps (µs) | | 0.760 | 0.730 | 0.690 | settle |
+| settling run, residual to ±50 ps (µs) | | 0.770 | 0.730 | 0.690 | settle |
 | ten cycles started in lock: count errors | 0 | 0 | 0 | 0 | cycles |
 | ten cycles: correction of the right sign (1 = yes) | 1 | 1 | 1 | 1 | cycles |
-| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.0 | −10.7, +10.5 | −10.6, +11.0 | cycles |
+| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.1 | −10.7, +10.6 | −10.6, +10.9 | cycles |
 | lock time from enable, worst channel (µs) | at most 150 | 94.7 | 95.8 | 93.7 | model |
 | loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
 | loop bandwidth, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 60.3 | 57.4 | 61.4 | model |
 | integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.17 | 0.99 | 1.45 | model |
-| fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.8 | −45.3 | −42.4 | model |
-| divider, every modulus 16 to 31 (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div |
+| fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.9 | −45.3 | −42.5 | model |
+| divider, every modulus 16 to 31, first cell extracted (GHz, grid 2.75, 3.25, 3.75) | at least 2.75 | 3.75 | 2.75 | 3.75 | div |
+| the same, every cell schematic (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div, CI of 159bb76 |
+| first 2/3 cell alone, dividing by 2 and by 3, extracted (GHz) | at least 2.75 | 4.00 | 3.15 | 4.85 | tspc |
+| the same, schematic (GHz) | at least 2.75 | 4.60 | 3.60 | 5.65 | tspc, signoff sim --schematic of commit 74f80f1 |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
 
-The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run` against the logic bench, the phase margin and the ten-cycle sign. The three flow rows wait for the OpenROAD flow of the control logic and stand in `signoff/pending`. The fractional spur misses its stretch goal, which gates nothing.
+The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). The div bench tries only 2.75, 3.25 and 3.75 GHz, and with the extracted cell the whole divider passes 2.75 GHz and fails 3.25 GHz at ss, where the cell alone reaches 3.15 GHz. The three flow rows wait for the OpenROAD flow of the control logic and stand in `signoff/pending`. The fractional spur misses its stretch goal, which gates nothing.
 
 ### Jitter by source
 
@@ -63,10 +66,10 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 |---|---|---|---|
 | modulator, both sidebands | 0.98 | 0.68 | 1.26 |
 | modulator folded by the pump's nonlinearity | 0.26 | 0.45 | 0.39 |
-| oscillator | 0.14 | 0.13 | 0.26 |
+| oscillator | 0.14 | 0.12 | 0.26 |
 | pump current | 0.54 | 0.51 | 0.53 |
 | R1 and R3 | 0.09, 0.09 | 0.09, 0.10 | 0.07, 0.07 |
-| divider buffer edges | 0.09 | 0.13 | 0.01 |
+| divider buffer edges | 0.09 | 0.14 | 0.01 |
 | sum | 1.17 | 0.99 | 1.45 |
 | channel | 23.7 | 23.6 | 23.7 |
 
@@ -74,22 +77,24 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 
 | figure | budget | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| oscillator gain at mid-level (MHz/V) | | 101.7 | 102.8 | 100.3 | vco |
+| oscillator gain at mid-level (MHz/V) | | 101.6 | 102.8 | 100.3 | vco |
 | count span of the five ladder levels | | 29.2 | 28.3 | 29.5 | vco |
-| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.7, +2.0 | +0.2, −0.0 | −1.7, **+5.4** | vco |
-| varactor load on vctrl, tank at rest and running at the channel's lock (pF) | | 2.09, 2.11 | 2.35, 2.46 | 2.08, 2.25 | model |
-| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.4 | −122.9 | −120.3 | model |
+| local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.8, +2.0 | +0.2, −0.1 | −1.7, **+5.4** | vco |
+| varactor load on vctrl, tank at rest and running at the channel's lock (pF) | | 2.09, 2.11 | 2.35, 2.47 | 2.08, 2.25 | model |
+| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.3 | −123.1 | −120.4 | model |
 | filter R1, C1, C2, R3, C3 from the filter deck (kΩ, pF) | | 6.00, 184, 4.38, 5.28, 0.40 | 7.18, 205, 4.87, 6.33, 0.45 | 5.02, 163, 3.91, 4.41, 0.36 | model |
 | filter zero fz (kHz), and poles fp2, fp3 with the running load (MHz) | fc/7, 6·fc, 12·fc | 144.4, 3.49, 21.6 | 108.1, 2.57, 15.9 | 194.3, 4.31, 27.1 | model |
-| early and late charge slopes at the channel's code (µA) | within 2 % | 266.4, 264.8 (+0.60 %) | 220.8, 222.6 (−0.77 %) | 332.0, 332.6 (−0.18 %) | model |
-| mean slope against Icp (%) | within 3 | −1.34 | −0.75 | −1.34 | model |
-| charge at zero phase error (fC a cycle) | | −1.31 | +1.82 | +1.59 | model |
-| charge error in the modulator's pattern (fC rms) | | 0.64 | 0.48 | 0.90 | model |
-| peak of v(vdum) − v(icp) in the pattern (mV) | within 30 | −10.7 | +13.8 | +7.9 | model |
-| loop's static offset that centres the pump's noise (ps) | | +4.0 | −9.8 | −6.2 | model |
+| early and late charge slopes at the channel's code (µA) | within 2 % | 266.4, 264.8 (+0.61 %) | 220.9, 222.6 (−0.77 %) | 332.0, 332.6 (−0.18 %) | model |
+| mean slope against Icp (%) | within 3 | −1.34 | −0.74 | −1.34 | model |
+| charge at zero phase error (fC a cycle) | | −1.31 | +1.86 | +1.54 | model |
+| charge error in the modulator's pattern (fC rms) | | 0.64 | 0.48 | 0.89 | model |
+| peak of v(vdum) − v(icp) in the pattern (mV) | within 30 | −10.6 | +13.8 | +7.9 | model |
+| loop's static offset that centres the pump's noise (ps) | | +3.9 | −9.8 | −6.1 | model |
 | gain register value that centres the bandwidth | | 8.72 | 9.01 | 8.55 | model |
-| fdiv delay after the divider's input edge (ps) | | 188 | 242 | 151 | div |
-| fdiv edge movement with the modulus (ps p-p) | | 2.8 | 3.7 | 2.3 | div |
+| fdiv delay after the divider's input edge, first cell extracted (ps) | | 201 | 264 | 160 | div |
+| the same, every cell schematic (ps) | | 188 | 242 | 151 | div, CI of 159bb76 |
+| fdiv edge movement with the modulus, first cell extracted (ps p-p) | | 2.9 | 3.9 | 2.2 | div |
+| the same, every cell schematic (ps p-p) | | 2.8 | 3.7 | 2.3 | div, CI of 159bb76 |
 | pump current at codes 0, 11, 31 (µA) | | 151, 251, 430 | 122, 202, 344 | 188, 315, 539 | pump_dc |
 | UP/DN mismatch at 0.45 V, vdd/2, vdd − 0.45 V (%) | within 2 | +0.78, +0.36, −1.57 | +1.45, +0.88, −1.37 | +0.80, +0.37, −1.44 | pump_dc |
 | op-amp offset at 0.45 V and vdd − 0.45 V (mV) | | +17.4, −15.6 | +17.7, −15.1 | +18.1, −15.2 | pump_dc |
@@ -103,14 +108,14 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 | band and pump code chosen by the calibration | 6, 11 | 2, 13 | 9, 8 |
 | oscillator gain from the five levels (MHz/V), preset control voltage (V) | 102.0, 0.886 | 98.4, 0.693 | 109.4, 0.784 |
 | model crossover and margin from the calibration runs (MHz, °) | 0.986, 61.1 | 0.938, 59.1 | 1.031, 62.1 |
-| residual rms over the last 0.5 µs (ps) | 2.33 | 5.73 | 1.91 |
-| static phase offset over the pattern (ps) | −12.0 | 46.0 | −12.9 |
-| control voltage's 0.4 µs windows apart (mV, test at most 1) | −0.010 | −0.364 | −0.197 |
-| peak of v(vdum) − v(icp) over the last 0.8 µs (mV) | +8.5 | +14.8 | +14.6 |
-| 100 MHz ripple on vctrl (µV) | 81.7 | 64.5 | 39.4 |
-| loop run CPU (minutes a simulated µs) | 21.0 | 18.6 | 24.0 |
+| residual rms over the last 0.5 µs (ps) | 2.33 | 5.71 | 1.92 |
+| static phase offset over the pattern (ps) | −12.0 | 45.3 | −12.9 |
+| control voltage's 0.4 µs windows apart (mV, test at most 1) | 0.265 | −0.345 | −0.226 |
+| peak of v(vdum) − v(icp) over the last 0.8 µs (mV) | +8.5 | +14.8 | +14.5 |
+| 100 MHz ripple on vctrl (µV) | 80.2 | 64.1 | 37.6 |
+| loop run CPU (minutes a simulated µs) | 20.2 | 17.7 | 23.3 |
 
-The reference spur stands at −87.6, −90.0 and −93.3 dBc in the locked loop at tt, ss and ff, and between −89.2 and −91.1 dBc over the pump bench's ten mismatch samples at ss, which run the pump side alone at each sample's own lock. Both read the 100 MHz tone on vctrl through the calibrated gain.
+The reference spur stands at −87.8, −90.0 and −93.7 dBc in the locked loop at tt, ss and ff, and between −89.2 and −91.1 dBc over the pump bench's ten mismatch samples at ss, which run the pump side alone at each sample's own lock. Both read the 100 MHz tone on vctrl through the calibrated gain.
 
 The oscillator's own start-up from the loop's preset (`make startup`, schematic, 0.6 µs at each corner on the tree before the calibration left out the divider, 9.0, 8.1 and 9.1 CPU minutes) drifts by −2.56, −0.76 and −3.02 MHz in the first reference cycle at tt, ss and ff and draws −2.2, −0.9 and −3.9 µA through R3. Both stay within 0.1 MHz and 0.5 µA from 72, 322 and 82 ns, and at ss the drift then creeps by about 0.5 MHz a microsecond. The loop bench therefore judges the agreement on the reference step at 0.35 µs and not on the preset.
 
@@ -118,17 +123,18 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 
 | bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
 |---|---|---|---|
-| loop | 43.4, 38.6, 49.2 (the 1.9 µs run at 21.0, 18.6 and 24.0 a simulated µs) | 51.0 | 170 |
-| settle | 11.9, 12.1, 12.7 | 12.9 | 45 |
-| model | 10.0, 9.0, 10.5 | 10.6 | 60 |
-| cycles | 9.7, 8.6, 11.6 | 11.8 | 40 |
-| pump | 2.5 to 2.9 a sample, 27.1 for ten samples at ss | 3.0 | 20 |
-| div | 6.0, 5.5, 6.3 (file times) | 6.3 | 20 |
-| vco | 1.8, 1.7, 2.0 (file times) | 2.0 | |
-| logic | 0.8, no corner (file times) | 0.8 | |
-| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 25.9, 25.0 and 0.6 over the three corners | | |
+| loop | 40.7, 35.8, 46.7 (the 1.9 µs run at 20.2, 17.7 and 23.3 a simulated µs) | 46.9 | 170 |
+| settle | 11.1, 10.6, 12.2 | 12.4 | 45 |
+| model | 9.0, 8.1, 9.2 | 9.4 | 60 |
+| cycles | 10.3, 9.3, 10.4 | 10.6 | 40 |
+| pump | 2.1 to 2.3 a sample, 21.8 for ten samples at ss | 2.3 | 20 |
+| div | 5.1, 5.1, 5.3 (file times) | 5.3 | 20 |
+| tspc, drawn cell's configuration | 1.7, 1.8, 1.9 (file times) | 1.9 | 10 |
+| vco | 1.2, 1.1, 1.3 (file times) | 1.3 | |
+| logic | 0.7, no corner (file times) | 0.7 | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 26.8, 26.4 and 0.7 over the three corners; `tspc_wire` runs LVS alone (3 s) | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 159bb76 with an empty HOME on this machine's 8 cores, which took 68.8 minutes of wall time (4129 s) and ended SIGNOFF OPEN with exit 0: the installs, unit tests, Icarus tests and syntheses about 100 s, the spec checks 2963 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1067 s, each caught. Its benches took about 330 CPU minutes in all, of which the faults 51. The loop bench at ff alone takes 51 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu). A second clean-clone run, of commit 207b437, gave the same figures for every deterministic bench and took 77.3 minutes (spec checks 3343 s, faults 1222 s, 344.5 CPU minutes of benches).
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 37a8da5 with an empty HOME on this machine's 8 cores, which took 69.1 minutes of wall time (4144 s). The installs, unit tests, Icarus tests and syntheses took about 100 s. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS in about 2 minutes (DRC, LVS, extraction, the tspc bench in 114 s and the planted fault `tspc_wire`, caught). `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2816 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1126 s, each caught. Its benches took 314.2 CPU minutes in all, of which the faults 53.9. The loop bench at ff alone takes 47 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu). The earlier clean-clone runs of commits 159bb76 and 207b437, with every block schematic, took 68.8 and 77.3 minutes.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -136,7 +142,7 @@ The command benches print their own CPU, and a deck bench's is the span of its r
 
 ![phase noise by source at tt](doc/plots/phase_noise.png)
 
-The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners, the loop run at tt and the model run at tt of the clean-clone `.ci/run` of commit 159bb76. The lock transient shows the transistor residual (schematic) and the model's from the transistor state at the reference step, drawn about the transistor loop's final mean, and the phase noise is the model's estimate.
+The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners, the loop run at tt and the model run at tt of the clean-clone `.ci/run` of commit 37a8da5. The lock transient shows the transistor residual (every block schematic but the extracted first divider cell) and the model's from the transistor state at the reference step, drawn about the transistor loop's final mean, and the phase noise is the model's estimate.
 
 ## Loop bench
 
@@ -174,7 +180,7 @@ The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 
 
 ## Corner benches
 
-The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.013 to 0.027 µA through R3 (loop bench, schematic, clean-clone CI run of commit 159bb76), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
+The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.005 to 0.034 µA through R3 (loop bench with the first divider cell extracted, clean-clone CI run of commit 37a8da5), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
 
 ## Control logic
 
@@ -184,7 +190,7 @@ The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder an
 
 `div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194 µm²). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
 
-The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the `tspc` bench on the capacitance-extracted netlist at tt, ss and ff. `signoff/pll.toml` gives the cell its layout too, so the loop, model, settling, ten-cycle and div benches simulate the extracted cell, while every other block stays schematic. The planted fault `tspc_wire` takes one li strip to the wrong diffusion and must fail LVS.
+The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the `tspc` bench on the capacitance-extracted netlist at tt, ss and ff. The `tspc` bench clocks the cell through `div_buf` from the tank-like source of the div bench (two 120 Ω sides), loads its output with a `div23_cmos` cell and that cell's next stage, and takes the cell's `mod_in` from the second cell's `mod_out`, whose own `mod_in` is held high so that a swallow is armed every other period. It raises the input frequency in each modulus by bisection on a 50 MHz grid from 2 GHz, judges each run by counting input periods in every output period of both cells, and prints `fmax_ghz`, the lower of the two moduli's limits. `signoff/pll.toml` gives the cell its layout too, so the loop, model, settling, ten-cycle, div and vco benches simulate the extracted cell, while every other block stays schematic. The planted fault `tspc_wire` takes one li strip to the wrong diffusion and must fail LVS.
 
 ![layout of div23_tspc](doc/plots/div23_tspc_layout.png)
 
