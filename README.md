@@ -188,7 +188,7 @@ The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder an
 
 ## Layout
 
-`div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194 µm²). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
+`div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194.4 µm² in signoff's extraction of the clean-clone CI run of commit 37a8da5). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
 
 The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the `tspc` bench on the capacitance-extracted netlist at tt, ss and ff. The `tspc` bench clocks the cell through `div_buf` from the tank-like source of the div bench (two 120 Ω sides), loads its output with a `div23_cmos` cell and that cell's next stage, and takes the cell's `mod_in` from the second cell's `mod_out`, whose own `mod_in` is held high so that a swallow is armed every other period. It raises the input frequency in each modulus by bisection on a 50 MHz grid from 2 GHz, judges each run by counting input periods in every output period of both cells, and prints `fmax_ghz`, the lower of the two moduli's limits. `signoff/pll.toml` gives the cell its layout too, so the loop, model, settling, ten-cycle, div and vco benches simulate the extracted cell, while every other block stays schematic. The planted fault `tspc_wire` takes one li strip to the wrong diffusion and must fail LVS.
 
