@@ -350,3 +350,35 @@ The drawn cell then failed LVS in its own configuration, because the schematic s
 The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, the extracted figures from the clean-clone ``.ci/run`` of commit 37a8da5 and the schematic's from ``signoff sim --schematic``, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
+
+
+Speed search of the divider
+---------------------------
+
+The div bench tried only 2.75, 3.25 and 3.75 GHz, in three runs of 450 periods, so with the first cell extracted it showed at ss only that the divider passes 2.75 GHz and fails 3.25 GHz, while the cell alone reaches 3.15 GHz. It also cost 5.1 to 5.3 CPU minutes a corner in the clean-clone CI run of commit 37a8da5, against the 2 to 3 planned. A bisection on the tspc bench's 50 MHz grid from 2.4 to 5.6 GHz takes six steps. Six runs through every modulus at 25 steps a period (27 s each at tt) and the 2.4 GHz run (47 s) would still cost 3.5 CPU minutes a corner before CI's load.
+
+The bench is now a command bench (``benches/div.py``). The 2.4 GHz run, at 50 time steps a period, judges every modulus and gives the delay, its movement with the modulus and the p margin. Each bisection step then runs only the counter's first three moduli (31, 16 and 17, 89 periods), which hold the wrap where every p bit falls, at 25 steps a period. The frequency that the steps leave is run through every modulus, and should that fail, runs through every modulus bisect below it, because a short run that passes says nothing about the moduli that it left out. Each run stops three periods after the last edge that it judges, as the 2.4 GHz run placed that edge.
+
+The operating point chose the counter's first state, 15 at tt and 1 at ss, so at ss the short runs judged 17, 18 and 19 and missed the wrap. The deck now sets the counter's outputs to 15 by ``.ic``, and the first flop's master as well, because fdiv rests high at the operating point and holds that master closed. With the outputs alone the first flop flipped within a period at ss and the count began at 16.
+
+In development runs with 50 steps a period in the search (``python3 benches/div.py --search-steps 50`` as a bench of a configuration in ``build/`` that includes ``signoff/pll.toml``, first cell extracted) every search run gave the same verdict as at 25 steps, at tt, ss and ff, and the highest frequency was the same. Only the form of the failures above it changed, for example 32, 16 and 18 periods against one fdiv edge too few at 3.15 GHz at ss.
+
+The bench then gave these figures (``signoff sim`` of each corner in turn, first cell extracted, with simulations of other work running on the machine's 8 cores).
+
+===================================  ======  ======  ======
+figure                               tt      ss      ff
+===================================  ======  ======  ======
+fmax_ghz                             3.95    3.10    4.85
+fdiv_delay_ps                        198.82  262.99  156.30
+fdiv_pattern_ps                      2.82    3.81    2.20
+p_margin_ns                          0.233   0.300   0.182
+runs                                 8       8       8
+cpu_min                              1.90    1.92    2.00
+file-time minutes of the run folder  1.94    1.96    2.04
+===================================  ======  ======  ======
+
+Alone on a lightly loaded machine the bench took 1.81 CPU minutes at tt, where the old deck took 2.47 minutes of file time. The 2.4 GHz run takes 47 to 51 s of that, the run through every modulus at the edge 27 s and each short run about 7 s.
+
+The delay is now taken from the clock edge just ahead of the fdiv edge. The old deck laid an ideal grid from the second clock edge, but the buffer's edges still move by about 2.5 ps over the first ten periods, so at tt it read 201.3 ps where the clock edge ahead gives 198.8 ps on the same run. The pattern is taken over the sixteen edges that follow one cycle of each modulus.
+
+Above its speed the divider at ss reads 32, 16 and 18 periods (3.15 and 3.2 GHz), one period too many in each cycle where p0 is high and the first cell swallows. The whole divider then stops one grid step below the cell alone at ss (3.10 against 3.15 GHz) and at the same step at ff (4.85 GHz).
