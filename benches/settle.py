@@ -21,8 +21,10 @@ DIVIDER_MODULUS = 23
 LOAD_STEP_TIME = 100e-9
 LOAD_STEP = 20e-3
 LOAD_RUN = 170e-9
-# the deck holds no tank, and its fastest edges are the pump's and the phase detector's
-SETTLE_STEP = 8e-12
+# the model runs hold no tank, so their limit is the scale of their fastest edges (the
+# reference's 40 ps rise, the model fdiv's eighth of a cycle), as in the charge decks; at tt,
+# 50 and 100 ps left every lock figure as at 8 ps and cost an eighth as much
+SETTLE_STEP = 50e-12
 SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
 
 
@@ -65,6 +67,8 @@ def model_run(bench, result, vctrl, name, reference, tran, lines, top, step):
 
 
 def main(run_time, step, divider):
+    if step > phasedomain.COSIM_DELAY:
+        raise BenchError(f"a time-step limit of {step * 1e12:g} ps exceeds the model's co-simulation delay")
     bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)

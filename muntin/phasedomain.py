@@ -24,6 +24,11 @@ PHASE_FARADS = 1e-12
 PHASE_LEAK = "1e15"
 LOAD_WINDOW = 10e-9
 STEP_RESOLUTION = 1e-3
+# The co-simulation's outputs land this long after its own events, which must be no less
+# than the time-step limit. d_cosim otherwise shortens a step that passed the threshold's
+# delayed update, and Icarus cannot step back when the shortened step is then refused
+# (time reversal in the shim).
+COSIM_DELAY = 60e-12
 
 
 class ModelError(Exception):
@@ -203,14 +208,19 @@ def divider_run(bench, band, modulus, run):
 def build_cosim(folder, channel, width, first=FIRST_THRESHOLD, state=None):
     """The modulator and threshold wrapper in Icarus, for the model's d_cosim; width in seconds.
 
-    With a state of the modulator, the first interval is the state's next modulus.
+    The threshold moves width after the co-simulation sees fdiv rise, its
+    output delay included. With a state of the modulator, the first interval
+    is the state's next modulus.
     """
+    if width <= COSIM_DELAY:
+        raise ModelError(f"an fdiv pulse of {width * 1e12:.0f} ps is no longer than the co-simulation's delay")
     integer, fraction = fraction_word(channel)
     loaded = {} if state is None else wrapper_parameters(channel, state)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "phase_cosim.vvp"
-    settings = {"N_INT": integer, "FRAC": fraction, "FIRST": first, "WIDTH_PS": round(width * 1e12), **loaded}
+    settings = {"N_INT": integer, "FRAC": fraction, "FIRST": first,
+                "WIDTH_PS": round((width - COSIM_DELAY) * 1e12), **loaded}
     subprocess.run(["iverilog", "-g2012", "-s", "phase_cosim", "-o", str(vvp)]
                    + [f"-Pphase_cosim.{name}={value}" for name, value in settings.items()]
                    + [str(ROOT / "rtl/mash111.sv"), str(ROOT / "benches/phase_cosim.sv")],
@@ -260,7 +270,7 @@ def model_lines(voltages, frequencies, delay, vvp, load=None):
         "afdiv [fdiv] [fdiv_d] model_adc",
         ".model model_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         f"amodel [fdiv_d] [{names}] phase_divider",
-        f'.model phase_divider d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=20p',
+        f'.model phase_divider d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={COSIM_DELAY * 1e12:g}p',
         f"athreshold [{' '.join(f'{bit}_d' for bit in bits)}] [{' '.join(bits)}] unit_dac",
         ".model unit_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p",
         f"bthreshold threshold 0 v={threshold}",

@@ -112,7 +112,8 @@ def test_model_counts_the_modulator_pattern(tmp_path, skip):
         ".end",
     ]
     (tmp_path / "model.sp").write_text("\n".join(deck) + "\n")
-    subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, check=True, capture_output=True)
+    run = subprocess.run(["ngspice", "-b", "model.sp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert "Error" not in run.stdout + run.stderr
     vectors = read_raw(tmp_path / "model.raw")
     edges = lock.rising_edges(vectors["time"], vectors["v(fdiv)"], VDD / 2)
     cycles = np.diff(edges) * 2.345e9
@@ -128,6 +129,16 @@ def test_model_counts_the_modulator_pattern(tmp_path, skip):
     falls = lock.rising_edges(vectors["time"], VDD - vectors["v(fdiv)"], VDD / 2)
     width = falls[:10] - edges[:10]
     assert np.all(np.abs(width - 1.7e-9) < 0.1e-9)
+
+
+def test_cosim_refuses_a_pulse_within_its_delay(tmp_path):
+    with pytest.raises(phasedomain.ModelError):
+        phasedomain.build_cosim(tmp_path / "cosim", 23.6, phasedomain.COSIM_DELAY)
+
+
+def test_model_lines_delay_the_cosim_outputs_past_the_step():
+    lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.3, "m.vvp")
+    assert any("d_cosim" in line and line.endswith("delay=60p") for line in lines)
 
 
 # the tank's load on vctrl
