@@ -350,3 +350,13 @@ The drawn cell then failed LVS in its own configuration, because the schematic s
 The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, the extracted figures from the clean-clone ``.ci/run`` of commit 37a8da5 and the schematic's from ``signoff sim --schematic``, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
+
+
+Cost of the settling, pump and model benches
+--------------------------------------------
+
+The settling run holds no tank, so its time-step limit went from the loop's 8 ps to 50 ps, the scale of the reference's 40 ps edge and the model fdiv's ramp of an eighth of a cycle. At ff the first such run stopped with "time reversal in Icarus Shim VPI" (``signoff sim`` of the settle bench, schematic but for the extracted first divider cell). The phase model moves its threshold by a delayed assignment inside the co-simulation, and d_cosim shortens any step that has passed such an output by more than the model's output delay, then 20 ps. When the shortened step was refused in its turn, Icarus could not step back. The co-simulation's output delay is now 60 ps, no less than the step limit, so that every output is delivered within its step, and the threshold's own delay now counts it in, so that the model's fdiv pulse lasts the divider run's width from the rise that the co-simulation sees (20 ps less than before). The bench refuses a step limit above that delay. At ff the run then ended with locked = 1 and settled in 0.690 µs, as at 8 ps. At tt, run side by side with the 8 ps bench of the tree before, the residual moved by at most 1.24 ps in any cycle (0.50 ps rms), vctrl by at most 0.07 mV, and the settling time by one reference cycle (0.760 against 0.770 µs). A 100 ps limit moved them by as much (1.17 ps), so the difference is the integration's own scatter and not a lack of resolution. The bench took 3.04 against 5.90 CPU minutes and its settling run 0.66 against 2.12 CPU minutes a simulated µs.
+
+With UP and DN swapped (the pump_sign fault planted in a copy, tt), the settling bench stopped with "the run's moduli do not follow the modulator's sequence" instead of printing locked = 0. The loop ran away (vctrl from 0.882 to 0.136 V, the model oscillator at 2280.8 MHz at the end, the first slip at 0.30 µs, read again from the run's waveforms by the lock measure), so the oscillator period of the final window no longer gives the run's moduli, and the bench computes the static offset before it prints the lock figures. A stopped bench is no catch, so the fault stays on the ten-cycle bench, and this limitation is listed. With C2 ten times its value (the filter_c2 fault) the same bench printed locked = 0 at tt, with the control voltage's windows 10.6 mV apart and 65.9 ps of residual rms, so that fault is now aimed at lock_settle.
+
+Two other cuts were tried and not kept. The pump bench with 3 warm cycles in place of 10 before its pattern window and 2 in place of 4 before its sweep took 1.21 and 1.16 CPU minutes for the first two mismatch samples at ss against 1.39 and 1.28, but the spur moved from −90.0 to −88.2 dBc and from −89.6 to −88.0 dBc and the first sample's lock from −18.2 to −8.2 ps, because the pump side has not settled into the pattern after 30 ns. The model bench without the nodeset run at tt and ss, where it only repeats the deck's own operating point, cost no measurable CPU less at tt (5.07 against 4.98 CPU minutes on a shared machine) and moved the phase margin from 60.29 to 60.31°, the flicker corner from 636 to 616 kHz and the fractional spur from −45.9 to −45.7 dBc, so the nodeset stays.
