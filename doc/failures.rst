@@ -360,3 +360,7 @@ The settling run holds no tank, so its time-step limit went from the loop's 8 ps
 With UP and DN swapped (the pump_sign fault planted in a copy, tt), the settling bench stopped with "the run's moduli do not follow the modulator's sequence" instead of printing locked = 0. The loop ran away (vctrl from 0.882 to 0.136 V, the model oscillator at 2280.8 MHz at the end, the first slip at 0.30 µs, read again from the run's waveforms by the lock measure), so the oscillator period of the final window no longer gives the run's moduli, and the bench computes the static offset before it prints the lock figures. A stopped bench is no catch, so the fault stays on the ten-cycle bench, and this limitation is listed. With C2 ten times its value (the filter_c2 fault) the same bench printed locked = 0 at tt, with the control voltage's windows 10.6 mV apart and 65.9 ps of residual rms, so that fault is now aimed at lock_settle.
 
 Two other cuts were tried and not kept. The pump bench with 3 warm cycles in place of 10 before its pattern window and 2 in place of 4 before its sweep took 1.21 and 1.16 CPU minutes for the first two mismatch samples at ss against 1.39 and 1.28, but the spur moved from −90.0 to −88.2 dBc and from −89.6 to −88.0 dBc and the first sample's lock from −18.2 to −8.2 ps, because the pump side has not settled into the pattern after 30 ns. The model bench without the nodeset run at tt and ss, where it only repeats the deck's own operating point, cost no measurable CPU less at tt (5.07 against 4.98 CPU minutes on a shared machine) and moved the phase margin from 60.29 to 60.31°, the flicker corner from 636 to 616 kHz and the fractional spur from −45.9 to −45.7 dBc, so the nodeset stays.
+
+The ten-cycle bench with the modulator in Verilator, as in the loop bench, took 4.75 CPU minutes at tt against 4.57 with Icarus, the two run side by side. Its three ten-cycle runs cost 1.13, 1.18 and 1.02 against 1.13, 1.14 and 1.09 minutes, so the library's build was not repaid, and dv_late moved from 11.069 to 11.060 mV. The bench keeps Icarus.
+
+No cut of the loop bench was found. A 40 ns run of the closed-loop deck at tt (ten-cycle deck with the Verilator modulator, ngspice's own accounting) spent 72 % of its 24.6 s in device evaluation, 12 % in factoring and 4 % in solving, over 5,734 time points with 8 % refused and 3.8 Newton iterations a point. The same deck with ngspice's older sparse solver in place of KLU took the same time points to within 2e-8 V but 27.9 s. The deck already saves only the vectors that the bench reads, and an operating point takes 0.5 s, so what leaves the solution unchanged is worth a few percent at most, and no 1.9 µs run was started.
