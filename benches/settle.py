@@ -23,7 +23,8 @@ LOAD_STEP = 20e-3
 LOAD_RUN = 170e-9
 # the model runs hold no tank, so their limit is the scale of their fastest edges (the
 # reference's 40 ps rise, the model fdiv's eighth of a cycle), as in the charge decks; at tt,
-# 50 and 100 ps left every lock figure as at 8 ps and cost an eighth as much
+# 50 and 100 ps kept the residual within 1.3 ps of the 8 ps run's in every cycle, for under
+# a third of its CPU
 SETTLE_STEP = 50e-12
 SAVES = ["v(ref)", "v(fdiv)", "v(vctrl)", "v(xpll.icp)"] + phasedomain.model_saves()
 
