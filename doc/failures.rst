@@ -382,3 +382,16 @@ Alone on a lightly loaded machine the bench took 1.81 CPU minutes at tt, where t
 The delay is now taken from the clock edge just ahead of the fdiv edge. The old deck laid an ideal grid from the second clock edge, but the buffer's edges still move by about 2.5 ps over the first ten periods, so at tt it read 201.3 ps where the clock edge ahead gives 198.8 ps on the same run. The pattern is taken over the sixteen edges that follow one cycle of each modulus.
 
 Above its speed the divider at ss reads 32, 16 and 18 periods (3.15 and 3.2 GHz), one period too many in each cycle where p0 is high and the first cell swallows. The whole divider then stops one grid step below the cell alone at ss (3.10 against 3.15 GHz) and at the same step at ff (4.85 GHz).
+
+Cost of the settling, pump and model benches
+--------------------------------------------
+
+The settling run holds no tank, so its time-step limit went from the loop's 8 ps to 50 ps, the scale of the reference's 40 ps edge and the model fdiv's ramp of an eighth of a cycle. At ff the first such run stopped with "time reversal in Icarus Shim VPI" (``signoff sim`` of the settle bench, schematic but for the extracted first divider cell). The phase model moves its threshold by a delayed assignment inside the co-simulation, and d_cosim shortens any step that has passed such an output by more than the model's output delay, then 20 ps. When the shortened step was refused in its turn, Icarus could not step back. The co-simulation's output delay is now 60 ps, no less than the step limit, so that every output is delivered within its step, and the threshold's own delay now counts it in, so that the model's fdiv pulse lasts the divider run's width from the rise that the co-simulation sees (20 ps less than before). The bench refuses a step limit above that delay. At ff the run then ended with locked = 1 and settled in 0.690 µs, as at 8 ps. At tt, run side by side with the 8 ps bench of the tree before, the residual moved by at most 1.24 ps in any cycle (0.50 ps rms), vctrl by at most 0.07 mV, and the settling time by one reference cycle (0.760 against 0.770 µs). A 100 ps limit moved them by as much (1.17 ps), so the difference is the integration's own scatter and not a lack of resolution. The bench took 3.04 against 5.90 CPU minutes and its settling run 0.66 against 2.12 CPU minutes a simulated µs.
+
+With UP and DN swapped (the pump_sign fault planted in a copy, tt), the settling bench stopped with "the run's moduli do not follow the modulator's sequence" instead of printing locked = 0. The loop ran away (vctrl from 0.882 to 0.136 V, the model oscillator at 2280.8 MHz at the end, the first slip at 0.30 µs, read again from the run's waveforms by the lock measure), so the oscillator period of the final window no longer gives the run's moduli, and the bench computes the static offset before it prints the lock figures. A stopped bench is no catch, so the fault stays on the ten-cycle bench, and this limitation is listed. With C2 ten times its value (the filter_c2 fault) the same bench printed locked = 0 at tt, with the control voltage's windows 10.6 mV apart and 65.9 ps of residual rms, so the settling run would catch that fault for about 3.2 CPU minutes a corner against the model bench's 5. The fault stays on the phase margin all the same, because one of the two circuit faults must move a row of the model, and the ten-cycle bench's pump_sign moves none.
+
+Two other cuts were tried and not kept. The pump bench with 3 warm cycles in place of 10 before its pattern window and 2 in place of 4 before its sweep took 1.21 and 1.16 CPU minutes for the first two mismatch samples at ss against 1.39 and 1.28, but the spur moved from −90.0 to −88.2 dBc and from −89.6 to −88.0 dBc and the first sample's lock from −18.2 to −8.2 ps, because the pump side has not settled into the pattern after 30 ns. The model bench without the nodeset run at tt and ss, where it only repeats the deck's own operating point, cost no measurable CPU less at tt (5.07 against 4.98 CPU minutes on a shared machine) and moved the phase margin from 60.29 to 60.31°, the flicker corner from 636 to 616 kHz and the fractional spur from −45.9 to −45.7 dBc, so the nodeset stays.
+
+The ten-cycle bench with the modulator in Verilator, as in the loop bench, took 4.75 CPU minutes at tt against 4.57 with Icarus, the two run side by side. Its three ten-cycle runs cost 1.13, 1.18 and 1.02 against 1.13, 1.14 and 1.09 minutes, so the library's build was not repaid, and dv_late moved from 11.069 to 11.060 mV. The bench keeps Icarus.
+
+No cut of the loop bench was found. A 40 ns run of the closed-loop deck at tt (ten-cycle deck with the Verilator modulator, ngspice's own accounting) spent 72 % of its 24.6 s in device evaluation, 12 % in factoring and 4 % in solving, over 5,734 time points with 8 % refused and 3.8 Newton iterations a point. The same deck with ngspice's older sparse solver in place of KLU took the same time points to within 2e-8 V but 27.9 s. The deck already saves only the vectors that the bench reads, and an operating point takes 0.5 s, so what leaves the solution unchanged is worth a few percent at most, and no 1.9 µs run was started.
