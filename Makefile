@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test layout layout-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
+.PHONY: all setup setup-test layout layout-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -94,6 +94,18 @@ charge:
 	printf 'include = "%s"\n\n[[bench]]\nname = "charge"\ncommand = "python3 benches/charge.py$(if $(VLOCK), --vlock $(VLOCK))"\ncell = ["bias", "pump_ref", "pfd", "pump", "pump_dac", "opamp", "filter"]\nminutes = 20\n' \
 	  $(CONFIG) > build/charge/charge_$(CORNER).toml
 	signoff sim build/charge/charge_$(CORNER).toml charge --corner $(CORNER)
+
+# the loop bench's calibration alone at one corner, and with cal-check its every count against a
+# 300 ns run of the same band and level, for example make cal-check CORNER=ss; neither has a row,
+# so each runs under a configuration of its own in build/, one a corner
+CAL_CELLS = "bias", "pump_ref", "pfd", "pump", "pump_dac", "opamp", "filter", "ladder", "vco_core", \
+	"vco_bank", "coil", "cml_buf", "div_buf", "div23_tspc", "div23_cmos"
+
+calibration cal-check: layout
+	mkdir -p build/$@
+	printf 'include = "%s"\n\n[[bench]]\nname = "%s"\ncommand = "python3 benches/pll.py %s"\ncell = [%s]\nminutes = 60\n' \
+	  $(CONFIG) $(subst -,_,$@) $@ '$(CAL_CELLS)' > build/$@/$(subst -,_,$@)_$(CORNER).toml
+	signoff sim build/$@/$(subst -,_,$@)_$(CORNER).toml $(subst -,_,$@) --corner $(CORNER)
 
 # the oscillator's start-up from the loop bench's preset with icp held, on the header and
 # netlist that make sim-loop left at the corner, for example make startup CORNER=ff

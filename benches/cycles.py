@@ -74,7 +74,7 @@ def main(time_step):
     bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True, time_step=time_step)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
+    pllbench.print_calibration(bench, result, kvco, vctrl)
 
     probe = loopdeck.reference_pwl(np.array([PROBE_EDGE]), bench.vdd)
     align = bench.closed_loop("align", result, vctrl, probe, ALIGN_RUN).vectors

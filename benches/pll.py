@@ -3,6 +3,8 @@
 python3 benches/pll.py model    block runs, calibration at every channel, loop, noise, lock time, spur
 python3 benches/pll.py loop     calibration on transistor counts, the whole transistor loop, the model
 python3 benches/pll.py startup  the oscillator's start-up from the loop's preset (make startup)
+python3 benches/pll.py calibration  the loop bench's calibration alone (make calibration)
+python3 benches/pll.py cal-check    the same, its counts against 300 ns runs (make cal-check)
 """
 
 import argparse
@@ -34,6 +36,7 @@ STARTUP_RUN = 0.6e-6
 STARTUP_FIRST = 12e-9
 STARTUP_DRIFT = 0.1e6
 STARTUP_SINK = 0.5e-6
+VARACTOR_WINDOW = 100e-9
 
 
 def report(message):
@@ -148,7 +151,7 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
                               verilator=verilator, settled=True, time_step=time_step)
     result = bench.calibrate()
     vctrl, kvco_fit = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco_fit, vctrl, bench.settling)
+    pllbench.print_calibration(bench, result, kvco_fit, vctrl)
     print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
     loop = loop_model(bench, corner, result)
 
@@ -207,6 +210,24 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
                header="time_s residual_s model_s")
 
 
+# the calibration alone and its check, make targets
+
+def calibration_only(check):
+    corner = Corner.from_environment()
+    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
+                              settled=True, time_step=LOOP_STEP)
+    result = bench.calibrate()
+    vctrl, kvco = bench.lock_voltage(result.band)
+    pllbench.print_calibration(bench, result, kvco, vctrl)
+    print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
+    if check:
+        spent = bench.cpu_s
+        rows, checked = pllbench.calibration_check(bench, result)
+        emit(pllbench.check_lines(rows, result, checked))
+        print(f"check_cpu_min = {(bench.cpu_s - spent) / 60:.2f}")
+    print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
+
+
 # start-up record, a make target
 
 def startup_record(run_time):
@@ -216,7 +237,7 @@ def startup_record(run_time):
                               settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
+    pllbench.print_calibration(bench, result, kvco, vctrl)
 
     held = bench.held_oscillator("startup", result, vctrl, run_time)
     vectors = held.vectors
@@ -224,10 +245,14 @@ def startup_record(run_time):
     start = startup.measure(vectors["time"], vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"],
                             vectors["v(vctrl)"], vectors["i(vhold)"], edges, REF_PERIOD, kvco)
     quiet = startup.quiet_from(start, STARTUP_DRIFT, STARTUP_SINK)
+    channel, body = startup.varactor_peak(vectors["time"], vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"],
+                                          vectors["v(vctrl)"], VARACTOR_WINDOW)
     print(f"startup_drift_first_mhz = {start.drift[0] / 1e6:.3f}")
     print(f"startup_sink_first_ua = {start.sink[0] * 1e6:.3f}")
     print(f"startup_final_sink_ua = {start.final_sink * 1e6:.3f}")
     print(f"startup_quiet_us = {quiet * 1e6:.3f}")
+    print(f"startup_varactor_vctrl_max_v = {channel:.3f}")
+    print(f"startup_varactor_ground_max_v = {body:.3f}")
     print(f"startup_cpu_min = {held.cpu_s / 60:.2f}")
     np.savetxt(corner.folder / "startup.txt", np.column_stack([start.times, start.sink, start.drift]),
                header="time_s sink_a drift_hz")
@@ -235,7 +260,7 @@ def startup_record(run_time):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "loop", "startup"])
+    parser.add_argument("bench", choices=["model", "loop", "startup", "calibration", "cal-check"])
     parser.add_argument("--run-us", type=float, help="length of the closed-loop or start-up run")
     parser.add_argument("--icarus", action="store_true", help="the modulator in Icarus, not Verilator")
     parser.add_argument("--step-ps", type=float,
@@ -246,8 +271,10 @@ def main():
     elif arguments.bench == "loop":
         loop_bench((arguments.run_us or RUN_TIME * 1e6) * 1e-6, not arguments.icarus,
                    (arguments.step_ps or LOOP_STEP * 1e12) * 1e-12)
-    else:
+    elif arguments.bench == "startup":
         startup_record((arguments.run_us or STARTUP_RUN * 1e6) * 1e-6)
+    else:
+        calibration_only(arguments.bench == "cal-check")
 
 
 if __name__ == "__main__":

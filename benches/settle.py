@@ -68,7 +68,7 @@ def main(run_time, step, divider):
     bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl, bench.settling)
+    pllbench.print_calibration(bench, result, kvco, vctrl)
 
     # model fitted to this bench's own transistor runs
     voltages = bench.level_voltages()

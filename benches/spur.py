@@ -24,7 +24,7 @@ def main():
     bench = pllbench.PllBench(*pllbench.environment(), CHANNEL, report, analog=analog)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(result, kvco, vctrl)
+    pllbench.print_calibration(bench, result, kvco, vctrl)
 
     # running tank's load on vctrl
     top = bench.folder / "pll_load_top.spice"

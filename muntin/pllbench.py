@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from muntin import calibration as cal
+from muntin import calmargin
 from muntin import charge, lock, loopdeck, mash, ngspice, tank
 from muntin.loopdeck import Deck
 
@@ -32,10 +33,18 @@ RUN_TIME = 1.9e-6
 LOOP_STEP = loopdeck.STEP
 COUNT_RUN = 16e-9
 COUNT_SETTLE = 8e-9
-# the oscillator settles for about 100 ns after start (mostly its tail mirror), so the
-# first count run is long and its settling is added to every short count
+# the oscillator settles for about 100 ns after start at tt, so the band search's first count
+# run is long and its settling is added to every band count
 SETTLE_RUN = 140e-9
 SETTLED_WINDOW = 30e-9
+# each level of the chosen band runs on past the settling at tt, and its mid-level further,
+# whose change after LEVEL_RUN is added to the other levels; at ss and at the top level at ff
+# the frequency still moves by about 0.1 MHz in 100 ns at 400 ns, which runs to the end of the
+# settling would cost several CPU minutes a corner
+LEVEL_RUN = 120e-9
+TAIL_RUN = 360e-9
+# the reference of make cal-check
+CHECK_RUN = 300e-9
 MIN_SWING = 0.4
 PORT_NODES = ("vctrl", "outp", "outn", "fdiv")
 # the operating point of the whole deck fails at -40 C but converges from a warmer one
@@ -69,8 +78,12 @@ class PllBench:
         self.vdd = vdd
         self.channel = channel
         self.report = report
+        self.settled = settled
         self.frequencies = {}
+        self.bank_frequencies = {}
         self.settling = None if settled else 0.0
+        self.level_settling = {}
+        self.level_tail = {}
         self.cpu_s = 0.0
         self.nodeset = None
         self.hints = loopdeck.HINTS
@@ -144,32 +157,87 @@ class PllBench:
         self.solve(self.calibration_deck("operating_point", levels, loopdeck.held_divider()))
         self.keep_nodes("operating_point")
 
-    def frequency(self, band, level):
-        """Settled oscillator frequency with the ladder forcing a level and the pump off.
+    def count_run(self, name, band, level, stop):
+        """A count deck of the oscillator at a band and forced level, its tank waveform returned."""
+        body = loopdeck.held_divider() + [loopdeck.KICK]
+        deck = self.calibration_deck(f"{name}_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
+                                     body, stop, ["v(xpll.tankp)", "v(xpll.tankn)"])
+        run = self.solve(deck)
+        self.cpu_s += run.cpu_s
+        return tuple(run.vectors[vector] for vector in ("time", "v(xpll.tankp)", "v(xpll.tankn)"))
 
-        Every count run reads the frequency from 8 to 16 ns after start. For
+    def bank_frequency(self, band):
+        """Oscillator frequency at mid-level as the band search counts it.
+
+        Every band reads the frequency from 8 to 16 ns after start. For
         settled counts the first is run on until the oscillator has settled,
         and the change of its frequency since that window is added to every
-        reading.
+        band's reading.
         """
-        if (band, level) not in self.frequencies:
+        if band not in self.bank_frequencies:
+            if not self.settled and (band, cal.MID_LEVEL) in self.frequencies:
+                return self.frequencies[band, cal.MID_LEVEL]
             first = self.settling is None
-            body = loopdeck.held_divider() + [loopdeck.KICK]
-            deck = self.calibration_deck(f"count_b{band:02d}_l{level}", loopdeck.controls(band, level=level),
-                                         body, SETTLE_RUN if first else COUNT_RUN, ["v(xpll.tankp)", "v(xpll.tankn)"])
-            run = self.solve(deck)
-            self.cpu_s += run.cpu_s
-            time, positive, negative = (run.vectors[name] for name in ("time", "v(xpll.tankp)", "v(xpll.tankn)"))
-            early = time <= COUNT_RUN
-            reading = tank.frequency(time[early], positive[early], negative[early], COUNT_SETTLE, MIN_SWING)
+            record = self.count_run("count", band, cal.MID_LEVEL, SETTLE_RUN if first else COUNT_RUN)
+            reading = window_frequency(record, COUNT_SETTLE, COUNT_RUN)
             if first:
-                self.settling = tank.frequency(time, positive, negative, SETTLE_RUN - SETTLED_WINDOW,
-                                               MIN_SWING) - reading
-            self.frequencies[band, level] = reading + self.settling
+                self.settling = window_frequency(record, SETTLE_RUN - SETTLED_WINDOW, SETTLE_RUN) - reading
+            self.bank_frequencies[band] = reading + self.settling
+            if not self.settled:
+                self.frequencies[band, cal.MID_LEVEL] = reading
+        return self.bank_frequencies[band]
+
+    def level_runs(self, band):
+        """The five levels of a band, each read at the end of its own long run.
+
+        The mid-level's run is the longest, and its change after the end of
+        the others is added to each of them. A level's settling is its
+        settled frequency less its reading from 8 to 16 ns.
+        """
+        records = {level: self.count_run("level", band, level, TAIL_RUN if level == cal.MID_LEVEL else LEVEL_RUN)
+                   for level in range(cal.LEVELS)}
+        middle = records[cal.MID_LEVEL]
+        tail = (window_frequency(middle, TAIL_RUN - SETTLED_WINDOW, TAIL_RUN)
+                - window_frequency(middle, LEVEL_RUN - SETTLED_WINDOW, LEVEL_RUN))
+        settling = []
+        for level, record in records.items():
+            settled = window_frequency(record, LEVEL_RUN - SETTLED_WINDOW, LEVEL_RUN) + tail
+            self.frequencies[band, level] = settled
+            settling.append(settled - window_frequency(record, COUNT_SETTLE, COUNT_RUN))
+        self.level_settling[band] = tuple(settling)
+        self.level_tail[band] = tail
+
+    def frequency(self, band, level):
+        """Oscillator frequency at a band and forced level as the level counts read it, the pump off."""
+        if (band, level) not in self.frequencies:
+            if self.settled:
+                self.level_runs(band)
+            elif level == cal.MID_LEVEL:
+                self.bank_frequency(band)
+            else:
+                record = self.count_run("count", band, level, COUNT_RUN)
+                self.frequencies[band, level] = window_frequency(record, COUNT_SETTLE, COUNT_RUN)
         return self.frequencies[band, level]
 
     def count(self, band, level, cycles):
+        if cycles == cal.BANK_CYCLES:
+            return cal.count_of(self.bank_frequency(band), cycles)
         return cal.count_of(self.frequency(band, level), cycles)
+
+    def margins(self, result):
+        """Margin of every decision of a settled calibration, against one count and the settling's uncertainty."""
+        if not self.settled:
+            raise BenchError("margins need the settled counts")
+        spread = self.level_settling[result.band]
+        bank = {band: calmargin.real_count(frequency, cal.BANK_CYCLES)
+                for band, frequency in self.bank_frequencies.items()}
+        levels = [calmargin.real_count(self.frequencies[result.band, level], cal.LEVEL_CYCLES)
+                  for level in range(cal.LEVELS)]
+        margins = calmargin.band_margins(self.channel, result, bank,
+                                         1 + calmargin.settling_uncertainty(spread, cal.BANK_CYCLES))
+        margins.append(calmargin.code_margin(self.channel, levels, result.code,
+                                             1 + calmargin.settling_uncertainty(spread, cal.LEVEL_CYCLES)))
+        return margins
 
     def calibrate(self):
         self.reference_point(2**cal.BANK_BITS // 2)
@@ -277,7 +345,52 @@ def cpu_minutes():
     return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)) / 60
 
 
-def print_calibration(result, kvco, vctrl, settling=0.0):
+def window_frequency(record, start, stop):
+    """Mean tank frequency from start to stop of a count run."""
+    time, positive, negative = record
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"the count run stopped at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.0f} ns")
+    early = time <= stop
+    return tank.frequency(time[early], positive[early], negative[early], start, MIN_SWING)
+
+
+def calibration_check(bench, result):
+    """Every count of a settled calibration against a run of CHECK_RUN at the same band and level.
+
+    Returns rows of (name, cycles, the calibration's frequency, the long
+    run's) and the calibration that the long runs give, whose search may
+    visit other bands.
+    """
+    reference = {}
+
+    def settled(band, level):
+        if (band, level) not in reference:
+            record = bench.count_run("check", band, level, CHECK_RUN)
+            reference[band, level] = window_frequency(record, CHECK_RUN - SETTLED_WINDOW, CHECK_RUN)
+        return reference[band, level]
+
+    rows = [(f"bank_b{band:02d}", cal.BANK_CYCLES, bench.bank_frequency(band), settled(band, cal.MID_LEVEL))
+            for band in sorted(result.bank_counts)]
+    rows += [(f"level_b{result.band:02d}_l{level}", cal.LEVEL_CYCLES, bench.frequency(result.band, level),
+              settled(result.band, level)) for level in range(cal.LEVELS)]
+    checked = cal.calibrate(lambda band, level, cycles: cal.count_of(settled(band, level), cycles), bench.channel)
+    return rows, checked
+
+
+def check_lines(rows, result, checked):
+    lines = []
+    for name, cycles, frequency, reference in rows:
+        difference = frequency - reference
+        lines.append(f"check_{name}_mhz = {difference / 1e6:+.3f}")
+        lines.append(f"check_{name}_counts = {difference / calmargin.count_unit_hz(cycles):+.3f}")
+    lines.append(f"check_band = {checked.band}")
+    lines.append(f"check_pump_code = {checked.code}")
+    lines.append(f"check_band_changed = {int(checked.band != result.band)}")
+    lines.append(f"check_code_changed = {int(checked.code != result.code)}")
+    return lines
+
+
+def print_calibration(bench, result, kvco, vctrl):
     print(f"band = {result.band}")
     print(f"pump_code = {result.code}")
     print(f"cal_slope = {result.slope:.2f}")
@@ -287,5 +400,17 @@ def print_calibration(result, kvco, vctrl, settling=0.0):
         print(f"level_count_{level} = {value}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"vctrl_start_v = {vctrl:.4f}")
-    if settling:
-        print(f"count_settling_mhz = {settling / 1e6:.3f}")
+    if not bench.settled:
+        return
+
+    # settling corrections, and their spread across the levels as the uncertainty of a count
+    settling = bench.level_settling[result.band]
+    print(f"count_settling_mhz = {bench.settling / 1e6:.3f}")
+    for level, value in enumerate(settling):
+        print(f"level_settling_{level}_mhz = {value / 1e6:.3f}")
+    print(f"level_tail_mhz = {bench.level_tail[result.band] / 1e6:.3f}")
+    print(f"settling_spread_mhz = {(max(settling) - min(settling)) / 1e6:.3f}")
+    print(f"settling_uncertainty_bank = {calmargin.settling_uncertainty(settling, cal.BANK_CYCLES):.3f}")
+    print(f"settling_uncertainty_level = {calmargin.settling_uncertainty(settling, cal.LEVEL_CYCLES):.3f}")
+    for line in calmargin.report_lines(bench.margins(result)):
+        print(line)

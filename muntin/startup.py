@@ -98,3 +98,22 @@ def quiet_from(start, drift_limit, sink_limit):
     if loud.size and loud[-1] == start.times.size - 1:
         raise MeasureError("the oscillator's drift or sink is still outside its limit at the end of the record")
     return float(start.times[loud[-1] + 1] if loud.size else start.times[0])
+
+
+def varactor_peak(time, tankp, tankn, vctrl, stop):
+    """Largest voltage of the thin-oxide varactors' gates (the tank nodes) up to stop.
+
+    Returns the peak against their channel (vctrl) and against their body
+    (ground).
+    """
+    time = np.asarray(time, dtype=float)
+    nodes = [np.asarray(node, dtype=float) for node in (tankp, tankn, vctrl)]
+    if any(node.shape != time.shape for node in nodes) or time.size < 2:
+        raise MeasureError("the tank nodes and vctrl need one value for each time")
+    if time[-1] < stop:
+        raise MeasureError(f"the record ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    early = time <= stop
+    positive, negative, control = (node[early] for node in nodes)
+    channel = max(np.max(np.abs(positive - control)), np.max(np.abs(negative - control)))
+    body = max(np.max(np.abs(positive)), np.max(np.abs(negative)))
+    return float(channel), float(body)

@@ -92,32 +92,54 @@ def test_cpu_minutes_grow():
     assert pllbench.cpu_minutes() > before
 
 
-def settling_tank(monkeypatch, runs, drift=2e6, tau=20e-9):
-    """An ngspice stand-in whose tank starts drift low at every band and settles with tau."""
+def settling_tank(monkeypatch, runs, drift=2e6, tau=20e-9, final=None, level_drift=None):
+    """An ngspice stand-in whose tank starts drift low and settles with tau.
+
+    final(band, level) is the settled frequency, and level_drift(level)
+    the drift in place of drift.
+    """
+    final = final or (lambda band, level: 2.3e9 + 26e6 * band)
+
     def fake_run(path, raw):
         text = path.read_text()
         stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1))
         band = sum(int(float(re.search(rf"^vb{bit} \S+ 0 (\S+)", text, re.M).group(1)) > 0.9) << bit
                    for bit in range(4))
-        final = 2.3e9 + 26e6 * band
+        level = [index for index in range(5)
+                 if float(re.search(rf"^vsel{index} \S+ 0 (\S+)", text, re.M).group(1)) > 0.9][0]
+        start = drift if level_drift is None else level_drift(level)
         time = np.arange(0, stop, 2e-12)
-        phase = 2 * np.pi * np.cumsum(final - drift * np.exp(-time / tau)) * 2e-12
-        runs.append(stop)
+        phase = 2 * np.pi * np.cumsum(final(band, level) - start * np.exp(-time / tau)) * 2e-12
+        runs.append((path.stem, stop))
         return pllbench.ngspice.Run({"time": time, "v(xpll.tankp)": 0.9 + 0.5 * np.sin(phase),
                                      "v(xpll.tankn)": 0.9 - 0.5 * np.sin(phase)}, 0.0)
 
     monkeypatch.setattr(pllbench.ngspice, "run", fake_run)
 
 
-def test_settled_counts_add_the_first_run_s_settling(tmp_path, monkeypatch):
+def test_band_counts_add_the_first_run_s_settling(tmp_path, monkeypatch):
     runs = []
     settling_tank(monkeypatch, runs)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
-    assert loop.frequency(8, 2) == pytest.approx(2.3e9 + 26e6 * 8, abs=20e3)
-    assert loop.frequency(5, 2) == pytest.approx(2.3e9 + 26e6 * 5, abs=20e3)
+    assert loop.bank_frequency(8) == pytest.approx(2.3e9 + 26e6 * 8, abs=20e3)
+    assert loop.bank_frequency(5) == pytest.approx(2.3e9 + 26e6 * 5, abs=20e3)
     # the window from 8 to 16 ns reads 2.5 (exp(-0.4) - exp(-0.8)) of a 2 MHz start low, 1.1 MHz
     assert loop.settling == pytest.approx(1.1e6, rel=0.03)
-    assert runs == [pllbench.SETTLE_RUN, pllbench.COUNT_RUN]
+    assert runs == [("count_b08_l2", pllbench.SETTLE_RUN), ("count_b05_l2", pllbench.COUNT_RUN)]
+
+
+def test_level_counts_take_each_level_s_own_settling(tmp_path, monkeypatch):
+    runs = []
+    # the top level starts 4 MHz low and the bottom one not at all
+    settling_tank(monkeypatch, runs, final=lambda band, level: 2.36e9 + 20e6 * (level - 2),
+                  level_drift=lambda level: 1e6 * level)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
+    for level in range(5):
+        assert loop.frequency(6, level) == pytest.approx(2.36e9 + 20e6 * (level - 2), abs=20e3)
+    assert loop.level_settling[6] == pytest.approx([0.55e6 * level for level in range(5)], abs=0.03e6)
+    assert loop.level_tail[6] == pytest.approx(0, abs=20e3)
+    assert sorted(runs) == sorted([(f"level_b06_l{level}", pllbench.TAIL_RUN if level == 2 else pllbench.LEVEL_RUN)
+                                   for level in range(5)])
 
 
 def test_counts_from_a_cold_start_read_low(tmp_path, monkeypatch):
@@ -125,7 +147,46 @@ def test_counts_from_a_cold_start_read_low(tmp_path, monkeypatch):
     settling_tank(monkeypatch, runs)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None)
     assert 1.05e6 < 2.3e9 + 26e6 * 8 - loop.frequency(8, 2) < 1.15e6
-    assert runs == [pllbench.COUNT_RUN]
+    assert loop.count(8, 2, 400) == loop.count(8, 2, 400)
+    assert 1.05e6 < 2.3e9 + 26e6 * 8 - loop.frequency(8, 0) < 1.15e6
+    assert runs == [("count_b08_l2", pllbench.COUNT_RUN), ("count_b08_l0", pllbench.COUNT_RUN)]
+
+
+def design_tank(band, level):
+    """A bank like the design's at tt: a higher band is slower, 22.5 MHz a level."""
+    return 2.58e9 - 26e6 * band + 22.5e6 * (level - 2)
+
+
+def test_the_calibration_prints_its_settling_and_every_margin(tmp_path, monkeypatch, capsys):
+    runs = []
+    settling_tank(monkeypatch, runs, final=design_tank, level_drift=lambda level: 1e6 + 0.2e6 * level)
+    monkeypatch.setattr(pllbench.PllBench, "reference_point", lambda self, band: None)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
+    result = loop.calibrate()
+    assert result.band == 8
+    pllbench.print_calibration(loop, result, 100e6, 0.9)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["level_settling_4_mhz"]) - float(figures["level_settling_0_mhz"]) == pytest.approx(
+        0.44, abs=0.03)
+    assert float(figures["settling_uncertainty_level"]) == pytest.approx(0.44 / 3.1, abs=0.01)
+    assert {"cal_search_1_b08_margin", "cal_neighbour_b08_b09_margin", "cal_zone_margin", "cal_code_margin",
+            "cal_code_margin_units"} <= set(figures)
+    flags = sum(int(value) for name, value in figures.items() if name.endswith("_flag"))
+    assert int(figures["cal_margin_flags"]) == flags
+
+
+def test_the_check_compares_every_count_with_a_long_run(tmp_path, monkeypatch):
+    runs = []
+    settling_tank(monkeypatch, runs, final=design_tank)
+    monkeypatch.setattr(pllbench.PllBench, "reference_point", lambda self, band: None)
+    loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
+    result = loop.calibrate()
+    rows, checked = pllbench.calibration_check(loop, result)
+    assert len(rows) == len(result.bank_counts) + 5
+    assert all(abs(frequency - reference) < 20e3 for _, _, frequency, reference in rows)
+    lines = pllbench.check_lines(rows, result, checked)
+    assert "check_band_changed = 0" in lines and "check_code_changed = 0" in lines
+    assert ("check_b08_l2", pllbench.CHECK_RUN) in runs
 
 
 def test_preset_leads_the_lock_point_over_the_pattern():

@@ -91,3 +91,27 @@ def test_quiet_from_fails_on_a_record_that_never_settles():
     times = np.arange(12e-9, 600e-9, PERIOD)
     with pytest.raises(MeasureError):
         startup.quiet_from(settled(times, np.full(times.size, 0.7e-6), np.zeros(times.size)), 0.1e6, 0.5e-6)
+
+
+def test_varactor_peak_within_its_window_against_vctrl_and_ground():
+    time = np.arange(0, 200e-9, 5e-12)
+    swing = np.where(time < 50e-9, 0.9, 0.6) * np.sin(2 * np.pi * 2.4e9 * time)
+    vctrl = np.full(time.size, 0.4)
+    tankp, tankn = 1.0 + swing, 1.0 - swing
+    # a spike after the window is not counted
+    tankp[time > 150e-9] += 1.0
+    channel, body = startup.varactor_peak(time, tankp, tankn, vctrl, 100e-9)
+    assert channel == pytest.approx(1.5, abs=2e-3)
+    assert body == pytest.approx(1.9, abs=2e-3)
+    # a node swinging below ground reads by its size
+    channel, body = startup.varactor_peak(time, swing - 0.5, -swing - 0.5, vctrl, 100e-9)
+    assert body == pytest.approx(1.4, abs=2e-3) and channel == pytest.approx(1.8, abs=2e-3)
+
+
+def test_varactor_peak_refuses_a_short_or_garbled_record():
+    time = np.arange(0, 50e-9, 5e-12)
+    wave = np.sin(2 * np.pi * 2.4e9 * time)
+    with pytest.raises(MeasureError):
+        startup.varactor_peak(time, wave, -wave, np.zeros(time.size), 100e-9)
+    with pytest.raises(MeasureError):
+        startup.varactor_peak(time, wave[:-1], -wave, np.zeros(time.size), 20e-9)
