@@ -38,11 +38,11 @@ COUNT_SETTLE = 8e-9
 SETTLE_RUN = 140e-9
 SETTLED_WINDOW = 30e-9
 # each level of the chosen band runs on past the settling at tt, and its mid-level further,
-# whose change after LEVEL_RUN is added to the other levels; at ss and at the top level at ff
-# the frequency still moves by about 0.1 MHz in 100 ns at 400 ns, which runs to the end of the
-# settling would cost several CPU minutes a corner
-LEVEL_RUN = 120e-9
-TAIL_RUN = 360e-9
+# whose change after LEVEL_RUN is added to the other levels; at ss, and at the top level at ff,
+# the coupled slices' bias tap still moves after 0.3 us, and runs to its end would cost several
+# CPU minutes a level
+LEVEL_RUN = 100e-9
+TAIL_RUN = 320e-9
 # the reference of make cal-check
 CHECK_RUN = 300e-9
 MIN_SWING = 0.4

@@ -131,12 +131,13 @@ def test_band_counts_add_the_first_run_s_settling(tmp_path, monkeypatch):
 def test_level_counts_take_each_level_s_own_settling(tmp_path, monkeypatch):
     runs = []
     # the top level starts 4 MHz low and the bottom one not at all
-    settling_tank(monkeypatch, runs, final=lambda band, level: 2.36e9 + 20e6 * (level - 2),
+    settling_tank(monkeypatch, runs, tau=15e-9, final=lambda band, level: 2.36e9 + 20e6 * (level - 2),
                   level_drift=lambda level: 1e6 * level)
     loop = pllbench.PllBench("h.spice", "n.spice", tmp_path, 1.8, 23.6, lambda message: None, settled=True)
     for level in range(5):
         assert loop.frequency(6, level) == pytest.approx(2.36e9 + 20e6 * (level - 2), abs=20e3)
-    assert loop.level_settling[6] == pytest.approx([0.55e6 * level for level in range(5)], abs=0.03e6)
+    # the window from 8 to 16 ns reads 1.875 (exp(-8/15) - exp(-16/15)) of the start low, 0.45 of it
+    assert loop.level_settling[6] == pytest.approx([0.4545e6 * level for level in range(5)], abs=0.03e6)
     assert loop.level_tail[6] == pytest.approx(0, abs=20e3)
     assert sorted(runs) == sorted([(f"level_b06_l{level}", pllbench.TAIL_RUN if level == 2 else pllbench.LEVEL_RUN)
                                    for level in range(5)])
