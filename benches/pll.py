@@ -152,7 +152,6 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     result = bench.calibrate()
     vctrl, kvco_fit = bench.lock_voltage(result.band)
     pllbench.print_calibration(bench, result, kvco_fit, vctrl)
-    print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
     loop = loop_model(bench, corner, result)
 
     align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
@@ -219,7 +218,6 @@ def calibration_only(check):
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(bench, result, kvco, vctrl)
-    print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
     if check:
         spent = bench.cpu_s
         rows, checked = pllbench.calibration_check(bench, result)

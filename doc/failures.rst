@@ -350,3 +350,11 @@ The drawn cell then failed LVS in its own configuration, because the schematic s
 The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, the extracted figures from the clean-clone ``.ci/run`` of commit 37a8da5 and the schematic's from ``signoff sim --schematic``, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
+
+
+Calibration counts and the oscillator's slow settling
+-----------------------------------------------------
+
+The loop, settling and ten-cycle benches took one settling correction from band 8 at mid-level (the change from the 8 to 16 ns window to the last 30 ns of a 140 ns count run) and added it to every band and level. Count runs of 2 µs at ss in band 2 (the count deck without the divider, ``signoff sim`` of a development bench) show that the oscillator is far from settled by 140 ns there and that its settling depends on the level. From their 8 to 16 ns readings the five levels moved by +0.55, +0.66, +0.85, +0.69 and +1.02 MHz at 100 ns and by −0.20, −0.26, −0.46, −1.18 and −1.51 MHz at 2 µs. At level 4 the frequency still fell by 0.065 MHz in 40 ns at 0.69 µs, a time constant of about 0.5 µs. In a 300 ns run of the same level the coupled slices' bias tap (vtap of ``vco_core``) fell by 18 mV within 10 ns of the start and was still rising by 0.45 mV in 10 ns at 290 ns, past its operating point, while the tail node had settled by 60 ns. The tap is fed through 6 kΩ and the divider's 15 kΩ behind the coupling plates and the native slices, which explains the time constant. At ff (band 9, 400 ns runs) level 2 had settled by 100 ns, level 0 by 300 ns, and level 4 still fell by 0.12 MHz in 100 ns at 400 ns. These count decks cost 2.9 to 3.4 CPU minutes a simulated µs on the shared machine, so runs to the end of the settling would cost about 6 CPU minutes a level at ss.
+
+Each level of the chosen band now has its own count run of 100 ns, and the mid-level's run lasts 320 ns. Its change after 100 ns is added to the other levels, and the band search keeps the single correction of its first run. This costs about 2 CPU minutes a corner more than the 16 ns level runs. The settled frequencies of the 2 µs runs at ss give the same pump code (14, with G·N/s at 30.07 against the calibration's 29.43), but at level 4 the calibration still reads 1.95 MHz above them, or 0.63 of a level count. Against 300 ns runs of the same band and level (``make cal-check``) the calibration's counts differ by −0.16 to +0.45 MHz at ss and −0.70 to +0.61 MHz at ff, and neither band nor code changes, but the 300 ns runs at ss have not settled either.

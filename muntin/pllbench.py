@@ -400,6 +400,7 @@ def print_calibration(bench, result, kvco, vctrl):
         print(f"level_count_{level} = {value}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"vctrl_start_v = {vctrl:.4f}")
+    print(f"cal_cpu_min = {bench.cpu_s / 60:.2f}")
     if not bench.settled:
         return
 
