@@ -355,6 +355,6 @@ Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 
 Calibration counts and the oscillator's slow settling
 -----------------------------------------------------
 
-The loop, settling and ten-cycle benches took one settling correction from band 8 at mid-level (the change from the 8 to 16 ns window to the last 30 ns of a 140 ns count run) and added it to every band and level. Count runs of 2 µs at ss in band 2 (the count deck without the divider, ``signoff sim`` of a development bench) show that the oscillator is far from settled by 140 ns there and that its settling depends on the level. From their 8 to 16 ns readings the five levels moved by +0.55, +0.66, +0.85, +0.69 and +1.02 MHz at 100 ns and by −0.20, −0.26, −0.46, −1.18 and −1.51 MHz at 2 µs. At level 4 the frequency still fell by 0.065 MHz in 40 ns at 0.69 µs, a time constant of about 0.5 µs. In a 300 ns run of the same level the coupled slices' bias tap (vtap of ``vco_core``) fell by 18 mV within 10 ns of the start and was still rising by 0.45 mV in 10 ns at 290 ns, past its operating point, while the tail node had settled by 60 ns. The tap is fed through 6 kΩ and the divider's 15 kΩ behind the coupling plates and the native slices, which explains the time constant. At ff (band 9, 400 ns runs) level 2 had settled by 100 ns, level 0 by 300 ns, and level 4 still fell by 0.12 MHz in 100 ns at 400 ns. These count decks cost 2.9 to 3.4 CPU minutes a simulated µs on the shared machine, so runs to the end of the settling would cost about 6 CPU minutes a level at ss.
+The loop, settling and ten-cycle benches took one settling correction from band 8 at mid-level (the change from the 8 to 16 ns window to the last 30 ns of a 140 ns count run) and added it to every band and level. Count runs of 2 µs at ss in band 2 (the count deck without the divider, ``signoff sim`` of a development bench) show that the oscillator is far from settled by 140 ns there and that its settling depends on the level. From their 8 to 16 ns readings the five levels moved by +0.55, +0.66, +0.85, +0.69 and +1.02 MHz at 100 ns and by −0.20, −0.26, −0.46, −1.18 and −1.51 MHz at 2 µs. At level 4 the frequency still fell by 0.065 MHz in 40 ns at 0.69 µs, a time constant of about 0.5 µs. In a 300 ns run of the same level the coupled slices' bias tap (vtap of ``vco_core``) fell by 18 mV within 10 ns of the start and was still rising by 0.45 mV in 10 ns at 290 ns, past its value at the start, while the tail node had settled by 60 ns. The tap charges the coupling plates and the native slices through 6 kΩ and the divider's 15 kΩ, which gives a time constant of that order. At ff (band 9, 400 ns runs) level 2 had settled by 100 ns, level 0 by 300 ns, and level 4 still fell by 0.12 MHz in 100 ns at 400 ns. These count decks cost 2.8 to 3.4 CPU minutes a simulated µs on the shared machine, so runs to the end of the settling would cost about 6 CPU minutes a level at ss.
 
 Each level of the chosen band now has its own count run of 100 ns, and the mid-level's run lasts 320 ns. Its change after 100 ns is added to the other levels, and the band search keeps the single correction of its first run. This costs about 2 CPU minutes a corner more than the 16 ns level runs. The settled frequencies of the 2 µs runs at ss give the same pump code (14, with G·N/s at 30.07 against the calibration's 29.43), but at level 4 the calibration still reads 1.95 MHz above them, or 0.63 of a level count. Against 300 ns runs of the same band and level (``make cal-check``) the calibration's counts differ by −0.16 to +0.45 MHz at ss and −0.70 to +0.61 MHz at ff, and neither band nor code changes, but the 300 ns runs at ss have not settled either.
