@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test layout layout-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
+.PHONY: all setup setup-test layout layout-png flow flow-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge startup plots sim-% clean
 
 all: check
 
@@ -57,6 +57,18 @@ layout:
 # the committed picture of the drawn cell; KLayout's Python module is in $PYTHON_EXE
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/gds/div23_tspc.gds doc/plots/div23_tspc_layout.png --width 1000
+
+# the control logic through the OpenROAD flow and its own corner timing, as the flow rows read it
+flow:
+	signoff sim $(CONFIG) flow
+
+# the routed block of the last make flow, metal layers only
+FLOW_GDS = build/signoff/pll.sim.flow/spec/flow/tt/orfs/results/sky130hd/pll_ctrl/base/6_final.gds
+
+flow-png:
+	test -s $(FLOW_GDS)
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $(FLOW_GDS) doc/plots/pll_ctrl_layout.png --width 800 \
+	  --layers 68/20 69/20 70/20 71/20 72/20
 
 # the drawn cell's own configuration first, then the loop's; both run, either can fail the target
 CONFIGS ?= signoff/div23_tspc.toml signoff/pll.toml

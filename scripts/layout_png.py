@@ -16,6 +16,7 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--layers", nargs="+", default=sorted(SHOWN), help="layer/datatype pairs shown")
     args = parser.parse_args()
 
     layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -24,7 +25,7 @@ def main():
     view.load_layer_props(str(layers))
     for node in view.each_layer():
         source = node.source.split("@")[0]
-        node.visible = source in SHOWN
+        node.visible = source in args.layers
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(0.3, 0.3)
     height = int(args.width * box.height() / box.width())
