@@ -350,3 +350,15 @@ The drawn cell then failed LVS in its own configuration, because the schematic s
 The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, the extracted figures from the clean-clone ``.ci/run`` of commit 37a8da5 and the schematic's from ``signoff sim --schematic``, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
+
+
+OpenROAD flow of the control logic
+----------------------------------
+
+The first constraints declared ref_clk and fdiv asynchronous with ``set_clock_groups -asynchronous`` and bounded the crossings with ``set_max_delay -ignore_clock_latency``. In OpenSTA the clock groups remove every path between the two clocks, the bounded ones too, so ``report_checks`` from fdiv to ref_clk found no path at all (a test session on a synthesised ``freq_counter``). The SDC now gives no clock groups and lists each crossing with a bound of one fdiv period and a false hold path: the Gray count into its synchroniser, the loop and modulation enables into theirs, the channel word into the modulator, and the reset into both synchronisers. A path between the clocks that is not listed is then timed as synchronous and shows in the report, where the groups would hide it.
+
+Synthesis merges the Gray count's top bit with the binary count's, because both hold the same value, so no ``counter.gray[15]`` register is left and that bit crosses from ``counter.binary[15]``. The Gray crossing is therefore named by its destination (``counter.gray_meta``) from the fdiv clock, not by its source registers.
+
+The stock mapping through ABC turns the modulator's and the calibration's adders into ripple chains. Synthesised and timed without wires at ss, the netlist missed setup by 10.2 ns on ref_clk and 14.8 ns on fdiv, against 2.2 and 8.2 ns with ``SYNTH_ARGS = -noabc``, at 5,930 cells against 5,270. The flow keeps ``-noabc``.
+
+``report_checks`` writes to OpenSTA's report stream and returns nothing, so a report cannot be built from its Tcl result. The corner script wraps it in ``sta::redirect_file_append_begin`` and ``sta::redirect_file_end``. ``extract_parasitics`` on a database without detailed routes extracts nothing and writes no SPEF, and the script stops there, so only the routed ``6_final.odb`` can be timed with it.

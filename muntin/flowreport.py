@@ -25,7 +25,7 @@ STAGES = (
     ("cts", "4_"),
     ("global_route", "5_1_"),
     ("detailed_route", "5_2_"),
-    ("fill", ("5_3_", "6_1_")),
+    ("fill_gds", ("5_3_", "6_1_")),
     ("final", "6_report"),
 )
 
@@ -161,6 +161,7 @@ def figures(corners, violations):
         for (check, clock), slack in report["slack"].items():
             values[f"{check}_slack_{corner}_{clock}_ns"] = slack
     design = next(iter(corners.values()))["design"]
-    for name in ("cells", "cell_area_um2", "core_area_um2", "utilisation_pct"):
+    values["cells"] = int(design["cells"])
+    for name in ("cell_area_um2", "core_area_um2", "utilisation_pct"):
         values[name] = design[name]
     return values
