@@ -3,6 +3,7 @@
 
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -48,6 +49,8 @@ def main():
     where = flow_variables(make, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
 
     # the stock flow to the final database and GDS
+    # The work folder is emptied first, because make would take an earlier run's results as up to date.
+    shutil.rmtree(work / "orfs", ignore_errors=True)
     start = time.time()
     run(make + ["finish"], work / "flow.log", env)
 

@@ -142,3 +142,95 @@ Verification
 ------------
 
 The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
+
+Implementation
+--------------
+
+``pll_ctrl`` is placed and routed by the OpenROAD flow scripts on the sky130hd platform (``benches/flow.py``, with ``flow/config.mk`` and ``flow/pll_ctrl.sdc``). Yosys reads the SystemVerilog through read_slang and maps the adders without ABC's restructuring (``-noabc``), which keeps their carry structure. Repair works on the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with 0.1 ns of hold margin, on a core filled to 40 % at placement, on one thread with seed 1. The kit's sky130_fd_sc_hd Liberty has no 125 °C view, so the slow corner is taken at 1.60 V, below the block's 1.71 V.
+
+The routed block is then timed once for each corner in an OpenROAD session of its own, with the kit's maximum RC rules at slow and minimum at fast. Every clock and data path carries a derate of 5 % (late 1.05, early 0.95) and a clock uncertainty of 0.2 ns for setup and 0.05 ns for hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - period (ns)
+     - source
+   * - ref_clk
+     - 10.0
+     - 100 MHz reference
+   * - fdiv
+     - 8.26
+     - 2.42 GHz divided by 20, the fastest fdiv
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - clock
+     - delay outside the block (ns)
+   * - reg_write, reg_address, reg_write_data (in)
+     - ref_clk
+     - 3.0 max, 0.5 min
+   * - reg_read_data, lock, err_bank, err_pump, err_chan (out)
+     - ref_clk
+     - 3.0 max, 0 min
+   * - b, c, sel, ladder_force, ladder_en, pump_en, en (out)
+     - ref_clk
+     - 2.0 max, 0 min
+   * - p (out)
+     - fdiv
+     - 2.0 max, 0 min
+
+The register bus is assumed to run on ref_clk in the SoC. Inputs are driven by a sky130_fd_sc_hd__buf_2 and every output carries 20 fF.
+
+ref_clk and fdiv are asynchronous. Every path between them is listed with a bound of one fdiv period (8.26 ns) and no hold check. The crossings' bounds leave out clock latency, and the reset's bound counts up to the synchronisers' clock pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - from
+     - to
+   * - fdiv count, Gray-coded
+     - fdiv
+     - ``counter.gray_meta``
+   * - loop and modulation enables
+     - ref_clk
+     - ``closed_fdiv[0]``, ``modulate_fdiv[0]``
+   * - channel commit
+     - ``registers.channel``
+     - modulator on fdiv
+   * - reset
+     - ``rst_n``
+     - both reset synchronisers
+
+Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
+
+The run of ``signoff sim signoff/pll.toml flow`` at commit 6bce7d4 gave the following slack (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - clock
+     - slow
+     - fast
+   * - setup
+     - ref_clk
+     - **−0.547**
+     - +2.412
+   * - setup
+     - fdiv
+     - **−7.026**
+     - +3.286
+   * - hold
+     - ref_clk
+     - +0.150
+     - +0.117
+   * - hold
+     - fdiv
+     - +0.334
+     - +0.122
+
+The same run placed 6,686 cells (without fill, taps and decaps) with 67,639 µm² of cell area in a core of 139,360 µm² (48.5 %), and left no detailed-routing and no antenna violation. It cost 31.0 CPU minutes and 31.5 minutes of wall time, of which detailed routing took 22.6 and global routing 5.8. The worst slow path on fdiv runs from ``modulator.acc1`` through the three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.03 ns), and the channel word into the same registers misses its crossing bound by 6.91 ns. On ref_clk the read-back from reg_address to reg_read_data misses by 0.55 ns, and the worst register-to-register path, into ``calibration.slope_sum``, by 0.28 ns (a further slow session on the same database).

@@ -362,3 +362,5 @@ Synthesis merges the Gray count's top bit with the binary count's, because both 
 The stock mapping through ABC turns the modulator's and the calibration's adders into ripple chains. Synthesised and timed without wires at ss, the netlist missed setup by 10.2 ns on ref_clk and 14.8 ns on fdiv, against 2.2 and 8.2 ns with ``SYNTH_ARGS = -noabc``, at 5,930 cells against 5,270. The flow keeps ``-noabc``.
 
 ``report_checks`` writes to OpenSTA's report stream and returns nothing, so a report cannot be built from its Tcl result. The corner script wraps it in ``sta::redirect_file_append_begin`` and ``sta::redirect_file_end``. ``extract_parasitics`` on a database without detailed routes extracts nothing and writes no SPEF, and the script stops there, so only the routed ``6_final.odb`` can be timed with it.
+
+Detailed routing runs pin access twice, about 4 CPU minutes each time, because the antenna repair after the first pass adds diodes (4 in the bench's run) and the router starts again. A development run that repaired antennas after global routing with a ratio margin of 30 % still found 2 violations after detailed routing and inserted 3 diodes, so the second pass stayed. It cost 28.8 CPU minutes against 29.6 for the stock run, a difference within the router's own spread, and was not kept.
