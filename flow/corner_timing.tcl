@@ -1,4 +1,4 @@
-# one corner a session: Liberty, RC rules, the routed database and the project's SDC
+# inputs from the flow bench
 foreach name {FLOW_ODB FLOW_LIBERTY FLOW_RC_RULES FLOW_SDC FLOW_REPORT FLOW_SPEF} {
   if { ![info exists ::env($name)] } {
     puts stderr "corner timing: $name is not set"
