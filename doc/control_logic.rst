@@ -207,7 +207,7 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
 
 Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
 
-The run of ``signoff sim signoff/pll.toml flow`` at commit 6bce7d4 gave the following slack (ns):
+The runs of ``signoff sim signoff/pll.toml flow`` at commits 6bce7d4 and 01feb1d gave the same figures, with the following slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -233,4 +233,4 @@ The run of ``signoff sim signoff/pll.toml flow`` at commit 6bce7d4 gave the foll
      - +0.334
      - +0.122
 
-The same run placed 6,686 cells (without fill, taps and decaps) with 67,639 µm² of cell area in a core of 139,360 µm² (48.5 %), and left no detailed-routing and no antenna violation. It cost 31.0 CPU minutes and 31.5 minutes of wall time, of which detailed routing took 22.6 and global routing 5.8. The worst slow path on fdiv runs from ``modulator.acc1`` through the three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.03 ns), and the channel word into the same registers misses its crossing bound by 6.91 ns. On ref_clk the read-back from reg_address to reg_read_data misses by 0.55 ns, and the worst register-to-register path, into ``calibration.slope_sum``, by 0.28 ns (a further slow session on the same database).
+The runs placed 6,686 cells (without fill, taps and decaps) with 67,639 µm² of cell area in a core of 139,360 µm² (48.5 %), and left no detailed-routing and no antenna violation. The run at 01feb1d cost 32.8 CPU minutes and 32.8 minutes of wall time, of which detailed routing took 23.6 and global routing 6.5, and the run at 6bce7d4 cost 31.0 CPU minutes. The worst slow path on fdiv runs from ``modulator.acc1`` through the three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.03 ns), and the channel word into the same registers misses its crossing bound by 6.91 ns. On ref_clk the read-back from reg_address to reg_read_data misses by 0.55 ns, and the worst register-to-register path, into ``calibration.slope_sum``, by 0.28 ns (a further slow session on the same database).
