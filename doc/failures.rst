@@ -402,3 +402,16 @@ Calibration counts and the oscillator's slow settling
 The loop, settling and ten-cycle benches took one settling correction from band 8 at mid-level (the change from the 8 to 16 ns window to the last 30 ns of a 140 ns count run) and added it to every band and level. Count runs of 2 µs at ss in band 2 (the count deck without the divider, ``signoff sim`` of a development bench) show that the oscillator is far from settled by 140 ns there and that its settling depends on the level. From their 8 to 16 ns readings the five levels moved by +0.55, +0.66, +0.85, +0.69 and +1.02 MHz at 100 ns and by −0.20, −0.26, −0.46, −1.18 and −1.51 MHz at 2 µs. At level 4 the frequency still fell by 0.065 MHz in 40 ns at 0.69 µs, a time constant of about 0.5 µs. In a 300 ns run of the same level the coupled slices' bias tap (vtap of ``vco_core``) fell by 18 mV within 10 ns of the start and was still rising by 0.45 mV in 10 ns at 290 ns, past its value at the start, while the tail node had settled by 60 ns. The tap charges the coupling plates and the native slices through 6 kΩ and the divider's 15 kΩ, which gives a time constant of that order. At ff (band 9, 400 ns runs) level 2 had settled by 100 ns, level 0 by 300 ns, and level 4 still fell by 0.12 MHz in 100 ns at 400 ns. These count decks cost 2.8 to 3.4 CPU minutes a simulated µs on the shared machine, so runs to the end of the settling would cost about 6 CPU minutes a level at ss.
 
 Each level of the chosen band now has its own count run of 100 ns, and the mid-level's run lasts 320 ns. Its change after 100 ns is added to the other levels, and the band search keeps the single correction of its first run. This costs about 2 CPU minutes a corner more than the 16 ns level runs. The settled frequencies of the 2 µs runs at ss give the same pump code (14, with G·N/s at 30.07 against the calibration's 29.43), but at level 4 the calibration still reads 1.95 MHz above them, or 0.63 of a level count. Against 300 ns runs of the same band and level (``make cal-check``) the calibration's counts differ by −0.16 to +0.45 MHz at ss and −0.70 to +0.61 MHz at ff, and neither band nor code changes, but the 300 ns runs at ss have not settled either.
+
+OpenROAD flow of the control logic
+----------------------------------
+
+The first constraints declared ref_clk and fdiv asynchronous with ``set_clock_groups -asynchronous`` and bounded the crossings with ``set_max_delay -ignore_clock_latency``. In OpenSTA the clock groups remove every path between the two clocks, the bounded ones too, so ``report_checks`` from fdiv to ref_clk found no path at all (a test session on a synthesised ``freq_counter``). The SDC now gives no clock groups and lists each crossing with a bound of one fdiv period and a false hold path: the Gray count into its synchroniser, the loop and modulation enables into theirs, the channel word into the modulator, and the reset into both synchronisers. A path between the clocks that is not listed is then timed as synchronous and shows in the report, where the groups would hide it.
+
+Synthesis merges the Gray count's top bit with the binary count's, because both hold the same value, so no ``counter.gray[15]`` register is left and that bit crosses from ``counter.binary[15]``. The Gray crossing is therefore named by its destination (``counter.gray_meta``) from the fdiv clock, not by its source registers.
+
+The stock mapping through ABC turns the modulator's and the calibration's adders into ripple chains. Synthesised and timed without wires at ss, the netlist missed setup by 10.2 ns on ref_clk and 14.8 ns on fdiv, against 2.2 and 8.2 ns with ``SYNTH_ARGS = -noabc``, at 5,930 cells against 5,270. The flow keeps ``-noabc``.
+
+``report_checks`` writes to OpenSTA's report stream and returns nothing, so a report cannot be built from its Tcl result. The corner script wraps it in ``sta::redirect_file_append_begin`` and ``sta::redirect_file_end``. ``extract_parasitics`` on a database without detailed routes extracts nothing and writes no SPEF, and the script stops there, so only the routed ``6_final.odb`` can be timed with it.
+
+Detailed routing runs pin access twice, about 4 CPU minutes each time, because the antenna repair after the first pass adds diodes (4 in the bench's run) and the router starts again. A development run that repaired antennas after global routing with a ratio margin of 30 % still found 2 violations after detailed routing and inserted 3 diodes, so the second pass stayed. It cost 28.8 CPU minutes against 29.6 for a stock development run on the same shared machine, and was not kept, because the second pass remained.
