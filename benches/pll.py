@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from muntin import blockruns, channels, charge, lock, loopfilter, loopmodel  # noqa: E402
+from muntin import blockruns, channels, charge, lock, lockrecord, loopfilter, loopmodel  # noqa: E402
 from muntin import ngspice, noise, pllbench, pumpnoise, ripple, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
@@ -122,12 +122,13 @@ def model_bench():
 # loop bench
 
 def loop_model(bench, corner, result):
-    """The model's loop from the calibration runs, one dc point and one .ac."""
+    """The model's loop from the calibration runs, one dc point, one .ac and the running tank's load."""
     levels = [bench.frequency(result.band, level) for level in range(cal.LEVELS)]
-    _, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
+    vlock, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
     icp = blockruns.pump_currents(corner, [result.code])[result.code]
     filter_ = blockruns.loop_filter(corner)
-    loop = channels.loop_at(filter_, icp, kvco, CHANNEL)
+    loads = blockruns.running_load(corner, result.band, vlock)
+    loop = channels.loop_at(replace(filter_, varactor=loads.running), icp, kvco, CHANNEL)
     print(f"model_icp_ua = {icp * 1e6:.2f}")
     print(f"model_kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"model_bw_mhz = {loopmodel.crossover(loop) / 1e6:.3f}")
@@ -167,8 +168,13 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     # lock, offset and the locked loop's own figures
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
-    judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
-                                  corner.vdd / 2, first, lead, REF_PERIOD, period, CHANNEL)
+    references, feedback = lock.run_edges(time, vectors["v(ref)"], vectors["v(fdiv)"], corner.vdd / 2, first, lead,
+                                          REF_PERIOD)
+    lockrecord.write(corner.folder / "lock_record.txt",
+                     f"python3 benches/pll.py loop, corner {corner.name}, commit {lockrecord.commit(ROOT)}",
+                     period, CHANNEL, charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES), STEP_TIME, STEP_LEAD,
+                     references, feedback, time, vectors["v(vctrl)"])
+    judged = lock.judge(time, vectors["v(vctrl)"], references, feedback, period, CHANNEL)
     offset = lock.static_offset(judged, period, CHANNEL, bench.pattern)
     final = stop - LOCKED_WINDOW
     power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],

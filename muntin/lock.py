@@ -217,17 +217,22 @@ def judge(time, vctrl, reference, feedback, t_osc, channel):
                 residual.moduli, residual.times, residual.values, float(late - early))
 
 
-def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
-    """Lock figures from a closed-loop run's waveforms.
+def run_edges(time, reference, fdiv, level, first, lead, period):
+    """Reference and fdiv edges of a closed-loop run from the divider's first steady edge.
 
-    first is the divider's first steady edge in the alignment run and lead
-    the preset's reference lead; the start-up edges before them, which the
-    alignment run also showed, are left out.
+    first is that edge in the alignment run and lead the preset's reference
+    lead; the start-up edges before them, which the alignment run also
+    showed, are left out.
     """
     references = rising_edges(time, reference, level)
     feedback = rising_edges(time, fdiv, level)
-    return judge(time, vctrl, references[references > first - lead - period / 4],
-                 feedback[feedback > first - period / 4], t_osc, channel)
+    return references[references > first - lead - period / 4], feedback[feedback > first - period / 4]
+
+
+def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
+    """Lock figures from a closed-loop run's waveforms."""
+    references, feedback = run_edges(time, reference, fdiv, level, first, lead, period)
+    return judge(time, vctrl, references, feedback, t_osc, channel)
 
 
 def static_offset(judged, t_osc, channel, state=None):
