@@ -30,6 +30,8 @@ POWER_WINDOW = 0.8e-6
 WHOLE_TABLE = "MUNTIN_WHOLE_TUNING"
 LOCKED_WINDOW = 0.4e-6
 STATE_WINDOW = 1e-9
+# the slow tail is fitted once the loop's fast modes have died away after the step
+TAIL_START = 0.4e-6
 STARTUP_RUN = 0.6e-6
 STARTUP_FIRST = 12e-9
 STARTUP_DRIFT = 0.1e6
@@ -145,6 +147,7 @@ def state_at(time, vectors, at, final):
 
 def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     corner = Corner.from_environment()
+    origin = f"python3 benches/pll.py loop, corner {corner.name}, commit {lockrecord.commit(ROOT)}"
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
                               verilator=verilator, settled=True, time_step=time_step)
     result = bench.calibrate()
@@ -170,12 +173,11 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
     references, feedback = lock.run_edges(time, vectors["v(ref)"], vectors["v(fdiv)"], corner.vdd / 2, first, lead,
                                           REF_PERIOD)
-    lockrecord.write(corner.folder / "lock_record.txt",
-                     f"python3 benches/pll.py loop, corner {corner.name}, commit {lockrecord.commit(ROOT)}",
-                     period, CHANNEL, charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES), STEP_TIME, STEP_LEAD,
+    skip = charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES)
+    lockrecord.write(corner.folder / "lock_record.txt", origin, period, CHANNEL, skip, STEP_TIME, STEP_LEAD,
                      references, feedback, time, vectors["v(vctrl)"])
-    judged = lock.judge(time, vectors["v(vctrl)"], references, feedback, period, CHANNEL)
-    offset = lock.static_offset(judged, period, CHANNEL, bench.pattern)
+    judged = lock.judge(time, vectors["v(vctrl)"], references, feedback, period, CHANNEL, bench.pattern, STEP_TIME,
+                        STEP_LEAD)
     final = stop - LOCKED_WINDOW
     power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)
@@ -194,8 +196,13 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     nodes = state_at(time, vectors, times[0] - REF_PERIOD / 2, final)
     model = loopmodel.model_residual(loop, times, judged.residual[step] - judged.final_mean, nodes)
     error = lock.agreement(times, judged.residual[step:], model)
+    tau = loopmodel.slow_time_constant(loop)
+    tail = lock.slow_tail(times, judged.residual[step:] - judged.final_mean, model, tau, times[0] + TAIL_START)
 
-    emit(lock.report_lines(judged, offset))
+    emit(lock.report_lines(judged))
+    print(f"slow_tau_us = {tau * 1e6:.3f}")
+    print(f"offset_tail_ps = {tail * 1e12:.1f}")
+    print(f"settled_offset_ps = {(judged.static_offset - tail) * 1e12:.1f}")
     print(f"residual_mean_ps = {judged.final_mean * 1e12:.1f}")
     print(f"step_us = {times[0] * 1e6:.3f}")
     print(f"step_err_pct = {error:.2f}")

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from muntin import calibration as cal  # noqa: E402
 from muntin import lock, loopdeck, ngspice, phasedomain, pllbench  # noqa: E402
-from muntin.pllbench import LOOP_STEP, REF_PERIOD, RUN_TIME, BenchError  # noqa: E402
+from muntin.pllbench import LOOP_STEP, REF_PERIOD, RUN_TIME, STEP_LEAD, STEP_TIME, BenchError  # noqa: E402
 
 CHANNEL = 23.6
 ALIGN_RUN = 40e-9
@@ -98,8 +98,9 @@ def main(run_time, step, divider):
     phase = vectors["v(phase)"]
     oscillator = (time[final][-1] - time[final][0]) / (phase[final][-1] - phase[final][0])
     judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
-                                  bench.vdd / 2, first, lead, REF_PERIOD, oscillator, CHANNEL)
-    for line in lock.report_lines(judged, lock.static_offset(judged, oscillator, CHANNEL, bench.pattern)):
+                                  bench.vdd / 2, first, lead, REF_PERIOD, oscillator, CHANNEL, bench.pattern,
+                                  STEP_TIME, STEP_LEAD)
+    for line in lock.report_lines(judged):
         print(line)
     print(f"vctrl_end_v = {lock.window_mean(time, vectors['v(vctrl)'], stop - 0.4e-6, stop):.4f}")
     print(f"cpu_min = {pllbench.cpu_minutes():.2f}")

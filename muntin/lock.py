@@ -26,6 +26,13 @@ PATTERN_CYCLES = 1 << 14
 # a stretch that repeats gives several fits, which must agree to within this share of a period
 PATTERN_AGREEMENT = 0.01
 
+# the errors that a run applies must be seen removed: the preset's 1.1 ns lead to within a
+# tenth of it, and the reference step seen as a jump of the residual at the first moved edge
+OFFSET_LIMIT = 100e-12
+STEP_SEEN = 0.8
+# the residual's trend before the step is a line through these many edges
+JUMP_FIT = 6
+
 
 class MeasureError(Exception):
     pass
@@ -41,7 +48,7 @@ class Residual:
 
 @dataclass
 class Lock:
-    locked: bool
+    settled: bool
     slipped: bool
     first_slip: float | None
     settle: float | None
@@ -51,10 +58,25 @@ class Lock:
     times: np.ndarray
     residual: np.ndarray
     vctrl_change: float = 0.0
+    static_offset: float | None = None
+    step_jump: float | None = None
+    step: float | None = None
 
     @property
     def distinct_moduli(self):
         return int(np.unique(self.moduli).size)
+
+    @property
+    def offset_held(self):
+        return self.static_offset is not None and abs(self.static_offset) <= OFFSET_LIMIT
+
+    @property
+    def step_seen(self):
+        return self.step_jump is not None and self.step_jump / self.step >= STEP_SEEN
+
+    @property
+    def locked(self):
+        return self.settled and self.offset_held and self.step_seen
 
 
 def _vector(name, values, least=2):
@@ -180,8 +202,14 @@ def phase_residual(reference, feedback, t_osc, channel):
     return Residual(times, values, moduli, first_slip)
 
 
-def judge(time, vctrl, reference, feedback, t_osc, channel):
-    """Lock figures of a closed-loop run, times in seconds and vctrl in volts."""
+def judge_residual(time, vctrl, reference, feedback, t_osc, channel):
+    """Settling figures of a closed-loop run, times in seconds and vctrl in volts.
+
+    settled asks for no slip, the residual within the band about its final
+    mean over the final window and vctrl's two windows within tolerance. It
+    cannot tell a loop that removed its errors from one that never acted on
+    them, which judge adds.
+    """
     time, vctrl = _waveform(time, "vctrl", vctrl)
     stop = time[-1]
     if stop - time[0] < 2 * VCTRL_WINDOW or stop - time[0] < RESIDUAL_WINDOW:
@@ -207,14 +235,51 @@ def judge(time, vctrl, reference, feedback, t_osc, channel):
     early = window_mean(time, vctrl, stop - 2 * VCTRL_WINDOW, stop - VCTRL_WINDOW)
 
     slipped = residual.first_slip is not None
-    locked = bool(not slipped and np.all(within[final]) and abs(late - early) <= VCTRL_TOLERANCE)
+    settled = bool(not slipped and np.all(within[final]) and abs(late - early) <= VCTRL_TOLERANCE)
     settle = None
-    if locked:
+    if settled:
         outside = np.nonzero(~within)[0]
         settle = float(residual.times[outside[-1] + 1] if outside.size else residual.times[0])
 
-    return Lock(locked, slipped, residual.first_slip, settle, residual_rms, final_mean,
+    return Lock(settled, slipped, residual.first_slip, settle, residual_rms, final_mean,
                 residual.moduli, residual.times, residual.values, float(late - early))
+
+
+def step_jump(times, residual, step_time, step, fitted=JUMP_FIT):
+    """The residual's jump at the first reference edge that a step moved, against its trend before.
+
+    A reference edge due at step_time or later moves earlier by step, so
+    the residual at the first moved edge jumps by step before the loop can
+    answer it. The trend is a line through the fitted edges before it.
+    """
+    times, residual = _waveform(times, "residual", residual)
+    moved = int(np.searchsorted(times, step_time - step / 2))
+    if moved < fitted or moved >= times.size:
+        raise MeasureError(f"the residual holds {moved} edges before the step at {step_time * 1e6:.3f} us "
+                           f"and {times.size - moved} after it, {fitted} and 1 are needed")
+    line = np.polyfit(times[moved - fitted:moved], residual[moved - fitted:moved], 1)
+    return float(residual[moved] - np.polyval(line, times[moved]))
+
+
+def judge(time, vctrl, reference, feedback, t_osc, channel, state, step_time, step):
+    """Lock of a closed-loop run that started from a lead and stepped its reference at step_time.
+
+    locked asks for the settling figures of judge_residual, the static
+    offset over the pattern within OFFSET_LIMIT, so that the lead was
+    removed, and a jump of the residual at the step of at least STEP_SEEN
+    of the step, so that the step was applied. state is the modulator's
+    state at the start of the run.
+    """
+    judged = judge_residual(time, vctrl, reference, feedback, t_osc, channel)
+    step = float(step)
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError(f"a reference step of {step} s cannot be seen")
+    judged.step = step
+    judged.step_jump = step_jump(judged.times, judged.residual, step_time, step)
+    judged.static_offset = static_offset(judged, t_osc, channel, state)
+    if not judged.locked:
+        judged.settle = None
+    return judged
 
 
 def run_edges(time, reference, fdiv, level, first, lead, period):
@@ -229,10 +294,11 @@ def run_edges(time, reference, fdiv, level, first, lead, period):
     return references[references > first - lead - period / 4], feedback[feedback > first - period / 4]
 
 
-def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
+def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel, state, step_time,
+                    step):
     """Lock figures from a closed-loop run's waveforms."""
     references, feedback = run_edges(time, reference, fdiv, level, first, lead, period)
-    return judge(time, vctrl, references, feedback, t_osc, channel)
+    return judge(time, vctrl, references, feedback, t_osc, channel, state, step_time, step)
 
 
 def static_offset(judged, t_osc, channel, state=None):
@@ -256,13 +322,37 @@ def static_offset(judged, t_osc, channel, state=None):
     return judged.final_mean + t_osc * float(np.mean(means))
 
 
-def report_lines(judged, offset):
-    """The lock figures that every closed-loop bench prints, with the static offset in seconds."""
-    lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}"]
+def slow_tail(times, transistor, model, tau, start):
+    """The filter zero's slow tail that the residual's final mean still holds.
+
+    The model starts at times[0] from the transistor state there, each node
+    less its final mean. Had the loop settled by the final window, the two
+    residuals would differ by a constant; the final means' own tail T adds
+    T exp(-(t - times[0]) / tau) to that difference, where tau is the slow
+    mode's time constant. T is fitted over the times from start on, after
+    the fast modes, in which the model is least exact, have died away.
+    """
+    times, transistor = _waveform(times, "transistor residual", transistor)
+    _, model = _waveform(times, "model residual", model)
+    tau = _scalar("slow time constant", tau)
+    fitted = times >= start
+    if np.count_nonzero(fitted) < 2 * COUNT_WINDOW or times[-1] - start < RESIDUAL_WINDOW:
+        raise MeasureError(f"the residual from {start * 1e6:.3f} us is too short for the tail's fit")
+    decay = np.exp(-(times[fitted] - times[0]) / tau)
+    design = np.column_stack([np.ones(decay.size), decay])
+    (_, tail), *_ = np.linalg.lstsq(design, (transistor - model)[fitted], rcond=None)
+    return float(tail)
+
+
+def report_lines(judged):
+    """The lock figures that every closed-loop bench prints."""
+    lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}",
+             f"settled = {int(judged.settled)}"]
     if judged.settle is not None:
         lines.append(f"settle_us = {judged.settle * 1e6:.3f}")
     lines += [f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}",
-              f"phase_offset_ps = {offset * 1e12:.1f}",
+              f"phase_offset_ps = {judged.static_offset * 1e12:.1f}",
+              f"step_jump_ps = {judged.step_jump * 1e12:.1f}",
               f"moduli = {judged.distinct_moduli}",
               f"vctrl_change_mv = {judged.vctrl_change * 1e3:.3f}"]
     return lines

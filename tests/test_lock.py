@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from muntin import lock
-from muntin.mash import mash111
+from muntin import lock, lockrecord
+from muntin.mash import accumulated_mean, mash111, state_after
 
 PERIOD = 10e-9
 CHANNEL = 23.6
@@ -26,7 +28,7 @@ def record(error, slope=0.0, stop=STOP):
 
 
 def judge(time, vctrl, reference, feedback):
-    return lock.judge(time, vctrl, reference, feedback, T_OSC, CHANNEL)
+    return lock.judge_residual(time, vctrl, reference, feedback, T_OSC, CHANNEL)
 
 
 def square(time, edges, high=1.8):
@@ -65,7 +67,7 @@ def test_edges_of_a_square_clock_give_its_period():
 def test_decaying_error_settles():
     result = judge(*record(decaying))
 
-    assert result.locked and not result.slipped
+    assert result.settled and not result.slipped
     assert np.max(np.abs(result.residual - decaying(result.times))) < 1e-12
     assert abs(result.settle - TAU * np.log(20)) < 2 * PERIOD
     outside = np.abs(decaying(result.times) - result.final_mean) > lock.RESIDUAL_BAND
@@ -83,13 +85,13 @@ def test_decaying_error_settles():
 @pytest.mark.parametrize("offset", [+0.7e-9, -0.7e-9])
 def test_residual_sign_is_fdiv_minus_ref(offset):
     result = judge(*record(lambda t: offset + 0 * t))
-    assert result.locked
+    assert result.settled
     assert abs(result.final_mean - offset) < 1e-15
 
 
 def test_constant_offset_is_locked():
     result = judge(*record(lambda t: 50e-12 + 0 * t))
-    assert result.locked
+    assert result.settled
     assert abs(result.final_mean - 50e-12) < 1e-15
     assert result.residual_rms < 1e-15
     assert result.settle == result.times[0]
@@ -97,7 +99,7 @@ def test_constant_offset_is_locked():
 
 def test_ringing_error_is_not_locked():
     result = judge(*record(lambda t: 200e-12 * np.sin(2 * np.pi * 1e6 * t)))
-    assert not result.locked and not result.slipped
+    assert not result.settled and not result.slipped
     assert result.settle is None
     final = result.times >= STOP - lock.RESIDUAL_WINDOW
     expected = 200e-12 * np.sin(2 * np.pi * 1e6 * result.times[final])
@@ -110,7 +112,7 @@ def test_one_stray_cycle_against_the_final_window(where, locked):
         return np.where(np.abs(t - where) < PERIOD / 2, 80e-12, 0.0)
 
     result = judge(*record(error))
-    assert result.locked == locked
+    assert result.settled == locked
     if locked:
         assert abs(result.settle - where) < 1.5 * PERIOD
 
@@ -130,9 +132,9 @@ def test_delay_that_moves_with_the_modulus():
     counted = np.diff(np.searchsorted(oscillator, feedback))
     assert not np.array_equal(counted, moduli[:-1])
 
-    result = lock.judge(time, 0.9 + 0 * time, reference, feedback, T_OSC, CHANNEL)
+    result = lock.judge_residual(time, 0.9 + 0 * time, reference, feedback, T_OSC, CHANNEL)
     assert np.array_equal(result.moduli, moduli[:-1])
-    assert result.locked
+    assert result.settled
     final = result.times >= STOP - lock.RESIDUAL_WINDOW
     assert abs(result.residual_rms - delay[final].std()) < 1e-13
 
@@ -167,7 +169,7 @@ def test_slip_breaks_lock(change):
     time, vctrl, reference, feedback = record(decaying)
     reference, feedback = change(reference, feedback)
     result = judge(time, vctrl, reference, feedback)
-    assert result.slipped and not result.locked
+    assert result.slipped and not result.settled
     assert result.settle is None
     assert 1.1e-6 < result.first_slip < STOP
 
@@ -175,13 +177,13 @@ def test_slip_breaks_lock(change):
 def test_divider_that_stops_in_the_final_window():
     time, vctrl, reference, feedback = record(decaying)
     result = judge(time, vctrl, reference, feedback[feedback < 2.1e-6])
-    assert result.slipped and not result.locked
+    assert result.slipped and not result.settled
 
 
 def test_reference_that_stops_in_the_final_window():
     time, vctrl, reference, feedback = record(decaying)
     result = judge(time, vctrl, reference[reference < 2.1e-6], feedback)
-    assert result.slipped and not result.locked
+    assert result.slipped and not result.settled
 
 
 def test_modulus_outside_the_divider_range():
@@ -190,7 +192,7 @@ def test_modulus_outside_the_divider_range():
     feedback[-1] += 8 * T_OSC
     result = judge(time, vctrl, reference, feedback)
     assert result.moduli[-1] > lock.MODULUS_MAX
-    assert result.slipped and not result.locked
+    assert result.slipped and not result.settled
 
 
 def test_slip_of_a_whole_reference_period():
@@ -200,7 +202,7 @@ def test_slip_of_a_whole_reference_period():
 
     result = judge(*record(error))
     assert np.ptp(result.residual[result.times > 1.2e-6]) < 1e-12
-    assert result.slipped and not result.locked
+    assert result.slipped and not result.settled
     assert 0.5e-6 < result.first_slip < 0.7e-6
 
 
@@ -210,13 +212,13 @@ def test_slip_of_a_whole_reference_period():
 def test_drifting_control_voltage_breaks_lock(slope):
     # 4 mV/us moves the 0.4 us means 1.6 mV apart
     result = judge(*record(decaying, slope))
-    assert not result.locked and not result.slipped
+    assert not result.settled and not result.slipped
     assert result.vctrl_change == pytest.approx(slope * lock.VCTRL_WINDOW, rel=0.02)
 
 
 @pytest.mark.parametrize("slope", [+2e3, -2e3])
 def test_slow_drift_keeps_lock(slope):
-    assert judge(*record(decaying, slope)).locked
+    assert judge(*record(decaying, slope)).settled
 
 
 # dummy node and agreement
@@ -316,7 +318,7 @@ def edges_after_run(time, vctrl, reference, feedback):
                                     edges_after_run])
 def test_input_that_cannot_be_judged(garble):
     with pytest.raises(lock.MeasureError):
-        lock.judge(*garble(*record(decaying)))
+        lock.judge_residual(*garble(*record(decaying)))
 
 
 def test_other_measures_reject_garbled_input():
@@ -357,19 +359,170 @@ def ramp_clock(time, edges, rise=0.4e-9, width=1e-9, high=1.8):
 
 
 def test_waveforms_leave_out_the_start_up_edges():
-    time, vctrl, reference, feedback = record(decaying)
+    time, vctrl, reference, feedback = bench_run(stepped_decay)
     # two start-up divider edges with their own early reference edges, as the alignment gives them
     start = np.array([0.8e-9, 2.6e-9])
-    lead = 1.1e-9
     fdiv = np.concatenate([start, feedback])
     refs = np.concatenate([start - 0.5e-9, reference])
     judged = lock.judge_waveforms(time, vctrl, ramp_clock(time, refs[refs > 0]), ramp_clock(time, fdiv), 0.9,
-                                  feedback[0], lead, PERIOD, T_OSC, CHANNEL)
-    direct = judge(time, vctrl, reference, feedback)
+                                  feedback[0], LEAD, PERIOD, T_OSC, CHANNEL, STATE, STEP_TIME, STEP)
+    direct = bench_judge(time, vctrl, reference, feedback)
     assert judged.locked and direct.locked
     assert np.allclose(judged.residual, direct.residual, atol=1e-13)
-    lines = lock.report_lines(judged, judged.final_mean)
+    lines = lock.report_lines(judged)
     assert lines[0] == "locked = 1" and any(line.startswith("settle_us = ") for line in lines)
+    assert any(line.startswith("step_jump_ps = -") for line in lines)
+
+
+# errors that the loop must be seen to remove: the bench's 1.1 ns lead and its 0.5 ns step at 0.35 us
+
+LEAD = 1.1e-9
+STEP_TIME = 0.35e-6
+STEP = -0.5e-9
+BENCH_STOP = 1.9e-6
+STATE = state_after(CHANNEL, 4700)
+F_OSC = CHANNEL / PERIOD
+
+
+def bench_run(error, stepped=True, stop=BENCH_STOP):
+    """A run placed as the loop bench places it, fdiv at the lock point over the pattern plus an error.
+
+    The reference edges due from STEP_TIME on come 0.5 ns late where stepped.
+    """
+    time = np.arange(0, stop, 0.1e-9)
+    due = np.arange(5e-9, stop - 5e-9, PERIOD)
+    reference = np.where(due >= STEP_TIME, due - STEP, due) if stepped else due
+    moduli = mash111(CHANNEL, due.size, STATE)
+    accumulated = np.concatenate([[0.0], np.cumsum(moduli[:-1] - CHANNEL)])
+    centre = accumulated_mean(mash111(CHANNEL, lock.PATTERN_CYCLES, STATE), CHANNEL)
+    feedback = reference + T_OSC * (accumulated - centre) + error(due, reference - due)
+    return time, np.full(time.size, 0.9), reference, feedback
+
+
+def bench_judge(time, vctrl, reference, feedback, state=STATE, step_time=STEP_TIME, step=STEP):
+    return lock.judge(time, vctrl, reference, feedback, T_OSC, CHANNEL, state, step_time, step)
+
+
+def stepped_decay(due, moved, tau=0.2e-6):
+    """A loop that removes its lead and the step, each with one time constant."""
+    before = LEAD * np.exp(-due / tau)
+    after = (LEAD * np.exp(-STEP_TIME / tau) - moved) * np.exp(-(due - STEP_TIME) / tau)
+    return np.where(due < STEP_TIME, before, after)
+
+
+def open_loop(error_hz):
+    """Pump dead and vctrl flat: the lead and step stay, and the oscillator runs off by error_hz."""
+    def error(due, moved):
+        return LEAD - moved - error_hz / F_OSC * due
+    return error
+
+
+def test_loop_that_removes_its_errors_is_locked():
+    result = bench_judge(*bench_run(stepped_decay))
+    assert result.locked and result.settled
+    assert result.step_jump == pytest.approx(STEP, abs=20e-12)
+    assert abs(result.static_offset) < 2e-12
+    assert result.settle == pytest.approx(STEP_TIME + 0.2e-6 * np.log(0.31e-9 / 50e-12), abs=2 * PERIOD)
+
+
+@pytest.mark.parametrize("error_hz", [0.0, 0.3e6, -0.3e6])
+def test_open_loop_is_not_locked(error_hz):
+    result = bench_judge(*bench_run(open_loop(error_hz)))
+    # the settling figures alone pass it, as they did before the offset and the step were asked for
+    assert result.settled
+    assert result.step_seen
+    assert not result.offset_held and not result.locked
+    assert result.settle is None
+    final = result.times[-1] - lock.RESIDUAL_WINDOW / 2
+    assert result.static_offset == pytest.approx(LEAD + STEP - error_hz / F_OSC * final, abs=25e-12)
+    lines = lock.report_lines(result)
+    assert "locked = 0" in lines and "settled = 1" in lines
+    assert not any(line.startswith("settle_us") for line in lines)
+
+
+def test_run_without_its_step_is_not_locked():
+    result = bench_judge(*bench_run(stepped_decay, stepped=False))
+    assert result.settled and result.offset_held
+    assert abs(result.step_jump) < 5e-12
+    assert not result.step_seen and not result.locked
+
+
+def test_step_of_the_wrong_sign_is_not_seen():
+    result = bench_judge(*bench_run(stepped_decay), step=-STEP)
+    assert result.step_jump == pytest.approx(STEP, abs=20e-12)
+    assert not result.step_seen and not result.locked
+
+
+def test_offset_limit_is_a_tenth_of_the_lead():
+    def offset(size):
+        return lambda due, moved: stepped_decay(due, moved) + size
+
+    assert bench_judge(*bench_run(offset(90e-12))).locked
+    assert bench_judge(*bench_run(offset(-90e-12))).locked
+    assert not bench_judge(*bench_run(offset(110e-12))).locked
+    assert not bench_judge(*bench_run(offset(-110e-12))).locked
+
+
+def test_step_jump_follows_the_trend_before_the_step():
+    times = 5e-9 + PERIOD * np.arange(100)
+    residual = 2e-9 - 1e-3 * times
+    residual[times >= 0.3e-6] += 0.4e-9
+    assert lock.step_jump(times, residual, 0.3e-6, 0.4e-9) == pytest.approx(0.4e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("step_time", [20e-9, 2.0e-6])
+def test_step_outside_the_residual_cannot_be_judged(step_time):
+    with pytest.raises(lock.MeasureError):
+        bench_judge(*bench_run(stepped_decay), step_time=step_time)
+
+
+def test_step_of_zero_cannot_be_judged():
+    with pytest.raises(lock.MeasureError):
+        bench_judge(*bench_run(stepped_decay), step=0.0)
+
+
+def test_state_of_another_start_cannot_be_judged():
+    with pytest.raises(lock.MeasureError):
+        bench_judge(*bench_run(stepped_decay), state=None)
+
+
+# a recorded transistor loop run
+
+RECORD = Path(__file__).parent / "cases" / "lock" / "loop_tt.txt"
+
+
+def recorded(step_time=None):
+    record = lockrecord.read(RECORD)
+    return record, lock.judge(record.time, record.vctrl, record.reference, record.fdiv, record.t_osc,
+                              record.channel, state_after(record.channel, record.pattern_skip),
+                              record.step_time if step_time is None else step_time, record.step)
+
+
+def test_recorded_loop_is_locked():
+    record, result = recorded()
+    assert record.origin.startswith("python3 benches/pll.py loop")
+    assert result.locked
+    assert result.step_jump / record.step > 0.9
+    assert abs(result.static_offset) < 50e-12
+    assert result.distinct_moduli == 8
+
+
+def test_recorded_loop_without_a_step_where_it_is_looked_for():
+    _, result = recorded(step_time=0.8e-6)
+    assert result.settled and not result.step_seen and not result.locked
+
+
+def test_garbled_record_is_refused(tmp_path):
+    lines = RECORD.read_text().splitlines()
+    broken = tmp_path / "broken.txt"
+    broken.write_text("\n".join(line for line in lines if not line.startswith("t_osc_s")) + "\n")
+    with pytest.raises(lock.MeasureError):
+        lockrecord.read(broken)
+    broken.write_text("\n".join(lines[:-1] + ["1.0e-6 0.8 0.1"]) + "\n")
+    with pytest.raises(lock.MeasureError):
+        lockrecord.read(broken)
+    with pytest.raises(lock.MeasureError):
+        lockrecord.read(tmp_path / "missing.txt")
 
 
 # static offset over the quantisation pattern
@@ -385,7 +538,7 @@ def pattern_run(start, offset, channel=CHANNEL):
     run = loopmodel.simulate(loop, cycles, phase=offset, moduli=mash111(channel, cycles, state), offset=offset)
     reference = 20e-9 + run.times
     time = np.arange(0, reference[-1] + 5e-9, 1e-9)
-    judged = lock.judge(time, np.full(time.size, 0.9), reference, reference + run.error,
+    judged = lock.judge_residual(time, np.full(time.size, 0.9), reference, reference + run.error,
                         PERIOD / channel, channel)
     return judged, state
 
@@ -395,7 +548,7 @@ def test_static_offset_does_not_move_with_the_start_of_the_pattern():
     means = []
     for start in (0, 4700):
         judged, state = pattern_run(start, 40e-12)
-        assert judged.locked
+        assert judged.settled
         offsets.append(lock.static_offset(judged, T_OSC, CHANNEL, state))
         means.append(judged.final_mean)
     assert abs(means[1] - means[0]) > 200e-12
@@ -419,3 +572,27 @@ def test_static_offset_refuses_a_short_record():
     judged.moduli = judged.moduli[:10]
     with pytest.raises(lock.MeasureError):
         lock.static_offset(judged, T_OSC, CHANNEL, state)
+
+
+# slow tail left in the final mean
+
+def test_slow_tail_of_a_known_difference():
+    times = 0.36e-6 + PERIOD * np.arange(155)
+    fast = 300e-12 * np.exp(-(times - times[0]) / 0.2e-6) * np.cos(2 * np.pi * 0.6e6 * times)
+    tau = 1.3e-6
+    transistor = 12e-12 + fast + 40e-12 * np.exp(-(times - times[0]) / tau)
+    tail = lock.slow_tail(times, transistor, fast, tau, times[0] + 0.4e-6)
+    assert tail == pytest.approx(40e-12, abs=1e-15)
+    assert lock.slow_tail(times, transistor, fast, tau, times[0]) == pytest.approx(40e-12, abs=1e-15)
+    # the sign follows the transistor residual
+    assert lock.slow_tail(times, 2 * fast - transistor, fast, tau, times[0] + 0.4e-6) == pytest.approx(-40e-12)
+
+
+def test_slow_tail_refuses_a_short_fit():
+    times = 0.36e-6 + PERIOD * np.arange(155)
+    with pytest.raises(lock.MeasureError):
+        lock.slow_tail(times, times * 0, times * 0, 1.3e-6, times[-1] - 0.3e-6)
+    with pytest.raises(lock.MeasureError):
+        lock.slow_tail(times, times * 0, times[:-1] * 0, 1.3e-6, times[0])
+    with pytest.raises(lock.MeasureError):
+        lock.slow_tail(times, times * 0, times * 0, float("nan"), times[0])
