@@ -58,8 +58,8 @@ def write(path, origin, t_osc, channel, pattern_skip, step_time, step, reference
     lines = [f"# {origin}",
              f"t_osc_s = {t_osc:.9e}", f"channel = {channel}", f"pattern_skip = {pattern_skip}",
              f"step_time_s = {step_time:.6e}", f"step_s = {step:.6e}"]
-    lines += ["[reference]"] + [f"{edge:.6e}" for edge in reference]
-    lines += ["[fdiv]"] + [f"{edge:.6e}" for edge in fdiv]
+    lines += ["[reference]"] + [f"{edge:.10e}" for edge in reference]
+    lines += ["[fdiv]"] + [f"{edge:.10e}" for edge in fdiv]
     lines += ["[vctrl]"] + [f"{at:.6e} {value:.7f}" for at, value in zip(centres, means)]
     Path(path).write_text("\n".join(lines) + "\n")
 
