@@ -30,8 +30,6 @@ POWER_WINDOW = 0.8e-6
 WHOLE_TABLE = "MUNTIN_WHOLE_TUNING"
 LOCKED_WINDOW = 0.4e-6
 STATE_WINDOW = 1e-9
-# the slow tail is fitted once the loop's fast modes have died away after the step
-TAIL_START = 0.4e-6
 STARTUP_RUN = 0.6e-6
 STARTUP_FIRST = 12e-9
 STARTUP_DRIFT = 0.1e6
@@ -196,11 +194,11 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     nodes = state_at(time, vectors, times[0] - REF_PERIOD / 2, final)
     model = loopmodel.model_residual(loop, times, judged.residual[step] - judged.final_mean, nodes)
     error = lock.agreement(times, judged.residual[step:], model)
-    tau = loopmodel.slow_time_constant(loop)
-    tail = lock.slow_tail(times, judged.residual[step:] - judged.final_mean, model, tau, times[0] + TAIL_START)
+    pump, tail = lock.pump_share(time, vectors["v(xpll.icp)"], vectors["v(xpll.c1top)"], vectors["v(vctrl)"],
+                                 loop.r1, loop.r3, loop.icp, REF_PERIOD)
 
     emit(lock.report_lines(judged))
-    print(f"slow_tau_us = {tau * 1e6:.3f}")
+    print(f"pump_net_ua = {pump * 1e6:.3f}")
     print(f"offset_tail_ps = {tail * 1e12:.1f}")
     print(f"settled_offset_ps = {(judged.static_offset - tail) * 1e12:.1f}")
     print(f"residual_mean_ps = {judged.final_mean * 1e12:.1f}")

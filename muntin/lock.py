@@ -322,26 +322,26 @@ def static_offset(judged, t_osc, channel, state=None):
     return judged.final_mean + t_osc * float(np.mean(means))
 
 
-def slow_tail(times, transistor, model, tau, start):
-    """The filter zero's slow tail that the residual's final mean still holds.
+def pump_share(time, icp, c1top, vctrl, r1, r3, slope, period, window=RESIDUAL_WINDOW):
+    """The pump's mean net current over the final window, and the share of the static offset that drives it.
 
-    The model starts at times[0] from the transistor state there, each node
-    less its final mean. Had the loop settled by the final window, the two
-    residuals would differ by a constant; the final means' own tail T adds
-    T exp(-(t - times[0]) / tau) to that difference, where tau is the slow
-    mode's time constant. T is fitted over the times from start on, after
-    the fast modes, in which the model is least exact, have died away.
+    A loop still on the filter zero's slow tail charges C1 through R1, and
+    the offset over the final window holds the phase error that pays for
+    it. The current leaves icp through R1 and through R3, the latter being
+    the sink into vctrl. slope is the pump's charge a cycle per second of
+    phase error (Icp), so the share is current times period over slope,
+    and the offset less it is where the pump's mean charge is zero.
     """
-    times, transistor = _waveform(times, "transistor residual", transistor)
-    _, model = _waveform(times, "model residual", model)
-    tau = _scalar("slow time constant", tau)
-    fitted = times >= start
-    if np.count_nonzero(fitted) < 2 * COUNT_WINDOW or times[-1] - start < RESIDUAL_WINDOW:
-        raise MeasureError(f"the residual from {start * 1e6:.3f} us is too short for the tail's fit")
-    decay = np.exp(-(times[fitted] - times[0]) / tau)
-    design = np.column_stack([np.ones(decay.size), decay])
-    (_, tail), *_ = np.linalg.lstsq(design, (transistor - model)[fitted], rcond=None)
-    return float(tail)
+    time, icp = _waveform(time, "icp", icp)
+    _, c1top = _waveform(time, "c1top", c1top)
+    _, vctrl = _waveform(time, "vctrl", vctrl)
+    for name, value in (("R1", r1), ("R3", r3), ("pump slope", slope), ("period", period)):
+        _scalar(name, value)
+    start, stop = time[-1] - window, time[-1]
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than the {window * 1e6:.2f} us window")
+    current = window_mean(time, icp - c1top, start, stop) / r1 + window_mean(time, icp - vctrl, start, stop) / r3
+    return float(current), float(current * period / slope)
 
 
 def report_lines(judged):

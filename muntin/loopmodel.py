@@ -15,9 +15,6 @@ SEARCH_POINTS = 400
 FIXED_POINT_STEPS = 3
 FIXED_POINT_TOLERANCE = 1e-16
 SETTLE_CYCLES = 800
-# the slowest mode alone is left after a few of its own time constants
-SLOW_RUN = 12e-6
-SLOW_WINDOW = (6e-6, 10e-6)
 SINK_UNIT = 1e-6
 DRIFT_UNIT = 1e6
 FILTER_NODES = ("c1top", "icp", "vctrl")
@@ -441,13 +438,3 @@ def lock_time(package, loop, phase, vctrl, cycles=SETTLE_CYCLES, **options):
     states = rtlparams.sequence_cycles(package) * loop.ref_period
     return states + settle(loop, phase, vctrl, cycles, **options)
 
-
-def slow_time_constant(loop):
-    """Time constant of the loop's slowest mode, the tail of the filter zero, from a long run of the model."""
-    cycles = int(round(SLOW_RUN * loop.ref_hz))
-    run = simulate(loop, cycles, phase=1e-9)
-    start, stop = (int(round(at * loop.ref_hz)) for at in SLOW_WINDOW)
-    first, last = run.residual[start], run.residual[stop]
-    if first == 0 or last / first <= 0 or last / first >= 1:
-        raise ModelError("the model's residual does not decay as one slow mode")
-    return (stop - start) * loop.ref_period / math.log(first / last)

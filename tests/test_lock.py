@@ -574,25 +574,53 @@ def test_static_offset_refuses_a_short_record():
         lock.static_offset(judged, T_OSC, CHANNEL, state)
 
 
-# slow tail left in the final mean
 
-def test_slow_tail_of_a_known_difference():
-    times = 0.36e-6 + PERIOD * np.arange(155)
-    fast = 300e-12 * np.exp(-(times - times[0]) / 0.2e-6) * np.cos(2 * np.pi * 0.6e6 * times)
-    tau = 1.3e-6
-    transistor = 12e-12 + fast + 40e-12 * np.exp(-(times - times[0]) / tau)
-    tail = lock.slow_tail(times, transistor, fast, tau, times[0] + 0.4e-6)
-    assert tail == pytest.approx(40e-12, abs=1e-15)
-    assert lock.slow_tail(times, transistor, fast, tau, times[0]) == pytest.approx(40e-12, abs=1e-15)
-    # the sign follows the transistor residual
-    assert lock.slow_tail(times, 2 * fast - transistor, fast, tau, times[0] + 0.4e-6) == pytest.approx(-40e-12)
+# the slow tail's share of the offset
+
+def filter_nodes(drop_r1, drop_r3, samples=20001, stop=1.9e-6):
+    time = np.linspace(0, stop, samples)
+    ripple = 2e-3 * np.sin(2 * np.pi * 100e6 * time)
+    vctrl = 0.72 + ripple
+    icp = vctrl + drop_r3
+    return time, icp, icp - drop_r1, vctrl
 
 
-def test_slow_tail_refuses_a_short_fit():
-    times = 0.36e-6 + PERIOD * np.arange(155)
+def test_pump_share_of_a_known_current():
+    # 7.9 mV over 7.18 kOhm is 1.10 uA into C1, 10.8 fC a cycle, 50.9 ps at 216 uA
+    time, icp, c1top, vctrl = filter_nodes(7.9e-3, 0.0)
+    current, share = lock.pump_share(time, icp, c1top, vctrl, 7.18e3, 6.33e3, 216e-6, PERIOD)
+    assert current == pytest.approx(1.100e-6, rel=1e-3)
+    assert share == pytest.approx(50.94e-12, rel=1e-3)
+
+
+def test_pump_share_counts_the_sink_and_keeps_the_sign():
+    time, icp, c1top, vctrl = filter_nodes(-2.0e-3, 0.633e-3)
+    current, share = lock.pump_share(time, icp, c1top, vctrl, 6.0e3, 6.33e3, 250e-6, PERIOD)
+    assert current == pytest.approx(-2.0e-3 / 6.0e3 + 0.1e-6, rel=1e-3)
+    assert share == pytest.approx(current * PERIOD / 250e-6)
+    assert share < 0
+
+
+def test_pump_share_reads_the_final_window_only():
+    time, icp, c1top, vctrl = filter_nodes(0.0, 0.0)
+    c1top = np.where(time < 1.3e-6, c1top - 0.1, c1top)
+    current, _ = lock.pump_share(time, icp, c1top, vctrl, 6.0e3, 6.0e3, 250e-6, PERIOD)
+    assert abs(current) < 1e-12
+
+
+@pytest.mark.parametrize("change", ["short", "unequal", "nan", "r1"])
+def test_pump_share_refuses_garbled_input(change):
+    time, icp, c1top, vctrl = filter_nodes(1e-3, 0.0)
+    r1 = 6.0e3
+    if change == "short":
+        keep = time < 0.3e-6
+        time, icp, c1top, vctrl = time[keep], icp[keep], c1top[keep], vctrl[keep]
+    elif change == "unequal":
+        c1top = c1top[:-1]
+    elif change == "nan":
+        vctrl = vctrl.copy()
+        vctrl[5] = np.nan
+    else:
+        r1 = 0.0
     with pytest.raises(lock.MeasureError):
-        lock.slow_tail(times, times * 0, times * 0, 1.3e-6, times[-1] - 0.3e-6)
-    with pytest.raises(lock.MeasureError):
-        lock.slow_tail(times, times * 0, times[:-1] * 0, 1.3e-6, times[0])
-    with pytest.raises(lock.MeasureError):
-        lock.slow_tail(times, times * 0, times * 0, float("nan"), times[0])
+        lock.pump_share(time, icp, c1top, vctrl, r1, 6.0e3, 250e-6, PERIOD)

@@ -1,5 +1,4 @@
 import math
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -303,20 +302,3 @@ def test_half_the_pump_current_misses_the_agreement_on_a_half_nanosecond_step():
     wrong = loopmodel.model_residual(half, run.times, 0.6e-9, nodes)
     assert lock.agreement(run.times, run.residual, wrong) > 20
 
-
-# slow mode
-
-def test_slow_time_constant_lies_near_the_filter_zero():
-    loop = typical()
-    tau = loopmodel.slow_time_constant(loop)
-    # the slow closed-loop pole lies a little above the zero
-    assert 0.7 * loop.r1 * loop.c1 < tau < loop.r1 * loop.c1
-    run = loopmodel.simulate(loop, 800, phase=1e-9)
-    late = run.residual[[400, 700]]
-    assert late[1] / late[0] == pytest.approx(np.exp(-3e-6 / tau), rel=0.02)
-
-
-def test_slow_time_constant_follows_c1():
-    loop = typical()
-    doubled = replace(loop, c1=2 * loop.c1)
-    assert loopmodel.slow_time_constant(doubled) > 1.5 * loopmodel.slow_time_constant(loop)
