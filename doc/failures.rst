@@ -350,3 +350,13 @@ The drawn cell then failed LVS in its own configuration, because the schematic s
 The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against 4.6, 3.6 and 5.65 GHz for the schematic (tspc bench, the extracted figures from the clean-clone ``.ci/run`` of commit 37a8da5 and the schematic's from ``signoff sim --schematic``, dividing by 3 sets both). The loss comes from the wiring and not from the drawn junctions. With every extracted wire capacitor removed from the ss netlist the cell reached 3.65 GHz, and no single group of nets dominates: without the wiring of q, q_pre and q_eval it reached 3.3 GHz, without that of m_pre, m_eval and qb 3.2 GHz, without that of clk 3.2 GHz, with the wiring of clk alone 3.65 GHz, and without that of mb 3.1 GHz, one 50 MHz step below the whole netlist, so the edge found moves by about a step with small changes (development runs of the tspc deck on edited extracted netlists at ss). The first floorplan ran mb, the guard's output, 44 columns across the cell to the state flop's gates (5.1 fF of wiring). Placing the guard flop and its output stage beside the state flop's mb gate cut mb to 4.1 fF and mod_in from 2.8 to 1.9 fF, but qb rose from 2.8 to 3.7 fF and the speed at ss stayed at 3.15 GHz. The second floorplan was kept. The row's margin at ss is 14.5 %.
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
+
+
+Lock measure and the loop's static offset
+-----------------------------------------
+
+The lock judgement read 1 for loops that removed nothing. It asked for no slip, the residual within ±50 ps of its final mean over the last 0.5 µs and the control voltage's two 0.4 µs windows within 1 mV, and an open loop (pump dead, vctrl flat) with the bench's 1.1 ns preset lead, its 0.5 ns reference step and a free-running error of up to 0.45 MHz meets all three. ``locked`` now also asks that the static offset over the pattern lies within ±100 ps, so that the lead was removed, and that the residual jumps by at least 0.8 of the step at the first reference edge that the step moved, against a line through the six edges before it, so that the step was applied. The loop and settling benches take the same judgement from ``muntin.lock`` and print the jump as ``step_jump_ps``. The transistor loop reads a jump of −492.5 ps at tt and −489.7 ps at ss (loop bench, first divider cell extracted). Synthetic open loops with the bench's lead and step at 0 and ±0.3 MHz, which still settle, read 0, as does a settled loop whose step was not applied.
+
+The loop's static offset read +45.3 ps at ss where the model bench's charge balance gave −9.8 ps, and −12.0 against +3.9 ps at tt. The loop had not reached the balance in the final window. A type-2 loop ends on the filter zero's slow tail, in which the pump keeps charging C1 through R1 while vctrl stays almost still, and the phase error that pays for that charge sits in the final mean. At ss v(c1top) still rose by 5.7 mV/µs over the last 0.4 µs while the control voltage's windows lay 0.35 mV apart, and the mean drop across R1 over the last 0.5 µs carried 1.24 µA into C1, with another 0.04 µA leaving through R3. At 216 µA a cycle of 10 ns needs 59.5 ps of phase error for that current. The same reading at tt is −0.24 µA and −9.5 ps. The divider's delay with its modulus (3.9 ps p-p at ss, div bench) and the sink through R3 cannot move the offset by more than about 2 ps each, so the charge table is not at fault.
+
+The loop bench now prints the pump's mean net current over the final window (``pump_net_ua``), its share of the offset (``offset_tail_ps``) and the offset less that share (``settled_offset_ps``), where the pump's mean charge is zero as in the model bench's balance. The run's length is unchanged. The settled offset is −2.4 ps at tt and −14.2 ps at ss against +3.9 and −9.8 ps from the model bench, 6.3 and 4.4 ps apart, so the model's noise terms stay centred at the model bench's figure. ``scripts/offsets.py`` prints both offsets and their difference from the runs' logs. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window), so the measure takes the tail from the filter's current instead.

@@ -26,8 +26,8 @@ PATTERN_CYCLES = 1 << 14
 # a stretch that repeats gives several fits, which must agree to within this share of a period
 PATTERN_AGREEMENT = 0.01
 
-# the errors that a run applies must be seen removed: the preset's 1.1 ns lead to within a
-# tenth of it, and the reference step seen as a jump of the residual at the first moved edge
+# a run must be seen to remove the errors it applies, the preset's 1.1 ns lead to within a
+# tenth of it and the reference step as a jump of the residual at the first moved edge
 OFFSET_LIMIT = 100e-12
 STEP_SEEN = 0.8
 # the residual's trend before the step is a line through these many edges
@@ -248,9 +248,9 @@ def judge_residual(time, vctrl, reference, feedback, t_osc, channel):
 def step_jump(times, residual, step_time, step, fitted=JUMP_FIT):
     """The residual's jump at the first reference edge that a step moved, against its trend before.
 
-    A reference edge due at step_time or later moves earlier by step, so
-    the residual at the first moved edge jumps by step before the loop can
-    answer it. The trend is a line through the fitted edges before it.
+    A reference edge due at step_time or later moves earlier by step (later
+    for a negative step), so the residual at the first moved edge jumps by
+    step before the loop can answer it. The trend is a line through the fitted edges before it.
     """
     times, residual = _waveform(times, "residual", residual)
     moved = int(np.searchsorted(times, step_time - step / 2))
