@@ -359,4 +359,16 @@ The lock judgement read 1 for loops that removed nothing. It asked for no slip, 
 
 The loop's static offset read +45.3 ps at ss where the model bench's charge balance gave −9.8 ps, and −12.0 against +3.9 ps at tt. The loop had not reached the balance in the final window. A type-2 loop ends on the filter zero's slow tail, in which the pump keeps charging C1 through R1 while vctrl stays almost still, and the phase error that pays for that charge sits in the final mean. At ss v(c1top) still rose by 5.7 mV/µs over the last 0.4 µs while the control voltage's windows lay 0.35 mV apart, and the mean drop across R1 over the last 0.5 µs carried 1.24 µA into C1, with another 0.04 µA leaving through R3. At 216 µA a cycle of 10 ns needs 59.5 ps of phase error for that current. The same reading at tt is −0.24 µA and −9.5 ps. The divider's delay with its modulus (3.9 ps p-p at ss, div bench) and the sink through R3 cannot move the offset by more than about 2 ps each, so the charge table is not at fault.
 
-The loop bench now prints the pump's mean net current over the final window (``pump_net_ua``), its share of the offset (``offset_tail_ps``) and the offset less that share (``settled_offset_ps``), where the pump's mean charge is zero as in the model bench's balance. The run's length is unchanged. The settled offset is −2.4 ps at tt and −14.2 ps at ss against +3.9 and −9.8 ps from the model bench, 6.3 and 4.4 ps apart, so the model's noise terms stay centred at the model bench's figure. ``scripts/offsets.py`` prints both offsets and their difference from the runs' logs. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window), so the measure takes the tail from the filter's current instead.
+The loop bench now prints the pump's mean net current over the final window (``pump_net_ua``), its share of the offset (``offset_tail_ps``) and the offset less that share (``settled_offset_ps``), where the pump's mean charge is zero as in the model bench's balance. The run's length is unchanged. ``scripts/offsets.py`` prints both offsets and their difference from the runs' logs.
+
+==========================================  ======  ======  ======
+figure (ps, loop and model benches)         tt      ss      ff
+==========================================  ======  ======  ======
+static offset over the pattern              −12.0   +45.3   −12.9
+share of the pump's net current             −9.5    +59.5   +8.7
+settled offset                              −2.4    −14.2   −21.6
+model bench's offset                        +3.9    −9.8    −6.1
+settled offset less the model bench's       −6.3    −4.4    −15.5
+==========================================  ======  ======  ======
+
+The pump's net current is −0.24, +1.29 and +0.24 µA at tt, ss and ff. The figures come from ``signoff sim`` of the loop and model benches at each corner on this branch, first divider cell extracted. The two offsets agree within 20 ps at every corner, so the model's noise terms stay centred at the model bench's figure. Part of what is left at ff may come from the operating point of the model bench's charge sweep, which takes the code and lock voltage of its own calibration (code 13 at 0.905 V at ff) where the loop runs at code 8 and ends at 0.794 V. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps at ss, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window). The measure therefore takes the tail from the filter's current.
