@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from muntin import blockruns, channels, charge, lock, loopfilter, loopmodel  # noqa: E402
+from muntin import blockruns, channels, charge, lock, lockrecord, loopfilter, loopmodel  # noqa: E402
 from muntin import ngspice, noise, pllbench, pumpnoise, ripple, spur, startup, tank  # noqa: E402
 from muntin import calibration as cal  # noqa: E402
 from muntin.blockdeck import BlockError, Corner  # noqa: E402
@@ -125,12 +125,13 @@ def model_bench():
 # loop bench
 
 def loop_model(bench, corner, result):
-    """The model's loop from the calibration runs, one dc point and one .ac."""
+    """The model's loop from the calibration runs, one dc point, one .ac and the running tank's load."""
     levels = [bench.frequency(result.band, level) for level in range(cal.LEVELS)]
-    _, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
+    vlock, kvco = channels.lock_point(levels, corner.vdd, CHANNEL * cal.REF_HZ)
     icp = blockruns.pump_currents(corner, [result.code])[result.code]
     filter_ = blockruns.loop_filter(corner)
-    loop = channels.loop_at(filter_, icp, kvco, CHANNEL)
+    loads = blockruns.running_load(corner, result.band, vlock)
+    loop = channels.loop_at(replace(filter_, varactor=loads.running), icp, kvco, CHANNEL)
     print(f"model_icp_ua = {icp * 1e6:.2f}")
     print(f"model_kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"model_bw_mhz = {loopmodel.crossover(loop) / 1e6:.3f}")
@@ -147,6 +148,7 @@ def state_at(time, vectors, at, final):
 
 def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     corner = Corner.from_environment()
+    origin = f"python3 benches/pll.py loop, corner {corner.name}, commit {lockrecord.commit(ROOT)}"
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
                               verilator=verilator, settled=True, time_step=time_step)
     result = bench.calibrate()
@@ -169,9 +171,13 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     # lock, offset and the locked loop's own figures
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
-    judged = lock.judge_waveforms(time, vectors["v(vctrl)"], vectors["v(ref)"], vectors["v(fdiv)"],
-                                  corner.vdd / 2, first, lead, REF_PERIOD, period, CHANNEL)
-    offset = lock.static_offset(judged, period, CHANNEL, bench.pattern)
+    references, feedback = lock.run_edges(time, vectors["v(ref)"], vectors["v(fdiv)"], corner.vdd / 2, first, lead,
+                                          REF_PERIOD)
+    skip = charge.busiest_window(CHANNEL, charge.PATTERN_CYCLES)
+    lockrecord.write(corner.folder / "lock_record.txt", origin, period, CHANNEL, skip, STEP_TIME, STEP_LEAD,
+                     references, feedback, time, vectors["v(vctrl)"])
+    judged = lock.judge(time, vectors["v(vctrl)"], references, feedback, period, CHANNEL, bench.pattern, STEP_TIME,
+                        STEP_LEAD)
     final = stop - LOCKED_WINDOW
     power = lock.supply_power(time, corner.vdd, [vectors["i(vvdda)"], vectors["i(vvddd)"]],
                               stop - POWER_WINDOW, stop)
@@ -190,8 +196,13 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     nodes = state_at(time, vectors, times[0] - REF_PERIOD / 2, final)
     model = loopmodel.model_residual(loop, times, judged.residual[step] - judged.final_mean, nodes)
     error = lock.agreement(times, judged.residual[step:], model)
+    pump, tail = lock.pump_share(time, vectors["v(xpll.icp)"], vectors["v(xpll.c1top)"], vectors["v(vctrl)"],
+                                 loop.r1, loop.r3, loop.icp, REF_PERIOD)
 
-    emit(lock.report_lines(judged, offset))
+    emit(lock.report_lines(judged))
+    print(f"pump_net_ua = {pump * 1e6:.3f}")
+    print(f"offset_tail_ps = {tail * 1e12:.1f}")
+    print(f"settled_offset_ps = {(judged.static_offset - tail) * 1e12:.1f}")
     print(f"residual_mean_ps = {judged.final_mean * 1e12:.1f}")
     print(f"step_us = {times[0] * 1e6:.3f}")
     print(f"step_err_pct = {error:.2f}")

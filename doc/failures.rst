@@ -415,3 +415,24 @@ The stock mapping through ABC turns the modulator's and the calibration's adders
 ``report_checks`` writes to OpenSTA's report stream and returns nothing, so a report cannot be built from its Tcl result. The corner script wraps it in ``sta::redirect_file_append_begin`` and ``sta::redirect_file_end``. ``extract_parasitics`` on a database without detailed routes extracts nothing and writes no SPEF, and the script stops there, so only the routed ``6_final.odb`` can be timed with it.
 
 Detailed routing runs pin access twice, about 4 CPU minutes each time, because the antenna repair after the first pass adds diodes (4 in the bench's run) and the router starts again. A development run that repaired antennas after global routing with a ratio margin of 30 % still found 2 violations after detailed routing and inserted 3 diodes, so the second pass stayed. It cost 28.8 CPU minutes against 29.6 for a stock development run on the same shared machine, and was not kept, because the second pass remained.
+
+Lock measure and the loop's static offset
+-----------------------------------------
+
+The lock judgement read 1 for loops that removed nothing. It asked for no slip, the residual within ±50 ps of its final mean over the last 0.5 µs and the control voltage's two 0.4 µs windows within 1 mV, and an open loop (pump dead, vctrl flat) with the bench's 1.1 ns preset lead, its 0.5 ns reference step and a free-running error of up to 0.45 MHz meets all three. ``locked`` now also asks that the static offset over the pattern lies within ±100 ps, so that the lead was removed, and that the residual jumps by at least 0.8 of the step at the first reference edge that the step moved, against a line through the six edges before it, so that the step was applied. The loop and settling benches take the same judgement from ``muntin.lock`` and print the jump as ``step_jump_ps``. The transistor loop reads a jump of −492.5 ps at tt and −489.7 ps at ss (loop bench, first divider cell extracted), and the settling bench −493.0 ps at tt with an offset of −11.4 ps. Synthetic open loops with the bench's lead and step at 0 and ±0.3 MHz, which still settle, read 0, as does a settled loop whose step was not applied.
+
+The loop's static offset read +45.3 ps at ss where the model bench's charge balance gave −9.8 ps, and −12.0 against +3.9 ps at tt. The loop had not reached the balance in the final window. A type-2 loop ends on the filter zero's slow tail, in which the pump keeps charging C1 through R1 while vctrl stays almost still, and the phase error that pays for that charge sits in the final mean. At ss v(c1top) still rose by 5.7 mV/µs between its means over the last two 0.2 µs windows, while the control voltage's windows lay 0.35 mV apart, and the mean drop across R1 over the last 0.5 µs carried 1.24 µA into C1, with another 0.04 µA leaving through R3. At 216 µA a cycle of 10 ns needs 59.5 ps of phase error for that current. The same reading at tt is −0.24 µA and −9.5 ps. The divider's delay with its modulus (3.9 ps p-p at ss, div bench) and the sink through R3 cannot move the offset by more than about 2 ps each.
+
+The loop bench now prints the pump's mean net current over the final window (``pump_net_ua``), its share of the offset (``offset_tail_ps``) and the offset less that share (``settled_offset_ps``), where the pump's mean charge is zero as in the model bench's balance. The run's length is unchanged. ``scripts/offsets.py`` prints both offsets and their difference from the runs' logs.
+
+==========================================  ======  ======  ======
+figure (ps, loop and model benches)         tt      ss      ff
+==========================================  ======  ======  ======
+static offset over the pattern              −12.0   +45.3   −12.9
+share of the pump's net current             −9.5    +59.5   +8.7
+settled offset                              −2.4    −14.2   −21.6
+model bench's offset                        +3.9    −9.8    −6.1
+settled offset less the model bench's       −6.3    −4.4    −15.5
+==========================================  ======  ======  ======
+
+The pump's net current is −0.24, +1.29 and +0.24 µA at tt, ss and ff. The figures come from ``signoff sim`` of the loop and model benches at each corner on this branch, first divider cell extracted. The two offsets agree within 20 ps at every corner, so the model's noise terms stay centred at the model bench's figure. Most of what is left at ff comes from the operating point of the model bench's charge sweep, which takes the code and lock voltage of its own calibration (code 13 at 0.905 V at ff) where the loop runs at code 8 and ends at 0.794 V. The charge bench's static sweep at ff puts the charge at zero phase error at 1.52 fC and the zero-charge phase at −4.3 ps at the model bench's point, and at 4.03 fC and −13.8 ps at the loop's (``benches/charge.py --code 13 --vlock 0.905`` and ``--code 8 --vlock 0.794`` under ``signoff sim``), so the balance at the loop's own point would move the model bench's offset by about −9.5 ps, towards the loop's settled −21.6 ps. The model bench and the loop bench calibrate on different count runs, and which code the logic would pick is a separate open item. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps at ss, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window). The measure therefore takes the tail from the filter's current.

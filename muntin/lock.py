@@ -26,6 +26,13 @@ PATTERN_CYCLES = 1 << 14
 # a stretch that repeats gives several fits, which must agree to within this share of a period
 PATTERN_AGREEMENT = 0.01
 
+# a run must be seen to remove the errors it applies, the preset's 1.1 ns lead to within a
+# tenth of it and the reference step as a jump of the residual at the first moved edge
+OFFSET_LIMIT = 100e-12
+STEP_SEEN = 0.8
+# the residual's trend before the step is a line through these many edges
+JUMP_FIT = 6
+
 
 class MeasureError(Exception):
     pass
@@ -41,7 +48,7 @@ class Residual:
 
 @dataclass
 class Lock:
-    locked: bool
+    settled: bool
     slipped: bool
     first_slip: float | None
     settle: float | None
@@ -51,10 +58,25 @@ class Lock:
     times: np.ndarray
     residual: np.ndarray
     vctrl_change: float = 0.0
+    static_offset: float | None = None
+    step_jump: float | None = None
+    step: float | None = None
 
     @property
     def distinct_moduli(self):
         return int(np.unique(self.moduli).size)
+
+    @property
+    def offset_held(self):
+        return self.static_offset is not None and abs(self.static_offset) <= OFFSET_LIMIT
+
+    @property
+    def step_seen(self):
+        return self.step_jump is not None and self.step_jump / self.step >= STEP_SEEN
+
+    @property
+    def locked(self):
+        return self.settled and self.offset_held and self.step_seen
 
 
 def _vector(name, values, least=2):
@@ -180,8 +202,14 @@ def phase_residual(reference, feedback, t_osc, channel):
     return Residual(times, values, moduli, first_slip)
 
 
-def judge(time, vctrl, reference, feedback, t_osc, channel):
-    """Lock figures of a closed-loop run, times in seconds and vctrl in volts."""
+def judge_residual(time, vctrl, reference, feedback, t_osc, channel):
+    """Settling figures of a closed-loop run, times in seconds and vctrl in volts.
+
+    settled asks for no slip, the residual within the band about its final
+    mean over the final window and vctrl's two windows within tolerance. It
+    cannot tell a loop that removed its errors from one that never acted on
+    them, which judge adds.
+    """
     time, vctrl = _waveform(time, "vctrl", vctrl)
     stop = time[-1]
     if stop - time[0] < 2 * VCTRL_WINDOW or stop - time[0] < RESIDUAL_WINDOW:
@@ -207,27 +235,70 @@ def judge(time, vctrl, reference, feedback, t_osc, channel):
     early = window_mean(time, vctrl, stop - 2 * VCTRL_WINDOW, stop - VCTRL_WINDOW)
 
     slipped = residual.first_slip is not None
-    locked = bool(not slipped and np.all(within[final]) and abs(late - early) <= VCTRL_TOLERANCE)
+    settled = bool(not slipped and np.all(within[final]) and abs(late - early) <= VCTRL_TOLERANCE)
     settle = None
-    if locked:
+    if settled:
         outside = np.nonzero(~within)[0]
         settle = float(residual.times[outside[-1] + 1] if outside.size else residual.times[0])
 
-    return Lock(locked, slipped, residual.first_slip, settle, residual_rms, final_mean,
+    return Lock(settled, slipped, residual.first_slip, settle, residual_rms, final_mean,
                 residual.moduli, residual.times, residual.values, float(late - early))
 
 
-def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel):
-    """Lock figures from a closed-loop run's waveforms.
+def step_jump(times, residual, step_time, step, fitted=JUMP_FIT):
+    """The residual's jump at the first reference edge that a step moved, against its trend before.
 
-    first is the divider's first steady edge in the alignment run and lead
-    the preset's reference lead; the start-up edges before them, which the
-    alignment run also showed, are left out.
+    A reference edge due at step_time or later moves earlier by step (later
+    for a negative step), so the residual at the first moved edge jumps by
+    step before the loop can answer it. The trend is a line through the fitted edges before it.
+    """
+    times, residual = _waveform(times, "residual", residual)
+    moved = int(np.searchsorted(times, step_time - step / 2))
+    if moved < fitted or moved >= times.size:
+        raise MeasureError(f"the residual holds {moved} edges before the step at {step_time * 1e6:.3f} us "
+                           f"and {times.size - moved} after it, {fitted} and 1 are needed")
+    line = np.polyfit(times[moved - fitted:moved], residual[moved - fitted:moved], 1)
+    return float(residual[moved] - np.polyval(line, times[moved]))
+
+
+def judge(time, vctrl, reference, feedback, t_osc, channel, state, step_time, step):
+    """Lock of a closed-loop run that started from a lead and stepped its reference at step_time.
+
+    locked asks for the settling figures of judge_residual, the static
+    offset over the pattern within OFFSET_LIMIT, so that the lead was
+    removed, and a jump of the residual at the step of at least STEP_SEEN
+    of the step, so that the step was applied. state is the modulator's
+    state at the start of the run.
+    """
+    judged = judge_residual(time, vctrl, reference, feedback, t_osc, channel)
+    step = float(step)
+    if step == 0 or not np.isfinite(step):
+        raise MeasureError(f"a reference step of {step} s cannot be seen")
+    judged.step = step
+    judged.step_jump = step_jump(judged.times, judged.residual, step_time, step)
+    judged.static_offset = static_offset(judged, t_osc, channel, state)
+    if not judged.locked:
+        judged.settle = None
+    return judged
+
+
+def run_edges(time, reference, fdiv, level, first, lead, period):
+    """Reference and fdiv edges of a closed-loop run from the divider's first steady edge.
+
+    first is that edge in the alignment run and lead the preset's reference
+    lead; the start-up edges before them, which the alignment run also
+    showed, are left out.
     """
     references = rising_edges(time, reference, level)
     feedback = rising_edges(time, fdiv, level)
-    return judge(time, vctrl, references[references > first - lead - period / 4],
-                 feedback[feedback > first - period / 4], t_osc, channel)
+    return references[references > first - lead - period / 4], feedback[feedback > first - period / 4]
+
+
+def judge_waveforms(time, vctrl, reference, fdiv, level, first, lead, period, t_osc, channel, state, step_time,
+                    step):
+    """Lock figures from a closed-loop run's waveforms."""
+    references, feedback = run_edges(time, reference, fdiv, level, first, lead, period)
+    return judge(time, vctrl, references, feedback, t_osc, channel, state, step_time, step)
 
 
 def static_offset(judged, t_osc, channel, state=None):
@@ -251,13 +322,37 @@ def static_offset(judged, t_osc, channel, state=None):
     return judged.final_mean + t_osc * float(np.mean(means))
 
 
-def report_lines(judged, offset):
-    """The lock figures that every closed-loop bench prints, with the static offset in seconds."""
-    lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}"]
+def pump_share(time, icp, c1top, vctrl, r1, r3, slope, period, window=RESIDUAL_WINDOW):
+    """The pump's mean net current over the final window, and the share of the static offset that drives it.
+
+    A loop still on the filter zero's slow tail charges C1 through R1, and
+    the offset over the final window holds the phase error that pays for
+    it. The current leaves icp through R1 and through R3, the latter being
+    the sink into vctrl. slope is the pump's charge a cycle per second of
+    phase error (Icp), so the share is current times period over slope,
+    and the offset less it is where the pump's mean charge is zero.
+    """
+    time, icp = _waveform(time, "icp", icp)
+    _, c1top = _waveform(time, "c1top", c1top)
+    _, vctrl = _waveform(time, "vctrl", vctrl)
+    for name, value in (("R1", r1), ("R3", r3), ("pump slope", slope), ("period", period)):
+        _scalar(name, value)
+    start, stop = time[-1] - window, time[-1]
+    if start < time[0]:
+        raise MeasureError(f"the run is shorter than the {window * 1e6:.2f} us window")
+    current = window_mean(time, icp - c1top, start, stop) / r1 + window_mean(time, icp - vctrl, start, stop) / r3
+    return float(current), float(current * period / slope)
+
+
+def report_lines(judged):
+    """The lock figures that every closed-loop bench prints."""
+    lines = [f"locked = {int(judged.locked)}", f"slipped = {int(judged.slipped)}",
+             f"settled = {int(judged.settled)}"]
     if judged.settle is not None:
         lines.append(f"settle_us = {judged.settle * 1e6:.3f}")
     lines += [f"residual_rms_ps = {judged.residual_rms * 1e12:.2f}",
-              f"phase_offset_ps = {offset * 1e12:.1f}",
+              f"phase_offset_ps = {judged.static_offset * 1e12:.1f}",
+              f"step_jump_ps = {judged.step_jump * 1e12:.1f}",
               f"moduli = {judged.distinct_moduli}",
               f"vctrl_change_mv = {judged.vctrl_change * 1e3:.3f}"]
     return lines

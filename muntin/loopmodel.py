@@ -437,3 +437,4 @@ def lock_time(package, loop, phase, vctrl, cycles=SETTLE_CYCLES, **options):
     """Lock time in seconds from enable: the sequencer's states plus the model's settling from CLOSE."""
     states = rtlparams.sequence_cycles(package) * loop.ref_period
     return states + settle(loop, phase, vctrl, cycles, **options)
+

@@ -242,9 +242,9 @@ def test_settle_time_matches_the_lock_judgement():
     run = loopmodel.simulate(loop, cycles, phase=1e-9, moduli=mash111(loop.n, cycles))
     reference = 5e-9 + run.times
     time = np.linspace(0, reference[-1] + 5e-9, 2000)
-    judged = lock.judge(time, np.full_like(time, 0.9), reference, reference + run.error,
-                        loop.ref_period / loop.n, loop.n)
-    assert judged.locked
+    judged = lock.judge_residual(time, np.full_like(time, 0.9), reference, reference + run.error,
+                                 loop.ref_period / loop.n, loop.n)
+    assert judged.settled
     assert loopmodel.settle_time(run.times, run.residual) + 5e-9 == pytest.approx(judged.settle)
 
 
@@ -301,3 +301,4 @@ def test_half_the_pump_current_misses_the_agreement_on_a_half_nanosecond_step():
     half = Loop(**{**loop.__dict__, "icp": loop.icp / 2})
     wrong = loopmodel.model_residual(half, run.times, 0.6e-9, nodes)
     assert lock.agreement(run.times, run.residual, wrong) > 20
+
