@@ -230,3 +230,53 @@ A reading of the landed loop against its own runs found that its largest non-ide
      - critical
      - Every bench runs one ngspice at a time, and the start-up run left CI. The loop, settling and ten-cycle benches calibrate on count runs without the divider, and the loop and settling runs are 1.9 µs, with the reference stepping 0.5 ns back against the preset's lead so that the control voltage's test is met sooner. A 12 ps time-step limit cost more than 8 ps and moved the loop's figures, so it was not kept. Every limit is at least 2.5 times its wall time in a clean-clone run.
      - ``.ci/run`` prints each bench's CPU and their sum (the clean-clone run of commit 159bb76 took 68.8 minutes and about 330 CPU minutes, so CI's time and the loop bench's CPU stand in the pending list).
+
+Review of the loop's state
+--------------------------
+
+The loop with the first divider cell drawn was read against its runs once more, with synthetic records for the lock measure and hand calculations of the loop at each corner. DR-39 added the row varactor_gate. The figures below are schematic but for the extracted first divider cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-34
+     - The lock measure passed a loop that did nothing. Records of an open loop with the bench's 1.1 ns lead, its 0.5 ns reference step and a free-running error up to 0.45 MHz read locked = 1, because no condition asked that the applied errors were removed.
+     - critical
+     - ``locked`` also asks that the static offset over the pattern lies within ±100 ps and that the residual jumps by at least 0.8 of the reference step at the first edge that the step moved, measured against the trend of the six edges before it. The loop and settling benches share the definition and print ``settled``, ``step_jump_ps`` and ``phase_offset_ps``.
+     - ``tests/test_lock.py``: a dead pump and ±0.3 MHz open loops read settled = 1 and locked = 0, a run without its step or with a step of the wrong sign reads 0, the offset limit is tried at ±90 and ±110 ps, and the loop run recorded at tt (``tests/cases/lock/loop_tt.txt``) reads 1. Rows lock_typical, lock_corners and lock_settle.
+   * - DR-35
+     - The band and code that the benches use were not shown to be the logic's at ss and ff. One settling correction from band 8 at mid-level was added to every count, and no bench printed how near a count or the code's rounding lay to its bound.
+     - major
+     - The loop, settling and ten-cycle benches print the margin of every decision of the calibration (``muntin/calmargin.py``) and flag each under one count plus the settling's uncertainty. Each level of the chosen band has its own 100 ns run, with the tail of a 320 ns mid-level run added. ``make cal-check`` compares every count with a 300 ns run.
+     - ``tests/test_calmargin.py``. ``make cal-check`` at ss and ff (no band or code changed, at most 0.20 count off a 300 ns run). The flagged decisions and the slow settling at ss stand in the pending list (calibration_margins, tuning_settling).
+   * - DR-36
+     - The loop bench's model loaded vctrl with the varactors at rest, where the model bench used the running tank.
+     - minor
+     - The loop bench's model takes the running tank's load at its own band and lock voltage (2.22, 2.48 and 2.41 pF at tt, ss and ff, clean-clone CI run of commit 2cde816).
+     - Row model_agreement (3.35, 1.84 and 2.20 % at tt, ss and ff, clean-clone CI run of commit 2cde816).
+   * - DR-37
+     - The loop's static offset read +45.3 ps at ss against the model bench's −9.8 ps, and its residual still moved by about 30 ps/µs at the end of the run.
+     - major
+     - The final window still sits on the filter zero's slow tail. At ss the pump keeps charging C1 at 1.24 µA, which needs 59.5 ps of phase error. The loop bench takes the pump's mean net current over its last 0.5 µs, removes its share from the offset and prints ``settled_offset_ps``. The rest at ff comes from the model bench's charge sweep at its own code and lock voltage.
+     - Loop bench ``settled_offset_ps`` against the model bench's ``model_offset_ps``: 6.4, 3.3 and 15.5 ps apart at tt, ss and ff (clean-clone CI run of commit 2cde816).
+   * - DR-38
+     - The div bench tried only 2.75, 3.25 and 3.75 GHz and could not show the divider's real margin.
+     - minor
+     - The div bench bisects its highest input frequency on a 50 MHz grid, with short runs of the counter's wrap for the search and a run through every modulus at the edge.
+     - Row divider_speed, 3.95, 3.10 and 4.85 GHz at tt, ss and ff (clean-clone CI run of commit 2cde816), and ``tests/test_divbench.py``.
+   * - DR-39
+     - The thin-oxide varactor slices see 1.90 V at ff, and no row held it.
+     - minor
+     - Row varactor_gate. The start-up record reports the peak of the first 100 ns.
+     - Row varactor_gate, 1.766, 1.621 and 1.897 V at tt, ss and ff (clean-clone CI run of commit 2cde816). ``make startup`` at tt (1.709 V against ground in the first 100 ns).
+   * - DR-40
+     - CI did not fit a 2-core machine. Its benches took 314 CPU minutes in the clean-clone run of commit 37a8da5, with the flow still to come.
+     - major
+     - The settling run takes a 50 ps time-step limit, and the div bench bisects with short runs. The loop bench keeps its run length, windows and time step.
+     - ``.ci/run`` prints each bench's CPU and their sum. The clean-clone run of commit 2cde816 took 198.0 CPU minutes of benches, the flow and faults included, and 58.3 minutes of wall time, on a machine about 1.8 times as fast as that of commit 37a8da5, where the same benches would take about 360. Both aims stand in the pending list (ci_wall_time, loop_bench_cpu) with their attempts.

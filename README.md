@@ -21,7 +21,7 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
 
 ## Results
 
-Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 37a8da5. Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 2cde816. Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -31,32 +31,38 @@ Every figure below is simulated by ngspice on the kit's models, except the rows 
 | highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
 | least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 303.7 | vco |
 | CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1901 | vco |
+| largest thin-oxide varactor gate voltage, every band at both ends of the control range (V) | at most 1.95 | 1.766 | 1.621 | 1.897 | vco |
 | whole transistor loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | 1 | loop |
-| settling of the residual to ±50 ps (µs) | | 0.747 | 0.942 | 0.711 | loop |
+| settling of the residual to ±50 ps (µs) | | 0.737 | 0.662 | 0.691 | loop |
+| static offset over the pattern (ps), for lock within ±100 | | −9.8 | +14.1 | −8.4 | loop |
+| residual's jump at the 0.5 ns reference step (ps), for lock at least 400 in size | | −492.6 | −489.2 | −492.2 | loop |
 | distinct divider moduli in the loop run | at least 5 | 8 | 8 | 8 | loop |
-| current through R3 in lock (µA) | within ±0.5 | 0.005 | 0.020 | 0.034 | loop |
-| reference spur of the locked loop's vctrl (dBc) | at most −40 | −87.8 | −90.0 | −93.7 | loop |
+| current through R3 in lock (µA) | within ±0.5 | 0.004 | 0.021 | 0.034 | loop |
+| reference spur of the locked loop's vctrl (dBc) | at most −40 | −87.8 | −96.1 | −93.1 | loop |
 | reference spur with mismatch, worst and best of ten samples (dBc) | at most −40 | | −89.2, −91.1 | | pump |
-| model against the transistor loop on the 0.5 ns reference step (%) | at most 20 | 4.66 | 7.25 | 4.42 | loop |
-| supply power in the closed loop (mW) | at most 50 at tt | 18.40 | 16.36 | 20.62 | loop |
+| model against the transistor loop on the 0.5 ns reference step (%) | at most 20 | 3.35 | 1.84 | 2.20 | loop |
+| supply power in the closed loop (mW) | at most 50 at tt | 18.40 | 16.39 | 20.62 | loop |
 | settling run locked, oscillator and divider as a phase-domain model (1 = yes) | 1 | 1 | 1 | 1 | settle |
-| settling run, residual to ±50 ps (µs) | | 0.770 | 0.730 | 0.690 | settle |
+| settling run, residual to ±50 ps (µs) | | 0.740 | 0.710 | 0.710 | settle |
+| settling run, static offset and jump at the step (ps) | | −1.8, −493.0 | −26.1, −491.7 | −6.5, −493.0 | settle |
 | ten cycles started in lock: count errors | 0 | 0 | 0 | 0 | cycles |
 | ten cycles: correction of the right sign (1 = yes) | 1 | 1 | 1 | 1 | cycles |
-| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.1 | −10.7, +10.6 | −10.6, +10.9 | cycles |
+| ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.1 | −10.9, +11.1 | −10.7, +11.0 | cycles |
 | lock time from enable, worst channel (µs) | at most 150 | 94.7 | 95.8 | 93.7 | model |
 | loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
 | loop bandwidth, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 60.3 | 57.4 | 61.4 | model |
 | integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.17 | 0.99 | 1.45 | model |
 | fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.9 | −45.3 | −42.5 | model |
-| divider, every modulus 16 to 31, first cell extracted (GHz, grid 2.75, 3.25, 3.75) | at least 2.75 | 3.75 | 2.75 | 3.75 | div |
-| the same, every cell schematic (GHz) | at least 2.75 | 3.75 | 3.25 | 3.75 | div, CI of 159bb76 |
+| divider, every modulus 16 to 31, first cell extracted (GHz, bisected on a 50 MHz grid) | at least 2.75 | 3.95 | 3.10 | 4.85 | div |
 | first 2/3 cell alone, dividing by 2 and by 3, extracted (GHz) | at least 2.75 | 4.00 | 3.15 | 4.85 | tspc |
 | the same, schematic (GHz) | at least 2.75 | 4.60 | 3.60 | 5.65 | tspc, signoff sim --schematic of commit 74f80f1 |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
+| control logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | **−7.026** (no corner) | | | flow |
+| control logic, worst hold slack (ns) | at least 0 | +0.117 (no corner) | | | flow |
+| control logic, violations after detailed routing, antenna included | 0 | 0 (no corner) | | | flow |
 
-The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). The div bench tries only 2.75, 3.25 and 3.75 GHz, and with the extracted cell the whole divider passes 2.75 GHz and fails 3.25 GHz at ss, where the cell alone reaches 3.15 GHz. The three flow rows wait for the OpenROAD flow of the control logic and stand in `signoff/pending`. The fractional spur misses its stretch goal, which gates nothing.
+The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget. The routed control logic has no route or antenna violation and meets hold, but misses setup at the slow corner by 7.03 ns on fdiv (the modulator's accumulators into p) and 0.55 ns on ref_clk (the register read-back), so flow_setup stands in `signoff/pending` until the logic is restructured to meet its clocks. The fractional spur misses its stretch goal, which gates nothing.
 
 ### Jitter by source
 
@@ -91,10 +97,8 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 | peak of v(vdum) − v(icp) in the pattern (mV) | within 30 | −10.6 | +13.8 | +7.9 | model |
 | loop's static offset that centres the pump's noise (ps) | | +3.9 | −9.8 | −6.1 | model |
 | gain register value that centres the bandwidth | | 8.72 | 9.01 | 8.55 | model |
-| fdiv delay after the divider's input edge, first cell extracted (ps) | | 201 | 264 | 160 | div |
-| the same, every cell schematic (ps) | | 188 | 242 | 151 | div, CI of 159bb76 |
-| fdiv edge movement with the modulus, first cell extracted (ps p-p) | | 2.9 | 3.9 | 2.2 | div |
-| the same, every cell schematic (ps p-p) | | 2.8 | 3.7 | 2.3 | div, CI of 159bb76 |
+| fdiv delay after the clock edge ahead of it, first cell extracted (ps) | | 198.8 | 263.0 | 156.3 | div |
+| fdiv edge movement with the modulus, first cell extracted (ps p-p) | | 2.82 | 3.81 | 2.20 | div |
 | pump current at codes 0, 11, 31 (µA) | | 151, 251, 430 | 122, 202, 344 | 188, 315, 539 | pump_dc |
 | UP/DN mismatch at 0.45 V, vdd/2, vdd − 0.45 V (%) | within 2 | +0.78, +0.36, −1.57 | +1.45, +0.88, −1.37 | +0.80, +0.37, −1.44 | pump_dc |
 | op-amp offset at 0.45 V and vdd − 0.45 V (mV) | | +17.4, −15.6 | +17.7, −15.1 | +18.1, −15.2 | pump_dc |
@@ -105,17 +109,25 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band and pump code chosen by the calibration | 6, 11 | 2, 13 | 9, 8 |
-| oscillator gain from the five levels (MHz/V), preset control voltage (V) | 102.0, 0.886 | 98.4, 0.693 | 109.4, 0.784 |
-| model crossover and margin from the calibration runs (MHz, °) | 0.986, 61.1 | 0.938, 59.1 | 1.031, 62.1 |
-| residual rms over the last 0.5 µs (ps) | 2.33 | 5.71 | 1.92 |
-| static phase offset over the pattern (ps) | −12.0 | 45.3 | −12.9 |
-| control voltage's 0.4 µs windows apart (mV, test at most 1) | 0.265 | −0.345 | −0.226 |
-| peak of v(vdum) − v(icp) over the last 0.8 µs (mV) | +8.5 | +14.8 | +14.5 |
-| 100 MHz ripple on vctrl (µV) | 80.2 | 64.1 | 37.6 |
-| loop run CPU (minutes a simulated µs) | 20.2 | 17.7 | 23.3 |
+| band and pump code chosen by the calibration | 6, 11 | 2, 14 | 9, 8 |
+| calibration decisions flagged within one count plus the settling's uncertainty | 3 | 2 | 1 |
+| pump code's margin, G·N/s against its rounding bound (code units) | +0.455 | −0.074 | +0.400 |
+| oscillator gain from the five levels (MHz/V), preset control voltage (V) | 102.5, 0.884 | 98.9, 0.707 | 109.2, 0.780 |
+| running tank's load on vctrl at the lock voltage, and at rest (pF) | 2.224, 2.131 | 2.481, 2.366 | 2.412, 2.139 |
+| model crossover and margin from the calibration runs (MHz, °) | 0.975, 60.9 | 0.967, 57.4 | 1.003, 61.2 |
+| residual rms over the last 0.5 µs (ps) | 2.10 | 2.63 | 2.42 |
+| static phase offset over the pattern (ps) | −9.8 | +14.1 | −8.4 |
+| pump's mean net current over the last 0.5 µs (µA) and the offset it still needs (ps) | −0.185, −7.4 | +0.607, +27.2 | +0.368, +13.2 |
+| settled offset, loop (ps) | −2.5 | −13.1 | −21.6 |
+| the model bench's offset (ps), and the loop's settled offset less it | +3.9, −6.4 | −9.8, −3.3 | −6.1, −15.5 |
+| control voltage's 0.4 µs windows apart (mV, test at most 1) | 0.184 | 0.287 | 0.022 |
+| peak of v(vdum) − v(icp) over the last 0.8 µs (mV) | +8.6 | +13.9 | +14.6 |
+| 100 MHz ripple on vctrl (µV) | 79.5 | 31.6 | 40.5 |
+| loop run CPU (minutes a simulated µs) | 8.89 | 7.38 | 10.17 |
 
-The reference spur stands at −87.8, −90.0 and −93.7 dBc in the locked loop at tt, ss and ff, and between −89.2 and −91.1 dBc over the pump bench's ten mismatch samples at ss, which run the pump side alone at each sample's own lock. Both read the 100 MHz tone on vctrl through the calibrated gain.
+The reference spur stands at −87.8, −96.1 and −93.1 dBc in the locked loop at tt, ss and ff, and between −89.2 and −91.1 dBc over the pump bench's ten mismatch samples at ss, which run the pump side alone at each sample's own lock. Both read the 100 MHz tone on vctrl through the calibrated gain.
+
+The loop's static offset over the pattern still holds the filter zero's slow tail, because the pump keeps charging C1 through the final window (in a development run of the loop bench at ss with code 13, 1.24 µA into C1 needed 59.5 ps, and +0.61 µA needs 27.2 ps in the CI run). Less the share that the pump's mean net current needs, the loop settles within 6.4, 3.3 and 15.5 ps of the model bench's offset, at which the model centres its noise terms. The rest at ff comes from the model bench's charge sweep at its own code and lock voltage (code 13 at 0.905 V against the loop's code 8 at 0.794 V, whose zero-charge phases differ by 9.5 ps in charge bench runs at ff).
 
 The oscillator's own start-up from the loop's preset (`make startup`, schematic, 0.6 µs at each corner on the tree before the calibration left out the divider, 9.0, 8.1 and 9.1 CPU minutes) drifts by −2.56, −0.76 and −3.02 MHz in the first reference cycle at tt, ss and ff and draws −2.2, −0.9 and −3.9 µA through R3. Both stay within 0.1 MHz and 0.5 µA from 72, 322 and 82 ns, and at ss the drift then creeps by about 0.5 MHz a microsecond. The loop bench therefore judges the agreement on the reference step at 0.35 µs and not on the preset.
 
@@ -123,18 +135,21 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 
 | bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
 |---|---|---|---|
-| loop | 40.7, 35.8, 46.7 (the 1.9 µs run at 20.2, 17.7 and 23.3 a simulated µs) | 46.9 | 170 |
-| settle | 11.1, 10.6, 12.2 | 12.4 | 45 |
-| model | 9.0, 8.1, 9.2 | 9.4 | 60 |
-| cycles | 10.3, 9.3, 10.4 | 10.6 | 40 |
-| pump | 2.1 to 2.3 a sample, 21.8 for ten samples at ss | 2.3 | 20 |
-| div | 5.1, 5.1, 5.3 (file times) | 5.3 | 20 |
-| tspc, drawn cell's configuration | 1.7, 1.8, 1.9 (file times) | 1.9 | 10 |
-| vco | 1.2, 1.1, 1.3 (file times) | 1.3 | |
-| logic | 0.7, no corner (file times) | 0.7 | |
-| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 26.8, 26.4 and 0.7 over the three corners; `tspc_wire` runs LVS alone (3 s) | | |
+| loop | 20.6, 17.6, 23.2 (the 1.9 µs run at 8.9, 7.4 and 10.2 a simulated µs, the calibration 2.7 to 2.8) | 25.2 | 170 |
+| flow | 30.0, no corner (detailed routing 21.5, global routing 5.9) | 30.0 | 90 |
+| cycles | 6.1, 5.8, 6.9 | 7.0 | 40 |
+| settle | 5.0, 4.9, 5.3 | 5.3 | 20 |
+| model | 4.8, 4.5, 5.0 | 5.1 | 60 |
+| pump | 1.2 to 1.4 a sample, 12.1 for ten samples at ss | 1.2 | 20 |
+| div | 1.8, 1.7, 2.0 | 2.0 | 10 |
+| tspc, drawn cell's configuration | 3.1 over the three corners (file times) | | 10 |
+| vco | 2.2 over the three corners (file times) | | |
+| logic | 0.4, no corner (file times) | | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 15.0, 19.6 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 37a8da5 with an empty HOME on this machine's 8 cores, which took 69.1 minutes of wall time (4144 s). The installs, unit tests, Icarus tests and syntheses took about 100 s. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS in about 2 minutes (DRC, LVS, extraction, the tspc bench in 114 s and the planted fault `tspc_wire`, caught). `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2816 s with 24 of 27 items passed (the three flow rows fail and stand in `signoff/pending`), and the three planted faults 1126 s, each caught. Its benches took 314.2 CPU minutes in all, of which the faults 53.9. The loop bench at ff alone takes 47 minutes, so CI cannot end inside 45 minutes on 8 cores, and it misses the aim of 200 CPU minutes. Both stand in `signoff/pending` (ci_wall_time, loop_bench_cpu). The earlier clean-clone runs of commits 159bb76 and 207b437, with every block schematic, took 68.8 and 77.3 minutes.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 2cde816 with an empty HOME on this machine's 8 cores, which took 58.3 minutes of wall time. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS. `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2587 s with 27 of 28 items passed (flow_setup fails and stands in `signoff/pending`), and the three planted faults 800 s, each caught. Its benches took 198.0 CPU minutes in all, the flow's 30.0 and the faults' 35.1 among them, within the 200 that a 2-core machine needs.
+
+Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 30. The loop bench at ff takes 25 minutes of wall time and the flow 30, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because the first is met only on a fast machine. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -148,18 +163,34 @@ The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) fro
 
 The `loop` bench runs the whole loop in transistors at each corner. Every block of `spice/` is in the deck, and the only other elements are the coil model, the bench's supplies, the reference source with its kit-transistor buffer, and the modulator, which is the RTL of `rtl/mash111.sv` compiled by Verilator and co-simulated inside ngspice (d_cosim), clocked by fdiv. It is the second mode of `benches/pll.py`, whose first mode is the model bench.
 
-1. The oscillator is measured in short transients with the ladder forcing the control voltage and the pump off, on the top without the divider, whose output stage carries 200 fF instead. The first count run (band 8 at mid-level) lasts 140 ns, and its change from the count window to its last 30 ns is added to every 16 ns count, so that the counts read the oscillator with its bias settled, as the logic's 4 and 10 µs windows do. Each frequency gives the count that the logic's counter would see.
-2. The calibration of `muntin/calibration.py`, a bit-exact copy of the RTL's arithmetic, runs on those counts. It makes a binary search over the bank at mid-level with a neighbour check, takes the least-squares slope of the five levels, and sets the pump code round(G·N/s) − 16 with G = 8.5.
-3. The model's loop is taken from the same runs: the local gain at the lock voltage from the five levels, Icp at the chosen code from one dc point, and R1, C1, C2, R3 and C3 from the filter bench's .ac deck with its loads.
+1. The oscillator is measured in short transients with the ladder forcing the control voltage and the pump off, on the top without the divider, whose output stage carries 200 fF instead. Each run reads the frequency from 8 to 16 ns after start, and a settling correction is added, so that the counts read the oscillator with its bias settled, as the logic's 4 and 10 µs windows do. The band search's runs last 16 ns and take one correction from the first of them (band 8 at mid-level, 140 ns, its change from the count window to its last 30 ns). Each level of the chosen band has a run of its own, 100 ns long, and the mid-level's lasts 320 ns, whose change after 100 ns is added to the other four levels. Each frequency gives the count that the logic's counter would see.
+2. The calibration of `muntin/calibration.py`, a bit-exact copy of the RTL's arithmetic, runs on those counts. It makes a binary search over the bank at mid-level with a neighbour check, takes the least-squares slope of the five levels, and sets the pump code round(G·N/s) − 16 with G = 8.5. The bench prints the margin of every decision (`muntin/calmargin.py`): each search step's count before the counter's floor against the target, the neighbour check and the zone test in counts, and G·N/s against its rounding bound in slope-sum counts and code units. A margin under one count plus the settling's uncertainty (the spread of the five level corrections, in counts of the window) is flagged (`cal_*_flag`, `cal_margin_flags`). One code step is about 2.7 slope-sum counts, so the code's margin is flagged at most corners.
+3. The model's loop is taken from the same runs: the local gain at the lock voltage from the five levels, Icp at the chosen code from one dc point, R1, C1, C2, R3 and C3 from the filter bench's .ac deck with its loads, and the running tank's load on vctrl at the band and lock voltage, as the model bench measures it.
 4. A 30 ns run of the closed-loop deck with the reference held low finds the divider's first edges. The modulator starts from its state at the busiest window of the channel's sequence (cycle 4700 at 23.6), where the charge decks also take their pattern, so the run uses eight moduli. The reference is placed 1.1 ns ahead of the loop's lock point over that pattern, with one extra reference edge ahead of each start-up edge of the divider so that the phase detector pairs every later cycle correctly.
 5. The closed loop runs for 1.9 µs at channel 23.6 from the chosen codes, with the filter preset to the control voltage that the five levels give for 2.36 GHz. The phase detector starts idle, with its feedback flip-flop disarmed. At 0.35 µs, once the oscillator's own start-up has died away, the reference steps 0.5 ns back, against the preset's lead, so that the filter zero's slow tails of the two steps cancel in part.
 6. The model starts from the transistor state at that step (the residual, c1top, icp and vctrl, each less its final mean) and takes nothing else from the run.
 
-Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `locked` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it (`vctrl_change_mv`). `settle_us` is the time from which the residual stays within that band, and `residual_rms_ps` its rms about the final mean over the last 0.5 µs. `phase_offset_ps` is the mean of t_fdiv − t_ref over whole periods of the quantisation pattern, that is the final mean plus T_osc times the long-run mean of the accumulated phase, which the Python copy of the modulator gives from the run's first edge. `step_err_pct` is the rms difference of the two residuals after the step, each less its own final mean, over the rms of the transistor residual. `loop_sink_ua` is the mean of v(icp) − v(vctrl) over R3 in the last 0.4 µs, `spur_dbc` the 100 MHz tone of vctrl over the same window through the calibrated gain, `vdum_mv` the peak of v(vdum) − v(icp) and `power_mw` the mean power of the analog and divider supplies, both over the last 0.8 µs, and `moduli` the number of distinct moduli that the divider used.
+Lock is judged on the residual phase error r(k) = (t_fdiv(k) − t_ref(k)) − T_osc·Σ_{j<k}(N_j − N̄), which removes the modulator's quantisation phase. N_j is the fdiv interval divided by the mean oscillator period and rounded, and N̄ is the channel. `settled` is 1 when no cycle slips over the run, the residual stays within ±50 ps of its final mean over the last 0.5 µs, and the mean control voltage of the last 0.4 µs is within 1 mV of the 0.4 µs before it (`vctrl_change_mv`). A loop whose pump does nothing can settle by this test, so `locked` also asks that the bench's errors were removed and seen: the static offset over the pattern (`phase_offset_ps`) within ±100 ps, and a jump of the residual at the first reference edge that the step moved (`step_jump_ps`, against a line through the six edges before it) of at least 0.8 of the step. The settling bench judges its run in the same way. `settle_us` is the time from which the residual stays within that band, printed for a locked run, and `residual_rms_ps` its rms about the final mean over the last 0.5 µs. `phase_offset_ps` is the mean of t_fdiv − t_ref over whole periods of the quantisation pattern, that is the final mean plus T_osc times the long-run mean of the accumulated phase, which the Python copy of the modulator gives from the run's first edge. `step_err_pct` is the rms difference of the two residuals after the step, each less its own final mean, over the rms of the transistor residual. `loop_sink_ua` is the mean of v(icp) − v(vctrl) over R3 in the last 0.4 µs, `spur_dbc` the 100 MHz tone of vctrl over the same window through the calibrated gain, `vdum_mv` the peak of v(vdum) − v(icp) and `power_mw` the mean power of the analog and divider supplies, both over the last 0.8 µs, and `moduli` the number of distinct moduli that the divider used. The final window still sits on the filter zero's slow tail, so the pump's mean net current over the last 0.5 µs (`pump_net_ua`, the current into C1 and through R3) still needs a phase error (`offset_tail_ps`). Less that share, `settled_offset_ps` is the offset that the loop settles to, which the model bench's `model_offset_ps` predicts. `scripts/offsets.py` prints both from the run logs.
 
 The decks use KLU, trapezoidal integration with an 8 ps time-step limit (50 steps a period at 2.4 GHz) and a 1 GΩ shunt from every node to ground, which gives the divider's dynamic nodes a dc path at −40 °C. No deck uses device bypass, which loses the MOS varactors' charge in the kit's BSIM4 models. A deck whose gmin stepping fails is stopped at once and run again with the initial iteration skipped, then with the calibration state's node voltages as a nodeset. If every hint fails, the deck's operating point is solved at 0 °C and used as its nodeset, and last ngspice finds it by a transient from zero (`optran`). A transient that has started is never run again.
 
-The oscillator's own start-up from the loop's preset, with the pump off and icp held by an ideal source, is recorded outside CI by `make startup CORNER=tt` after a `make sim-loop` at that corner. It gives the sink through R3 and the drift of the tank's frequency at a given vctrl, cycle by cycle.
+The oscillator's own start-up from the loop's preset, with the pump off and icp held by an ideal source, is recorded outside CI by `make startup CORNER=tt` after a `make sim-loop` at that corner. It gives the sink through R3 and the drift of the tank's frequency at a given vctrl, cycle by cycle, and the largest voltage of the thin-oxide varactor gates against vctrl and against ground in the first 100 ns. `make calibration CORNER=ss` runs the loop bench's calibration alone, and `make cal-check CORNER=ss` compares each of its counts with a 300 ns run of the same band and level.
+
+| count, less the 300 ns run's (MHz, in counts of its window) | ss, band 2 | ff, band 9 | tt, band 6 |
+|---|---|---|---|
+| search at band 8 | +0.082 (+0.011) | +0.033 (+0.004) | −0.108 (−0.014) |
+| search, second step (bands 4, 12, 4) | +0.563 (+0.073) | −0.703 (−0.091) | +0.926 (+0.120) |
+| search, third step (bands 2, 10, 5) | +1.167 (+0.151) | −0.274 (−0.035) | +0.696 (+0.090) |
+| search, fourth step (bands 3, 9, 6) | +0.889 (+0.115) | −0.055 (−0.007) | +0.436 (+0.056) |
+| level 0 | −0.118 (−0.038) | +0.262 (+0.084) | −0.009 (−0.003) |
+| level 1 | −0.161 (−0.052) | +0.144 (+0.046) | +0.142 (+0.046) |
+| level 2 | −0.040 (−0.013) | −0.000 (−0.000) | +0.000 (+0.000) |
+| level 3 | +0.170 (+0.055) | +0.169 (+0.055) | −0.012 (−0.004) |
+| level 4 | +0.452 (+0.146) | +0.605 (+0.195) | +0.392 (+0.126) |
+| band or code changed by the 300 ns counts | no | no | no |
+| CPU minutes, calibration and check | 2.99 + 7.79 | 3.33 + 8.57 | 3.15 + 7.59 |
+
+The table comes from `make cal-check` at each corner on the tree of commit 0a066bc (schematic but for the extracted first divider cell). No band or code moves, but the 300 ns runs have not settled either at ss, where the coupled varactor slices' bias tap (vtap in `vco_core`) settles for about 0.5 µs. Against 2 µs runs there the five levels read 0.20 to 1.51 MHz high from their 16 ns readings and level 4 of the corrected counts 1.95 MHz (0.63 of a level count) high, so the ss code lies on its rounding bound (G·N/s 29.43 against 29.5 from the real counts, 30.07 from 2 µs runs, code 14 either way). Both stand in `signoff/pending` (tuning_settling, calibration_margins).
 
 ## Model bench
 
@@ -180,15 +211,21 @@ The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 
 
 ## Corner benches
 
-The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.005 to 0.034 µA through R3 (loop bench with the first divider cell extracted, clean-clone CI run of commit 37a8da5), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
+The `settle` bench runs the pump, PFD, DAC, reference, op-amp, filter, ladder and bias in transistors, with the oscillator and divider as one phase-domain model fitted to this bench's own calibration runs (no 2.4 GHz waveform), from the same preset and reference step as the loop bench, for 1.9 µs, and judges lock by the same definition. Its time-step limit is 50 ps, the scale of the reference's 40 ps edge and of the model fdiv's ramp, since it holds no tank, while its count runs keep the loop's 8 ps. Against 8 ps the residual moved by at most 1.24 ps in any cycle at tt (failure notes, cost of the settling, pump and model benches). The model's load on vctrl comes from a run of the oscillator with icp held, which steps icp by 20 mV once the start-up has died away. The `cycles` bench runs ten reference cycles of the whole transistor loop started in lock, with fdiv 100 ps early, on time and 100 ps late, and prints the count errors and the sign of the correction against the on-time run. The `pump` bench runs the PFD, pump and filter for each of ten mismatch samples at ss with vctrl loaded by a MIM plate sized to the running tank's load, finds each sample's own lock from its charge over the modulator's busiest window, drives fdiv in that pattern about the lock, and takes the spur from the 100 MHz ripple on vctrl and the calibrated gain. It draws no dc current from vctrl. The locked loop draws 0.004 to 0.034 µA through R3 (loop bench with the first divider cell extracted, clean-clone CI run of commit 2cde816), which would move the lock by under 2 ps. These three benches calibrate on count runs without the divider, as the loop bench does.
+
+The `div` bench (`benches/div.py`, with its counting in `muntin/divbench.py`) clocks the whole divider through `div_buf` from a tank-like source. A run at 2.4 GHz through every modulus from 16 to 31 gives the fdiv delay from the clock edge ahead of it, its movement with the modulus and the p margin. The highest frequency is then bisected on a 50 MHz grid from 2.4 to 5.6 GHz with short runs of the counter's wrap (31, 16 and 17), and the frequency found is run through every modulus once more, with a bisection below it should that fail. `fmax_ghz` is the highest frequency at which every interval is the right whole number of input periods.
 
 ## Control logic
 
 `rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 19 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
 
+The `flow` bench (`benches/flow.py`, `make flow`) takes `pll_ctrl` through the OpenROAD flow scripts' sky130hd platform as installed, with `flow/config.mk` and `flow/pll_ctrl.sdc`: ref_clk at 10 ns, fdiv at 8.26 ns (2.42 GHz over modulus 20), a 5 % derate, repair at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, one core and a fixed seed. The two clocks are asynchronous, and every path between them is a declared crossing (the Gray-coded fdiv count, the loop's enables, the channel commit and the reset) with its own bound. After the flow, `flow/corner_timing.tcl` times the routed block at each corner in its own session (maximum RC at the slow corner, minimum at the fast) and the bench prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (detailed-route and antenna violations). `make flow-png` draws the routed block.
+
+![routed pll_ctrl](doc/plots/pll_ctrl_layout.png)
+
 ## Layout
 
-`div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194.4 µm² in signoff's extraction of the clean-clone CI run of commit 37a8da5). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
+`div23_tspc`, the first 2/3 cell of the divider, is drawn by `layout/div23_tspc.py` with gdstk, and `make layout` writes it to `build/gds/div23_tspc.gds` before `signoff run`. The GDS is never committed. The cell is 17.3 by 11.2 µm (194.4 µm² in signoff's extraction of the clean-clone CI runs of commits 37a8da5 and 2cde816). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
 
 The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the `tspc` bench on the capacitance-extracted netlist at tt, ss and ff. The `tspc` bench clocks the cell through `div_buf` from the tank-like source of the div bench (two 120 Ω sides), loads its output with a `div23_cmos` cell and that cell's next stage, and takes the cell's `mod_in` from the second cell's `mod_out`, whose own `mod_in` is held high so that a swallow is armed every other period. It raises the input frequency in each modulus by bisection on a 50 MHz grid from 2 GHz, judges each run by counting input periods in every output period of both cells, and prints `fmax_ghz`, the lower of the two moduli's limits. `signoff/pll.toml` gives the cell its layout too, so the loop, model, settling, ten-cycle, div and vco benches simulate the extracted cell, while every other block stays schematic. The planted fault `tspc_wire` takes one li strip to the wrong diffusion and must fail LVS.
 
@@ -198,7 +235,7 @@ The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout
 
 ## Set-up
 
-The project runs on a machine with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project runs on a machine with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Two commands set up a fresh machine, the first for the main job and the second for the tests:
 
@@ -222,5 +259,6 @@ While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (f
 | `scripts/` | the sizing-table generator, the plots and the layout picture, the modulator build for co-simulation and the bench CPU print |
 | `doc/` | sizing tables, the control logic's reference, the design review table and the design failures |
 | `layout/` | the gdstk script of the drawn first 2/3 cell |
+| `flow/` | the OpenROAD flow configuration, constraints and corner timing of the control logic |
 | `signoff/` | the locked limits, the configurations of the loop and of the drawn cell, and the pending list |
 | `tests/` | unit tests, the cocotb logic bench and Icarus tests, the planted faults' patches, and test inputs in `tests/cases/` |
