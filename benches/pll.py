@@ -222,13 +222,18 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
 
 # the calibration alone and its check, make targets
 
-def calibration_only(check):
-    corner = Corner.from_environment()
+def calibrated(corner):
+    """A bench calibrated as the loop bench calibrates, with its calibration printed."""
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
                               settled=True, time_step=LOOP_STEP)
     result = bench.calibrate()
     vctrl, kvco = bench.lock_voltage(result.band)
     pllbench.print_calibration(bench, result, kvco, vctrl)
+    return bench, result, vctrl, kvco
+
+
+def calibration_only(check):
+    bench, result, _, _ = calibrated(Corner.from_environment())
     if check:
         spent = bench.cpu_s
         rows, checked = pllbench.calibration_check(bench, result)
@@ -242,11 +247,7 @@ def calibration_only(check):
 def startup_record(run_time):
     """The oscillator's own start-up from the loop bench's preset, with the pump off and icp held."""
     corner = Corner.from_environment()
-    bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
-                              settled=True, time_step=LOOP_STEP)
-    result = bench.calibrate()
-    vctrl, kvco = bench.lock_voltage(result.band)
-    pllbench.print_calibration(bench, result, kvco, vctrl)
+    bench, result, vctrl, kvco = calibrated(corner)
 
     held = bench.held_oscillator("startup", result, vctrl, run_time)
     vectors = held.vectors

@@ -419,7 +419,7 @@ Detailed routing runs pin access twice, about 4 CPU minutes each time, because t
 Lock measure and the loop's static offset
 -----------------------------------------
 
-The lock judgement read 1 for loops that removed nothing. It asked for no slip, the residual within ±50 ps of its final mean over the last 0.5 µs and the control voltage's two 0.4 µs windows within 1 mV, and an open loop (pump dead, vctrl flat) with the bench's 1.1 ns preset lead, its 0.5 ns reference step and a free-running error of up to 0.45 MHz meets all three. ``locked`` now also asks that the static offset over the pattern lies within ±100 ps, so that the lead was removed, and that the residual jumps by at least 0.8 of the step at the first reference edge that the step moved, against a line through the six edges before it, so that the step was applied. The loop and settling benches take the same judgement from ``muntin.lock`` and print the jump as ``step_jump_ps``. The transistor loop reads a jump of −492.5 ps at tt and −489.7 ps at ss (loop bench, first divider cell extracted), and the settling bench −493.0 ps at tt with an offset of −11.4 ps. Synthetic open loops with the bench's lead and step at 0 and ±0.3 MHz, which still settle, read 0, as does a settled loop whose step was not applied.
+The lock judgement read 1 for loops that removed nothing. It asked for no slip, the residual within ±50 ps of its final mean over the last 0.5 µs and the control voltage's two 0.4 µs windows within 1 mV, and an open loop (pump dead, vctrl flat) with the bench's 1.1 ns preset lead, its 0.5 ns reference step and a free-running error of up to 0.45 MHz meets all three. ``locked`` now also asks that the static offset over the pattern lies within ±100 ps, so that the preset's lead was removed, and that the residual jumps by at least 0.8 of the step at the first reference edge that the step moved, against a line through the six edges before it, so that the step was applied. The loop and settling benches take the same judgement from ``muntin.lock`` and print the jump as ``step_jump_ps``. The transistor loop reads a jump of −492.5 ps at tt and −489.7 ps at ss (loop bench, first divider cell extracted), and the settling bench −493.0 ps at tt with an offset of −11.4 ps. Synthetic open loops with the bench's lead and step at 0 and ±0.3 MHz, which still settle, read 0, as does a settled loop whose step was not applied.
 
 The loop's static offset read +45.3 ps at ss where the model bench's charge balance gave −9.8 ps, and −12.0 against +3.9 ps at tt. The loop had not reached the balance in the final window. A type-2 loop ends on the filter zero's slow tail, in which the pump keeps charging C1 through R1 while vctrl stays almost still, and the phase error that pays for that charge sits in the final mean. At ss v(c1top) still rose by 5.7 mV/µs between its means over the last two 0.2 µs windows, while the control voltage's windows lay 0.35 mV apart, and the mean drop across R1 over the last 0.5 µs carried 1.24 µA into C1, with another 0.04 µA leaving through R3. At 216 µA a cycle of 10 ns needs 59.5 ps of phase error for that current. The same reading at tt is −0.24 µA and −9.5 ps. The divider's delay with its modulus (3.9 ps p-p at ss, div bench) and the sink through R3 cannot move the offset by more than about 2 ps each.
 

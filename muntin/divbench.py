@@ -175,21 +175,16 @@ def highest(test, top=GRID_TOP):
     """
     if top < 1:
         raise ValueError("the grid needs an index above its foot")
-    low, high = 0, top
-    while high - low > 1:
-        middle = (low + high) // 2
-        if test(middle, False):
-            low = middle
-        else:
-            high = middle
-    if low == 0 or test(low, True):
+    def bisect(low, high, full):
+        while high - low > 1:
+            middle = (low + high) // 2
+            if test(middle, full):
+                low = middle
+            else:
+                high = middle
         return low
 
-    high, low = low, 0
-    while high - low > 1:
-        middle = (low + high) // 2
-        if test(middle, True):
-            low = middle
-        else:
-            high = middle
-    return low
+    found = bisect(0, top, False)
+    if found == 0 or test(found, True):
+        return found
+    return bisect(0, found, True)

@@ -265,7 +265,7 @@ def judge(time, vctrl, reference, feedback, t_osc, channel, state, step_time, st
     """Lock of a closed-loop run that started from a lead and stepped its reference at step_time.
 
     locked asks for the settling figures of judge_residual, the static
-    offset over the pattern within OFFSET_LIMIT, so that the lead was
+    offset over the pattern within OFFSET_LIMIT, so that the preset's lead was
     removed, and a jump of the residual at the step of at least STEP_SEEN
     of the step, so that the step was applied. state is the modulator's
     state at the start of the run.
