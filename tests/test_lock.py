@@ -411,7 +411,7 @@ def stepped_decay(due, moved, tau=0.2e-6):
 
 
 def open_loop(error_hz):
-    """Pump dead and vctrl flat: the lead and step stay, and the oscillator runs off by error_hz."""
+    """Pump dead and vctrl flat: the preset's lead and the step stay, and the oscillator runs off by error_hz."""
     def error(due, moved):
         return LEAD - moved - error_hz / F_OSC * due
     return error
