@@ -279,4 +279,4 @@ The loop with the first divider cell drawn was read against its runs once more, 
      - CI did not fit a 2-core machine. Its benches took 314 CPU minutes in the clean-clone run of commit 37a8da5, with the flow still to come.
      - major
      - The settling run takes a 50 ps time-step limit, and the div bench bisects with short runs. The loop bench keeps its run length, windows and time step.
-     - ``.ci/run`` prints each bench's CPU and their sum. The clean-clone run of commit 2cde816 took 198.0 CPU minutes of benches, the flow and faults included, and 58.3 minutes of wall time, on a machine about 1.8 times as fast as that of commit 37a8da5, where the same benches would take about 360. Both aims stand in the pending list (ci_wall_time, loop_bench_cpu) with their attempts.
+     - ``.ci/run`` prints each bench's CPU and their sum. The clean-clone run of commit 2cde816 took 198.0 CPU minutes of benches, the flow and faults included, and 58.3 minutes of wall time (a second run, of commit 516cc69, 203.3 CPU minutes and 59.8 minutes), on a machine about 1.8 times as fast as that of commit 37a8da5, where the same benches would take about 360. Both aims stand in the pending list (ci_wall_time, loop_bench_cpu) with their attempts.

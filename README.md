@@ -147,7 +147,7 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 | logic | 0.4, no corner (file times) | | |
 | faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 15.0, 19.6 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 2cde816 with an empty HOME on this machine's 8 cores, which took 58.3 minutes of wall time. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS. `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2587 s with 27 of 28 items passed (flow_setup fails and stands in `signoff/pending`), and the three planted faults 800 s, each caught. Its benches took 198.0 CPU minutes in all, the flow's 30.0 and the faults' 35.1 among them, within the 200 that a 2-core machine needs.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 2cde816 with an empty HOME on this machine's 8 cores, which took 58.3 minutes of wall time. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS. `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2587 s with 27 of 28 items passed (flow_setup fails and stands in `signoff/pending`), and the three planted faults 800 s, each caught. Its benches took 198.0 CPU minutes in all, the flow's 30.0 and the faults' 35.1 among them, within the 200 that a 2-core machine needs. A second clean-clone `.ci/run`, of commit 516cc69 (the same benches after two small refactors), exited 0 in 59.8 minutes with the same verdicts and took 203.3 CPU minutes, over the 200, so the aim is met only at the edge.
 
 Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 30. The loop bench at ff takes 25 minutes of wall time and the flow 30, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because the first is met only on a fast machine. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
