@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all setup setup-test layout layout-png flow flow-png tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
+.PHONY: all setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -50,6 +50,26 @@ logic:
 	$(PYTHON) benches/logic.py
 
 test: unit rtl-test synth-mash synth-ctrl
+
+# unrouted setup slack of the control logic at ss and ff: Yosys maps it on each library
+# with the flow's synthesis recipe, and OpenSTA times it with ideal clocks and the flow's SDC
+ESTIMATE_LIBS = ss_100C_1v60 ff_n40C_1v95
+HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+sta-estimate:
+	mkdir -p build/estimate
+	set -e; for lib in $(ESTIMATE_LIBS); do \
+	  liberty=$(HD_LIB)/sky130_fd_sc_hd__$$lib.lib; \
+	  test -f $$liberty || { echo "sta-estimate: $$liberty is missing"; exit 1; }; \
+	  TMPDIR=/tmp ESTIMATE_SOURCES="$(CTRL_RTL)" ESTIMATE_LIBERTY=$$liberty \
+	    ESTIMATE_NETLIST=build/estimate/pll_ctrl_$$lib.v ESTIMATE_CONSTRAINTS=flow/estimate_abc.sdc \
+	    yosys -q -l build/estimate/synth_$$lib.log -c flow/estimate_synth.tcl; \
+	  ESTIMATE_NETLIST=build/estimate/pll_ctrl_$$lib.v ESTIMATE_LIBERTY=$$liberty ESTIMATE_SDC=flow/pll_ctrl.sdc \
+	    sta -no_init -no_splash -exit flow/estimate.tcl > build/estimate/timing_$$lib.log; \
+	  grep -q "^setup_fdiv_ns" build/estimate/timing_$$lib.log || { echo "sta-estimate: no slack in build/estimate/timing_$$lib.log"; exit 1; }; \
+	  ! grep "not found" build/estimate/timing_$$lib.log || { echo "sta-estimate: the SDC names a cell that the netlist lacks"; exit 1; }; \
+	  echo "$$lib"; grep "^setup_" build/estimate/timing_$$lib.log; \
+	done
 
 layout:
 	$(PYTHON) layout/div23_tspc.py build/gds/div23_tspc.gds
