@@ -12,9 +12,18 @@ module phase_cosim #(
   parameter int ACC1 = 1,
   parameter int ACC2 = 0,
   parameter int ACC3 = 0,
+  parameter bit CARRY1 = 1'b0,
+  parameter bit CARRY1_D = 1'b0,
+  parameter bit CARRY1_DD = 1'b0,
+  parameter bit CARRY2 = 1'b0,
   parameter bit CARRY2_D = 1'b0,
+  parameter bit CARRY2_DD = 1'b0,
+  parameter bit CARRY3 = 1'b0,
   parameter bit CARRY3_D = 1'b0,
-  parameter bit CARRY3_DD = 1'b0
+  parameter bit CARRY3_DD = 1'b0,
+  parameter bit ENABLE_D = 1'b0,
+  parameter bit ENABLE_DD = 1'b0,
+  parameter bit ENABLE_DDD = 1'b0
 ) (
   input  logic        clk,
   output logic [17:0] q
@@ -25,16 +34,29 @@ module phase_cosim #(
   logic [13:0] threshold = 14'(FIRST);
 
   // a pulse at #0, as in the loop bench's wrapper, so that the flip-flops already wait on
-  // their edge, then the registers loaded with a state of the channel's sequence
+  // their edge, then the registers loaded with a state of the channel's sequence and the
+  // integer's delay registers with N_INT
   initial begin
     #0 rst_n = 1'b0;
     #0.1 rst_n = 1'b1;
     modulator.acc1 = 24'(ACC1);
     modulator.acc2 = 24'(ACC2);
     modulator.acc3 = 24'(ACC3);
+    modulator.carry1 = CARRY1;
+    modulator.carry1_d = CARRY1_D;
+    modulator.carry1_dd = CARRY1_DD;
+    modulator.carry2 = CARRY2;
     modulator.carry2_d = CARRY2_D;
+    modulator.carry2_dd = CARRY2_DD;
+    modulator.carry3 = CARRY3;
     modulator.carry3_d = CARRY3_D;
     modulator.carry3_dd = CARRY3_DD;
+    modulator.enable_d = ENABLE_D;
+    modulator.enable_dd = ENABLE_DD;
+    modulator.enable_ddd = ENABLE_DDD;
+    modulator.n_int_d = 5'(N_INT);
+    modulator.n_int_dd = 5'(N_INT);
+    modulator.n_int_ddd = 5'(N_INT);
   end
 
   mash111 #(

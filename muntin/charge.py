@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from muntin.lock import rising_edges
-from muntin.mash import mash111
+from muntin.mash import sequence
 
 REF_PERIOD = 10e-9
 CHANNEL = 23.6
@@ -83,7 +83,7 @@ def code_for(corner):
 
 def quantisation_phase(channel, cycles, ref_period=REF_PERIOD, skip=0):
     """fdiv displacement of each cycle by the modulator, T_osc times the running sum of N - channel, mean removed."""
-    moduli = mash111(channel, skip + cycles)
+    moduli = sequence(channel, skip + cycles)
     t_osc = ref_period / channel
     running = np.concatenate([[0.0], np.cumsum(moduli - channel)[:-1]])
     phase = t_osc * running[skip:]

@@ -1,25 +1,40 @@
-"""MASH 1-1-1 divider sequence, cycle for cycle as the RTL modulator gives it."""
+"""MASH 1-1-1 divider sequence, cycle for cycle as the pipelined RTL modulator gives it."""
 
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
 FRACTION_BITS = 24
+LATENCY = 3
+MODULUS_LOW = 16
+MODULUS_HIGH = 31
 
 
 @dataclass(frozen=True)
 class State:
     """Registers of the modulator between two fdiv edges.
 
-    p is the divider code that the last edge registered, N - 16.
+    The defaults are the reset values. The integer's own delay registers
+    are not held here, because they carry the channel's integer throughout,
+    as they do after a reset with RESET_P at the integer less 16. p is the
+    divider code that the last edge registered, N - 16.
     """
 
     acc1: int = 1
     acc2: int = 0
     acc3: int = 0
+    carry1: int = 0
+    carry1_d: int = 0
+    carry1_dd: int = 0
+    carry2: int = 0
     carry2_d: int = 0
+    carry2_dd: int = 0
+    carry3: int = 0
     carry3_d: int = 0
     carry3_dd: int = 0
+    enable_d: int = 0
+    enable_dd: int = 0
+    enable_ddd: int = 0
     p: int | None = None
 
 
@@ -36,27 +51,50 @@ def _run(channel, cycles, state):
     integer, word = fraction_word(channel)
     modulus = 1 << FRACTION_BITS
     acc1, acc2, acc3 = state.acc1, state.acc2, state.acc3
-    carry2_d, carry3_d, carry3_dd = state.carry2_d, state.carry3_d, state.carry3_dd
+    carry1, carry1_d, carry1_dd = state.carry1, state.carry1_d, state.carry1_dd
+    carry2, carry2_d, carry2_dd = state.carry2, state.carry2_d, state.carry2_dd
+    carry3, carry3_d, carry3_dd = state.carry3, state.carry3_d, state.carry3_dd
+    enable_d, enable_dd, enable_ddd = state.enable_d, state.enable_dd, state.enable_ddd
     moduli = np.empty(cycles, dtype=int)
 
+    # every register takes its next value from the others' present ones,
+    # so the stages are stepped from the output back
     for n in range(cycles):
-        acc1 += word
-        carry1, acc1 = divmod(acc1, modulus)
-        acc2 += acc1
-        carry2, acc2 = divmod(acc2, modulus)
-        acc3 += acc2
-        carry3, acc3 = divmod(acc3, modulus)
-        moduli[n] = integer + carry1 + carry2 - carry2_d + carry3 - 2 * carry3_d + carry3_dd
-        carry2_d = carry2
-        carry3_dd, carry3_d = carry3_d, carry3
+        offset = carry1_dd + carry2_d - carry2_dd + carry3 - 2 * carry3_d + carry3_dd if enable_ddd else 0
+        moduli[n] = min(max(integer + offset, MODULUS_LOW), MODULUS_HIGH)
+
+        if enable_dd:
+            carry1_dd, carry2_dd, carry2_d, carry3_dd, carry3_d = carry1_d, carry2_d, carry2, carry3_d, carry3
+            carry3, acc3 = divmod(acc3 + acc2, modulus)
+        else:
+            acc3 = carry3 = carry3_d = carry3_dd = carry2_d = carry2_dd = carry1_dd = 0
+
+        if enable_d:
+            carry1_d = carry1
+            carry2, acc2 = divmod(acc2 + acc1, modulus)
+        else:
+            acc2 = carry2 = carry1_d = 0
+
+        carry1, acc1 = divmod(acc1 + word, modulus)
+        enable_ddd, enable_dd, enable_d = enable_dd, enable_d, 1
 
     last = int(moduli[-1]) - 16 if cycles else state.p
-    return moduli, State(acc1, acc2, acc3, carry2_d, carry3_d, carry3_dd, last)
+    return moduli, State(acc1, acc2, acc3, carry1, carry1_d, carry1_dd, carry2, carry2_d, carry2_dd,
+                         carry3, carry3_d, carry3_dd, enable_d, enable_dd, enable_ddd, last)
 
 
 def mash111(channel, cycles, state=None):
-    """Divider moduli from a state (the reset state by default), one per fdiv cycle."""
+    """Divider moduli from a state (the reset state by default), one per fdiv cycle.
+
+    From reset the first LATENCY moduli are the pipeline's fill, the
+    channel's integer.
+    """
     return _run(channel, cycles, State() if state is None else state)[0]
+
+
+def sequence(channel, cycles):
+    """The channel's moduli from the first cycle past the pipeline's fill."""
+    return mash111(channel, LATENCY + cycles)[LATENCY:]
 
 
 def state_after(channel, cycles):
@@ -80,10 +118,10 @@ def wrapper_parameters(channel, state):
     The divider counts its first interval with the code that the wrapper
     starts with, so the registers are loaded one fdiv edge further on.
     """
-    moduli, following = _run(channel, 1, state)
-    if not 0 <= following.p <= 15:
-        raise ValueError(f"the modulus {moduli[0]} lies outside the divider's 16 to 31")
-    return {
-        "P_START": following.p, "ACC1": following.acc1, "ACC2": following.acc2, "ACC3": following.acc3,
-        "CARRY2_D": following.carry2_d, "CARRY3_D": following.carry3_d, "CARRY3_DD": following.carry3_dd,
-    }
+    integer, _ = fraction_word(channel)
+    if not MODULUS_LOW <= integer <= MODULUS_HIGH:
+        raise ValueError(f"the channel's integer {integer} lies outside the divider's 16 to 31")
+    following = _run(channel, 1, state)[1]
+    registers = asdict(following)
+    registers["p_start"] = registers.pop("p")
+    return {name.upper(): value for name, value in registers.items()}

@@ -15,7 +15,7 @@ import numpy as np
 from scipy.signal import welch
 
 from muntin.loopmodel import ModelError, impedance, open_loop
-from muntin.mash import mash111
+from muntin.mash import sequence
 
 BOLTZMANN = 1.380649e-23
 JITTER_LOW_HZ = 10e3
@@ -96,7 +96,7 @@ def extend_charges(errors, charges, channel, offset_s, ref_hz, cycles=16384, sta
     error is fitted by least squares to the phase error of its own cycle
     and of the cycle before (e, |e|, e^2 of each), which holds the pump's
     slope mismatch and the dummy node's memory. The fit is then run on the
-    modulator's own phase sequence from its reset state (cycles from
+    modulator's own phase sequence past the pipeline's fill (cycles from
     start on), and what it leaves unexplained is added back, drawn from its
     own residuals with a fixed seed. Note that the modulator's pattern at a
     channel wanders, so stretches of 16k cycles differ by up to a third in
@@ -121,7 +121,7 @@ def extend_charges(errors, charges, channel, offset_s, ref_hz, cycles=16384, sta
     weights, *_ = np.linalg.lstsq(design, charges[1:], rcond=None)
     leftover = charges[1:] - design @ weights
 
-    moduli = mash111(channel, start + cycles + 1)
+    moduli = sequence(channel, start + cycles + 1)
     phase = offset_s + np.concatenate([[0.0], np.cumsum(moduli[:-1] - channel)]) / (channel * ref_hz)
     phase = phase[start:]
     rng = np.random.default_rng(seed)
@@ -193,7 +193,7 @@ def conduction_duty(channel, offset_s, reset_s, ref_hz, cycles=4096):
     modulator's quantisation phase, and both halves conduct for the reset
     pulse.
     """
-    moduli = mash111(channel, cycles)
+    moduli = sequence(channel, cycles)
     quantisation = np.concatenate([[0.0], np.cumsum(moduli[:-1] - channel)]) / (channel * ref_hz)
     return float(np.mean(np.abs(offset_s + quantisation) + reset_s) * ref_hz)
 

@@ -92,8 +92,10 @@ class PllBench:
         self.analog = analog
         self.time_step = time_step
         self.count_top = None
-        # the modulator starts where the charge decks take the channel's pattern
-        self.pattern = mash.state_after(channel, charge.busiest_window(channel, charge.PATTERN_CYCLES))
+        # the modulator starts where the charge decks take the channel's pattern, which is
+        # counted from the first cycle past the pipeline's fill
+        skip = charge.busiest_window(channel, charge.PATTERN_CYCLES)
+        self.pattern = mash.state_after(channel, mash.LATENCY + skip)
 
     def deck(self, name, levels, body, tran=None, saves=()):
         return Deck(name, self.header, self.netlist, self.vdd, levels, body, tran, step=self.time_step,

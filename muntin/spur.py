@@ -6,7 +6,7 @@ import numpy as np
 from scipy.signal.windows import flattop
 
 from muntin.loopmodel import ModelError, simulate
-from muntin.mash import mash111
+from muntin.mash import sequence
 
 # a fraction of 2^-10 just above an integer channel puts the first spur at 97.7 kHz, well inside the loop
 NEAR_INTEGER_CHANNEL = 24 + 2**-10
@@ -100,7 +100,7 @@ def fractional_spur(loop, charge, channel=NEAR_INTEGER_CHANNEL, sink=0.0,
     """
     at_channel = replace(loop, n=channel)
     cycles = settle_cycles + record_cycles
-    run = simulate(at_channel, cycles, moduli=mash111(channel, cycles), charge=charge, sink=sink)
+    run = simulate(at_channel, cycles, moduli=sequence(channel, cycles), charge=charge, sink=sink)
     phase = -2 * np.pi * at_channel.f_osc * run.displacement[settle_cycles:]
     frequencies = spur_offsets(channel, loop.ref_hz, high_hz)
     levels = tone_levels(phase, loop.ref_hz, frequencies)

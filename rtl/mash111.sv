@@ -11,52 +11,118 @@ module mash111 #(
   output logic [3:0]  p
 );
 
+  // Each stage holds one 24-bit addition, so p follows the inputs three fdiv
+  // cycles late. enable and n_int travel with the stages, and the carries are
+  // delayed until all three of one cycle reach the cancellation network.
+  localparam logic [4:0] RESET_N = 5'd16 + 5'(RESET_P);
+
   logic [23:0] acc1, acc2, acc3;
   logic [24:0] sum1, sum2, sum3;
-  logic        carry2_d, carry3_d, carry3_dd;
+  logic        carry1, carry1_d, carry1_dd;
+  logic        carry2, carry2_d, carry2_dd;
+  logic        carry3, carry3_d, carry3_dd;
+  logic        enable_d, enable_dd, enable_ddd;
+  logic [4:0]  n_int_d, n_int_dd, n_int_ddd;
   logic [2:0]  offset;
   logic [5:0]  biased;
 
-  // accumulator chain
   assign sum1 = {1'b0, acc1} + {1'b0, frac};
-  assign sum2 = {1'b0, acc2} + {1'b0, sum1[23:0]};
-  assign sum3 = {1'b0, acc3} + {1'b0, sum2[23:0]};
+  assign sum2 = {1'b0, acc2} + {1'b0, acc1};
+  assign sum3 = {1'b0, acc3} + {1'b0, acc2};
 
-  // The first accumulator starts odd. From a zero start a fraction with few
-  // set bits (0.5 for instance) repeats a short cycle and gives strong spurs.
+  // first accumulator
+  // It starts odd. From a zero start a fraction with few set bits (0.5 for
+  // instance) repeats a short cycle and gives strong spurs.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc1      <= 24'd1;
-      acc2      <= '0;
-      acc3      <= '0;
-      carry2_d  <= 1'b0;
-      carry3_d  <= 1'b0;
-      carry3_dd <= 1'b0;
+      acc1   <= 24'd1;
+      carry1 <= 1'b0;
     end else if (!enable) begin
-      acc1      <= 24'd1;
-      acc2      <= '0;
+      acc1   <= 24'd1;
+      carry1 <= 1'b0;
+    end else begin
+      acc1   <= sum1[23:0];
+      carry1 <= sum1[24];
+    end
+  end
+
+  // second accumulator
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc2     <= '0;
+      carry2   <= 1'b0;
+      carry1_d <= 1'b0;
+    end else if (!enable_d) begin
+      acc2     <= '0;
+      carry2   <= 1'b0;
+      carry1_d <= 1'b0;
+    end else begin
+      acc2     <= sum2[23:0];
+      carry2   <= sum2[24];
+      carry1_d <= carry1;
+    end
+  end
+
+  // third accumulator and the aligned carries
+  // A stopped cycle also clears the older carries, as the single-cycle
+  // modulator did, so a restart sees none of them.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       acc3      <= '0;
-      carry2_d  <= 1'b0;
+      carry3    <= 1'b0;
       carry3_d  <= 1'b0;
       carry3_dd <= 1'b0;
+      carry2_d  <= 1'b0;
+      carry2_dd <= 1'b0;
+      carry1_dd <= 1'b0;
+    end else if (!enable_dd) begin
+      acc3      <= '0;
+      carry3    <= 1'b0;
+      carry3_d  <= 1'b0;
+      carry3_dd <= 1'b0;
+      carry2_d  <= 1'b0;
+      carry2_dd <= 1'b0;
+      carry1_dd <= 1'b0;
     end else begin
-      acc1      <= sum1[23:0];
-      acc2      <= sum2[23:0];
       acc3      <= sum3[23:0];
-      carry2_d  <= sum2[24];
-      carry3_d  <= sum3[24];
+      carry3    <= sum3[24];
+      carry3_d  <= carry3;
       carry3_dd <= carry3_d;
+      carry2_d  <= carry2;
+      carry2_dd <= carry2_d;
+      carry1_dd <= carry1_d;
+    end
+  end
+
+  // enable and integer beside the stages
+  // The integer resets to 16 + RESET_P, so p holds RESET_P until the
+  // pipeline has filled.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable_d   <= 1'b0;
+      enable_dd  <= 1'b0;
+      enable_ddd <= 1'b0;
+      n_int_d    <= RESET_N;
+      n_int_dd   <= RESET_N;
+      n_int_ddd  <= RESET_N;
+    end else begin
+      enable_d   <= enable;
+      enable_dd  <= enable_d;
+      enable_ddd <= enable_dd;
+      n_int_d    <= n_int;
+      n_int_dd   <= n_int_d;
+      n_int_ddd  <= n_int_dd;
     end
   end
 
   // noise cancellation
   // The sum c1 + (c2 - c2_d) + (c3 - 2 c3_d + c3_dd) lies in -3..+4. It is
   // carried with 3 added so that every term stays unsigned.
-  assign offset = enable ? {2'b00, sum1[24]} + {2'b00, sum2[24]} + {2'b00, ~carry2_d}
-                         + {2'b00, sum3[24]} + {1'b0, ~carry3_d, 1'b0} + {2'b00, carry3_dd}
-                         : 3'd3;
+  assign offset = enable_ddd ? {2'b00, carry1_dd} + {2'b00, carry2_d} + {2'b00, ~carry2_dd}
+                             + {2'b00, carry3} + {1'b0, ~carry3_d, 1'b0} + {2'b00, carry3_dd}
+                             : 3'd3;
 
-  assign biased = {1'b0, n_int} + {3'b000, offset};
+  assign biased = {1'b0, n_int_ddd} + {3'b000, offset};
 
   // divider code with saturation
   // biased is N + 3, so p = N - 16 = biased - 19, clamped to 0..15.

@@ -4,6 +4,8 @@ module mash111_tb;
 
   localparam longint MODULUS = 64'd1 << 24;
   localparam int CYCLES = 1 << 16;
+  localparam int LATENCY = 3;
+  localparam int RESET_P = 8;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -29,6 +31,17 @@ module mash111_tb;
   // reference model
   longint model_acc1, model_acc2, model_acc3;
   int     model_c2_d, model_c3_d, model_c3_dd;
+
+  // the model's codes on their way through the pipeline, oldest first
+  int     pending [LATENCY];
+
+  function automatic int delayed(input int code);
+    int oldest;
+    oldest = pending[0];
+    for (int i = 0; i < LATENCY - 1; i++) pending[i] = pending[i+1];
+    pending[LATENCY-1] = code;
+    return oldest;
+  endfunction
 
   function automatic int model_step(input longint x);
     longint s1, s2, s3;
@@ -69,14 +82,16 @@ module mash111_tb;
     model_c2_d = 0;
     model_c3_d = 0;
     model_c3_dd = 0;
+    for (int i = 0; i < LATENCY; i++) pending[i] = RESET_P;
     #2;
-    check(p == 4'd8, $sformatf("reset value %0d", p));
+    check(p == 4'(RESET_P), $sformatf("reset value %0d", p));
     @(negedge clk);
     rst_n = 1'b1;
   endtask
 
   // channel run
-  // Checks every p against the model, the range of N and the mean of N.
+  // Checks every p against the model three cycles before, and the range and
+  // mean of N past the pipeline's fill.
   task automatic run_channel(input string name, input int integer_part, input longint fraction,
                              input int low, input int high);
     int expected, divide, mismatches, low_seen, high_seen;
@@ -89,12 +104,13 @@ module mash111_tb;
     low_seen = 99;
     high_seen = 0;
 
-    repeat (CYCLES) begin
+    for (int cycle = 0; cycle < CYCLES + LATENCY; cycle++) begin
       @(posedge clk);
       expected = integer_part + model_step(fraction) - 16;
-      expected = expected < 0 ? 0 : (expected > 15 ? 15 : expected);
+      expected = delayed(expected < 0 ? 0 : (expected > 15 ? 15 : expected));
       #1;
       if (p !== 4'(expected)) mismatches++;
+      if (cycle < LATENCY) continue;
       divide = 16 + int'(p);
       total += divide;
       if (divide < low_seen) low_seen = divide;
@@ -123,11 +139,11 @@ module mash111_tb;
     mismatches = 0;
     clamped = 0;
 
-    repeat (4096) begin
+    for (int cycle = 0; cycle < 4096 + LATENCY; cycle++) begin
       @(posedge clk);
       raw = integer_part + model_step(fraction) - 16;
-      expected = raw < 0 ? 0 : (raw > 15 ? 15 : raw);
-      if (raw != expected) clamped++;
+      expected = delayed(raw < 0 ? 0 : (raw > 15 ? 15 : raw));
+      if (cycle < 4096 && (raw < 0 || raw > 15)) clamped++;
       #1;
       if (p !== 4'(expected)) mismatches++;
     end
@@ -143,10 +159,10 @@ module mash111_tb;
 
     restart(integer_part, 64'd10066330, 1'b0);
     wrong = 0;
-    repeat (256) begin
+    for (int cycle = 0; cycle < 256 + LATENCY; cycle++) begin
       @(posedge clk);
       #1;
-      if (p !== 4'(expected)) wrong++;
+      if (p !== 4'(cycle < LATENCY ? RESET_P : expected)) wrong++;
     end
     check(wrong == 0, $sformatf("integer mode n_int %0d gave p %0d", integer_part, p));
     $display("integer    n_int %0d  p %0d", integer_part, p);
