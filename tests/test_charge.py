@@ -37,7 +37,7 @@ def test_quantisation_phase_spans_about_four_oscillator_periods():
 def test_quantisation_phase_follows_the_moduli():
     phase = charge.quantisation_phase(23.5, 4)
     t_osc = 10e-9 / 23.5
-    moduli = charge.mash111(23.5, 4)
+    moduli = charge.sequence(23.5, 4)
     # the edge after a long cycle moves later by the excess
     assert np.allclose(np.diff(phase), t_osc * (moduli[:-1] - 23.5))
 

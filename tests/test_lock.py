@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from muntin import lock, lockrecord
-from muntin.mash import accumulated_mean, mash111, state_after
+from muntin.mash import LATENCY, accumulated_mean, mash111, state_after
 
 PERIOD = 10e-9
 CHANNEL = 23.6
@@ -494,7 +494,7 @@ RECORD = Path(__file__).parent / "cases" / "lock" / "loop_tt.txt"
 def recorded(step_time=None):
     record = lockrecord.read(RECORD)
     return record, lock.judge(record.time, record.vctrl, record.reference, record.fdiv, record.t_osc,
-                              record.channel, state_after(record.channel, record.pattern_skip),
+                              record.channel, state_after(record.channel, LATENCY + record.pattern_skip),
                               record.step_time if step_time is None else step_time, record.step)
 
 

@@ -7,7 +7,7 @@ from scipy import signal
 
 from muntin import lock, loopmodel
 from muntin.loopmodel import Loop, ModelError
-from muntin.mash import mash111
+from muntin.mash import sequence
 from muntin.rtlparams import ParameterError
 
 CASES = Path(__file__).parent / "cases" / "rtlparams"
@@ -191,7 +191,7 @@ def test_disturbances_of_the_wrong_length_raise():
 def test_residual_matches_the_lock_measure_with_the_modulator():
     loop = typical()
     cycles = 300
-    run = loopmodel.simulate(loop, cycles, phase=1e-9, moduli=mash111(loop.n, cycles))
+    run = loopmodel.simulate(loop, cycles, phase=1e-9, moduli=sequence(loop.n, cycles))
     reference = 5e-9 + run.times
     feedback = reference + run.error
     measured = lock.phase_residual(reference, feedback, loop.ref_period / loop.n, loop.n)
@@ -203,7 +203,7 @@ def test_residual_matches_the_lock_measure_with_the_modulator():
 def test_linear_pump_residual_ignores_the_modulator():
     loop = typical()
     plain = loopmodel.simulate(loop, 300, phase=1e-9)
-    modulated = loopmodel.simulate(loop, 300, phase=1e-9, moduli=mash111(loop.n, 300))
+    modulated = loopmodel.simulate(loop, 300, phase=1e-9, moduli=sequence(loop.n, 300))
     assert np.max(np.abs(plain.residual - modulated.residual)) < 5e-12
 
 
@@ -223,7 +223,7 @@ def test_slip_raises():
 
 def test_missing_modulator_cycles_raise():
     with pytest.raises(ModelError):
-        loopmodel.simulate(typical(), 100, moduli=mash111(23.6, 50))
+        loopmodel.simulate(typical(), 100, moduli=sequence(23.6, 50))
 
 
 # settling and lock time
@@ -239,7 +239,7 @@ def test_settle_time_of_a_known_decay():
 def test_settle_time_matches_the_lock_judgement():
     loop = typical()
     cycles = 400
-    run = loopmodel.simulate(loop, cycles, phase=1e-9, moduli=mash111(loop.n, cycles))
+    run = loopmodel.simulate(loop, cycles, phase=1e-9, moduli=sequence(loop.n, cycles))
     reference = 5e-9 + run.times
     time = np.linspace(0, reference[-1] + 5e-9, 2000)
     judged = lock.judge_residual(time, np.full_like(time, 0.9), reference, reference + run.error,

@@ -7,7 +7,7 @@ from scipy.signal import welch
 
 from muntin import loopmodel, noise, spur
 from muntin.loopmodel import Loop, ModelError
-from muntin.mash import mash111
+from muntin.mash import sequence
 
 REF_HZ = 100e6
 CHANNEL = 23.6
@@ -20,7 +20,7 @@ def typical(**options):
 
 
 def test_modulator_displacement_against_a_time_domain_run():
-    moduli = mash111(CHANNEL, 2**16)
+    moduli = sequence(CHANNEL, 2**16)
     displacement = T_OSC * np.cumsum(moduli - CHANNEL)
     bins, measured = welch(displacement, fs=REF_HZ, nperseg=2048)
     closed = 2 * T_OSC**2 / 12 * (2 * np.sin(np.pi * bins / REF_HZ)) ** 4 / REF_HZ
@@ -33,7 +33,7 @@ def test_modulator_displacement_against_a_time_domain_run():
 def test_modulator_jitter_against_the_cycle_by_cycle_loop():
     loop = typical(divider_delay=0)
     drop, record = 300, 4096
-    run = loopmodel.simulate(loop, drop + record, moduli=mash111(CHANNEL, drop + record))
+    run = loopmodel.simulate(loop, drop + record, moduli=sequence(CHANNEL, drop + record))
     phase = 2 * np.pi * loop.f_osc * run.displacement[drop:]
     bins, density = welch(phase, fs=REF_HZ, nperseg=512)
     keep = (bins >= 400e3) & (bins <= 40e6)
@@ -48,7 +48,7 @@ def mismatched_run(late_slope, cycles):
     loop = typical()
     errors = np.linspace(-2e-9, 2e-9, 81)
     table = spur.ChargeTable(errors, np.where(errors > 0, late_slope, 1.0) * loop.icp * errors)
-    moduli = mash111(CHANNEL, cycles)
+    moduli = sequence(CHANNEL, cycles)
     return loop, loopmodel.simulate(loop, cycles, moduli=moduli), \
         loopmodel.simulate(loop, cycles, moduli=moduli, charge=table)
 
@@ -71,7 +71,7 @@ def test_extended_charges_follow_a_known_pump():
     errors = mismatched.error[60:]
     charges = (mismatched.charge - loop.icp * mismatched.error)[60:]
     extended = noise.extend_charges(errors, charges, CHANNEL, 0.0, REF_HZ, cycles=1000)
-    moduli = mash111(CHANNEL, 1001)
+    moduli = sequence(CHANNEL, 1001)
     phase = np.concatenate([[0.0], np.cumsum(moduli[:-1] - CHANNEL)]) * T_OSC
     assert np.allclose(extended, 0.1 * loop.icp * np.maximum(phase[1:], 0), atol=1e-19)
 

@@ -6,7 +6,7 @@ import pytest
 
 from muntin import lock, loopdeck, phasedomain
 from muntin.lock import MeasureError
-from muntin.mash import mash111, state_after
+from muntin.mash import LATENCY, mash111, sequence, state_after
 from muntin.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,7 +89,7 @@ def test_divider_timing_refuses_a_still_tank():
 @pytest.mark.parametrize("skip", [0, 4700])
 def test_model_counts_the_modulator_pattern(tmp_path, skip):
     """At a fixed control voltage the fdiv intervals are the modulator's moduli in model cycles."""
-    state = state_after(23.6, skip) if skip else None
+    state = state_after(23.6, LATENCY + skip) if skip else None
     vvp = phasedomain.build_cosim(tmp_path / "cosim", 23.6, 1.7e-9, state=state)
     lines = phasedomain.model_lines(VOLTAGES, FREQUENCIES, 0.25, vvp)
     deck = [
@@ -120,7 +120,7 @@ def test_model_counts_the_modulator_pattern(tmp_path, skip):
     if state is None:
         expected = np.concatenate([[23], mash111(23.6, cycles.size - 1)])
     else:
-        expected = mash111(23.6, cycles.size, state)
+        expected = sequence(23.6, skip + cycles.size)[skip:]
     assert cycles.size > 15
     assert np.max(np.abs(cycles - expected)) < 0.01
     # the first rise comes after the first threshold, the delay and half the ramp
