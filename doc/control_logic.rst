@@ -138,10 +138,47 @@ Registers
 
 The reset values of G and the zone come from the loop model. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
 
+Modulator
+---------
+
+The MASH 1-1-1 modulator (``rtl/mash111.sv``) gives the divider code p = N − 16 for every fdiv cycle. Three 24-bit accumulators run in cascade: the first adds the fraction word and each of the others adds the residue of the one before. The carries are combined as c1 + (c2 − c2') + (c3 − 2c3' + c3''), where a prime marks the carry of the cycle before, which gives −3 to +4 about the integer. The sum is added to ``n_int`` and saturated to p = 0 to 15. The first accumulator starts at 1, because from 0 a fraction with few set bits (0.5 for instance) repeats a short cycle and gives strong spurs.
+
+The modulator is pipelined so that each fdiv cycle holds at most one 24-bit addition. ``enable`` and ``n_int`` are delayed with the stages, and the carries wait in delay registers until all three of one cycle reach the cancellation network. p is therefore exactly the code that the single-cycle form would have given three fdiv cycles earlier, for any sequence of ``enable``, ``n_int`` and ``frac``. The delay of about 30 ns postpones the start of the dither and every change of channel or enable by three fdiv cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - runs on
+     - work
+     - registers
+   * - 1
+     - ``enable``
+     - acc1 + frac
+     - ``acc1``, ``carry1``
+   * - 2
+     - ``enable_d``
+     - acc2 + acc1
+     - ``acc2``, ``carry2``, ``carry1_d``
+   * - 3
+     - ``enable_dd``
+     - acc3 + acc2
+     - ``acc3``, ``carry3``, and ``carry1_dd``, ``carry2_d``, ``carry2_dd``, ``carry3_d``, ``carry3_dd`` aligned with it
+   * - 4
+     - ``enable_ddd``
+     - cancellation sum, ``n_int_ddd`` added, saturation
+     - ``p``
+
+A stage whose enable is low clears its accumulator (the first to 1) and its carries, so a restart repeats the single-cycle form's. With ``enable`` low the code is ``n_int`` − 16 three cycles later, and the held divider (``enable`` low, ``n_int`` 31) gives p = 15. Reset clears the enables and sets the integer's delay registers to 16 + RESET_P, so p holds RESET_P (8 in ``pll_ctrl``) through the reset interval and the three cycles of fill.
+
+Synthesised with the flow's recipe and timed by OpenSTA with ideal clocks and no wires (``make sta-estimate`` at commit e756fc8), the modulator's worst path is the cancellation network into ``p``, with +0.29 ns of slack at the slow library and +5.67 ns at the fast one. The single-cycle form, which added the three words and formed the sum in one period, had −8.96 ns at the slow library (commit 07bd46e). The channel word's crossing into ``acc1`` has +1.83 ns against its 8.26 ns bound at the slow library.
+
 Verification
 ------------
 
 The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
+
+Two Icarus tests in ``tests/rtl`` check the modulator. One compares p with a behavioural model of the sequence, three cycles late, over 65,536 cycles at each of six channels, the saturation at both ends and integer mode. The other runs the pipelined modulator beside the single-cycle one (``mash111_single``, kept as the reference) at two values of RESET_P and compares each code with the reference's three cycles before. Its stimulus covers the channels 23.1 to 24.2 in steps of 0.1, integer channels, integer mode, 0.5, near-integer words, the held divider, a reset within a run and random words, with enable drops and integer changes, and it fails on any mismatch or on fewer than 130,000 cycles compared. ``muntin.mash`` gives the same sequence cycle for cycle, the fill included, and its tests compare it with the co-simulation wrapper run in Icarus from reset and from loaded states.
 
 Implementation
 --------------

@@ -436,3 +436,10 @@ settled offset less the model bench's       −6.3    −4.4    −15.5
 ==========================================  ======  ======  ======
 
 The pump's net current is −0.24, +1.29 and +0.24 µA at tt, ss and ff. The figures come from ``signoff sim`` of the loop and model benches at each corner on this branch, first divider cell extracted. The two offsets agree within 20 ps at every corner, so the model's noise terms stay centred at the model bench's figure. Most of what is left at ff comes from the operating point of the model bench's charge sweep, which takes the code and lock voltage of its own calibration (code 13 at 0.905 V at ff) where the loop runs at code 8 and ends at 0.794 V. The charge bench's static sweep at ff puts the charge at zero phase error at 1.52 fC and the zero-charge phase at −4.3 ps at the model bench's point, and at 4.03 fC and −13.8 ps at the loop's (``benches/charge.py --code 13 --vlock 0.905`` and ``--code 8 --vlock 0.794`` under ``signoff sim``), so the balance at the loop's own point would move the model bench's offset by about −9.5 ps, towards the loop's settled −21.6 ps. The model bench and the loop bench calibrate on different count runs, and which code the logic would pick is a separate open item. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps at ss, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window). The measure therefore takes the tail from the filter's current.
+
+Modulator timing
+----------------
+
+The modulator added its three 24-bit accumulators in series and formed the cancellation sum in the same fdiv cycle, so the path from ``acc1`` into ``p`` needed 16.9 ns against the 8.26 ns period of the fastest fdiv. ``make sta-estimate`` (Yosys with the flow's recipe, OpenSTA with ideal clocks, commit 07bd46e) read −8.96 ns on fdiv at the slow library. The modulator is now pipelined with one addition a cycle and the cancellation sum, integer add and saturation in a fourth cycle, with ``enable`` and ``n_int`` delayed alongside, so p repeats the old sequence three cycles later. The same estimate at commit e756fc8 reads +0.29 ns at the slow library and +5.67 ns at the fast one, the worst path now being the cancellation sum into ``p``. The routed flow has not been run on the pipelined modulator.
+
+From reset the pipeline gives three cycles of fill before the sequence, so every model that stands for the settled dither (the charge decks' pattern, the noise, the spur and the loop bench's loaded state) takes the sequence from the first cycle past the fill. The loaded wrappers then give the old moduli. In a 400 ns d_cosim run of the phase-domain wrapper in ngspice, loaded at the busiest window of 23.6, every one of the 39 fdiv edges fell at the same time as with the single-cycle modulator, and the loop bench's wrapper gave the same 120 codes in Icarus and in Verilator as before.
