@@ -11,10 +11,7 @@ module mash111 #(
   output logic [3:0]  p
 );
 
-  // Each stage holds one 24-bit addition, so p follows the inputs three fdiv
-  // cycles late. enable and n_int travel with the stages, and the carries are
-  // delayed until all three of one cycle reach the cancellation network.
-  localparam logic [4:0] RESET_N = 5'd16 + 5'(RESET_P);
+  localparam logic [4:0] RESET_INTEGER = 5'd16 + 5'(RESET_P);
 
   logic [23:0] acc1, acc2, acc3;
   logic [24:0] sum1, sum2, sum3;
@@ -26,6 +23,7 @@ module mash111 #(
   logic [2:0]  offset;
   logic [5:0]  biased;
 
+  // one addition a stage
   assign sum1 = {1'b0, acc1} + {1'b0, frac};
   assign sum2 = {1'b0, acc2} + {1'b0, acc1};
   assign sum3 = {1'b0, acc3} + {1'b0, acc2};
@@ -95,6 +93,7 @@ module mash111 #(
   end
 
   // enable and integer beside the stages
+  // p answers its inputs three fdiv cycles late, one 24-bit addition a cycle.
   // The integer resets to 16 + RESET_P, so p holds RESET_P until the
   // pipeline has filled.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -102,9 +101,9 @@ module mash111 #(
       enable_d   <= 1'b0;
       enable_dd  <= 1'b0;
       enable_ddd <= 1'b0;
-      n_int_d    <= RESET_N;
-      n_int_dd   <= RESET_N;
-      n_int_ddd  <= RESET_N;
+      n_int_d    <= RESET_INTEGER;
+      n_int_dd   <= RESET_INTEGER;
+      n_int_ddd  <= RESET_INTEGER;
     end else begin
       enable_d   <= enable;
       enable_dd  <= enable_d;
