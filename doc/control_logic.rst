@@ -171,7 +171,7 @@ The modulator is pipelined so that each fdiv cycle holds at most one 24-bit addi
 
 A stage whose enable is low clears its accumulator (the first to 1) and its carries, so a restart repeats the single-cycle form's. With ``enable`` low the code is ``n_int`` − 16 three cycles later, and the held divider (``enable`` low, ``n_int`` 31) gives p = 15. Reset clears the enables and sets the integer's delay registers to 16 + RESET_P, so p holds RESET_P (8 in ``pll_ctrl``) through the reset interval and the three cycles of fill.
 
-Synthesised with the flow's recipe and timed by OpenSTA with ideal clocks and no wires (``make sta-estimate`` at commit 7eefd5f), the modulator's worst path is the cancellation network into ``p``, with +0.29 ns of slack at the slow library and +5.67 ns at the fast one. The single-cycle form, which added the three words and formed the sum in one period, had −8.89 ns at the slow library (commit 07bd46e). The channel word's crossing into ``acc1`` has +1.83 ns against its 8.26 ns bound at the slow library.
+Synthesised with the flow's recipe and timed by OpenSTA with ideal clocks and no wires (``make sta-estimate`` at commit 7eefd5f), the modulator's worst path at the slow library is the cancellation network into ``p``, with +0.29 ns of slack. At the fast library every fdiv path has +5.67 ns or more, the least on the ``p`` outputs. The single-cycle form, which added the three words and formed the sum in one period, had −8.89 ns at the slow library (commit 07bd46e). The channel word's crossing into ``acc1`` has +1.83 ns against its 8.26 ns bound at the slow library.
 
 Verification
 ------------

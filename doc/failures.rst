@@ -440,6 +440,6 @@ The pump's net current is −0.24, +1.29 and +0.24 µA at tt, ss and ff. The fig
 Modulator timing
 ----------------
 
-The modulator added its three 24-bit accumulators in series and formed the cancellation sum in the same fdiv cycle, so the path from ``acc1`` into ``p`` took 16.6 ns against the 8.26 ns period of the fastest fdiv. ``make sta-estimate`` (Yosys with the flow's recipe, OpenSTA with ideal clocks, commit 07bd46e) read −8.89 ns on the modulator's own paths at the slow library, and −8.96 ns on the channel word's crossing into ``p``. The modulator is now pipelined with one addition a cycle and the cancellation sum, integer add and saturation in a fourth cycle, with ``enable`` and ``n_int`` delayed alongside, so p repeats the old sequence three cycles later. The same estimate at commit 7eefd5f reads +0.29 ns at the slow library and +5.67 ns at the fast one, the worst path now being the cancellation sum into ``p``. The routed flow has not been run on the pipelined modulator.
+The modulator added its three 24-bit accumulators in series and formed the cancellation sum in the same fdiv cycle, so the path from ``acc1`` into ``p`` took 16.6 ns against the 8.26 ns period of the fastest fdiv. ``make sta-estimate`` (Yosys with the flow's recipe, OpenSTA with ideal clocks, commit 07bd46e) read −8.89 ns on the modulator's own paths at the slow library, and −8.96 ns on the channel word's crossing into ``p``. The modulator is now pipelined with one addition a cycle and the cancellation sum, integer add and saturation in a fourth cycle, with ``enable`` and ``n_int`` delayed alongside, so p repeats the old sequence three cycles later. The same estimate at commit 7eefd5f reads +0.29 ns on fdiv at the slow library, on the cancellation sum into ``p``, and +5.67 ns at the fast one. The routed flow has not been run on the pipelined modulator.
 
 From reset the pipeline gives three cycles of fill before the sequence, so every model that stands for the settled dither (the charge decks' pattern, the noise, the spur and the loop bench's loaded state) takes the sequence from the first cycle past the fill. The loaded wrappers then give the old moduli. In a 400 ns d_cosim run of the phase-domain wrapper in ngspice, loaded at the busiest window of 23.6, every one of the 39 fdiv edges fell at the same time as with the single-cycle modulator, and the loop bench's wrapper gave the same 120 codes in Icarus and in Verilator as before.
