@@ -57,24 +57,30 @@ def _run(channel, cycles, state):
     enable_d, enable_dd, enable_ddd = state.enable_d, state.enable_dd, state.enable_ddd
     moduli = np.empty(cycles, dtype=int)
 
-    # every register takes its next value from the others' present ones,
-    # so the stages are stepped from the output back
+    # every register takes its next value from the present ones of the
+    # others, so the stages are stepped from the output back
     for n in range(cycles):
+        # noise cancellation and saturation
         offset = carry1_dd + carry2_d - carry2_dd + carry3 - 2 * carry3_d + carry3_dd if enable_ddd else 0
         moduli[n] = min(max(integer + offset, MODULUS_LOW), MODULUS_HIGH)
 
+        # third accumulator and the aligned carries
         if enable_dd:
-            carry1_dd, carry2_dd, carry2_d, carry3_dd, carry3_d = carry1_d, carry2_d, carry2, carry3_d, carry3
+            carry3_dd, carry3_d = carry3_d, carry3
+            carry2_dd, carry2_d = carry2_d, carry2
+            carry1_dd = carry1_d
             carry3, acc3 = divmod(acc3 + acc2, modulus)
         else:
             acc3 = carry3 = carry3_d = carry3_dd = carry2_d = carry2_dd = carry1_dd = 0
 
+        # second accumulator
         if enable_d:
             carry1_d = carry1
             carry2, acc2 = divmod(acc2 + acc1, modulus)
         else:
             acc2 = carry2 = carry1_d = 0
 
+        # first accumulator, always running here
         carry1, acc1 = divmod(acc1 + word, modulus)
         enable_ddd, enable_dd, enable_d = enable_dd, enable_d, 1
 
