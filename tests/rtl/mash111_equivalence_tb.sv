@@ -68,8 +68,8 @@ module mash111_equivalence_tb;
     return seed;
   endfunction
 
-  // Reset falls between edges, and before the reset value was ever
-  // registered every code read back is RESET_P.
+  // Reset falls between edges. The reference's codes before it count as
+  // RESET_P, which the pipelined modulator's fill gives.
   task automatic restart();
     @(negedge clk);
     rst_n = 1'b0;
