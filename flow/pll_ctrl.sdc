@@ -38,15 +38,16 @@ set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks fdiv] \
   -to [get_cells {counter.gray_meta[*]*}]
 set_false_path -hold -from [get_clocks fdiv] -to [get_cells {counter.gray_meta[*]*}]
 
-# loop and modulation enables into their synchronisers
-set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks ref_clk] \
-  -to [get_cells {closed_fdiv[0]* modulate_fdiv[0]*}]
-set_false_path -hold -from [get_clocks ref_clk] -to [get_cells {closed_fdiv[0]* modulate_fdiv[0]*}]
+# loop and modulation enables and the channel's commit toggle into their synchronisers
+set synchronisers [get_cells {closed_fdiv[0]* modulate_fdiv[0]* channel_sync[0]*}]
+set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks ref_clk] -to $synchronisers
+set_false_path -hold -from [get_clocks ref_clk] -to $synchronisers
 
-# channel commit into the modulator, unsynchronised because a commit opens the loop
-set_max_delay $crossing_ns -ignore_clock_latency -from [get_cells {registers.channel[*]*}] \
-  -to [get_clocks fdiv]
-set_false_path -hold -from [get_cells {registers.channel[*]*}] -to [get_clocks fdiv]
+# channel word into its fdiv copy; it is loaded two fdiv edges after the toggle,
+# which follows the word by a reference cycle
+set channel_copy [get_cells {channel_fdiv[*]*}]
+set_max_delay $crossing_ns -ignore_clock_latency -from [get_cells {registers.channel[*]*}] -to $channel_copy
+set_false_path -hold -from [get_cells {registers.channel[*]*}] -to $channel_copy
 
 # reset, asserted asynchronously and released through each domain's synchroniser
 set_max_delay $crossing_ns -from [get_ports rst_n]

@@ -19,7 +19,6 @@ module lock_detect
   // Both edge counters run free and the phase count is their difference, so
   // nothing is cleared while the loop is closed. The anchor is taken when the
   // window opens and held, which also catches a slow drift.
-  assign phase = ref_count - fdiv_count;
   assign move  = signed'(phase - anchor);
   assign moved = (move >= LOCK_MOVE) || (move <= -LOCK_MOVE);
   assign lock  = enable && settled;
@@ -28,12 +27,14 @@ module lock_detect
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ref_count <= '0;
+      phase     <= '0;
       anchor    <= '0;
       quiet     <= '0;
       settled   <= 1'b0;
       slip      <= 1'b0;
     end else begin
       ref_count <= ref_count + 1'b1;
+      phase     <= ref_count - fdiv_count;
       slip      <= enable && moved && !slip;
       if (!enable || moved) begin
         anchor  <= phase;

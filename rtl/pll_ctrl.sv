@@ -47,6 +47,9 @@ module pll_ctrl
   logic                    cal_start, cal_stop, cal_leveling, cal_done;
   logic                    lock_enable, slip, closed, modulate;
   logic [1:0]              closed_fdiv, modulate_fdiv;
+  logic                    channel_toggle;
+  logic [2:0]              channel_sync;
+  logic [CHANNEL_BITS-1:0] channel_fdiv;
 
   // reset synchronisers, asserted at once and released on each domain's own clock
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -158,17 +161,29 @@ module pll_ctrl
     .en              (en)
   );
 
+  // channel commit toggle, a cycle after the word it announces
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)           channel_toggle <= 1'b0;
+    else if (channel_changed) channel_toggle <= ~channel_toggle;
+
   // divider control in the fdiv domain
-  // Only the two mode bits are synchronised. The channel word changes only on a
-  // commit, which also opens the loop, and p saturates, so a mixed sample of it
-  // lasts at most one fdiv cycle and never leaves the divider's range.
+  // The fdiv copy of the channel is loaded when the synchronised toggle changes,
+  // which lands a manual-mode change on an fdiv edge with the loop closed. While
+  // the loop is open the copy follows the word on every edge, because two
+  // commits while fdiv stands still (mode off) cancel in the toggle. It feeds
+  // nothing then, since the modulator is held and n_int is 31.
   always_ff @(posedge fdiv or negedge fdiv_rst_n) begin
     if (!fdiv_rst_n) begin
       closed_fdiv   <= '0;
       modulate_fdiv <= '0;
+      channel_sync  <= '0;
+      channel_fdiv  <= CHANNEL_RESET;
     end else begin
       closed_fdiv   <= {closed_fdiv[0], closed};
       modulate_fdiv <= {modulate_fdiv[0], modulate};
+      channel_sync  <= {channel_sync[1:0], channel_toggle};
+      if (channel_sync[2] != channel_sync[1] || !closed_fdiv[1])
+        channel_fdiv <= channel;
     end
   end
 
@@ -177,8 +192,8 @@ module pll_ctrl
     .clk    (fdiv),
     .rst_n  (fdiv_rst_n),
     .enable (modulate_fdiv[1]),
-    .n_int  (closed_fdiv[1] ? channel[CHANNEL_BITS-1:FRACTION_BITS] : 5'd31),
-    .frac   (channel[FRACTION_BITS-1:0]),
+    .n_int  (closed_fdiv[1] ? channel_fdiv[CHANNEL_BITS-1:FRACTION_BITS] : 5'd31),
+    .frac   (channel_fdiv[FRACTION_BITS-1:0]),
     .p      (p)
   );
 

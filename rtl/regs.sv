@@ -34,9 +34,14 @@ module regs
 
   logic [4:0]                  staged_integer;
   logic [FRACTION_BITS-1:0]    staged_fraction;
+  localparam int HOLDOFF_CYCLES = 16;
+
   logic [CHANNEL_BITS-1:0]     staged;
   logic                        staged_legal, mode_legal, mode_known;
+  logic                        commit, commit_held;
+  logic [3:0]                  holdoff;
   mode_t                       requested;
+  logic [31:0]                 selected;
 
   // channel checks
   // Integer mode takes only a whole channel, and the same rule is applied
@@ -47,6 +52,12 @@ module regs
   assign requested    = mode_t'(write_data[2:0]);
   assign mode_known   = write_data[2:0] <= 3'(MODE_SELF_TEST);
   assign mode_legal   = !(requested == MODE_INTEGER && channel[FRACTION_BITS-1:0] != '0);
+
+  // The fdiv domain loads its copy of the channel a few fdiv cycles after a
+  // commit. A commit within 16 reference cycles of the last one is therefore
+  // held and applied when they have passed, so that the copy never takes a
+  // word that is changing.
+  assign commit = (commit_held || (write && address == ADDRESS_COMMIT)) && holdoff == '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,9 +73,30 @@ module regs
       manual_code     <= 5'd11;
       hold_level      <= 3'(MID_LEVEL);
       err_chan        <= 1'b0;
+      commit_held     <= 1'b0;
+      holdoff         <= '0;
+      read_data       <= '0;
     end else begin
       mode_changed    <= 1'b0;
       channel_changed <= 1'b0;
+      read_data       <= selected;
+      if (holdoff != '0)
+        holdoff <= holdoff - 1'b1;
+
+      if (commit) begin
+        commit_held <= 1'b0;
+        if (staged_legal) begin
+          channel         <= staged;
+          channel_changed <= 1'b1;
+          err_chan        <= 1'b0;
+          holdoff         <= 4'(HOLDOFF_CYCLES - 1);
+        end else begin
+          err_chan <= 1'b1;
+        end
+      end else if (write && address == ADDRESS_COMMIT) begin
+        commit_held <= 1'b1;
+      end
+
       if (write) begin
         case (address)
           ADDRESS_MODE:
@@ -79,14 +111,6 @@ module regs
             end
           ADDRESS_INTEGER:  staged_integer  <= write_data[4:0];
           ADDRESS_FRACTION: staged_fraction <= write_data[FRACTION_BITS-1:0];
-          ADDRESS_COMMIT:
-            if (staged_legal) begin
-              channel         <= staged;
-              channel_changed <= 1'b1;
-              err_chan        <= 1'b0;
-            end else begin
-              err_chan <= 1'b1;
-            end
           ADDRESS_MANUAL: begin
             manual_band <= write_data[3:0];
             manual_code <= write_data[12:8];
@@ -100,27 +124,27 @@ module regs
     end
   end
 
-  // read-back
+  // read-back, registered so that the bus sees a flip-flop
   always_comb begin
-    read_data = '0;
+    selected = '0;
     case (address)
-      ADDRESS_MODE:       read_data[2:0] = mode;
-      ADDRESS_INTEGER:    read_data[4:0] = staged_integer;
-      ADDRESS_FRACTION:   read_data[FRACTION_BITS-1:0] = staged_fraction;
-      ADDRESS_MANUAL:     read_data[12:0] = {manual_code, 4'd0, manual_band};
-      ADDRESS_GAIN:       read_data[GAIN_BITS-1:0] = gain;
-      ADDRESS_ZONE:       read_data[ZONE_BITS-1:0] = zone;
-      ADDRESS_HOLD_LEVEL: read_data[2:0] = hold_level;
-      ADDRESS_STATUS:     read_data[11:0] = {state, 4'd0, err_chan, err_pump, err_bank, lock};
-      ADDRESS_CHANNEL:    read_data[CHANNEL_BITS-1:0] = channel;
-      ADDRESS_RESULT:     read_data[12:0] = {code, 4'd0, band};
+      ADDRESS_MODE:       selected[2:0] = mode;
+      ADDRESS_INTEGER:    selected[4:0] = staged_integer;
+      ADDRESS_FRACTION:   selected[FRACTION_BITS-1:0] = staged_fraction;
+      ADDRESS_MANUAL:     selected[12:0] = {manual_code, 4'd0, manual_band};
+      ADDRESS_GAIN:       selected[GAIN_BITS-1:0] = gain;
+      ADDRESS_ZONE:       selected[ZONE_BITS-1:0] = zone;
+      ADDRESS_HOLD_LEVEL: selected[2:0] = hold_level;
+      ADDRESS_STATUS:     selected[11:0] = {state, 4'd0, err_chan, err_pump, err_bank, lock};
+      ADDRESS_CHANNEL:    selected[CHANNEL_BITS-1:0] = channel;
+      ADDRESS_RESULT:     selected[12:0] = {code, 4'd0, band};
       default: begin
         for (int i = 0; i < BANK_STEPS; i++)
           if (address == ADDRESS_BANK_STEP + 5'(i))
-            read_data[19:0] = {step_band[i], step_count[i]};
+            selected[19:0] = {step_band[i], step_count[i]};
         for (int i = 0; i < LEVELS; i++)
           if (address == ADDRESS_LEVEL_COUNT + 5'(i))
-            read_data[COUNT_BITS-1:0] = level_count[i];
+            selected[COUNT_BITS-1:0] = level_count[i];
       end
     endcase
   end

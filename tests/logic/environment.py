@@ -16,7 +16,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from muntin import calibration as cal
@@ -54,11 +54,11 @@ CYCLES = {
     "lock": 512,
 }
 
-# The gain product and the division take a few cycles after the last level,
-# and a state can be entered or left up to four cycles off its calibration
-# phase (the registered start pulse, the band decision's two cycles and the
+# The last level's count, its slope term and the division end KVCO eight
+# cycles past the table's length, and a state can be entered or left up to four
+# cycles off its calibration phase (the band decision's three cycles and the
 # state register).
-ARITHMETIC_CYCLES = 30
+ARITHMETIC_CYCLES = 8
 PIPELINE_CYCLES = 4
 
 OUTPUTS = ("b", "c", "sel", "ladder_force", "ladder_en", "pump_en", "en", "p",
@@ -84,6 +84,7 @@ class Bench:
         self.dither = random.Random(7)
         self.clean_edge = 0.0
         self.moduli = None
+        self.fdiv_rises = None
         self.trace = []
         self.lock_trace = []
 
@@ -206,7 +207,10 @@ class Bench:
             if wait > 0:
                 await Timer(wait, unit="ps")
             if self.moduli is not None and pins["p"] is not None:
-                self.moduli.append(16 + self.level(dut.p))
+                p = self.level(dut.p)
+                self.moduli.append(None if p is None else 16 + p)
+            if self.fdiv_rises is not None:
+                self.fdiv_rises.append(self.now())
             dut.fdiv.value = 1
             await Timer(round(FDIV_HIGH * 1e12), unit="ps")
             dut.fdiv.value = 0
@@ -216,6 +220,13 @@ class Bench:
         while True:
             self.trace.append((self.now(), STATE_NAME.get(self.level(handle), "unknown")))
             await handle.value_change
+
+    async def watch_word(self, changes):
+        """Times at which the modulator's channel inputs change."""
+        modulator = self.dut.modulator
+        while True:
+            await First(modulator.n_int.value_change, modulator.frac.value_change)
+            changes.append(self.now())
 
     async def watch_lock(self):
         while True:
@@ -235,9 +246,11 @@ class Bench:
         dut.reg_write.value = 0
 
     async def read(self, name, index=0):
+        # the read-back is registered, so the data follows the address by one edge
         dut = self.dut
         await FallingEdge(dut.ref_clk)
         dut.reg_address.value = ADDRESS[name] + index
+        await RisingEdge(dut.ref_clk)
         await Timer(1, unit="ns")
         value = self.level(dut.reg_read_data)
         if value is None:

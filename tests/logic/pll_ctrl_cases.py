@@ -212,6 +212,53 @@ async def manual_restart_to_close(dut):
 
 
 @cocotb.test()
+async def manual_channel_change_locked(dut):
+    # 23.9 to 24.1 takes the integer from 10111 to 11000 with the loop closed, so
+    # a word mixed of the two would divide by up to 31
+    bench = await Bench.start(dut, "tt")
+    ideal = ideal_calibration(bench, 24.0)
+    low, high = bench.tuning.span(ideal.band)
+    bench.check(low < 23.9 * cal.REF_HZ and 24.1 * cal.REF_HZ < high,
+                f"band {ideal.band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz, not both channels")
+    await bench.write("manual", ideal.code << 8 | ideal.band)
+    await bench.set_channel(23.9)
+    await bench.set_mode("manual")
+    await bench.wait_lock(CYCLES["bias"] + CYCLES["force"] + CYCLES["close"] + CYCLES["lock"] + 500)
+
+    changes = []
+    watcher = cocotb.start_soon(bench.watch_word(changes))
+    bench.moduli, bench.fdiv_rises = [], []
+    await bench.set_channel(24.1, commit=False)
+    committed = bench.now()
+    await bench.write("commit", 1)
+    await bench.wait_for("close", 100, "restart at CLOSE")
+    bench.check(bench.level(dut.pump_en) == 1, "the restart opened the loop")
+    await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+    moduli, rises = bench.moduli, bench.fdiv_rises
+    bench.moduli = bench.fdiv_rises = None
+    watcher.cancel()
+
+    states = bench.states_since(committed)
+    bench.check("close" in states and "bank" not in states and "kvco" not in states,
+                f"states after the change {states}")
+    bench.check(None not in moduli, "p was unknown on an fdiv edge")
+    known = [value for value in moduli if value is not None]
+    bench.check(known and 20 <= min(known) and max(known) <= 28,
+                f"moduli {min(known, default=None)} to {max(known, default=None)} outside 20 to 28")
+    bench.check(changes, "the modulator's word never changed")
+    dut._log.info(f"moduli {min(known, default=None)} to {max(known, default=None)} over {len(known)} fdiv edges, "
+                  f"word loaded {len([rise for rise in rises if committed < rise <= min(changes, default=0)])} "
+                  f"fdiv edges after the commit")
+    for time in changes:
+        after = [rise for rise in rises if committed < rise <= time + 1e-12]
+        bench.check(any(abs(rise - time) < 1e-12 for rise in rises),
+                    f"the modulator's word changed at {time * 1e6:.4f} us, off every fdiv edge")
+        bench.check(len(after) >= 3, f"the modulator's word changed {len(after)} fdiv edges after the commit")
+    await bench.check_moduli(24.1, cycles=1000)
+    bench.finish()
+
+
+@cocotb.test()
 async def channel_change_either_order(dut):
     bench = await Bench.start(dut, "tt")
     await bench.set_channel(23.9)

@@ -45,16 +45,12 @@ module pll_ctrl_reset_tb;
       #1;
     end
 
+    // the read-back is registered, so each address is read on the edge after it is set
     rst_n = 1'b1;
-    repeat (3000) begin
+    for (int cycle = 0; cycle < 3000; cycle++) begin
       sample();
       @(negedge ref_clk);
-      for (int address = 0; address < 32; address++) begin
-        reg_address = 5'(address);
-        #0.1;
-        if ($isunknown(reg_read_data)) unknown[OUTPUTS-1] = 1'b1;
-      end
-      reg_address = '0;
+      reg_address = 5'(cycle);
       @(posedge ref_clk);
       #1;
     end
