@@ -255,6 +255,32 @@ async def manual_channel_change_locked(dut):
                     f"the modulator's word changed at {time * 1e6:.4f} us, off every fdiv edge")
         bench.check(len(after) >= 3, f"the modulator's word changed {len(after)} fdiv edges after the commit")
     await bench.check_moduli(24.1, cycles=1000)
+
+    # a second commit three cycles after the first is held until the copy has taken the first
+    changes.clear()
+    watcher = cocotb.start_soon(bench.watch_word(changes))
+    bench.moduli, bench.fdiv_rises = [], []
+    await bench.set_channel(23.9)
+    first = bench.now()
+    await bench.set_channel(24.0)
+    bench.check(bench.level(dut.registers.channel) == cal.channel_word(23.9),
+                "the second commit was applied within the hold-off")
+    await bench.cycles(16)
+    bench.check(bench.level(dut.registers.channel) == cal.channel_word(24.0), "the held commit was never applied")
+    await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+    moduli, rises = bench.moduli, bench.fdiv_rises
+    bench.moduli = bench.fdiv_rises = None
+    watcher.cancel()
+    bench.check(None not in moduli and 20 <= min(moduli) and max(moduli) <= 28,
+                f"moduli {sorted(set(moduli), key=str)} after two commits")
+    bench.check(bench.level(dut.channel_fdiv) == cal.channel_word(24.0), "the fdiv copy did not end on the held commit")
+    loads = sorted(set(changes))
+    bench.check(len(loads) == 2 and loads[1] - loads[0] > 100e-9,
+                f"the fdiv copy was loaded at {[round(time * 1e9, 1) for time in loads]} ns, not twice 16 cycles apart")
+    bench.check(all(any(abs(rise - time) < 1e-12 for rise in rises) for time in loads),
+                "a load after the two commits fell off every fdiv edge")
+    bench.check(loads and loads[0] > first, "the fdiv copy was loaded before the first commit")
+    await bench.check_moduli(24.0, cycles=1000)
     bench.finish()
 
 
