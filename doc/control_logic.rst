@@ -20,7 +20,7 @@ Pins
      - register write, taken on the rising edge of ``ref_clk``
    * - ``reg_read_data[31:0]``
      - out
-     - read-back of the addressed register, combinational
+     - read-back of the register addressed at the previous rising edge of ``ref_clk``, from a flip-flop
    * - ``b[3:0]``, ``c[4:0]``
      - out
      - bank code (a higher code is slower) and pump code of pll_analog
@@ -40,11 +40,49 @@ Pins
 Sequence
 --------
 
-The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. The registered start of the calibration, the reset synchronisers and the arithmetic after the last level (27 cycles) put lock 9196 reference cycles after the release of reset, 34 more than the sum of the table.
+The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. The reset synchronisers, the band search's decision cycles and the arithmetic after the last level put lock 9176 or 9177 reference cycles after the release of reset (logic bench), 14 or 15 more than the sum of the table.
 
-BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The band decision takes the first cycle of the next settle, or the first two before the levels. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
+BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The counter's value is latched at the end of each window and the start value subtracted in the next cycle, and the decision follows in the cycle after. Both cycles belong to the next settle, so the next trial band settles for 48 cycles before its window. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. The own and neighbour counts are registered, then their sum and the comparisons, and the choice is made in a third cycle before the levels. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
 
 KVCO counts 1000 cycles at each of the five ladder levels after 100 settle cycles. The pump code is round(G·N/s) − 16 with s = (−2c1 − c2 + c4 + 2c5)/10, formed exactly from G in 11 and N in 24 fraction bits, with halves rounded up. A slope that is not positive or a code outside 0 to 31 stops the sequence with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off. ``muntin.calibration`` is a bit-exact copy of this arithmetic.
+
+The arithmetic is serial, with one narrow step a cycle, each registered. It shares one 30-bit adder for its two products.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - cycles
+     - when
+   * - 400·N by shift and add
+     - 9
+     - from the calibration's start
+   * - whole part of 400·N divided by 31, one 6-bit subtraction a cycle
+     - 14
+     - after 400·N
+   * - target's floor, flags and zone bounds
+     - 1
+     - after the division
+   * - 5·G·N by shift and add
+     - 19
+     - after the zone bounds, done 43 cycles after the start
+   * - slope terms −2c1 − c2 + c4
+     - 2
+     - first two cycles of the last level's window
+   * - last level's count, then its term 2c5
+     - 2
+     - after the last window
+   * - offset and first remainder
+     - 1
+     - after the slope
+   * - division by the slope sum, one 20-bit subtraction a cycle
+     - 7
+     - after the offset
+   * - range check of the code
+     - 1
+     - last
+
+G and the zone are read 24 cycles after the calibration's start, so a later write takes effect at the next calibration. The code is ready 11 cycles after the last window, and KVCO lasts 5508 cycles.
 
 Modes
 -----
@@ -73,6 +111,13 @@ Modes
 
 A change of mode restarts the sequence at BIAS. A channel commit restarts it at BANK, or at CLOSE in manual mode.
 
+Channel word in the fdiv domain
+-------------------------------
+
+The modulator runs on fdiv and takes its integer and fraction from a copy of the channel word in its own domain. An accepted commit changes the word on ``ref_clk`` and flips a toggle one cycle later. The toggle passes two flip-flops on fdiv, and the copy is loaded on the fdiv edge after the synchronised toggle changes, three or four fdiv edges after the toggle as the first flip-flop resolves. The whole word therefore changes on one fdiv edge, also in manual mode, where the loop stays closed through the restart. A change from 23.9 to 24.1 then goes straight from one channel's moduli to the other's, and never through a mixed integer such as 11111.
+
+A commit within 16 reference cycles of the last accepted one is held and applied when they have passed, so the word is never changing when the copy takes it. This holds while fdiv runs above 27 MHz, and the closed loop keeps it above 70 MHz. Two commits while fdiv stands still (mode off) would cancel in the toggle, so while the loop is open the copy is loaded on every fdiv edge. It feeds nothing then, because the modulator is held and its integer input is 31.
+
 Registers
 ---------
 
@@ -97,7 +142,7 @@ Registers
      - 0
    * - 3
      - commit
-     - any write applies both staged fields at once; a channel outside 23.1 to 24.2, or with a fraction in integer mode, is refused with ``err_chan`` and the old channel kept
+     - any write applies both staged fields at once; a channel outside 23.1 to 24.2, or with a fraction in integer mode, is refused with ``err_chan`` and the old channel kept; a commit within 16 cycles of the last accepted one is held until they have passed
      -
    * - 4
      - manual
@@ -136,12 +181,14 @@ Registers
      - [15:0] count at ladder level 0 to 4
      -
 
-The reset values of G and the zone come from the loop model. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
+A read takes one cycle. ``reg_read_data`` shows the register that was addressed at the previous rising edge of ``ref_clk``, so that the bus sees a flip-flop. The reset values of G and the zone come from the loop model. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
 
 Verification
 ------------
 
-The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
+The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. The case ``manual_channel_change_locked`` changes the channel from 23.9 to 24.1 while locked in manual mode. It fails unless every modulus on fdiv lies within 20 to 28 and is known, the modulator's word changes only on fdiv edges and at least three of them after the commit, and the loop locks again. It then commits 23.9 and 24.0 three cycles apart and checks that the second commit is held and that the copy is loaded twice, on fdiv edges and 16 cycles apart. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
+
+``tests/test_cal_fsm.py`` runs ``cal_fsm`` alone in Icarus through 400 calibrations, each with a random channel, gain, zone and oscillator. The oscillator's rates include flat and falling slopes, and the channels include targets of exactly 300 and 312.5 counts. Each result must equal the Python copy fed the RTL's own counts, each count must match its window's length, and the code must be ready 7760 cycles after the start.
 
 Implementation
 --------------
@@ -195,12 +242,12 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
    * - fdiv count, Gray-coded
      - fdiv
      - ``counter.gray_meta``
-   * - loop and modulation enables
+   * - loop and modulation enables, channel commit toggle
      - ref_clk
-     - ``closed_fdiv[0]``, ``modulate_fdiv[0]``
-   * - channel commit
+     - ``closed_fdiv[0]``, ``modulate_fdiv[0]``, ``channel_sync[0]``
+   * - channel word
      - ``registers.channel``
-     - modulator on fdiv
+     - ``channel_fdiv``
    * - reset
      - ``rst_n``
      - both reset synchronisers
@@ -234,3 +281,20 @@ The runs of ``signoff sim signoff/pll.toml flow`` at commits 6bce7d4 and 01feb1d
      - +0.122
 
 The runs placed 6,686 cells (without fill, taps and decaps) with 67,639 µm² of cell area in a core of 139,360 µm² (48.5 %), and left no detailed-routing and no antenna violation. The run at 01feb1d cost 32.8 CPU minutes and 32.8 minutes of wall time, of which detailed routing took 23.6 and global routing 6.5, and the run at 6bce7d4 cost 31.0 CPU minutes. The worst slow path on fdiv runs from ``modulator.acc1`` through the three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.03 ns), and the channel word into the same registers misses its crossing bound by 6.91 ns. On ref_clk the read-back from reg_address to reg_read_data misses by 0.55 ns, and the worst register-to-register path, into ``calibration.slope_sum``, by 0.28 ns (a further slow session on the same database).
+
+These routed figures belong to the logic before its calibration arithmetic was made serial, its read-back registered and its channel word crossed by a toggle, and the flow has not been run since. ``make sta-estimate`` maps the logic of commit e74d069 with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, with the following setup slack (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - clock
+     - slow
+     - fast
+   * - ref_clk
+     - +2.244
+     - +5.559
+   * - fdiv
+     - **−7.416**
+     - +3.405
+
+The worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``. The register bus keeps 2.71 ns from its inputs (the write decode into ``registers.gain``) and 5.91 ns to ``reg_read_data``. Every fdiv path that misses runs through the modulator, from ``channel_fdiv`` or the accumulators into ``modulator.p`` (−7.42 ns) and ``modulator.acc3`` (−2.98 ns).

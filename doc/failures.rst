@@ -436,3 +436,12 @@ settled offset less the model bench's       −6.3    −4.4    −15.5
 ==========================================  ======  ======  ======
 
 The pump's net current is −0.24, +1.29 and +0.24 µA at tt, ss and ff. The figures come from ``signoff sim`` of the loop and model benches at each corner on this branch, first divider cell extracted. The two offsets agree within 20 ps at every corner, so the model's noise terms stay centred at the model bench's figure. Most of what is left at ff comes from the operating point of the model bench's charge sweep, which takes the code and lock voltage of its own calibration (code 13 at 0.905 V at ff) where the loop runs at code 8 and ends at 0.794 V. The charge bench's static sweep at ff puts the charge at zero phase error at 1.52 fC and the zero-charge phase at −4.3 ps at the model bench's point, and at 4.03 fC and −13.8 ps at the loop's (``benches/charge.py --code 13 --vlock 0.905`` and ``--code 8 --vlock 0.794`` under ``signoff sim``), so the balance at the loop's own point would move the model bench's offset by about −9.5 ps, towards the loop's settled −21.6 ps. The model bench and the loop bench calibrate on different count runs, and which code the logic would pick is a separate open item. A fit of the slow mode alone, with the model's time constant of 1.30 µs at ss, to the difference of the transistor and model residuals read a tail of only 37 ps at ss, because the model's own residual, started from the transistor state less its final means, keeps part of the same tail (35 ps in its final window). The measure therefore takes the tail from the filter's current.
+
+Serial calibration arithmetic and the channel crossing
+------------------------------------------------------
+
+The first serial slope sum added each level's term in the cycle after its count, with the weight (−2, −1, 0, 1 or 2) chosen by the level's index. In the unrouted estimate at ss (``make sta-estimate``) that path missed by 2.26 ns into ``calibration.slope_sum``, since the decoded index drove the add-or-subtract select of every bit ahead of a 20-bit adder, without the buffering that the flow would add. The terms −2c1 − c2 + c4 are now summed in two cycles of the last level's window, and only 2c5 is added after it, with fixed operands. ref_clk then had 2.24 ns of slack at ss.
+
+The new logic bench case for a manual-mode channel change, run on the logic before the crossing, failed as it should: the modulator's word changed on the reference edge of the commit, off every fdiv edge and one fdiv edge after the commit. With the toggle and the fdiv copy it changes on the third fdiv edge after the toggle or later, and the case passes. Without the hold-off, two commits three cycles apart reached the copy as one load, and the second commit changed the word 30 ns after the first, inside the copy's loading window.
+
+The first run of the Icarus test of ``cal_fsm`` read every count as unknown. Its reset started low, which gives no negedge, so the asynchronous resets never ran. The test bench now drops the reset after time 0, as the reset test does.
