@@ -442,6 +442,6 @@ Serial calibration arithmetic and the channel crossing
 
 The first serial slope sum added each level's term in the cycle after its count, with the weight (−2, −1, 0, 1 or 2) chosen by the level's index. In the unrouted estimate at ss (``make sta-estimate``) that path missed by 2.26 ns into ``calibration.slope_sum``, since the decoded index drove the add-or-subtract select of every bit ahead of a 20-bit adder, without the buffering that the flow would add. The terms −2c1 − c2 + c4 are now summed in two cycles of the last level's window, and only 2c5 is added after it, with fixed operands. ref_clk then had 2.24 ns of slack at ss.
 
-The new logic bench case for a manual-mode channel change, run on the logic before the crossing, failed as it should: the modulator's word changed on the reference edge of the commit, off every fdiv edge and one fdiv edge after the commit. With the toggle and the fdiv copy it changes on the third fdiv edge after the toggle or later, and the case passes. Without the hold-off, two commits three cycles apart reached the copy as one load, and the second commit changed the word 30 ns after the first, inside the copy's loading window.
+The new logic bench case for a manual-mode channel change, run on the logic before the crossing, failed as it should: the modulator's word changed on the reference edge of the commit, off every fdiv edge and one fdiv edge after the commit. With the toggle and the fdiv copy it changes on the third fdiv edge after the toggle or later, and the case passes. With the hold-off taken out, two commits three cycles apart changed the copy only once, straight to the second word, because the second commit changed the word 30 ns after the first, before the copy had taken it. A copy loaded in those 30 ns could take a mixed word, so commits are now held 16 cycles apart.
 
 The first run of the Icarus test of ``cal_fsm`` read every count as unknown. Its reset started low, which gives no negedge, so the asynchronous resets never ran. The test bench now drops the reset after time 0, as the reset test does.
