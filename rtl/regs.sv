@@ -32,10 +32,10 @@ module regs
   input  logic [COUNT_BITS-1:0]   level_count [LEVELS]
 );
 
-  logic [4:0]                  staged_integer;
-  logic [FRACTION_BITS-1:0]    staged_fraction;
   localparam int HOLDOFF_CYCLES = 16;
 
+  logic [4:0]                  staged_integer;
+  logic [FRACTION_BITS-1:0]    staged_fraction;
   logic [CHANNEL_BITS-1:0]     staged;
   logic                        staged_legal, mode_legal, mode_known;
   logic                        commit, commit_held;
