@@ -254,7 +254,7 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
 
 Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
 
-The runs of ``signoff sim signoff/pll.toml flow`` at commits 6bce7d4 and 01feb1d gave the same figures, with the following slack (ns):
+The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit e74d069 gave the following slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -265,24 +265,24 @@ The runs of ``signoff sim signoff/pll.toml flow`` at commits 6bce7d4 and 01feb1d
      - fast
    * - setup
      - ref_clk
-     - **−0.547**
-     - +2.412
+     - +0.955
+     - +4.896
    * - setup
      - fdiv
-     - **−7.026**
-     - +3.286
+     - **−7.516**
+     - +3.157
    * - hold
      - ref_clk
-     - +0.150
-     - +0.117
+     - +0.201
+     - +0.100
    * - hold
      - fdiv
-     - +0.334
-     - +0.122
+     - +0.313
+     - +0.108
 
-The runs placed 6,686 cells (without fill, taps and decaps) with 67,639 µm² of cell area in a core of 139,360 µm² (48.5 %), and left no detailed-routing and no antenna violation. The run at 01feb1d cost 32.8 CPU minutes and 32.8 minutes of wall time, of which detailed routing took 23.6 and global routing 6.5, and the run at 6bce7d4 cost 31.0 CPU minutes. The worst slow path on fdiv runs from ``modulator.acc1`` through the three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.03 ns), and the channel word into the same registers misses its crossing bound by 6.91 ns. On ref_clk the read-back from reg_address to reg_read_data misses by 0.55 ns, and the worst register-to-register path, into ``calibration.slope_sum``, by 0.28 ns (a further slow session on the same database).
+The run placed 6,445 cells (without fill, taps and decaps) with 65,246 µm² of cell area in a core of 140,050 µm² (46.6 %), and left no detailed-routing, DRC or antenna violation. It cost 25.6 CPU minutes and 25.6 minutes of wall time, of which detailed routing took 19.2 and global routing 4.2. The worst slow path on fdiv runs from ``channel_fdiv`` through the modulator's three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.52 ns). The channel word's crossing keeps 6.10 ns of its 8.26 ns bound. On ref_clk the worst slow path ends at the ``lock`` output (+0.96 ns), which is decoded from the sequencer's state so that it falls in the cycle in which the state leaves LOCK. The worst register paths end at ``calibration.product`` (+1.38 ns) and ``detector.anchor`` (+1.43 ns). The earlier runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
 
-These routed figures belong to the logic before its calibration arithmetic was made serial, its read-back registered and its channel word crossed by a toggle, and the flow has not been run since. ``make sta-estimate`` maps the logic of commit e74d069 with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, with the following setup slack (ns):
+``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit e74d069 it gives the following setup slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -297,4 +297,4 @@ These routed figures belong to the logic before its calibration arithmetic was m
      - **−7.416**
      - +3.405
 
-The worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``. The register bus keeps 2.71 ns from its inputs (the write decode into ``registers.gain``) and 5.91 ns to ``reg_read_data``. Every fdiv path that misses runs through the modulator, from ``channel_fdiv`` or the accumulators into ``modulator.p`` (−7.42 ns) and ``modulator.acc3`` (−2.98 ns).
+Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``. The register bus keeps 2.71 ns from its inputs (the write decode into ``registers.gain``) and 5.91 ns to ``reg_read_data``. Every fdiv path that misses runs through the modulator, from ``channel_fdiv`` or the accumulators into ``modulator.p`` (−7.42 ns) and ``modulator.acc3`` (−2.98 ns).
