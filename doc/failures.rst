@@ -443,3 +443,12 @@ Modulator timing
 The modulator added its three 24-bit accumulators in series and formed the cancellation sum in the same fdiv cycle, so the path from ``acc1`` into ``p`` took 16.6 ns against the 8.26 ns period of the fastest fdiv. ``make sta-estimate`` (Yosys with the flow's recipe, OpenSTA with ideal clocks, commit 07bd46e) read −8.89 ns on the modulator's own paths at the slow library, and −8.96 ns on the channel word's crossing into ``p``. The modulator is now pipelined with one addition a cycle and the cancellation sum, integer add and saturation in a fourth cycle, with ``enable`` and ``n_int`` delayed alongside, so p repeats the old sequence three cycles later. The same estimate at commit 7eefd5f reads +0.29 ns on fdiv at the slow library, on the cancellation sum into ``p``, and +5.67 ns at the fast one. The routed flow has not been run on the pipelined modulator.
 
 From reset the pipeline gives three cycles of fill before the sequence, so every model that stands for the settled dither (the charge decks' pattern, the noise, the spur and the loop bench's loaded state) takes the sequence from the first cycle past the fill. The loaded wrappers then give the old moduli. In a 400 ns d_cosim run of the phase-domain wrapper in ngspice, loaded at the busiest window of 23.6, every one of the 39 fdiv edges fell at the same time as with the single-cycle modulator, and the loop bench's wrapper gave the same 120 codes in Icarus and in Verilator as before.
+
+Serial calibration arithmetic and the channel crossing
+------------------------------------------------------
+
+The first serial slope sum added each level's term in the cycle after its count, with the weight (−2, −1, 0, 1 or 2) chosen by the level's index. In the unrouted estimate at ss (``make sta-estimate``) that path missed by 2.26 ns into ``calibration.slope_sum``, since the decoded index drove the add-or-subtract select of every bit ahead of a 20-bit adder, without the buffering that the flow would add. The terms −2c1 − c2 + c4 are now summed in two cycles of the last level's window, and only 2c5 is added after it, with fixed operands. ref_clk then had 2.24 ns of slack at ss.
+
+The new logic bench case for a manual-mode channel change, run on the logic before the crossing, failed as it should: the modulator's word changed on the reference edge of the commit, off every fdiv edge and one fdiv edge after the commit. With the toggle and the fdiv copy it changes on the third fdiv edge after the toggle or later, and the case passes. With the hold-off taken out, two commits three cycles apart changed the copy only once, straight to the second word, because the second commit changed the word 30 ns after the first, before the copy had taken it. A copy loaded in those 30 ns could take a mixed word, so commits are now held 16 cycles apart.
+
+The first run of the Icarus test of ``cal_fsm`` read every count as unknown. Its reset started low, which gives no negedge, so the asynchronous resets never ran. The test bench now drops the reset after time 0, as the reset test does.
