@@ -291,7 +291,7 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
 
 Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
 
-The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit e74d069 gave the following slack (ns):
+The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit 5fa2e2c gave the following slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -302,24 +302,24 @@ The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit e74d069 
      - fast
    * - setup
      - ref_clk
-     - +0.955
-     - +4.896
+     - +0.744
+     - +5.235
    * - setup
      - fdiv
-     - **−7.516**
-     - +3.157
+     - +0.272
+     - +5.152
    * - hold
      - ref_clk
-     - +0.201
-     - +0.100
+     - +0.248
+     - +0.104
    * - hold
      - fdiv
-     - +0.313
-     - +0.108
+     - +0.288
+     - +0.099
 
-The run placed 6,445 cells (without fill, taps and decaps) with 65,246 µm² of cell area in a core of 140,050 µm² (46.6 %), and left no detailed-routing, DRC or antenna violation. It cost 25.6 CPU minutes and 25.6 minutes of wall time, of which detailed routing took 19.2 and global routing 4.2. The worst slow path on fdiv runs from ``channel_fdiv`` through the modulator's three accumulators and the noise-cancellation sum into ``modulator.p`` (−7.52 ns). The channel word's crossing keeps 6.10 ns of its 8.26 ns bound. On ref_clk the worst slow path ends at the ``lock`` output (+0.96 ns), which is decoded from the sequencer's state so that it falls in the cycle in which the state leaves LOCK. The worst register paths end at ``calibration.product`` (+1.38 ns) and ``detector.anchor`` (+1.43 ns). The earlier runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
+The run placed 6,144 cells (without fill, taps and decaps) with 61,838 µm² of cell area in a core of 139,700 µm² (44.3 %), and left no detailed-routing, DRC or antenna violation. It cost 24.6 CPU minutes and 24.6 minutes of wall time, of which detailed routing took 18.7 and global routing 3.7. The worst slow path on fdiv runs from the aligned carries (``modulator.carry2_d``) through the cancellation sum and the saturation into ``modulator.p``, with 0.27 ns to spare. The channel word's crossing keeps 5.88 ns of its 8.26 ns bound. On ref_clk the worst slow path runs from the registered phase count into ``detector.anchor`` (+0.74 ns). The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
 
-``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit e74d069 it gives the following setup slack (ns):
+``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 5fa2e2c it gives the following setup slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -328,10 +328,10 @@ The run placed 6,445 cells (without fill, taps and decaps) with 65,246 µm² of 
      - slow
      - fast
    * - ref_clk
-     - +2.244
-     - +5.559
+     - +2.412
+     - +5.593
    * - fdiv
-     - **−7.416**
-     - +3.405
+     - +0.330
+     - +5.671
 
-Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``. The register bus keeps 2.71 ns from its inputs (the write decode into ``registers.gain``) and 5.91 ns to ``reg_read_data``. Every fdiv path that misses runs through the modulator, from ``channel_fdiv`` or the accumulators into ``modulator.p`` (−7.42 ns) and ``modulator.acc3`` (−2.98 ns).
+Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``, and on fdiv through the cancellation sum into ``modulator.p``. It is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more.

@@ -169,7 +169,7 @@ The first transistor loop, its benches and its logs were read against the plan, 
 Review of the corners
 ---------------------
 
-A reading of the landed loop against its own runs found that its largest non-ideality came from the simulator and that several figures were taken away from the loop's real state. DR-29 to DR-32, on the control logic's timing, are handled with the logic.
+A reading of the landed loop against its own runs found that its largest non-ideality came from the simulator and that several figures were taken away from the loop's real state. DR-29 to DR-32 came from an unrouted timing estimate of the control logic on the kit's slow library, in which every failing path was a carry chain of 16 to 30 bits in one cycle.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,26 @@ A reading of the landed loop against its own runs found that its largest non-ide
      - minor
      - One filter deck serves the filter and model benches.
      - Row phase_margin (model bench), the filter bench at every corner.
+   * - DR-29
+     - The modulator added its three 24-bit accumulators and formed the cancellation sum in one fdiv cycle, about 16.6 ns against the 8.26 ns period at N = 20 and 2.42 GHz. The routed block missed setup on fdiv by 7.03 ns at the slow corner.
+     - critical
+     - One 24-bit addition a cycle, and the cancellation sum, integer add and saturation in a fourth, with ``enable`` and ``n_int`` delayed beside the stages. p repeats the single-cycle sequence three cycles later. ``muntin.mash`` and the co-simulation wrappers hold the same registers and fill.
+     - ``tests/rtl/mash111_equivalence_tb.sv`` in ``make rtl-test`` (152,575 cycles against the single-cycle modulator three cycles earlier, no mismatch) and ``tests/test_mash.py``. The loop bench at tt with the pipelined modulator (``signoff sim`` of commit 1c52239, schematic but for the extracted first divider cell) gave the same figures as the clean-clone CI run of commit 2cde816: locked, offset −9.8 ps, step jump −492.6 ps, settled offset −2.5 ps, agreement 3.35 %. Row flow_setup (fdiv +0.272 ns at slow, flow bench of commit 5fa2e2c).
+   * - DR-30
+     - The calibration's arithmetic held 16- to 30-bit carry chains in single reference cycles: the division step, the target N·400/31 with a one-cycle multiply by 400, the gain product and the window subtract.
+     - critical
+     - Serial steps, each registered: 400·N and 5·G·N by shift and add on one 30-bit adder, N·400/31 by one 6-bit subtraction a cycle, the pump code's division by one 20-bit subtraction a cycle with the remainder shifting, the window's end latched and subtracted in the next cycle, four slope terms summed during the last level's window. The code is ready 11 cycles after the last window, and ``muntin.calibration`` is unchanged.
+     - ``tests/test_cal_fsm.py`` (400 random calibrations of ``cal_fsm`` in Icarus against ``muntin.calibration`` fed the RTL's counts). Rows logic_bench and flow_setup (ref_clk +0.744 ns at slow, flow bench of commit 5fa2e2c).
+   * - DR-31
+     - The lock detector subtracted its counts and the anchor and compared in one cycle. The band search's fifth step decoded, selected, added 17 bits and compared in one cycle.
+     - major
+     - The phase count is registered before the move and the anchor. The own and next counts are registered, then their sum and comparisons, before the decision.
+     - Row logic_bench (lock 512 to 515 cycles into LOCK, the slip cases, the search's edge cases). Row flow_setup.
+   * - DR-32
+     - The channel word entered the running modulator unsynchronised. In manual mode a commit restarts from LOCK to CLOSE with the loop closed, so a change from 23.9 to 24.1 could load a mixed integer such as 11111 (31 for a cycle) or go metastable.
+     - major
+     - A commit flips a toggle that crosses to fdiv through two flip-flops, and an fdiv copy of the word is loaded on its change, so the whole word changes on one fdiv edge. A commit within 16 reference cycles of the last is held until they have passed.
+     - Logic bench case ``manual_channel_change_locked``, which fails on the logic before the change. The word's crossing keeps 5.88 ns of its 8.26 ns bound (flow bench of commit 5fa2e2c).
    * - DR-33
      - A clean clone failed CI on 8 cores. The loop bench ran two simulations side by side, so the machine carried more simulations than cores, and the loop, model, ten-cycle and settling benches ran past their limits.
      - critical

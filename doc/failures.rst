@@ -452,3 +452,8 @@ The first serial slope sum added each level's term in the cycle after its count,
 The new logic bench case for a manual-mode channel change, run on the logic before the crossing, failed as it should: the modulator's word changed on the reference edge of the commit, off every fdiv edge and one fdiv edge after the commit. With the toggle and the fdiv copy it changes on the third fdiv edge after the toggle or later, and the case passes. With the hold-off taken out, two commits three cycles apart changed the copy only once, straight to the second word, because the second commit changed the word 30 ns after the first, before the copy had taken it. A copy loaded in those 30 ns could take a mixed word, so commits are now held 16 cycles apart.
 
 The first run of the Icarus test of ``cal_fsm`` read every count as unknown. Its reset started low, which gives no negedge, so the asynchronous resets never ran. The test bench now drops the reset after time 0, as the reset test does.
+
+Timing estimate of the control logic
+------------------------------------
+
+The first form of ``make sta-estimate`` mapped the logic with Yosys's plain ``synth`` and ``abc -D 8260`` on the slow library. Its adders came out as ripple chains of ``maj3`` cells at about 0.9 ns a bit, and it read −9.64 ns on ref_clk and −27.5 ns on fdiv, where the routed flow of the same logic gave −0.55 and −7.03 ns. Its renumbered cell names also missed every crossing in the SDC, so the Gray count and the enables were timed as synchronous paths across the two clocks. The estimate now follows the flow's own recipe (Kogge-Stone carry chains, the kit's full adders and the flow's delay-driven abc script) and keeps the registers' names with ``rename -wire``, and the target fails when the SDC names a cell that the netlist lacks. On the same logic it read −1.84 and −8.96 ns.

@@ -58,11 +58,11 @@ Every figure below is simulated by ngspice on the kit's models, except the rows 
 | first 2/3 cell alone, dividing by 2 and by 3, extracted (GHz) | at least 2.75 | 4.00 | 3.15 | 4.85 | tspc |
 | the same, schematic (GHz) | at least 2.75 | 4.60 | 3.60 | 5.65 | tspc, signoff sim --schematic of commit 74f80f1 |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
-| control logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | **−7.026** (no corner) | | | flow |
-| control logic, worst hold slack (ns) | at least 0 | +0.117 (no corner) | | | flow |
+| control logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.272 (no corner) | | | flow |
+| control logic, worst hold slack (ns) | at least 0 | +0.099 (no corner) | | | flow |
 | control logic, violations after detailed routing, antenna included | 0 | 0 (no corner) | | | flow |
 
-The logic bench (cocotb on Icarus, no corner) ran 19 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget. The routed control logic has no route or antenna violation and meets hold, but misses setup at the slow corner by 7.03 ns on fdiv (the modulator's accumulators into p) and 0.55 ns on ref_clk (the register read-back), so flow_setup stands in `signoff/pending` until the logic is restructured to meet its clocks. The fractional spur misses its stretch goal, which gates nothing.
+The logic bench (cocotb on Icarus, no corner) ran 20 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget. The routed control logic has no route or antenna violation and meets setup and hold at both corners. Its least setup slack is 0.272 ns on fdiv at the slow corner, in the modulator's cancellation stage, and 0.744 ns on ref_clk, in the lock detector (the slow corner's paths are listed in `doc/control_logic.rst`). The fractional spur misses its stretch goal, which gates nothing.
 
 ### Jitter by source
 
@@ -217,9 +217,11 @@ The `div` bench (`benches/div.py`, with its counting in `muntin/divbench.py`) cl
 
 ## Control logic
 
-`rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 19 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
+`rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 20 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
 
-The `flow` bench (`benches/flow.py`, `make flow`) takes `pll_ctrl` through the OpenROAD flow scripts' sky130hd platform as installed, with `flow/config.mk` and `flow/pll_ctrl.sdc`: ref_clk at 10 ns, fdiv at 8.26 ns (2.42 GHz over modulus 20), a 5 % derate, repair at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, one core and a fixed seed. The two clocks are asynchronous, and every path between them is a declared crossing (the Gray-coded fdiv count, the loop's enables, the channel commit and the reset) with its own bound. After the flow, `flow/corner_timing.tcl` times the routed block at each corner in its own session (maximum RC at the slow corner, minimum at the fast) and the bench prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (detailed-route and antenna violations). `make flow-png` draws the routed block.
+The logic meets its clocks by structure. The modulator adds one 24-bit word a fdiv cycle and forms its cancellation sum in a fourth, so its sequence is the single-cycle one three cycles later (an Icarus test compares the two over 152,575 cycles). The calibration's arithmetic is serial, with one narrow step a reference cycle. A channel commit reaches the modulator through a toggle and two fdiv flip-flops, so the word changes on one fdiv edge, and register reads take one cycle. `make sta-estimate` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks in about half a minute. On commit 5fa2e2c it gives +2.41 ns on ref_clk and +0.33 ns on fdiv at the slow library.
+
+The `flow` bench (`benches/flow.py`, `make flow`) takes `pll_ctrl` through the OpenROAD flow scripts' sky130hd platform as installed, with `flow/config.mk` and `flow/pll_ctrl.sdc`: ref_clk at 10 ns, fdiv at 8.26 ns (2.42 GHz over modulus 20), a 5 % derate, repair at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, one core and a fixed seed. The two clocks are asynchronous, and every path between them is a declared crossing (the Gray-coded fdiv count, the loop's enables, the channel commit's toggle and word, and the reset) with its own bound. After the flow, `flow/corner_timing.tcl` times the routed block at each corner in its own session (maximum RC at the slow corner, minimum at the fast) and the bench prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (detailed-route and antenna violations). `make flow-png` draws the routed block.
 
 ![routed pll_ctrl](doc/plots/pll_ctrl_layout.png)
 
