@@ -21,7 +21,7 @@ muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP f
 
 ## Results
 
-Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 2cde816. Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit f04f13a, whose analog figures equal those of the run of commit 2cde816, before the control logic was restructured. Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -135,21 +135,21 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 
 | bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
 |---|---|---|---|
-| loop | 20.6, 17.6, 23.2 (the 1.9 µs run at 8.9, 7.4 and 10.2 a simulated µs, the calibration 2.7 to 2.8) | 25.2 | 170 |
-| flow | 30.0, no corner (detailed routing 21.5, global routing 5.9) | 30.0 | 90 |
-| cycles | 6.1, 5.8, 6.9 | 7.0 | 40 |
-| settle | 5.0, 4.9, 5.3 | 5.3 | 20 |
-| model | 4.8, 4.5, 5.0 | 5.1 | 60 |
-| pump | 1.2 to 1.4 a sample, 12.1 for ten samples at ss | 1.2 | 20 |
-| div | 1.8, 1.7, 2.0 | 2.0 | 10 |
-| tspc, drawn cell's configuration | 3.1 over the three corners (file times) | | 10 |
+| loop | 22.6, 20.5, 25.1 (the 1.9 µs run at 10.9, 8.6 and 9.8 a simulated µs, the calibration 3.0 to 3.1) | 25.1 | 170 |
+| flow | 23.1, no corner (detailed routing 17.3, global routing 3.6) | 23.1 | 90 |
+| cycles | 6.8, 6.5, 7.4 | 7.4 | 40 |
+| settle | 5.5, 5.4, 5.7 | 5.7 | 20 |
+| model | 5.0, 4.6, 5.1 | 5.1 | 60 |
+| pump | 1.2 to 1.3 a sample, 12.1 for ten samples at ss | 1.3 | 20 |
+| div | 1.8, 1.9, 2.1 | 2.1 | 10 |
+| tspc, drawn cell's configuration | 3.2 over the three corners (file times) | | 10 |
 | vco | 2.2 over the three corners (file times) | | |
 | logic | 0.4, no corner (file times) | | |
-| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 15.0, 19.6 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 14.4, 19.1 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 2cde816 with an empty HOME on this machine's 8 cores, which took 58.3 minutes of wall time. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS. `signoff run signoff/pll.toml` ended SIGNOFF OPEN: the spec checks took 2587 s with 27 of 28 items passed (flow_setup fails and stands in `signoff/pending`), and the three planted faults 800 s, each caught. Its benches took 198.0 CPU minutes in all, the flow's 30.0 and the faults' 35.1 among them, within the 200 that a 2-core machine needs. A second clean-clone `.ci/run`, of commit 516cc69 (the same benches after two small refactors), exited 0 in 59.8 minutes with the same verdicts and took 203.3 CPU minutes, over the 200, so the aim is met only at the edge.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit f04f13a with an empty HOME on this machine's 8 cores, which exited 0 after 52.7 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2228 s with 28 of 28 items passed, and the three planted faults 795 s, each caught. Its benches took 200.9 CPU minutes in all, the flow's 23.1 and the faults' 34.0 among them, 0.9 over the 200 that a 2-core machine needs. The clean-clone runs of commits 2cde816 and 516cc69, before the restructuring, took 198.0 and 203.3 CPU minutes and 58.3 and 59.8 minutes, so the aim is met only at the edge.
 
-Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 30. The loop bench at ff takes 25 minutes of wall time and the flow 30, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because the first is met only on a fast machine. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
+Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 23 to 30. The loop bench at ff and the flow each take about 25 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -207,7 +207,7 @@ The `model` bench measures the blocks at its corner in transistors and runs the 
 | `.noise` of the pump with both switches on | the pump's noise current |
 | 32 charge kicks into the tank in one transient, and `.noise` at the cycle's bias points | the oscillator's impulse sensitivity and phase noise |
 
-The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 0.1, and the bench prints the bandwidth farthest from 1 MHz and the smallest phase margin, with the PFD's sampling delay and 1 ns of divider delay, the jitter by source at the worst channel, the lock time (the sequencer's state lengths read from `rtl/pll_pkg.sv` plus the model's settling from CLOSE with the ladder released from mid-level), the fractional spur at 24 + 2⁻¹⁰ from a cycle-by-cycle run with the pump's measured charge, and the gain register value that centres the bandwidth. The pump-noise duty and the folded noise are taken at the loop's own offset. `make tuning-tables` runs every band and level and copies the tables into `tests/cases/tuning/` for the logic bench.
+The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 0.1, and the bench prints the bandwidth farthest from 1 MHz and the smallest phase margin, with the PFD's sampling delay and 1 ns of divider delay, the jitter by source at the worst channel, the lock time (the sequencer's state lengths read from `rtl/pll_pkg.sv` plus the model's settling from CLOSE with the ladder released from mid-level, without the 14 or 15 cycles, 0.15 µs, that the reset synchronisers, the band search's decision cycles and the serial arithmetic add in the logic bench), the fractional spur at 24 + 2⁻¹⁰ from a cycle-by-cycle run with the pump's measured charge, and the gain register value that centres the bandwidth. The pump-noise duty and the folded noise are taken at the loop's own offset. `make tuning-tables` runs every band and level and copies the tables into `tests/cases/tuning/` for the logic bench.
 
 ## Corner benches
 
@@ -246,7 +246,7 @@ apt-get install -y make && python3 -m pip install -r requirements.txt
 python3 -m pip install -r requirements-test.txt
 ```
 
-The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, and Yosys syntheses of the modulator and of `pll_ctrl`. It then draws the first 2/3 cell (`make layout`) and runs `signoff run signoff/div23_tspc.toml`, which checks the drawn cell and runs its speed bench and planted fault, and `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
+The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator (against a behavioural model and against the single-cycle modulator three cycles earlier) and of the control logic's reset, and Yosys syntheses of the modulator and of `pll_ctrl`. It then draws the first 2/3 cell (`make layout`) and runs `signoff run signoff/div23_tspc.toml`, which checks the drawn cell and runs its speed bench and planted fault, and `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
 
