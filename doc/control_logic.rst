@@ -116,7 +116,7 @@ Channel word in the fdiv domain
 
 The modulator runs on fdiv and takes its integer and fraction from a copy of the channel word in its own domain. An accepted commit changes the word on ``ref_clk`` and flips a toggle one cycle later. The toggle passes two flip-flops on fdiv, and the copy is loaded on the fdiv edge after the synchronised toggle changes, three or four fdiv edges after the toggle as the first flip-flop resolves. The whole word therefore changes on one fdiv edge, also in manual mode, where the loop stays closed through the restart. A change from 23.9 to 24.1 then goes straight from one channel's moduli to the other's, and never through a mixed integer such as 11111.
 
-A commit within 16 reference cycles of the last accepted one is held and applied when they have passed, so the word is never changing when the copy takes it. This holds while fdiv runs above 27 MHz, and the closed loop keeps it above 70 MHz. Two commits while fdiv stands still (mode off) would cancel in the toggle, so while the loop is open the copy is loaded on every fdiv edge. It feeds nothing then, because the modulator is held and its integer input is 31.
+A commit within 16 reference cycles of the last accepted one is held and applied when they have passed, so the word is never changing when the copy takes it. A held commit takes the staged word as it stands when it is applied, and its range check and ``err_chan`` follow then. This holds while fdiv runs above 27 MHz, and the closed loop keeps it above 70 MHz. Two commits while fdiv stands still (mode off) would cancel in the toggle, so while the loop is open the copy is loaded on every fdiv edge. It feeds nothing then, because the modulator is held and its integer input is 31.
 
 Registers
 ---------
