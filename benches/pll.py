@@ -151,14 +151,21 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     origin = f"python3 benches/pll.py loop, corner {corner.name}, commit {lockrecord.commit(ROOT)}"
     bench = pllbench.PllBench(corner.header, corner.netlist, corner.folder, corner.vdd, CHANNEL, report,
                               verilator=verilator, settled=True, time_step=time_step)
+    report(f"loop: calibrating at channel {CHANNEL} on count runs of the oscillator, band search then five levels")
     result = bench.calibrate()
     vctrl, kvco_fit = bench.lock_voltage(result.band)
     pllbench.print_calibration(bench, result, kvco_fit, vctrl)
+    report(f"loop: band {result.band}, pump code {result.code}, preset vctrl {vctrl:.3f} V; "
+           "the model's Icp, filter and tank load")
     loop = loop_model(bench, corner, result)
+
+    report("loop: finding the divider's first edges in a 30 ns run")
 
     align = bench.closed_loop("align", result, vctrl, "0", ALIGN_RUN).vectors
     reference, first, lead = bench.preset_reference(align, run_time + REF_PERIOD)
     print(f"preset_lead_ps = {lead * 1e12:.1f}")
+    report(f"loop: closed loop for {run_time * 1e6:.1f} us with a 0.5 ns reference step at "
+           f"{STEP_TIME * 1e6:.2f} us, about 10 CPU minutes a simulated us")
     closed = bench.closed_loop("loop", result, vctrl, reference, run_time)
     vectors = closed.vectors
     time = vectors["time"]
@@ -169,6 +176,7 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
         raise BenchError(f"the loop run stopped at {stop * 1e6:.3f} us")
 
     # lock, offset and the locked loop's own figures
+    report("loop: judging lock, and the model from the state at the reference step")
     oscillator = tank.crossings(time, vectors["v(xpll.tankp)"], vectors["v(xpll.tankn)"])
     period = lock.mean_period(oscillator[oscillator > stop - lock.RESIDUAL_WINDOW])
     references, feedback = lock.run_edges(time, vectors["v(ref)"], vectors["v(fdiv)"], corner.vdd / 2, first, lead,
@@ -214,6 +222,7 @@ def loop_bench(run_time, verilator, time_step=LOOP_STEP):
     print(f"modulus_mean = {np.asarray(judged.moduli).mean():.4f}")
     print(f"vctrl_end_v = {vctrl_end:.4f}")
     print(f"cpu_min = {pllbench.cpu_minutes():.2f}")
+    report(f"loop: locked = {int(judged.locked)}, model against transistors {error:.2f} %")
     np.savetxt(corner.folder / "residual.txt",
                np.column_stack([judged.times, judged.residual,
                                 np.concatenate([np.full(step, np.nan), model])]),

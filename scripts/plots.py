@@ -48,22 +48,33 @@ def tuning_curves(vco_folder, out, run):
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 
 
+def printed(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", Path(log).read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"{log}: {len(found)} lines of {name}")
+    return float(found[0])
+
+
 def lock_transient(folder, out, run):
+    """Phase error about the loop's static offset, so that lock reads as zero, and vctrl."""
     folder = Path(folder)
     vectors = read_raw(folder / "loop.raw")
     residual = np.loadtxt(folder / "residual.txt")
+    offset = printed(folder / "command.log", "phase_offset_ps")
     time = vectors["time"]
     reference = lock.rising_edges(time, vectors["v(ref)"], 0.9)
 
+    # the residual's origin is the pattern's arbitrary start; its final mean is the static offset's place
+    final = residual[:, 0] >= residual[-1, 0] - lock.RESIDUAL_WINDOW
+    error = residual[:, 1] - residual[final, 1].mean()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    top.plot(residual[:, 0] * 1e6, residual[:, 1] * 1e12, ".", ms=2, label="transistors")
+    top.plot(residual[:, 0] * 1e6, error * 1e12, ".", ms=2, label="transistors")
     if residual.shape[1] > 2:
-        # the model runs about the final mean, so it is drawn about the transistor loop's own
-        final = residual[:, 0] >= residual[-1, 0] - lock.RESIDUAL_WINDOW
-        shift = residual[final, 1].mean()
-        top.plot(residual[:, 0] * 1e6, (residual[:, 2] + shift) * 1e12, lw=0.8, label="model")
-        top.legend(fontsize=8)
-    top.set_ylabel("residual phase error (ps)")
+        # the model runs about the final mean already
+        top.plot(residual[:, 0] * 1e6, residual[:, 2] * 1e12, lw=0.8, label="model from the step")
+    top.axhline(0, color="0.6", lw=0.6)
+    top.legend(fontsize=8)
+    top.set_ylabel("phase error less offset (ps)")
 
     # mean of each reference cycle, since the tank couples a large ripple into vctrl
     means = [lock.window_mean(time, vectors["v(vctrl)"], start, stop)
@@ -71,9 +82,18 @@ def lock_transient(folder, out, run):
     bottom.plot(reference[:-1] * 1e6, means, lw=0.8)
     bottom.set_ylabel("vctrl, cycle mean (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"lock transient at channel 23.6, transistors with the first divider cell extracted, and model, {run}", fontsize=9)
+    figure.suptitle(f"lock transient at channel 23.6, about the static offset of {offset:+.1f} ps\n"
+                    f"transistors (first divider cell extracted) and model, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
+
+
+def lock_origin(folder):
+    """The run named on the lock record's first line, when there is one."""
+    record = Path(folder) / "lock_record.txt"
+    if not record.is_file():
+        return None
+    return record.read_text(errors="replace").splitlines()[0].lstrip("# ")
 
 
 def read_noise(path):
@@ -116,6 +136,7 @@ def main():
     parser.add_argument("--loop", help="folder of a loop run at tt")
     parser.add_argument("--noise", help="phase noise table of a model run (offset_hz, sources, total)")
     parser.add_argument("--run", default="signoff sim signoff/pll.toml")
+    parser.add_argument("--lock-out", help="where the lock transient goes, in place of doc/plots")
     args = parser.parse_args()
     if not (args.vco or args.loop or args.noise):
         parser.error("give --vco, --loop, --noise or more than one")
@@ -124,7 +145,8 @@ def main():
     if args.vco:
         tuning_curves(args.vco, out / "tuning_curves.png", f"{args.run} vco")
     if args.loop:
-        lock_transient(args.loop, out / "lock_transient.png", f"{args.run} loop")
+        lock_transient(args.loop, Path(args.lock_out) if args.lock_out else out / "lock_transient.png",
+                       lock_origin(args.loop) or f"{args.run} loop")
     if args.noise:
         phase_noise(args.noise, out / "phase_noise.png", f"{args.run} model")
 
