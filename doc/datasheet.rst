@@ -1,0 +1,511 @@
+muntin-loop datasheet
+=====================
+
+muntin-loop is a fractional-N charge-pump PLL for SKY130, delivered as hard IP. An LC oscillator with a 16-band MIM bank makes 2.31 to 2.42 GHz from a 100 MHz reference, at 1.8 V ±5 % and from −40 to 125 °C. A MASH 1-1-1 modulator dithers a multi-modulus divider between 20 and 28, so the channel N runs from 23.1 to 24.2 in steps of 2⁻²⁴ (5.96 Hz). Before the loop closes, the control logic picks the oscillator band by a binary search of divider counts, measures the oscillator gain at five forced control voltages and sets the pump current, so that the loop bandwidth stays at 1 MHz over process, supply, temperature and channel.
+
+.. code-block:: text
+
+    ref_clk ──►┌─────┐ up/dn ┌──────┐ icp ┌────────┐ vctrl ┌──────────┐     ┌─────────┐ clk_out_p/n
+               │ pfd ├──────►│ pump ├────►│ filter ├──────►│ vco_core ├──┬─►│ cml_buf ├──────────►
+          ┌───►└─────┘       └──▲───┘     └───▲────┘       │ vco_bank │  │  └─────────┘
+          │      pump_dac ──────┘ opamp      ladder        └────┬─────┘  │  ┌─────────┐
+          │      (16+code)·Iu                (5 taps)    coil_p │ coil_n └─►│ div_buf │
+          │ fdiv ┌──────────────────────────────────────┐   (off-cell coil) └────┬────┘
+          └──────┤ mmd: div23_tspc ► div23_cmos ×3      │◄─────────────────────────┘
+                 └───────────────▲──────────────────────┘
+                             p[3:0]│  fdiv
+                 ┌───────────────┴─────────────────────────────────────────────┐
+    register bus │ pll_ctrl: mash111, freq_counter, cal_fsm, sequencer,        │ lock, err_*
+    ────────────►│ lock_detect, regs                                           ├────────────►
+                 └─────────────────────────────────────────────────────────────┘
+      bias (beta multiplier with start-up) feeds vco_core, cml_buf, opamp and pump_ref
+
+The analog blocks are hand-written SPICE on the kit's devices (``spice/``), and the control logic is synthesisable SystemVerilog (``rtl/``) placed and routed by the OpenROAD flow. The first 2/3 cell of the divider is drawn and extracted. Every other analog block is simulated from its schematic with junction areas and estimated wire loads, because it has no layout yet.
+
+Summary
+-------
+
+Figures are the worst of the tt, ss and ff corners. The run behind each is named in the tables of `Results`_.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - limit
+     - source
+   * - output frequency
+     - 2.31 to 2.42 GHz, bands covering 2.116 to 2.567 GHz at tt
+     - 2.31 to 2.42 GHz at every corner
+     - schematic
+   * - reference
+     - 100 MHz
+     -
+     -
+   * - loop bandwidth after calibration
+     - 0.935 to 1.027 MHz
+     - 0.8 to 1.2 MHz
+     - model
+   * - phase margin
+     - 57.4° or more
+     - at least 55°
+     - model
+   * - integrated jitter, 10 kHz to 40 MHz (estimate)
+     - 1.45 ps rms
+     - at most 2.0 ps
+     - model
+   * - lock time from enable, calibration included
+     - 95.8 µs
+     - at most 150 µs
+     - model
+   * - reference spur, slow corner with mismatch
+     - −89.2 dBc
+     - at most −40 dBc
+     - schematic
+   * - supply power, closed loop at tt
+     - 18.40 mW
+     - at most 50 mW
+     - schematic
+   * - supply
+     - 1.71 to 1.89 V
+     -
+     -
+   * - junction temperature
+     - −40 to 125 °C
+     -
+     -
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ``ref_clk``
+     - in
+     - 100 MHz reference, CMOS on vddd; the phase detector and the control logic use its rising edge
+   * - ``rst_n``
+     - in
+     - active-low reset, asynchronous assertion; both clock domains leave reset on two edges of their own clock
+   * - ``reg_write``, ``reg_address[4:0]``, ``reg_write_data[31:0]``
+     - in
+     - register write, taken on the rising edge of ``ref_clk``
+   * - ``reg_read_data[31:0]``
+     - out
+     - read-back of the register addressed at the previous rising edge of ``ref_clk``
+   * - ``lock``
+     - out
+     - the loop is locked (also in the status register)
+   * - ``err_bank``, ``err_pump``, ``err_chan``
+     - out
+     - no band fits, pump code out of range, refused channel or mode
+   * - ``clk_out_p``, ``clk_out_n``
+     - out
+     - CML output, differential, into 200 fF a side
+   * - ``coil_p``, ``coil_n``
+     - analog
+     - tank nodes, to the coil outside the cell
+   * - ``vdda``, ``vssa``
+     - supply
+     - oscillator, output and divider buffers, bias, pump, op-amp, filter and ladder
+   * - ``vddd``, ``vssd``
+     - supply
+     - phase detector, divider and control logic
+
+Registers
+---------
+
+Every register is 32 bits wide on a bus clocked by ``ref_clk``. A read takes one cycle: ``reg_read_data`` shows the register addressed at the previous rising edge, from a flip-flop. A register write must wait two reference cycles after ``rst_n`` rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - fields
+     - reset
+   * - 0
+     - mode
+     - [2:0] mode code (see `Modes`_)
+     - 1
+   * - 1
+     - integer (staged)
+     - [4:0] integer part of N
+     - 24
+   * - 2
+     - fraction (staged)
+     - [23:0] fraction of N in units of 2⁻²⁴
+     - 0
+   * - 3
+     - commit
+     - a write applies both staged fields at once
+     -
+   * - 4
+     - manual
+     - [3:0] band, [12:8] pump code
+     - 8, 11
+   * - 5
+     - gain G
+     - [15:0] with 11 fraction bits
+     - 17408 (8.5)
+   * - 6
+     - zone
+     - [7:0] half-width of the band's fit zone in counts
+     - 3
+   * - 7
+     - hold level
+     - [2:0] ladder level held in self-test
+     - 2
+   * - 8
+     - status (read)
+     - [0] lock, [1] err_bank, [2] err_pump, [3] err_chan, [11:8] state
+     -
+   * - 9
+     - channel (read)
+     - [28:0] channel in use, integer above the 24-bit fraction
+     - 24.0
+   * - 10
+     - result (read)
+     - [3:0] band, [12:8] pump code
+     -
+   * - 16 to 20
+     - bank steps (read)
+     - [19:16] band measured, [15:0] count of its 4 µs window
+     -
+   * - 24 to 28
+     - level counts (read)
+     - [15:0] count of the 10 µs window at ladder level 0 to 4
+     -
+
+A channel outside 23.1 to 24.2, or one with a fraction in integer mode, is refused at the commit. ``err_chan`` is then set, the old channel is kept and the loop stays locked. A commit within 16 reference cycles of the last accepted one is held until they have passed, and it takes the staged word as it stands then. G and the zone are read at the start of each calibration. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - mode
+     - behaviour
+   * - 0
+     - off
+     - bias, oscillator, pump and divider off
+   * - 1
+     - fractional (reset)
+     - the whole sequence, the modulator dithers N
+   * - 2
+     - integer
+     - the whole sequence with the modulator bypassed, so N is the integer part
+   * - 3
+     - manual
+     - band and pump code from the manual register, no calibration; a restart goes to CLOSE
+   * - 4
+     - self-test
+     - calibration, then the counts and codes stay readable and the ladder holds the hold level
+
+A change of mode restarts the sequence at BIAS. An accepted channel commit restarts it at BANK, or at CLOSE in manual mode. A loss of lock restarts it at BANK.
+
+Start-up sequence
+-----------------
+
+The sequence runs from the release of reset, one state after the other, on reference cycles of 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - action
+     - cycles
+   * - BIAS
+     - bias and pump reference start, oscillator on
+     - 200
+   * - FORCE
+     - ladder forces mid-level (vdd/2), divider held at 31
+     - 100
+   * - BANK
+     - binary search of the band at mid-level, 5 steps of 50 settle and 400 count cycles
+     - 2250
+   * - KVCO
+     - 5 ladder levels of 100 settle and 1000 count cycles, slope, pump code
+     - 5508
+   * - CLOSE
+     - pump code set, ladder released, phase detector, pump and modulator on
+     - 600
+   * - LOCK
+     - ``lock`` after 512 cycles in which the phase count moves by less than 2
+     - 512
+
+The pump code is round(G·N/s) − 16, where s = (−2c₁ − c₂ + c₄ + 2c₅)/10 is the least-squares slope of the five level counts. A band whose count lies more than the zone from the target ends the sequence in ERROR with ``err_bank``, and a code outside 0 to 31 with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off until a register write restarts the sequence. The control logic reference (``doc/control_logic.rst``) gives the cycle-level detail.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - vdda and vddd
+     - 1.71 to 1.89 V (1.8 V ±5 %), both at the same voltage
+   * - junction temperature
+     - −40 to 125 °C
+   * - reference
+     - 100 MHz, rising edge used, see `Reference`_
+   * - channel N
+     - 23.1 to 24.2
+   * - output load
+     - 200 fF a side on ``clk_out_p`` and ``clk_out_n``
+
+Results
+-------
+
+The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Each figure below comes from the clean-clone ``.ci/run`` of commit f04f13a (``signoff run signoff/pll.toml``, SIGNOFF PASS), unless its row names another run. A figure marked model comes from the phase-domain model fed by that corner's block runs in transistors, and the others are simulated by ngspice on the schematic with the first divider cell extracted. The logic's figures come from the routed block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row of the specification
+     - limit
+     - tt
+     - ss
+     - ff
+     - run
+   * - lowest frequency covered (GHz)
+     - at most 2.31
+     - 2.116
+     - 2.033
+     - 2.194
+     - vco
+   * - highest frequency covered (GHz)
+     - at least 2.42
+     - 2.567
+     - 2.471
+     - 2.651
+     - vco
+   * - least overlap of adjacent bands (% of a step)
+     - at least 20
+     - 243.9
+     - 180.8
+     - 303.7
+     - vco
+   * - whole transistor loop locked at channel 23.6 (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - loop
+   * - settling of the phase error to ±50 ps (µs)
+     -
+     - 0.737
+     - 0.662
+     - 0.691
+     - loop
+   * - settling run locked, oscillator and divider as a fitted phase-domain model (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - settle
+   * - ten reference cycles started in lock, count errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - cycles
+   * - ten reference cycles, correction of the right sign (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - cycles
+   * - model against the transistor loop on a 0.5 ns reference step (%)
+     - at most 20
+     - 3.35
+     - 1.84
+     - 2.20
+     - loop
+   * - lock time from enable, calibration included, worst channel (µs, model)
+     - at most 150
+     - 94.7
+     - 95.8
+     - 93.7
+     - model
+   * - loop bandwidth, lowest and highest over the channels (MHz, model)
+     - 0.8 to 1.2
+     - 0.954, 1.027
+     - 0.935, 0.971
+     - 0.970, 1.027
+     - model
+   * - phase margin, smallest over the channels (°, model)
+     - at least 55
+     - 60.3
+     - 57.4
+     - 61.4
+     - model
+   * - integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, model estimate)
+     - at most 2.0, stretch 1.5
+     - 1.17
+     - 0.99
+     - 1.45
+     - model
+   * - reference spur, ten mismatch samples, worst (dBc)
+     -  at most −40
+     -
+     - −89.2
+     -
+     - pump
+   * - reference spur of the locked loop (dBc)
+     - at most −40
+     - −87.8
+     - −96.1
+     - −93.1
+     - loop
+   * - supply power in the closed loop (mW)
+     - at most 50 at tt
+     - 18.40
+     - 16.39
+     - 20.62
+     - loop
+   * - fractional spur at channel 24 + 2⁻¹⁰ (dBc, model, stretch)
+     - at most −50
+     - −45.9
+     - −45.3
+     - −42.5
+     - model
+
+The stretch rows gate nothing. The fractional spur misses its stretch goal at every corner, and the jitter meets its stretch goal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block figure
+     - budget
+     - tt
+     - ss
+     - ff
+     - run
+   * - CML output swing (mV p-p differential)
+     - at least 400
+     - 2040
+     - 1889
+     - 1901
+     - vco
+   * - largest thin-oxide varactor gate voltage (V)
+     - at most 1.95
+     - 1.766
+     - 1.621
+     - 1.897
+     - vco
+   * - oscillator gain at mid-level (MHz/V)
+     -
+     - 101.6
+     - 102.8
+     - 100.3
+     - vco
+   * - oscillator phase noise at 1 MHz (dBc/Hz, model estimate)
+     -
+     - −122.3
+     - −123.1
+     - −120.4
+     - model
+   * - divider, every modulus 16 to 31 (GHz)
+     - at least 2.75
+     - 3.95
+     - 3.10
+     - 4.85
+     - div
+   * - bias start to 5 % of final (µs)
+     - at most 2
+     - 0.140
+     - 0.274
+     - 0.144
+     - bias
+   * - band and pump code chosen at channel 23.6
+     -
+     - 6, 11
+     - 2, 14
+     - 9, 8
+     - loop
+   * - static phase offset over the modulator's pattern (ps)
+     - within ±100
+     - −9.8
+     - +14.1
+     - −8.4
+     - loop
+
+.. list-table::
+   :header-rows: 1
+
+   * - control logic, routed (ns)
+     - limit
+     - slow
+     - fast
+     - run
+   * - worst setup slack, 5 % derate
+     - at least 0
+     - +0.272
+     - +5.152
+     - flow
+   * - worst hold slack
+     - at least 0
+     - +0.099 at either corner
+     -
+     - flow
+   * - violations after detailed routing, antenna included
+     - 0
+     - 0
+     -
+     - flow
+
+The logic bench (cocotb on Icarus) ran its 20 cases with no failure, and the reset test left no output unknown.
+
+Jitter by source
+~~~~~~~~~~~~~~~~
+
+Each term is the model's estimate at the channel with the largest sum, from the same run. ngspice has no periodic noise analysis and its devices are silent in a transient, so every term is built from simulated sensitivities and device noise (``.noise``), never from the jitter of a noiseless run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term (ps rms, 10 kHz to 40 MHz)
+     - tt
+     - ss
+     - ff
+   * - modulator, both sidebands
+     - 0.98
+     - 0.68
+     - 1.26
+   * - modulator folded by the pump's nonlinearity
+     - 0.26
+     - 0.45
+     - 0.39
+   * - oscillator
+     - 0.14
+     - 0.12
+     - 0.26
+   * - pump current
+     - 0.54
+     - 0.51
+     - 0.53
+   * - R1 and R3
+     - 0.09, 0.09
+     - 0.09, 0.10
+     - 0.07, 0.07
+   * - divider buffer edges
+     - 0.09
+     - 0.14
+     - 0.01
+   * - sum
+     - 1.17
+     - 0.99
+     - 1.45
+   * - channel
+     - 23.7
+     - 23.6
+     - 23.7
+
+The divider's 2/3 cells and the phase detector are not in the sum, and the divider's output edge moves with the modulus by 2.2 to 3.8 ps, which the spur model does not yet hold (see `Open items`_).

@@ -237,18 +237,20 @@ The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout
 
 ## Set-up
 
-The project runs on a machine with the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project runs on a machine with the SKY130 PDK under `$PDK_ROOT` (`$PDK`, sky130A unless set), ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-Two commands set up a fresh machine, the first for the main job and the second for the tests:
+Two commands do the work on a fresh clone. Each checks the corner, the kit and the tools first, and stops with the reason and a non-zero exit when one is wrong or missing, then installs the Python packages that it needs (`requirements.txt`, and `requirements-test.txt` for the tests).
 
 ```
-apt-get install -y make && python3 -m pip install -r requirements.txt
-python3 -m pip install -r requirements-test.txt
+make loop       # the whole transistor loop, calibrated and locked at tt (CORNER=ss or ff for the others)
+make check      # every test and both sign-off configurations, as CI runs them
 ```
 
-The test command is `make check`. It runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator (against a behavioural model and against the single-cycle modulator three cycles earlier) and of the control logic's reset, and Yosys syntheses of the modulator and of `pll_ctrl`. It then draws the first 2/3 cell (`make layout`) and runs `signoff run signoff/div23_tspc.toml`, which checks the drawn cell and runs its speed bench and planted fault, and `signoff run signoff/pll.toml`, which runs every bench at tt, ss and ff and the planted faults. `.ci/run` installs what it uses, runs this command and prints `signoff/pending`.
+`make loop` draws the first divider cell, then runs the loop bench at the corner with a line of progress at each stage (calibration, the model's loop, the divider's first edges, the closed-loop run, the judgement), prints its figures and writes the lock transient to `build/plots/lock_transient_tt.png`. It takes about 21 CPU minutes at tt on one core, of which the 1.9 µs closed-loop run takes about 17. It exits non-zero when the loop does not lock.
 
-While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
+`make check` runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, the Yosys syntheses of the modulator and of `pll_ctrl`, the sequences bench, the integration model's bench, and then `signoff run` on `signoff/div23_tspc.toml` (the drawn cell, its speed bench and planted fault) and on `signoff/pll.toml` (every bench at tt, ss and ff and the planted faults). `.ci/run` installs make and the test packages, runs `make check` and prints the benches' CPU and `signoff/pending`.
+
+While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `make loop-tables` copies each corner's loop (the whole tuning table, the pump currents, the filter and the tank's load) from model bench runs into `tests/cases/loop/`, for the sequences and the integration model. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
 
 ## Layout of the repository
 
