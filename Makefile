@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
+.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables model-tables model-test unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -40,6 +40,14 @@ rtl-test: build/rtl/mash111_tb.vvp build/rtl/mash111_equivalence_tb.vvp build/rt
 	vvp -n build/rtl/pll_ctrl_reset_tb.vvp | tee build/rtl/pll_ctrl_reset.log
 	grep -q "^unknown_outputs = 0$$" build/rtl/pll_ctrl_reset.log
 
+# the integration model's include, from the loop tables
+model-tables:
+	$(PYTHON) scripts/model_tables.py
+
+# the integration model against pll_ctrl and the loop tables at each corner, then its planted faults
+model-test:
+	$(PYTHON) benches/intmodel.py
+
 synth-mash:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/mash111_synth.log -p "read_slang rtl/mash111.sv; synth -top mash111; check -assert"
@@ -54,7 +62,7 @@ synth-ctrl:
 logic:
 	$(PYTHON) benches/logic.py
 
-test: unit rtl-test synth-mash synth-ctrl
+test: unit rtl-test model-test synth-mash synth-ctrl
 
 # unrouted setup slack of the control logic at ss and ff: Yosys maps it on each library
 # with the flow's synthesis recipe, and OpenSTA times it with ideal clocks and the flow's SDC

@@ -1,0 +1,374 @@
+`timescale 1ns / 1fs
+
+module muntin_pll_model_tb
+  import pll_pkg::*;
+#(
+  parameter CORNER = "tt"
+);
+
+  `include "muntin_pll_model_tables.svh"
+
+  localparam int CORNER_INDEX = CORNER == "ss" ? 1 : CORNER == "ff" ? 2 : 0;
+  localparam int LOCK_LIMIT = 12000;
+  localparam real CLOCK_WINDOW_NS = 2000.0;
+  localparam logic [31:0] FRACTION_ONE = 32'(1 << FRACTION_BITS);
+
+  logic        ref_clk = 1'b0;
+  logic        fdiv = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        reg_write = 1'b0;
+  logic [4:0]  reg_address = '0;
+  logic [31:0] reg_write_data = '0;
+  logic [31:0] rtl_read, model_read;
+  logic [3:0]  b, p;
+  logic [4:0]  c, sel;
+  logic        ladder_force, ladder_en, pump_en, en;
+  logic        rtl_lock, rtl_err_bank, rtl_err_pump, rtl_err_chan;
+  logic        clk_out_p, clk_out_n, model_lock, model_err_bank, model_err_pump, model_err_chan;
+  wire         vdda, vssa, vddd, vssd, coil_p, coil_n, coil_ct;
+
+  realtime     released, model_locked;
+  int          reads = 0, mismatches = 0, unlocked_edges = 0;
+  bit          quick;
+
+  pll_ctrl rtl (
+    .ref_clk, .fdiv, .rst_n, .reg_write, .reg_address, .reg_write_data, .reg_read_data(rtl_read),
+    .b, .c, .sel, .ladder_force, .ladder_en, .pump_en, .en, .p,
+    .lock(rtl_lock), .err_bank(rtl_err_bank), .err_pump(rtl_err_pump), .err_chan(rtl_err_chan)
+  );
+
+  muntin_pll_model #(.CORNER(CORNER)) model (
+    .ref_clk, .rst_n, .reg_write, .reg_address, .reg_write_data, .reg_read_data(model_read),
+    .clk_out_p, .clk_out_n, .lock(model_lock), .err_bank(model_err_bank), .err_pump(model_err_pump),
+    .err_chan(model_err_chan), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n, .coil_ct
+  );
+
+  always #5 ref_clk = ~ref_clk;
+
+  always @(posedge model_lock) model_locked = $realtime;
+
+  always @(posedge clk_out_p)
+    if (!model_lock) unlocked_edges++;
+
+  // oscillator and divider around the logic, at the same tuning
+  // While a count runs, its period is set so that the window holds exactly the
+  // table's count, which the logic then reads as the model does. Closed, it
+  // puts fdiv 3 ns after each reference edge when the band reaches the
+  // channel, which is a settled loop, and otherwise drifts at the band's edge.
+  function automatic int tap(input logic [4:0] one_hot);
+    for (int level = 0; level < LEVELS; level++)
+      if (one_hot == 5'(1 << level)) return level;
+    return MID_LEVEL;
+  endfunction
+
+  function automatic real loop_hz(input logic [3:0] band, input real wanted);
+    real hz, low, high;
+    for (int level = 0; level < LEVELS; level++) begin
+      hz   = table_hz(CORNER_INDEX, band, level);
+      low  = level == 0 || hz < low ? hz : low;
+      high = level == 0 || hz > high ? hz : high;
+    end
+    return wanted < low ? low : wanted > high ? high : wanted;
+  endfunction
+
+  function automatic real fdiv_period();
+    real channel, hz;
+    if (rtl.sequencing.state == STATE_BANK && ladder_force)
+      return BANK_COUNT * 10.0 / table_bank_count(CORNER_INDEX, b);
+    if (rtl.sequencing.state == STATE_KVCO && ladder_force)
+      return LEVEL_COUNT * 10.0 / table_level_count(CORNER_INDEX, b, tap(sel));
+    if (pump_en) begin
+      channel = rtl.registers.channel / real'(FRACTION_ONE);
+      return channel / loop_hz(b, channel * 100e6) * 1e9;
+    end
+    return (16 + p) / table_hz(CORNER_INDEX, b, ladder_force ? tap(sel) : MID_LEVEL) * 1e9;
+  endfunction
+
+  initial begin : oscillator
+    real    period, origin, channel;
+    longint edges;
+    period = 0.0;
+    forever begin
+      channel = rtl.registers.channel / real'(FRACTION_ONE);
+      if (en !== 1'b1) begin
+        period = 0.0;
+        #10;
+      end else if (pump_en && loop_hz(b, channel * 100e6) == channel * 100e6) begin
+        period = 0.0;
+        @(posedge ref_clk);
+        #3 fdiv = 1'b1;
+        #3 fdiv = 1'b0;
+      end else begin
+        if (fdiv_period() != period) begin
+          period = fdiv_period();
+          origin = $realtime;
+          edges  = 0;
+        end
+        edges++;
+        #(origin + edges * period - $realtime) fdiv = 1'b1;
+        #3 fdiv = 1'b0;
+      end
+    end
+  end
+
+  // register port, shared by both
+  task automatic write(input logic [4:0] address, input logic [31:0] data);
+    @(negedge ref_clk);
+    reg_address    = address;
+    reg_write_data = data;
+    reg_write      = 1'b1;
+    @(posedge ref_clk);
+    #1 reg_write = 1'b0;
+  endtask
+
+  task automatic read(input logic [4:0] address, output logic [31:0] from_rtl, output logic [31:0] from_model);
+    @(negedge ref_clk);
+    reg_address = address;
+    @(posedge ref_clk);
+    #1;
+    from_rtl   = rtl_read;
+    from_model = model_read;
+  endtask
+
+  task automatic set_channel(input real channel, input bit apply = 1'b1);
+    logic [CHANNEL_BITS-1:0] word;
+    word = CHANNEL_BITS'(longint'($floor(channel)) << FRACTION_BITS)
+         + CHANNEL_BITS'(longint'((channel - $floor(channel)) * FRACTION_ONE));
+    write(ADDRESS_INTEGER, 32'(word[CHANNEL_BITS-1:FRACTION_BITS]));
+    write(ADDRESS_FRACTION, 32'(word[FRACTION_BITS-1:0]));
+    if (apply) write(ADDRESS_COMMIT, 32'd1);
+  endtask
+
+  // Configuration registers and unused addresses must agree exactly at every
+  // point. The status word, and with results the calibration's registers, are
+  // compared only where both have reached the same step.
+  task automatic compare_registers(input string where, input bit status, input bit results);
+    logic [31:0] from_rtl, from_model;
+    bit          same;
+    for (int address = 0; address < 32; address++) begin
+      read(5'(address), from_rtl, from_model);
+      if (address == ADDRESS_STATUS)
+        same = !status || from_rtl == from_model;
+      else if (address == ADDRESS_RESULT)
+        same = !results || from_rtl == from_model;
+      else if (address >= ADDRESS_BANK_STEP && address < ADDRESS_BANK_STEP + BANK_STEPS
+               || address >= ADDRESS_LEVEL_COUNT && address < ADDRESS_LEVEL_COUNT + LEVELS)
+        same = !results || from_rtl == from_model;
+      else
+        same = from_rtl == from_model;
+      reads++;
+      if (!same) begin
+        mismatches++;
+        $display("mismatch corner=%s where=%s address=%0d rtl=%h model=%h", CORNER, where, address, from_rtl, from_model);
+      end
+    end
+  endtask
+
+  task automatic check(input string name, input bit passed);
+    $display("check corner=%s name=%s pass=%0d", CORNER, name, passed);
+  endtask
+
+  task automatic reset_both(input int cycles);
+    rst_n = 1'b0;
+    repeat (cycles) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    released = $realtime;
+    repeat (4) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_locks(input string where);
+    int waited;
+    waited = 0;
+    repeat (3) @(posedge ref_clk);
+    while (!(model_lock && rtl_lock) && waited < LOCK_LIMIT) begin
+      @(posedge ref_clk);
+      waited++;
+    end
+    if (!(model_lock && rtl_lock)) begin
+      mismatches++;
+      $display("mismatch corner=%s where=%s no lock within %0d cycles, model %0d rtl %0d",
+               CORNER, where, LOCK_LIMIT, model_lock, rtl_lock);
+    end
+  endtask
+
+  task automatic wait_states(input state_t wanted, input string where);
+    int waited;
+    waited = 0;
+    repeat (3) @(posedge ref_clk);
+    while (!(model.state == wanted && rtl.sequencing.state == wanted) && waited < LOCK_LIMIT) begin
+      @(posedge ref_clk);
+      waited++;
+    end
+    if (!(model.state == wanted && rtl.sequencing.state == wanted)) begin
+      mismatches++;
+      $display("mismatch corner=%s where=%s states model %0d rtl %0d, waiting for %0d",
+               CORNER, where, model.state, rtl.sequencing.state, wanted);
+    end
+  endtask
+
+  task automatic measure_clock(input real channel);
+    realtime first, last;
+    int      edges, complement_errors;
+    edges = 0;
+    complement_errors = 0;
+    @(posedge clk_out_p);
+    first = $realtime;
+    last  = first;
+    while (last - first < CLOCK_WINDOW_NS && model_lock) begin
+      @(posedge clk_out_p);
+      last = $realtime;
+      edges++;
+      #0.001 if (clk_out_n !== 1'b0) complement_errors++;
+    end
+    $display("clock corner=%s channel=%.1f hz=%.6f edges=%0d", CORNER, channel, edges / (last - first) * 1e9, edges);
+    if (complement_errors != 0) begin
+      mismatches++;
+      $display("mismatch corner=%s clk_out_n was not the complement of clk_out_p at %0d edges", CORNER, complement_errors);
+    end
+  endtask
+
+  task automatic lock_from_reset(input real channel);
+    reset_both(10);
+    set_channel(channel);
+    @(posedge ref_clk);
+    if (model_err_chan || rtl_err_chan) begin
+      mismatches++;
+      $display("mismatch corner=%s channel %.1f was refused", CORNER, channel);
+    end
+    wait_locks($sformatf("lock at %.1f", channel));
+    $display("lock corner=%s channel=%.1f lock_us=%.4f", CORNER, channel, (model_locked - released) / 1e3);
+    compare_registers($sformatf("locked at %.1f", channel), 1'b1, 1'b1);
+    measure_clock(channel);
+  endtask
+
+  logic [31:0] from_rtl, from_model;
+  int          changes [2];
+
+  initial begin
+    quick = $test$plusargs("quick");
+    #2;
+
+    if (quick) begin
+      lock_from_reset(23.6);
+      $display("registers corner=%s reads=%0d mismatches=%0d", CORNER, reads, mismatches);
+      $display("bench_done corner=%s", CORNER);
+      $finish;
+    end
+
+    // reset values, then each write
+    reset_both(10);
+    compare_registers("reset", 1'b1, 1'b1);
+    write(ADDRESS_GAIN, 32'd12345);
+    write(ADDRESS_ZONE, 32'd7);
+    write(ADDRESS_HOLD_LEVEL, 32'd6);
+    compare_registers("gain, zone and an out-of-range hold level", 1'b1, 1'b1);
+    write(ADDRESS_HOLD_LEVEL, 32'd4);
+    write(ADDRESS_MANUAL, 32'hffff_f5a3);
+    write(ADDRESS_MODE, 32'd7);
+    set_channel(23.45, 1'b0);
+    compare_registers("hold level, manual, unknown mode, staged channel", 1'b1, 1'b1);
+    write(ADDRESS_MODE, 32'(MODE_INTEGER));
+    compare_registers("integer mode at 24.0", 1'b1, 1'b1);
+    write(ADDRESS_COMMIT, 32'd1);
+    compare_registers("fraction refused in integer mode", 1'b1, 1'b1);
+    write(ADDRESS_MODE, 32'(MODE_FRACTIONAL));
+    write(ADDRESS_COMMIT, 32'd1);
+    compare_registers("commit of 23.45", 1'b1, 1'b1);
+
+    // lock from reset at three channels
+    lock_from_reset(23.1);
+    lock_from_reset(24.2);
+    lock_from_reset(23.6);
+
+    // refusals while locked
+    write(ADDRESS_MODE, 32'(MODE_INTEGER));
+    compare_registers("integer mode refused at 23.6", 1'b1, 1'b1);
+    check("integer_refused", model_err_chan && model_lock && model.mode == MODE_FRACTIONAL
+                             && rtl_err_chan && rtl_lock);
+    write(ADDRESS_MODE, 32'(MODE_FRACTIONAL));
+    set_channel(24.3);
+    compare_registers("channel 24.3 refused", 1'b1, 1'b1);
+    read(ADDRESS_CHANNEL, from_rtl, from_model);
+    check("refused_channel", model_err_chan && model_lock && rtl_err_chan && rtl_lock
+                             && from_model == 32'(model.channel) && model.channel[CHANNEL_BITS-1:FRACTION_BITS] == 5'd23);
+
+    // two commits a few cycles apart, the second held until 16 cycles after the first
+    changes = '{-1, -1};
+    fork
+      begin
+        set_channel(23.9);
+        set_channel(23.6);
+      end
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        @(posedge ref_clk);
+        #1;
+        if (model.channel != rtl.registers.channel) begin
+          mismatches++;
+          $display("mismatch corner=%s where=held commit cycle %0d rtl=%h model=%h",
+                   CORNER, cycle, rtl.registers.channel, model.channel);
+        end
+        if (model.channel[FRACTION_BITS-1:0] > 24'd14000000 && changes[0] < 0) changes[0] = cycle;
+        if (changes[0] >= 0 && model.channel[FRACTION_BITS-1:0] < 24'd14000000 && changes[1] < 0) changes[1] = cycle;
+      end
+    join
+    check("commit_holdoff", changes[0] >= 0 && changes[1] - changes[0] == 16);
+    wait_locks("after the held commit");
+    compare_registers("locked after the held commit", 1'b1, 1'b1);
+
+    // a gain that puts the code out of range
+    write(ADDRESS_GAIN, 32'hffff);
+    write(ADDRESS_COMMIT, 32'd1);
+    wait_states(STATE_ERROR, "gain out of range");
+    compare_registers("gain out of range", 1'b1, 1'b1);
+    check("gain_out_of_range", model_err_pump && !model_err_bank && !model_lock && model.state == STATE_ERROR
+                               && rtl_err_pump && !rtl_lock);
+
+    // reset in the middle of the level counts
+    write(ADDRESS_COMMIT, 32'd1);
+    repeat (4000) @(posedge ref_clk);
+    reset_both(3);
+    compare_registers("reset in KVCO", 1'b1, 1'b1);
+    check("reset_mid_calibration", model.state == STATE_BIAS && !model_err_pump && model.gain == GAIN_RESET
+                                   && model.channel == CHANNEL_RESET && rtl.sequencing.state == STATE_BIAS);
+
+    // integer mode at 24.0
+    write(ADDRESS_MODE, 32'(MODE_INTEGER));
+    wait_locks("integer mode");
+    compare_registers("locked in integer mode", 1'b1, 1'b1);
+    measure_clock(24.0);
+    check("integer_mode", model_lock && model.mode == MODE_INTEGER);
+
+    // manual mode with the calibrated codes, then a commit that restarts at CLOSE
+    read(ADDRESS_RESULT, from_rtl, from_model);
+    write(ADDRESS_MANUAL, from_model);
+    write(ADDRESS_MODE, 32'(MODE_MANUAL));
+    wait_locks("manual mode");
+    compare_registers("locked in manual mode", 1'b1, 1'b1);
+    measure_clock(24.0);
+    check("manual_mode", model_lock && rtl_lock && model.state == STATE_LOCK);
+    set_channel(24.1);
+    repeat (3) @(posedge ref_clk);
+    check("manual_restart", model.state == STATE_CLOSE && rtl.sequencing.state == STATE_CLOSE && !model_lock);
+    compare_registers("manual commit", 1'b1, 1'b1);
+
+    // self-test ends in HOLD without lock
+    write(ADDRESS_HOLD_LEVEL, 32'd1);
+    write(ADDRESS_MODE, 32'(MODE_SELF_TEST));
+    wait_states(STATE_HOLD, "self-test");
+    compare_registers("self-test hold", 1'b1, 1'b1);
+    check("self_test", !model_lock && !rtl_lock && model.state == STATE_HOLD);
+
+    // off
+    write(ADDRESS_MODE, 32'(MODE_OFF));
+    repeat (3) @(posedge ref_clk);
+    compare_registers("off", 1'b1, 1'b1);
+    check("mode_off", !model_lock && model.state == STATE_OFF && rtl.sequencing.state == STATE_OFF);
+
+    check("clock_held", unlocked_edges == 0);
+    $display("registers corner=%s reads=%0d mismatches=%0d", CORNER, reads, mismatches);
+    $display("bench_done corner=%s", CORNER);
+    $finish;
+  end
+
+endmodule
