@@ -1,6 +1,7 @@
 """Integration model bench: the model against pll_ctrl and the loop tables, and its planted faults."""
 
 import argparse
+import resource
 import shutil
 import subprocess
 import sys
@@ -46,11 +47,12 @@ def main():
             failures += found
             rows += lock_rows
 
-        # every planted fault must fail the quick bench
+        # every planted fault must fail the short bench at tt
         for patch in FAULTS:
             text = intmodel.run_bench("tt", planted(patch, folder / "faults"), folder / "faults" / patch.stem,
                                       quick=True)
-            found, _ = intmodel.judge(text, "tt", looptable.load("tt"), (), intmodel.QUICK_CHANNELS)
+            found, _ = intmodel.judge(text, "tt", looptable.load("tt"), intmodel.QUICK_CHECKS,
+                                      intmodel.QUICK_CHANNELS)
             print(f"fault {patch.stem}: {'; '.join(found) or 'passed the bench'}")
             if not found:
                 failures.append(f"the planted fault {patch.stem} passes the bench")
@@ -64,6 +66,8 @@ def main():
         print(f"{corner} {channel:.1f} {measured:.3f} {expected:.3f} {100 * error:+.3f}")
     for failure in failures:
         print(f"FAIL {failure}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"model_test_cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     print(f"model_test = {'PASS' if not failures else 'FAIL'}")
     return 1 if failures else 0
 

@@ -173,9 +173,11 @@ BENCH = ROOT / "tests" / "model" / "muntin_pll_model_tb.sv"
 CONTROL = [ROOT / "rtl" / name for name in (
     "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv",
     "cal_fsm.sv", "regs.sv", "sequencer.sv", "pll_ctrl.sv")]
-CHECKS = ("integer_refused", "refused_channel", "commit_holdoff", "gain_out_of_range", "reset_mid_calibration",
-          "integer_mode", "manual_mode", "manual_restart", "self_test", "mode_off", "clock_held")
+CHECKS = ("integer_refused", "refused_channel", "commit_holdoff", "zone_too_narrow", "gain_out_of_range",
+          "reset_mid_calibration", "integer_mode", "manual_mode", "manual_restart", "self_test", "mode_off",
+          "calibration_clock", "clock_held")
 QUICK_CHANNELS = (23.6,)
+QUICK_CHECKS = ("commit_holdoff",)
 RUN_SECONDS = 300
 
 

@@ -37,6 +37,14 @@ module muntin_pll_model_tb
     .lock(rtl_lock), .err_bank(rtl_err_bank), .err_pump(rtl_err_pump), .err_chan(rtl_err_chan)
   );
 
+  logic calibrating_clk_p, calibrating_clk_n, calibrating_lock, watch_calibration = 1'b0;
+
+  muntin_pll_model #(.CORNER(CORNER), .CLOCK_IN_CALIBRATION(1'b1)) calibrating (
+    .ref_clk, .rst_n(rst_n && watch_calibration), .reg_write, .reg_address, .reg_write_data, .reg_read_data(),
+    .clk_out_p(calibrating_clk_p), .clk_out_n(calibrating_clk_n), .lock(calibrating_lock), .err_bank(),
+    .err_pump(), .err_chan(), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n, .coil_ct
+  );
+
   muntin_pll_model #(.CORNER(CORNER)) model (
     .ref_clk, .rst_n, .reg_write, .reg_address, .reg_write_data, .reg_read_data(model_read),
     .clk_out_p, .clk_out_n, .lock(model_lock), .err_bank(model_err_bank), .err_pump(model_err_pump),
@@ -228,6 +236,47 @@ module muntin_pll_model_tb
     end
   endtask
 
+  task automatic calibrating_hz(input real window_ns, output real hz);
+    realtime first, last;
+    int      edges;
+    edges = 0;
+    @(posedge calibrating_clk_p);
+    first = $realtime;
+    last  = first;
+    while (last - first < window_ns) begin
+      @(posedge calibrating_clk_p);
+      last = $realtime;
+      edges++;
+    end
+    hz = edges / (last - first) * 1e9;
+  endtask
+
+  // two commits a few cycles apart, the second held until 16 cycles after the first
+  task automatic held_commit();
+    int changes [2];
+    changes = '{-1, -1};
+    fork
+      begin
+        set_channel(23.9);
+        set_channel(23.6);
+      end
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        @(posedge ref_clk);
+        #1;
+        if (model.channel != rtl.registers.channel) begin
+          mismatches++;
+          $display("mismatch corner=%s where=held commit cycle %0d rtl=%h model=%h",
+                   CORNER, cycle, rtl.registers.channel, model.channel);
+        end
+        if (model.channel[FRACTION_BITS-1:0] > 24'd14000000 && changes[0] < 0) changes[0] = cycle;
+        if (changes[0] >= 0 && model.channel[FRACTION_BITS-1:0] < 24'd14000000 && changes[1] < 0) changes[1] = cycle;
+      end
+    join
+    check("commit_holdoff", changes[0] >= 0 && changes[1] - changes[0] == 16);
+    wait_locks("after the held commit");
+    compare_registers("locked after the held commit", 1'b1, 1'b1);
+  endtask
+
   task automatic lock_from_reset(input real channel);
     reset_both(10);
     set_channel(channel);
@@ -243,7 +292,8 @@ module muntin_pll_model_tb
   endtask
 
   logic [31:0] from_rtl, from_model;
-  int          changes [2];
+  real         hz;
+  bit          passed;
 
   initial begin
     quick = $test$plusargs("quick");
@@ -251,6 +301,7 @@ module muntin_pll_model_tb
 
     if (quick) begin
       lock_from_reset(23.6);
+      held_commit();
       $display("registers corner=%s reads=%0d mismatches=%0d", CORNER, reads, mismatches);
       $display("bench_done corner=%s", CORNER);
       $finish;
@@ -293,28 +344,16 @@ module muntin_pll_model_tb
     check("refused_channel", model_err_chan && model_lock && rtl_err_chan && rtl_lock
                              && from_model == 32'(model.channel) && model.channel[CHANNEL_BITS-1:FRACTION_BITS] == 5'd23);
 
-    // two commits a few cycles apart, the second held until 16 cycles after the first
-    changes = '{-1, -1};
-    fork
-      begin
-        set_channel(23.9);
-        set_channel(23.6);
-      end
-      for (int cycle = 0; cycle < 40; cycle++) begin
-        @(posedge ref_clk);
-        #1;
-        if (model.channel != rtl.registers.channel) begin
-          mismatches++;
-          $display("mismatch corner=%s where=held commit cycle %0d rtl=%h model=%h",
-                   CORNER, cycle, rtl.registers.channel, model.channel);
-        end
-        if (model.channel[FRACTION_BITS-1:0] > 24'd14000000 && changes[0] < 0) changes[0] = cycle;
-        if (changes[0] >= 0 && model.channel[FRACTION_BITS-1:0] < 24'd14000000 && changes[1] < 0) changes[1] = cycle;
-      end
-    join
-    check("commit_holdoff", changes[0] >= 0 && changes[1] - changes[0] == 16);
-    wait_locks("after the held commit");
-    compare_registers("locked after the held commit", 1'b1, 1'b1);
+    held_commit();
+
+    // a zone too narrow for any band
+    write(ADDRESS_ZONE, 32'd0);
+    write(ADDRESS_COMMIT, 32'd1);
+    wait_states(STATE_ERROR, "zone 0");
+    compare_registers("zone 0", 1'b1, 1'b1);
+    check("zone_too_narrow", model_err_bank && !model_err_pump && !model_lock && model.state == STATE_ERROR
+                             && rtl_err_bank && !rtl_lock);
+    write(ADDRESS_ZONE, 32'(ZONE_RESET));
 
     // a gain that puts the code out of range
     write(ADDRESS_GAIN, 32'hffff);
@@ -364,6 +403,19 @@ module muntin_pll_model_tb
     repeat (3) @(posedge ref_clk);
     compare_registers("off", 1'b1, 1'b1);
     check("mode_off", !model_lock && model.state == STATE_OFF && rtl.sequencing.state == STATE_OFF);
+
+    // a model whose clock runs through the calibration, at the second level and then in lock
+    watch_calibration = 1'b1;
+    reset_both(10);
+    set_channel(23.6);
+    while (!(calibrating.state == STATE_KVCO && calibrating.timer >= 2 * LEVEL_SETTLE + LEVEL_COUNT))
+      @(posedge ref_clk);
+    calibrating_hz(500.0, hz);
+    passed = $abs(hz / table_hz(CORNER_INDEX, calibrating.band, 1) - 1.0) < 1e-6;
+    wait_locks("clock in calibration");
+    calibrating_hz(500.0, hz);
+    check("calibration_clock", passed && calibrating_lock && $abs(hz / calibrating.channel_hz() - 1.0) < 1e-6);
+    watch_calibration = 1'b0;
 
     check("clock_held", unlocked_edges == 0);
     $display("registers corner=%s reads=%0d mismatches=%0d", CORNER, reads, mismatches);
