@@ -123,3 +123,15 @@ def test_broken_log_fails(text):
 def test_garbled_number_is_an_error():
     with pytest.raises(intmodel.ModelTableError):
         failures(log().replace("lock_us=9", "lock_us=x9"))
+
+
+@pytest.mark.parametrize("patch", sorted((intmodel.ROOT / "tests" / "faults").glob("intmodel_*.patch")),
+                         ids=lambda path: path.stem)
+def test_planted_fault_applies(tmp_path, patch):
+    import shutil
+    import subprocess
+
+    shutil.copytree(intmodel.INCLUDE.parent, tmp_path / "rtl" / "model")
+    applied = subprocess.run(["patch", "-p1", "--dry-run", "-d", str(tmp_path), "-i", str(patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout

@@ -66,7 +66,8 @@ module muntin_pll_model
   state_t                  state, next;
   int                      timer;
   int                      lock_wait;
-  logic                    start, stop, restart;
+  logic                    start, stop, restart, step_ends, level_ends;
+  int                      step_index, level_index;
   logic [3:0]              band;
   logic [4:0]              code;
   logic [3:0]              step_band [BANK_STEPS];
@@ -274,6 +275,11 @@ module muntin_pll_model
   end
 
   // sequence
+  assign step_index  = (timer + 1) / BANK_STEP_CYCLES - 1;
+  assign step_ends   = state == STATE_BANK && !restart && (timer + 1) % BANK_STEP_CYCLES == 0;
+  assign level_index = (timer + 1) / LEVEL_STEP_CYCLES - 1;
+  assign level_ends  = state == STATE_KVCO && !restart && (timer + 1) % LEVEL_STEP_CYCLES == 0;
+
   assign restart = channel_changed && (state == STATE_BANK || state == STATE_KVCO || state == STATE_CLOSE
                                        || state == STATE_LOCK || state == STATE_HOLD || state == STATE_ERROR);
 
@@ -341,15 +347,15 @@ module muntin_pll_model
       // results as each step of the calibration ends
       if (state == STATE_BANK && next == STATE_BANK && timer == PLAN_CYCLE)
         plan_calibration();
-      if (state == STATE_BANK && !restart && (timer + 1) % BANK_STEP_CYCLES == 0) begin
-        step_band[(timer + 1) / BANK_STEP_CYCLES - 1]  <= plan_band[(timer + 1) / BANK_STEP_CYCLES - 1];
-        step_count[(timer + 1) / BANK_STEP_CYCLES - 1] <= plan_count[(timer + 1) / BANK_STEP_CYCLES - 1];
-        band <= plan_kept[(timer + 1) / BANK_STEP_CYCLES - 1];
+      if (step_ends) begin
+        step_band[step_index]  <= plan_band[step_index];
+        step_count[step_index] <= COUNT_BITS'(plan_count[step_index]);
+        band                   <= plan_kept[step_index];
       end
       if (state == STATE_BANK && next == STATE_ERROR)
         err_bank <= 1'b1;
-      if (state == STATE_KVCO && !restart && (timer + 1) % LEVEL_STEP_CYCLES == 0)
-        level_count[(timer + 1) / LEVEL_STEP_CYCLES - 1] <= plan_levels[(timer + 1) / LEVEL_STEP_CYCLES - 1];
+      if (level_ends)
+        level_count[level_index] <= COUNT_BITS'(plan_levels[level_index]);
       if (state == STATE_KVCO && next == STATE_ERROR)
         err_pump <= 1'b1;
       if (state == STATE_KVCO && (next == STATE_CLOSE || next == STATE_HOLD))
@@ -359,7 +365,7 @@ module muntin_pll_model
       if (next == STATE_LOCK && state != STATE_LOCK)
         lock_wait <= reached_hz(loop_band()) != channel_hz() ? 0
                    : LOCK_CYCLES + $rtoi($ceil(settle_ns() * REF_HZ / 1e9));
-      lock <= next == STATE_LOCK && state == STATE_LOCK && lock_wait > 0 && timer + 1 >= lock_wait;
+      lock <= next == STATE_LOCK && state == STATE_LOCK && (lock || (lock_wait > 0 && timer + 1 >= lock_wait));
     end
   end
 
