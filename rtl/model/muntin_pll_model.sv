@@ -3,6 +3,7 @@
 module muntin_pll_model
   import pll_pkg::*;
 #(
+  // CORNER has no type, because Icarus 13 cannot override a string parameter from an instance
   parameter        CORNER = "tt",
   parameter real   REF_HZ = 100e6,
   parameter bit    CLOCK_IN_CALIBRATION = 1'b0
