@@ -457,3 +457,12 @@ Timing estimate of the control logic
 ------------------------------------
 
 The first form of ``make sta-estimate`` mapped the logic with Yosys's plain ``synth`` and ``abc -D 8260`` on the slow library. Its adders came out as ripple chains of ``maj3`` cells at about 0.9 ns a bit, and it read −9.64 ns on ref_clk and −27.5 ns on fdiv, where the routed flow of the same logic gave −0.55 and −7.03 ns. Its renumbered cell names also missed every crossing in the SDC, so the Gray count and the enables were timed as synchronous paths across the two clocks. The estimate now follows the flow's own recipe (Kogge-Stone carry chains, the kit's full adders and the flow's delay-driven abc script) and keeps the registers' names with ``rename -wire``, and the target fails when the SDC names a cell that the netlist lacks. On the same logic it read −1.84 and −8.96 ns.
+
+Integration model bench
+-----------------------
+
+The first runs of the integration model's bench read the pump code one apart from the logic's at 23.1 and 23.6 (tt), with the same band. The bench's oscillator ran at the table's frequency, so a window of the logic could hold one fdiv edge more than the table's count, and one extra count in a level moved the slope enough to change the rounded code. The oscillator now sets its period during each count so that the window holds exactly the table's count, and every read-back, the counts included, is compared whole.
+
+The lock run at 24.2 first locked both at 24.0 and reported 2.4 GHz. The bench formed the fraction with a rounding of its own before a cast that rounds as well, which wrote 24.2 + 2^-24, above the channel limit, so both refused the commit. The fraction is now cast once, and each lock run fails when its commit is refused.
+
+The first check that the clock stays held while ``lock`` is low failed. The clock's frequency was registered on the reference edge after ``lock`` changed, and the edge process toggled before it looked at the frequency, so one more edge came after ``lock`` fell. The frequency now follows ``lock`` in the same step, and the process stops before it toggles.

@@ -147,25 +147,13 @@ module muntin_pll_model_tb
     if (apply) write(ADDRESS_COMMIT, 32'd1);
   endtask
 
-  // Configuration registers and unused addresses must agree exactly at every
-  // point. The status word, and with results the calibration's registers, are
-  // compared only where both have reached the same step.
-  task automatic compare_registers(input string where, input bit status, input bit results);
+  // every address, compared whole: the bench's oscillator gives the logic the table's counts
+  task automatic compare_registers(input string where);
     logic [31:0] from_rtl, from_model;
-    bit          same;
     for (int address = 0; address < 32; address++) begin
       read(5'(address), from_rtl, from_model);
-      if (address == ADDRESS_STATUS)
-        same = !status || from_rtl == from_model;
-      else if (address == ADDRESS_RESULT)
-        same = !results || from_rtl == from_model;
-      else if (address >= ADDRESS_BANK_STEP && address < ADDRESS_BANK_STEP + BANK_STEPS
-               || address >= ADDRESS_LEVEL_COUNT && address < ADDRESS_LEVEL_COUNT + LEVELS)
-        same = !results || from_rtl == from_model;
-      else
-        same = from_rtl == from_model;
       reads++;
-      if (!same) begin
+      if (from_rtl != from_model) begin
         mismatches++;
         $display("mismatch corner=%s where=%s address=%0d rtl=%h model=%h", CORNER, where, address, from_rtl, from_model);
       end
@@ -251,7 +239,7 @@ module muntin_pll_model_tb
     hz = edges / (last - first) * 1e9;
   endtask
 
-  // two commits a few cycles apart, the second held until 16 cycles after the first
+  // two commits 3 cycles apart, the second held until 16 cycles after the first
   task automatic held_commit();
     int changes [2];
     changes = '{-1, -1};
@@ -274,7 +262,7 @@ module muntin_pll_model_tb
     join
     check("commit_holdoff", changes[0] >= 0 && changes[1] - changes[0] == 16);
     wait_locks("after the held commit");
-    compare_registers("locked after the held commit", 1'b1, 1'b1);
+    compare_registers("locked after the held commit");
   endtask
 
   task automatic lock_from_reset(input real channel);
@@ -287,7 +275,7 @@ module muntin_pll_model_tb
     end
     wait_locks($sformatf("lock at %.1f", channel));
     $display("lock corner=%s channel=%.1f lock_us=%.4f", CORNER, channel, (model_locked - released) / 1e3);
-    compare_registers($sformatf("locked at %.1f", channel), 1'b1, 1'b1);
+    compare_registers($sformatf("locked at %.1f", channel));
     measure_clock(channel);
   endtask
 
@@ -309,23 +297,23 @@ module muntin_pll_model_tb
 
     // reset values, then each write
     reset_both(10);
-    compare_registers("reset", 1'b1, 1'b1);
+    compare_registers("reset");
     write(ADDRESS_GAIN, 32'd12345);
     write(ADDRESS_ZONE, 32'd7);
     write(ADDRESS_HOLD_LEVEL, 32'd6);
-    compare_registers("gain, zone and an out-of-range hold level", 1'b1, 1'b1);
+    compare_registers("gain, zone and an out-of-range hold level");
     write(ADDRESS_HOLD_LEVEL, 32'd4);
     write(ADDRESS_MANUAL, 32'hffff_f5a3);
     write(ADDRESS_MODE, 32'd7);
     set_channel(23.45, 1'b0);
-    compare_registers("hold level, manual, unknown mode, staged channel", 1'b1, 1'b1);
+    compare_registers("hold level, manual, unknown mode, staged channel");
     write(ADDRESS_MODE, 32'(MODE_INTEGER));
-    compare_registers("integer mode at 24.0", 1'b1, 1'b1);
+    compare_registers("integer mode at 24.0");
     write(ADDRESS_COMMIT, 32'd1);
-    compare_registers("fraction refused in integer mode", 1'b1, 1'b1);
+    compare_registers("fraction refused in integer mode");
     write(ADDRESS_MODE, 32'(MODE_FRACTIONAL));
     write(ADDRESS_COMMIT, 32'd1);
-    compare_registers("commit of 23.45", 1'b1, 1'b1);
+    compare_registers("commit of 23.45");
 
     // lock from reset at three channels
     lock_from_reset(23.1);
@@ -334,12 +322,12 @@ module muntin_pll_model_tb
 
     // refusals while locked
     write(ADDRESS_MODE, 32'(MODE_INTEGER));
-    compare_registers("integer mode refused at 23.6", 1'b1, 1'b1);
+    compare_registers("integer mode refused at 23.6");
     check("integer_refused", model_err_chan && model_lock && model.mode == MODE_FRACTIONAL
                              && rtl_err_chan && rtl_lock);
     write(ADDRESS_MODE, 32'(MODE_FRACTIONAL));
     set_channel(24.3);
-    compare_registers("channel 24.3 refused", 1'b1, 1'b1);
+    compare_registers("channel 24.3 refused");
     read(ADDRESS_CHANNEL, from_rtl, from_model);
     check("refused_channel", model_err_chan && model_lock && rtl_err_chan && rtl_lock
                              && from_model == 32'(model.channel) && model.channel[CHANNEL_BITS-1:FRACTION_BITS] == 5'd23);
@@ -350,7 +338,7 @@ module muntin_pll_model_tb
     write(ADDRESS_ZONE, 32'd0);
     write(ADDRESS_COMMIT, 32'd1);
     wait_states(STATE_ERROR, "zone 0");
-    compare_registers("zone 0", 1'b1, 1'b1);
+    compare_registers("zone 0");
     check("zone_too_narrow", model_err_bank && !model_err_pump && !model_lock && model.state == STATE_ERROR
                              && rtl_err_bank && !rtl_lock);
     write(ADDRESS_ZONE, 32'(ZONE_RESET));
@@ -359,7 +347,7 @@ module muntin_pll_model_tb
     write(ADDRESS_GAIN, 32'hffff);
     write(ADDRESS_COMMIT, 32'd1);
     wait_states(STATE_ERROR, "gain out of range");
-    compare_registers("gain out of range", 1'b1, 1'b1);
+    compare_registers("gain out of range");
     check("gain_out_of_range", model_err_pump && !model_err_bank && !model_lock && model.state == STATE_ERROR
                                && rtl_err_pump && !rtl_lock);
 
@@ -367,14 +355,14 @@ module muntin_pll_model_tb
     write(ADDRESS_COMMIT, 32'd1);
     repeat (4000) @(posedge ref_clk);
     reset_both(3);
-    compare_registers("reset in KVCO", 1'b1, 1'b1);
+    compare_registers("reset in KVCO");
     check("reset_mid_calibration", model.state == STATE_BIAS && !model_err_pump && model.gain == GAIN_RESET
                                    && model.channel == CHANNEL_RESET && rtl.sequencing.state == STATE_BIAS);
 
     // integer mode at 24.0
     write(ADDRESS_MODE, 32'(MODE_INTEGER));
     wait_locks("integer mode");
-    compare_registers("locked in integer mode", 1'b1, 1'b1);
+    compare_registers("locked in integer mode");
     measure_clock(24.0);
     check("integer_mode", model_lock && model.mode == MODE_INTEGER);
 
@@ -383,25 +371,25 @@ module muntin_pll_model_tb
     write(ADDRESS_MANUAL, from_model);
     write(ADDRESS_MODE, 32'(MODE_MANUAL));
     wait_locks("manual mode");
-    compare_registers("locked in manual mode", 1'b1, 1'b1);
+    compare_registers("locked in manual mode");
     measure_clock(24.0);
     check("manual_mode", model_lock && rtl_lock && model.state == STATE_LOCK);
     set_channel(24.1);
     repeat (3) @(posedge ref_clk);
     check("manual_restart", model.state == STATE_CLOSE && rtl.sequencing.state == STATE_CLOSE && !model_lock);
-    compare_registers("manual commit", 1'b1, 1'b1);
+    compare_registers("manual commit");
 
     // self-test ends in HOLD without lock
     write(ADDRESS_HOLD_LEVEL, 32'd1);
     write(ADDRESS_MODE, 32'(MODE_SELF_TEST));
     wait_states(STATE_HOLD, "self-test");
-    compare_registers("self-test hold", 1'b1, 1'b1);
+    compare_registers("self-test hold");
     check("self_test", !model_lock && !rtl_lock && model.state == STATE_HOLD);
 
     // off
     write(ADDRESS_MODE, 32'(MODE_OFF));
     repeat (3) @(posedge ref_clk);
-    compare_registers("off", 1'b1, 1'b1);
+    compare_registers("off");
     check("mode_off", !model_lock && model.state == STATE_OFF && rtl.sequencing.state == STATE_OFF);
 
     // a model whose clock runs through the calibration, at the second level and then in lock
