@@ -39,6 +39,9 @@ def main():
         if intmodel.INCLUDE.read_text() != intmodel.generate():
             failures.append(f"{intmodel.INCLUDE.name} is not what the loop tables give; "
                             f"run python3 {intmodel.GENERATOR}")
+        folder.mkdir(parents=True, exist_ok=True)
+        intmodel.compile_alone(MODEL, folder)
+        print("the model compiles alone in Icarus")
         tables = {corner: looptable.load(corner) for corner in options.corners}
         rows = []
         for corner in options.corners:
