@@ -89,7 +89,7 @@ Three planted faults must each fail a shorter run of the bench at tt (lock at 23
 Results
 -------
 
-The figures below are from ``make model-test`` at commit 2b4efcf, with the behavioural model in Icarus and the lock time of the phase-domain model. The model's lock time includes the three cycles of the reset synchroniser and the OFF state, and the settling rounded up to whole reference cycles.
+The figures below are from ``make model-test`` at commit 70b295e, with the behavioural model in Icarus and the lock time of the phase-domain model. The model's lock time includes the three cycles of the reset synchroniser and the OFF state, and the settling rounded up to whole reference cycles.
 
 .. list-table:: Lock time from the release of reset (µs)
    :header-rows: 1
@@ -145,4 +145,4 @@ The figures below are from ``make model-test`` at commit 2b4efcf, with the behav
      - 93.540
      - +0.027
 
-At each corner the 640 register reads agreed with the logic, with no mismatch, and every check of operation passed. The output clock was within 0.2 ppb of the channel word's frequency at 23.1, 23.6, 24.2 and 24.0 (integer and manual modes) at every corner, where the measurement resolves about 0.5 ppb. The faults failed the bench: ``intmodel_lock_long`` locked at 103.11 µs against 93.70 µs, ``intmodel_clock_step`` ran at 2360004531 Hz against 2360000002 Hz (+1.9 ppm), and ``intmodel_no_holdoff`` gave 13 differing read-backs and failed the hold-off check. The whole target took 37.4 CPU seconds.
+At each corner the 640 register reads agreed with the logic, with no mismatch, and every check of operation passed. The output clock was within 0.2 ppb of the channel word's frequency at 23.1, 23.6, 24.2 and 24.0 (integer and manual modes) at every corner, where the measurement resolves about 0.5 ppb. The faults failed the bench: ``intmodel_lock_long`` locked at 103.11 µs against 93.70 µs, ``intmodel_clock_step`` ran at 2360004531 Hz against 2360000002 Hz (+1.9 ppm), and ``intmodel_no_holdoff`` gave 13 differing read-backs and failed the hold-off check. The whole target took 26.7 CPU seconds, and between 27 and 37 in earlier runs of the same bench on the shared machine.
