@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables model-tables model-test unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
+.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables model-tables model-test model-verilator unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -47,6 +47,14 @@ model-tables:
 # the integration model against pll_ctrl and the loop tables at each corner, then its planted faults
 model-test:
 	$(PYTHON) benches/intmodel.py
+
+# the model alone in Verilator, at tt from reset; it prints the lock time and the clock and judges neither
+model-verilator:
+	mkdir -p build/intmodel/verilator
+	verilator --binary --timing -Wno-fatal -Irtl/model --Mdir build/intmodel/verilator -o alone \
+	  rtl/pll_pkg.sv rtl/model/muntin_pll_model.sv tests/model/muntin_pll_model_alone_tb.sv \
+	  --top-module muntin_pll_model_alone_tb > build/intmodel/verilator/build.log 2>&1
+	build/intmodel/verilator/alone
 
 synth-mash:
 	mkdir -p build/rtl
