@@ -72,7 +72,9 @@ The model needs the package and the generated include beside it::
 
    iverilog -g2012 -I rtl/model rtl/pll_pkg.sv rtl/model/muntin_pll_model.sv <system files>
 
-The timescale is 1 ns / 1 fs. The model also builds in Verilator 5.046 with ``--binary --timing -Wno-fatal``, which warns of the package's missing timescale and of the clock's computed delay. ``make model-verilator`` runs the model alone there at tt from reset, at the reset channel 24.0, and prints its figures without judging them. At commit e147779 it locked 93.983 µs after the release of reset (93.95 µs in the phase-domain model), with the clock 0.3 ppb below 2.4 GHz, as in Icarus. The bench itself runs in Icarus only. The include ``rtl/model/muntin_pll_model_tables.svh`` holds the tuning, the counts and the settling of each corner. It is written by ``make model-tables`` (``scripts/model_tables.py``) from the loop tables in ``tests/cases/loop``, and ``make model-test`` fails when it differs from what the tables give.
+The timescale is 1 ns / 1 fs. The include ``rtl/model/muntin_pll_model_tables.svh`` holds the tuning, the counts and the settling of each corner. It is written by ``make model-tables`` (``scripts/model_tables.py``) from the loop tables in ``tests/cases/loop``, and ``make model-test`` fails when it differs from what the tables give.
+
+The model also builds in Verilator 5.046 with ``--binary --timing -Wno-fatal``, which warns of the package's missing timescale and of the clock's computed delay. ``make model-verilator`` runs the model alone there at tt from reset, at the reset channel 24.0, and prints its figures without judging them. At commit e147779 it locked 93.983 µs after the release of reset (93.95 µs in the phase-domain model), with the clock 0.3 ppb below 2.4 GHz, as in Icarus. The bench itself runs in Icarus only.
 
 Bench
 -----
