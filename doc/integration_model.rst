@@ -35,7 +35,7 @@ Pins
    * - ``lock``, ``err_bank``, ``err_pump``, ``err_chan``
      - out
      - status flags, also in the status register
-   * - ``vdda``, ``vssa``, ``vddd``, ``vssd``, ``coil_p``, ``coil_n``, ``coil_ct``
+   * - ``vdda``, ``vssa``, ``vddd``, ``vssd``, ``coil_p``, ``coil_n``
      - inout
      - not modelled, present so that the netlist connects to the model as to the hard IP
 

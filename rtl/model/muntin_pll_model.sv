@@ -30,8 +30,7 @@ module muntin_pll_model
   inout  wire         vddd,
   inout  wire         vssd,
   inout  wire         coil_p,
-  inout  wire         coil_n,
-  inout  wire         coil_ct
+  inout  wire         coil_n
 );
 
   `include "muntin_pll_model_tables.svh"

@@ -9,7 +9,7 @@ module muntin_pll_model_alone_tb;
   logic [31:0] reg_write_data = '0;
   logic [31:0] reg_read_data;
   logic        clk_out_p, clk_out_n, lock, err_bank, err_pump, err_chan;
-  wire         vdda, vssa, vddd, vssd, coil_p, coil_n, coil_ct;
+  wire         vdda, vssa, vddd, vssd, coil_p, coil_n;
   realtime     released, first, last;
   int          edges = 0;
 

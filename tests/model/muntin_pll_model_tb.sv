@@ -25,7 +25,7 @@ module muntin_pll_model_tb
   logic        ladder_force, ladder_en, pump_en, en;
   logic        rtl_lock, rtl_err_bank, rtl_err_pump, rtl_err_chan;
   logic        clk_out_p, clk_out_n, model_lock, model_err_bank, model_err_pump, model_err_chan;
-  wire         vdda, vssa, vddd, vssd, coil_p, coil_n, coil_ct;
+  wire         vdda, vssa, vddd, vssd, coil_p, coil_n;
 
   realtime     released, model_locked;
   int          reads = 0, mismatches = 0, unlocked_edges = 0;
@@ -42,13 +42,13 @@ module muntin_pll_model_tb
   muntin_pll_model #(.CORNER(CORNER), .CLOCK_IN_CALIBRATION(1'b1)) calibrating (
     .ref_clk, .rst_n(rst_n && watch_calibration), .reg_write, .reg_address, .reg_write_data, .reg_read_data(),
     .clk_out_p(calibrating_clk_p), .clk_out_n(calibrating_clk_n), .lock(calibrating_lock), .err_bank(),
-    .err_pump(), .err_chan(), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n, .coil_ct
+    .err_pump(), .err_chan(), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n
   );
 
   muntin_pll_model #(.CORNER(CORNER)) model (
     .ref_clk, .rst_n, .reg_write, .reg_address, .reg_write_data, .reg_read_data(model_read),
     .clk_out_p, .clk_out_n, .lock(model_lock), .err_bank(model_err_bank), .err_pump(model_err_pump),
-    .err_chan(model_err_chan), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n, .coil_ct
+    .err_chan(model_err_chan), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n
   );
 
   always #5 ref_clk = ~ref_clk;
