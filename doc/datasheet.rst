@@ -509,3 +509,46 @@ Each term is the model's estimate at the channel with the largest sum, from the 
      - 23.7
 
 The divider's 2/3 cells and the phase detector are not in the sum, and the divider's output edge moves with the modulus by 2.2 to 3.8 ps, which the spur model does not yet hold (see `Open items`_).
+
+Integration
+-----------
+
+Supplies
+~~~~~~~~
+
+Both supplies must follow the same 1.8 V ±5 % rail, because the ladder's levels and the pump's unit current are both set by vdda and track each other. The whole transistor loop at tt, locked at channel 23.6, draws the currents below over its last 0.8 µs (``make loop`` on a fresh clone of commit 442d990, schematic with the first divider cell extracted). The control logic's own supply is not in this figure, since the loop bench runs the modulator in co-simulation. Its budget is 1 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - current (mA)
+     - power (mW)
+   * - vdda
+     - 9.74
+     - 17.53
+   * - vddd
+     - 0.48
+     - 0.87
+
+The oscillator core and the CML buffer take most of vdda (9.28 and 7.15 mW at tt in the vco bench). The pump, op-amp, pump reference and bias draw 876, 753 and 1044 µA at tt, ss and ff (pump_dc bench, ``make review-runs`` on commit 159bb76). vdda should come from a quiet regulator of its own, because supply noise on the tank's bias moves the oscillator within the loop's bandwidth, and the benches hold ideal supplies.
+
+Coil
+~~~~
+
+The tank's coil is placed outside the drawn cell, between ``coil_p`` and ``coil_n``. The design assumes a differential coil of about 1.6 nH with a Q of 10 at 2.37 GHz and about 50 fF of oxide capacitance from each end to a lossy substrate (``spice/coil.spice``, ideal elements, because the kit has no coil). Its centre tap is left open, because the complementary core sets its own common mode. The coil holds about 2.8 pF of tank capacitance at 2.37 GHz. More inductance or wiring capacitance than this moves every band down, and the highest band reaches 2.42 GHz with 51 MHz to spare at ss (2.471 GHz, vco bench), so the coil's inductance and the tank's capacitance together may rise by at most about 4 %. The coil should be kept away from other inductors and clock lines, and its leads kept short and symmetric.
+
+Output
+~~~~~~
+
+``clk_out_p`` and ``clk_out_n`` come from a CML buffer that swings 1889 to 2040 mV peak-to-peak differential into 200 fF a side (vco bench). A heavier load slows its edges and lowers the swing. The output must be taken as valid only while ``lock`` is asserted, because it runs at the calibration's frequencies during the sequence.
+
+Reference
+~~~~~~~~~
+
+The phase detector uses the rising edge of ``ref_clk`` only. The benches drive it through a kit inverter from a source with 40 ps edges. The loop passes the reference's jitter to the output unchanged in seconds within its bandwidth, with at most 1.34 dB of peaking near 0.4 MHz (model, every channel at ff, loop tables of ``make loop-tables`` on commit a802875). The IP's own jitter is 1.45 ps rms at worst, so a reference with at most 1.1 ps rms of jitter from 10 kHz to 40 MHz keeps the output within the 2 ps limit. The output's frequency error is the reference's.
+
+Control logic timing
+~~~~~~~~~~~~~~~~~~~~
+
+The register bus must run on ``ref_clk``. The routed logic is constrained with 3 ns of delay outside the block on the register inputs and on ``reg_read_data`` and the flags, 0.5 ns of minimum input delay, inputs driven by a sky130_fd_sc_hd__buf_2 and 20 fF on every output. ``rst_n`` may be asserted at any time, and its release must reach the logic with at least two reference cycles before the first register write. The flags are registered on ``ref_clk``.
