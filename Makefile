@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables unit rtl-test synth-mash synth-ctrl logic test signoff check review-runs charge calibration cal-check startup plots sim-% clean
+.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables unit rtl-test synth-mash synth-ctrl logic sequences cold-start-plot test signoff check review-runs charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -54,7 +54,17 @@ synth-ctrl:
 logic:
 	$(PYTHON) benches/logic.py
 
-test: unit rtl-test synth-mash synth-ctrl
+# start-up and mode sequences of the logic around the loop model; one run holds every corner's
+# loop table, and signoff sim runs a bench without corners once for each corner unless given one
+SEQUENCES_RUN = build/signoff/pll.sim.sequences/spec/sequences/tt
+
+sequences:
+	signoff sim $(CONFIG) sequences --corner tt
+
+cold-start-plot:
+	$(PYTHON) scripts/plots.py --cold-start $(SEQUENCES_RUN)/cold_start_tt.csv
+
+test: unit rtl-test synth-mash synth-ctrl sequences
 
 # unrouted setup slack of the control logic at ss and ff: Yosys maps it on each library
 # with the flow's synthesis recipe, and OpenSTA times it with ideal clocks and the flow's SDC

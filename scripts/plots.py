@@ -130,16 +130,56 @@ def phase_noise(path, out, run):
     figure.savefig(out, dpi=80, metadata={"Description": f"{NOTE} from {run}"})
 
 
+STATE_ORDER = ("off", "bias", "force", "bank", "kvco", "close", "lock", "hold", "error")
+
+
+def read_trace(path):
+    """Time, state, vctrl and frequency of the sequences bench's cold-start trace."""
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or rows[0] != ["time_us", "state", "vctrl_v", "frequency_ghz"]:
+        raise SystemExit(f"{path}: expected time_us, state, vctrl_v and frequency_ghz")
+    try:
+        times, vctrl, frequency = (np.array([float(row[column]) for row in rows[1:]]) for column in (0, 2, 3))
+        states = [STATE_ORDER.index(row[1]) for row in rows[1:]]
+    except (ValueError, IndexError) as error:
+        raise SystemExit(f"{path}: {error}") from error
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))) or np.any(np.diff(times) <= 0):
+        raise SystemExit(f"{path}: a value is not finite or the time does not rise")
+    return times, np.array(states), vctrl, frequency
+
+
+def cold_start(path, out, run):
+    times, states, vctrl, frequency = read_trace(path)
+    running = frequency > 0
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(9, 6), sharex=True)
+    shown = sorted(set(states))
+    top.step(times, [shown.index(state) for state in states], where="post", lw=1)
+    top.set_yticks(range(len(shown)), [STATE_ORDER[state].upper() for state in shown], fontsize=7)
+    top.set_ylabel("state")
+    middle.plot(times, vctrl, lw=0.8)
+    middle.set_ylabel("vctrl (V)")
+    bottom.plot(times[running], frequency[running], lw=0.8)
+    bottom.set_ylabel("frequency (GHz)")
+    bottom.set_xlabel("time from the release of reset (µs)")
+    for axis in (top, middle, bottom):
+        axis.grid(True, lw=0.3)
+    figure.suptitle(f"cold start at channel 23.6, tt, RTL with the loop model, {run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100, metadata={"Description": f"{NOTE} from {run}"})
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", help="folder of a vco run at tt, ss and ff")
     parser.add_argument("--loop", help="folder of a loop run at tt")
     parser.add_argument("--noise", help="phase noise table of a model run (offset_hz, sources, total)")
+    parser.add_argument("--cold-start", help="cold-start trace of a sequences run")
     parser.add_argument("--run", default="signoff sim signoff/pll.toml")
     parser.add_argument("--lock-out", help="where the lock transient goes, in place of doc/plots")
     args = parser.parse_args()
-    if not (args.vco or args.loop or args.noise):
-        parser.error("give --vco, --loop, --noise or more than one")
+    if not (args.vco or args.loop or args.noise or args.cold_start):
+        parser.error("give --vco, --loop, --noise, --cold-start or more than one")
     out = ROOT / "doc/plots"
     out.mkdir(parents=True, exist_ok=True)
     if args.vco:
@@ -149,6 +189,8 @@ def main():
                        lock_origin(args.loop) or f"{args.run} loop")
     if args.noise:
         phase_noise(args.noise, out / "phase_noise.png", f"{args.run} model")
+    if args.cold_start:
+        cold_start(args.cold_start, out / "cold_start.png", f"{args.run} sequences")
 
 
 if __name__ == "__main__":

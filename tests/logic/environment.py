@@ -98,7 +98,7 @@ class Bench:
         dut.reg_write.value = 0
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
-        Clock(dut.ref_clk, 10, unit="ns").start()
+        bench.start_reference()
         await Timer(2, unit="ns")
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
@@ -107,6 +107,9 @@ class Bench:
         cocotb.start_soon(bench.watch_lock())
         await bench.reset()
         return bench
+
+    def start_reference(self):
+        Clock(self.dut.ref_clk, 10, unit="ns").start()
 
     async def reset(self, cycles=10):
         self.dut.rst_n.value = 0
