@@ -240,6 +240,17 @@ def settled(times, cycles, channel, window=SETTLE_WINDOW, band=SETTLE_BAND):
     return excursion <= band, excursion
 
 
+def settled_from(times, cycles, channel, band=SETTLE_BAND, window=SETTLE_WINDOW):
+    """First reference edge from which the residual stays within band of its mean over the last window."""
+    times = np.asarray(times, dtype=float)
+    values = residual(times, cycles, channel)
+    final = values[times >= times[-1] - window].mean()
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size and outside[-1] == times.size - 1:
+        return None
+    return float(times[outside[-1] + 1] if outside.size else times[0])
+
+
 def settle_time(times, cycles, channel):
     """Time from which the residual stays within the lock band of its final mean, by the model's own rule."""
     return loopmodel.settle_time(times, residual(times, cycles, channel))

@@ -27,3 +27,29 @@ def test_garbled_noise_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SystemExit):
         plots.read_noise(path)
+
+
+TRACE = "time_us,state,vctrl_v,frequency_ghz\n0.0,off,0,0\n0.01,bias,0,2.42\n0.02,force,0.9,2.35\n"
+
+
+def test_cold_start_trace_is_read_with_state_codes(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text(TRACE)
+    times, states, vctrl, frequency = plots.read_trace(path)
+    assert list(times) == [0.0, 0.01, 0.02]
+    assert list(states) == [0, 1, 2]
+    assert vctrl[2] == 0.9 and frequency[1] == 2.42
+
+
+@pytest.mark.parametrize("text", [
+    TRACE.replace("force", "settle"),
+    TRACE.replace("0.02,", "0.005,"),
+    TRACE.replace("vctrl_v", "vctrl"),
+    TRACE.replace("0.9,2.35", "nan,2.35"),
+    TRACE.splitlines()[0] + "\n",
+])
+def test_garbled_cold_start_trace_fails(tmp_path, text):
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plots.read_trace(path)

@@ -46,6 +46,7 @@ def test_the_closed_loop_settles_within_the_model_lock_time(table):
     settle = seqloop.settle_time(record.times, record.cycles, CHANNEL) - record.times[0]
     assert 0.5e-6 < settle <= model + START_SLACK
     assert seqloop.settled(record.times, record.cycles, CHANNEL)[0]
+    assert record.times[0] < seqloop.settled_from(record.times, record.cycles, CHANNEL) < record.times[0] + settle
     assert loop.vctrl == pytest.approx(point.vctrl, abs=5e-3)
 
 
@@ -128,5 +129,7 @@ def test_a_record_with_a_gap_or_too_short_is_not_settled():
     assert not seqloop.settled(times[:100], cycles[:100], CHANNEL)[0]
     gap = np.concatenate([times[:200], times[210:]])
     assert not seqloop.settled(gap, gap * CHANNEL * cal.REF_HZ, CHANNEL)[0]
+    assert seqloop.settled_from(times, cycles, CHANNEL) == 0
+    assert seqloop.settled_from(times, cycles * (1 + 2e-4), CHANNEL) is None
     # 200 ppm off the channel drifts 400 ps in 2 us, 200 ps either side of the mean
     assert not seqloop.settled(times, cycles * (1 + 2e-4), CHANNEL)[0]

@@ -21,6 +21,12 @@ async def lock_at(bench, channel):
 
 async def cold_start(bench):
     await lock_at(bench, 23.6)
+    closing = [time for time, name in bench.trace if name == "close"]
+    record = bench.loop.record
+    peak = max((vctrl for time, vctrl in zip(record.times, record.vctrl) if closing and time >= closing[0]),
+               default=None)
+    if peak is not None:
+        bench.notes.append(f"vctrl peaks at {peak:.3f} V in CLOSE")
     expected, _ = await bench.check_calibration(23.6)
     if expected:
         bench.check_closed_pins(expected.band, expected.code)

@@ -144,6 +144,14 @@ class SequenceBench(Bench):
         if not self.check(settled, f"lock pin set, but the model's residual strays {excursion * 1e12:.1f} ps "
                                    f"from its mean over the last {seqloop.SETTLE_WINDOW * 1e6:.0f} us"):
             return None
+        record = self.loop.record
+        closed = [time for time, name in self.trace if name == "close" and time <= when]
+        kept = [index for index, time in enumerate(record.times) if closed and time >= closed[-1]]
+        if len(kept) > 1:
+            settled = seqloop.settled_from([record.times[index] for index in kept],
+                                           [record.cycles[index] for index in kept], channel_value(channel))
+            if settled is not None:
+                self.mark("settled", settled)
         self.mark(event, when)
         return when
 
