@@ -227,6 +227,156 @@ The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` 
 
 Two Icarus tests in ``tests/rtl`` check the modulator. One compares p with a behavioural model of the sequence, three cycles late, over 65,536 cycles at each of six channels, the saturation at both ends and integer mode. The other runs the pipelined modulator beside the single-cycle one (``mash111_single``, kept as the reference) at two values of RESET_P and compares each code with the reference's three cycles before. Its stimulus covers the channels 23.1 to 24.2 in steps of 0.1, integer channels, integer mode, 0.5, near-integer words, the held divider, a reset within a run and random words, with enable drops and integer changes, and it fails on any mismatch or on fewer than 130,000 cycles compared. ``muntin.mash`` gives the same sequence cycle for cycle, the fill included, and its tests compare it with the co-simulation wrapper run in Icarus from reset and from loaded states.
 
+Sequences
+---------
+
+The sequences bench (``benches/sequences.py``, ``make sequences``) runs ``pll_ctrl`` in Icarus under cocotb with its pins closed around a model of the analog loop, so that the start-up and mode sequences can be followed on the loop that the logic drives. It runs eight sequences at tt, ss and ff in one run, against the loop tables of the three corners in ``tests/cases/loop``. Every case prints one line with the time of each event from the release of reset and the end state. The bench prints ``failures`` and ``cases`` and lists every missed case, and it exits non-zero only when it cannot run (a missing loop table, an Icarus or cocotb error, or cases run that differ from those declared). ``make test`` runs it, and it prints its own CPU as ``cpu_min``.
+
+The loop model (``muntin.seqloop``) reads a corner's loop as the model bench measured it: the whole tuning table, the pump current of every code at mid-level, the filter's R1, C1, C2, R3 and C3, and the running tank's load on vctrl. The bench drives ``ref_clk`` and ``fdiv`` itself. The model is advanced from edge to edge and reads the control pins after each edge.
+
+- While ``ladder_force`` is high, vctrl and c1top, and with them the icp node, are set to the ladder's tap, vdd·(2 + level)/8.
+- The phase detector is tri-state. A reference edge sets UP, an fdiv edge sets DN, and both are cleared at once when both are set. While ``pump_en`` is high the pump sources or sinks the table's current of code ``c``.
+- Between edges the filter is propagated exactly with the filter matrices of the phase-domain model. The tank's load is taken again whenever vctrl has moved by 20 mV, and is held at the ends of the measured range.
+- The oscillator's frequency is interpolated linearly between the five level frequencies of band ``b``, with the end slopes carried beyond them, and integrated by Simpson's rule over each interval. The fdiv edge falls after 16 + p oscillator periods, with p read just after the previous fdiv edge.
+- Nothing runs while ``en`` is low.
+- The pump's output cannot leave 0 to vdd, so every filter node is clipped to that range after each step. With the reference stopped, DN stays set and vctrl runs down to 0 V.
+
+Lock is judged twice. The ``lock`` pin must rise, and at that moment the model's residual must stay within ±100 ps of its mean over the last 2 µs. The residual is the oscillator's phase against N reference periods, which is the phase detector's error with the divider's quantisation taken out, so a loop model that never settles fails the case. The event "settled" is the first reference edge after CLOSE from which the residual stays within that band.
+
+Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.08, 3.71 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``tests/test_seqloop.py`` at commit ee3fd91). The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail.
+
+The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, and a forced tap is reached at once. The tank's load is not known outside the measured voltages (0.69 to 1.04 V at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - sequence
+   * - cold start
+     - reset released in fractional mode, channel 23.6 written, lock, then 1000 cycles of moduli with a mean of 23.6
+   * - fractional integer
+     - lock at 23.6, then 24 and integer mode (every modulus exactly 24), then fractional mode and 23.6, relocking each time
+   * - manual
+     - the model bench's band and code at 23.6 written to the manual register; the loop closes without BANK or KVCO
+   * - self test
+     - hold level 4 and self-test mode; bank steps, level counts and result read back and compared with ``muntin.calibration`` fed the same counts, and the ladder holding level 4 at the table's frequency
+   * - channel change
+     - lock at 23.1, commit of 24.2, restart at BANK, relock, mean modulus 24.2 over 2000 cycles
+   * - channel refused
+     - lock at 23.6, commit of 24.3 refused with ``err_chan``, the channel register keeping 23.6 and lock held for 20 µs
+   * - reference stop
+     - lock at 23.6, reference stopped for 20 µs, lock lost on its return, restart at BANK and relock
+   * - reset in calibration
+     - reset 1500 cycles into KVCO, restart from BIAS and lock
+
+The last whole run is ``make sequences`` at commit ee3fd91: 24 cases, no failure, 5.21 CPU minutes and 5 minutes 14 s of wall time. From reset the lock pin rises 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corner
+     - events (µs from the release of reset)
+     - end state
+   * - cold start
+     - tt
+     - settled 83.11, lock 91.77, vctrl peak 1.733 V
+     - LOCK, lock 1, band 6, code 12, 0.958 V
+   * - cold start
+     - ss
+     - settled 84.63, lock 91.77, vctrl peak 1.541 V
+     - LOCK, lock 1, band 2, code 14, 0.718 V
+   * - cold start
+     - ff
+     - settled 82.88, lock 91.77, vctrl peak 1.776 V
+     - LOCK, lock 1, band 9, code 14, 0.905 V
+   * - fractional integer
+     - tt
+     - settled 83.11, lock 91.77, loss 101.94, settled 184.68, relock 193.70, loss 203.82, settled 286.98, relock 295.56
+     - LOCK, lock 1, band 6, code 12, 0.957 V
+   * - fractional integer
+     - ss
+     - settled 84.64, lock 91.77, loss 101.94, settled 185.95, relock 193.70, loss 203.82, settled 287.84, relock 295.55
+     - LOCK, lock 1, band 2, code 13, 0.718 V
+   * - fractional integer
+     - ff
+     - settled 82.89, lock 91.76, loss 101.94, settled 185.06, relock 193.70, loss 203.81, settled 286.68, relock 295.55
+     - LOCK, lock 1, band 9, code 14, 0.911 V
+   * - manual
+     - tt
+     - settled 5.42, lock 14.14
+     - LOCK, lock 1, band 6, code 13, 0.958 V
+   * - manual
+     - ss
+     - settled 7.16, lock 14.14
+     - LOCK, lock 1, band 2, code 14, 0.711 V
+   * - manual
+     - ff
+     - settled 5.27, lock 14.14
+     - LOCK, lock 1, band 9, code 13, 0.909 V
+   * - self test
+     - tt
+     - hold 80.74
+     - HOLD, lock 0, band 6, code 12, 1.350 V
+   * - self test
+     - ss
+     - hold 80.74
+     - HOLD, lock 0, band 2, code 14, 1.282 V
+   * - self test
+     - ff
+     - hold 80.74
+     - HOLD, lock 0, band 9, code 14, 1.417 V
+   * - channel change
+     - tt
+     - settled 82.58, lock 91.76, loss 91.94, settled 172.82, relock 180.69
+     - LOCK, lock 1, band 3, code 11, 0.774 V
+   * - channel change
+     - ss
+     - settled 84.26, lock 91.76, loss 91.94, settled 172.94, relock 180.68
+     - LOCK, lock 1, band 0, code 13, 0.730 V
+   * - channel change
+     - ff
+     - settled 82.79, lock 91.77, loss 91.94, settled 169.92, relock 180.68
+     - LOCK, lock 1, band 7, code 12, 1.037 V
+   * - channel refused
+     - tt
+     - settled 83.11, lock 91.77, refusal 91.94
+     - LOCK, lock 1, err_chan, band 6, code 12, 0.954 V
+   * - channel refused
+     - ss
+     - settled 84.63, lock 91.77, refusal 91.94
+     - LOCK, lock 1, err_chan, band 2, code 14, 0.715 V
+   * - channel refused
+     - ff
+     - settled 82.88, lock 91.77, refusal 91.94
+     - LOCK, lock 1, err_chan, band 9, code 14, 0.904 V
+   * - reference stop
+     - tt
+     - settled 83.11, lock 91.77, stop 91.91, return 111.91, loss 111.95, settled 190.03, relock 200.70, regained after 88.80 µs
+     - LOCK, lock 1, band 6, code 14, 0.955 V
+   * - reference stop
+     - ss
+     - settled 84.63, lock 91.77, stop 91.90, return 111.90, loss 111.95, settled 191.24, relock 200.70, regained after 88.80 µs
+     - LOCK, lock 1, band 3, code 14, 1.011 V
+   * - reference stop
+     - ff
+     - settled 82.88, lock 91.76, stop 91.90, return 111.90, loss 111.95, settled 191.93, relock 200.70, regained after 88.80 µs
+     - LOCK, lock 1, band 9, code 14, 0.905 V
+   * - reset in calibration
+     - tt
+     - reset 40.67, settled 122.44, relock 132.65
+     - LOCK, lock 1, band 6, code 14, 0.959 V
+   * - reset in calibration
+     - ss
+     - reset 40.67, settled 125.41, relock 132.65
+     - LOCK, lock 1, band 2, code 15, 0.718 V
+   * - reset in calibration
+     - ff
+     - reset 40.67, settled 123.82, relock 132.64
+     - LOCK, lock 1, band 9, code 14, 0.911 V
+
+Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibrations after a reset or a stopped reference chose 14, every count within one of the table's, which moves Icp by 7 %. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V.
+
 Implementation
 --------------
 

@@ -457,3 +457,10 @@ Timing estimate of the control logic
 ------------------------------------
 
 The first form of ``make sta-estimate`` mapped the logic with Yosys's plain ``synth`` and ``abc -D 8260`` on the slow library. Its adders came out as ripple chains of ``maj3`` cells at about 0.9 ns a bit, and it read −9.64 ns on ref_clk and −27.5 ns on fdiv, where the routed flow of the same logic gave −0.55 and −7.03 ns. Its renumbered cell names also missed every crossing in the SDC, so the Gray count and the enables were timed as synchronous paths across the two clocks. The estimate now follows the flow's own recipe (Kogge-Stone carry chains, the kit's full adders and the flow's delay-driven abc script) and keeps the registers' names with ``rename -wire``, and the target fails when the SDC names a cell that the netlist lacks. On the same logic it read −1.84 and −8.96 ns.
+
+Sequences around the loop model
+-------------------------------
+
+The sequences bench's known answer with a dead pump (manual mode at tt, the model's pump current set to zero) read as failed, but not from the ``lock`` pin. The pin rose while the model's residual strayed 2134 ps from its mean over the last 2 µs. With no pump current, vctrl stays at mid-level, where band 6 runs 0.21 % below channel 23.6, so the phase count moves by one count in about 470 cycles. The detector asks only for a movement under 2 in 512 cycles, which a frequency error under 0.39 % can pass, and lock falls again only when the count has moved by 2 from the anchor. The RTL is not changed here. A second, longer window before ``lock`` is set (4096 cycles would catch 0.05 %) would close the gap. The bench judges lock from the model's residual as well as from the pin, so such a loop fails its case.
+
+When CLOSE starts, the phase detector holds the state that it took while the divider ran at 31, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump then sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff (the last 0.11 V below vdd) before the loop settles within 4.2 µs. Every case still locks. Holding the phase detector in reset while ``pump_en`` is low, or raising ``pump_en`` a few fdiv edges after the divider has left 31, would remove the peak. This is a finding of the model, which leaves out the pump's output range beyond clipping at the rails, and the transistor loop bench, which starts from a preset, does not show it.
