@@ -243,9 +243,9 @@ The loop model (``muntin.seqloop``) reads a corner's loop as the model bench mea
 
 Lock is judged twice. The ``lock`` pin must rise, and at that moment the model's residual must stay within ±100 ps of its mean over the last 2 µs. The residual is the oscillator's phase against N reference periods, which is the phase detector's error with the divider's quantisation taken out, so a loop model that never settles fails the case. The event "settled" is the first reference edge after CLOSE from which the residual stays within that band.
 
-Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.08, 3.71 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``tests/test_seqloop.py`` at commit ee3fd91). The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail.
+Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.08, 3.71 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over 600 cycles as in ``tests/test_seqloop.py``, at commit ee3fd91). The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and both cases must read as failed.
 
-The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, and a forced tap is reached at once. The tank's load is not known outside the measured voltages (0.69 to 1.04 V at ss).
+The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, and a forced tap is reached at once. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
 
 .. list-table::
    :header-rows: 1
@@ -257,19 +257,19 @@ The model leaves out the phase detector's reset delay, the pump's mismatch and i
    * - fractional integer
      - lock at 23.6, then 24 and integer mode (every modulus exactly 24), then fractional mode and 23.6, relocking each time
    * - manual
-     - the model bench's band and code at 23.6 written to the manual register; the loop closes without BANK or KVCO
+     - the model bench's band and code at 23.6 written to the manual register, and the loop closed without BANK or KVCO
    * - self test
-     - hold level 4 and self-test mode; bank steps, level counts and result read back and compared with ``muntin.calibration`` fed the same counts, and the ladder holding level 4 at the table's frequency
+     - hold level 4 and self-test mode, with the bank steps, level counts and result read back and compared with ``muntin.calibration`` fed the same counts, and the ladder holding level 4 at the table's frequency
    * - channel change
      - lock at 23.1, commit of 24.2, restart at BANK, relock, mean modulus 24.2 over 2000 cycles
    * - channel refused
      - lock at 23.6, commit of 24.3 refused with ``err_chan``, the channel register keeping 23.6 and lock held for 20 µs
    * - reference stop
-     - lock at 23.6, reference stopped for 20 µs, lock lost on its return, restart at BANK and relock
+     - lock at 23.6, reference stopped for 20 µs (vctrl at 0 V by its return), lock lost on its return, restart at BANK and relock
    * - reset in calibration
      - reset 1500 cycles into KVCO, restart from BIAS and lock
 
-The last whole run is ``make sequences`` at commit ee3fd91: 24 cases, no failure, 5.21 CPU minutes and 5 minutes 14 s of wall time. From reset the lock pin rises 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
+The last whole run is ``make sequences`` at commit ee3fd91: 24 cases, no failure, 5.21 CPU minutes and 5 minutes 14 s of wall time. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ The last whole run is ``make sequences`` at commit ee3fd91: 24 cases, no failure
      - reset 40.67, settled 123.82, relock 132.64
      - LOCK, lock 1, band 9, code 14, 0.911 V
 
-Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibrations after a reset or a stopped reference chose 14, every count within one of the table's, which moves Icp by 7 %. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V.
+Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The restart after the stopped reference also chose 14. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V.
 
 Implementation
 --------------
