@@ -40,12 +40,14 @@ class Pins:
 
 @dataclass
 class Record:
-    """One row a reference edge: time, the oscillator's whole cycle count, vctrl and frequency."""
+    """One row a reference edge (time, the oscillator's whole cycle count, vctrl and frequency),
+    and the phase detector's error, fdiv late positive, each time that it clears."""
 
     times: list = field(default_factory=list)
     cycles: list = field(default_factory=list)
     vctrl: list = field(default_factory=list)
     frequency: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
 
 
 class SequenceLoop:
@@ -67,6 +69,7 @@ class SequenceLoop:
         self.cycles = 0.0
         self.modulus = MODULUS_OFFSET
         self.up = self.down = False
+        self.up_time = self.down_time = 0.0
         self.record = Record()
         self._propagate = None
         self._load_vctrl = None
@@ -179,12 +182,12 @@ class SequenceLoop:
     def fdiv_edge(self, time):
         self.advance(time)
         self.phase -= self.modulus
-        self.down = True
+        self.down, self.down_time = True, time
         self._reset_pfd()
 
     def reference_edge(self, time):
         self.advance(time)
-        self.up = True
+        self.up, self.up_time = True, time
         self._reset_pfd()
         self.record.times.append(self.time)
         self.record.cycles.append(self.cycles)
@@ -194,6 +197,7 @@ class SequenceLoop:
     def _reset_pfd(self):
         if self.up and self.down:
             self.up = self.down = False
+            self.record.errors.append(self.down_time - self.up_time)
 
     def set_pins(self, pins):
         """New pin levels, taken at the present time; p sets the divider's next modulus."""
@@ -201,8 +205,8 @@ class SequenceLoop:
             raise LoopError(f"sel {pins.sel:05b} is not one ladder tap while forcing")
         if not 0 <= pins.b < 2**cal.BANK_BITS or not 0 <= pins.c <= cal.CODE_MAX or not 0 <= pins.p <= 15:
             raise LoopError(f"pins out of range: {pins}")
-        band_changed = pins.b != self.pins.b
         self.pins = pins
+        self._version += 1
         if not pins.en:
             self.up = self.down = False
             self.phase = 0.0
@@ -210,7 +214,7 @@ class SequenceLoop:
             tap = self.vdd * (2 + pins.sel.bit_length() - 1) / 8
             self._nodes = np.full(self._size, tap)
             self._version += 1
-        if band_changed or abs(self.vctrl - self._load_vctrl) > LOAD_STEP:
+        if abs(self.vctrl - self._load_vctrl) > LOAD_STEP:
             self._take_load(self.vctrl)
         self.modulus = MODULUS_OFFSET + pins.p
 

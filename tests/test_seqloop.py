@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from muntin import calibration as cal
-from muntin import looptable, mash, rtlparams, seqloop
+from muntin import loopmodel, looptable, mash, rtlparams, seqloop
 
 CHANNEL = 23.6
-RELEASE_CYCLES = 600
+# as long as the model bench's own settling run
+RELEASE_CYCLES = loopmodel.SETTLE_CYCLES
 # a run starts one reference edge later than the model bench's, and may settle on the next
 START_SLACK = 2 * seqloop.REF_PERIOD
 
@@ -47,7 +48,10 @@ def test_the_closed_loop_settles_within_the_model_lock_time(table):
     assert 0.5e-6 < settle <= model + START_SLACK
     assert seqloop.settled(record.times, record.cycles, CHANNEL)[0]
     assert record.times[0] < seqloop.settled_from(record.times, record.cycles, CHANNEL) < record.times[0] + settle
-    assert loop.vctrl == pytest.approx(point.vctrl, abs=5e-3)
+    assert np.mean(record.vctrl[-200:]) == pytest.approx(point.vctrl, abs=3e-3)
+    # an ideal pump leaves no static phase error over the modulator's pattern
+    assert abs(np.mean(record.errors[-200:])) < 10e-12
+    assert np.ptp(record.errors[-200:]) > 0.5e-9
 
 
 @pytest.mark.parametrize("pump_scale", [0.0, -1.0])
