@@ -243,7 +243,7 @@ The loop model (``muntin.seqloop``) reads a corner's loop as the model bench mea
 
 Lock is judged twice. The ``lock`` pin must rise, and at that moment the model's residual must stay within ±100 ps of its mean over the last 2 µs. The residual is the oscillator's phase against N reference periods, which is the phase detector's error with the divider's quantisation taken out, so a loop model that never settles fails the case. The event "settled" is the first reference edge after CLOSE from which the residual stays within that band.
 
-Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.08, 3.71 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over 600 cycles as in ``tests/test_seqloop.py``, at commit ee3fd91). The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and both cases must read as failed.
+Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.09, 3.96 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over the model bench's 800 cycles, as in ``tests/test_seqloop.py``, at commit e575ce3). The phase detector's mean error over the last 200 cycles is within 6 ps of zero. The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and both cases must read as failed.
 
 The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, and a forced tap is reached at once. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
 
@@ -269,7 +269,7 @@ The model leaves out the phase detector's reset delay, the pump's mismatch and i
    * - reset in calibration
      - reset 1500 cycles into KVCO, restart from BIAS and lock
 
-The last whole run is ``make sequences`` at commit ee3fd91: 24 cases, no failure, 5.21 CPU minutes and 5 minutes 14 s of wall time. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
+The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure, 4.65 CPU minutes and 4 minutes 41 s of wall time. The run of commit ee3fd91, before the phase detector's error was recorded, gave the same lines. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
 
 .. list-table::
    :header-rows: 1
