@@ -269,7 +269,7 @@ The model leaves out the phase detector's reset delay, the pump's mismatch and i
    * - reset in calibration
      - reset 1500 cycles into KVCO, restart from BIAS and lock
 
-The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure, 4.65 CPU minutes and 4 minutes 41 s of wall time. The run of commit ee3fd91, before the phase detector's error was recorded, gave the same lines. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
+The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure, 4.65 CPU minutes and 4 minutes 41 s of wall time. The runs of commit ee3fd91, before the phase detector's error was recorded, and of the merge commit 11f98e0 (4.80 CPU minutes) gave the same lines. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
 
 .. list-table::
    :header-rows: 1
