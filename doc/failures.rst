@@ -466,3 +466,10 @@ The first runs of the integration model's bench read the pump code one apart fro
 The lock run at 24.2 first locked both at 24.0 and reported 2.4 GHz. The bench formed the fraction with a rounding of its own before a cast that rounds as well, which wrote 24.2 + 2^-24, above the channel limit, so both refused the commit. The fraction is now cast once, and each lock run fails when its commit is refused.
 
 The first check that the clock stays held while ``lock`` is low failed. The clock's frequency was registered on the reference edge after ``lock`` changed, and the edge process toggled before it looked at the frequency, so one more edge came after ``lock`` fell. The frequency now follows ``lock`` in the same step, and the process stops before it toggles.
+
+Sequences around the loop model
+-------------------------------
+
+The sequences bench's known answer with a dead pump (manual mode at tt, the model's pump current set to zero) read as failed, but not from the ``lock`` pin. The pin rose while the model's residual strayed 2134 ps from its mean over the last 2 µs. With no pump current, vctrl stays at mid-level, where band 6 runs 0.21 % below channel 23.6, so the phase count moves by one count in about 470 cycles. The detector asks only for a movement under 2 in 512 cycles, which a frequency error under 0.39 % can pass, and lock falls again only when the count has moved by 2 from the anchor. The RTL is not changed here. A second, longer window before ``lock`` is set (4096 cycles would catch 0.05 %) would close the gap. The bench judges lock from the model's residual as well as from the pin, so such a loop fails its case.
+
+When CLOSE starts, the phase detector holds the state that it took while the divider ran at 31, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump then sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff (the last 0.11 V below vdd) before the loop settles within 4.2 µs. Every case still locks. Holding the phase detector in reset while ``pump_en`` is low, or raising ``pump_en`` a few fdiv edges after the divider has left 31, would remove the peak. This is a finding of the model, which leaves out the pump's output range beyond clipping at the rails, and the transistor loop bench, which starts from a preset, does not show it.
