@@ -241,6 +241,50 @@ The sequence runs from the release of reset, one state after the other, on refer
 
 The pump code is round(G·N/s) − 16, where s = (−2c₁ − c₂ + c₄ + 2c₅)/10 is the least-squares slope of the five level counts. A band whose count lies more than the zone from the target ends the sequence in ERROR with ``err_bank``, and a code outside 0 to 31 with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off until a register write restarts the sequence. The control logic reference (``doc/control_logic.rst``) gives the cycle-level detail.
 
+Sequences
+~~~~~~~~~
+
+The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loop at each corner's measured tuning, pump currents and filter (``make sequences``). The loop model has an ideal pump and a tri-state phase detector, and leaves out noise and the divider's delay (Control logic, section Sequences). The times below are from the release of reset, from the run of commit e575ce3, in which all 24 cases passed. They are the same at tt, ss and ff to within 0.02 µs, except where a row gives three figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sequence
+     - events (µs)
+     - end state
+   * - cold start at 23.6
+     - loop settled 83.11, 84.63 and 82.88 at tt, ss and ff, ``lock`` 91.77
+     - LOCK
+   * - fractional to integer (24) and back to 23.6
+     - ``lock`` 91.77, lost 101.94, regained 193.70, lost 203.82, regained 295.56
+     - LOCK, every modulus 24 in integer mode
+   * - manual, the calibration's band and code
+     - ``lock`` 14.14
+     - LOCK
+   * - self-test, hold level 4
+     - hold 80.74
+     - HOLD, read-back equal to the calibration's copy
+   * - channel change 23.1 to 24.2 while locked
+     - commit 91.94, ``lock`` regained 180.69
+     - LOCK, mean modulus 24.2
+   * - channel 24.3 while locked
+     - refused at 91.94
+     - LOCK held, ``err_chan``, 23.6 kept
+   * - reference stopped for 20 µs while locked
+     - stopped 91.90, back 111.90, ``lock`` lost 111.95, regained 200.70
+     - LOCK
+   * - reset 1500 cycles into KVCO
+     - reset 40.67, ``lock`` 132.65
+     - LOCK
+
+``lock`` rises 9176 or 9177 reference cycles after the release of reset, because the loop settles within CLOSE. A restart at BANK, after a commit or a returning reference, locks 88.8 µs later, and a change of mode, which restarts at BIAS, 91.8 µs later. The cold start at tt is drawn below.
+
+.. figure:: plots/cold_start.png
+
+   Cold start at channel 23.6 and tt, from the release of reset: state, control voltage and oscillator frequency (the control logic around the loop model, ``make sequences`` at commit e575ce3).
+
+When CLOSE starts, vctrl overshoots to 1.733, 1.541 and 1.776 V at tt, ss and ff, because the loop acquires phase from an arbitrary error (see `Open items`_).
+
 Operating conditions
 --------------------
 
@@ -552,3 +596,33 @@ Control logic timing
 ~~~~~~~~~~~~~~~~~~~~
 
 The register bus must run on ``ref_clk``. The routed logic is constrained with 3 ns of delay outside the block on the register inputs and on ``reg_read_data`` and the flags, 0.5 ns of minimum input delay, inputs driven by a sky130_fd_sc_hd__buf_2 and 20 fF on every output. ``rst_n`` may be asserted at any time, and its release must reach the logic with at least two reference cycles before the first register write. The flags are registered on ``ref_clk``.
+
+Integration model
+~~~~~~~~~~~~~~~~~
+
+``rtl/model/muntin_pll_model.sv`` is a behavioural model of the whole IP for system simulations, with the hard IP's pins and registers and a parameter ``CORNER`` that picks the tt, ss or ff tables. It follows the control logic's registers, refusals and restarts, and calibrates with the logic's arithmetic on the corner's tuning table. It asserts ``lock`` when the phase-domain model's lock time for the channel has passed, and then runs ``clk_out_p`` and ``clk_out_n`` at exactly N times the reference, with no jitter or dither. The clock is held (p low, n high) while ``lock`` is low. The supply and coil pins are present but not read.
+
+``make model-test`` runs it beside ``pll_ctrl`` in Icarus. At commit 70b295e all 640 register reads of each corner agreed with the logic, the lock time at 23.1, 23.6 and 24.2 lay within 0.04 % of the phase-domain model's (93.0 to 95.6 µs), and the clock was within 0.2 ppb of the channel. The model's lock time adds the settling after the states, where the logic overlaps it with CLOSE, so the model asserts ``lock`` 1.2 to 3.8 µs after the logic does in the sequences bench. The integration model reference (``doc/integration_model.rst``) gives its parameters, its limits and how to compile it.
+
+Plots
+-----
+
+.. figure:: plots/tuning_curves.png
+
+   The 16 bands over the control range at tt, ss and ff, with 2.31 to 2.42 GHz shaded (vco bench, clean-clone ``.ci/run`` of commit 37a8da5, schematic with the first divider cell extracted as the load).
+
+.. figure:: plots/lock_transient.png
+
+   The whole transistor loop at tt and channel 23.6, from the preset with a 0.5 ns reference step at 0.35 µs. The phase error is drawn about the loop's static offset over the modulator's pattern (−9.8 ps), so lock reads as zero, beside the model started from the transistor state at the step (``make loop`` on a fresh clone of commit 442d990).
+
+.. figure:: plots/phase_noise.png
+
+   Output phase noise by source at tt and the worst channel (model estimate, clean-clone ``.ci/run`` of commit 37a8da5).
+
+.. figure:: plots/div23_tspc_layout.png
+
+   The drawn first 2/3 cell of the divider, 17.3 by 11.2 µm (``make layout-png``).
+
+.. figure:: plots/pll_ctrl_layout.png
+
+   The routed control logic, metal layers only (``make flow-png`` after the flow of commit 5fa2e2c).

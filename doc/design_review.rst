@@ -300,3 +300,28 @@ The loop with the first divider cell drawn was read against its runs once more, 
      - major
      - The settling run takes a 50 ps time-step limit, and the div bench bisects with short runs. The loop bench keeps its run length, windows and time step.
      - ``.ci/run`` prints each bench's CPU and their sum. The clean-clone run of commit 2cde816 took 198.0 CPU minutes of benches, the flow and faults included, and 58.3 minutes of wall time (a second run, of commit 516cc69, 203.3 CPU minutes and 59.8 minutes), on a machine about 1.8 times as fast as that of commit 37a8da5, where the same benches would take about 360. Both aims stand in the pending list (ci_wall_time, loop_bench_cpu) with their attempts.
+
+Findings of the sequences bench
+-------------------------------
+
+These cases came from runs of the sequences bench (the control logic in Icarus around the loop model of each corner), not from a reading of the plan. Neither has a fix yet, and both stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - DR-41
+     - ``lock`` only asks that the phase count moves by less than 2 in 512 reference cycles, so any frequency error under 0.39 % passes. In manual mode with a dead pump at tt, ``lock`` rose while the loop model's residual stood 2134 ps off its mean, 0.21 % off frequency, and fell again when the count had drifted by 2.
+     - major
+     - None yet. A second window of 4096 cycles would resolve 0.05 % and add 41 µs to the lock time, which the 150 µs limit leaves room for (95.8 µs at worst, model). A detector on the phase detector's pulse widths would need a pin from the analog side.
+     - ``tests/test_sequences_bench.py`` (the dead pump reads as failed because the bench also judges the model's residual). Pending row lock_flag_resolution.
+   * - DR-42
+     - When CLOSE starts, the phase detector holds the UP-heavy state of the held divider's slow fdiv, and the divider leaves 31 only some fdiv edges after ``pump_en`` rises, so the loop acquires phase from an arbitrary error. vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff, beyond the control range of 0.45 to vdd − 0.45 V in which the vco bench holds the varactor gates.
+     - major
+     - None yet. Holding the phase detector in reset until the divider runs at the channel, or restarting the divider on a reference edge, would start the loop near zero phase error. Both need a control pin on the analog side. The loop settles within CLOSE at every corner, so lock time is not affected.
+     - Sequences bench, cold start (``make sequences`` at commit e575ce3, loop model). Pending row close_overshoot.
