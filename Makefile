@@ -127,9 +127,10 @@ tuning-tables: layout
 # make crossings CROSSINGS=ss_cold BENCHES=vco
 CROSSINGS ?= ss_cold ff_hot_low ss_passives_low ff_passives_high
 BENCHES ?= model settle div tspc vco filter pump_dc pfd bias
+JOBS ?= 3
 
 crossings: layout
-	$(PYTHON) scripts/crossings.py --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --jobs 3
+	$(PYTHON) scripts/crossings.py --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --jobs $(JOBS)
 
 # the pump's charge at one corner, for example make charge CORNER=ss VLOCK=0.716: a static sweep
 # for the slopes, then the modulator's own pattern, at vdd/2 unless VLOCK is given; the bench has no

@@ -23,18 +23,33 @@ class Runs:
         self.folder = folder
         self.level = vdd / 2
         self.count = 0
+        self.nodeset = None
 
     def run(self, name, hertz, periods, steps):
         """Input period, waveforms and fdiv edges of one run."""
         period = divbench.source_period(hertz)
         path = self.folder / f"{name}.sp"
-        path.write_text(divbench.deck(name, self.header, self.netlist, period, periods, steps))
+        path.write_text(divbench.deck(name, self.header, self.netlist, period, periods, steps, self.nodeset))
         vectors = ngspice.run(path).vectors
         self.count += 1
         time = vectors["time"]
         if time[-1] < 0.999 * periods * period:
             raise BenchError(f"the {name} run stopped at {time[-1] * 1e9:.2f} ns")
         return period, vectors, lock.rising_edges(time, vectors["v(fdiv)"], self.level)
+
+    def warm_start(self, hertz):
+        """Later runs start from the latches' state at the warm operating point."""
+        states = self.folder / "warm_start.ic"
+        path = self.folder / "warm_start.sp"
+        path.write_text(divbench.warm_deck("warm_start", self.header, self.netlist, divbench.source_period(hertz),
+                                           states.name))
+        ngspice.run(path, raw=False)
+        try:
+            written = states.read_text()
+        except OSError as error:
+            raise BenchError("the warm operating point wrote no states") from error
+        self.nodeset = self.folder / "warm_start.nodeset"
+        self.nodeset.write_text(divbench.nodeset(written))
 
 
 def main(search_steps):
@@ -45,6 +60,14 @@ def main(search_steps):
     period, vectors, edges = runs.run("foot", divbench.GRID_START, divbench.FOOT_PERIODS, divbench.FOOT_STEPS)
     verdict = divbench.judge(edges, period, divbench.FULL_INTERVALS)
     report(f"2.40 GHz, foot: moduli {verdict.counts}, slip {verdict.slip:.3f}, pass {int(verdict.passed)} {verdict.reason}")
+    if not verdict.passed:
+        report(f"2.40 GHz, foot: run again from the operating point at {divbench.WARM_START:g} C")
+        runs.warm_start(divbench.GRID_START)
+        period, vectors, edges = runs.run("foot_warm", divbench.GRID_START, divbench.FOOT_PERIODS, divbench.FOOT_STEPS)
+        verdict = divbench.judge(edges, period, divbench.FULL_INTERVALS)
+        report(f"2.40 GHz, foot_warm: moduli {verdict.counts}, slip {verdict.slip:.3f}, pass {int(verdict.passed)} "
+               f"{verdict.reason}")
+    print(f"warm_start = {int(runs.nodeset is not None)}")
     if not verdict.passed:
         print("fmax_ghz = 0")
         raise BenchError(f"the divider fails at 2.4 GHz ({verdict.reason})")

@@ -8,9 +8,10 @@ vhigh high_s 0 {vdd}
 rhigh high_s high 1k
 
 * test current, and icp held at mid-level
-* 10 meg holds vctrl within a few mv of mid-level against the varactors' junction leakage at 125 c
+* an ideal inductor holds icp at mid-level at dc and is open at every ac frequency; the 10 meg
+* resistor it replaces let the idle pump's 100 na of leakage lift vctrl to 1.43 v at ff, 125 c, 1.71 v
 iin 0 icp dc 0 ac 1
-rhold icp icp_ref 10meg
+lhold icp icp_ref 1e9
 vhold icp_ref 0 {vdd/2}
 
 * filter, ladder released

@@ -19,6 +19,7 @@ def main():
     for line in loopfilter.report_lines(measured.elements, rest, prefix=""):
         print(line)
     print(f"varactor_load_rest_pf = {rest * 1e12:.3f}")
+    print(f"icp_leak_ns = {measured.leak * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -457,3 +457,12 @@ Timing estimate of the control logic
 ------------------------------------
 
 The first form of ``make sta-estimate`` mapped the logic with Yosys's plain ``synth`` and ``abc -D 8260`` on the slow library. Its adders came out as ripple chains of ``maj3`` cells at about 0.9 ns a bit, and it read −9.64 ns on ref_clk and −27.5 ns on fdiv, where the routed flow of the same logic gave −0.55 and −7.03 ns. Its renumbered cell names also missed every crossing in the SDC, so the Gray count and the enables were timed as synchronous paths across the two clocks. The estimate now follows the flow's own recipe (Kogge-Stone carry chains, the kit's full adders and the flow's delay-driven abc script) and keeps the registers' names with ``rename -wire``, and the target fails when the SDC names a cell that the netlist lacks. On the same logic it read −1.84 and −8.96 ns.
+
+Corner crossings
+----------------
+
+At ss_cold (ss, 1.71 V, −40 °C, passives high) the model bench stopped in its first tuning deck. Each block deck starts from a nodeset of its own operating point at −20 °C or warmer, and that warm point failed dynamic gmin stepping in the tuning decks, at −20 °C and again at 0 °C. A warm point that fails is now tried at 0 °C and then at 27 °C, as the loop bench's decks fall back to a warm start. At 27 °C every tuning deck found its point, and the decks at −40 °C then ran from that nodeset.
+
+At ff_hot_low (ff, 1.71 V, 125 °C, passives low) the filter fit of the model and filter benches failed with a log error of 0.087 against its 0.05 tolerance. The filter deck held icp at mid-level through 10 MΩ, and the idle pump, op-amp and released ladder leak about 100 nA into icp at that crossing, so vctrl sat at 1.43 V instead of 0.855 V. The deck now holds icp through an ideal inductor of 1 GH, which fixes the dc point exactly and is open at every frequency of the sweep. The fit still missed (0.058), because the circuits on icp also leave a conductance of about 60 nS there, which the fit had no element for. The fit now takes a conductance from icp to ground with the five elements and prints it (``icp_leak_ns`` in the filter bench, ``filter_leak_ns`` in the model bench). At tt, ss and ff the filter bench gives the same elements, zero and poles as before to the printed digits, with 0.01, 1.8 and 0.01 nS of leak (``make sim-filter`` at each corner).
+
+At ss_cold the div bench failed at its 2.4 GHz foot with the moduli read as 6, 30, 17, 18 and so on. The latches of the 2/3 cells are bistable at DC, and at that crossing the operating point put several of them in the other state from the one that the other corners give, so the first fdiv edges came 2.6 and 8.6 periods in instead of about 22, and the counter's sequence started out of step. The divider counted every later modulus correctly. A foot that fails is now run again with the operating point at 27 °C as a nodeset, which picks the usual state, and every later run of the bench starts from it too (``warm_start = 1`` in the bench's figures). The bench then gave 2.85 GHz at ss_cold. A divider that is too slow still fails, since the second foot is judged as the first.

@@ -12,6 +12,8 @@ from muntin import ngspice
 # At -40 C the oscillator's operating point fails dynamic gmin stepping from a cold start,
 # so every deck starts from a nodeset of its own operating point at no colder than this.
 WARM_LIMIT = -20.0
+# where gmin stepping fails there too, the warm point is taken at these in turn
+WARMER = (0.0, 27.0)
 LEAST_NODES = 5
 
 
@@ -131,15 +133,26 @@ def run(folder, name, text, values=None):
 
 
 def with_nodeset(corner, name, text):
-    """The deck with a nodeset from its own circuit's operating point at a warmer temperature."""
+    """The deck with a nodeset from its own circuit's operating point at a warmer temperature.
+
+    A warm point that fails gmin stepping is tried again warmer, as the loop
+    bench's decks are.
+    """
     marker = text.find("\n.control")
     if marker < 0:
         raise BlockError(f"{name}: the deck has no control block")
     circuit = [line for line in text[:marker].splitlines() if not line.startswith(".ic ")]
-    warm = max(corner.temperature, WARM_LIMIT)
+    first = max(corner.temperature, WARM_LIMIT)
     states = f"{name}_warm.ic"
-    circuit += [f".temp {warm:g}", ".control", "op", f"wrnodev {states}", ".endc", ".end"]
-    warm_run, _ = run(corner.folder, f"{name}_warm", "\n".join(circuit) + "\n")
+    for warm in [first] + [step for step in WARMER if step > first]:
+        lines = circuit + [f".temp {warm:g}", ".control", "op", f"wrnodev {states}", ".endc", ".end"]
+        try:
+            warm_run, _ = run(corner.folder, f"{name}_warm", "\n".join(lines) + "\n")
+            break
+        except ngspice.OperatingPointError:
+            if warm == max([first, *WARMER]):
+                raise
+            print(f"{name}: the operating point at {warm:g} C failed gmin stepping, trying a warmer one")
     try:
         written = (Path(corner.folder) / states).read_text().splitlines()
     except OSError as error:

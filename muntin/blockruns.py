@@ -57,6 +57,7 @@ def loop_filter(corner):
     for line in loopfilter.report_lines(measured.elements, rest):
         print(line)
     print(f"filter_load_rest_pf = {rest * 1e12:.3f}")
+    print(f"filter_leak_ns = {measured.leak * 1e9:.2f}")
     elements = measured.elements
     return channels.Filter(elements.r1, elements.c1, elements.c2, elements.r3, elements.c3, varactor=rest)
 

@@ -36,6 +36,13 @@ MODULATOR_TIME = 5e-9
 
 SAVES = ("v(clk)", "v(fdiv)", "v(xdut.mod2)")
 
+# The latches of the 2/3 cells are bistable at DC, and at ss and -40 C the operating point
+# picks a state whose first fdiv edges come 2.6 and 8.6 periods in. A foot that fails is run
+# again with the operating point at this temperature as a nodeset, which picks the state of
+# the other corners.
+WARM_START = 27.0
+LEAST_NODES = 20
+
 
 class DividerError(Exception):
     pass
@@ -58,10 +65,8 @@ def source_period(hertz):
     return float(f"{1 / hertz:.9e}")
 
 
-def deck(name, header, netlist, period, periods, steps):
-    """Deck of the divider clocked through its buffer for a whole number of input periods."""
-    step = period / steps
-    return "\n".join([
+def _circuit(name, header, netlist, period):
+    return [
         f"muntin-loop div {name}",
         f".include {header}",
         f".include {netlist}",
@@ -70,6 +75,14 @@ def deck(name, header, netlist, period, periods, steps):
         f".param period={period:.9e}",
         f".include {CIRCUIT}",
         "",
+    ]
+
+
+def deck(name, header, netlist, period, periods, steps, nodeset=None):
+    """Deck of the divider clocked through its buffer for a whole number of input periods."""
+    step = period / steps
+    return "\n".join(_circuit(name, header, netlist, period) + [
+        *([f".include {nodeset}"] if nodeset else []),
         ".save " + " ".join(SAVES),
         f".tran {step:.6e} {periods * period:.9e} 0 {step:.6e}",
         ".control",
@@ -79,6 +92,26 @@ def deck(name, header, netlist, period, periods, steps):
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def warm_deck(name, header, netlist, period, states):
+    """The divider's operating point at WARM_START, its node voltages written to states."""
+    return "\n".join(_circuit(name, header, netlist, period) + [
+        f".temp {WARM_START:g}",
+        ".control",
+        "op",
+        f"wrnodev {states}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def nodeset(written):
+    """The .nodeset lines of the node voltages that wrnodev wrote."""
+    lines = [".nodeset " + line[len(".ic "):] for line in written.splitlines() if line.startswith(".ic v(")]
+    if len(lines) < LEAST_NODES:
+        raise DividerError(f"the warm operating point gave {len(lines)} nodes")
+    return "\n".join(lines) + "\n"
 
 
 def _edges(edges):

@@ -9,13 +9,17 @@ from scipy.optimize import least_squares
 from muntin.blockdeck import BlockError, read_complex
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "filter.sp"
-# icp is held at mid-level through this resistor, which the fit counts as a known element
-HOLD_OHMS = 10e6
+# the deck holds icp at mid-level through an inductor that is open at every ac frequency
+HOLD_OHMS = np.inf
 # the top of the jitter band; above it the lumped R3 and C3 fit the deck less closely
 FIT_STOP_HZ = 40e6
 FIT_START_HZ = 1e3
 TOLERANCE = 0.05
 AC_FILE = "filter_ac.txt"
+# the leak on icp is fitted within these bounds (S)
+LEAK_START = 1e-9
+LEAK_FLOOR = 1e-15
+LEAK_CEILING = 1e-5
 # the running load is measured with a tone at this frequency, so the load at rest is quoted there too
 REST_HZ = 20e6
 
@@ -67,6 +71,20 @@ def impedances(elements, frequency, hold=HOLD_OHMS, load=0.0):
 
 def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS, load=0.0):
     """R1, C1, C2, R3 and C3 from both impedances, with a known admittance on vctrl beside C3."""
+    return _fit(frequency, z11, z21, start, load, hold)[0]
+
+
+def fit_with_leak(frequency, z11, z21, start=START, load=0.0):
+    """The elements and the conductance from icp to a fixed level, fitted together.
+
+    The idle pump, op-amp and released ladder leave a conductance on icp,
+    about 0.1 uS at ff and 125 C, that shows as a phase error of C1 at the
+    sweep's low end.
+    """
+    return _fit(frequency, z11, z21, start, load, None)
+
+
+def _fit(frequency, z11, z21, start, load, hold):
     frequency = np.asarray(frequency, dtype=float)
     z11 = np.asarray(z11, dtype=complex)
     z21 = np.asarray(z21, dtype=complex)
@@ -77,17 +95,23 @@ def fit_elements(frequency, z11, z21, start=START, hold=HOLD_OHMS, load=0.0):
     names = ["r1", "c1", "c2", "r3", "c3"]
 
     def residual(params):
-        model = Elements(*np.exp(params))
-        m11, m21 = impedances(model, frequency, hold, load)
+        model = Elements(*np.exp(params[:5]))
+        shunt = hold if hold is not None else 1 / np.exp(params[5])
+        m11, m21 = impedances(model, frequency, shunt, load)
         ratio = np.concatenate([np.log(m11 / z11), np.log(m21 / z21)])
         return np.concatenate([ratio.real, ratio.imag])
 
-    initial = np.log([getattr(start, name) for name in names])
-    result = least_squares(residual, initial, x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    initial = list(np.log([getattr(start, name) for name in names]))
+    bounds = (-np.inf, np.inf)
+    if hold is None:
+        initial.append(np.log(LEAK_START))
+        bounds = ([-np.inf] * 5 + [np.log(LEAK_FLOOR)], [np.inf] * 5 + [np.log(LEAK_CEILING)])
+    result = least_squares(residual, initial, x_scale=1.0, xtol=1e-12, ftol=1e-12, bounds=bounds)
     worst = np.max(np.abs(residual(result.x)))
     if not result.success or worst > TOLERANCE:
         raise FitError(f"the filter fit left a log error of {worst:.3f}")
-    return Elements(*np.exp(result.x))
+    leak = float(np.exp(result.x[5])) if hold is None else 0.0
+    return Elements(*np.exp(result.x[:5])), leak
 
 
 def deck(corner):
@@ -106,6 +130,7 @@ class Measured:
     elements: Elements
     frequency: np.ndarray
     load: np.ndarray
+    leak: float = 0.0
 
     def rest_load(self, frequency=REST_HZ):
         """Capacitance of the oscillator's load at rest, from its admittance at one frequency."""
@@ -123,8 +148,8 @@ def measure(path):
     if np.any(columns["v(vctrl)"][keep] == 0):
         raise FitError(f"{path}: v(vctrl) holds zeros")
     load = columns["i(vsense)"][keep] / columns["v(vctrl)"][keep]
-    elements = fit_elements(frequency[keep], columns["v(icp)"][keep], columns["v(vctrl)"][keep], load=load)
-    measured = Measured(elements, frequency[keep], load)
+    elements, leak = fit_with_leak(frequency[keep], columns["v(icp)"][keep], columns["v(vctrl)"][keep], load=load)
+    measured = Measured(elements, frequency[keep], load, leak)
     rest = measured.rest_load()
     if not 0 < rest < 1e-10:
         raise FitError(f"{path}: the oscillator's load of {rest:.3e} F at rest is not a capacitance")

@@ -91,3 +91,26 @@ def test_a_warm_point_with_too_few_nodes_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blockdeck, "run", fake_run)
     with pytest.raises(BlockError, match="1 nodes"):
         blockdeck.with_nodeset(Corner("h", "n", tmp_path, 1.8), "deck", "t\n.control\n.endc\n")
+
+
+def test_a_failed_warm_point_is_tried_warmer(tmp_path, monkeypatch):
+    temperatures = []
+
+    def fake_run(folder, name, text, values=None):
+        temperatures.append(text.split(".temp ")[1].split()[0])
+        if len(temperatures) == 1:
+            raise ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
+        (tmp_path / f"{name}.ic").write_text("".join(f".ic v(n{index})=0.5\n" for index in range(6)))
+        return ngspice.Run({}, 1.0), None
+
+    monkeypatch.setattr(blockdeck, "run", fake_run)
+    cold = Corner("h", "n", tmp_path, 1.71, "ss_cold", -40.0)
+    started, _ = blockdeck.with_nodeset(cold, "deck", "t\nr1 a 0 1k\n.control\n.endc\n")
+    assert temperatures == ["-20", "0"] and ".include" in started
+
+    def failing(folder, name, text, values=None):
+        raise ngspice.OperatingPointError("Warning: Dynamic gmin stepping failed")
+
+    monkeypatch.setattr(blockdeck, "run", failing)
+    with pytest.raises(ngspice.OperatingPointError):
+        blockdeck.with_nodeset(cold, "deck", "t\nr1 a 0 1k\n.control\n.endc\n")

@@ -199,3 +199,18 @@ def test_grid():
     assert divbench.frequency(0) == pytest.approx(2.4e9)
     assert divbench.frequency(7) == pytest.approx(2.75e9)
     assert divbench.frequency(divbench.GRID_TOP) == pytest.approx(5.6e9)
+
+
+def test_warm_start_deck_and_its_nodeset():
+    text = divbench.warm_deck("warm_start", "h.spice", "n.spice", 4e-10, "warm_start.ic")
+    assert ".temp 27" in text and "\nop\n" in text and "wrnodev warm_start.ic" in text
+    assert ".tran" not in text and text.index(".include h.spice") < text.index(".temp 27")
+    written = "* states\n" + "".join(f".ic v(xdut.n{index}) = {index / 10}\n" for index in range(25))
+    lines = divbench.nodeset(written).splitlines()
+    assert len(lines) == 25 and lines[3] == ".nodeset v(xdut.n3) = 0.3"
+    with pytest.raises(divbench.DividerError):
+        divbench.nodeset("* states\n.ic v(a) = 1\n")
+    started = divbench.deck("foot_warm", "h.spice", "n.spice", 4e-10, 404, 50, "warm_start.nodeset")
+    assert started.index(".include warm_start.nodeset") < started.index(".tran")
+    assert ".nodeset" not in divbench.deck("foot", "h.spice", "n.spice", 4e-10, 404, 50)
+    assert "warm_start" not in divbench.deck("foot", "h.spice", "n.spice", 4e-10, 404, 50)

@@ -24,6 +24,19 @@ def test_a_c2_ten_times_too_large_shows():
     assert fitted.poles()[1] < KNOWN.poles()[1] / 3
 
 
+def test_a_leak_on_icp_is_fitted_apart():
+    load = varactor_admittance(FREQUENCY)
+    z11, z21 = loopfilter.impedances(KNOWN, FREQUENCY, hold=1 / 60e-9, load=load)
+    with pytest.raises(FitError):
+        loopfilter.fit_elements(FREQUENCY, z11, z21, load=load)
+    fitted, leak = loopfilter.fit_with_leak(FREQUENCY, z11, z21, load=load)
+    assert leak == pytest.approx(60e-9, rel=1e-3)
+    assert fitted.c1 == pytest.approx(KNOWN.c1, rel=1e-4) and fitted.r3 == pytest.approx(KNOWN.r3, rel=1e-4)
+    z11, z21 = loopfilter.impedances(KNOWN, FREQUENCY, load=load)
+    fitted, leak = loopfilter.fit_with_leak(FREQUENCY, z11, z21, load=load)
+    assert leak < 1e-11 and fitted.c1 == pytest.approx(KNOWN.c1, rel=1e-4)
+
+
 def test_swapped_impedances_do_not_fit():
     z11, z21 = loopfilter.impedances(KNOWN, FREQUENCY)
     with pytest.raises(FitError):
