@@ -334,7 +334,7 @@ The run took 19.0 minutes of wall time and 56.7 CPU minutes, while other work sh
 Misses
 ------
 
-The integrated jitter at ff_hot_low is 3.22 ps against the 2.0 ps limit. Its oscillator term is 2.92 ps, where it is 0.10 to 0.26 ps at every other corner and crossing. The oscillator's phase noise at 1 MHz is −109.6 dBc/Hz against −120.4 to −124.5 dBc/Hz elsewhere, and its flicker corner 27.9 MHz against 0.25 to 2.3 MHz. The noise current of the tank's sources at 1 kHz, 5.1 × 10⁻¹⁶ A²/Hz averaged over the cycle, lies within the 3.1 to 6.8 × 10⁻¹⁶ A²/Hz of the other corners and crossings. The mean of the impulse sensitivity over the cycle, however, is −0.37 of its rms at ff_hot_low against values between +0.03 and −0.20 elsewhere, so the oscillator's flicker noise is converted into phase far more strongly. The tt, ss and ff figures of this paragraph come from ``make sim-model`` at each corner with the changes of commit cfc6efd. The design is left as it is, and the miss stands in the pending list.
+The integrated jitter at ff_hot_low is 3.22 ps against the 2.0 ps limit. Its oscillator term is 2.92 ps, where it is 0.10 to 0.26 ps at every other corner and crossing. The oscillator's phase noise at 1 MHz is −109.6 dBc/Hz against −120.4 to −124.5 dBc/Hz elsewhere, and its flicker corner 27.9 MHz against 0.25 to 2.3 MHz. The noise current of the tank's sources at 1 kHz, 5.1 × 10⁻¹⁶ A²/Hz averaged over the cycle, lies within the 3.1 to 6.8 × 10⁻¹⁶ A²/Hz of the other corners and crossings. The mean of the impulse sensitivity over the cycle, however, is −0.37 of its rms at ff_hot_low against values between +0.03 and −0.20 elsewhere, so the oscillator's flicker noise is converted into phase far more strongly. The tt, ss and ff figures of this paragraph come from ``make sim-model`` at each corner with the changes of commit cfc6efd. With the supply at 1.89 V and the process, temperature and passives of ff_hot_low (``signoff sim`` of the model bench with ``--at vdd=1.89`` on commit cfc6efd, 4.6 CPU minutes), the mean is −0.01 of the rms, the oscillator term 0.33 ps and the jitter 1.63 ps, so the miss comes with the low supply on fast, hot transistors. The design is left as it is, and the miss stands in the pending list.
 
 The fractional spur misses its stretch goal at every crossing, as at the three corners, which gates nothing. The bandwidth at ff_passives_high is 0.819 MHz at channel 23.3, within 2.4 % of its floor. The oscillator's local gain there lies 4.3 and 8.5 % below the five-level slope that the calibration takes, and a local gain below the calibrated slope lowers the bandwidth by about the same share. The first 2/3 cell runs at 2.80 GHz at ss_cold, one grid step above its 2.75 GHz limit.
 

@@ -467,6 +467,6 @@ At ff_hot_low (ff, 1.71 V, 125 °C, passives low) the filter fit of the model an
 
 At ss_cold the div bench failed at its 2.4 GHz foot with the moduli read as 6, 30, 17, 18 and so on. The latches of the 2/3 cells are bistable at DC, and at that crossing the operating point put several of them in the other state from the one that the other corners give, so the first fdiv edges came 2.6 and 8.6 periods in instead of about 22, and the counter's sequence started out of step. The divider counted every later modulus correctly. A foot that fails is now run again with the operating point at 27 °C as a nodeset, which picks the usual state, and every later run of the bench starts from it too (``warm_start = 1`` in the bench's figures). The bench then gave 2.85 GHz at ss_cold. A divider that is too slow still fails, since the second foot is judged as the first.
 
-The model bench at ff_hot_low gives 3.22 ps of integrated jitter against the 2.0 ps limit, 2.92 ps of it from the oscillator, whose phase noise at 1 MHz is −109.6 dBc/Hz and whose flicker corner is 27.9 MHz. The noise of the tank's sources is no larger there than at the other corners, but the impulse sensitivity has a mean over the cycle of −0.37 of its rms, against +0.03 to −0.20 at tt, ss, ff and the other crossings, so the flicker noise of the core's devices is converted into phase far more strongly. The cause in the core has not been found, and the oscillator is unchanged.
+The model bench at ff_hot_low gives 3.22 ps of integrated jitter against the 2.0 ps limit, 2.92 ps of it from the oscillator, whose phase noise at 1 MHz is −109.6 dBc/Hz and whose flicker corner is 27.9 MHz. The noise of the tank's sources is no larger there than at the other corners, but the impulse sensitivity has a mean over the cycle of −0.37 of its rms, against +0.03 to −0.20 at tt, ss, ff and the other crossings, so the flicker noise of the core's devices is converted into phase far more strongly. With the supply raised to 1.89 V and all else as at ff_hot_low, the mean falls to −0.01 of the rms and the jitter to 1.63 ps (model bench, ``--at vdd=1.89``), so the low supply is what moves it. The mechanism in the core has not been found, and the oscillator is unchanged.
 
 The pump's UP and DN currents differ by up to 4.62 % at ff_hot_low (at 0.45 V) and by 2.33 % at ss_cold (at vdd − 0.45 V) in the pump_dc bench, against the 2 % budget, and the oscillator's local gain at ff_passives_high lies 8.5 % below its five-level slope against ±5 %. At the loop's own code and lock voltage the charge slopes agree within 1.11 % at every crossing. Neither block was changed.
