@@ -90,10 +90,15 @@ def main():
         jobs = [(bench, name) for bench in benches for name in names]
         with ThreadPoolExecutor(args.jobs) as pool:
             done = list(pool.map(lambda job: run(out, *job), jobs))
+        # a narrowed run keeps the other runs' lines
+        kept = []
+        if (out / "cpu.csv").is_file():
+            with open(out / "cpu.csv") as stream:
+                kept = [item for item in csv.DictReader(stream) if (item["bench"], item["crossing"]) not in jobs]
         with open(out / "cpu.csv", "w", newline="") as stream:
             writer = csv.DictWriter(stream, ["bench", "crossing", "exit", "cpu_min", "wall_min"])
             writer.writeheader()
-            writer.writerows(done)
+            writer.writerows(kept + done)
 
     try:
         failed = report(out, benches, names)
