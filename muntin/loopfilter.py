@@ -78,7 +78,7 @@ def fit_with_leak(frequency, z11, z21, start=START, load=0.0):
     """The elements and the conductance from icp to a fixed level, fitted together.
 
     The idle pump, op-amp and released ladder leave a conductance on icp,
-    about 0.1 uS at ff and 125 C, that shows as a phase error of C1 at the
+    about 60 nS at ff, 125 C and 1.71 V, that shows as a phase error of C1 at the
     sweep's low end.
     """
     return _fit(frequency, z11, z21, start, load, None)
