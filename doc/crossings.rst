@@ -48,7 +48,7 @@ Running the crossings
 Results
 -------
 
-Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit f04f13a. A figure in bold misses its limit.
+Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole. A second whole run on commit 43d5653, whose benches are the same, printed every figure the same. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit f04f13a. A figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +285,7 @@ The settling runs settle to ±50 ps in 0.79, 0.81, 0.79 and 0.69 µs at ss_cold,
 CPU
 ---
 
-The run took 19.0 minutes of wall time and 56.7 CPU minutes, while other work shared the machine's 8 cores. Each figure is the CPU of one ``signoff sim`` call and the ngspice runs that it waited for.
+The run on commit cfc6efd took 19.0 minutes of wall time and 56.7 CPU minutes, while other work shared the machine's 8 cores, and the run on commit 43d5653 took 19.2 and 57.5. Each figure below is the CPU of one ``signoff sim`` call of the first run and the ngspice runs that it waited for.
 
 .. list-table::
    :header-rows: 1
