@@ -3,7 +3,7 @@ CONFIG ?= signoff/pll.toml
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables model-tables model-test model-verilator unit rtl-test synth-mash synth-ctrl logic sequences cold-start-plot test signoff check review-runs charge calibration cal-check startup plots sim-% clean
+.PHONY: all loop preflight setup setup-test layout layout-png flow flow-png sta-estimate tables tuning-tables loop-tables model-tables model-test model-verilator unit rtl-test synth-mash synth-ctrl logic sequences cold-start-plot test signoff check review-runs crossings charge calibration cal-check startup plots sim-% clean
 
 all: check
 
@@ -167,6 +167,16 @@ loop-tables: layout
 	-MUNTIN_WHOLE_TUNING=1 signoff sim $(CONFIG) model
 	$(PYTHON) scripts/loop_tables.py build/signoff/pll.sim.model/spec/model \
 	  --source "MUNTIN_WHOLE_TUNING=1 signoff sim $(CONFIG) model"
+
+# each block's shortest bench, the model and the settling run at the four corner crossings, outside
+# CI, under a configuration in build/crossings/ that adds them as corners; narrow it with, for example,
+# make crossings CROSSINGS=ss_cold BENCHES=vco
+CROSSINGS ?= ss_cold ff_hot_low ss_passives_low ff_passives_high
+BENCHES ?= model settle div tspc vco filter pump_dc pfd bias
+JOBS ?= 3
+
+crossings: layout
+	$(PYTHON) scripts/crossings.py --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --jobs $(JOBS)
 
 # the pump's charge at one corner, for example make charge CORNER=ss VLOCK=0.716: a static sweep
 # for the slopes, then the modulator's own pattern, at vdd/2 unless VLOCK is given; the bench has no

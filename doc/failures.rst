@@ -473,3 +473,16 @@ Sequences around the loop model
 The sequences bench's known answer with a dead pump (manual mode at tt, the model's pump current set to zero) read as failed, but not from the ``lock`` pin. The pin rose while the model's residual strayed 2134 ps from its mean over the last 2 µs. With no pump current, vctrl stays at mid-level, where band 6 runs 0.21 % below channel 23.6, so the phase count moves by one count in about 470 cycles. The detector asks only for a movement under 2 in 512 cycles, which a frequency error under 0.39 % can pass, and lock falls again only when the count has moved by 2 from the anchor. The RTL is not changed here. A second, longer window before ``lock`` is set (4096 cycles would catch 0.05 %) would close the gap. The bench judges lock from the model's residual as well as from the pin, so such a loop fails its case.
 
 When CLOSE starts, the phase detector holds the state that it took while the divider ran at 31, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump then sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff (the last 0.11 V below vdd) before the loop settles within 4.2 µs. Every case still locks. Holding the phase detector in reset while ``pump_en`` is low, or raising ``pump_en`` a few fdiv edges after the divider has left 31, would remove the peak. This is a finding of the model, which leaves out the pump's output range beyond clipping at the rails, and the transistor loop bench, which starts from a preset, does not show it.
+
+Corner crossings
+----------------
+
+At ss_cold (ss, 1.71 V, −40 °C, passives high) the model bench stopped in its first tuning deck. Each block deck starts from a nodeset of its own operating point at −20 °C or warmer, and that warm point failed dynamic gmin stepping in the tuning decks, at −20 °C and again at 0 °C. A warm point that fails is now tried at 0 °C and then at 27 °C, as the loop bench's decks fall back to a warm start. At 27 °C every tuning deck found its point, and the decks at −40 °C then ran from that nodeset.
+
+At ff_hot_low (ff, 1.71 V, 125 °C, passives low) the filter fit of the model and filter benches failed with a log error of 0.087 against its 0.05 tolerance. The filter deck held icp at mid-level through 10 MΩ, and the idle pump, op-amp and released ladder leak about 100 nA into icp at that crossing, so vctrl sat at 1.43 V instead of 0.855 V. The deck now holds icp through an ideal inductor of 1 GH, which fixes the dc point exactly and is open at every frequency of the sweep. The fit still missed (0.058), because the circuits on icp also leave a conductance of about 60 nS there, which the fit had no element for. The fit now takes a conductance from icp to ground with the five elements and prints it (``icp_leak_ns`` in the filter bench, ``filter_leak_ns`` in the model bench). At tt, ss and ff the filter bench gives the same elements, zero and poles as before to the printed digits, with 0.01, 1.8 and 0.01 nS of leak (``make sim-filter`` at each corner).
+
+At ss_cold the div bench failed at its 2.4 GHz foot with the moduli read as 6, 30, 17, 18 and so on. The latches of the 2/3 cells are bistable at DC, and at that crossing the operating point put several of them in the other state from the one that the other corners give, so the first fdiv edges came 2.6 and 8.6 periods in instead of about 22, and the counter's sequence started out of step. The divider counted every later modulus correctly. A foot that fails is now run again with the operating point at 27 °C as a nodeset, which picks the usual state, and every later run of the bench starts from it too (``warm_start = 1`` in the bench's figures). The bench then gave 2.85 GHz at ss_cold. A divider that is too slow still fails, since the second foot is judged as the first.
+
+The model bench at ff_hot_low gives 3.22 ps of integrated jitter against the 2.0 ps limit, 2.92 ps of it from the oscillator, whose phase noise at 1 MHz is −109.6 dBc/Hz and whose flicker corner is 27.9 MHz. The noise of the tank's sources is no larger there than at the other corners, but the impulse sensitivity has a mean over the cycle of −0.37 of its rms, against +0.03 to −0.20 at tt, ss, ff and the other crossings, so the flicker noise of the core's devices is converted into phase far more strongly. With the supply raised to 1.89 V and all else as at ff_hot_low, the mean falls to −0.01 of the rms and the jitter to 1.63 ps (model bench, ``--at vdd=1.89``), so the low supply is what moves it. The mechanism in the core has not been found, and the oscillator is unchanged.
+
+The pump's UP and DN currents differ by up to 4.62 % at ff_hot_low (at 0.45 V) and by 2.33 % at ss_cold (at vdd − 0.45 V) in the pump_dc bench, against the 2 % budget, and the oscillator's local gain at ff_passives_high lies 8.5 % below its five-level slope against ±5 %. At the loop's own code and lock voltage the charge slopes agree within 1.11 % at every crossing. Neither block was changed.
