@@ -507,6 +507,80 @@ The stretch rows gate nothing. The fractional spur misses its stretch goal at ev
 
 The logic bench (cocotb on Icarus) ran its 20 cases with no failure, and the reset test left no output unknown.
 
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench, the model bench and the settling run were also run once at four crossings of the operating ranges, outside CI (``make crossings`` on commit cfc6efd, and again with the same figures on commit 43d5653): ss_cold (ss, 1.71 V, −40 °C, passives high), ff_hot_low (ff, 1.71 V, 125 °C, passives low), ss_passives_low (ss, 1.71 V, 125 °C, passives low) and ff_passives_high (ff, 1.89 V, −40 °C, passives high). The corner crossings reference (``doc/crossings.rst``) gives every figure and the block budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - run
+   * - lowest and highest frequency covered (GHz)
+     - 2.31, 2.42
+     - 2.071, 2.544
+     - 2.177, 2.599
+     - 2.206, 2.653
+     - 2.027, 2.482
+     - vco
+   * - least band overlap (% of a step)
+     - at least 20
+     - 219.8
+     - 222.2
+     - 241.9
+     - 214.5
+     - vco
+   * - settling run locked (1 = yes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - settle
+   * - lock time from enable (µs, model)
+     - at most 150
+     - 95.6
+     - 93.8
+     - 93.9
+     - 95.7
+     - model
+   * - loop bandwidth, farthest from 1 MHz (MHz, model)
+     - 0.8 to 1.2
+     - 0.958
+     - 0.960
+     - 0.956
+     - 0.819
+     - model
+   * - phase margin, smallest (°, model)
+     - at least 55
+     - 58.5
+     - 60.8
+     - 61.0
+     - 56.9
+     - model
+   * - integrated jitter, worst channel (ps rms, model estimate)
+     - at most 2.0
+     - 1.09
+     - **3.22**
+     - 1.31
+     - 1.18
+     - model
+   * - divider, every modulus 16 to 31 (GHz)
+     - at least 2.75
+     - 2.85
+     - 4.20
+     - 3.10
+     - 4.85
+     - div
+
+The jitter misses its limit at ff_hot_low, where the oscillator's term rises to 2.92 ps because its impulse sensitivity's mean converts the flicker noise of its sources far more strongly at the low supply. At the same crossing with 1.89 V the jitter is 1.63 ps. The miss stands in ``signoff/pending`` (crossing_jitter). Every other row is met at every crossing.
+
 Jitter by source
 ~~~~~~~~~~~~~~~~
 
@@ -626,3 +700,42 @@ Plots
 .. figure:: plots/pll_ctrl_layout.png
 
    The routed control logic, metal layers only (``make flow-png`` after the flow of commit 5fa2e2c).
+
+Open items
+----------
+
+Every row of the specification is met at tt, ss and ff. At the crossings every row is met except the jitter at ff_hot_low. The items below stand in ``signoff/pending``, each with its figures and runs there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - state
+   * - jitter at the fast, hot, low-supply crossing
+     - 3.22 ps rms at ff_hot_low against 2.0 ps, from the oscillator's flicker noise at the low supply
+   * - pump matching at the crossings
+     - UP and DN differ by up to 4.62 % at ff_hot_low and 2.33 % at ss_cold against the 2 % budget, while the charge slopes at the loop's own code agree within 1.11 %
+   * - lock flag
+     - ``lock`` rises on any frequency error under 0.39 %, because it asks only that the phase count moves by less than 2 in 512 cycles (DR-41)
+   * - overshoot at CLOSE
+     - vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff while the loop acquires phase, in the loop model (DR-42)
+   * - sequences
+     - 24 cases pass, and no row is locked on their figures yet
+   * - spread spectrum
+     - not built, a later addition of the specification
+   * - varactor load
+     - the running tank loads vctrl with 2.11 to 2.47 pF, so C3 with it is 0.58·C2 against the planned 0.2·C2, and the filter's poles sit at 3.5 and 21.5 MHz at tt
+   * - oscillator gain flatness
+     - the local gain within 0.2 V of mid-level is +5.3 % off the five-level slope at ff and −8.5 % at ff_passives_high, against a budget of 5 %
+   * - varactor stress
+     - the thin-oxide gates see at most 1.897 V at ff against 1.95 V, and the start-up transient was recorded only at tt
+   * - oscillator power
+     - vco_core draws 9.28 mW and cml_buf 7.15 mW at tt, against block budgets of 9 and 7 mW
+   * - calibration
+     - the count runs of the loop bench read the oscillator before its bias has fully settled at ss, and up to three decisions of the calibration lie within one count plus that uncertainty of their bounds
+   * - jitter terms
+     - the divider's 2/3 cells and the phase detector are not in the jitter sum, and the fdiv edge's movement with the modulus (2.2 to 3.8 ps) is not in the spur model
+   * - dummy node
+     - v(vdum) − v(icp) reaches −32.9 mV at ss and 1.3 V in a development deck, against 30 mV
+   * - CI cost
+     - CI takes about 53 minutes of wall time on 8 cores against the design review's 45, and the loop bench about 21 to 25 CPU minutes a corner against 20
