@@ -25,7 +25,7 @@ The analog blocks are hand-written SPICE on the kit's devices (``spice/``), and 
 Summary
 -------
 
-Figures are the worst of the tt, ss and ff corners. The run behind each is named in the tables of `Results`_.
+Figures are the worst of the tt, ss and ff corners. The run behind each is named in the tables of `Results`_. At the crossing of the fast process, 125 °C and the low supply the jitter estimate reaches 3.22 ps (see `Crossings`_).
 
 .. list-table::
    :header-rows: 1
