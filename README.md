@@ -253,6 +253,30 @@ The cell is judged alone in `signoff/div23_tspc.toml` (kind analog): zero DRC er
 
 The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout's Python module) from the GDS of the same commit, with implants and the nitride cut left out.
 
+## Release
+
+`signoff run --release` was tried on both configurations. On the tree of commit 442d990, before the sequences bench and the bench fixes of the crossings, `signoff run signoff/div23_tspc.toml --release` and `signoff run signoff/pll.toml --release` both ended SIGNOFF PASS (28 of 28 spec items in 3759 s and the three planted faults in 1136 s on four cores, logs kept outside the tree). signoff judges only the rows of the locked limits, so its release bars do not see the project's own rows in `signoff/pending`, and the project is not released while any of them stands. Each row below stands between the project and a release.
+
+| pending row | what it needs |
+|---|---|
+| sequences | rows locked on `sequences.failures` and `sequences.cases` at the next review; the bench passes its 24 cases |
+| lock_flag_resolution | a lock detector that resolves a frequency error well under 0.39 %, for example a second window of 4096 cycles (DR-41) |
+| close_overshoot | the loop started near zero phase error at CLOSE, which needs a control pin on the analog side (DR-42) |
+| crossing_jitter | the oscillator's flicker conversion at the low supply on fast, hot transistors found and mended, 3.22 ps at ff_hot_low against 2.0 |
+| crossing_pump_mismatch | the pump's UP/DN matching within 2 % at the crossings (4.62 % at ff_hot_low) |
+| spread_spectrum | spread-spectrum modulation, a later addition of the specification |
+| varactor_load | C3 and R3 resized for the running tank's load on vctrl, or the plan's pole ratios revised at a review |
+| kvco_flatness | the varactor's local gain within 5 % of the five-level slope at ff (+5.3 %) and ff_passives_high (−8.5 %) |
+| varactor_stress | the start-up record at ss and ff, and a row for the thick-oxide slice |
+| vco_power_budget | vco_core and cml_buf within their 9 and 7 mW budgets at tt (9.28 and 7.15 mW) |
+| tuning_settling | count runs that read the oscillator with its bias settled at ss |
+| calibration_margins | the calibration's decisions clear of their bounds by more than one count plus the settling's uncertainty |
+| divider_pfd_jitter | the 2/3 cells' and the phase detector's jitter in the noise sum |
+| fdiv_pattern_jitter | the fdiv edge's movement with the modulus in the spur model |
+| pump_dummy_node_range | v(vdum) − v(icp) within 30 mV at ss and 1.3 V |
+| loop_bench_cpu | the loop bench under 20 CPU minutes a corner, which needs a leaner divider |
+| ci_wall_time | CI under the design review's 45 minutes on 8 cores and 200 CPU minutes of benches |
+
 ## Set-up
 
 The project runs on a machine with the SKY130 PDK under `$PDK_ROOT` (`$PDK`, sky130A unless set), ngspice 45 with XSPICE and its Icarus and Verilator co-simulation support, Icarus Verilog 13, Verilator 5, Yosys with `read_slang` built in, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, and the sign-off command `signoff`. `signoff` is a tool that this project needs and does not contain. Its verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
