@@ -158,14 +158,20 @@ def pump_noise(corner, code):
 
 
 def oscillator_noise(corner, band, frequency):
-    text, times = phasenoise.isf_deck(corner, band, cal.MID_LEVEL, 1 / frequency)
+    # space the kicks on the tank's own period from a run without kicks, because on the
+    # channel's period they stepped through only part of the cycle
+    text, _ = phasenoise.isf_deck(corner, band, cal.MID_LEVEL, 1 / frequency, kicked=False)
+    pilot, _ = run(corner, "isf_period", text)
+    period = phasenoise.reference_period(corner.folder)
+    print(f"vco_isf_period_ps = {period * 1e12:.3f}")
+    text, times = phasenoise.isf_deck(corner, band, cal.MID_LEVEL, period)
     kicks, _ = run(corner, "isf", text)
     isf = phasenoise.read_isf(corner.folder, times, corner.vdd)
     devices, _ = run(corner, "tank_noise", phasenoise.noise_deck(corner, band, cal.MID_LEVEL,
                                                                  isf.positive, isf.negative))
     estimate = phasenoise.read_noise(corner.folder, isf)
     # estimates: no periodic noise analysis, and the devices are silent in a transient
-    print(f"vco_noise_cpu_min = {(kicks.cpu_s + devices.cpu_s) / 60:.2f}")
+    print(f"vco_noise_cpu_min = {(pilot.cpu_s + kicks.cpu_s + devices.cpu_s) / 60:.2f}")
     print(f"vco_pn_1mhz_dbc_hz = {estimate.phase_noise_dbc:.1f}")
     print(f"vco_flicker_corner_khz = {estimate.corner_hz / 1e3:.1f}")
     print(f"div_buf_jitter_fs = {estimate.buffer_jitter * 1e15:.1f}")

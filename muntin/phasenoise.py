@@ -13,6 +13,7 @@ import numpy as np
 
 from muntin import tank, tuning
 from muntin.blockdeck import BlockError, read_wrdata
+from muntin.lock import MeasureError
 
 KICKS = 32
 KICK_CHARGE = 50e-15
@@ -72,8 +73,12 @@ def kick_source(times, charge=KICK_CHARGE, edge=KICK_EDGE):
     return "vkick kick 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
-def isf_deck(corner, band, level, period):
-    """A reference transient and the same with kicks, at one band and level."""
+def isf_deck(corner, band, level, period, kicked=True):
+    """A reference transient and the same with kicks, at one band and level.
+
+    Without kicked, the deck runs the reference alone, from which reference_period
+    reads the period that the kicks are spaced on.
+    """
     times = kick_times(period)
     stop = times[-1] + KICK_GAP + 2 * period
     lines = corner.preamble("oscillator impulse sensitivity from charge kicks")
@@ -96,14 +101,26 @@ def isf_deck(corner, band, level, period):
         "alter @gkick[gain] = 0",
         f"tran {tuning.STEP:.3g} {stop:.5g} 0 {tuning.STEP:.3g}",
         f"wrdata {REFERENCE_FILE} v(tankp) v(tankn) v(clk)",
-        "destroy all",
-        "alter @gkick[gain] = 1m",
-        f"tran {tuning.STEP:.3g} {stop:.5g} 0 {tuning.STEP:.3g}",
-        f"wrdata {KICKED_FILE} v(tankp) v(tankn)",
-        ".endc",
-        ".end",
     ]
+    if kicked:
+        lines += [
+            "destroy all",
+            "alter @gkick[gain] = 1m",
+            f"tran {tuning.STEP:.3g} {stop:.5g} 0 {tuning.STEP:.3g}",
+            f"wrdata {KICKED_FILE} v(tankp) v(tankn)",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", times
+
+
+def reference_period(folder, start=KICK_START):
+    """The tank's period over the kick window of a reference run."""
+    reference = read_wrdata(Path(folder) / REFERENCE_FILE, ["v(tankp)", "v(tankn)"])
+    try:
+        return 1 / tank.frequency(reference["scale"], reference["v(tankp)"], reference["v(tankn)"],
+                                  start, tuning.MIN_SWING)
+    except MeasureError as error:
+        raise BlockError(f"{REFERENCE_FILE}: {error}") from error
 
 
 def sensitivity(reference, kicked, times, charge=KICK_CHARGE, edge=KICK_EDGE):
@@ -133,6 +150,12 @@ def sensitivity(reference, kicked, times, charge=KICK_CHARGE, edge=KICK_EDGE):
         step = -2 * np.pi * (shift[after] - shift[before]) / period
         phases.append(((centre - moved[before]) / period) % 1.0)
         gains.append(step / charge)
+    # a period 0.1 % off the tank's own leaves a quarter of the cycle without kicks,
+    # which the means over the cycle would bridge with a straight line
+    ordered = np.sort(phases)
+    widest = np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]])))
+    if widest > 2 / len(centres):
+        raise BlockError(f"the kicks leave {widest:.3f} of the cycle unsampled")
     return np.array(phases), np.array(gains), period
 
 

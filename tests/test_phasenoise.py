@@ -49,6 +49,34 @@ def test_sensitivity_of_a_known_tank():
     assert np.ptp(gains) > 3e10
 
 
+def test_sensitivity_refuses_kicks_spaced_on_another_period():
+    # the channel's period against a tank 0.09 % slower, as at ff_hot_low
+    times = phasenoise.kick_times(PERIOD / 1.0009, start=5e-9)
+    shape = lambda cycle: 2e10 * np.cos(2 * np.pi * cycle)
+    reference, moved = tank_pair(shape, times, 50e-15, times[-1] + 4e-9)
+    with pytest.raises(BlockError, match="unsampled"):
+        phasenoise.sensitivity(reference, moved, times)
+    times = phasenoise.kick_times(PERIOD, start=5e-9)
+    reference, moved = tank_pair(shape, times, 50e-15, times[-1] + 4e-9)
+    phases, gains, _ = phasenoise.sensitivity(reference, moved, times)
+    assert phasenoise.periodic_mean(phases, gains) == pytest.approx(0, abs=0.01 * 2e10)
+
+
+def test_reference_period_of_a_written_tank(tmp_path):
+    time = np.arange(0, 60e-9, 2e-12)
+    phase = 2 * np.pi * time / PERIOD
+    rows = [f"{t:.6e} {1 + 0.6 * np.sin(x):.6f} {1 - 0.6 * np.sin(x):.6f} 0" for t, x in zip(time, phase)]
+    (tmp_path / phasenoise.REFERENCE_FILE).write_text("time v(tankp) v(tankn) v(clk)\n" + "\n".join(rows) + "\n")
+    assert phasenoise.reference_period(tmp_path) == pytest.approx(PERIOD, rel=1e-5)
+    flat = [f"{t:.6e} 1.0 1.0 0" for t in time]
+    (tmp_path / phasenoise.REFERENCE_FILE).write_text("time v(tankp) v(tankn) v(clk)\n" + "\n".join(flat) + "\n")
+    with pytest.raises(BlockError, match="did not run"):
+        phasenoise.reference_period(tmp_path)
+    (tmp_path / phasenoise.REFERENCE_FILE).unlink()
+    with pytest.raises(BlockError):
+        phasenoise.reference_period(tmp_path)
+
+
 def test_sensitivity_refuses_runs_that_do_not_pair():
     times = phasenoise.kick_times(PERIOD, kicks=4, start=5e-9)
     reference, moved = tank_pair(lambda cycle: 0.0, times, 50e-15, 25e-9)
@@ -106,6 +134,9 @@ def test_decks_hold_the_tank_and_switch_the_kicks():
     text, times = phasenoise.isf_deck(corner, 6, 2, PERIOD)
     assert text.index("alter @gkick[gain] = 0") < text.index("alter @gkick[gain] = 1m")
     assert len(times) == phasenoise.KICKS
+    text, _ = phasenoise.isf_deck(corner, 6, 2, PERIOD, kicked=False)
+    assert text.count("tran ") == 1
+    assert phasenoise.KICKED_FILE not in text
     text = phasenoise.noise_deck(corner, 6, 2, [1.0, 1.6], [1.0, 0.4])
     assert text.count("noise v(tankp,tankn)") == 2
     assert text.count("noise v(clk)") == 1
