@@ -486,3 +486,88 @@ At ss_cold the div bench failed at its 2.4 GHz foot with the moduli read as 6, 3
 The model bench at ff_hot_low gives 3.22 ps of integrated jitter against the 2.0 ps limit, 2.92 ps of it from the oscillator, whose phase noise at 1 MHz is −109.6 dBc/Hz and whose flicker corner is 27.9 MHz. The noise of the tank's sources is no larger there than at the other corners, but the impulse sensitivity has a mean over the cycle of −0.37 of its rms, against +0.03 to −0.20 at tt, ss, ff and the other crossings, so the flicker noise of the core's devices is converted into phase far more strongly. With the supply raised to 1.89 V and all else as at ff_hot_low, the mean falls to −0.01 of the rms and the jitter to 1.63 ps (model bench, ``--at vdd=1.89``), so the low supply is what moves it. The mechanism in the core has not been found, and the oscillator is unchanged.
 
 The pump's UP and DN currents differ by up to 4.62 % at ff_hot_low (at 0.45 V) and by 2.33 % at ss_cold (at vdd − 0.45 V) in the pump_dc bench, against the 2 % budget, and the oscillator's local gain at ff_passives_high lies 8.5 % below its five-level slope against ±5 %. At the loop's own code and lock voltage the charge slopes agree within 1.11 % at every crossing. Neither block was changed.
+
+Oscillator jitter at ff_hot_low
+-------------------------------
+
+The 3.22 ps of integrated jitter that the model bench gave at ff_hot_low came from the phase noise estimate and not from the oscillator. The impulse sensitivity's 32 kicks are placed seven periods plus 1/32 of a period apart, and the period was taken from the channel (23.6 × 100 MHz) and not from the tank. At ff_hot_low the tank runs in band 8 at mid-level at 2.35794 GHz, 0.09 % below the channel, so each step fell 0.006 of a cycle short and the kicks covered the cycle from phase 0.99 round to 0.75 only. The 0.24 of the cycle left out holds most of the positive lobe of the sensitivity, and the means over the cycle bridge it with a straight line, which lay up to 1.0 × 10¹¹ rad/C (30 %) below the sensitivity measured there later. Over the same phases the tail's flicker current flows into the tank, so the mean of the sensitivity weighted by that noise came out at −0.19 of its rms (−0.02 at tt) and the flicker corner at 27.9 MHz. The −0.37 given before for the mean is the plain average of the 32 samples, which the gap biases the same way. The runs at tt in the same version also left 0.235 of the cycle out, and at ff 0.058.
+
+The oscillator itself was read at ff_hot_low, tt and ff in a 40 ns transient of the same deck without kicks, at the band and level of the estimate (schematic). Nothing sets ff_hot_low apart. The table gives the cycle after 30 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff
+     - ff_hot_low
+   * - tank node, lowest and highest (V)
+     - 0.48, 1.71
+     - 0.53, 1.84
+     - 0.37, 1.62
+   * - tank common mode (V)
+     - 1.10
+     - 1.20
+     - 1.02
+   * - tail current, mean (mA)
+     - 4.79
+     - 5.07
+     - 6.13
+   * - tail drain, lowest (V), against the tail's vdsat (V)
+     - 0.37, 0.13
+     - 0.48, 0.10
+     - 0.30, 0.19
+   * - share of the cycle in triode, cross-coupled nmos and pmos
+     - 0.28, 0.39
+     - 0.29, 0.38
+     - 0.32, 0.46
+   * - thin-oxide varactor, gate against vctrl (V)
+     - −0.45 to +0.78
+     - −0.44 to +0.87
+     - −0.51 to +0.74
+
+The tail stays in saturation over the whole cycle at every one of them. In ``.noise`` at the bias point an eighth of a cycle after the crossing, the differential noise at 1 kHz is flicker of the tail's reference chain at ff_hot_low as at tt: the core's mirror diode (30 and 32 %), the bias block's ``xmn1`` (27 and 27 %), ``xmn2`` (13 and 13 %), ``xmp3`` (13 and 12 %) and ``xmp4`` (7 and 7 %), and the tail device itself 2 %. Its level differs by 8 % between the two.
+
+The kicks are now spaced on the tank's own period, which a first run of the same deck without kicks measures over the kick window, and the sensitivity is refused when its kicks leave more than 1/16 of the cycle without a sample. A unit test with a tank 0.09 % slower than the kicks' period fails that check, as the old spacing would have at ff_hot_low. With the kicks spaced on the tank's period the sampled mean at ff_hot_low was +0.03 of the rms. The model bench then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ff_hot_low
+   * - widest part of the cycle without a kick, before and after
+     - 0.235, 0.040
+     -  , 0.034
+     - 0.058, 0.044
+     - 0.240, 0.036
+   * - phase noise at 1 MHz (dBc/Hz), before and after
+     - −122.3, −124.7
+     -  , −123.1
+     - −120.4, −119.6
+     - −109.6, −121.0
+   * - flicker corner (MHz), before and after
+     - 0.64, 0.01
+     -  , 0.26
+     - 2.33, 2.65
+     - 27.9, 0.84
+   * - oscillator term (ps rms), before and after
+     - 0.145, 0.083
+     - 0.12, 0.123
+     - 0.260, 0.298
+     - 2.922, 0.183
+   * - integrated jitter (ps rms), before and after
+     - 1.168, 1.162
+     - 0.99, 0.992
+     - 1.445, 1.452
+     - 3.215, 1.370
+
+The other three crossings moved by no more than 0.01 ps (``make crossings`` of the model bench with the new spacing): 1.088 ps at ss_cold, 1.308 ps at ss_passives_low and 1.177 ps at ff_passives_high, with oscillator terms of 0.114, 0.132 and 0.090 ps.
+
+The supply dependence seen before came from the same spacing. At 1.89 V with the rest of ff_hot_low the tank ran 0.47 % above the channel, so the old kicks stepped 0.064 of a cycle and went round it twice. With the new spacing that run gives an oscillator term of 0.203 ps and 1.605 ps in all (``signoff sim`` of the model bench with ``--at vdd=1.89``), against 0.183 and 1.370 ps at 1.71 V.
+
+A mean of a few hundredths of the rms is at the resolution of the kicks. The same deck at ff_hot_low with kicks of +25 fC and −50 fC in place of +50 fC gave a mean of +0.068 and −0.045 of the rms against +0.032, and at tt and ff −50 fC gave −0.031 and −0.033 against −0.002 and +0.039. The part that flips with the kick's sign and grows as the kick shrinks is a phase error of each kick's own, from the integration and not from the tank, and the average of the two signs lies within 0.02 of zero at all three. The flicker term takes the square of the weighted mean, and with the tank's own mean that close to zero the error raises it. The white part moved by 0.2 dB or less. The loop's noise sum also scales L at 1 MHz, which already holds the flicker part, by 1 + corner/f, so that part is counted twice near 1 MHz (2.6 dB at ff_hot_low and 5.6 dB at ff after the fix). Both err high and are left as they are.
+
+The oscillator was not changed. The bandwidth and phase margin do not depend on the estimate and stayed at 0.954 MHz and 60.29° (tt), 0.935 MHz and 57.35° (ss), 0.970 MHz and 61.42° (ff) and 0.960 MHz and 60.75° (ff_hot_low). The figures before come from ``make sim-model`` at tt and ff and ``make crossings`` at ff_hot_low on commit 99bde9f, except those at ss, which come from the clean-clone CI run of commit f04f13a, and the figures after from the same benches with the new spacing. Every jitter figure here is the model's estimate from schematic runs of the blocks, with the first divider cell extracted.
