@@ -48,7 +48,7 @@ Running the crossings
 Results
 -------
 
-Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole. A second whole run on commit 43d5653, whose benches are the same, printed every figure the same. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit f04f13a. A figure in bold misses its limit.
+Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole, except the jitter, which comes from the model bench after the fix of the phase noise estimate (see Misses). A second whole run on commit 43d5653, whose benches are the same, printed every figure the same. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit f04f13a. A figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole
      - 0.99
      - 1.45
      - 1.09
-     - **3.22**
+     - 1.37
      - 1.31
      - 1.18
      - model
@@ -334,7 +334,7 @@ The run on commit cfc6efd took 19.0 minutes of wall time and 56.7 CPU minutes, w
 Misses
 ------
 
-The integrated jitter at ff_hot_low is 3.22 ps against the 2.0 ps limit. Its oscillator term is 2.92 ps, where it is 0.10 to 0.26 ps at every other corner and crossing. The oscillator's phase noise at 1 MHz is −109.6 dBc/Hz against −120.4 to −124.5 dBc/Hz elsewhere, and its flicker corner 27.9 MHz against 0.25 to 2.3 MHz. The noise current of the tank's sources at 1 kHz, 5.1 × 10⁻¹⁶ A²/Hz averaged over the cycle, lies within the 3.1 to 6.8 × 10⁻¹⁶ A²/Hz of the other corners and crossings. The mean of the impulse sensitivity over the cycle, however, is −0.37 of its rms at ff_hot_low against values between +0.03 and −0.20 elsewhere, so the oscillator's flicker noise is converted into phase far more strongly. The tt, ss and ff figures of this paragraph come from ``make sim-model`` at each corner with the changes of commit cfc6efd. With the supply at 1.89 V and the process, temperature and passives of ff_hot_low (``signoff sim`` of the model bench with ``--at vdd=1.89`` on commit cfc6efd, 4.6 CPU minutes), the mean is −0.01 of the rms, the oscillator term 0.33 ps and the jitter 1.63 ps, so the miss comes with the low supply on fast, hot transistors. The design is left as it is, and the miss stands in the pending list.
+The first whole runs gave 3.22 ps of integrated jitter at ff_hot_low, with an oscillator term of 2.92 ps and a flicker corner of 27.9 MHz. The figure came from the phase noise estimate and not from the oscillator. Its 32 charge kicks were spaced on the channel's period, and at ff_hot_low the tank ran 0.09 % slower, so the kicks left 0.24 of the cycle unsampled, where the sensitivity was bridged by a straight line (Design failures, section Oscillator jitter at ff_hot_low). The estimate now spaces the kicks on the tank's own period from a run without kicks, and refuses a sensitivity that leaves more than 1/16 of the cycle unsampled. The jitter row at the crossings above comes from the model bench with that fix (``make crossings BENCHES=model`` on commit aa4a3c3), where ff_hot_low gives 1.37 ps with an oscillator term of 0.18 ps and −121.0 dBc/Hz at 1 MHz. Every other figure of that bench at the crossings is unchanged by the fix.
 
 The fractional spur misses its stretch goal at every crossing, as at the three corners, which gates nothing. The bandwidth at ff_passives_high is 0.819 MHz at channel 23.3, within 2.4 % of its floor. The oscillator's local gain there lies 4.3 and 8.5 % below the five-level slope that the calibration takes, and a local gain below the calibrated slope lowers the bandwidth by about the same share. The first 2/3 cell runs at 2.80 GHz at ss_cold, one grid step above its 2.75 GHz limit.
 

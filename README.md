@@ -241,7 +241,7 @@ The runs show two faults that have no fix yet, both in the design review (DR-41,
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench (bias, vco, filter, pump_dc, pfd, div and the drawn cell's tspc) and the model and settle benches at four crossings of the operating ranges, outside CI: ss_cold (ss, 1.71 V, −40 °C, passives high), ff_hot_low (ff, 1.71 V, 125 °C, passives low), ss_passives_low (ss, 1.71 V, 125 °C, passives low) and ff_passives_high (ff, 1.89 V, −40 °C, passives high). It writes configurations in `build/crossings/` that include `signoff/pll.toml` and `signoff/div23_tspc.toml` and add the crossings as corners, and runs each bench at each crossing as its own `signoff sim`, three at a time, with its log kept. `muntin/crossings.py` then prints every row of the locked limits whose figure the benches printed, with each miss marked, and the CPU of each run. `CROSSINGS` and `BENCHES` narrow it, for example `make crossings CROSSINGS=ss_cold BENCHES=vco`. A whole run takes about 19 minutes and 57 CPU minutes on three cores. On commits cfc6efd and 43d5653 every row was met at every crossing except the jitter estimate at ff_hot_low, 3.22 ps against 2.0 ps, whose oscillator term rises to 2.92 ps at the low supply (crossing_jitter in `signoff/pending`). The pump's UP/DN matching misses its 2 % budget at three crossings and the oscillator's gain flatness its 5 % at ff_passives_high. The results and the bench fixes that the crossings needed are in `doc/crossings.rst`.
+`make crossings` runs each block's shortest bench (bias, vco, filter, pump_dc, pfd, div and the drawn cell's tspc) and the model and settle benches at four crossings of the operating ranges, outside CI: ss_cold (ss, 1.71 V, −40 °C, passives high), ff_hot_low (ff, 1.71 V, 125 °C, passives low), ss_passives_low (ss, 1.71 V, 125 °C, passives low) and ff_passives_high (ff, 1.89 V, −40 °C, passives high). It writes configurations in `build/crossings/` that include `signoff/pll.toml` and `signoff/div23_tspc.toml` and add the crossings as corners, and runs each bench at each crossing as its own `signoff sim`, three at a time, with its log kept. `muntin/crossings.py` then prints every row of the locked limits whose figure the benches printed, with each miss marked, and the CPU of each run. `CROSSINGS` and `BENCHES` narrow it, for example `make crossings CROSSINGS=ss_cold BENCHES=vco`. A whole run takes about 19 minutes and 57 CPU minutes on three cores. On commits cfc6efd and 43d5653 every row was met at every crossing but the jitter estimate at ff_hot_low, 3.22 ps, which came from the estimate and not from the oscillator: its charge kicks were spaced on the channel's period and left a quarter of the tank's cycle unsampled there. With the kicks spaced on the tank's own period (commit aa4a3c3) the crossings give 1.09, 1.37, 1.31 and 1.18 ps, and every row is met at every crossing. The pump's UP/DN matching misses its 2 % budget at three crossings and the oscillator's gain flatness its 5 % at ff_passives_high. The results and the bench fixes that the crossings needed are in `doc/crossings.rst`.
 
 ## Layout
 
@@ -262,7 +262,7 @@ The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout
 | sequences | rows locked on `sequences.failures` and `sequences.cases` at the next review; the bench passes its 24 cases |
 | lock_flag_resolution | a lock detector that resolves a frequency error well under 0.39 %, for example a second window of 4096 cycles (DR-41) |
 | close_overshoot | the loop started near zero phase error at CLOSE, which needs a control pin on the analog side (DR-42) |
-| crossing_jitter | the oscillator's flicker conversion at the low supply on fast, hot transistors found and mended, 3.22 ps at ff_hot_low against 2.0 |
+| oscillator_noise_estimate | the oscillator's phase noise estimate without the flicker part counted twice near 1 MHz, and with kicks of both signs |
 | crossing_pump_mismatch | the pump's UP/DN matching within 2 % at the crossings (4.62 % at ff_hot_low) |
 | spread_spectrum | spread-spectrum modulation, a later addition of the specification |
 | varactor_load | C3 and R3 resized for the running tank's load on vctrl, or the plan's pole ratios revised at a review |
