@@ -68,7 +68,7 @@ The logic bench (cocotb on Icarus, no corner) ran 20 cases with 0 failures, and 
 
 ### Jitter by source
 
-Each term is the model's estimate at the channel with the largest sum. The sum meets the 2 ps limit and the 1.5 ps stretch goal at every corner. Its margin is smallest at ff, where the modulator's own term is largest. Every term is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient (its impulse sensitivity) and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's busiest window, centred at the loop's own offset.
+Each term is the model's estimate at the channel with the largest sum. The sum meets the 2 ps limit and the 1.5 ps stretch goal at every corner. Its margin is smallest at ff, where the modulator's own term is largest. Every term is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The oscillator's noise comes from 32 charge kicks in one transient, spaced on the tank's own period from a run without kicks (its impulse sensitivity), and `.noise` at the cycle's bias points, and the folded term from the pump's charge error in 200 cycles of the modulator's busiest window, centred at the loop's own offset.
 
 | term (ps rms) | tt | ss | ff |
 |---|---|---|---|
@@ -207,7 +207,7 @@ The `model` bench measures the blocks at its corner in transistors and runs the 
 | PFD, pump and filter at the channel's code and lock voltage, fdiv swept over ±2 ns | early and late charge slopes, charge at zero phase error, the loop's static offset over the pattern (`model_offset_ps`) |
 | the same with fdiv displaced by the modulator's own phase at channel 23.6, 200 cycles of its busiest window, centred at that offset | the charge error of each cycle, the folded-noise source, and `pattern_vdum_mv` |
 | `.noise` of the pump with both switches on | the pump's noise current |
-| 32 charge kicks into the tank in one transient, and `.noise` at the cycle's bias points | the oscillator's impulse sensitivity and phase noise |
+| a transient without kicks for the tank's own period, 32 charge kicks spaced on it in one transient, and `.noise` at the cycle's bias points | the oscillator's impulse sensitivity and phase noise |
 
 The Python calibration then runs at every channel from 23.1 to 24.2 in steps of 0.1, and the bench prints the bandwidth farthest from 1 MHz and the smallest phase margin, with the PFD's sampling delay and 1 ns of divider delay, the jitter by source at the worst channel, the lock time (the sequencer's state lengths read from `rtl/pll_pkg.sv` plus the model's settling from CLOSE with the ladder released from mid-level, without the 14 or 15 cycles, 0.15 µs, that the reset synchronisers, the band search's decision cycles and the serial arithmetic add in the logic bench), the fractional spur at 24 + 2⁻¹⁰ from a cycle-by-cycle run with the pump's measured charge, and the gain register value that centres the bandwidth. The pump-noise duty and the folded noise are taken at the loop's own offset. `make tuning-tables` runs every band and level and copies the tables into `tests/cases/tuning/` for the logic bench.
 
