@@ -48,7 +48,7 @@ Running the crossings
 Results
 -------
 
-Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole, except the jitter, which comes from the model bench after the fix of the phase noise estimate (see Misses). A second whole run on commit 43d5653, whose benches are the same, printed every figure the same. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit f04f13a. A figure in bold misses its limit.
+Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole, except the jitter, which comes from the model bench after the fix of the phase noise estimate (see Misses). A second whole run on commit 43d5653, whose benches are the same, printed every figure the same. Every block is simulated from its schematic except the first 2/3 cell of the divider, which is its capacitance-extracted layout in the model, settle, div, vco and tspc benches. The rows marked model come from the phase-domain model fed by that crossing's transistor runs. The tt, ss and ff figures come from the clean-clone CI run of commit fb2790e. A figure in bold misses its limit.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole
      - model
    * - integrated jitter, worst channel (ps rms, estimate)
      - at most 2.0 (1.5 stretch)
-     - 1.17
+     - 1.16
      - 0.99
      - 1.45
      - 1.09
@@ -204,7 +204,7 @@ Every crossing figure comes from ``make crossings`` on commit cfc6efd, run whole
      - 0.169
      - bias
 
-The block budgets of the architecture are read from the same runs. The pump_dc and pfd figures at tt, ss and ff come from ``make review-runs`` on commit 159bb76, and the others from the clean-clone CI run of commit f04f13a. A figure in bold misses its budget.
+The block budgets of the architecture are read from the same runs. The pump_dc and pfd figures at tt, ss and ff come from ``make review-runs`` on commit 159bb76, and the others from the clean-clone CI run of commit fb2790e. A figure in bold misses its budget.
 
 .. list-table::
    :header-rows: 1

@@ -307,7 +307,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Each figure below comes from the clean-clone ``.ci/run`` of commit f04f13a (``signoff run signoff/pll.toml``, SIGNOFF PASS), unless its row names another run. A figure marked model comes from the phase-domain model fed by that corner's block runs in transistors, and the others are simulated by ngspice on the schematic with the first divider cell extracted. The logic's figures come from the routed block.
+The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Each figure below comes from the clean-clone ``.ci/run`` of commit fb2790e (``signoff run signoff/pll.toml``, SIGNOFF PASS), unless its row names another run. A figure marked model comes from the phase-domain model fed by that corner's block runs in transistors, and the others are simulated by ngspice on the schematic with the first divider cell extracted. The logic's figures come from the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,7 @@ The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitor
      - model
    * - integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, model estimate)
      - at most 2.0, stretch 1.5
-     - 1.17
+     - 1.16
      - 0.99
      - 1.45
      - model
@@ -452,9 +452,9 @@ The stretch rows gate nothing. The fractional spur misses its stretch goal at ev
      - vco
    * - oscillator phase noise at 1 MHz (dBc/Hz, model estimate)
      -
-     - −122.3
+     - −124.7
      - −123.1
-     - −120.4
+     - −119.6
      - model
    * - divider, every modulus 16 to 31 (GHz)
      - at least 2.75
@@ -602,9 +602,9 @@ Each term is the model's estimate at the channel with the largest sum, from the 
      - 0.45
      - 0.39
    * - oscillator
-     - 0.14
+     - 0.08
      - 0.12
-     - 0.26
+     - 0.30
    * - pump current
      - 0.54
      - 0.51
@@ -618,7 +618,7 @@ Each term is the model's estimate at the channel with the largest sum, from the 
      - 0.14
      - 0.01
    * - sum
-     - 1.17
+     - 1.16
      - 0.99
      - 1.45
    * - channel
@@ -683,7 +683,7 @@ Plots
 
 .. figure:: plots/tuning_curves.png
 
-   The 16 bands over the control range at tt, ss and ff, with 2.31 to 2.42 GHz shaded (vco bench, clean-clone ``.ci/run`` of commit 37a8da5, schematic with the first divider cell extracted as the load).
+   The 16 bands over the control range at tt, ss and ff, with 2.31 to 2.42 GHz shaded (vco bench, clean-clone ``.ci/run`` of commit fb2790e, schematic with the first divider cell extracted as the load).
 
 .. figure:: plots/lock_transient.png
 
@@ -691,7 +691,7 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt and the worst channel (model estimate, clean-clone ``.ci/run`` of commit 37a8da5).
+   Output phase noise by source at tt and the worst channel (model estimate, clean-clone ``.ci/run`` of commit fb2790e).
 
 .. figure:: plots/div23_tspc_layout.png
 

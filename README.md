@@ -23,7 +23,7 @@ The datasheet (`doc/datasheet.rst`) gives the pins, registers, modes, sequences,
 
 ## Results
 
-Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit f04f13a, whose analog figures equal those of the run of commit 2cde816, before the control logic was restructured. Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit fb2790e. Its figures equal those of the run of commit f04f13a but for the oscillator's noise, whose charge kicks are now spaced on the tank's own period (Crossings). Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -54,7 +54,7 @@ Every figure below is simulated by ngspice on the kit's models, except the rows 
 | loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
 | loop bandwidth, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 60.3 | 57.4 | 61.4 | model |
-| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.17 | 0.99 | 1.45 | model |
+| integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.16 | 0.99 | 1.45 | model |
 | fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.9 | −45.3 | −42.5 | model |
 | divider, every modulus 16 to 31, first cell extracted (GHz, bisected on a 50 MHz grid) | at least 2.75 | 3.95 | 3.10 | 4.85 | div |
 | first 2/3 cell alone, dividing by 2 and by 3, extracted (GHz) | at least 2.75 | 4.00 | 3.15 | 4.85 | tspc |
@@ -74,11 +74,11 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 |---|---|---|---|
 | modulator, both sidebands | 0.98 | 0.68 | 1.26 |
 | modulator folded by the pump's nonlinearity | 0.26 | 0.45 | 0.39 |
-| oscillator | 0.14 | 0.12 | 0.26 |
+| oscillator | 0.08 | 0.12 | 0.30 |
 | pump current | 0.54 | 0.51 | 0.53 |
 | R1 and R3 | 0.09, 0.09 | 0.09, 0.10 | 0.07, 0.07 |
 | divider buffer edges | 0.09 | 0.14 | 0.01 |
-| sum | 1.17 | 0.99 | 1.45 |
+| sum | 1.16 | 0.99 | 1.45 |
 | channel | 23.7 | 23.6 | 23.7 |
 
 ### Block figures
@@ -89,7 +89,7 @@ Each term is the model's estimate at the channel with the largest sum. The sum m
 | count span of the five ladder levels | | 29.2 | 28.3 | 29.5 | vco |
 | local gain within 0.2 V of mid-level against the five-level slope (%) | ±5 | −0.8, +2.0 | +0.2, −0.1 | −1.7, **+5.4** | vco |
 | varactor load on vctrl, tank at rest and running at the channel's lock (pF) | | 2.09, 2.11 | 2.35, 2.47 | 2.08, 2.25 | model |
-| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −122.3 | −123.1 | −120.4 | model |
+| oscillator phase noise at 1 MHz (dBc/Hz, estimate) | | −124.7 | −123.1 | −119.6 | model |
 | filter R1, C1, C2, R3, C3 from the filter deck (kΩ, pF) | | 6.00, 184, 4.38, 5.28, 0.40 | 7.18, 205, 4.87, 6.33, 0.45 | 5.02, 163, 3.91, 4.41, 0.36 | model |
 | filter zero fz (kHz), and poles fp2, fp3 with the running load (MHz) | fc/7, 6·fc, 12·fc | 144.4, 3.49, 21.6 | 108.1, 2.57, 15.9 | 194.3, 4.31, 27.1 | model |
 | early and late charge slopes at the channel's code (µA) | within 2 % | 266.4, 264.8 (+0.61 %) | 220.9, 222.6 (−0.77 %) | 332.0, 332.6 (−0.18 %) | model |
@@ -137,21 +137,22 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 
 | bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
 |---|---|---|---|
-| loop | 22.6, 20.5, 25.1 (the 1.9 µs run at 10.9, 8.6 and 9.8 a simulated µs, the calibration 3.0 to 3.1) | 25.1 | 170 |
-| flow | 23.1, no corner (detailed routing 17.3, global routing 3.6) | 23.1 | 90 |
-| cycles | 6.8, 6.5, 7.4 | 7.4 | 40 |
-| settle | 5.5, 5.4, 5.7 | 5.7 | 20 |
-| model | 5.0, 4.6, 5.1 | 5.1 | 60 |
-| pump | 1.2 to 1.3 a sample, 12.1 for ten samples at ss | 1.3 | 20 |
-| div | 1.8, 1.9, 2.1 | 2.1 | 10 |
-| tspc, drawn cell's configuration | 3.2 over the three corners (file times) | | 10 |
-| vco | 2.2 over the three corners (file times) | | |
-| logic | 0.4, no corner (file times) | | |
-| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 14.4, 19.1 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
+| loop | 24.7, 20.2, 28.2 (the 1.9 µs run at 10.6, 8.3 and 12.2 a simulated µs, the calibration 3.6 to 3.9) | 28.2 | 170 |
+| flow | 27.3, no corner (detailed routing 21.7, global routing 3.5) | 27.3 | 90 |
+| cycles | 7.1, 6.5, 8.0 | 8.0 | 40 |
+| settle | 6.1, 6.1, 6.0 | 6.1 | 20 |
+| model | 5.7, 5.3, 5.8 | 5.8 | 60 |
+| pump | 12.8 for ten samples at ss | | 20 |
+| div | 1.9, 1.9, 2.1 | 2.1 | 10 |
+| sequences | 4.9, no corner | 4.9 | 30 |
+| tspc, drawn cell's configuration | 3.8 over the three corners (file times) | | 10 |
+| vco | 3.2 over the three corners (file times) | | |
+| logic | 0.5, no corner (file times) | | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 16.1, 19.8 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit f04f13a with an empty HOME on this machine's 8 cores, which exited 0 after 52.7 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2228 s with 28 of 28 items passed, and the three planted faults 795 s, each caught. Its benches took 200.9 CPU minutes in all, the flow's 23.1 and the faults' 34.0 among them, 0.9 over the 200 that a 2-core machine needs. The clean-clone runs of commits 2cde816 and 516cc69, before the restructuring, took 198.0 and 203.3 CPU minutes and 58.3 and 59.8 minutes, so the aim is met only at the edge.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit fb2790e with an empty HOME on this machine's 8 cores, which exited 0 after 64.0 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2550 s with 28 of 28 items passed, and the three planted faults 811 s, each caught. Before them, `make check` ran the unit tests, the Icarus tests, the syntheses, the integration model's bench (35 CPU seconds, not in the sum) and the sequences bench, which passed its 24 cases. The benches took 224.2 CPU minutes in all, the flow's 27.3, the faults' 36.4 and the sequences bench's 4.9 among them, 24.2 over the 200 that a 2-core machine needs. The benches cost 3 to 18 % more than in the clean-clone run of commit f04f13a (52.7 minutes and 200.9 CPU minutes), which ran the same decks but for the model bench's added run of the oscillator's period, and the sequences bench and the integration model's bench add about 6 minutes of wall time ahead of `signoff run`.
 
-Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 23 to 30. The loop bench at ff and the flow each take about 25 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
+The fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came mostly from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 23 to 30. The loop bench at ff and the flow take about 28 and 27 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -159,7 +160,7 @@ Most of that fall from the 314.2 CPU minutes of the clean-clone run of commit 37
 
 ![phase noise by source at tt](doc/plots/phase_noise.png)
 
-The plots in `doc/plots/` are generated by `scripts/plots.py` (`make plots`) from the vco runs at the three corners, the loop run at tt and the model run at tt of the clean-clone `.ci/run` of commit 37a8da5. The lock transient shows the transistor residual (every block schematic but the extracted first divider cell) and the model's from the transistor state at the reference step, drawn about the transistor loop's final mean, and the phase noise is the model's estimate.
+The plots in `doc/plots/` are generated by `scripts/plots.py`. The tuning curves and the phase noise come from the vco runs at the three corners and the model run at tt of the clean-clone `.ci/run` of commit fb2790e (`scripts/plots.py --vco --noise`, as `make plots` runs it). The lock transient comes from `make loop` on a fresh clone of commit 442d990 and shows the transistor loop's phase error (every block schematic but the extracted first divider cell) about its static offset over the modulator's pattern, so that lock reads as zero, with the model's from the transistor state at the reference step. The cold start comes from the sequences bench (`make cold-start-plot`).
 
 ## Loop bench
 
