@@ -738,4 +738,4 @@ Every row of the specification is met at tt, ss and ff. Every row is met at the 
    * - dummy node
      - v(vdum) − v(icp) reaches −32.9 mV at ss and 1.3 V in a development deck, against 30 mV
    * - CI cost
-     - CI takes about 53 minutes of wall time on 8 cores against the design review's 45, and the loop bench about 21 to 25 CPU minutes a corner against 20
+     - CI took 64.0 minutes of wall time on 8 cores against the design review's 45 and 224.2 CPU minutes of benches against 200, and the loop bench 20.2 to 28.2 CPU minutes a corner against 20
