@@ -150,7 +150,7 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 | logic | 0.5, no corner (file times) | | |
 | faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 16.1, 19.8 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit fb2790e with an empty HOME on this machine's 8 cores, which exited 0 after 64.0 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2550 s with 28 of 28 items passed, and the three planted faults 811 s, each caught. Before them, `make check` ran the unit tests, the Icarus tests, the syntheses, the integration model's bench (35 CPU seconds, not in the sum) and the sequences bench, which passed its 24 cases. The benches took 224.2 CPU minutes in all, the flow's 27.3, the faults' 36.4 and the sequences bench's 4.9 among them, 24.2 over the 200 that a 2-core machine needs. The benches cost 3 to 18 % more than in the clean-clone run of commit f04f13a (52.7 minutes and 200.9 CPU minutes), which ran the same decks but for the model bench's added run of the oscillator's period, and the sequences bench and the integration model's bench add about 6 minutes of wall time ahead of `signoff run`.
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit fb2790e with an empty HOME on this machine's 8 cores, which exited 0 after 64.0 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2550 s with 28 of 28 items passed, and the three planted faults 811 s, each caught. Before them, `make check` ran the unit tests, the Icarus tests, the syntheses, the integration model's bench (35 CPU seconds, not in the sum) and the sequences bench, which passed its 24 cases. The benches took 224.2 CPU minutes in all, the flow's 27.3, the faults' 36.4 and the sequences bench's 4.9 among them, 24.2 over the 200 that a 2-core machine needs. The benches cost 3 to 18 % more than in the clean-clone run of commit f04f13a (52.7 minutes and 200.9 CPU minutes), which ran the same decks but for the model bench's added run of the oscillator's period, and the sequences bench and the integration model's bench add about 6 minutes of wall time ahead of `signoff run`. A second clean-clone run, of commit 34b0433, which differs from fb2790e only in documents, the pending list and plots, exited 0 after 63.1 minutes with SIGNOFF PASS on both configurations (spec checks 2447 s, faults 873 s), every figure the same and 231.2 CPU minutes of benches (the loop bench 26.1, 23.7 and 29.6 at tt, ss and ff).
 
 The fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came mostly from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 23 to 30. The loop bench at ff and the flow take about 28 and 27 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
