@@ -42,8 +42,10 @@ def test_limits_garbled_or_missing_fail(tmp_path):
 
 def test_run_with_a_miss_a_garbled_and_a_met_figure():
     verdicts = by_name(crossings.judge(rows(), "vco", "ss_cold", CASES / "vco_ss_cold", CASES / "vco_ss_cold.log"))
-    assert set(verdicts) == {"range_low", "range_high", "band_overlap", "output_swing", "varactor_gate"}
+    assert set(verdicts) == {"range_low", "range_high", "band_overlap", "output_swing", "varactor_gate",
+                             "range_low_margin", "range_high_margin"}
     assert verdicts["range_low"].met and verdicts["range_low"].worst == pytest.approx(2.204)
+    assert verdicts["range_low_margin"].met and not verdicts["range_high_margin"].met
     assert verdicts["band_overlap"].met and verdicts["varactor_gate"].met
     high = verdicts["range_high"]
     assert not high.met and high.fault is None and high.status == "miss"
@@ -74,7 +76,7 @@ def test_unprinted_figure_fails(tmp_path):
 
 def test_failed_or_missing_run_fails_every_row(tmp_path):
     failed = crossings.judge(rows(), "vco", "ff_hot_low", CASES / "vco_ss_cold", CASES / "vco_ff_hot_low.log")
-    assert len(failed) == 5 and all(verdict.fault.startswith("ngspice") for verdict in failed)
+    assert len(failed) == 7 and all(verdict.fault.startswith("ngspice") for verdict in failed)
     unlogged = crossings.judge(rows(), "vco", "ss_cold", CASES / "vco_ss_cold", tmp_path / "none.log")
     assert all(verdict.fault == "no signoff log" for verdict in unlogged)
     empty = tmp_path / "empty"
@@ -95,7 +97,7 @@ def test_table_marks_misses_and_failures():
     assert "| 2.204 |" in low and "MISS" not in low
     found = crossings.misses(verdicts)
     assert "MISS range_high at ss_cold: 2.398 against at least 2.42" in found
-    assert sum(line.startswith("FAILED") for line in found) == 6
+    assert sum(line.startswith("FAILED") for line in found) == 8
 
 
 def test_configuration_adds_the_four_crossings():
