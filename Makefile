@@ -27,7 +27,7 @@ build/rtl/mash111_equivalence_tb.vvp: rtl/mash111.sv tests/rtl/mash111_single.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-CTRL_RTL = rtl/pll_pkg.sv rtl/mash111.sv rtl/freq_counter.sv rtl/lock_detect.sv \
+CTRL_RTL = rtl/pll_pkg.sv rtl/mash111.sv rtl/freq_counter.sv rtl/lock_detect.sv rtl/ref_watchdog.sv \
 	rtl/cal_fsm.sv rtl/regs.sv rtl/sequencer.sv rtl/pll_ctrl.sv
 
 build/rtl/pll_ctrl_reset_tb.vvp: $(CTRL_RTL) tests/rtl/pll_ctrl_reset_tb.sv

@@ -1,6 +1,7 @@
-"""Logic bench: the cocotb cases of pll_ctrl and the reset test, both in Icarus."""
+"""Logic bench: the cocotb cases of pll_ctrl, its holdover testbench and the reset test, all in Icarus."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -8,20 +9,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from muntin import holdover  # noqa: E402
 from muntin import logicbench  # noqa: E402
 from muntin import tuningtable as tuning  # noqa: E402
 
 RTL = [ROOT / "rtl" / name for name in (
-    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv",
+    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv", "ref_watchdog.sv",
     "cal_fsm.sv", "regs.sv", "sequencer.sv", "pll_ctrl.sv")]
 CASES = ROOT / "tests" / "logic"
 CASE_MODULE = "pll_ctrl_cases"
 RESET_BENCH = ROOT / "tests" / "rtl" / "pll_ctrl_reset_tb.sv"
 CORNERS = ("tt", "ss", "ff")
+WATCHDOG_CASE = "reference_watchdog"
 
 
 class BenchError(Exception):
     pass
+
+
+def cpu_minutes(who=resource.RUSAGE_CHILDREN):
+    used = resource.getrusage(who)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def run_cases(folder):
@@ -70,22 +78,44 @@ def run_reset_test(folder):
     return logicbench.figure(done.stdout, "unknown_outputs")
 
 
+def run_watchdog(folder):
+    """The holdover testbench at each channel; returns its failures, figures and CPU minutes."""
+    start = cpu_minutes()
+    binary = folder / "pll_ctrl_holdover_tb.vvp"
+    holdover.compile_testbench(RTL, binary)
+    texts, found = [], []
+    for channel in holdover.CHANNELS:
+        text = holdover.run_channel(binary, channel, folder / f"holdover_{channel:.6f}.log")
+        texts.append(text)
+        found += holdover.failures(text, channel)
+    return found, holdover.figures(texts), cpu_minutes() - start
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         unknown = run_reset_test(folder)
         print(f"unknown_outputs = {unknown}")
+        watchdog_failures, watchdog_figures, watchdog_cpu = run_watchdog(folder)
         cases = run_cases(folder)
-    except (BenchError, logicbench.ResultError, tuning.TuningError) as error:
+    except (BenchError, logicbench.ResultError, tuning.TuningError, holdover.HoldoverError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1
+
+    for line in watchdog_failures:
+        print(f"{WATCHDOG_CASE}: {line}")
+    for name, value in watchdog_figures.items():
+        print(f"{name} = {value:g}")
+    print(f"watchdog_cpu_min = {watchdog_cpu:.2f}")
+    cases[WATCHDOG_CASE] = not watchdog_failures
 
     for name, passed in cases.items():
         if not passed:
             print(f"missed case: {name}")
     print(f"failures = {sum(not passed for passed in cases.values())}")
     print(f"cases = {len(cases)}")
+    print(f"cpu_min = {cpu_minutes(resource.RUSAGE_SELF) + cpu_minutes():.2f}")
     return 0
 
 

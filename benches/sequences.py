@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from muntin import logicbench, looptable  # noqa: E402
 
 RTL = [ROOT / "rtl" / name for name in (
-    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv",
+    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv", "ref_watchdog.sv",
     "cal_fsm.sv", "regs.sv", "sequencer.sv", "pll_ctrl.sv")]
 CASES = ROOT / "tests" / "sequences"
 LOGIC = ROOT / "tests" / "logic"

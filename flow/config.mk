@@ -4,7 +4,7 @@ export PLATFORM = sky130hd
 
 export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
 export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/, \
-	pll_pkg.sv mash111.sv freq_counter.sv lock_detect.sv cal_fsm.sv regs.sv sequencer.sv pll_ctrl.sv)
+	pll_pkg.sv mash111.sv freq_counter.sv lock_detect.sv ref_watchdog.sv cal_fsm.sv regs.sv sequencer.sv pll_ctrl.sv)
 export SDC_FILE = $(PROJECT_ROOT)/flow/pll_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 

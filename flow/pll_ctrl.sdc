@@ -49,6 +49,23 @@ set channel_copy [get_cells {channel_fdiv[*]*}]
 set_max_delay $crossing_ns -ignore_clock_latency -from [get_cells {registers.channel[*]*}] -to $channel_copy
 set_false_path -hold -from [get_cells {registers.channel[*]*}] -to $channel_copy
 
+# reference count in Gray code into the watchdog's synchroniser on fdiv
+set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks ref_clk] \
+  -to [get_cells {watchdog.gray_meta[*]*}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_cells {watchdog.gray_meta[*]*}]
+
+# the watchdog's loss toggle into ref_clk and its acknowledgement back into fdiv
+set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks fdiv] -to [get_cells {watchdog.loss_sync[0]*}]
+set_false_path -hold -from [get_clocks fdiv] -to [get_cells {watchdog.loss_sync[0]*}]
+set_max_delay $crossing_ns -ignore_clock_latency -from [get_clocks ref_clk] \
+  -to [get_cells {watchdog.acknowledge_sync[0]*}]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_cells {watchdog.acknowledge_sync[0]*}]
+
+# fdiv gates of pump_en and lock, which must act while ref_clk is stopped
+set watchdog_gates [get_cells {watchdog.pump_gate* watchdog.lost*}]
+set_max_delay $crossing_ns -ignore_clock_latency -from $watchdog_gates -to [get_ports {pump_en lock}]
+set_false_path -hold -from $watchdog_gates -to [get_ports {pump_en lock}]
+
 # reset, asserted asynchronously and released through each domain's synchroniser
 set_max_delay $crossing_ns -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -167,7 +167,7 @@ def judge(text, corner, table, checks, channels_=BENCH_CHANNELS):
 
 BENCH = ROOT / "tests" / "model" / "muntin_pll_model_tb.sv"
 CONTROL = [ROOT / "rtl" / name for name in (
-    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv",
+    "pll_pkg.sv", "mash111.sv", "freq_counter.sv", "lock_detect.sv", "ref_watchdog.sv",
     "cal_fsm.sv", "regs.sv", "sequencer.sv", "pll_ctrl.sv")]
 CHECKS = ("integer_refused", "refused_channel", "commit_holdoff", "zone_too_narrow", "gain_out_of_range",
           "reset_mid_calibration", "integer_mode", "manual_mode", "manual_restart", "self_test", "mode_off",

@@ -46,6 +46,7 @@ module pll_ctrl
   logic [COUNT_BITS-1:0]   level_count [LEVELS];
   logic                    cal_start, cal_stop, cal_leveling, cal_done;
   logic                    lock_enable, slip, closed, modulate;
+  logic                    lock_detected, pump_request, pump_gate, reference_lost, returned;
   logic [1:0]              closed_fdiv, modulate_fdiv;
   logic                    channel_toggle;
   logic [2:0]              channel_sync;
@@ -81,7 +82,7 @@ module pll_ctrl
     .hold_level      (hold_level),
     .err_chan        (err_chan),
     .state           (state),
-    .lock            (lock),
+    .lock            (lock_detected),
     .err_bank        (err_bank),
     .err_pump        (err_pump),
     .band            (band),
@@ -126,8 +127,18 @@ module pll_ctrl
     .rst_n      (ref_rst_n),
     .enable     (lock_enable),
     .fdiv_count (fdiv_count),
-    .lock       (lock),
+    .lock       (lock_detected),
     .slip       (slip)
+  );
+
+  ref_watchdog watchdog (
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .fdiv       (fdiv),
+    .fdiv_rst_n (fdiv_rst_n),
+    .pump_gate  (pump_gate),
+    .lost       (reference_lost),
+    .returned   (returned)
   );
 
   sequencer sequencing (
@@ -137,6 +148,7 @@ module pll_ctrl
     .mode_changed    (mode_changed),
     .channel_changed (channel_changed),
     .slip            (slip),
+    .returned        (returned),
     .cal_leveling    (cal_leveling),
     .cal_done        (cal_done),
     .cal_error       (err_bank || err_pump),
@@ -157,9 +169,15 @@ module pll_ctrl
     .sel             (sel),
     .ladder_force    (ladder_force),
     .ladder_en       (ladder_en),
-    .pump_en         (pump_en),
+    .pump_en         (pump_request),
     .en              (en)
   );
+
+  // holdover
+  // pump_en and lock are gated by flip-flops of the fdiv domain, which fall
+  // while ref_clk has no edges. Each gate is a register, so it adds no glitch.
+  assign pump_en = pump_request && pump_gate;
+  assign lock    = lock_detected && !reference_lost;
 
   // channel commit toggle, a cycle after the word it announces
   always_ff @(posedge ref_clk or negedge ref_rst_n)

@@ -9,6 +9,7 @@ module sequencer
   input  logic       mode_changed,
   input  logic       channel_changed,
   input  logic       slip,
+  input  logic       returned,
   input  logic       cal_leveling,
   input  logic       cal_done,
   input  logic       cal_error,
@@ -35,13 +36,21 @@ module sequencer
 
   state_t      next;
   logic [15:0] timer;
-  logic        restart, active, manual, forcing, loop;
+  logic        restart, to_close, recover, active, calibrating, closing, manual, forcing, loop;
   logic [2:0]  level;
 
-  assign manual  = mode == MODE_MANUAL;
-  assign active  = state == STATE_BANK || state == STATE_KVCO || state == STATE_CLOSE
-                || state == STATE_LOCK || state == STATE_HOLD || state == STATE_ERROR;
-  assign restart = active && (channel_changed || (state == STATE_LOCK && slip));
+  assign manual      = mode == MODE_MANUAL;
+  assign calibrating = state == STATE_BANK || state == STATE_KVCO;
+  assign closing     = state == STATE_CLOSE || state == STATE_LOCK;
+  assign active      = calibrating || closing || state == STATE_HOLD || state == STATE_ERROR;
+
+  // A returning reference restarts a calibration, whose windows it has
+  // corrupted, and closes the loop again with the codes it held. It wins over
+  // the slip that its missing edges cause. BIAS and FORCE merely paused, and a
+  // finished hold or an error stays.
+  assign recover  = returned && (calibrating || closing);
+  assign restart  = (active && channel_changed) || recover || (state == STATE_LOCK && slip);
+  assign to_close = manual || (recover && closing && !channel_changed);
 
   // next state
   always_comb begin
@@ -50,7 +59,7 @@ module sequencer
       next = STATE_OFF;
     else if (mode_changed)
       next = STATE_BIAS;
-    else if (restart && manual)
+    else if (restart && to_close)
       next = STATE_CLOSE;
     else if (restart)
       next = STATE_BANK;

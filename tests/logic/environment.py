@@ -85,6 +85,8 @@ class Bench:
         self.clean_edge = 0.0
         self.moduli = None
         self.fdiv_rises = None
+        self.held_frequency = None
+        self.reference = None
         self.trace = []
         self.lock_trace = []
 
@@ -109,7 +111,23 @@ class Bench:
         return bench
 
     def start_reference(self):
-        Clock(self.dut.ref_clk, 10, unit="ns").start()
+        self.reference = Clock(self.dut.ref_clk, 10, unit="ns")
+        self.reference.start()
+
+    async def stop_reference(self, cycles):
+        """Stops the reference after a rising edge and lets it return on its grid cycles periods later.
+
+        Returns the times of the last edge before the stop and of the first after it.
+        """
+        await RisingEdge(self.dut.ref_clk)
+        last = self.now()
+        await Timer(1, unit="ns")
+        self.reference.stop()
+        await Timer(4, unit="ns")
+        self.dut.ref_clk.value = 0
+        await Timer(round(cycles * REF_PERIOD * 1e9) - 5, unit="ns")
+        self.reference.start()
+        return last, self.now()
 
     async def reset(self, cycles=10):
         self.dut.rst_n.value = 0
@@ -167,9 +185,11 @@ class Bench:
             self.fail(f"unknown control pin {pins}")
             return None
         if not pins["en"]:
+            self.held_frequency = None
             return None
         band = pins["b"]
         if pins["ladder_force"]:
+            self.held_frequency = None
             if pins["sel"] not in (1, 2, 4, 8, 16):
                 self.fail(f"sel {pins['sel']:05b} is not one tap while forcing")
                 return None
@@ -178,11 +198,16 @@ class Bench:
             channel = self.channel()
             needed = channel * cal.REF_HZ
             reached = tuning.loop_frequency(self.tuning, band, needed)
+            self.held_frequency = reached * (1 + self.offset)
             if reached == needed and not self.offset:
                 error = (self.clean_edge - PHASE_OFFSET + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
                 self.clean_edge += REF_PERIOD - LOOP_PULL * error + REF_PERIOD * self.take_slip()
                 return self.clean_edge + self.dither.uniform(-DITHER, DITHER)
             self.clean_edge += channel / (reached * (1 + self.offset)) + REF_PERIOD * self.take_slip()
+            return self.clean_edge
+        elif self.held_frequency:
+            # holdover: the pump is off and vctrl holds on C1
+            self.clean_edge += self.channel() / self.held_frequency
             return self.clean_edge
         else:
             # bias starting, ladder not yet forced: the oscillator sits near mid-level
@@ -231,6 +256,12 @@ class Bench:
             await First(modulator.n_int.value_change, modulator.frac.value_change)
             changes.append(self.now())
 
+    async def watch(self, handle, changes):
+        """Times and values of a signal's changes."""
+        while True:
+            await handle.value_change
+            changes.append((self.now(), self.level(handle)))
+
     async def watch_lock(self):
         while True:
             await self.dut.lock.value_change
@@ -247,6 +278,26 @@ class Bench:
         await RisingEdge(dut.ref_clk)
         await Timer(1, unit="ns")
         dut.reg_write.value = 0
+
+    async def write_on_edge(self, name, data, edge):
+        """A write taken by the rising edge at time edge; returns whether a commit is applied there."""
+        dut = self.dut
+        if edge - self.now() < REF_PERIOD:
+            self.fail(f"write of {name} asked for {edge * 1e6:.3f} us, too late")
+            return None
+        while edge - self.now() > REF_PERIOD / 2 + 1e-12:
+            await FallingEdge(dut.ref_clk)
+        dut.reg_address.value = ADDRESS[name]
+        dut.reg_write_data.value = data
+        dut.reg_write.value = 1
+        await Timer(1, unit="ns")
+        applied = self.level(dut.registers.commit)
+        await RisingEdge(dut.ref_clk)
+        self.check(abs(self.now() - edge) < 1e-12, f"write of {name} taken at {self.now() * 1e6:.4f} us, "
+                                                   f"not {edge * 1e6:.4f} us")
+        await Timer(1, unit="ns")
+        dut.reg_write.value = 0
+        return applied
 
     async def read(self, name, index=0):
         # the read-back is registered, so the data follows the address by one edge

@@ -1,6 +1,6 @@
 import cocotb
 
-from environment import CYCLES, Bench, tuning_folder
+from environment import CYCLES, PIPELINE_CYCLES, Bench, tuning_folder
 from muntin import calibration as cal
 from muntin import tuningtable as tuning
 
@@ -405,3 +405,135 @@ async def off_and_back(dut):
     await bench.set_mode("fractional")
     await calibrate_and_lock(bench, 23.6)
     bench.finish()
+
+
+# reference loss
+
+LOSS_LIMIT = 1e-6
+LONG_STOP = 200
+SHORT_STOP = 6
+
+
+async def stop_and_watch(bench, cycles):
+    """Stops the reference and returns its last and first edges with the changes of pump_en and the flag."""
+    pump, flag = [], []
+    watchers = [cocotb.start_soon(bench.watch(bench.dut.pump_en, pump)),
+                cocotb.start_soon(bench.watch(bench.dut.reference_lost, flag))]
+    last, back = await bench.stop_reference(cycles)
+    await bench.cycles(40)
+    for watcher in watchers:
+        watcher.cancel()
+    return last, back, pump, flag
+
+
+def first_change(changes, value, after):
+    times = [time for time, level in changes if level == value and time > after]
+    return times[0] if times else None
+
+
+def check_holdover(bench, last, back, pump, flag, flagged):
+    """Pump gate, flag and lock during a stop of the reference from lock."""
+    gate = first_change(pump, 0, last)
+    raised = first_change(flag, 1, last)
+    fallen = first_change(bench.lock_trace, 0, last)
+    bench.check(gate is not None and gate < back, f"pump_en did not fall while the reference was stopped: {pump}")
+    if flagged:
+        bench.check(raised is not None and raised - last < LOSS_LIMIT,
+                    f"the flag rose {'never' if raised is None else f'{(raised - last) * 1e9:.0f} ns'} "
+                    "after the last reference edge")
+        bench.check(fallen is not None and fallen - last < LOSS_LIMIT and fallen < back,
+                    f"lock fell {'never' if fallen is None else f'{(fallen - last) * 1e9:.0f} ns'} "
+                    "after the last reference edge")
+        bench.check(gate is not None and raised is not None and gate < raised, "the flag came before the pump gate")
+    else:
+        bench.check(raised is None, f"the flag rose in a stop of {SHORT_STOP} cycles")
+    bench.dut._log.info(f"stop of {(back - last) * 1e9:.0f} ns: pump gate "
+                        f"{'-' if gate is None else f'{(gate - last) * 1e9:.1f}'} ns, flag "
+                        f"{'-' if raised is None else f'{(raised - last) * 1e9:.1f}'} ns, lock "
+                        f"{'-' if fallen is None else f'{(fallen - last) * 1e9:.1f}'} ns after the last edge")
+
+
+@cocotb.test()
+async def reference_stop_in_lock(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    expected = await calibrate_and_lock(bench, 23.6)
+    band, code = bench.level(dut.b), bench.level(dut.c)
+    for cycles, flagged in ((LONG_STOP, True), (SHORT_STOP, False)):
+        await bench.cycles(300)
+        last, back, pump, flag = await stop_and_watch(bench, cycles)
+        check_holdover(bench, last, back, pump, flag, flagged)
+        moved = [name for time, name in bench.trace if last < time < back]
+        bench.check(not moved, f"the state moved while the reference was stopped: {moved}")
+        await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+        states = bench.states_since(back)
+        bench.check(states[:2] == ["close", "lock"], f"states after the return {states}")
+        rises = [time for time, value in bench.lock_trace if value and time > last]
+        bench.check(rises and (rises[0] - back) / 10e-9 >= CYCLES["close"] + CYCLES["lock"],
+                    f"lock rose {(rises[0] - back) / 10e-9 if rises else None} cycles after the return")
+        bench.check_closed_pins(band, code)
+        if expected:
+            bench.check((band, code) == (expected.band, expected.code), "the loop held other codes")
+    await bench.check_moduli(23.6, cycles=1000)
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_in_kvco(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    await bench.cycles(1500)
+    last, back, pump, flag = await stop_and_watch(bench, LONG_STOP)
+    bench.check(first_change(flag, 1, last) is not None, "the flag never rose in KVCO")
+    states = bench.states_since(back)
+    bench.check(states[:1] == ["bank"], f"states after the return in KVCO {states}")
+    bench.released = back
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_paused_or_held(dut):
+    # BIAS pauses and goes on; a finished self-test hold stays with its pins
+    bench = await Bench.start(dut, "tt")
+    await bench.write("hold_level", 4)
+    await bench.set_channel(23.6)
+    await bench.set_mode("self_test")
+    await bench.wait_for("bias", 50)
+    entered = [time for time, name in bench.trace if name == "bias"][-1]
+    await bench.cycles(50)
+    last, back, _, _ = await stop_and_watch(bench, LONG_STOP)
+    await bench.wait_for("force", CYCLES["bias"])
+    forced = [time for time, name in bench.trace if name == "force"][-1]
+    paused = round((forced - entered - (back - last)) / 10e-9)
+    bench.check(abs(paused - CYCLES["bias"]) <= PIPELINE_CYCLES,
+                f"BIAS lasted {paused} cycles of reference besides the stop, against {CYCLES['bias']}")
+    await bench.wait_for("hold", sum(CYCLES.values()))
+    before = bench.pins()
+    last, back, _, _ = await stop_and_watch(bench, LONG_STOP)
+    await bench.cycles(100)
+    status = await bench.status()
+    after = bench.pins()
+    bench.check(status["state"] == "hold" and bench.states_since(last) == [],
+                f"self-test hold left after a stop: {bench.states_since(last)}")
+    bench.check({name: after[name] for name in ("b", "c", "sel", "ladder_force", "pump_en")}
+                == {name: before[name] for name in ("b", "c", "sel", "ladder_force", "pump_en")},
+                f"hold pins {before} became {after}")
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_in_error(dut):
+    bench = await Bench.start(dut, "tt", scale=0.9 * 23.6 * cal.REF_HZ / fastest("tt"))
+    await bench.set_channel(23.6)
+    await bench.wait_for("error", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    last, back, _, flag = await stop_and_watch(bench, LONG_STOP)
+    bench.check(first_change(flag, 1, last) is not None, "the flag never rose in ERROR")
+    await bench.cycles(100)
+    status = await bench.status()
+    bench.check(status["state"] == "error" and status["err_bank"], f"a stop in ERROR gave {status}")
+    bench.check_error_pins()
+    bench.finish()
+
