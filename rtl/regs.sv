@@ -37,8 +37,9 @@ module regs
   logic [4:0]                  staged_integer;
   logic [FRACTION_BITS-1:0]    staged_fraction;
   logic [CHANNEL_BITS-1:0]     staged;
-  logic                        staged_legal, mode_legal, mode_known;
-  logic                        commit, commit_held;
+  logic                        staged_legal, mode_legal, mode_known, mode_write;
+  logic                        commit, commit_held, commit_taken, refused, accepted, held_refusal;
+  logic [FRACTION_BITS-1:0]    fraction_after;
   logic [3:0]                  holdoff;
   mode_t                       requested;
   logic [31:0]                 selected;
@@ -46,12 +47,21 @@ module regs
   // channel checks
   // Integer mode takes only a whole channel, and the same rule is applied
   // again when the mode is written, so a fractional channel never runs unmodulated.
-  assign staged       = {staged_integer, staged_fraction};
-  assign staged_legal = staged >= CHANNEL_MIN && staged <= CHANNEL_MAX
-                        && !(mode == MODE_INTEGER && staged_fraction != '0);
-  assign requested    = mode_t'(write_data[2:0]);
-  assign mode_known   = write_data[2:0] <= 3'(MODE_SELF_TEST);
-  assign mode_legal   = !(requested == MODE_INTEGER && channel[FRACTION_BITS-1:0] != '0);
+  // A held commit can be applied in the cycle of a mode write. It was written
+  // first, so it is judged against the mode in force and the mode write against
+  // the channel that the commit leaves. A refusal wins over a clear of err_chan,
+  // and a refusal made while a commit was held stays set when it is applied.
+  assign staged         = {staged_integer, staged_fraction};
+  assign staged_legal   = staged >= CHANNEL_MIN && staged <= CHANNEL_MAX
+                          && !(mode == MODE_INTEGER && staged_fraction != '0);
+  assign commit_taken   = commit && staged_legal;
+  assign fraction_after = commit_taken ? staged_fraction : channel[FRACTION_BITS-1:0];
+  assign requested      = mode_t'(write_data[2:0]);
+  assign mode_known     = write_data[2:0] <= 3'(MODE_SELF_TEST);
+  assign mode_write     = write && address == ADDRESS_MODE && mode_known;
+  assign mode_legal     = !(requested == MODE_INTEGER && fraction_after != '0);
+  assign refused        = (commit && !staged_legal) || (mode_write && !mode_legal);
+  assign accepted       = (commit_taken && !(commit_held && held_refusal)) || (mode_write && mode_legal);
 
   // The fdiv domain loads its copy of the channel a few fdiv cycles after a
   // commit. A commit within 16 reference cycles of the last one is therefore
@@ -74,6 +84,7 @@ module regs
       hold_level      <= 3'(MID_LEVEL);
       err_chan        <= 1'b0;
       commit_held     <= 1'b0;
+      held_refusal    <= 1'b0;
       holdoff         <= '0;
       read_data       <= '0;
     end else begin
@@ -88,27 +99,29 @@ module regs
         if (staged_legal) begin
           channel         <= staged;
           channel_changed <= 1'b1;
-          err_chan        <= 1'b0;
           holdoff         <= 4'(HOLDOFF_CYCLES - 1);
-        end else begin
-          err_chan <= 1'b1;
         end
       end else if (write && address == ADDRESS_COMMIT) begin
         commit_held <= 1'b1;
       end
 
+      if (commit || !commit_held)
+        held_refusal <= 1'b0;
+      else if (refused)
+        held_refusal <= 1'b1;
+
+      if (mode_write && mode_legal) begin
+        mode_changed <= requested != mode;
+        mode         <= requested;
+      end
+
+      if (refused)
+        err_chan <= 1'b1;
+      else if (accepted)
+        err_chan <= 1'b0;
+
       if (write) begin
         case (address)
-          ADDRESS_MODE:
-            if (mode_known) begin
-              if (mode_legal) begin
-                mode_changed <= requested != mode;
-                mode         <= requested;
-                err_chan     <= 1'b0;
-              end else begin
-                err_chan <= 1'b1;
-              end
-            end
           ADDRESS_INTEGER:  staged_integer  <= write_data[4:0];
           ADDRESS_FRACTION: staged_fraction <= write_data[FRACTION_BITS-1:0];
           ADDRESS_MANUAL: begin

@@ -1,6 +1,6 @@
 import cocotb
 
-from environment import CYCLES, PIPELINE_CYCLES, Bench, tuning_folder
+from environment import CYCLES, MODE, PIPELINE_CYCLES, Bench, tuning_folder
 from muntin import calibration as cal
 from muntin import tuningtable as tuning
 
@@ -537,3 +537,70 @@ async def reference_stop_in_error(dut):
     bench.check_error_pins()
     bench.finish()
 
+
+# register writes in the cycle of a held commit
+
+HELD_COMMIT_CYCLES = 16
+
+
+async def mode_on_held_commit(bench, first, second, mode, cycle):
+    """Commits first, stages and commits second (held), and writes the mode cycle edges after the first commit."""
+    await bench.set_channel(first)
+    committed = bench.now() - 1e-9
+    await bench.set_channel(second)
+    applied = await bench.write_on_edge("mode", MODE[mode], committed + cycle * 10e-9)
+    if cycle == HELD_COMMIT_CYCLES:
+        bench.check(applied == 1, f"the mode write missed the held commit's cycle ({first} then {second})")
+    await bench.cycles(2)
+    return {"mode": await bench.read("mode"), "channel": await bench.read("channel"),
+            "err_chan": (await bench.status())["err_chan"]}
+
+
+def check_race(bench, result, first, second, mode, old_mode, strict):
+    """Integer mode with a whole channel, or err_chan with the refused write's old value kept.
+
+    After the held commit's cycle a legal mode write clears err_chan as any
+    accepted write does, so only the whole channel in integer mode is asked then.
+    """
+    label = f"commit {first}, held {second}, mode {mode}"
+    whole = result["channel"] % 2**cal.FRACTION_BITS == 0
+    taken = result["mode"] == MODE[mode]
+    bench.check(result["channel"] in (cal.channel_word(first), cal.channel_word(second)),
+                f"{label}: channel word {result['channel']:#x}")
+    bench.check(result["mode"] in (MODE[mode], MODE[old_mode]), f"{label}: mode {result['mode']}")
+    if result["mode"] == MODE["integer"]:
+        bench.check(whole, f"{label}: integer mode with channel {result['channel'] / 2**cal.FRACTION_BITS}")
+    if strict and (not taken or result["channel"] != cal.channel_word(second)):
+        bench.check(result["err_chan"], f"{label}: a write was refused without err_chan: {result}")
+    bench.dut._log.info(f"{label}: {result}")
+
+
+@cocotb.test()
+async def mode_write_on_held_commit(dut):
+    # the mode is written one cycle before, on and one cycle after the cycle that applies the held commit
+    bench = await Bench.start(dut, "tt")
+    for first, second, mode, old_mode in ((24.0, 23.5, "integer", "fractional"),
+                                          (23.5, 24.0, "integer", "fractional"),
+                                          (24.0, 23.5, "fractional", "integer")):
+        for cycle in (HELD_COMMIT_CYCLES - 1, HELD_COMMIT_CYCLES, HELD_COMMIT_CYCLES + 1):
+            await bench.reset()
+            if old_mode == "integer":
+                await bench.set_channel(24.0)
+                await bench.set_mode("integer")
+                await bench.cycles(HELD_COMMIT_CYCLES)
+            result = await mode_on_held_commit(bench, first, second, mode, cycle)
+            check_race(bench, result, first, second, mode, old_mode, cycle <= HELD_COMMIT_CYCLES)
+    bench.finish()
+
+
+@cocotb.test()
+async def refused_held_commit_keeps_err_chan(dut):
+    bench = await Bench.start(dut, "tt")
+    for cycle in (HELD_COMMIT_CYCLES - 1, HELD_COMMIT_CYCLES):
+        await bench.reset()
+        result = await mode_on_held_commit(bench, 24.0, 24.3, "manual", cycle)
+        bench.check(result["err_chan"], f"a refused held commit and a mode write {cycle} cycles later "
+                                        f"left err_chan clear: {result}")
+        bench.check(result["channel"] == cal.channel_word(24.0) and result["mode"] == MODE["manual"],
+                    f"refused held commit with a mode write: {result}")
+    bench.finish()
