@@ -23,8 +23,10 @@ STOP_CYCLES = 200
 HELD_DOWN_NS = 42.0
 # the flag and the fall of lock after the last reference edge
 LOSS_NS = 1000.0
-# pump_en back and the flag cleared after the first returned edge
+# pump_en back and the flag cleared after the first returned edge, and the
+# returned reference edges until the sequence leaves LOCK
 RETURN_NS = 100.0
+RESTART_EDGES = 6
 MEAN_TOLERANCE_PS = 10.0
 # single stand-stills of the count over a channel's sweep, so that the sweep
 # is known to have put fdiv edges on both sides of the reference edges
@@ -36,7 +38,7 @@ KINDS = {
              "repeated_stills", "gate_falls", "lost_rises", "lock_falls"),
     "stop": ("segment", "offset_ps", "gate_falls", "gate_ns", "held_down_ns", "lost_rises", "lost_ns",
              "lock_falls", "lock_ns", "lock_rises"),
-    "return": ("segment", "restart_state", "gate_back_ns", "lost_clear_ns", "early_lock_rises",
+    "return": ("segment", "restart_state", "restart_edges", "gate_back_ns", "lost_clear_ns", "early_lock_rises",
                "relock_cycles", "lock"),
 }
 FIELD = re.compile(r"^([a-z_0-9]+)=(-?[0-9]+(?:\.[0-9]+)?)$")
@@ -162,8 +164,9 @@ def failures(text, channel, offsets=OFFSETS_PS, segment_cycles=SEGMENT_CYCLES):
 
     for line in run.returned:
         where = f"{name}, segment {line['segment']:.0f}, reference returned"
-        if line["restart_state"] != STATE_CLOSE:
-            found.append(f"{where}: restart in state {line['restart_state']:.0f}, not CLOSE")
+        if line["restart_state"] != STATE_CLOSE or line["restart_edges"] > RESTART_EDGES:
+            found.append(f"{where}: restart in state {line['restart_state']:.0f}, not CLOSE, "
+                         f"on returned edge {line['restart_edges']:.0f}")
         if line["early_lock_rises"]:
             found.append(f"{where}: lock rose {line['early_lock_rises']:.0f} times before the relock")
         if not line["lock"] or line["relock_cycles"] < relock:
@@ -188,4 +191,5 @@ def figures(texts):
         "watchdog_gate_ns": max(line["gate_ns"] for line in stops),
         "watchdog_lost_ns": max(line["lost_ns"] for line in stops),
         "watchdog_lock_ns": max(line["lock_ns"] for line in stops),
+        "watchdog_restart_edges": max(line["restart_edges"] for run in runs for line in run.returned),
     }

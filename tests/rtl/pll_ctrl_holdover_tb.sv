@@ -168,7 +168,7 @@ module pll_ctrl_holdover_tb;
   endtask
 
   initial begin
-    int waited, restart_state;
+    int waited, restart_state, restart_edges;
     real stopped_at, returned_at, mean;
 
     void'($value$plusargs("integer=%d", channel_integer));
@@ -236,16 +236,17 @@ module pll_ctrl_holdover_tb;
                lock_rises);
       lock_rises = 0;
       ref_running = 1'b1;
-      @(posedge ref_clk);
       restart_state = -1;
-      for (int cycle = 0; cycle < 20 && restart_state < 0; cycle++) begin
+      restart_edges = 0;
+      while (restart_edges < 20 && restart_state < 0) begin
         @(posedge ref_clk);
+        restart_edges++;
         #1;
         if (dut.sequencing.state != STATE_LOCK) restart_state = dut.sequencing.state;
       end
       wait_lock(CLOSE_CYCLES + LOCK_CYCLES + 100, waited);
-      $display("return segment=%0d restart_state=%0d gate_back_ns=%.2f lost_clear_ns=%.2f early_lock_rises=%0d relock_cycles=%0d lock=%0d",
-               segment, restart_state, gate_rise_time - returned_at, lost_fall_time - returned_at,
+      $display("return segment=%0d restart_state=%0d restart_edges=%0d gate_back_ns=%.2f lost_clear_ns=%.2f early_lock_rises=%0d relock_cycles=%0d lock=%0d",
+               segment, restart_state, restart_edges, gate_rise_time - returned_at, lost_fall_time - returned_at,
                lock_rises - (lock ? 1 : 0), waited, lock);
     end
 
