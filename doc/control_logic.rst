@@ -1,7 +1,7 @@
 Control logic
 =============
 
-``pll_ctrl`` runs the start-up sequence, calibrates the oscillator band and the pump code, watches lock and drives the divider through the MASH 1-1-1 modulator. It runs on ``ref_clk`` (100 MHz), except the fdiv counter and the modulator, which run on ``fdiv``. Both domains are reset asynchronously by ``rst_n`` and leave reset on two edges of their own clock, so a register write must wait two reference cycles after ``rst_n`` rises.
+``pll_ctrl`` runs the start-up sequence, calibrates the oscillator band and the pump code, watches lock and drives the divider through the MASH 1-1-1 modulator. It runs on ``ref_clk`` (100 MHz), except the fdiv counter, the modulator and the reference watchdog, which run on ``fdiv``. Both domains are reset asynchronously by ``rst_n`` and leave reset on two edges of their own clock, so a register write must wait two reference cycles after ``rst_n`` rises.
 
 Pins
 ----
@@ -29,18 +29,18 @@ Pins
      - one-hot ladder tap, the ladder's ``force`` pin and its enable
    * - ``pump_en``, ``en``
      - out
-     - pump reference enable, bias and oscillator enable
+     - pump reference enable, also held low by the reference watchdog, and bias and oscillator enable
    * - ``p[3:0]``
      - out
      - divider code, N = 16 + p, changed just after the fdiv edge
    * - ``lock``, ``err_bank``, ``err_pump``, ``err_chan``
      - out
-     - status flags, also in the status register
+     - status flags, also in the status register, and ``lock`` is also cleared by the reference watchdog
 
 Sequence
 --------
 
-The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` and restarts at BANK. The reset synchronisers, the band search's decision cycles and the arithmetic after the last level put lock 9176 or 9177 reference cycles after the release of reset (logic bench), 14 or 15 more than the sum of the table.
+The state lengths are set in ``rtl/pll_pkg.sv``. From reset the sequence runs BIAS (200 cycles with the oscillator on), FORCE (100 cycles with the ladder at mid-level and the divider held at 31), BANK, KVCO, CLOSE (600 cycles with the ladder released and the pump and modulator on) and LOCK. ``lock`` is asserted after 512 cycles in which the phase count (reference edges less fdiv edges, both counters free-running) stays within one count of its value at the start of LOCK. A movement of two clears ``lock`` on the next cycle and restarts at BANK five cycles after the movement, so that a returning reference, whose missing edges also move the count, restarts first (see Reference watchdog). The reset synchronisers, the band search's decision cycles and the arithmetic after the last level put lock 9176 or 9177 reference cycles after the release of reset (logic bench), 14 or 15 more than the sum of the table.
 
 BANK runs five steps of 50 settle and 400 count cycles at mid-level. Steps one to four are a successive approximation over the bank. A trial band is kept when its count lies above N·400/31. The counter's value is latched at the end of each window and the start value subtracted in the next cycle, and the decision follows in the cycle after. Both cycles belong to the next settle, so the next trial band settles for 48 cycles before its window. The fifth step measures the slower neighbour of the result and takes it when its count is closer to the target. Band 0 is never a trial, so when every trial counts low the fifth step measures band 0 and compares it with band 1. The own and neighbour counts are registered, then their sum and the comparisons, and the choice is made in a third cycle before the levels. If the chosen count lies more than the zone half-width from the target, the sequence stops with ``err_bank``.
 
@@ -109,7 +109,7 @@ Modes
      - self-test
      - calibration, then the codes and counts stay readable and the ladder holds the hold level
 
-A change of mode restarts the sequence at BIAS. A channel commit restarts it at BANK, or at CLOSE in manual mode.
+A change of mode restarts the sequence at BIAS. A channel commit restarts it at BANK, or at CLOSE in manual mode. A reference that stops and returns restarts it as the section Reference watchdog gives.
 
 Channel word in the fdiv domain
 -------------------------------
@@ -117,6 +117,66 @@ Channel word in the fdiv domain
 The modulator runs on fdiv and takes its integer and fraction from a copy of the channel word in its own domain. An accepted commit changes the word on ``ref_clk`` and flips a toggle one cycle later. The toggle passes two flip-flops on fdiv, and the copy is loaded on the fdiv edge after the synchronised toggle changes, three or four fdiv edges after the toggle as the first flip-flop resolves. The whole word therefore changes on one fdiv edge, also in manual mode, where the loop stays closed through the restart. A change from 23.9 to 24.1 then goes straight from one channel's moduli to the other's, and never through a mixed integer such as 11111.
 
 A commit within 16 reference cycles of the last accepted one is held and applied when they have passed, so the word is never changing when the copy takes it. A held commit takes the staged word as it stands when it is applied, and its range check and ``err_chan`` follow then. This holds while fdiv runs above 27 MHz, and the closed loop keeps it above 70 MHz. Two commits while fdiv stands still (mode off) would cancel in the toggle, so while the loop is open the copy is loaded on every fdiv edge. It feeds nothing then, because the modulator is held and its integer input is 31.
+
+Reference watchdog
+------------------
+
+The lock detector and the sequencer run on ``ref_clk``, so without reference edges they can neither clear ``lock`` nor stop the pump, and the tri-state detector's DN output, set by the next fdiv edge and never reset, would pump vctrl to the rail. The watchdog (``rtl/ref_watchdog.sv``) therefore watches the reference from the fdiv domain. A 3-bit Gray count of reference edges passes two flip-flops on fdiv, and the synchronised value is compared with its value at the previous fdiv edge. In lock the modulator places the fdiv edges within about ±0.8 ns of the reference edges, so the count advances by 0, 1 or 2 at each fdiv edge but never stands still at two edges in a row. A single toggle of every reference edge would not do, because two reference edges between samples look the same as none and a toggle sampled beside its own change stands still for long runs.
+
+At the second stand-still in a row the watchdog lowers its pump gate, and ``pump_en`` falls, so the held DN stops and vctrl holds on C1 (holdover). At the sixteenth it sets ``ref_lost``, which clears ``lock`` at once. Both pins are the sequencer's or the lock detector's level ANDed with a flip-flop of the fdiv domain, so both fall while ``ref_clk`` has no edges, and neither gate adds a glitch. The pump gate rises again as soon as the count moves.
+
+Every fall of the pump gate flips a loss toggle in the fdiv domain. The toggle's level waits, however short the loss was, until the reference returns and the two flip-flops on ``ref_clk`` take it. The reference domain then sends the sequencer one pulse and returns an acknowledgement, which changes together with the sequencer's state. ``ref_lost`` is cleared only after the acknowledgement has crossed back and the count moves again, so ``lock`` cannot rise in the cycles before the sequencer has left LOCK. A stopped fdiv needs no watchdog, because the phase count on ``ref_clk`` then moves and clears ``lock``. The status register's lock bit is the lock detector's own. It falls when the sequence restarts, on the fourth returned reference edge, and reads high in the reads taken before that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state when the reference stops
+     - while stopped
+     - when the reference returns
+   * - OFF
+     - nothing runs
+     - nothing
+   * - BIAS, FORCE
+     - the timer pauses
+     - the state goes on from where it paused
+   * - BANK, KVCO
+     - the timer pauses and the count window is corrupted
+     - restart at BANK (calibration again)
+   * - CLOSE, LOCK
+     - pump off, ``lock`` low, vctrl held on C1
+     - restart at CLOSE with the held band and pump code, then 512 cycles of lock detection
+   * - HOLD (self-test), ERROR
+     - nothing changes
+     - the state, its codes and its flags stay
+
+Manual mode follows the same rows, so CLOSE and LOCK restart at CLOSE with the register codes. A channel commit or a mode write in the cycle of the return takes precedence, and a return takes precedence over the lock detector's slip. A gap of two or more missing edges lowers the pump gate and counts as a loss, even when it is too short to set ``ref_lost`` (holdover testbench at 23.6 with two, three and four missing edges at each offset: every return restarted at CLOSE, five to seven reference edges after the return). The watchdog does not see a single missing edge. It moves the phase count by one, and where the sampled count already sat one from its anchor the lock detector takes it as a slip, which restarts at BANK outside manual mode (four of the nine offsets in the same testbench).
+
+The pins follow the fdiv and reference edges as below (holdover testbench, fdiv edges within ±1.8 ns of the reference edges). The first flip-flop of each synchroniser is taken to resolve on the edge that samples it. In silicon it can resolve one edge later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - edge
+     - delay in the testbench
+   * - ``pump_en`` falls
+     - fifth fdiv edge after the last reference edge
+     - 39.8 to 50.7 ns after the last reference edge, with DN held 29.4 to 40.7 ns
+   * - ``ref_lost`` rises, ``lock`` falls
+     - nineteenth fdiv edge after the last reference edge
+     - 179.8 to 190.2 ns
+   * - ``pump_en`` rises again
+     - third fdiv edge after the first returned reference edge
+     - 19.6 to 30.2 ns
+   * - state leaves LOCK for CLOSE
+     - fourth returned reference edge
+     - 30 ns
+   * - ``ref_lost`` clears
+     - after the acknowledgement, about three fdiv edges after the state changes
+     - 49.6 to 60.1 ns
+   * - ``lock`` rises
+     - 600 cycles of CLOSE and 512 of LOCK after the restart
+     - 1113 reference cycles after CLOSE is entered
 
 Registers
 ---------
@@ -142,7 +202,7 @@ Registers
      - 0
    * - 3
      - commit
-     - any write applies both staged fields at once; a channel outside 23.1 to 24.2, or with a fraction in integer mode, is refused with ``err_chan`` and the old channel kept; a commit within 16 cycles of the last accepted one is held until they have passed
+     - any write applies both staged fields at once; a channel outside 23.1 to 24.2, or with a fraction in integer mode, is refused with ``err_chan`` and the old channel kept; a commit within 16 cycles of the last accepted one is held until they have passed (see the rule for a mode write below)
      -
    * - 4
      - manual
@@ -180,6 +240,8 @@ Registers
      - level counts (read)
      - [15:0] count at ladder level 0 to 4
      -
+
+A held commit can be applied in the same cycle as a mode write. The commit was written first, so it is judged against the mode in force, and the mode write is judged against the channel that the commit leaves. Integer mode therefore never runs a fractional channel: committing 24.0, staging and committing 23.5 (held) and writing integer mode 16 cycles after the first commit leaves fractional mode, channel 23.5 and ``err_chan`` set, while committing 23.5, then 24.0 held, with the same write gives integer mode at 24.0. A refusal in a cycle wins over a clear of ``err_chan`` by an accepted write in the same cycle, and a refusal made while a commit is held is not cleared when that commit is applied. An accepted write in a later cycle clears ``err_chan`` as before.
 
 A read takes one cycle. ``reg_read_data`` shows the register that was addressed at the previous rising edge of ``ref_clk``, so that the bus sees a flip-flop. The reset values of G and the zone come from the loop model. The state codes are 0 off, 1 BIAS, 2 FORCE, 3 BANK, 4 KVCO, 5 CLOSE, 6 LOCK, 7 hold (self-test) and 8 ERROR.
 
@@ -222,6 +284,12 @@ Verification
 ------------
 
 The logic bench (``benches/logic.py``) runs the cocotb cases in ``tests/logic`` on Icarus and the reset test in ``tests/rtl``. The oscillator in the cases follows the tuning tables in ``tests/cases/tuning`` at tt, ss and ff, and every calibration is compared with ``muntin.calibration`` fed the counts that the RTL measured. The case ``manual_channel_change_locked`` changes the channel from 23.9 to 24.1 while locked in manual mode. It fails unless every modulus on fdiv lies within 20 to 28 and is known, the modulator's word changes only on fdiv edges and at least three of them after the commit, and the loop locks again. It then commits 23.9 and 24.0 three cycles apart and checks that the second commit is held and that the copy is loaded twice, on fdiv edges and 16 cycles apart. ``make synth-ctrl`` synthesises ``pll_ctrl`` with Yosys and fails on any latch.
+
+The watchdog has a testbench of its own, ``tests/rtl/pll_ctrl_holdover_tb.sv``, which the logic bench runs at channels 23.5, 23.6 and 24 + 2^-10 and counts as the case ``reference_watchdog``. It runs ``pll_ctrl`` in manual mode, so that no calibration is needed, and drives fdiv from a schedule instead of an oscillator model. Once the loop is closed, fdiv edge k is placed at reference edge k plus an offset plus the modulator's accumulated quantisation, the sum of (16 + p) − N over the earlier edges in oscillator periods of 10 ns/N, with p read from the RTL's own output after each edge. The mean of that sum over the cycles in lock is subtracted, so the offset is the distance of the mean fdiv edge from the Gray count's change. The offset is swept from −1 to +1 ns in steps of 0.25 ns, for 10,000 reference cycles (0.1 ms) at each step. After each step the reference is stopped for 2 µs and returns on its own grid, and the loop must lock again before the next step. ``muntin.holdover`` reads the testbench's lines. The case fails on any fall of ``pump_en``, rise of ``ref_lost`` or fall of ``lock`` in lock, on a count that stands still at two fdiv edges in a row, on a mean fdiv edge more than 10 ps off the offset, and on fewer than 100 stand-stills over a channel's sweep. With the reference stopped, ``pump_en`` must fall once with DN held at most 42 ns, and ``ref_lost`` and the fall of ``lock`` must come within 1 µs of the last reference edge, before the return. After the return the sequence must restart at CLOSE within six reference edges, ``pump_en`` must rise and ``ref_lost`` clear within 100 ns, and ``lock`` must not rise until CLOSE and LOCK have run.
+
+In ``python3 benches/logic.py`` at commit eb23c35 the sweep met 24,772 single stand-stills over 269,976 fdiv edges in lock, with no double stand-still, no alarm and the mean fdiv edge within 0.4 ps of each offset. DN was held 29.4 to 40.7 ns, and ``ref_lost`` and the fall of ``lock`` came 179.8 to 190.2 ns after the last reference edge. The testbench cost 0.22 CPU minutes of the bench's 0.82. ``tests/test_holdover.py`` applies two deliberate test bugs to a copy of the RTL. With the Gray count replaced by a toggle of every reference edge, the sweep at 24 + 2^-10 raises ``ref_lost`` 41 times in lock and lowers the pump gate 4,849 times, and the same patched copy run at 23.5 and 23.6 raised the flag 32 and 11 times. With the flag never set, ``lock`` stays high until the reference returns, and the case fails.
+
+The cocotb cases ``reference_stop_in_lock``, ``reference_stop_in_kvco``, ``reference_stop_paused_or_held`` and ``reference_stop_in_error`` stop the reference around the calibrated loop. From LOCK at 23.6 a stop of 2 µs and one of 60 ns (five missing edges, too short for ``ref_lost``) each restart at CLOSE with the calibrated band and code and relock. A stop in KVCO restarts at BANK, and the new calibration must match ``muntin.calibration`` count for count. A stop in BIAS leaves BIAS 200 reference cycles long besides the stop, and a stop in the self-test hold or in ERROR changes neither the state nor its pins. The cases ``mode_write_on_held_commit`` and ``refused_held_commit_keeps_err_chan`` write the mode one cycle before, on and one cycle after the cycle that applies a held commit, in the orders given under Registers, and accept only integer mode with a whole channel, or ``err_chan`` set with the refused write's old value kept. The register block before this rule failed both, with integer mode at channel 23.5 and with ``err_chan`` cleared.
 
 ``tests/test_cal_fsm.py`` runs ``cal_fsm`` alone in Icarus through 400 calibrations, each with a random channel, gain, zone and oscillator. The oscillator's rates include flat and falling slopes, and the channels include targets of exactly 300 and 312.5 counts. Each result must equal the Python copy fed the RTL's own counts, each count must match its window's length, and the code must be ready 7760 cycles after the start.
 
@@ -375,7 +443,7 @@ The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure
      - reset 40.67, settled 123.82, relock 132.64
      - LOCK, lock 1, band 9, code 14, 0.911 V
 
-Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The restart after the stopped reference also chose 14. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V.
+Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The restart after the stopped reference also chose 14. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V. These runs were made before the reference watchdog, when a stopped reference left ``lock`` high until its return and then restarted at BANK.
 
 Implementation
 --------------
@@ -418,7 +486,7 @@ The routed block is then timed once for each corner in an OpenROAD session of it
 
 The register bus is assumed to run on ref_clk in the SoC. Inputs are driven by a sky130_fd_sc_hd__buf_2 and every output carries 20 fF.
 
-ref_clk and fdiv are asynchronous. Every path between them is listed with a bound of one fdiv period (8.26 ns) and no hold check. The crossings' bounds leave out clock latency, and the reset's bound counts up to the synchronisers' clock pins.
+ref_clk and fdiv are asynchronous. Every path between them is listed with a bound of one fdiv period (8.26 ns) and no hold check. The crossings' bounds leave out clock latency, and the reset's bound counts up to the synchronisers' clock pins. The bound from the watchdog's gates to ``pump_en`` and ``lock`` includes those outputs' external delay.
 
 .. list-table::
    :header-rows: 1
@@ -435,6 +503,18 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
    * - channel word
      - ``registers.channel``
      - ``channel_fdiv``
+   * - reference count, Gray-coded
+     - ref_clk
+     - ``watchdog.gray_meta``
+   * - loss toggle
+     - fdiv
+     - ``watchdog.loss_sync[0]``
+   * - its acknowledgement
+     - ref_clk
+     - ``watchdog.acknowledge_sync[0]``
+   * - pump gate and ``ref_lost``
+     - ``watchdog.pump_gate``, ``watchdog.lost``
+     - the ``pump_en`` and ``lock`` outputs
    * - reset
      - ``rst_n``
      - both reset synchronisers
@@ -485,3 +565,5 @@ The run placed 6,144 cells (without fill, taps and decaps) with 61,838 µm² of 
      - +5.671
 
 Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``, and on fdiv through the cancellation sum into ``modulator.p``. It is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more.
+
+With the reference watchdog and the register rule (commit eb23c35) the estimate gives +2.172 and +0.332 ns at the slow library and +4.660 and +5.671 ns at the fast one, for ref_clk and fdiv. The worst slow path on ref_clk is the register address into ``registers.gain``. The fast figure on ref_clk is the bound of ``watchdog.lost`` into the ``lock`` output, whose 3 ns of external delay it includes. The watchdog's own fdiv logic is a 3-bit compare and a 4-bit count, far from the modulator's worst path.

@@ -571,3 +571,12 @@ The supply dependence seen before came from the same spacing. At 1.89 V with the
 A mean of a few hundredths of the rms is at the resolution of the kicks. The same deck at ff_hot_low with kicks of +25 fC and −50 fC in place of +50 fC gave a mean of +0.068 and −0.045 of the rms against +0.032, and at tt and ff −50 fC gave −0.031 and −0.033 against −0.002 and +0.039. The part that flips with the kick's sign and grows as the kick shrinks is a phase error of each kick's own, from the integration and not from the tank, and the average of the two signs lies within 0.02 of zero at all three. The flicker term takes the square of the weighted mean, and with the tank's own mean that close to zero the error raises it. The white part moved by 0.2 dB or less. The loop's noise sum also scales L at 1 MHz, which already holds the flicker part, by 1 + corner/f, so that part is counted twice near 1 MHz (2.6 dB at ff_hot_low and 5.6 dB at ff after the fix). Both err high and are left as they are.
 
 The oscillator was not changed. The bandwidth and phase margin do not depend on the estimate and stayed at 0.954 MHz and 60.29° (tt), 0.935 MHz and 57.35° (ss), 0.970 MHz and 61.42° (ff) and 0.960 MHz and 60.75° (ff_hot_low). The figures before come from ``make sim-model`` at tt and ff and ``make crossings`` at ff_hot_low on commit 99bde9f, except those at ss, which come from the clean-clone CI run of commit f04f13a, and the figures after from the same benches with the new spacing. Every jitter figure here is the model's estimate from schematic runs of the blocks, with the first divider cell extracted.
+
+Reference loss and the register race
+------------------------------------
+
+In the sequences bench's reference stop (commit e575ce3) ``lock`` stayed high for the 20 µs that the reference was stopped and fell only on its return, while the phase detector's DN output, set by the next fdiv edge and never reset, pumped vctrl to 0 V. Nothing on ``ref_clk`` can act without reference edges. The reference watchdog in the fdiv domain now opens the pump and clears ``lock``. A toggle of every reference edge, the first form of the fix, aliases with fdiv in lock. Applied to the watchdog as a test patch, it raised ``ref_lost`` 32, 11 and 41 times in the holdover testbench's sweep at 23.5, 23.6 and 24 + 2^-10, so the watchdog samples a 3-bit Gray count instead.
+
+The first run of the holdover testbench stopped fdiv in its first segment, and ``lock`` fell. The mean of the modulator's accumulated quantisation had been taken from the fdiv edge at which ``pump_en`` rose, while the divider still ran at 31 for a few edges, so the mean held a constant of about 37 oscillator periods. Subtracting it moved the next edge 15.7 ns back, before the present time. The schedule now starts once p has left 15, and an edge placed in the past stops the testbench with an error.
+
+The new logic-bench cases on the register block failed as expected. Committing 24.0, then 23.5 held, with integer mode written on the cycle that applied the held commit, left integer mode at channel 23.5, because the commit was judged against the old mode and the mode write against the old channel. A legal mode write in the cycle of a refused held commit cleared ``err_chan``. The held commit is now judged first and the mode write against the channel it leaves, and a refusal wins over a clear in the same cycle. With only that change, the case still failed when the mode was written one cycle before the held commit was applied (commit 23.5, then 24.0 held, integer mode). The mode write was refused against 23.5, and the held commit, accepted in the next cycle, cleared ``err_chan``, which left fractional mode at 24.0 with no flag. A refusal made while a commit is held now stays set when that commit is applied.
