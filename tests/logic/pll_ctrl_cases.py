@@ -1,6 +1,6 @@
 import cocotb
 
-from environment import CYCLES, Bench, tuning_folder
+from environment import CYCLES, MODE, PIPELINE_CYCLES, Bench, tuning_folder
 from muntin import calibration as cal
 from muntin import tuningtable as tuning
 
@@ -404,4 +404,203 @@ async def off_and_back(dut):
     bench.released = bench.now()
     await bench.set_mode("fractional")
     await calibrate_and_lock(bench, 23.6)
+    bench.finish()
+
+
+# reference loss
+
+LOSS_LIMIT = 1e-6
+LONG_STOP = 200
+SHORT_STOP = 6
+
+
+async def stop_and_watch(bench, cycles):
+    """Stops the reference and returns its last and first edges with the changes of pump_en and the flag."""
+    pump, flag = [], []
+    watchers = [cocotb.start_soon(bench.watch(bench.dut.pump_en, pump)),
+                cocotb.start_soon(bench.watch(bench.dut.reference_lost, flag))]
+    last, back = await bench.stop_reference(cycles)
+    await bench.cycles(40)
+    for watcher in watchers:
+        watcher.cancel()
+    return last, back, pump, flag
+
+
+def first_change(changes, value, after):
+    times = [time for time, level in changes if level == value and time > after]
+    return times[0] if times else None
+
+
+def check_holdover(bench, last, back, pump, flag, flagged):
+    """Pump gate, flag and lock during a stop of the reference from lock."""
+    gate = first_change(pump, 0, last)
+    raised = first_change(flag, 1, last)
+    fallen = first_change(bench.lock_trace, 0, last)
+    bench.check(gate is not None and gate < back, f"pump_en did not fall while the reference was stopped: {pump}")
+    if flagged:
+        bench.check(raised is not None and raised - last < LOSS_LIMIT,
+                    f"the flag rose {'never' if raised is None else f'{(raised - last) * 1e9:.0f} ns'} "
+                    "after the last reference edge")
+        bench.check(fallen is not None and fallen - last < LOSS_LIMIT and fallen < back,
+                    f"lock fell {'never' if fallen is None else f'{(fallen - last) * 1e9:.0f} ns'} "
+                    "after the last reference edge")
+        bench.check(gate is not None and raised is not None and gate < raised, "the flag came before the pump gate")
+    else:
+        bench.check(raised is None, f"the flag rose in a stop of {SHORT_STOP} cycles")
+    bench.dut._log.info(f"stop of {(back - last) * 1e9:.0f} ns: pump gate "
+                        f"{'-' if gate is None else f'{(gate - last) * 1e9:.1f}'} ns, flag "
+                        f"{'-' if raised is None else f'{(raised - last) * 1e9:.1f}'} ns, lock "
+                        f"{'-' if fallen is None else f'{(fallen - last) * 1e9:.1f}'} ns after the last edge")
+
+
+@cocotb.test()
+async def reference_stop_in_lock(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    expected = await calibrate_and_lock(bench, 23.6)
+    band, code = bench.level(dut.b), bench.level(dut.c)
+    for cycles, flagged in ((LONG_STOP, True), (SHORT_STOP, False)):
+        await bench.cycles(300)
+        last, back, pump, flag = await stop_and_watch(bench, cycles)
+        check_holdover(bench, last, back, pump, flag, flagged)
+        moved = [name for time, name in bench.trace if last < time < back]
+        bench.check(not moved, f"the state moved while the reference was stopped: {moved}")
+        await bench.wait_lock(CYCLES["close"] + CYCLES["lock"] + 200)
+        states = bench.states_since(back)
+        bench.check(states[:2] == ["close", "lock"], f"states after the return {states}")
+        rises = [time for time, value in bench.lock_trace if value and time > last]
+        bench.check(rises and (rises[0] - back) / 10e-9 >= CYCLES["close"] + CYCLES["lock"],
+                    f"lock rose {(rises[0] - back) / 10e-9 if rises else None} cycles after the return")
+        bench.check_closed_pins(band, code)
+        if expected:
+            bench.check((band, code) == (expected.band, expected.code), "the loop held other codes")
+    await bench.check_moduli(23.6, cycles=1000)
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_in_kvco(dut):
+    bench = await Bench.start(dut, "tt")
+    await bench.set_channel(23.6)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    await bench.cycles(1500)
+    last, back, pump, flag = await stop_and_watch(bench, LONG_STOP)
+    bench.check(first_change(flag, 1, last) is not None, "the flag never rose in KVCO")
+    states = bench.states_since(back)
+    bench.check(states[:1] == ["bank"], f"states after the return in KVCO {states}")
+    bench.released = back
+    await bench.wait_lock(LOCK_LIMIT)
+    await bench.check_calibration(23.6)
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_paused_or_held(dut):
+    # BIAS pauses and goes on; a finished self-test hold stays with its pins
+    bench = await Bench.start(dut, "tt")
+    await bench.write("hold_level", 4)
+    await bench.set_channel(23.6)
+    await bench.set_mode("self_test")
+    await bench.wait_for("bias", 50)
+    entered = [time for time, name in bench.trace if name == "bias"][-1]
+    await bench.cycles(50)
+    last, back, _, _ = await stop_and_watch(bench, LONG_STOP)
+    await bench.wait_for("force", CYCLES["bias"])
+    forced = [time for time, name in bench.trace if name == "force"][-1]
+    paused = round((forced - entered - (back - last)) / 10e-9)
+    bench.check(abs(paused - CYCLES["bias"]) <= PIPELINE_CYCLES,
+                f"BIAS lasted {paused} cycles of reference besides the stop, against {CYCLES['bias']}")
+    await bench.wait_for("hold", sum(CYCLES.values()))
+    before = bench.pins()
+    last, back, _, _ = await stop_and_watch(bench, LONG_STOP)
+    await bench.cycles(100)
+    status = await bench.status()
+    after = bench.pins()
+    bench.check(status["state"] == "hold" and bench.states_since(last) == [],
+                f"self-test hold left after a stop: {bench.states_since(last)}")
+    bench.check({name: after[name] for name in ("b", "c", "sel", "ladder_force", "pump_en")}
+                == {name: before[name] for name in ("b", "c", "sel", "ladder_force", "pump_en")},
+                f"hold pins {before} became {after}")
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_stop_in_error(dut):
+    bench = await Bench.start(dut, "tt", scale=0.9 * 23.6 * cal.REF_HZ / fastest("tt"))
+    await bench.set_channel(23.6)
+    await bench.wait_for("error", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    last, back, _, flag = await stop_and_watch(bench, LONG_STOP)
+    bench.check(first_change(flag, 1, last) is not None, "the flag never rose in ERROR")
+    await bench.cycles(100)
+    status = await bench.status()
+    bench.check(status["state"] == "error" and status["err_bank"], f"a stop in ERROR gave {status}")
+    bench.check_error_pins()
+    bench.finish()
+
+
+# register writes in the cycle of a held commit
+
+HELD_COMMIT_CYCLES = 16
+
+
+async def mode_on_held_commit(bench, first, second, mode, cycle):
+    """Commits first, stages and commits second (held), and writes the mode cycle edges after the first commit."""
+    await bench.set_channel(first)
+    committed = bench.now() - 1e-9
+    await bench.set_channel(second)
+    applied = await bench.write_on_edge("mode", MODE[mode], committed + cycle * 10e-9)
+    if cycle == HELD_COMMIT_CYCLES:
+        bench.check(applied == 1, f"the mode write missed the held commit's cycle ({first} then {second})")
+    await bench.cycles(2)
+    return {"mode": await bench.read("mode"), "channel": await bench.read("channel"),
+            "err_chan": (await bench.status())["err_chan"]}
+
+
+def check_race(bench, result, first, second, mode, old_mode, strict):
+    """Integer mode with a whole channel, or err_chan with the refused write's old value kept.
+
+    After the held commit's cycle a legal mode write clears err_chan as any
+    accepted write does, so only the whole channel in integer mode is asked then.
+    """
+    label = f"commit {first}, held {second}, mode {mode}"
+    whole = result["channel"] % 2**cal.FRACTION_BITS == 0
+    taken = result["mode"] == MODE[mode]
+    bench.check(result["channel"] in (cal.channel_word(first), cal.channel_word(second)),
+                f"{label}: channel word {result['channel']:#x}")
+    bench.check(result["mode"] in (MODE[mode], MODE[old_mode]), f"{label}: mode {result['mode']}")
+    if result["mode"] == MODE["integer"]:
+        bench.check(whole, f"{label}: integer mode with channel {result['channel'] / 2**cal.FRACTION_BITS}")
+    if strict and (not taken or result["channel"] != cal.channel_word(second)):
+        bench.check(result["err_chan"], f"{label}: a write was refused without err_chan: {result}")
+    bench.dut._log.info(f"{label}: {result}")
+
+
+@cocotb.test()
+async def mode_write_on_held_commit(dut):
+    # the mode is written one cycle before, on and one cycle after the cycle that applies the held commit
+    bench = await Bench.start(dut, "tt")
+    for first, second, mode, old_mode in ((24.0, 23.5, "integer", "fractional"),
+                                          (23.5, 24.0, "integer", "fractional"),
+                                          (24.0, 23.5, "fractional", "integer")):
+        for cycle in (HELD_COMMIT_CYCLES - 1, HELD_COMMIT_CYCLES, HELD_COMMIT_CYCLES + 1):
+            await bench.reset()
+            if old_mode == "integer":
+                await bench.set_channel(24.0)
+                await bench.set_mode("integer")
+                await bench.cycles(HELD_COMMIT_CYCLES)
+            result = await mode_on_held_commit(bench, first, second, mode, cycle)
+            check_race(bench, result, first, second, mode, old_mode, cycle <= HELD_COMMIT_CYCLES)
+    bench.finish()
+
+
+@cocotb.test()
+async def refused_held_commit_keeps_err_chan(dut):
+    bench = await Bench.start(dut, "tt")
+    for cycle in (HELD_COMMIT_CYCLES - 1, HELD_COMMIT_CYCLES):
+        await bench.reset()
+        result = await mode_on_held_commit(bench, 24.0, 24.3, "manual", cycle)
+        bench.check(result["err_chan"], f"a refused held commit and a mode write {cycle} cycles later "
+                                        f"left err_chan clear: {result}")
+        bench.check(result["channel"] == cal.channel_word(24.0) and result["mode"] == MODE["manual"],
+                    f"refused held commit with a mode write: {result}")
     bench.finish()
