@@ -48,7 +48,7 @@ model-tables:
 model-test:
 	$(PYTHON) benches/intmodel.py
 
-# the model alone in Verilator, at tt from reset; it prints the lock time and the clock and judges neither
+# the model alone in Verilator, at tt from reset and across a stopped reference; it prints its figures and judges none
 model-verilator:
 	mkdir -p build/intmodel/verilator
 	verilator --binary --timing -Wno-fatal -Irtl/model --Mdir build/intmodel/verilator -o alone \

@@ -34,7 +34,7 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(intmodel.CORNERS))
     options = parser.parse_args()
     folder = Path(options.folder)
-    failures, rows = [], []
+    failures, rows, stops = [], [], []
     try:
         if intmodel.INCLUDE.read_text() != intmodel.generate():
             failures.append(f"{intmodel.INCLUDE.name} is not what the loop tables give; "
@@ -43,12 +43,12 @@ def main():
         intmodel.compile_alone(MODEL, folder)
         print("the model compiles alone in Icarus")
         tables = {corner: looptable.load(corner) for corner in options.corners}
-        rows = []
         for corner in options.corners:
-            found, lock_rows = intmodel.judge(intmodel.run_bench(corner, MODEL, folder), corner, tables[corner],
-                                              intmodel.CHECKS)
+            text = intmodel.run_bench(corner, MODEL, folder)
+            found, lock_rows = intmodel.judge(text, corner, tables[corner], intmodel.CHECKS)
             failures += found
             rows += lock_rows
+            stops += [(corner, stop) for stop in intmodel.stops(text, corner)]
 
         # every planted fault must fail the short bench at tt
         for patch in FAULTS:
@@ -67,6 +67,10 @@ def main():
     print("corner channel lock_us table_us error_pct")
     for corner, channel, measured, expected, error in rows:
         print(f"{corner} {channel:.1f} {measured:.3f} {expected:.3f} {100 * error:+.3f}")
+    print("corner stop_cycles rtl_fall_ns model_fall_ns rtl_relock_us model_relock_us")
+    for corner, stop in stops:
+        print(f"{corner} {stop['stop_cycles']:.0f} {stop['rtl_fall_ns']:.1f} {stop['model_fall_ns']:.1f} "
+              f"{stop['rtl_relock_us']:.3f} {stop['model_relock_us']:.3f}")
     for failure in failures:
         print(f"FAIL {failure}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

@@ -14,6 +14,11 @@ GRID = channels.CHANNELS
 BENCH_CHANNELS = (23.1, 23.6, 24.2)
 LOCK_TOLERANCE = 0.05
 FREQUENCY_TOLERANCE = 1e-6
+# lock must fall within 1 us of the last reference edge, and the model within
+# one reference period of the logic
+LOSS_BUDGET_NS = 1000.0
+LOSS_TOLERANCE_NS = 10.0
+LOSS_FIELDS = ("stop_cycles", "rtl_fall_ns", "model_fall_ns", "rtl_relock_us", "model_relock_us")
 GENERATOR = "scripts/model_tables.py"
 
 
@@ -117,6 +122,30 @@ def _float(record, name):
         raise ModelTableError(f"{record}: no number {name}") from None
 
 
+def stops(text, corner):
+    """The reference stops of one corner's log, each as a dict of its numbers."""
+    return [{name: _float(record, name) for name in LOSS_FIELDS}
+            for record in records(text, "loss") if record.get("corner") == corner]
+
+
+def stop_failures(found, corner):
+    """Lock's fall after the last reference edge in the logic and the model, and the relock of both."""
+    failures = []
+    if not found:
+        failures.append(f"{corner}: no reference stop in the log")
+    for stop in found:
+        label = f"{corner}: stop of {stop['stop_cycles']:.0f} cycles"
+        logic, model = stop["rtl_fall_ns"], stop["model_fall_ns"]
+        if min(logic, model) < 0 or max(logic, model) > LOSS_BUDGET_NS:
+            failures.append(f"{label}: lock fell {logic:.1f} ns (logic) and {model:.1f} ns (model) "
+                            f"after the last reference edge, against {LOSS_BUDGET_NS:.0f} ns")
+        elif abs(model - logic) > LOSS_TOLERANCE_NS:
+            failures.append(f"{label}: the model's lock fell {model - logic:+.1f} ns from the logic's")
+        if min(stop["rtl_relock_us"], stop["model_relock_us"]) <= 0:
+            failures.append(f"{label}: no relock after the return")
+    return failures
+
+
 def judge(text, corner, table, checks, channels_=BENCH_CHANNELS):
     """Failures of one corner's bench log: lock times, clock frequencies, register comparison and checks."""
     failures, rows = [], []
@@ -153,6 +182,8 @@ def judge(text, corner, table, checks, channels_=BENCH_CHANNELS):
         if _float(reads[0], "mismatches") != 0:
             failures.append(f"{corner}: {reads[0]['mismatches']} register read-backs differ")
 
+    failures += stop_failures(stops(text, corner), corner)
+
     results = {record.get("name"): record.get("pass") for record in records(text, "check")
                if record.get("corner") == corner}
     for name in checks:
@@ -171,9 +202,12 @@ CONTROL = [ROOT / "rtl" / name for name in (
     "cal_fsm.sv", "regs.sv", "sequencer.sv", "pll_ctrl.sv")]
 CHECKS = ("integer_refused", "refused_channel", "commit_holdoff", "zone_too_narrow", "gain_out_of_range",
           "reset_mid_calibration", "integer_mode", "manual_mode", "manual_restart", "self_test", "mode_off",
-          "calibration_clock", "clock_held")
+          "calibration_clock", "clock_held",
+          "held_commit_mode_refused", "held_commit_mode_taken", "held_commit_refusal_wins", "held_refusal_kept",
+          "reference_loss", "short_reference_stop", "stop_in_error", "stop_in_kvco", "stop_in_bias",
+          "stop_in_hold", "holdover_clock")
 QUICK_CHANNELS = (23.6,)
-QUICK_CHECKS = ("commit_holdoff",)
+QUICK_CHECKS = ("commit_holdoff", "reference_loss", "short_reference_stop")
 RUN_SECONDS = 300
 
 

@@ -62,9 +62,17 @@ def test_committed_include_holds_the_loop_table_settling():
 CHECKS = ("refused_channel", "clock_held")
 
 
-def log(lock_factor=1.0, hz=None, edges=4721, mismatches=0, reads=640, checks=None, done=True):
+STOPS = ((200, 183.0, 185.0, 11.15, 13.24), (6, 90.0, 90.0, 11.15, 13.24))
+
+
+def stop_line(cycles, logic, model, logic_relock, model_relock, corner="tt"):
+    return (f"loss corner={corner} stop_cycles={cycles} rtl_fall_ns={logic:.3f} model_fall_ns={model:.3f} "
+            f"rtl_restart=4 model_restart=4 rtl_relock_us={logic_relock:.4f} model_relock_us={model_relock:.4f}")
+
+
+def log(lock_factor=1.0, hz=None, edges=4721, mismatches=0, reads=640, checks=None, done=True, stops=STOPS):
     table = Table()
-    lines = []
+    lines = [stop_line(*stop) for stop in stops]
     for channel in intmodel.BENCH_CHANNELS:
         value = table.lock_time(channel) * 1e6 * lock_factor
         lines.append(f"lock corner=tt channel={channel:.1f} lock_us={value:.4f}")
@@ -123,6 +131,67 @@ def test_broken_log_fails(text):
 def test_garbled_number_is_an_error():
     with pytest.raises(intmodel.ModelTableError):
         failures(log().replace("lock_us=9", "lock_us=x9"))
+    with pytest.raises(intmodel.ModelTableError):
+        failures(log().replace("model_fall_ns=185", "model_fall_ns=1x5"))
+    with pytest.raises(intmodel.ModelTableError):
+        failures(log().replace(" rtl_relock_us=11.1500", "", 1))
+
+
+# reference stops
+
+def test_stops_known_answer():
+    found = intmodel.stops(log(), "tt")
+    assert [stop["stop_cycles"] for stop in found] == [200, 6]
+    assert found[0]["rtl_fall_ns"] == 183.0
+    assert found[0]["model_fall_ns"] == 185.0
+    assert found[1]["model_relock_us"] == 13.24
+    assert intmodel.stops(log(), "ss") == []
+
+
+@pytest.mark.parametrize("logic, model", [(183.0, 197.0), (197.0, 183.0), (183.0, 366.0), (366.0, 183.0)])
+def test_fall_apart_fails_in_either_order(logic, model):
+    found = failures(log(stops=((200, logic, model, 11.15, 13.24),)))
+    assert len(found) == 1
+    assert "from the logic's" in found[0]
+
+
+@pytest.mark.parametrize("logic, model", [(183.0, 190.0), (190.0, 183.0), (90.0, 90.0)])
+def test_fall_within_a_period_passes(logic, model):
+    assert not failures(log(stops=((200, logic, model, 11.15, 13.24),)))
+
+
+@pytest.mark.parametrize("stop", [
+    (200, 183.0, -1.0, 11.15, 13.24),
+    (200, -1.0, 185.0, 11.15, 13.24),
+    (200, 1005.0, 1008.0, 11.15, 13.24),
+    (200, 183.0, 185.0, -1.0, 13.24),
+    (200, 183.0, 185.0, 11.15, -1.0),
+])
+def test_lock_held_or_late_or_no_relock_fails(stop):
+    assert failures(log(stops=(stop,)))
+
+
+def test_missing_stop_fails():
+    assert failures(log(stops=()))
+    assert failures(log().replace("loss corner=tt", "loss corner=ff"))
+
+
+def test_checks_hold_the_new_cases():
+    for name in ("reference_loss", "short_reference_stop", "held_commit_mode_refused", "held_commit_mode_taken",
+                 "held_commit_refusal_wins", "held_refusal_kept", "holdover_clock"):
+        assert name in intmodel.CHECKS
+    assert set(intmodel.QUICK_CHECKS) <= set(intmodel.CHECKS)
+    assert "reference_loss" in intmodel.QUICK_CHECKS
+    assert len(set(intmodel.CHECKS)) == len(intmodel.CHECKS)
+
+
+def test_failed_new_check_fails():
+    names = dict.fromkeys(intmodel.CHECKS, 1)
+    text = log(checks=names)
+    assert not intmodel.judge(text, "tt", Table(), intmodel.CHECKS)[0]
+    for name in ("reference_loss", "held_commit_mode_refused"):
+        broken = log(checks={**names, name: 0})
+        assert intmodel.judge(broken, "tt", Table(), intmodel.CHECKS)[0] == [f"tt: check {name} failed"]
 
 
 @pytest.mark.parametrize("patch", sorted((intmodel.ROOT / "tests" / "faults").glob("intmodel_*.patch")),

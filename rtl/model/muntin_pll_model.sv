@@ -37,6 +37,8 @@ module muntin_pll_model
 
   localparam int CORNER_INDEX = CORNER == "ss" ? 1 : CORNER == "ff" ? 2 : 0;
   localparam int HOLDOFF_CYCLES = 16;
+  localparam int LOST_CYCLES = 16;
+  localparam real REF_PERIOD_NS = 1e9 / REF_HZ;
   localparam int BANK_STEP_CYCLES = BANK_SETTLE + BANK_COUNT;
   localparam int LEVEL_STEP_CYCLES = LEVEL_SETTLE + LEVEL_COUNT;
 
@@ -59,14 +61,19 @@ module muntin_pll_model
   logic [3:0]              manual_band;
   logic [4:0]              manual_code;
   logic [2:0]              hold_level;
+  logic [CHANNEL_BITS-1:0] staged;
   logic                    mode_changed, channel_changed, commit_held, commit;
+  logic                    staged_legal, commit_taken, mode_write, mode_legal, refused, accepted, held_refusal;
+  logic [FRACTION_BITS-1:0] fraction_after;
+  mode_t                   requested;
   logic [3:0]              holdoff;
 
   // sequence and calibration results
   state_t                  state, next;
   int                      timer;
   int                      lock_wait;
-  logic                    start, stop, restart, step_ends, level_ends;
+  logic                    start, stop, restart, to_close, recover, calibrating, closing, step_ends, level_ends;
+  logic                    locked;
   int                      step_index, level_index;
   logic [3:0]              band;
   logic [4:0]              code;
@@ -81,6 +88,12 @@ module muntin_pll_model
   int                      plan_levels [LEVELS];
   logic [4:0]              plan_code;
   logic                    plan_bank_error, plan_pump_error;
+
+  // reference watch
+  longint                  ref_edges;
+  realtime                 ref_seen;
+  logic                    loss_toggle, loss_seen, returned, reference_lost;
+  logic [1:0]              loss_sync;
 
   real                     clock_hz;
 
@@ -185,7 +198,21 @@ module muntin_pll_model
   assign ready = ref_reset[1];
 
   // register port
-  assign commit = (commit_held || (reg_write && reg_address == ADDRESS_COMMIT)) && holdoff == '0;
+  // A held commit applied in the cycle of a mode write is judged against the
+  // mode in force, and the mode write against the channel that the commit
+  // leaves. A refusal wins over a clear of err_chan, also when a refusal made
+  // while the commit was held is followed by the commit itself.
+  assign commit         = (commit_held || (reg_write && reg_address == ADDRESS_COMMIT)) && holdoff == '0;
+  assign staged         = {staged_integer, staged_fraction};
+  assign staged_legal   = staged >= CHANNEL_MIN && staged <= CHANNEL_MAX
+                          && !(mode == MODE_INTEGER && staged_fraction != '0);
+  assign commit_taken   = commit && staged_legal;
+  assign fraction_after = commit_taken ? staged_fraction : channel[FRACTION_BITS-1:0];
+  assign requested      = mode_t'(reg_write_data[2:0]);
+  assign mode_write     = reg_write && reg_address == ADDRESS_MODE && reg_write_data[2:0] <= 3'(MODE_SELF_TEST);
+  assign mode_legal     = !(requested == MODE_INTEGER && fraction_after != '0);
+  assign refused        = (commit && !staged_legal) || (mode_write && !mode_legal);
+  assign accepted       = (commit_taken && !(commit_held && held_refusal)) || (mode_write && mode_legal);
 
   always_ff @(posedge ref_clk or negedge ready) begin
     if (!ready) begin
@@ -202,6 +229,7 @@ module muntin_pll_model
       hold_level      <= 3'(MID_LEVEL);
       err_chan        <= 1'b0;
       commit_held     <= 1'b0;
+      held_refusal    <= 1'b0;
       holdoff         <= '0;
     end else begin
       mode_changed    <= 1'b0;
@@ -209,33 +237,33 @@ module muntin_pll_model
       if (holdoff != '0)
         holdoff <= holdoff - 1'b1;
 
-      if (commit) begin
-        commit_held <= 1'b0;
-        if ({staged_integer, staged_fraction} >= CHANNEL_MIN && {staged_integer, staged_fraction} <= CHANNEL_MAX
-            && !(mode == MODE_INTEGER && staged_fraction != '0)) begin
-          channel         <= {staged_integer, staged_fraction};
-          channel_changed <= 1'b1;
-          err_chan        <= 1'b0;
-          holdoff         <= 4'(HOLDOFF_CYCLES - 1);
-        end else begin
-          err_chan <= 1'b1;
-        end
-      end else if (reg_write && reg_address == ADDRESS_COMMIT) begin
-        commit_held <= 1'b1;
+      if (commit_taken) begin
+        channel         <= staged;
+        channel_changed <= 1'b1;
+        holdoff         <= 4'(HOLDOFF_CYCLES - 1);
       end
+      if (commit)
+        commit_held <= 1'b0;
+      else if (reg_write && reg_address == ADDRESS_COMMIT)
+        commit_held <= 1'b1;
+
+      if (commit || !commit_held)
+        held_refusal <= 1'b0;
+      else if (refused)
+        held_refusal <= 1'b1;
+
+      if (mode_write && mode_legal) begin
+        mode_changed <= requested != mode;
+        mode         <= requested;
+      end
+
+      if (refused)
+        err_chan <= 1'b1;
+      else if (accepted)
+        err_chan <= 1'b0;
 
       if (reg_write)
         case (reg_address)
-          ADDRESS_MODE:
-            if (reg_write_data[2:0] <= 3'(MODE_SELF_TEST)) begin
-              if (mode_t'(reg_write_data[2:0]) == MODE_INTEGER && channel[FRACTION_BITS-1:0] != '0) begin
-                err_chan <= 1'b1;
-              end else begin
-                mode_changed <= mode_t'(reg_write_data[2:0]) != mode;
-                mode         <= mode_t'(reg_write_data[2:0]);
-                err_chan     <= 1'b0;
-              end
-            end
           ADDRESS_INTEGER:    staged_integer  <= reg_write_data[4:0];
           ADDRESS_FRACTION:   staged_fraction <= reg_write_data[FRACTION_BITS-1:0];
           ADDRESS_MANUAL:     {manual_code, manual_band} <= {reg_write_data[12:8], reg_write_data[3:0]};
@@ -248,6 +276,8 @@ module muntin_pll_model
   end
 
   // read-back, a cycle after the address
+  // The status bit is the sequence's own lock, as in the logic, which a lost
+  // reference clears at the pin only.
   always_ff @(posedge ref_clk or negedge ready) begin
     if (!ready) begin
       reg_read_data <= '0;
@@ -261,7 +291,7 @@ module muntin_pll_model
         ADDRESS_GAIN:       reg_read_data[GAIN_BITS-1:0] <= gain;
         ADDRESS_ZONE:       reg_read_data[ZONE_BITS-1:0] <= zone;
         ADDRESS_HOLD_LEVEL: reg_read_data[2:0] <= hold_level;
-        ADDRESS_STATUS:     reg_read_data[11:0] <= {state, 4'd0, err_chan, err_pump, err_bank, lock};
+        ADDRESS_STATUS:     reg_read_data[11:0] <= {state, 4'd0, err_chan, err_pump, err_bank, locked};
         ADDRESS_CHANNEL:    reg_read_data[CHANNEL_BITS-1:0] <= channel;
         ADDRESS_RESULT:     reg_read_data[12:0] <= {code, 4'd0, band};
         default:
@@ -280,8 +310,14 @@ module muntin_pll_model
   assign level_index = (timer + 1) / LEVEL_STEP_CYCLES - 1;
   assign level_ends  = state == STATE_KVCO && !restart && (timer + 1) % LEVEL_STEP_CYCLES == 0;
 
-  assign restart = channel_changed && (state == STATE_BANK || state == STATE_KVCO || state == STATE_CLOSE
-                                       || state == STATE_LOCK || state == STATE_HOLD || state == STATE_ERROR);
+  // A returning reference restarts a calibration at BANK and a closed loop at
+  // CLOSE with the codes it held. BIAS and FORCE pause, and HOLD and ERROR stay.
+  assign calibrating = state == STATE_BANK || state == STATE_KVCO;
+  assign closing     = state == STATE_CLOSE || state == STATE_LOCK;
+  assign recover     = returned && (calibrating || closing);
+  assign restart     = (channel_changed && (calibrating || closing || state == STATE_HOLD || state == STATE_ERROR))
+                       || recover;
+  assign to_close    = mode == MODE_MANUAL || (recover && closing && !channel_changed);
 
   always_comb begin
     next = state;
@@ -289,7 +325,7 @@ module muntin_pll_model
       next = STATE_OFF;
     else if (mode_changed)
       next = STATE_BIAS;
-    else if (restart && mode == MODE_MANUAL)
+    else if (restart && to_close)
       next = STATE_CLOSE;
     else if (restart)
       next = STATE_BANK;
@@ -316,7 +352,7 @@ module muntin_pll_model
       lock_wait <= 0;
       start     <= 1'b0;
       stop      <= 1'b0;
-      lock      <= 1'b0;
+      locked    <= 1'b0;
       err_bank  <= 1'b0;
       err_pump  <= 1'b0;
       band      <= '0;
@@ -365,7 +401,68 @@ module muntin_pll_model
       if (next == STATE_LOCK && state != STATE_LOCK)
         lock_wait <= reached_hz(loop_band()) != channel_hz() ? 0
                    : LOCK_CYCLES + $rtoi($ceil(settle_ns() * REF_HZ / 1e9));
-      lock <= next == STATE_LOCK && state == STATE_LOCK && (lock || (lock_wait > 0 && timer + 1 >= lock_wait));
+      locked <= next == STATE_LOCK && state == STATE_LOCK && (locked || (lock_wait > 0 && timer + 1 >= lock_wait));
+    end
+  end
+
+  assign lock = locked && !reference_lost;
+
+  // reference watch
+  // The logic's watchdog runs on fdiv, so its steps are timed here from the
+  // last reference edge on the simulator's clock. In lock an fdiv edge falls
+  // within a nanosecond either side of each reference edge, so the logic
+  // samples either just after a period or a whole period later, and the model
+  // takes the middle. A reference missing at 2.5 periods is a loss, marked at
+  // 4.5, and one still missing at LOST_CYCLES + 0.5 raises the flag at
+  // LOST_CYCLES + 2.5.
+  always @(posedge ref_clk) begin
+    ref_edges++;
+    ref_seen = $realtime;
+  end
+
+  task automatic wait_until(input realtime moment);
+    if (moment > $realtime)
+      #(moment - $realtime);
+  endtask
+
+  initial begin : watch
+    longint  edges;
+    realtime since;
+    ref_edges      = 0;
+    ref_seen       = 0.0;
+    loss_toggle    = 1'b0;
+    reference_lost = 1'b0;
+    forever begin
+      edges = ref_edges;
+      since = ref_seen;
+      wait_until(since + 2.5 * REF_PERIOD_NS);
+      if (ref_edges == edges && ready && state != STATE_OFF) begin
+        // the loss is marked two edges later, even if the reference is back by then
+        wait_until(since + 4.5 * REF_PERIOD_NS);
+        loss_toggle = ~loss_toggle;
+        wait_until(since + (LOST_CYCLES + 0.5) * REF_PERIOD_NS);
+        if (ref_edges == edges) begin
+          wait_until(since + (LOST_CYCLES + 2.5) * REF_PERIOD_NS);
+          reference_lost = 1'b1;
+          // held until the sequence has left LOCK, so that lock cannot rise again in between
+          wait (ref_edges != edges && !locked);
+          reference_lost = 1'b0;
+        end
+      end
+      wait (ref_edges != edges);
+    end
+  end
+
+  // loss hand-over to the sequence, as in the logic
+  always_ff @(posedge ref_clk or negedge ready) begin
+    if (!ready) begin
+      loss_sync <= {2{loss_toggle}};
+      loss_seen <= loss_toggle;
+      returned  <= 1'b0;
+    end else begin
+      loss_sync <= {loss_sync[0], loss_toggle};
+      loss_seen <= loss_sync[1];
+      returned  <= loss_sync[1] != loss_seen;
     end
   end
 

@@ -12,6 +12,10 @@ module muntin_pll_model_tb
   localparam int LOCK_LIMIT = 12000;
   localparam real CLOCK_WINDOW_NS = 2000.0;
   localparam logic [31:0] FRACTION_ONE = 32'(1 << FRACTION_BITS);
+  localparam int LONG_STOP = 200;
+  localparam int SHORT_STOP = 6;
+  localparam int RETURN_CYCLES = 10;
+  localparam int HELD_COMMIT_CYCLE = 16;
 
   logic        ref_clk = 1'b0;
   logic        fdiv = 1'b0;
@@ -27,9 +31,10 @@ module muntin_pll_model_tb
   logic        clk_out_p, clk_out_n, model_lock, model_err_bank, model_err_pump, model_err_chan;
   wire         vdda, vssa, vddd, vssd, coil_p, coil_n;
 
-  realtime     released, model_locked;
+  realtime     released, model_locked, rtl_locked, model_fell, rtl_fell;
+  longint      edge_count = 0;
   int          reads = 0, mismatches = 0, unlocked_edges = 0;
-  bit          quick;
+  bit          quick, reference_running = 1'b1;
 
   pll_ctrl rtl (
     .ref_clk, .fdiv, .rst_n, .reg_write, .reg_address, .reg_write_data, .reg_read_data(rtl_read),
@@ -51,9 +56,15 @@ module muntin_pll_model_tb
     .err_chan(model_err_chan), .vdda, .vssa, .vddd, .vssd, .coil_p, .coil_n
   );
 
-  always #5 ref_clk = ~ref_clk;
+  // reference, on a 10 ns grid with rising edges at 5 ns past each step, left out while stopped
+  always #5 ref_clk = reference_running ? ~ref_clk : 1'b0;
+
+  always @(posedge ref_clk) edge_count++;
 
   always @(posedge model_lock) model_locked = $realtime;
+  always @(posedge rtl_lock) rtl_locked = $realtime;
+  always @(negedge model_lock) model_fell = $realtime;
+  always @(negedge rtl_lock) rtl_fell = $realtime;
 
   always @(posedge clk_out_p)
     if (!model_lock) unlocked_edges++;
@@ -61,8 +72,10 @@ module muntin_pll_model_tb
   // oscillator and divider around the logic, at the same tuning
   // While a count runs, its period is set so that the window holds exactly the
   // table's count, which the logic then reads as the model does. Closed, it
-  // puts fdiv 3 ns after each reference edge when the band reaches the
-  // channel, which is a settled loop, and otherwise drifts at the band's edge.
+  // puts fdiv 3 ns after each step of the reference grid when the band reaches
+  // the channel, which is a settled loop, and otherwise drifts at the band's
+  // edge. The loop state is taken from the sequencer's pump request, because
+  // vctrl holds on C1 while the watchdog gates pump_en.
   function automatic int tap(input logic [4:0] one_hot);
     for (int level = 0; level < LEVELS; level++)
       if (one_hot == 5'(1 << level)) return level;
@@ -85,7 +98,7 @@ module muntin_pll_model_tb
       return BANK_COUNT * 10.0 / table_bank_count(CORNER_INDEX, b);
     if (rtl.sequencing.state == STATE_KVCO && ladder_force)
       return LEVEL_COUNT * 10.0 / table_level_count(CORNER_INDEX, b, tap(sel));
-    if (pump_en) begin
+    if (rtl.pump_request) begin
       channel = rtl.registers.channel / real'(FRACTION_ONE);
       return channel / loop_hz(b, channel * 100e6) * 1e9;
     end
@@ -101,9 +114,9 @@ module muntin_pll_model_tb
       if (en !== 1'b1) begin
         period = 0.0;
         #10;
-      end else if (pump_en && loop_hz(b, channel * 100e6) == channel * 100e6) begin
+      end else if (rtl.pump_request && loop_hz(b, channel * 100e6) == channel * 100e6) begin
         period = 0.0;
-        @(posedge ref_clk);
+        #(10.0 * ($floor(($realtime - 5.0) / 10.0) + 1.0) + 5.0 - $realtime);
         #3 fdiv = 1'b1;
         #3 fdiv = 1'b0;
       end else begin
@@ -138,10 +151,14 @@ module muntin_pll_model_tb
     from_model = model_read;
   endtask
 
+  function automatic logic [CHANNEL_BITS-1:0] channel_word(input real channel);
+    return CHANNEL_BITS'(longint'($floor(channel)) << FRACTION_BITS)
+         + CHANNEL_BITS'(longint'((channel - $floor(channel)) * FRACTION_ONE));
+  endfunction
+
   task automatic set_channel(input real channel, input bit apply = 1'b1);
     logic [CHANNEL_BITS-1:0] word;
-    word = CHANNEL_BITS'(longint'($floor(channel)) << FRACTION_BITS)
-         + CHANNEL_BITS'(longint'((channel - $floor(channel)) * FRACTION_ONE));
+    word = channel_word(channel);
     write(ADDRESS_INTEGER, 32'(word[CHANNEL_BITS-1:FRACTION_BITS]));
     write(ADDRESS_FRACTION, 32'(word[FRACTION_BITS-1:0]));
     if (apply) write(ADDRESS_COMMIT, 32'd1);
@@ -279,9 +296,157 @@ module muntin_pll_model_tb
     measure_clock(channel);
   endtask
 
+  // reference stops
+  task automatic stop_reference(input int cycles, output realtime last, output realtime back);
+    @(posedge ref_clk);
+    last = $realtime;
+    #1 reference_running = 1'b0;
+    #(cycles * 10.0 - 2.0) reference_running = 1'b1;
+    @(posedge ref_clk);
+    back = $realtime;
+  endtask
+
+  // the edge after the return, the first being 1, at which each leaves the state it had, or -1
+  task automatic follow_return(input state_t stopped_in, input int limit, output int rtl_left, output int model_left,
+                               output state_t rtl_to, output state_t model_to);
+    rtl_left   = -1;
+    model_left = -1;
+    rtl_to     = stopped_in;
+    model_to   = stopped_in;
+    for (int cycle = 1; cycle <= limit && (rtl_left < 0 || model_left < 0); cycle++) begin
+      if (cycle > 1) @(posedge ref_clk);
+      #1;
+      if (rtl_left < 0 && rtl.sequencing.state != stopped_in) begin
+        rtl_left = cycle;
+        rtl_to   = rtl.sequencing.state;
+      end
+      if (model_left < 0 && model.state != stopped_in) begin
+        model_left = cycle;
+        model_to   = model.state;
+      end
+    end
+  endtask
+
+  function automatic real fall_ns(input realtime fell, input realtime last);
+    return fell > last ? fell - last : -1.0;
+  endfunction
+
+  function automatic real relock_us(input realtime rose, input realtime back);
+    return rose > back ? (rose - back) / 1e3 : -1.0;
+  endfunction
+
+  // in lock; a long stop raises the flag, a short one only restarts on the return
+  task automatic reference_stop_in_lock(input string name, input int cycles);
+    realtime last, back;
+    int      rtl_left, model_left;
+    state_t  rtl_to, model_to;
+    real     rtl_fall, model_fall;
+    bit      passed, flagged;
+    flagged    = cycles == LONG_STOP;
+    passed     = model_lock && rtl_lock;
+    model_fell = 0.0;
+    rtl_fell   = 0.0;
+    stop_reference(cycles, last, back);
+    follow_return(STATE_LOCK, RETURN_CYCLES, rtl_left, model_left, rtl_to, model_to);
+    rtl_fall   = fall_ns(rtl_fell, last);
+    model_fall = fall_ns(model_fell, last);
+    wait_locks($sformatf("relock after a stop of %0d cycles", cycles));
+    $display({"loss corner=%s stop_cycles=%0d rtl_fall_ns=%.3f model_fall_ns=%.3f rtl_restart=%0d model_restart=%0d ",
+              "rtl_relock_us=%.4f model_relock_us=%.4f"}, CORNER, cycles, rtl_fall, model_fall, rtl_left, model_left,
+             relock_us(rtl_locked, back), relock_us(model_locked, back));
+    passed &= rtl_left > 0 && rtl_left == model_left && rtl_to == STATE_CLOSE && model_to == STATE_CLOSE
+              && rtl_fall >= 0.0 && model_fall >= 0.0
+              && (flagged ? rtl_fell < back && model_fell < back : rtl_fell >= back && model_fell >= back)
+              && rtl_locked > back && model_locked > back && rtl_lock && model_lock;
+    compare_registers($sformatf("relocked after a stop of %0d cycles", cycles));
+    if (flagged) measure_clock(model.channel / real'(FRACTION_ONE));
+    check(name, passed);
+  endtask
+
+  // outside lock, the sequence restarts at the same edge in both or stays
+  task automatic reference_stop_in_state(input string name, input state_t stopped_in, input state_t after,
+                                         input int limit);
+    realtime last, back;
+    int      rtl_left, model_left;
+    state_t  rtl_to, model_to;
+    bit      passed;
+    passed = model.state == stopped_in && rtl.sequencing.state == stopped_in;
+    stop_reference(LONG_STOP, last, back);
+    follow_return(stopped_in, limit, rtl_left, model_left, rtl_to, model_to);
+    passed &= rtl_left == model_left && rtl_to == after && model_to == after && (after == stopped_in) == (rtl_left < 0);
+    if (!passed)
+      $display("mismatch corner=%s where=stop in state %0d, rtl left at %0d for %0d, model at %0d for %0d",
+               CORNER, stopped_in, rtl_left, rtl_to, model_left, model_to);
+    compare_registers(name);
+    check(name, passed);
+  endtask
+
+  // The mode is written on edge cycle after the first of two commits, whose
+  // second is held until edge 16. Mode, channel and err_chan must end as given.
+  task automatic mode_on_held_commit(input real first, input real second, input mode_t in_force, input mode_t written,
+                                     input int cycle, input mode_t mode_after, input real channel_after,
+                                     input bit err_after, output bit passed);
+    longint committed;
+    int     counted;
+    bit     landed;
+    reset_both(10);
+    if (in_force != MODE_FRACTIONAL) write(ADDRESS_MODE, 32'(in_force));
+    set_channel(first);
+    committed = edge_count;
+    set_channel(second);
+    // counted at falling edges, where edge_count has settled
+    do @(negedge ref_clk); while (edge_count < committed + cycle - 1);
+    reg_address    = ADDRESS_MODE;
+    reg_write_data = 32'(written);
+    reg_write      = 1'b1;
+    #1 landed = rtl.registers.commit;
+    passed = landed == (cycle == HELD_COMMIT_CYCLE) && model.commit == landed;
+    @(posedge ref_clk);
+    #1 reg_write = 1'b0;
+    counted = mismatches;
+    compare_registers($sformatf("mode %0d on edge %0d after commits of %.1f and %.1f", written, cycle, first, second));
+    passed &= mismatches == counted && model.mode == mode_after && model.channel == channel_word(channel_after)
+              && model_err_chan == err_after && rtl_err_chan == err_after;
+    if (!passed)
+      $display("mismatch corner=%s where=mode %0d on edge %0d after %.1f and %.1f: mode %0d channel %h err_chan %0d",
+               CORNER, written, cycle, first, second, model.mode, model.channel, model_err_chan);
+  endtask
+
+  task automatic mode_write_on_held_commit();
+    bit passed [3];
+
+    // the commit leaves 23.5, so integer mode is refused, also on the edge before and after
+    mode_on_held_commit(24.0, 23.5, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE - 1, MODE_INTEGER, 24.0, 1'b1,
+                        passed[0]);
+    mode_on_held_commit(24.0, 23.5, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE, MODE_FRACTIONAL, 23.5, 1'b1,
+                        passed[1]);
+    mode_on_held_commit(24.0, 23.5, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE + 1, MODE_FRACTIONAL, 23.5, 1'b1,
+                        passed[2]);
+    check("held_commit_mode_refused", passed[0] && passed[1] && passed[2]);
+
+    // the commit leaves 24.0, so integer mode is taken
+    mode_on_held_commit(23.5, 24.0, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE - 1, MODE_FRACTIONAL, 24.0, 1'b1,
+                        passed[0]);
+    mode_on_held_commit(23.5, 24.0, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE, MODE_INTEGER, 24.0, 1'b0,
+                        passed[1]);
+    mode_on_held_commit(23.5, 24.0, MODE_FRACTIONAL, MODE_INTEGER, HELD_COMMIT_CYCLE + 1, MODE_INTEGER, 24.0, 1'b0,
+                        passed[2]);
+    check("held_commit_mode_taken", passed[0] && passed[1] && passed[2]);
+
+    // in integer mode the held 23.5 is refused, and the refusal outlasts the accepted mode write
+    mode_on_held_commit(24.0, 23.5, MODE_INTEGER, MODE_FRACTIONAL, HELD_COMMIT_CYCLE, MODE_FRACTIONAL, 24.0, 1'b1,
+                        passed[0]);
+    check("held_commit_refusal_wins", passed[0]);
+
+    // integer mode refused while 24.0 is held, then the held commit is applied
+    mode_on_held_commit(23.5, 24.0, MODE_FRACTIONAL, MODE_INTEGER, 8, MODE_FRACTIONAL, 24.0, 1'b1, passed[0]);
+    check("held_refusal_kept", passed[0]);
+  endtask
+
   logic [31:0] from_rtl, from_model;
   real         hz;
   bit          passed;
+  realtime     last, back;
 
   initial begin
     quick = $test$plusargs("quick");
@@ -290,6 +455,8 @@ module muntin_pll_model_tb
     if (quick) begin
       lock_from_reset(23.6);
       held_commit();
+      reference_stop_in_lock("reference_loss", LONG_STOP);
+      reference_stop_in_lock("short_reference_stop", SHORT_STOP);
       $display("registers corner=%s reads=%0d mismatches=%0d", CORNER, reads, mismatches);
       $display("bench_done corner=%s", CORNER);
       $finish;
@@ -315,6 +482,8 @@ module muntin_pll_model_tb
     write(ADDRESS_COMMIT, 32'd1);
     compare_registers("commit of 23.45");
 
+    mode_write_on_held_commit();
+
     // lock from reset at three channels
     lock_from_reset(23.1);
     lock_from_reset(24.2);
@@ -333,6 +502,8 @@ module muntin_pll_model_tb
                              && from_model == 32'(model.channel) && model.channel[CHANNEL_BITS-1:FRACTION_BITS] == 5'd23);
 
     held_commit();
+    reference_stop_in_lock("reference_loss", LONG_STOP);
+    reference_stop_in_lock("short_reference_stop", SHORT_STOP);
 
     // a zone too narrow for any band
     write(ADDRESS_ZONE, 32'd0);
@@ -341,6 +512,7 @@ module muntin_pll_model_tb
     compare_registers("zone 0");
     check("zone_too_narrow", model_err_bank && !model_err_pump && !model_lock && model.state == STATE_ERROR
                              && rtl_err_bank && !rtl_lock);
+    reference_stop_in_state("stop_in_error", STATE_ERROR, STATE_ERROR, RETURN_CYCLES);
     write(ADDRESS_ZONE, 32'(ZONE_RESET));
 
     // a gain that puts the code out of range
@@ -354,10 +526,12 @@ module muntin_pll_model_tb
     // reset in the middle of the level counts
     write(ADDRESS_COMMIT, 32'd1);
     repeat (4000) @(posedge ref_clk);
+    reference_stop_in_state("stop_in_kvco", STATE_KVCO, STATE_BANK, RETURN_CYCLES);
     reset_both(3);
     compare_registers("reset in KVCO");
     check("reset_mid_calibration", model.state == STATE_BIAS && !model_err_pump && model.gain == GAIN_RESET
                                    && model.channel == CHANNEL_RESET && rtl.sequencing.state == STATE_BIAS);
+    reference_stop_in_state("stop_in_bias", STATE_BIAS, STATE_FORCE, BIAS_CYCLES);
 
     // integer mode at 24.0
     write(ADDRESS_MODE, 32'(MODE_INTEGER));
@@ -385,6 +559,7 @@ module muntin_pll_model_tb
     wait_states(STATE_HOLD, "self-test");
     compare_registers("self-test hold");
     check("self_test", !model_lock && !rtl_lock && model.state == STATE_HOLD);
+    reference_stop_in_state("stop_in_hold", STATE_HOLD, STATE_HOLD, RETURN_CYCLES);
 
     // off
     write(ADDRESS_MODE, 32'(MODE_OFF));
@@ -403,6 +578,19 @@ module muntin_pll_model_tb
     wait_locks("clock in calibration");
     calibrating_hz(500.0, hz);
     check("calibration_clock", passed && calibrating_lock && $abs(hz / calibrating.channel_hz() - 1.0) < 1e-6);
+
+    // holdover of that clock through a stop, then a restart at CLOSE
+    fork
+      stop_reference(LONG_STOP, last, back);
+      begin
+        #300;
+        calibrating_hz(1000.0, hz);
+        passed = !calibrating_lock && $abs(hz / calibrating.channel_hz() - 1.0) < 1e-6;
+      end
+    join
+    repeat (RETURN_CYCLES) @(posedge ref_clk);
+    check("holdover_clock", passed && calibrating.state == STATE_CLOSE);
+    wait_locks("after the holdover");
     watch_calibration = 1'b0;
 
     check("clock_held", unlocked_edges == 0);
