@@ -467,6 +467,10 @@ The lock run at 24.2 first locked both at 24.0 and reported 2.4 GHz. The bench f
 
 The first check that the clock stays held while ``lock`` is low failed. The clock's frequency was registered on the reference edge after ``lock`` changed, and the edge process toggled before it looked at the frequency, so one more edge came after ``lock`` fell. The frequency now follows ``lock`` in the same step, and the process stops before it toggles.
 
+The model of commit d64ff92, run by hand at tt in the bench of commit 34918e1 against the logic with the reference watchdog, failed nine of the new checks, and 9 of its 1120 register reads differed from the logic's. Its ``lock`` stayed high through every stop in lock and its sequence stayed in LOCK after each return, a stop in KVCO left it in KVCO, and each of the four register cases around a held commit ended with another mode, channel or ``err_chan`` than the logic's. The model now times the watchdog's steps from the last reference edge and judges the held commit and the mode write as the logic does.
+
+The first bench cases that aim a mode write at the held commit's cycle wrote one edge late when aimed 15 and 17 cycles after the first commit, at 16 and 18, while the write aimed at 16 landed on time (tt). The bench counted reference edges in a process of its own and waited for the count at rising edges, where Icarus may run the waiting process before the count has moved. The bench now reads the count at falling edges.
+
 Sequences around the loop model
 -------------------------------
 
