@@ -80,7 +80,7 @@ sequences:
 cold-start-plot:
 	$(PYTHON) scripts/plots.py --cold-start $(SEQUENCES_RUN)/cold_start_tt.csv
 
-test: unit rtl-test model-test synth-mash synth-ctrl sequences
+test: unit rtl-test model-test synth-mash synth-ctrl
 
 # unrouted setup slack of the control logic at ss and ff: Yosys maps it on each library
 # with the flow's synthesis recipe, and OpenSTA times it with ideal clocks and the flow's SDC

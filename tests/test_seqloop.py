@@ -137,3 +137,28 @@ def test_a_record_with_a_gap_or_too_short_is_not_settled():
     assert seqloop.settled_from(times, cycles * (1 + 2e-4), CHANNEL) is None
     # 200 ppm off the channel drifts 400 ps in 2 us, 200 ps either side of the mean
     assert not seqloop.settled(times, cycles * (1 + 2e-4), CHANNEL)[0]
+
+
+def test_the_pump_gate_holds_vctrl_and_keeps_the_held_dn():
+    table = looptable.load("tt")
+    loop = closed(table, cycles=300)
+    pins = loop.pins
+    while not loop.down:
+        loop.fdiv_edge(loop.next_fdiv(loop.time + 1e-7))
+    assert loop.time - loop.record.times[-1] < 2 * seqloop.REF_PERIOD
+    assert loop.down and not loop.up and loop.current() < 0
+
+    # the gate falls with DN held, and fdiv runs on without the reference
+    loop.set_pins(seqloop.Pins(en=1, b=pins.b, c=pins.c, pump_en=0, p=pins.p))
+    held, start = loop.vctrl, loop.time
+    while loop.time < start + 20e-6:
+        loop.fdiv_edge(loop.next_fdiv(loop.time + 1e-7))
+        assert loop.current() == 0
+    assert loop.down and not loop.up
+    assert abs(loop.vctrl - held) < 5e-3
+
+    # the gate rises before the reference returns: DN sinks until the reference edge clears it
+    loop.set_pins(seqloop.Pins(en=1, b=pins.b, c=pins.c, pump_en=1, p=pins.p))
+    assert loop.current() == pytest.approx(-table.currents[pins.c])
+    loop.reference_edge(loop.time + 1e-9)
+    assert not (loop.up or loop.down) and loop.current() == 0

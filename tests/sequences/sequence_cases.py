@@ -1,17 +1,23 @@
 import cocotb
-from cocotb.triggers import Timer
 
 from environment import CYCLES
 from muntin import calibration as cal
-from sequence_environment import REF_PERIOD, output_folder, run_case
+from muntin import seqfigures
+from sequence_environment import REF_PERIOD, channel_value, output_folder, run_case
 
 LOCK_LIMIT = sum(CYCLES.values()) + 2000
 MANUAL_LIMIT = CYCLES["bias"] + CYCLES["force"] + CYCLES["close"] + CYCLES["lock"] + 500
+RELOCK_LIMIT = CYCLES["close"] + CYCLES["lock"] + 500
 RESTART_LIMIT = 50
 MODULI_CYCLES = 1000
 HOLD_TIME = 20e-6
-STOP_TIME = 20e-6
-RAIL_MARGIN = 0.05
+CALIBRATION_STATES = ("bias", "force", "bank", "kvco")
+
+# reference loss
+STOP_TIME = 25e-6
+LOSS_LIMIT = 1.0
+HOLDOVER_LIMIT = 0.25
+PUMP_OFF_TIME = 0.1e-6
 
 
 async def lock_at(bench, channel):
@@ -21,6 +27,7 @@ async def lock_at(bench, channel):
 
 async def cold_start(bench):
     await lock_at(bench, 23.6)
+    bench.readings = {"release_s": bench.released, "lock_s": bench.lock_rise_after(bench.released)}
     closing = [time for time, name in bench.trace if name == "close"]
     record = bench.loop.record
     peak = max((vctrl for time, vctrl in zip(record.times, record.vctrl) if closing and time >= closing[0]),
@@ -125,18 +132,63 @@ async def channel_refused(bench):
 
 
 async def reference_stop(bench):
-    await lock_at(bench, 23.6)
+    locked = await lock_at(bench, 23.6)
+    if not locked:
+        return
+    held = bench.pins()
     back = bench.stop_reference(STOP_TIME)
-    bench.mark("stop")
-    await Timer(round((back - bench.now()) * 1e12), unit="ps")
-    bench.check(bench.loop.vctrl < RAIL_MARGIN, f"vctrl {bench.loop.vctrl:.3f} V with the reference stopped")
+    await bench.wait_until(bench.now() + 2 * REF_PERIOD)
+    last = bench.last_rise
+    bench.mark("stop", last)
+    early_falls = [time for time, value in bench.lock_trace if not value and locked <= time < last]
+    if early_falls:
+        bench.fail(f"lock fell {(last - early_falls[0]) * 1e6:.2f} us before the reference stopped")
+    early, early_hz = await bench.frequency_at(last + seqfigures.HOLD_EARLY)
+    late, late_hz = await bench.frequency_at(last + seqfigures.HOLD_LATE)
+    await bench.wait_until(back)
     bench.mark("return", back)
-    await bench.lost(back, RESTART_LIMIT)
-    relock = await bench.locked(23.6, LOCK_LIMIT, "relock")
+
+    # with the reference back, a lock that held through the gap is waited for
+    fall = await bench.lost(last, RESTART_LIMIT)
+    bench.readings = {"last_edge_s": last, "lock_fall_s": fall, "channel_hz": channel_value(23.6) * cal.REF_HZ,
+                      "early_s": early, "early_hz": early_hz, "late_s": late, "late_hz": late_hz}
+    record = seqfigures.CaseRecord("reference_stop", bench.corner, True, "", None, bench.readings)
+    if fall is not None:
+        loss = seqfigures.ref_loss_us(record)
+        bench.notes.append(f"lock fell {loss:.3f} us after the last edge")
+        bench.check(loss <= LOSS_LIMIT, f"lock fell {loss:.3f} us after the last reference edge")
+    for name, hz in (("1 us", early_hz), ("20 us", late_hz)):
+        bench.notes.append(f"{name} {(hz / record.measured['channel_hz'] - 1) * 100:+.3f} %")
+    holdover = seqfigures.holdover_pct(record)
+    bench.check(holdover <= HOLDOVER_LIMIT, f"output {holdover:.3f} % off the channel 1 us after the last edge")
+
+    # pump off through the gap, then a restart at CLOSE with the held codes
+    falls = [time for time, value in bench.pump_trace if not value and time >= last]
+    if falls:
+        bench.notes.append(f"pump off {(falls[0] - last) * 1e9:.0f} ns after the last edge")
+    levels = bench.pump_changes(last + PUMP_OFF_TIME, back)
+    bench.check(levels == [0], f"pump_en {levels} from {PUMP_OFF_TIME * 1e6:g} us after the last edge to the return")
+    relock = await bench.locked(23.6, RELOCK_LIMIT, "relock")
     states = bench.states_since(back)
-    bench.check(states[:1] == ["bank"] and "bias" not in states, f"states after the return {states}")
+    bench.check("close" in states and not set(states) & set(CALIBRATION_STATES), f"states after the return {states}")
     if relock:
         bench.notes.append(f"regained {(relock - back) * 1e6:.2f} us after the return")
+        bench.check_closed_pins(held["b"], held["c"])
+
+
+async def reference_stop_in_calibration(bench):
+    await bench.set_channel(23.6)
+    await bench.wait_for("kvco", CYCLES["bias"] + CYCLES["force"] + CYCLES["bank"] + 200)
+    await bench.cycles(1500)
+    back = bench.stop_reference(STOP_TIME)
+    await bench.wait_until(bench.now() + 2 * REF_PERIOD)
+    bench.mark("stop", bench.last_rise)
+    await bench.wait_until(back)
+    bench.mark("return", back)
+    await bench.locked(23.6, LOCK_LIMIT, "relock")
+    states = bench.states_since(back)
+    bench.check(states[:1] == ["bank"] and not {"bias", "force"} & set(states), f"states after the return {states}")
+    await bench.check_calibration(23.6)
 
 
 async def reset_in_calibration(bench):
@@ -257,6 +309,21 @@ async def reference_stop_ss(dut):
 @cocotb.test()
 async def reference_stop_ff(dut):
     await run_case(dut, "reference_stop", "ff", reference_stop)
+
+
+@cocotb.test()
+async def reference_stop_in_calibration_tt(dut):
+    await run_case(dut, "reference_stop_in_calibration", "tt", reference_stop_in_calibration)
+
+
+@cocotb.test()
+async def reference_stop_in_calibration_ss(dut):
+    await run_case(dut, "reference_stop_in_calibration", "ss", reference_stop_in_calibration)
+
+
+@cocotb.test()
+async def reference_stop_in_calibration_ff(dut):
+    await run_case(dut, "reference_stop_in_calibration", "ff", reference_stop_in_calibration)
 
 
 @cocotb.test()

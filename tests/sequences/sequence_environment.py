@@ -4,10 +4,12 @@ The bench drives ref_clk and fdiv itself: every reference and divider edge
 is an edge of muntin.seqloop, which reads the control pins after each edge.
 """
 
+import json
 import math
 import os
 from pathlib import Path
 
+import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
@@ -19,6 +21,7 @@ REF_PERIOD = seqloop.REF_PERIOD
 FDIV_HIGH = 2e-9
 LOOP_PINS = ("en", "b", "c", "sel", "ladder_force", "pump_en", "p")
 TRACE_HEADER = "time_us,state,vctrl_v,frequency_ghz"
+RECORDS = "case_records.jsonl"
 
 
 def loop_folder():
@@ -45,6 +48,9 @@ class SequenceBench(Bench):
         self.events = []
         self.notes = []
         self.case_start = 0.0
+        self.last_rise = None
+        self.pump_trace = []
+        self.readings = {}
 
     # reference and divider
 
@@ -79,7 +85,12 @@ class SequenceBench(Bench):
                     time, kind = edge, "fdiv"
             await self.until(time)
 
+            # a rise already scheduled when the reference was stopped is dropped
+            if kind == "rise" and self.next_rise(time) != time:
+                rise = self.next_rise(time)
+                continue
             if kind == "rise":
+                self.last_rise = time
                 model.reference_edge(time)
                 dut.ref_clk.value = 1
                 rise, fall = time + REF_PERIOD, time + REF_PERIOD / 2
@@ -114,10 +125,26 @@ class SequenceBench(Bench):
             self.loop.set_pins(pins)
 
     def stop_reference(self, duration):
-        """No reference edge from now for duration; ref_clk stays low."""
+        """No reference edge from now for duration; ref_clk stays low. Returns the time of the first edge back."""
         start = self.now()
         self.gap = (start, start + duration)
-        return self.gap[1]
+        return self.next_rise((math.floor(start / REF_PERIOD) + 1) * REF_PERIOD)
+
+    async def watch_pump(self):
+        while True:
+            self.pump_trace.append((self.now(), self.level(self.dut.pump_en)))
+            await self.dut.pump_en.value_change
+
+    async def wait_until(self, time):
+        wait = round(time * 1e12) - get_sim_time("ps")
+        if wait > 0:
+            await Timer(wait, unit="ps")
+
+    async def frequency_at(self, time):
+        """The loop model's oscillator frequency at a time to come."""
+        await self.wait_until(time)
+        self.loop.advance(self.now())
+        return self.now(), self.loop.frequency()
 
     # events and judgement
 
@@ -170,6 +197,11 @@ class SequenceBench(Bench):
     def check_moduli_exact(self, moduli, expected):
         self.check(moduli and set(moduli) == {expected}, f"moduli {sorted(set(moduli))} against exactly {expected}")
 
+    def pump_changes(self, start, end):
+        """Levels of pump_en from start to end: the level at start, then each change."""
+        before = [value for time, value in self.pump_trace if time <= start]
+        return before[-1:] + [value for time, value in self.pump_trace if start < time < end]
+
     async def end_line(self, name, passed):
         status = await self.status()
         pins = self.pins()
@@ -180,8 +212,13 @@ class SequenceBench(Bench):
                 f"flags {flags}, band {pins['b']}, code {pins['c']}, vctrl {self.loop.vctrl:.3f} V"
                 f"{'' if passed else ', missed'}")
         self.dut._log.info(line)
-        with open(output_folder() / "case_lines.txt", "a") as handle:
-            handle.write(line + "\n")
+        return line
+
+    def write_record(self, name, passed, line, crash):
+        record = {"case": name, "corner": self.corner, "passed": passed, "line": line, "crash": crash,
+                  "measured": self.readings}
+        with open(output_folder() / RECORDS, "a") as handle:
+            handle.write(json.dumps(record) + "\n")
 
     def write_trace(self, path):
         record = self.loop.record
@@ -192,15 +229,23 @@ class SequenceBench(Bench):
 
 
 async def run_case(dut, name, corner, body, pump_scale=1.0):
-    """Starts a bench, runs one sequence, and writes its line whether it passed or not."""
+    """Starts a bench, runs one sequence, and writes its line and record whether it passed or not.
+
+    An exception in the sequence is a crash of the bench, which the record
+    carries apart from the case's own failures.
+    """
     bench = await SequenceBench.start(dut, corner)
+    cocotb.start_soon(bench.watch_pump())
     bench.loop.pump_scale = pump_scale
     bench.case_start = bench.released
+    crash = None
     try:
         await body(bench)
     except Exception as error:
-        bench.fail(f"{type(error).__name__}: {error}")
-    await bench.end_line(name, not bench.failures)
+        crash = f"{type(error).__name__}: {error}"
+        bench.fail(crash)
+    line = await bench.end_line(name, not bench.failures)
+    bench.write_record(name, not bench.failures, line, crash)
     bench.finish()
     return bench
 
