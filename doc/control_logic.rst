@@ -230,22 +230,46 @@ Two Icarus tests in ``tests/rtl`` check the modulator. One compares p with a beh
 Sequences
 ---------
 
-The sequences bench (``benches/sequences.py``, ``make sequences``) runs ``pll_ctrl`` in Icarus under cocotb with its pins closed around a model of the analog loop, so that the start-up and mode sequences can be followed on the loop that the logic drives. It runs eight sequences at tt, ss and ff in one run, against the loop tables of the three corners in ``tests/cases/loop``. Every case prints one line with the time of each event from the release of reset and the end state. The bench prints ``failures`` and ``cases`` and lists every missed case, and it exits non-zero only when it cannot run (a missing loop table, an Icarus or cocotb error, or cases run that differ from those declared). ``make test`` runs it, and it prints its own CPU as ``cpu_min``.
+The sequences bench (``benches/sequences.py``, ``make sequences``) runs ``pll_ctrl`` in Icarus under cocotb with its pins closed around a model of the analog loop, so that the start-up, mode and reference-loss sequences can be followed on the loop that the logic drives. It runs nine sequences at tt, ss and ff in one run, against the loop tables of the three corners in ``tests/cases/loop``. Every case prints one line with the time of each event from the release of reset and the end state, and writes a record of what it measured (``case_records.jsonl`` in the run folder). ``muntin.seqfigures`` reads the figures from these records, each the worst of tt, ss and ff, and the bench prints them with its own CPU (``cpu_min``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - measure
+     - row
+   * - ``failures``, ``cases``
+     - missed cases, and cases run
+     - sequences_bench
+   * - ``cold_lock_us``
+     - release of reset to the rise of ``lock`` in the cold start at 23.6
+     - cold_start_lock
+   * - ``ref_loss_us``
+     - last reference edge to the fall of ``lock`` in the reference stop
+     - ref_loss
+   * - ``holdover_pct``
+     - distance of the model's oscillator frequency from the channel 1 µs after the last reference edge
+     - holdover
+   * - ``holdover_drift_pct``
+     - the same distance 20 µs after the last reference edge
+     - none
+
+A case that fails a check is listed as a missed case and counted in ``failures``, and the figures are still printed. The bench exits non-zero and prints no figure when a case cannot run: cocotb or Icarus missing or failing, a missing loop table, cases run that differ from those declared, a case without its record, a case whose sequence raised an exception (a crash, not a failed check), or a figure missing at a corner or garbled in its record. ``signoff run`` runs the bench once, since no process corner bears on it, and ``make test`` does not run it.
 
 The loop model (``muntin.seqloop``) reads a corner's loop as the model bench measured it: the whole tuning table, the pump current of every code at mid-level, the filter's R1, C1, C2, R3 and C3, and the running tank's load on vctrl. The bench drives ``ref_clk`` and ``fdiv`` itself. The model is advanced from edge to edge and reads the control pins after each edge.
 
 - While ``ladder_force`` is high, vctrl and c1top, and with them the icp node, are set to the ladder's tap, vdd·(2 + level)/8.
-- The phase detector is tri-state. A reference edge sets UP, an fdiv edge sets DN, and both are cleared at once when both are set. While ``pump_en`` is high the pump sources or sinks the table's current of code ``c``.
+- The phase detector is tri-state. A reference edge sets UP, an fdiv edge sets DN, and both are cleared at once when both are set. While ``pump_en`` is high the pump sources or sinks the table's current of code ``c``. While it is low the pump's current stops and the detector keeps running, so a DN held from the last fdiv edge sinks again when ``pump_en`` rises, until the next reference edge clears it.
 - Between edges the filter is propagated exactly with the filter matrices of the phase-domain model. The tank's load is taken again whenever vctrl has moved by 20 mV, and is held at the ends of the measured range.
 - The oscillator's frequency is interpolated linearly between the five level frequencies of band ``b``, with the end slopes carried beyond them, and integrated by Simpson's rule over each interval. The fdiv edge falls after 16 + p oscillator periods, with p read just after the previous fdiv edge.
 - Nothing runs while ``en`` is low.
-- The pump's output cannot leave 0 to vdd, so every filter node is clipped to that range after each step. With the reference stopped, DN stays set and vctrl runs down to 0 V.
+- The pump's output cannot leave 0 to vdd, so every filter node is clipped to that range after each step. With the reference stopped and ``pump_en`` high, DN stays set and vctrl runs down to 0 V.
 
 Lock is judged twice. The ``lock`` pin must rise, and at that moment the model's residual must stay within ±100 ps of its mean over the last 2 µs. The residual is the oscillator's phase against N reference periods, which is the phase detector's error with the divider's quantisation taken out, so a loop model that never settles fails the case. The event "settled" is the first reference edge after CLOSE from which the residual stays within that band.
 
-Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.09, 3.96 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over the model bench's 800 cycles, as in ``tests/test_seqloop.py``, at commit e575ce3). The phase detector's mean error over the last 200 cycles is within 6 ps of zero. The same tests show that a dead pump and a reversed pump never settle, and that a reversed pump drives vctrl to a rail. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and both cases must read as failed.
+Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.09, 3.96 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over the model bench's 800 cycles, as in ``tests/test_seqloop.py``, at commit e575ce3). The phase detector's mean error over the last 200 cycles is within 6 ps of zero. The same tests show that a dead pump and a reversed pump never settle, that a reversed pump drives vctrl to a rail, and that with DN held and ``pump_en`` low vctrl moves by less than 5 mV in 20 µs at tt (2.7 mV) where the pump on takes it to 0 V. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and must print ``failures = 2`` with both cases listed as missed. Three case modules in ``tests/cases/sequences`` that cannot run (a case that reads a pin that ``pll_ctrl`` lacks, a module whose import fails and a module that does not exist) must each end in an error with no figure printed. ``tests/test_seqfigures.py`` reads the figures of a known record, picks the worst corner with the values in either order, and fails on a missing corner, a missing or misplaced sample, a fall of ``lock`` before the last edge, a crashed case and garbled records.
 
-The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, and a forced tap is reached at once. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
+The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, the pump's current starts at once when ``pump_en`` rises, and a forced tap is reached at once. Without leakage the model's vctrl in holdover moves only as the charge spreads over the filter's capacitors, so ``holdover_drift_pct`` shows the pump's burst before ``pump_en`` falls and not the drift of the real filter. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +289,9 @@ The model leaves out the phase detector's reset delay, the pump's mismatch and i
    * - channel refused
      - lock at 23.6, commit of 24.3 refused with ``err_chan``, the channel register keeping 23.6 and lock held for 20 µs
    * - reference stop
-     - lock at 23.6, reference stopped for 20 µs (vctrl at 0 V by its return), lock lost on its return, restart at BANK and relock
+     - lock at 23.6 and the reference stopped for 25 µs. ``lock`` must fall within 1 µs of the last reference edge, the model's frequency 1 µs after that edge must lie within 0.25 % of the channel, and ``pump_en`` must stay low from 0.1 µs after it to the return. On the return the sequence must restart at CLOSE with the held band and code, without BIAS, FORCE, BANK or KVCO, and lock within 1612 cycles
+   * - reference stop in calibration
+     - reference stopped for 25 µs 1500 cycles into KVCO, then a restart at BANK without BIAS or FORCE on its return, lock, and the calibration compared with ``muntin.calibration``
    * - reset in calibration
      - reset 1500 cycles into KVCO, restart from BIAS and lock
 

@@ -474,6 +474,8 @@ The sequences bench's known answer with a dead pump (manual mode at tt, the mode
 
 When CLOSE starts, the phase detector holds the state that it took while the divider ran at 31, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump then sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff (the last 0.11 V below vdd) before the loop settles within 4.2 µs. Every case still locks. Holding the phase detector in reset while ``pump_en`` is low, or raising ``pump_en`` a few fdiv edges after the divider has left 31, would remove the peak. This is a finding of the model, which leaves out the pump's output range beyond clipping at the rails, and the transistor loop bench, which starts from a preset, does not show it.
 
+The rewritten reference stop failed at every corner against the logic before its reference watchdog, as it must (``python3 benches/sequences.py`` on commit 546c989 with ``SIGNOFF_DIR`` in the worktree's build folder, loop model). The lock detector and the sequencer run on ``ref_clk`` alone, so ``lock`` fell only 25.05 µs after the last reference edge, four cycles after the reference returned. ``pump_en`` stayed high through the gap, DN stayed set and vctrl ran to 0 V, so the model's oscillator stood 3.784, 2.974 and 3.379 % under the channel 1 µs after the last edge at tt, ss and ff. On the return the sequence restarted at BANK and did not lock within the 1612 cycles that a restart at CLOSE needs. The bench printed ``failures = 6``, ``ref_loss_us = 25.050`` and ``holdover_pct = 3.784``. A reference stopped 1500 cycles into KVCO froze the reference domain in the middle of a level's count window while fdiv ran on, so level 1 counted 2634, 2656 and 2644 against the table's 752, 758 and 755. The calibration then set ``err_pump`` and stopped in ERROR without a restart. The fix is the watchdog in the fdiv domain, which stops the pump when the reference's Gray count stands still at two fdiv edges, clears ``lock`` after 16 fdiv cycles without a reference edge and restarts the sequence on the reference's return.
+
 Corner crossings
 ----------------
 
