@@ -172,7 +172,9 @@ async def reference_stop(bench):
     states = bench.states_since(back)
     bench.check("close" in states and not set(states) & set(CALIBRATION_STATES), f"states after the return {states}")
     if relock:
-        bench.notes.append(f"regained {(relock - back) * 1e6:.2f} us after the return")
+        trace = bench.loop.record
+        peak = max(vctrl for time, vctrl in zip(trace.times, trace.vctrl) if time >= back)
+        bench.notes.append(f"regained {(relock - back) * 1e6:.2f} us after the return, vctrl peaks at {peak:.3f} V")
         bench.check_closed_pins(held["b"], held["c"])
 
 

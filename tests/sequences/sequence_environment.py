@@ -205,8 +205,8 @@ class SequenceBench(Bench):
     async def end_line(self, name, passed):
         status = await self.status()
         pins = self.pins()
-        events = ", ".join([f"{event} {(time - self.case_start) * 1e6:.2f} us" for event, time in self.events]
-                           + self.notes)
+        timed = sorted(self.events, key=lambda event: event[1])
+        events = ", ".join([f"{event} {(time - self.case_start) * 1e6:.2f} us" for event, time in timed] + self.notes)
         flags = "".join(str(status[flag]) for flag in ("err_bank", "err_pump", "err_chan"))
         line = (f"{name} {self.corner}: {events or 'no event'}; end {status['state']}, lock {status['lock']}, "
                 f"flags {flags}, band {pins['b']}, code {pins['c']}, vctrl {self.loop.vctrl:.3f} V"
