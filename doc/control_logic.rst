@@ -269,7 +269,7 @@ Lock is judged twice. The ``lock`` pin must rise, and at that moment the model's
 
 Released from mid-level at channel 23.6 with the model bench's band and code, the model settles to ±50 ps in 2.09, 3.96 and 1.31 µs at tt, ss and ff. The phase-domain model's own lock time less the states gives 2.08, 3.96 and 1.33 µs (``seqloop.run_closed`` over the model bench's 800 cycles, as in ``tests/test_seqloop.py``, at commit e575ce3). The phase detector's mean error over the last 200 cycles is within 6 ps of zero. The same tests show that a dead pump and a reversed pump never settle, that a reversed pump drives vctrl to a rail, and that with DN held and ``pump_en`` low vctrl moves by less than 5 mV in 20 µs at tt (2.7 mV) where the pump on takes it to 0 V. In ``tests/test_sequences_bench.py`` the bench itself runs the cold start with the pump reversed and manual mode with a dead pump, and must print ``failures = 2`` with both cases listed as missed. Three case modules in ``tests/cases/sequences`` that cannot run (a case that reads a pin that ``pll_ctrl`` lacks, a module whose import fails and a module that does not exist) must each end in an error with no figure printed. ``tests/test_seqfigures.py`` reads the figures of a known record, picks the worst corner with the values in either order, and fails on a missing corner, a missing or misplaced sample, a fall of ``lock`` before the last edge, a crashed case and garbled records.
 
-The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, the pump's current starts at once when ``pump_en`` rises, and a forced tap is reached at once. Without leakage the model's vctrl in holdover moves only as the charge spreads over the filter's capacitors, so ``holdover_drift_pct`` shows the pump's burst before ``pump_en`` falls and not the drift of the real filter. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
+The model leaves out the phase detector's reset delay, the pump's mismatch and its charge against phase error (the pump is an ideal current), the op-amp and the dummy node, every noise source, the varactors' leakage and the divider's delay. The bias and the oscillator start at once when ``en`` rises, the pump's current starts at once when ``pump_en`` rises, and a forced tap is reached at once. Without the varactors' leakage the model's vctrl holds exactly once the charge has spread over the filter, so ``holdover_drift_pct`` shows no drift of the real filter. The tank's load is known only within the measured voltages (0.75 to 1.00 V at tt, 0.69 to 0.92 V at ss and 0.82 to 1.04 V at ff).
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ The model leaves out the phase detector's reset delay, the pump's mismatch and i
    * - reset in calibration
      - reset 1500 cycles into KVCO, restart from BIAS and lock
 
-The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure, 4.65 CPU minutes and 4 minutes 41 s of wall time. The runs of commit ee3fd91, before the phase detector's error was recorded, and of the merge commit 11f98e0 (4.80 CPU minutes) gave the same lines. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. The model settles 0.36 to 4.14 µs after CLOSE is entered, inside its 6 µs. A restart from a stopped reference takes 88.80 µs from the reference's return.
+The last whole run is ``SIGNOFF_DIR=$PWD/build/sequences/run python3 benches/sequences.py`` at commit e147262, with the reference watchdog of the logic, on the loop model: 27 cases, no failure and 4.70 CPU minutes. It printed ``cold_lock_us = 91.77``, ``ref_loss_us = 0.192``, ``holdover_pct = 0.233`` and ``holdover_drift_pct = 0.233``, the last two at ff. ``make sequences`` (``signoff sim`` at tt) on commit bbc7f4e gave the same figures and met the rows sequences_bench, cold_start_lock, ref_loss and holdover. It exits non-zero, because the rows of the channel hop and spread spectrum read figures that the bench does not print yet. From reset the lock pin rises 9176 or 9177 cycles after the release at every corner. In the run of commit e575ce3 the model settled 0.36 to 4.14 µs after CLOSE was entered, inside its 6 µs. A restart at BANK after a reference stopped in KVCO locks 88.78 µs after the reference's return, and a restart at CLOSE after a reference stopped in lock 11.15 µs after it.
 
 .. list-table::
    :header-rows: 1
@@ -378,30 +378,72 @@ The last whole run is ``make sequences`` at commit e575ce3: 24 cases, no failure
      - LOCK, lock 1, err_chan, band 9, code 14, 0.904 V
    * - reference stop
      - tt
-     - settled 83.11, lock 91.77, stop 91.91, return 111.91, loss 111.95, settled 190.03, relock 200.70, regained after 88.80 µs
-     - LOCK, lock 1, band 6, code 14, 0.955 V
+     - settled 83.11, lock 91.77, stop 91.90, loss 92.10, return 116.91, settled 119.50, relock 128.07
+     - LOCK, lock 1, band 6, code 12, 0.956 V
    * - reference stop
      - ss
-     - settled 84.63, lock 91.77, stop 91.90, return 111.90, loss 111.95, settled 191.24, relock 200.70, regained after 88.80 µs
-     - LOCK, lock 1, band 3, code 14, 1.011 V
+     - settled 84.63, lock 91.77, stop 91.90, loss 92.10, return 116.91, settled 120.31, relock 128.07
+     - LOCK, lock 1, band 2, code 14, 0.714 V
    * - reference stop
      - ff
-     - settled 82.88, lock 91.76, stop 91.90, return 111.90, loss 111.95, settled 191.93, relock 200.70, regained after 88.80 µs
-     - LOCK, lock 1, band 9, code 14, 0.905 V
+     - settled 82.88, lock 91.76, stop 91.90, loss 92.09, return 116.91, settled 118.05, relock 128.06
+     - LOCK, lock 1, band 9, code 14, 0.904 V
+   * - reference stop in calibration
+     - tt
+     - stop 40.67, return 65.68, settled 143.79, relock 154.46
+     - LOCK, lock 1, band 6, code 14, 0.958 V
+   * - reference stop in calibration
+     - ss
+     - stop 40.67, return 65.68, settled 145.85, relock 154.45
+     - LOCK, lock 1, band 3, code 15, 1.012 V
+   * - reference stop in calibration
+     - ff
+     - stop 40.67, return 65.68, settled 145.21, relock 154.45
+     - LOCK, lock 1, band 9, code 13, 0.910 V
    * - reset in calibration
      - tt
      - reset 40.67, settled 122.44, relock 132.65
      - LOCK, lock 1, band 6, code 14, 0.959 V
    * - reset in calibration
      - ss
-     - reset 40.67, settled 125.41, relock 132.65
+     - reset 40.67, settled 125.41, relock 132.64
      - LOCK, lock 1, band 2, code 15, 0.718 V
    * - reset in calibration
      - ff
      - reset 40.67, settled 123.82, relock 132.64
      - LOCK, lock 1, band 9, code 14, 0.911 V
 
-Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The restart after the stopped reference also chose 14. After the reference stop at ss the neighbour check took band 3 rather than band 2, and the loop locked at 1.011 V.
+Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The calibration after a reference stopped in KVCO also chose 14 at tt, and at ss its neighbour check took band 3 rather than band 2 and the loop locked at 1.012 V.
+
+When the reference stops while locked, the next fdiv edge sets DN, and the pump sinks until ``pump_en`` falls. The count is compared after two synchroniser stages and the gate falls through its own register at the second stand-still, which is the fifth fdiv edge after the last reference edge. That burst alone sets the holdover, so ff lies 0.017 % inside its row with an ideal pump. The charge has spread over the filter's capacitors well before 1 µs, since the filter's poles lie at 2.7 MHz and above, and with no leakage in the model the output is the same 20 µs after the edge. On the return the loop restarts at CLOSE with the divider already running the channel, so vctrl overshoots far less than in the cold start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reference stop while locked
+     - tt
+     - ss
+     - ff
+   * - ``lock`` falls after the last reference edge (µs)
+     - 0.192
+     - 0.192
+     - 0.182
+   * - ``pump_en`` falls after the last reference edge (ns)
+     - 51
+     - 51
+     - 40
+   * - output against the channel 1 µs and 20 µs after the last edge (%)
+     - −0.212
+     - −0.163
+     - −0.233
+   * - vctrl peak after the return (V)
+     - 0.980
+     - 0.752
+     - 0.923
+   * - ``lock`` again after the return (µs)
+     - 11.15
+     - 11.15
+     - 11.15
 
 Implementation
 --------------

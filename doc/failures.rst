@@ -476,6 +476,10 @@ When CLOSE starts, the phase detector holds the state that it took while the div
 
 The rewritten reference stop failed at every corner against the logic before its reference watchdog, as it must (``python3 benches/sequences.py`` on commit 546c989 with ``SIGNOFF_DIR`` in the worktree's build folder, loop model). The lock detector and the sequencer run on ``ref_clk`` alone, so ``lock`` fell only 25.05 µs after the last reference edge, four cycles after the reference returned. ``pump_en`` stayed high through the gap, DN stayed set and vctrl ran to 0 V, so the model's oscillator stood 3.784, 2.974 and 3.379 % under the channel 1 µs after the last edge at tt, ss and ff. On the return the sequence restarted at BANK and did not lock within the 1612 cycles that a restart at CLOSE needs. The bench printed ``failures = 6``, ``ref_loss_us = 25.050`` and ``holdover_pct = 3.784``. A reference stopped 1500 cycles into KVCO froze the reference domain in the middle of a level's count window while fdiv ran on, so level 1 counted 2634, 2656 and 2644 against the table's 752, 758 and 755. The calibration then set ``err_pump`` and stopped in ERROR without a restart. The fix is the watchdog in the fdiv domain, which stops the pump when the reference's Gray count stands still at two fdiv edges, clears ``lock`` after 16 fdiv cycles without a reference edge and restarts the sequence on the reference's return.
 
+With the watchdog merged every case passed (commit e147262, same command). ``lock`` fell 0.182 to 0.192 µs after the last reference edge, ``pump_en`` 40 to 51 ns after it, and the output stood 0.212, 0.163 and 0.233 % under the channel 1 µs after it at tt, ss and ff. A reference stopped in KVCO restarted at BANK and locked 88.78 µs after its return. The holdover at ff keeps 0.017 % of its row in a model whose pump is ideal, and it comes wholly from the DN burst before the gate falls at the fifth fdiv edge.
+
+The first run of the reference stop's record crashed in the cold start with "'dict' object is not callable". The record's values were kept in an attribute named ``measured``, which hid the logic bench's own ``measured`` method that reads the calibration back. The attribute is now ``readings``. The crash came out as an error of the bench with no figure printed, as a crash must, and not as a missed case.
+
 Corner crossings
 ----------------
 
