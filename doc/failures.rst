@@ -478,7 +478,7 @@ The rewritten reference stop failed at every corner against the logic before its
 
 With the watchdog merged every case passed (commit e147262, same command). ``lock`` fell 0.182 to 0.192 µs after the last reference edge, ``pump_en`` 40 to 51 ns after it, and the output stood 0.212, 0.163 and 0.233 % under the channel 1 µs after it at tt, ss and ff. A reference stopped in KVCO restarted at BANK and locked 88.78 µs after its return. The holdover at ff keeps 0.017 % of its row in a model whose pump is ideal, and it comes wholly from the DN burst before the gate falls at the fifth fdiv edge.
 
-The first run of the reference stop's record crashed in the cold start with "'dict' object is not callable". The record's values were kept in an attribute named ``measured``, which hid the logic bench's own ``measured`` method that reads the calibration back. The attribute is now ``readings``. The crash came out as an error of the bench with no figure printed, as a crash must, and not as a missed case.
+The first run of the broken cases through the rewritten bench crashed in the cold start with the pump reversed, with "'dict' object is not callable". The record's values were kept in an attribute named ``measured``, which hid the logic bench's own ``measured`` method that reads the calibration back. The attribute is now ``readings``. The crash came out as an error of the bench with no figure printed, as a crash must, and not as a missed case.
 
 Corner crossings
 ----------------
