@@ -325,3 +325,73 @@ These cases came from runs of the sequences bench (the control logic in Icarus a
      - major
      - None yet. Holding the phase detector in reset until the divider runs at the channel, or restarting the divider on a reference edge, would start the loop near zero phase error. Both need a control pin on the analog side. The loop settles within CLOSE at every corner, so lock time is not affected.
      - Sequences bench, cold start (``make sequences`` at commit e575ce3, loop model). Pending row close_overshoot.
+
+Review of the finished specification
+------------------------------------
+
+The finished tree (the flow, the sequences bench, the integration model, the corner crossings and the datasheet) was read again with short runs of its own: the sequences bench on broken cases, a register-bus bench in Icarus, the vco bench with wire load on the tank, the transistor loop at the crossings and a clean-clone CI held to two cores. DR-49 to DR-52 came from a reading of the plan for the work beyond the specification (reference loss, channel hop, spread spectrum and the fdiv period). Rows that later work builds say so, and their rows stand in the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - DR-43
+     - ``lock`` stayed high while the reference was stopped, because the lock detector and the sequencer ran on ``ref_clk`` alone. In the sequences case ``reference_stop`` the reference stopped at 91.90 µs and ``lock`` fell at 111.95 µs, after its return, while the detector's held DN drove the output 2.8 to 3.6 % under the channel.
+     - critical
+     - ``ref_watchdog`` watches a Gray count of reference edges on fdiv. The 16th stand-still of the synchronised count raises ``ref_lost``, which clears the ``lock`` pin through an fdiv-domain flop. A returning reference restarts at CLOSE with the held codes from CLOSE or LOCK, and at BANK from BANK or KVCO.
+     - Row ref_loss, 0.192 µs at worst (sequences bench, loop model, commit e147262). Logic-bench cases ``reference_stop_in_lock``, ``reference_stop_in_kvco``, ``reference_stop_paused_or_held`` and ``reference_stop_in_error``. The integration model's checks ``reference_loss`` and ``stop_in_kvco``.
+   * - DR-44
+     - The sequences bench printed its failures and exited 0, and no row read it, so a sequencer that never locked passed CI.
+     - major
+     - Rows sequences_bench, cold_start_lock, ref_loss and holdover read the bench, so ``signoff run`` runs it and ``make test`` no longer does. A case that cannot run is an error of the bench with no figure printed.
+     - ``tests/test_sequences_bench.py`` (the reversed and dead pump count 2 failures, a crashing or missing case module ends the bench with no figure) and ``tests/test_seqfigures.py``.
+   * - DR-45
+     - A mode write in the cycle in which a held commit was applied left a fractional channel in integer mode, and a legal mode write in that cycle cleared the ``err_chan`` of a refused held commit.
+     - major
+     - The held commit is judged first against the mode in force and the mode write against the channel that the commit leaves. A refusal wins over a clear of ``err_chan``.
+     - Logic-bench cases ``mode_write_on_held_commit`` (both orders) and ``refused_held_commit_keeps_err_chan``, both failing on the old register block. The integration model's checks ``held_commit_mode_refused``, ``held_commit_mode_taken``, ``held_commit_refusal_wins`` and ``held_refusal_kept``.
+   * - DR-46
+     - fdiv was timed at 8.26 ns, but the calibrated band reaches 2.4465 GHz at ss (8.175 ns over 20) and manual mode can run the top band at 2.655 GHz at ff (7.53 ns).
+     - major
+     - fdiv is constrained at 7.4 ns (2.70 GHz over 20). The modulator sums the cancellation terms that are known a cycle ahead in its third stage, so the last stage adds only the newest carry, with the same sequence and latency. The flow prints the period that its corner sessions timed.
+     - Rows flow_fdiv_period, flow_setup and flow_hold (flow bench on the merged logic, commit 8001c5e: 7.400 ns, setup +0.516 ns, hold +0.114 ns).
+   * - DR-47
+     - The tank nodes carried no wire load. With 100 fF on each, fmax at ss fell to 2.448 GHz, 1.15 % over 2.42 GHz.
+     - major
+     - Built with the drawn oscillator: the tank's wiring is estimated, then extracted, and the bands are re-centred for 3 % at both ends.
+     - Rows range_low_margin (met, 2.194 GHz at ff) and range_high_margin (pending, 2.471 GHz at ss without wire load).
+   * - DR-48
+     - CI passed in 115.2 of its 120 minutes held to two cores (193.2 CPU minutes of benches), with the flow running its last 21.7 minutes alone.
+     - critical
+     - Built by the CI change that follows: the longest benches first, cheaper calibrations and fault reruns, a faster route.
+     - Pending rows ci_wall_time and loop_bench_cpu.
+   * - DR-49
+     - A toggle of every reference edge sampled on fdiv aliases in lock, because the fdiv edges sit within about 0.8 ns of the reference edges. Over 1 ms it would have raised the flag 338 to 43,883 times.
+     - critical
+     - A 3-bit Gray count of reference edges, which in lock advances by 0, 1 or 2 at each fdiv edge and never stands still twice in a row.
+     - The logic bench's holdover testbench (case ``reference_watchdog``): 0.1 ms at 23.5, 23.6 and 24 + 2⁻¹⁰ with the fdiv edges placed by the RTL's own moduli, offsets −1 to +1 ns in 0.25 ns steps, 24,772 single stand-stills in 269,976 edges and no alarm. A toggle planted in a copy raises the flag 41, 32 and 11 times (``tests/test_holdover.py``). The sweep with spread spectrum comes with that mode.
+   * - DR-50
+     - When the reference stops, the detector's DN output is set by the next fdiv edge and never reset, so a pump cut only after 16 cycles would leave a burst of up to 0.6 % of frequency.
+     - major
+     - The pump is gated off at the second stand-still of the count, the fifth fdiv edge after the last reference edge.
+     - Row holdover, −0.233 % at ff against 0.25 (sequences bench, loop model, commit e147262). The holdover testbench holds DN for at most 40.7 ns.
+   * - DR-51
+     - The planned hop window (vdd·2/8 to 4/8) lies below mid-level, so few hops qualify and a hop can settle under the 0.45 V floor.
+     - major
+     - Built with the channel hop: the window is c2 to c4, its lower bound raised by the spread's depth.
+     - Pending row hop_lock.
+   * - DR-52
+     - A 0.5 % down-spread at 23.1 reaches 22.98, under the range, and modulus 19.
+     - minor
+     - Built with spread spectrum: the register block refuses a spread whose lowest frequency falls under 23.1.
+     - Pending rows ssc_depth, ssc_rate, ssc_reduction and ssc_lock.
+   * - DR-53
+     - The model misses its agreement with the transistor loop at the crossing ss_cold (20.44 % against 20) and reads 10.36 % at ff_hot_low.
+     - major
+     - Built with the re-centred oscillator, after which the crossings are run again with the loop bench.
+     - ``make crossings`` with the loop bench, recorded in the corner crossings reference.
