@@ -12,8 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 # from -10.2 to -2.2 ns and fdiv from -14.8 to -8.2 ns.
 export SYNTH_ARGS = -noabc
 
-# fdiv at 2.42 GHz over 20, the faster of the two clocks
-export ABC_CLOCK_PERIOD_IN_PS = 8260
+# fdiv at 2.70 GHz over 20, above the oscillator's reach at every band and corner
+export ABC_CLOCK_PERIOD_IN_PS = 7400
 
 # slow and fast corners for repair; synthesis still maps with the typical library
 export SKY130_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

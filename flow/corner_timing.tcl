@@ -31,8 +31,15 @@ read_spef $::env(FLOW_SPEF)
 
 check_setup -verbose
 
-# one section a check and clock, then the worst over all paths
 close [open $::env(FLOW_REPORT) w]
+
+# each clock's period as this session times it
+report_section clocks
+foreach clock {ref_clk fdiv} {
+  report_value ${clock}_period_ns [get_property [get_clocks $clock] period]
+}
+
+# one section a check and clock, then the worst over all paths
 foreach check {setup hold} delay {max min} {
   foreach clock {ref_clk fdiv} {
     report_section "$check $clock"

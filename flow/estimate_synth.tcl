@@ -31,7 +31,7 @@ yosys dfflibmap -liberty $liberty
 yosys opt
 
 # fdiv's period, the tighter clock
-yosys abc -script $script -constr $::env(ESTIMATE_CONSTRAINTS) -D 8260 -liberty $liberty
+yosys abc -script $script -constr $::env(ESTIMATE_CONSTRAINTS) -D 7400 -liberty $liberty
 yosys opt_clean
 yosys setundef -zero
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

@@ -1,6 +1,6 @@
 # clocks
 create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
-create_clock -name fdiv -period 8.26 [get_ports fdiv]
+create_clock -name fdiv -period 7.4 [get_ports fdiv]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 set_timing_derate -early 0.95
@@ -30,7 +30,7 @@ set_output_delay -clock fdiv -min 0.0 [get_ports {p[*]}]
 # ref_clk and fdiv are asynchronous. Each path between them is listed here with a
 # bound of one fdiv period and no hold check, in place of set_clock_groups, which
 # would remove the bound as well.
-set crossing_ns 8.26
+set crossing_ns 7.4
 
 # fdiv count in Gray code into its synchroniser; the bound keeps the bits' skew
 # under one fdiv period, so a sample is off by one count at most

@@ -6,6 +6,7 @@ from pathlib import Path
 CHECKS = ("setup", "hold")
 CLOCKS = ("ref_clk", "fdiv")
 DESIGN = ("cells", "cell_area_um2", "core_area_um2", "utilisation_pct", "antenna_violations")
+PERIODS = tuple(f"{clock}_period_ns" for clock in CLOCKS)
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 SECTION = re.compile(r"^section (\S+)(?: (\S+))?$")
@@ -35,13 +36,15 @@ class FlowReportError(Exception):
 
 
 def corner_report(text):
-    """Worst slack of each check and clock, the worst over all paths, and the design's figures.
+    """Worst slack of each check and clock, the worst over all paths, the clocks' periods and the design's figures.
 
     Every line must be understood, every check and clock must hold a path, and
     the worst over all paths must be one of the clocks' own, so that no path
-    ends outside the two clocks unseen.
+    ends outside the two clocks unseen. The periods are those that the
+    session's own clocks carried, each given once and positive.
     """
-    slacks, worst, design = {}, {}, {}
+    slacks, worst, design, periods = {}, {}, {}, {}
+    seen = set()
     section = None
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -50,13 +53,16 @@ def corner_report(text):
         found = SECTION.match(line)
         if found:
             section = found.groups()
-            if section in slacks or (section[1] == "all" and section[0] in worst):
-                raise FlowReportError(f"line {number}: section {' '.join(section)} repeated")
-            if section[0] != "design":
-                if section[0] not in CHECKS or section[1] not in CLOCKS + ("all",):
+            if section in seen:
+                raise FlowReportError(f"line {number}: section {line[8:]} repeated")
+            seen.add(section)
+            if section[0] in ("design", "clocks"):
+                if section[1] is not None:
                     raise FlowReportError(f"line {number}: unknown section {line!r}")
-                if section[1] != "all":
-                    slacks[section] = []
+            elif section[0] not in CHECKS or section[1] not in CLOCKS + ("all",):
+                raise FlowReportError(f"line {number}: unknown section {line!r}")
+            elif section[1] != "all":
+                slacks[section] = []
             continue
         if section is None:
             raise FlowReportError(f"line {number}: {line!r} before any section")
@@ -64,6 +70,14 @@ def corner_report(text):
         found = VALUE.match(line)
         if found and check == "design" and found.group(1) in DESIGN:
             design[found.group(1)] = float(found.group(2))
+            continue
+        if found and check == "clocks" and clock is None and found.group(1) in PERIODS:
+            name, period = found.group(1), float(found.group(2))
+            if name in periods:
+                raise FlowReportError(f"line {number}: {name} repeated")
+            if not period > 0:
+                raise FlowReportError(f"line {number}: {name} is not positive")
+            periods[name] = period
             continue
         if found and clock == "all" and found.group(1) == "worst_slack_ns":
             worst[check] = float(found.group(2))
@@ -94,13 +108,16 @@ def corner_report(text):
     missing = [name for name in DESIGN if name not in design]
     if missing:
         raise FlowReportError(f"design figures missing: {', '.join(missing)}")
+    missing = [name for name in PERIODS if name not in periods]
+    if missing:
+        raise FlowReportError(f"clock periods missing: {', '.join(missing)}")
 
     result = {(check, clock): min(values) for (check, clock), values in slacks.items()}
     for check in CHECKS:
         own = min(result[check, clock] for clock in CLOCKS)
         if abs(own - worst[check]) > 0.0015:
             raise FlowReportError(f"worst {check} slack {worst[check]} is on no reported clock ({own})")
-    return {"slack": result, "design": design}
+    return {"slack": result, "design": design, "periods": periods}
 
 
 def drc_violations(report, log):
@@ -144,10 +161,16 @@ def figures(corners, violations):
 
     corners maps a corner's name to its parsed report; route_violations counts
     the router's violations and the antenna violations of the slow corner's session.
+    Every corner's session must have timed each clock at the same period.
     """
     if not corners:
         raise FlowReportError("no corner timed")
     values = {}
+    for name in PERIODS:
+        found = {corner: report["periods"][name] for corner, report in corners.items()}
+        if len(set(found.values())) != 1:
+            raise FlowReportError(f"the corners' sessions disagree on {name}: {found}")
+    values["fdiv_period_ns"] = next(iter(corners.values()))["periods"]["fdiv_period_ns"]
     for check in CHECKS:
         values[f"{check}_slack_ns"] = min(report["slack"][check, clock]
                                           for report in corners.values() for clock in CLOCKS)

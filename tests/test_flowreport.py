@@ -19,6 +19,7 @@ def test_known_corner_report():
     assert report["design"]["cells"] == 6120
     assert report["design"]["utilisation_pct"] == 40.29
     assert report["design"]["antenna_violations"] == 0
+    assert report["periods"] == {"ref_clk_period_ns": 10.0, "fdiv_period_ns": 8.26}
 
 
 @pytest.mark.parametrize("text", [
@@ -31,6 +32,13 @@ def test_known_corner_report():
     SLOW.replace("section hold fdiv", "section hold fdiv\nWarning: no parasitics"),
     SLOW.replace("antenna_violations = 0\n", ""),
     SLOW + "section setup fdiv\n",
+    SLOW.replace("fdiv_period_ns = 8.260000\n", ""),
+    SLOW.replace("fdiv_period_ns = 8.260000", "fdiv_period_ns = 8.2x0000"),
+    SLOW.replace("fdiv_period_ns = 8.260000", "fdiv_period_ns = 0.000000"),
+    SLOW.replace("fdiv_period_ns = 8.260000", "fdiv_period_ns = 8.260000\nfdiv_period_ns = 7.400000"),
+    SLOW.replace("section clocks\n", "section clocks fdiv\n"),
+    SLOW.replace("section clocks\n", ""),
+    SLOW + "section clocks\n",
 ])
 def test_garbled_corner_report_fails(text):
     with pytest.raises(flowreport.FlowReportError):
@@ -49,6 +57,20 @@ def test_figures_over_both_corners():
     assert values["route_violations"] == 2
     assert values["setup_slack_fast_fdiv_ns"] == 1.78
     assert values["setup_slack_slow_ref_clk_ns"] == -2.18
+    assert values["fdiv_period_ns"] == 8.26
+
+
+@pytest.mark.parametrize("other", ["7.400000", "16.520000"])
+def test_corners_timed_at_different_periods_fail(other):
+    slow = flowreport.corner_report(SLOW)
+    fast = flowreport.corner_report(SLOW.replace("fdiv_period_ns = 8.260000", f"fdiv_period_ns = {other}"))
+    assert fast["periods"]["fdiv_period_ns"] == float(other)
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        with pytest.raises(flowreport.FlowReportError):
+            flowreport.figures(corners, violations=0)
+    fast = flowreport.corner_report(SLOW.replace("ref_clk_period_ns = 10.000000", "ref_clk_period_ns = 5.000000"))
+    with pytest.raises(flowreport.FlowReportError):
+        flowreport.figures({"slow": slow, "fast": fast}, violations=0)
 
 
 def test_known_drc_report(tmp_path):
