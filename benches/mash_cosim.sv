@@ -10,16 +10,13 @@ module mash_cosim #(
   parameter int ACC3 = 0,
   parameter bit CARRY1 = 1'b0,
   parameter bit CARRY1_D = 1'b0,
-  parameter bit CARRY1_DD = 1'b0,
   parameter bit CARRY2 = 1'b0,
   parameter bit CARRY2_D = 1'b0,
-  parameter bit CARRY2_DD = 1'b0,
   parameter bit CARRY3 = 1'b0,
   parameter bit CARRY3_D = 1'b0,
-  parameter bit CARRY3_DD = 1'b0,
+  parameter int EARLY = 3,
   parameter bit ENABLE_D = 1'b0,
-  parameter bit ENABLE_DD = 1'b0,
-  parameter bit ENABLE_DDD = 1'b0
+  parameter bit ENABLE_DD = 1'b0
 ) (
   input  logic       clk,
   output logic [3:0] p
@@ -41,16 +38,13 @@ module mash_cosim #(
     modulator.acc3 = 24'(ACC3);
     modulator.carry1 = CARRY1;
     modulator.carry1_d = CARRY1_D;
-    modulator.carry1_dd = CARRY1_DD;
     modulator.carry2 = CARRY2;
     modulator.carry2_d = CARRY2_D;
-    modulator.carry2_dd = CARRY2_DD;
     modulator.carry3 = CARRY3;
     modulator.carry3_d = CARRY3_D;
-    modulator.carry3_dd = CARRY3_DD;
+    modulator.early = 3'(EARLY);
     modulator.enable_d = ENABLE_D;
     modulator.enable_dd = ENABLE_DD;
-    modulator.enable_ddd = ENABLE_DDD;
     modulator.n_int_d = 5'(N_INT);
     modulator.n_int_dd = 5'(N_INT);
     modulator.n_int_ddd = 5'(N_INT);

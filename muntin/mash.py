@@ -16,8 +16,10 @@ class State:
 
     The defaults are the reset values. The integer's own delay registers
     are not held here, because they carry the channel's integer throughout,
-    as they do after a reset with RESET_P at the integer less 16. p is the
-    divider code that the last edge registered, N - 16.
+    as they do after a reset with RESET_P at the integer less 16. early is
+    the part of the cancellation sum that the third stage forms a cycle
+    ahead, with 3 added, and p is the divider code that the last edge
+    registered, N - 16.
     """
 
     acc1: int = 1
@@ -25,16 +27,13 @@ class State:
     acc3: int = 0
     carry1: int = 0
     carry1_d: int = 0
-    carry1_dd: int = 0
     carry2: int = 0
     carry2_d: int = 0
-    carry2_dd: int = 0
     carry3: int = 0
     carry3_d: int = 0
-    carry3_dd: int = 0
+    early: int = 3
     enable_d: int = 0
     enable_dd: int = 0
-    enable_ddd: int = 0
     p: int | None = None
 
 
@@ -51,27 +50,25 @@ def _run(channel, cycles, state):
     integer, word = fraction_word(channel)
     modulus = 1 << FRACTION_BITS
     acc1, acc2, acc3 = state.acc1, state.acc2, state.acc3
-    carry1, carry1_d, carry1_dd = state.carry1, state.carry1_d, state.carry1_dd
-    carry2, carry2_d, carry2_dd = state.carry2, state.carry2_d, state.carry2_dd
-    carry3, carry3_d, carry3_dd = state.carry3, state.carry3_d, state.carry3_dd
-    enable_d, enable_dd, enable_ddd = state.enable_d, state.enable_dd, state.enable_ddd
+    carry1, carry1_d = state.carry1, state.carry1_d
+    carry2, carry2_d = state.carry2, state.carry2_d
+    carry3, carry3_d = state.carry3, state.carry3_d
+    early, enable_d, enable_dd = state.early, state.enable_d, state.enable_dd
     moduli = np.empty(cycles, dtype=int)
 
     # every register takes its next value from the present ones of the
     # others, so the stages are stepped from the output back
     for n in range(cycles):
-        # noise cancellation and saturation
-        offset = carry1_dd + carry2_d - carry2_dd + carry3 - 2 * carry3_d + carry3_dd if enable_ddd else 0
-        moduli[n] = min(max(integer + offset, MODULUS_LOW), MODULUS_HIGH)
+        # the newest carry added to the early sum, and saturation
+        moduli[n] = min(max(integer + early + carry3 - 3, MODULUS_LOW), MODULUS_HIGH)
 
-        # third accumulator and the aligned carries
+        # third accumulator and the early sum, with its bias of 3
         if enable_dd:
-            carry3_dd, carry3_d = carry3_d, carry3
-            carry2_dd, carry2_d = carry2_d, carry2
-            carry1_dd = carry1_d
+            early = carry1_d + carry2 + (1 - carry2_d) + 2 * (1 - carry3) + carry3_d
+            carry3_d, carry2_d = carry3, carry2
             carry3, acc3 = divmod(acc3 + acc2, modulus)
         else:
-            acc3 = carry3 = carry3_d = carry3_dd = carry2_d = carry2_dd = carry1_dd = 0
+            early, acc3, carry3, carry3_d, carry2_d = 3, 0, 0, 0, 0
 
         # second accumulator
         if enable_d:
@@ -82,11 +79,11 @@ def _run(channel, cycles, state):
 
         # first accumulator, always running here
         carry1, acc1 = divmod(acc1 + word, modulus)
-        enable_ddd, enable_dd, enable_d = enable_dd, enable_d, 1
+        enable_dd, enable_d = enable_d, 1
 
     last = int(moduli[-1]) - 16 if cycles else state.p
-    return moduli, State(acc1, acc2, acc3, carry1, carry1_d, carry1_dd, carry2, carry2_d, carry2_dd,
-                         carry3, carry3_d, carry3_dd, enable_d, enable_dd, enable_ddd, last)
+    return moduli, State(acc1, acc2, acc3, carry1, carry1_d, carry2, carry2_d, carry3, carry3_d, early,
+                         enable_d, enable_dd, last)
 
 
 def mash111(channel, cycles, state=None):

@@ -15,12 +15,12 @@ module mash111 #(
 
   logic [23:0] acc1, acc2, acc3;
   logic [24:0] sum1, sum2, sum3;
-  logic        carry1, carry1_d, carry1_dd;
-  logic        carry2, carry2_d, carry2_dd;
-  logic        carry3, carry3_d, carry3_dd;
-  logic        enable_d, enable_dd, enable_ddd;
+  logic        carry1, carry1_d;
+  logic        carry2, carry2_d;
+  logic        carry3, carry3_d;
+  logic        enable_d, enable_dd;
   logic [4:0]  n_int_d, n_int_dd, n_int_ddd;
-  logic [2:0]  offset;
+  logic [2:0]  known, early;
   logic [5:0]  biased;
 
   // one addition a stage
@@ -61,34 +61,35 @@ module mash111 #(
     end
   end
 
-  // third accumulator and the aligned carries
-  // A stopped cycle also clears the older carries, as the single-cycle
-  // modulator did, so a restart sees none of them.
+  // third accumulator and the early part of the cancellation sum
+  // Every term of c1 + (c2 - c2_d) + (c3 - 2 c3_d + c3_dd) but the newest c3 is
+  // known a cycle ahead, so those terms are summed here, with 3 added to keep them
+  // unsigned, and the last stage adds c3 alone. This keeps fdiv at 7.4 ns without
+  // moving the sequence. A stopped cycle clears the carries and leaves the early
+  // sum at its bias of 3, as the single-cycle modulator did, so a restart sees
+  // none of the older carries.
+  assign known = {2'b00, carry1_d} + {2'b00, carry2} + {2'b00, ~carry2_d}
+               + {1'b0, ~carry3, 1'b0} + {2'b00, carry3_d};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc3      <= '0;
-      carry3    <= 1'b0;
-      carry3_d  <= 1'b0;
-      carry3_dd <= 1'b0;
-      carry2_d  <= 1'b0;
-      carry2_dd <= 1'b0;
-      carry1_dd <= 1'b0;
+      acc3     <= '0;
+      carry3   <= 1'b0;
+      carry3_d <= 1'b0;
+      carry2_d <= 1'b0;
+      early    <= 3'd3;
     end else if (!enable_dd) begin
-      acc3      <= '0;
-      carry3    <= 1'b0;
-      carry3_d  <= 1'b0;
-      carry3_dd <= 1'b0;
-      carry2_d  <= 1'b0;
-      carry2_dd <= 1'b0;
-      carry1_dd <= 1'b0;
+      acc3     <= '0;
+      carry3   <= 1'b0;
+      carry3_d <= 1'b0;
+      carry2_d <= 1'b0;
+      early    <= 3'd3;
     end else begin
-      acc3      <= sum3[23:0];
-      carry3    <= sum3[24];
-      carry3_d  <= carry3;
-      carry3_dd <= carry3_d;
-      carry2_d  <= carry2;
-      carry2_dd <= carry2_d;
-      carry1_dd <= carry1_d;
+      acc3     <= sum3[23:0];
+      carry3   <= sum3[24];
+      carry3_d <= carry3;
+      carry2_d <= carry2;
+      early    <= known;
     end
   end
 
@@ -98,30 +99,22 @@ module mash111 #(
   // pipeline has filled.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable_d   <= 1'b0;
-      enable_dd  <= 1'b0;
-      enable_ddd <= 1'b0;
-      n_int_d    <= RESET_INTEGER;
-      n_int_dd   <= RESET_INTEGER;
-      n_int_ddd  <= RESET_INTEGER;
+      enable_d  <= 1'b0;
+      enable_dd <= 1'b0;
+      n_int_d   <= RESET_INTEGER;
+      n_int_dd  <= RESET_INTEGER;
+      n_int_ddd <= RESET_INTEGER;
     end else begin
-      enable_d   <= enable;
-      enable_dd  <= enable_d;
-      enable_ddd <= enable_dd;
-      n_int_d    <= n_int;
-      n_int_dd   <= n_int_d;
-      n_int_ddd  <= n_int_dd;
+      enable_d  <= enable;
+      enable_dd <= enable_d;
+      n_int_d   <= n_int;
+      n_int_dd  <= n_int_d;
+      n_int_ddd <= n_int_dd;
     end
   end
 
   // noise cancellation
-  // The sum c1 + (c2 - c2_d) + (c3 - 2 c3_d + c3_dd) lies in -3..+4. It is
-  // carried with 3 added so that every term stays unsigned.
-  assign offset = enable_ddd ? {2'b00, carry1_dd} + {2'b00, carry2_d} + {2'b00, ~carry2_dd}
-                             + {2'b00, carry3} + {1'b0, ~carry3_d, 1'b0} + {2'b00, carry3_dd}
-                             : 3'd3;
-
-  assign biased = {1'b0, n_int_ddd} + {3'b000, offset};
+  assign biased = {1'b0, n_int_ddd} + {3'b000, early} + {5'b00000, carry3};
 
   // divider code with saturation
   // biased is N + 3, so p = N - 16 = biased - 19, clamped to 0..15.

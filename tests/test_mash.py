@@ -147,9 +147,8 @@ def test_wrapper_refuses_a_state_off_the_divider():
 
 def test_wrapper_parameters_name_every_register():
     parameters = wrapper_parameters(23.6, state_after(23.6, 100))
-    assert set(parameters) == {"ACC1", "ACC2", "ACC3", "CARRY1", "CARRY1_D", "CARRY1_DD", "CARRY2", "CARRY2_D",
-                               "CARRY2_DD", "CARRY3", "CARRY3_D", "CARRY3_DD", "ENABLE_D", "ENABLE_DD",
-                               "ENABLE_DDD", "P_START"}
+    assert set(parameters) == {"ACC1", "ACC2", "ACC3", "CARRY1", "CARRY1_D", "CARRY2", "CARRY2_D", "CARRY3",
+                               "CARRY3_D", "EARLY", "ENABLE_D", "ENABLE_DD", "P_START"}
     assert parameters["P_START"] == mash111(23.6, 101)[-1] - 16
 
 

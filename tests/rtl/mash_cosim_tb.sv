@@ -11,16 +11,13 @@ module mash_cosim_tb #(
   parameter int ACC3 = 0,
   parameter bit CARRY1 = 1'b0,
   parameter bit CARRY1_D = 1'b0,
-  parameter bit CARRY1_DD = 1'b0,
   parameter bit CARRY2 = 1'b0,
   parameter bit CARRY2_D = 1'b0,
-  parameter bit CARRY2_DD = 1'b0,
   parameter bit CARRY3 = 1'b0,
   parameter bit CARRY3_D = 1'b0,
-  parameter bit CARRY3_DD = 1'b0,
+  parameter int EARLY = 3,
   parameter bit ENABLE_D = 1'b0,
-  parameter bit ENABLE_DD = 1'b0,
-  parameter bit ENABLE_DDD = 1'b0
+  parameter bit ENABLE_DD = 1'b0
 );
 
   logic       clk = 1'b0;
@@ -28,10 +25,8 @@ module mash_cosim_tb #(
 
   mash_cosim #(
     .N_INT(N_INT), .FRAC(FRAC), .P_START(P_START), .ACC1(ACC1), .ACC2(ACC2), .ACC3(ACC3),
-    .CARRY1(CARRY1), .CARRY1_D(CARRY1_D), .CARRY1_DD(CARRY1_DD),
-    .CARRY2(CARRY2), .CARRY2_D(CARRY2_D), .CARRY2_DD(CARRY2_DD),
-    .CARRY3(CARRY3), .CARRY3_D(CARRY3_D), .CARRY3_DD(CARRY3_DD),
-    .ENABLE_D(ENABLE_D), .ENABLE_DD(ENABLE_DD), .ENABLE_DDD(ENABLE_DDD)
+    .CARRY1(CARRY1), .CARRY1_D(CARRY1_D), .CARRY2(CARRY2), .CARRY2_D(CARRY2_D),
+    .CARRY3(CARRY3), .CARRY3_D(CARRY3_D), .EARLY(EARLY), .ENABLE_D(ENABLE_D), .ENABLE_DD(ENABLE_DD)
   ) wrapper (
     .clk(clk),
     .p(p)
