@@ -188,7 +188,7 @@ Modulator
 
 The MASH 1-1-1 modulator (``rtl/mash111.sv``) gives the divider code p = N − 16 for every fdiv cycle. Three 24-bit accumulators run in cascade: the first adds the fraction word and each of the others adds the residue of the one before. The carries are combined as c1 + (c2 − c2') + (c3 − 2c3' + c3''), where a prime marks the carry of the cycle before, which gives −3 to +4 about the integer. The sum is added to ``n_int`` and saturated to p = 0 to 15. The first accumulator starts at 1, because from 0 a fraction with few set bits (0.5 for instance) repeats a short cycle and gives strong spurs.
 
-The modulator is pipelined so that each fdiv cycle holds at most one 24-bit addition. ``enable`` and ``n_int`` are delayed with the stages, and the carries wait in delay registers until all three of one cycle reach the cancellation network. p is therefore exactly the code that the single-cycle form would have given three fdiv cycles earlier, for any sequence of ``enable``, ``n_int`` and ``frac``. The delay of about 30 ns postpones the start of the dither and every change of channel or enable by three fdiv cycles.
+The modulator is pipelined so that each fdiv cycle holds at most one 24-bit addition. ``enable`` and ``n_int`` are delayed with the stages, and the carries wait in delay registers until all three of one cycle reach the cancellation network. Every term of the cancellation sum except the newest c3 is known a cycle before it is needed, so the third stage sums those terms with 3 added (``early``, 0 to 6) and the last stage adds only c3 and ``n_int_ddd`` before the saturation. p is therefore exactly the code that the single-cycle form would have given three fdiv cycles earlier, for any sequence of ``enable``, ``n_int`` and ``frac``. The delay of about 30 ns postpones the start of the dither and every change of channel or enable by three fdiv cycles.
 
 .. list-table::
    :header-rows: 1
@@ -207,16 +207,16 @@ The modulator is pipelined so that each fdiv cycle holds at most one 24-bit addi
      - ``acc2``, ``carry2``, ``carry1_d``
    * - 3
      - ``enable_dd``
-     - acc3 + acc2
-     - ``acc3``, ``carry3``, and ``carry1_dd``, ``carry2_d``, ``carry2_dd``, ``carry3_d``, ``carry3_dd`` aligned with it
+     - acc3 + acc2, and c1 + c2 − c2' − 2c3' + c3'' + 3 for the cycle whose c3 it forms
+     - ``acc3``, ``carry3``, ``carry2_d``, ``carry3_d``, ``early``
    * - 4
-     - ``enable_ddd``
-     - cancellation sum, ``n_int_ddd`` added, saturation
+     - every cycle
+     - ``n_int_ddd`` + ``early`` + ``carry3``, saturation
      - ``p``
 
-A stage whose enable is low clears its accumulator (the first to 1) and its carries, so a restart repeats the single-cycle form's. With ``enable`` low the code is ``n_int`` − 16 three cycles later, and the held divider (``enable`` low, ``n_int`` 31) gives p = 15. Reset clears the enables and sets the integer's delay registers to 16 + RESET_P, so p holds RESET_P (8 in ``pll_ctrl``) through the reset interval and the three cycles of fill.
+A stage whose enable is low clears its accumulator (the first to 1) and its carries, and the third stage then sets ``early`` to 3, so a restart repeats the single-cycle form's. With ``enable`` low the code is ``n_int`` − 16 three cycles later, and the held divider (``enable`` low, ``n_int`` 31) gives p = 15. Reset clears the enables, sets ``early`` to 3 and the integer's delay registers to 16 + RESET_P, so p holds RESET_P (8 in ``pll_ctrl``) through the reset interval and the three cycles of fill.
 
-Synthesised with the flow's recipe and timed by OpenSTA with ideal clocks and no wires (``make sta-estimate`` at commit 7eefd5f), the modulator's worst path at the slow library is the cancellation network into ``p``, with +0.29 ns of slack. At the fast library every fdiv path has +5.67 ns or more, the least on the ``p`` outputs. The single-cycle form, which added the three words and formed the sum in one period, had −8.89 ns at the slow library (commit 07bd46e). The channel word's crossing into ``acc1`` has +1.83 ns against its 8.26 ns bound at the slow library.
+Synthesised with the flow's recipe and timed by OpenSTA at 7.4 ns with ideal clocks and no wires (``make sta-estimate`` at commit 9285f8b), the modulator's worst path at the slow library is the third accumulator's addition into ``acc3``, with +0.834 ns of slack, and the last stage into ``p`` keeps +2.013 ns. With the whole cancellation sum in the last stage (commit 70e49aa) that path missed by 0.530 ns. At the fast library every fdiv path has +4.81 ns or more. The channel word's crossing into ``channel_fdiv`` keeps 5.60 ns of its 7.4 ns bound at the slow library.
 
 Verification
 ------------
@@ -384,6 +384,8 @@ Implementation
 
 The routed block is then timed once for each corner in an OpenROAD session of its own, with the kit's maximum RC rules at slow and minimum at fast. Every clock and data path carries a derate of 5 % (late 1.05, early 0.95) and a clock uncertainty of 0.2 ns for setup and 0.05 ns for hold.
 
+fdiv is timed above every frequency that the oscillator reaches at any band, corner and control voltage (2.655 GHz in the top band at ff, 7.53 ns over 20), so that acquisition and manual mode are timed too. Each corner's session writes the periods of its own clocks into its report, and the bench prints that of fdiv (``fdiv_period_ns``). It stops when a period is missing or unreadable, or when the two sessions disagree.
+
 .. list-table::
    :header-rows: 1
 
@@ -394,8 +396,8 @@ The routed block is then timed once for each corner in an OpenROAD session of it
      - 10.0
      - 100 MHz reference
    * - fdiv
-     - 8.26
-     - 2.42 GHz divided by 20, the fastest fdiv
+     - 7.4
+     - 2.70 GHz divided by the smallest modulus, 20
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +420,7 @@ The routed block is then timed once for each corner in an OpenROAD session of it
 
 The register bus is assumed to run on ref_clk in the SoC. Inputs are driven by a sky130_fd_sc_hd__buf_2 and every output carries 20 fF.
 
-ref_clk and fdiv are asynchronous. Every path between them is listed with a bound of one fdiv period (8.26 ns) and no hold check. The crossings' bounds leave out clock latency, and the reset's bound counts up to the synchronisers' clock pins.
+ref_clk and fdiv are asynchronous. Every path between them is listed with a bound of one fdiv period (7.4 ns) and no hold check. The crossings' bounds leave out clock latency, and the reset's bound counts up to the synchronisers' clock pins.
 
 .. list-table::
    :header-rows: 1
@@ -441,7 +443,7 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
 
 Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
 
-The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit 5fa2e2c gave the following slack (ns):
+The run of ``SIGNOFF_DIR=$PWD/build/flow/run python3 benches/flow.py`` on the logic of commit 9285f8b gave the following slack (ns), with fdiv timed at 7.400 ns in both sessions:
 
 .. list-table::
    :header-rows: 1
@@ -452,24 +454,24 @@ The run of ``signoff sim signoff/pll.toml flow`` on the logic of commit 5fa2e2c 
      - fast
    * - setup
      - ref_clk
-     - +0.744
-     - +5.235
+     - +0.975
+     - +4.863
    * - setup
      - fdiv
-     - +0.272
-     - +5.152
+     - +0.463
+     - +4.341
    * - hold
      - ref_clk
-     - +0.248
-     - +0.104
+     - +0.241
+     - +0.103
    * - hold
      - fdiv
-     - +0.288
-     - +0.099
+     - +0.274
+     - +0.090
 
-The run placed 6,144 cells (without fill, taps and decaps) with 61,838 µm² of cell area in a core of 139,700 µm² (44.3 %), and left no detailed-routing, DRC or antenna violation. It cost 24.6 CPU minutes and 24.6 minutes of wall time, of which detailed routing took 18.7 and global routing 3.7. The worst slow path on fdiv runs from the aligned carries (``modulator.carry2_d``) through the cancellation sum and the saturation into ``modulator.p``, with 0.27 ns to spare. The channel word's crossing keeps 5.88 ns of its 8.26 ns bound. On ref_clk the worst slow path runs from the registered phase count into ``detector.anchor`` (+0.74 ns). The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
+The run placed 6,155 cells (without fill, taps and decaps) with 63,128 µm² of cell area in a core of 143,307 µm² (44.1 %), and left no detailed-routing, DRC or antenna violation. It cost 23.2 CPU minutes and 23.2 minutes of wall time, of which detailed routing took 17.8 and global routing 3.4. The worst slow path on fdiv runs from ``modulator.acc2`` through the third accumulator's addition into ``modulator.carry3``, and the fast corner's least fdiv setup slack is on the ``p`` outputs. The least hold slack is the release of the fdiv reset synchroniser into ``closed_fdiv[1]`` at fast. The channel word's crossing keeps 5.05 ns of its 7.4 ns bound. On ref_clk the worst slow path runs from ``sequencing.state`` to the ``lock`` output. At 8.26 ns the same flow on the modulator before the early sum (commit 5fa2e2c) gave +0.272 ns on fdiv at slow, in the cancellation sum into ``modulator.p``. The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
 
-``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 5fa2e2c it gives the following setup slack (ns):
+``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 9285f8b it gives the following setup slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -478,10 +480,10 @@ The run placed 6,144 cells (without fill, taps and decaps) with 61,838 µm² of 
      - slow
      - fast
    * - ref_clk
-     - +2.412
-     - +5.593
+     - +2.377
+     - +5.472
    * - fdiv
-     - +0.330
-     - +5.671
+     - +0.834
+     - +4.811
 
-Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``, and on fdiv through the cancellation sum into ``modulator.p``. It is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more.
+Its worst slow path on ref_clk runs from the ``reg_address`` input into ``registers.staged_fraction``, with the lock detector's move and compare into ``detector.anchor`` 0.04 ns behind, and on fdiv through the third accumulator's addition into ``modulator.acc3``. It is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more. At 7.4 ns with the early sum (commit 9285f8b) it read +2.38 against +0.98 ns on ref_clk and +0.83 against +0.46 ns on fdiv.

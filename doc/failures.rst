@@ -414,6 +414,8 @@ The stock mapping through ABC turns the modulator's and the calibration's adders
 
 ``report_checks`` writes to OpenSTA's report stream and returns nothing, so a report cannot be built from its Tcl result. The corner script wraps it in ``sta::redirect_file_append_begin`` and ``sta::redirect_file_end``. ``extract_parasitics`` on a database without detailed routes extracts nothing and writes no SPEF, and the script stops there, so only the routed ``6_final.odb`` can be timed with it.
 
+The flow bench printed no figure for the period that it had timed, so a constraint that lagged the oscillator's range could pass every row. Each corner's session now writes the periods of its clocks as read from the session's own clocks (``get_property`` of the clock's period), and ``muntin.flowreport`` refuses a report without them and two corners that disagree, before the bench prints ``fdiv_period_ns``.
+
 Detailed routing runs pin access twice, about 4 CPU minutes each time, because the antenna repair after the first pass adds diodes (4 in the bench's run) and the router starts again. A development run that repaired antennas after global routing with a ratio margin of 30 % still found 2 violations after detailed routing and inserted 3 diodes, so the second pass stayed. It cost 28.8 CPU minutes against 29.6 for a stock development run on the same shared machine, and was not kept, because the second pass remained.
 
 Lock measure and the loop's static offset
@@ -443,6 +445,8 @@ Modulator timing
 The modulator added its three 24-bit accumulators in series and formed the cancellation sum in the same fdiv cycle, so the path from ``acc1`` into ``p`` took 16.6 ns against the 8.26 ns period of the fastest fdiv. ``make sta-estimate`` (Yosys with the flow's recipe, OpenSTA with ideal clocks, commit 07bd46e) read −8.89 ns on the modulator's own paths at the slow library, and −8.96 ns on the channel word's crossing into ``p``. The modulator is now pipelined with one addition a cycle and the cancellation sum, integer add and saturation in a fourth cycle, with ``enable`` and ``n_int`` delayed alongside, so p repeats the old sequence three cycles later. The same estimate at commit 7eefd5f reads +0.29 ns on fdiv at the slow library, on the cancellation sum into ``p``, and +5.67 ns at the fast one. The routed flow has not been run on the pipelined modulator.
 
 From reset the pipeline gives three cycles of fill before the sequence, so every model that stands for the settled dither (the charge decks' pattern, the noise, the spur and the loop bench's loaded state) takes the sequence from the first cycle past the fill. The loaded wrappers then give the old moduli. In a 400 ns d_cosim run of the phase-domain wrapper in ngspice, loaded at the busiest window of 23.6, every one of the 39 fdiv edges fell at the same time as with the single-cycle modulator, and the loop bench's wrapper gave the same 120 codes in Icarus and in Verilator as before.
+
+fdiv was constrained at 8.26 ns, the top of the specification's range over 20, but the calibrated band reaches 2.4465 GHz at ss (8.175 ns over 20) and manual mode can run the top band at 2.655 GHz at ff (7.53 ns), so the fastest fdiv was untimed. The SDC now gives 7.4 ns (2.70 GHz over 20) for fdiv and for the crossings' bound. At that period ``make sta-estimate`` on the pipelined modulator (commit 70e49aa) read −0.530 ns on fdiv at the slow library, from ``carry1_dd`` through the six-term cancellation sum, the integer add and the saturation into ``p``. Every term except the newest c3 is known a cycle early, so the third stage now sums them into ``early`` (3 bits, with 3 added) and the last stage adds only c3 and the integer. Four delay registers (``carry1_dd``, ``carry2_dd``, ``carry3_dd``, ``enable_ddd``) fell away. p keeps its sequence and its three cycles of latency: the modulator's own test and the equivalence test against ``mash111_single`` pass unchanged, and the co-simulation wrappers, which load the registers by name, and the Python copy's state follow the new registers. The estimate then read +2.013 ns into ``p`` and +0.834 ns on fdiv overall, in the third accumulator (commit 9285f8b), and the routed flow +0.463 ns at slow, in the same accumulator's carry.
 
 Serial calibration arithmetic and the channel crossing
 ------------------------------------------------------
