@@ -437,13 +437,25 @@ ref_clk and fdiv are asynchronous. Every path between them is listed with a boun
    * - channel word
      - ``registers.channel``
      - ``channel_fdiv``
+   * - reference count, Gray-coded
+     - ref_clk
+     - ``watchdog.gray_meta``
+   * - loss toggle
+     - fdiv
+     - ``watchdog.loss_sync[0]``
+   * - loss acknowledgement
+     - ref_clk
+     - ``watchdog.acknowledge_sync[0]``
+   * - pump and lock gates, which act while ref_clk is stopped
+     - ``watchdog.pump_gate``, ``watchdog.lost``
+     - ``pump_en``, ``lock`` (out)
    * - reset
      - ``rst_n``
      - both reset synchronisers
 
 Clock groups are not used, because in OpenSTA they also remove the bounds. A path between the clocks that is not in the list is timed as synchronous and shows in the reports.
 
-The run of ``SIGNOFF_DIR=$PWD/build/flow/run python3 benches/flow.py`` on the logic of commit 9285f8b gave the following slack (ns), with fdiv timed at 7.400 ns in both sessions:
+The run of ``SIGNOFF_DIR=$PWD/build/flow/run python3 benches/flow.py`` on the logic of commit 8001c5e, with the reference watchdog, gave the following slack (ns), with fdiv timed at 7.400 ns in both sessions:
 
 .. list-table::
    :header-rows: 1
@@ -454,24 +466,51 @@ The run of ``SIGNOFF_DIR=$PWD/build/flow/run python3 benches/flow.py`` on the lo
      - fast
    * - setup
      - ref_clk
-     - +0.975
-     - +4.863
+     - +1.059
+     - +3.848
    * - setup
      - fdiv
-     - +0.463
-     - +4.341
+     - +0.516
+     - +4.319
    * - hold
      - ref_clk
-     - +0.241
-     - +0.103
+     - +0.202
+     - +0.114
    * - hold
      - fdiv
-     - +0.274
-     - +0.090
+     - +0.316
+     - +0.117
 
-The run placed 6,155 cells (without fill, taps and decaps) with 63,128 µm² of cell area in a core of 143,307 µm² (44.1 %), and left no detailed-routing, DRC or antenna violation. It cost 23.2 CPU minutes and 23.2 minutes of wall time, of which detailed routing took 17.8 and global routing 3.4. The worst slow path on fdiv runs from ``modulator.acc2`` through the third accumulator's addition into ``modulator.carry3``, and the fast corner's least fdiv setup slack is on the ``p`` outputs. The least hold slack is the release of the fdiv reset synchroniser into ``closed_fdiv[1]`` at fast. The channel word's crossing keeps 5.05 ns of its 7.4 ns bound. On ref_clk the worst slow path runs from ``sequencing.state`` to the ``lock`` output. At 8.26 ns the same flow on the modulator before the early sum (commit 5fa2e2c) gave +0.272 ns on fdiv at slow, in the cancellation sum into ``modulator.p``. The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
+The run placed 6,279 cells (without fill, taps and decaps) with 64,029 µm² of cell area in a core of 144,177 µm² (44.4 %), and left no detailed-routing, DRC or antenna violation. It cost 21.4 CPU minutes and 21.4 minutes of wall time, of which detailed routing took 16.2 and global routing 3.2.
 
-``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 9285f8b it gives the following setup slack (ns):
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - corner
+     - worst path
+   * - setup, fdiv
+     - slow
+     - ``modulator.acc2`` through the third accumulator's addition into ``modulator.carry3``
+   * - setup, fdiv
+     - fast
+     - ``modulator.p`` to the ``p`` outputs
+   * - setup, ref_clk
+     - slow
+     - ``detector.phase`` through the move and its compare into ``detector.anchor``
+   * - setup, ref_clk
+     - fast
+     - ``watchdog.lost`` to the ``lock`` output, within its crossing bound
+   * - hold, fdiv
+     - slow and fast
+     - release of the fdiv reset synchroniser into ``channel_fdiv``
+   * - hold, ref_clk
+     - fast
+     - ``counter.gray_meta`` into ``counter.gray_ref``
+
+The channel word's crossing keeps 4.96 ns of its 7.4 ns bound at slow, the loss toggle's 6.20 ns and the ``lock`` gate's 2.76 ns. The run of commit 9285f8b, the same logic without the watchdog, gave +0.463 ns on fdiv at slow on the same path and +0.090 ns of hold at fast. At 8.26 ns the flow on the modulator before the early sum (commit 5fa2e2c) gave +0.272 ns on fdiv at slow, in the cancellation sum into ``modulator.p``. The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
+
+``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 8001c5e it gives the following setup slack (ns):
 
 .. list-table::
    :header-rows: 1
@@ -480,10 +519,10 @@ The run placed 6,155 cells (without fill, taps and decaps) with 63,128 µm² of 
      - slow
      - fast
    * - ref_clk
-     - +2.377
-     - +5.472
+     - +2.175
+     - +3.800
    * - fdiv
-     - +0.834
+     - +0.422
      - +4.811
 
-Its worst slow path on ref_clk runs from the ``reg_address`` input into ``registers.staged_fraction``, with the lock detector's move and compare into ``detector.anchor`` 0.04 ns behind, and on fdiv through the third accumulator's addition into ``modulator.acc3``. It is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more. At 7.4 ns with the early sum (commit 9285f8b) it read +2.38 against +0.98 ns on ref_clk and +0.83 against +0.46 ns on fdiv.
+Its worst slow path on ref_clk runs from ``detector.phase`` through the move and its compare into ``detector.anchor``, and on fdiv through the third accumulator's addition into ``modulator.acc3``, and its least ref_clk slack at fast is the ``lock`` gate's crossing bound. The estimate is no bound in either direction. Against the routed flow at the slow corner it read −1.84 against −0.55 ns on ref_clk and −8.96 against −7.03 ns on fdiv before the restructuring (commit 07bd46e), where the flow's gate resizing gained, and +2.41 against +0.74 ns and +0.33 against +0.27 ns after it, where the wires and the clock tree cost more. At 7.4 ns it read +2.38 against +0.98 ns on ref_clk and +0.83 against +0.46 ns on fdiv without the watchdog (commit 9285f8b), and +2.18 against +1.06 ns and +0.42 against +0.52 ns with it (commit 8001c5e).

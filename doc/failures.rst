@@ -446,7 +446,7 @@ The modulator added its three 24-bit accumulators in series and formed the cance
 
 From reset the pipeline gives three cycles of fill before the sequence, so every model that stands for the settled dither (the charge decks' pattern, the noise, the spur and the loop bench's loaded state) takes the sequence from the first cycle past the fill. The loaded wrappers then give the old moduli. In a 400 ns d_cosim run of the phase-domain wrapper in ngspice, loaded at the busiest window of 23.6, every one of the 39 fdiv edges fell at the same time as with the single-cycle modulator, and the loop bench's wrapper gave the same 120 codes in Icarus and in Verilator as before.
 
-fdiv was constrained at 8.26 ns, the top of the specification's range over 20, but the calibrated band reaches 2.4465 GHz at ss (8.175 ns over 20) and manual mode can run the top band at 2.655 GHz at ff (7.53 ns), so the fastest fdiv was untimed. The SDC now gives 7.4 ns (2.70 GHz over 20) for fdiv and for the crossings' bound. At that period ``make sta-estimate`` on the pipelined modulator (commit 70e49aa) read −0.530 ns on fdiv at the slow library, from ``carry1_dd`` through the six-term cancellation sum, the integer add and the saturation into ``p``. Every term except the newest c3 is known a cycle early, so the third stage now sums them into ``early`` (3 bits, with 3 added) and the last stage adds only c3 and the integer. Four delay registers (``carry1_dd``, ``carry2_dd``, ``carry3_dd``, ``enable_ddd``) fell away. p keeps its sequence and its three cycles of latency: the modulator's own test and the equivalence test against ``mash111_single`` pass unchanged, and the co-simulation wrappers, which load the registers by name, and the Python copy's state follow the new registers. The estimate then read +2.013 ns into ``p`` and +0.834 ns on fdiv overall, in the third accumulator (commit 9285f8b), and the routed flow +0.463 ns at slow, in the same accumulator's carry.
+fdiv was constrained at 8.26 ns, the top of the specification's range over 20, but the calibrated band reaches 2.4465 GHz at ss (8.175 ns over 20) and manual mode can run the top band at 2.655 GHz at ff (7.53 ns), so the fastest fdiv was untimed. The SDC now gives 7.4 ns (2.70 GHz over 20) for fdiv and for the crossings' bound. At that period ``make sta-estimate`` on the pipelined modulator (commit 70e49aa) read −0.530 ns on fdiv at the slow library, from ``carry1_dd`` through the six-term cancellation sum, the integer add and the saturation into ``p``. Every term except the newest c3 is known a cycle early, so the third stage now sums them into ``early`` (3 bits, with 3 added) and the last stage adds only c3 and the integer. Four delay registers (``carry1_dd``, ``carry2_dd``, ``carry3_dd``, ``enable_ddd``) fell away. p keeps its sequence and its three cycles of latency: the modulator's own test and the equivalence test against ``mash111_single`` pass unchanged, and the co-simulation wrappers, which load the registers by name, and the Python copy's state follow the new registers. The estimate then read +2.013 ns into ``p`` and +0.834 ns on fdiv overall, in the third accumulator (commit 9285f8b), and the routed flow +0.463 ns at slow, in the same accumulator's carry (+0.516 ns with the reference watchdog merged, commit 8001c5e).
 
 Serial calibration arithmetic and the channel crossing
 ------------------------------------------------------
