@@ -646,6 +646,8 @@ The run placed 6,279 cells (without fill, taps and decaps) with 64,029 µm² of 
 
 The channel word's crossing keeps 4.96 ns of its 7.4 ns bound at slow, the loss toggle's 6.20 ns and the ``lock`` gate's 2.76 ns. The run of commit 9285f8b, the same logic without the watchdog, gave +0.463 ns on fdiv at slow on the same path and +0.090 ns of hold at fast. At 8.26 ns the flow on the modulator before the early sum (commit 5fa2e2c) gave +0.272 ns on fdiv at slow, in the cancellation sum into ``modulator.p``. The same flow on the single-cycle modulator (commit e74d069) missed fdiv at slow by 7.52 ns, and the runs at commits 6bce7d4 and 01feb1d, before the arithmetic was made serial and the read-back registered, missed ref_clk at slow by 0.547 ns, in the read-back.
 
+The clean-clone ``.ci/run`` of commit 4ed1587, whose logic adds the register rule of commit d64ff92, placed 6,207 cells and gave +0.369 ns of setup slack on fdiv at slow, into ``modulator.acc2``, +1.305 ns on ref_clk at slow, and +0.102 ns of hold at fast, on the reset's release into ``watchdog.gray``, with no violation.
+
 ``make sta-estimate`` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks and no wires, in about half a minute. On commit 8001c5e it gives the following setup slack (ns):
 
 .. list-table::

@@ -98,7 +98,7 @@ Pins
      - read-back of the register addressed at the previous rising edge of ``ref_clk``
    * - ``lock``
      - out
-     - the loop is locked (also in the status register)
+     - the loop is locked (also in the status register); falls within 0.2 µs of the last edge of a stopped reference
    * - ``err_bank``, ``err_pump``, ``err_chan``
      - out
      - no band fits, pump code out of range, refused channel or mode
@@ -209,6 +209,15 @@ Modes
 
 A change of mode restarts the sequence at BIAS. An accepted channel commit restarts it at BANK, or at CLOSE in manual mode. A loss of lock restarts it at BANK.
 
+A mode write in the same cycle as a held channel commit is judged against the channel that the commit leaves, and the commit against the mode in force. A refusal of either sets ``err_chan``, and a refusal wins over the clear of an accepted write in the same cycle.
+
+Reference loss
+~~~~~~~~~~~~~~
+
+The control logic watches the reference from the divider's clock. When the reference stops, the pump is switched off at the fifth fdiv edge after the last reference edge (40 to 51 ns), so the control voltage holds on C1 and the output stays near its frequency. At the 19th fdiv edge (about 0.19 µs) ``lock`` falls. Both act while ``ref_clk`` has no edges. When the reference returns, the pump runs again and the sequence restarts at CLOSE with the band and pump code that it held, and ``lock`` rises again 11.15 µs after the return. A loss during BANK or KVCO restarts the calibration at BANK, because its count windows were corrupted. BIAS and FORCE pause and go on, and the self-test hold and ERROR stay as they are. A gap of two or more missing reference edges restarts at CLOSE even when it is too short to clear ``lock``. A single missing edge is not seen by the watchdog, but it can move the phase count by two and restart the sequence at BANK as a loss of lock.
+
+The status register's lock bit is the sequencer's own, so for the three reference cycles between the reference's return and the restart it can read 1 while the ``lock`` pin is low.
+
 Start-up sequence
 -----------------
 
@@ -244,7 +253,7 @@ The pump code is round(G·N/s) − 16, where s = (−2c₁ − c₂ + c₄ + 2c�
 Sequences
 ~~~~~~~~~
 
-The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loop at each corner's measured tuning, pump currents and filter (``make sequences``). The loop model has an ideal pump and a tri-state phase detector, and leaves out noise and the divider's delay (Control logic, section Sequences). The times below are from the release of reset, from the run of commit e575ce3, in which all 24 cases passed. They are the same at tt, ss and ff to within 0.02 µs, except where a row gives three figures.
+The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loop at each corner's measured tuning, pump currents and filter (``make sequences``). The loop model has an ideal pump and a tri-state phase detector, and leaves out noise and the divider's delay (Control logic, section Sequences). The times below are from the release of reset, from the clean-clone ``.ci/run`` of commit 4ed1587 (``signoff run signoff/pll.toml``), in which all 27 cases passed. They are the same at tt, ss and ff to within 0.02 µs, except where a row gives three figures.
 
 .. list-table::
    :header-rows: 1
@@ -270,20 +279,25 @@ The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loo
    * - channel 24.3 while locked
      - refused at 91.94
      - LOCK held, ``err_chan``, 23.6 kept
-   * - reference stopped for 20 µs while locked
-     - stopped 91.90, back 111.90, ``lock`` lost 111.95, regained 200.70
-     - LOCK
+   * - reference stopped for 25 µs while locked
+     - stopped 91.90, ``lock`` lost 92.10 (92.09 at ff), back 116.91, regained 128.07
+     - LOCK, the same band and code, restarted at CLOSE
+   * - reference stopped for 25 µs in KVCO
+     - stopped 40.67, back 65.68, ``lock`` 154.46
+     - LOCK, restarted at BANK
    * - reset 1500 cycles into KVCO
      - reset 40.67, ``lock`` 132.65
      - LOCK
 
-``lock`` rises 9176 or 9177 reference cycles after the release of reset, because the loop settles within CLOSE. A restart at BANK, after a commit or a returning reference, locks 88.8 µs later, and a change of mode, which restarts at BIAS, 91.8 µs later. The cold start at tt is drawn below.
+``lock`` rises 9176 or 9177 reference cycles after the release of reset, because the loop settles within CLOSE. A restart at BANK, after a commit or a reference lost during the calibration, locks 88.8 µs later, a restart at CLOSE after a reference lost in lock 11.15 µs after the return, and a change of mode, which restarts at BIAS, 91.8 µs later. The cold start at tt is drawn below.
 
 .. figure:: plots/cold_start.png
 
    Cold start at channel 23.6 and tt, from the release of reset: state, control voltage and oscillator frequency (the control logic around the loop model, ``make sequences`` at commit e575ce3).
 
 When CLOSE starts, vctrl overshoots to 1.733, 1.541 and 1.776 V at tt, ss and ff, because the loop acquires phase from an arbitrary error (see `Open items`_).
+
+With the reference stopped while locked at 23.6, the output stands 0.212, 0.163 and 0.233 % under the channel 1 µs after the last reference edge at tt, ss and ff, against the 0.25 % of the holdover row, and ``lock`` falls 0.192, 0.192 and 0.182 µs after that edge. The offset is the charge of the phase detector's held DN in the 40 to 51 ns before the pump is switched off. The loop model has no leakage on vctrl, so it gives the same offset 20 µs after the edge, and the drift that the varactor's and pump's leakage add in silicon is not simulated. After the return, vctrl peaks at 0.980, 0.752 and 0.923 V, far less than in a cold start, because the divider already runs the channel.
 
 Operating conditions
 --------------------
@@ -307,7 +321,7 @@ Operating conditions
 Results
 -------
 
-The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Each figure below comes from the clean-clone ``.ci/run`` of commit fb2790e (``signoff run signoff/pll.toml``, SIGNOFF PASS), unless its row names another run. A figure marked model comes from the phase-domain model fed by that corner's block runs in transistors, and the others are simulated by ngspice on the schematic with the first divider cell extracted. The logic's figures come from the routed block.
+The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Each figure below comes from the clean-clone ``.ci/run`` of commit 4ed1587 (``signoff run signoff/pll.toml``, SIGNOFF OPEN on the six rows of the channel hop, spread spectrum and the oscillator's range margin that are not built yet, every other row met), unless its row names another run. Every analog and model figure equals that of the run of commit fb2790e. A figure marked model comes from the phase-domain model fed by that corner's block runs in transistors, and the others are simulated by ngspice on the schematic with the first divider cell extracted. The logic's figures come from the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -489,15 +503,20 @@ The stretch rows gate nothing. The fractional spur misses its stretch goal at ev
      - slow
      - fast
      - run
+   * - fdiv period timed
+     - at most 7.4
+     - 7.400
+     - 7.400
+     - flow
    * - worst setup slack, 5 % derate
      - at least 0
-     - +0.272
-     - +5.152
+     - +0.369
+     - +3.508
      - flow
    * - worst hold slack
      - at least 0
-     - +0.099 at either corner
-     -
+     - +0.199
+     - +0.102
      - flow
    * - violations after detailed routing, antenna included
      - 0
@@ -505,7 +524,7 @@ The stretch rows gate nothing. The fractional spur misses its stretch goal at ev
      -
      - flow
 
-The logic bench (cocotb on Icarus) ran its 20 cases with no failure, and the reset test left no output unknown.
+The logic bench (cocotb on Icarus) ran its 27 cases with no failure, and the reset test left no output unknown. The sequences bench ran its 27 cases with no failure (rows sequences_bench, cold_start_lock, ref_loss and holdover, see `Sequences`_ and `Reference loss`_).
 
 Crossings
 ~~~~~~~~~
@@ -676,7 +695,9 @@ Integration model
 
 ``rtl/model/muntin_pll_model.sv`` is a behavioural model of the whole IP for system simulations, with the hard IP's pins and registers and a parameter ``CORNER`` that picks the tt, ss or ff tables. It follows the control logic's registers, refusals and restarts, and calibrates with the logic's arithmetic on the corner's tuning table. It asserts ``lock`` when the phase-domain model's lock time for the channel has passed, and then runs ``clk_out_p`` and ``clk_out_n`` at exactly N times the reference, with no jitter or dither. The clock is held (p low, n high) while ``lock`` is low. The supply and coil pins are present but not read.
 
-``make model-test`` runs it beside ``pll_ctrl`` in Icarus. At commit 70b295e all 640 register reads of each corner agreed with the logic, the lock time at 23.1, 23.6 and 24.2 lay within 0.04 % of the phase-domain model's (93.0 to 95.6 µs), and the clock was within 0.2 ppb of the channel. The model's lock time adds the settling after the states, where the logic overlaps it with CLOSE, so the model asserts ``lock`` 1.2 to 3.8 µs after the logic does in the sequences bench. The integration model reference (``doc/integration_model.rst``) gives its parameters, its limits and how to compile it.
+When the reference stops, the model clears ``lock`` 185 ns after the last reference edge, within one reference period of the logic's 183 ns, and restarts as the logic does on its return: at CLOSE with the held codes from CLOSE or LOCK, at BANK from BANK or KVCO.
+
+``make model-test`` runs it beside ``pll_ctrl`` in Icarus. At commit 34918e1 all 1120 register reads of each corner agreed with the logic, mode writes on a held commit's cycle in both orders among them, the lock time at 23.1, 23.6 and 24.2 lay within 0.04 % of the phase-domain model's (93.0 to 95.6 µs), and the clock was within 0.2 ppb of the channel. After a reference loss the model relocks 1.3 to 4.0 µs later than the logic, because it adds the settling from mid-level vctrl. The model's lock time adds the settling after the states, where the logic overlaps it with CLOSE, so the model asserts ``lock`` 1.2 to 3.8 µs after the logic does in the sequences bench. The integration model reference (``doc/integration_model.rst``) gives its parameters, its limits and how to compile it.
 
 Plots
 -----
@@ -719,10 +740,14 @@ Every row of the specification is met at tt, ss and ff. Every row is met at the 
      - ``lock`` rises on any frequency error under 0.39 %, because it asks only that the phase count moves by less than 2 in 512 cycles (DR-41)
    * - overshoot at CLOSE
      - vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff while the loop acquires phase, in the loop model (DR-42)
-   * - sequences
-     - 24 cases pass, and no row is locked on their figures yet
-   * - spread spectrum
-     - not built, a later addition of the specification
+   * - holdover drift
+     - the loop model has no leakage on vctrl, so the drift of the output over a long reference loss is not simulated
+   * - oscillator range margin
+     - the range is not yet re-centred for the tank's wiring: fmax is 2.471 GHz at ss without wire load, against the 2.495 GHz that keeps 3 % over the range (DR-47)
+   * - model at the crossings
+     - the model's agreement with the transistor loop reads 20.44 % at ss_cold against 20 (DR-53)
+   * - channel hop and spread spectrum
+     - not built; every commit recalibrates from BANK, and the output has no spread
    * - varactor load
      - the running tank loads vctrl with 2.11 to 2.47 pF, so C3 with it is 0.58·C2 against the planned 0.2·C2, and the filter's poles sit at 3.5 and 21.5 MHz at tt
    * - oscillator gain flatness
@@ -738,4 +763,4 @@ Every row of the specification is met at tt, ss and ff. Every row is met at the 
    * - dummy node
      - v(vdum) − v(icp) reaches −32.9 mV at ss and 1.3 V in a development deck, against 30 mV
    * - CI cost
-     - CI took 64.0 minutes of wall time on 8 cores against the design review's 45 and 224.2 CPU minutes of benches against 200, and the loop bench 20.2 to 28.2 CPU minutes a corner against 20
+     - CI took 69.2 minutes of wall time on 8 cores against the design review's 45 and 237.4 CPU minutes of benches against 200, and the loop bench 21.8 to 28.9 CPU minutes a corner against 20

@@ -23,7 +23,7 @@ The datasheet (`doc/datasheet.rst`) gives the pins, registers, modes, sequences,
 
 ## Results
 
-Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit fb2790e. Its figures equal those of the run of commit f04f13a but for the oscillator's noise, whose charge kicks are now spaced on the tank's own period (Crossings). Figures in bold miss their limit or budget and stand in `signoff/pending`.
+Every figure below is simulated by ngspice on the kit's models, except the rows marked model, which come from the phase-domain model fed by the model bench's transistor runs at that corner. The first 2/3 cell of the divider (`div23_tspc`) is drawn, and every bench that holds it (loop, model, settle, cycles, div, vco and tspc) simulates its capacitance-extracted layout. Every other block is simulated from its schematic. Each names the bench that made it. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). Unless a row says otherwise, the figures of a bench that `signoff run` runs come from the clean-clone `.ci/run` of commit 4ed1587. Every analog and model figure equals that of the run of commit fb2790e; the routed logic's slack changed with the fdiv period and the reference watchdog, and the sequences bench's rows are new. Figures in bold miss their limit or budget and stand in `signoff/pending`.
 
 ### Specification rows
 
@@ -60,11 +60,16 @@ Every figure below is simulated by ngspice on the kit's models, except the rows 
 | first 2/3 cell alone, dividing by 2 and by 3, extracted (GHz) | at least 2.75 | 4.00 | 3.15 | 4.85 | tspc |
 | the same, schematic (GHz) | at least 2.75 | 4.60 | 3.60 | 5.65 | tspc, signoff sim --schematic of commit 74f80f1 |
 | bias start, 5 % of final (µs) | at most 2 | 0.140 | 0.274 | 0.144 | bias |
-| control logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.272 (no corner) | | | flow |
-| control logic, worst hold slack (ns) | at least 0 | +0.099 (no corner) | | | flow |
+| control logic, worst setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | +0.369 (no corner) | | | flow |
+| control logic, worst hold slack (ns) | at least 0 | +0.102 (no corner) | | | flow |
 | control logic, violations after detailed routing, antenna included | 0 | 0 (no corner) | | | flow |
+| period at which fdiv is timed (ns) | at most 7.4 | 7.400 (no corner) | | | flow |
+| sequences bench, failed cases of 27 | 0 | 0 (tt, ss and ff loop models) | | | sequences |
+| cold start, release of reset to `lock` at 23.6, worst corner (µs, model) | at most 150 | 91.77 | | | sequences |
+| stopped reference, last edge to the fall of `lock`, worst corner (µs, model) | at most 1 | 0.192 | | | sequences |
+| stopped reference, output against the channel 1 µs after the last edge, worst corner (%, model) | at most 0.25 | 0.233 (ff) | | | sequences |
 
-The logic bench (cocotb on Icarus, no corner) ran 20 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget. The routed control logic has no route or antenna violation and meets setup and hold at both corners. Its least setup slack is 0.272 ns on fdiv at the slow corner, in the modulator's cancellation stage, and 0.744 ns on ref_clk, in the lock detector (the slow corner's paths are listed in `doc/control_logic.rst`). The fractional spur misses its stretch goal, which gates nothing.
+The logic bench (cocotb on Icarus, no corner) ran 27 cases with 0 failures, and the reset test in Icarus left 0 outputs unknown. The planted faults `search_dir`, `filter_c2` and `pump_sign` are run by `signoff run signoff/pll.toml` against the logic bench, the phase margin and the ten-cycle sign, and `tspc_wire` by `signoff run signoff/div23_tspc.toml` against LVS of the drawn cell. The drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.4 µm² and 34.0 fF of extracted wiring. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget. The routed control logic has no route or antenna violation and meets setup and hold at both corners. With fdiv timed at 7.4 ns, its least setup slack is 0.369 ns on fdiv at the slow corner, into the modulator's second accumulator, and 1.305 ns on ref_clk, and its least hold slack 0.102 ns at the fast corner, on the reset's release into the watchdog's reference count (the worst paths of the flow bench's own run are listed in `doc/control_logic.rst`). The fractional spur misses its stretch goal, which gates nothing.
 
 ### Jitter by source
 
@@ -137,22 +142,22 @@ The oscillator's own start-up from the loop's preset (`make startup`, schematic,
 
 | bench | CPU minutes at tt, ss, ff | wall minutes, longest corner | limit (minutes) |
 |---|---|---|---|
-| loop | 24.7, 20.2, 28.2 (the 1.9 µs run at 10.6, 8.3 and 12.2 a simulated µs, the calibration 3.6 to 3.9) | 28.2 | 170 |
-| flow | 27.3, no corner (detailed routing 21.7, global routing 3.5) | 27.3 | 90 |
-| cycles | 7.1, 6.5, 8.0 | 8.0 | 40 |
-| settle | 6.1, 6.1, 6.0 | 6.1 | 20 |
-| model | 5.7, 5.3, 5.8 | 5.8 | 60 |
-| pump | 12.8 for ten samples at ss | | 20 |
-| div | 1.9, 1.9, 2.1 | 2.1 | 10 |
-| sequences | 4.9, no corner | 4.9 | 30 |
-| tspc, drawn cell's configuration | 3.8 over the three corners (file times) | | 10 |
-| vco | 3.2 over the three corners (file times) | | |
-| logic | 0.5, no corner (file times) | | |
-| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 16.1, 19.8 and 0.5 over the three corners; `tspc_wire` runs LVS alone | | |
+| loop | 24.8, 21.8, 28.9 (the 1.9 µs run at 11.0, 9.5 and 13.1 a simulated µs) | 28.9 | 170 |
+| flow | 38.2, no corner (detailed routing 31.3, global routing 4.5) | 38.2 | 90 |
+| cycles | 6.3, 5.9, 8.1 | 8.1 | 40 |
+| settle | 5.1, 5.0, 5.3 | 5.3 | 20 |
+| model | 5.8, 5.5, 6.1 | 6.1 | 60 |
+| pump | 14.3 for ten samples at ss | | 20 |
+| div | 2.4, 2.7, 2.7 | 2.7 | 10 |
+| sequences | 6.3, no corner | 6.3 | 30 |
+| tspc, drawn cell's configuration | 3.2 over the three corners (file times) | | 10 |
+| vco | 2.4 over the three corners (file times) | | |
+| logic | 1.1, no corner | | |
+| faults `filter_c2` (model), `pump_sign` (cycles), `search_dir` (logic) | 15.7, 19.0 and 0.8 over the three corners; `tspc_wire` runs LVS alone | | |
 
-The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit fb2790e with an empty HOME on this machine's 8 cores, which exited 0 after 64.0 minutes of wall time. `signoff run signoff/div23_tspc.toml` and `signoff run signoff/pll.toml` both ended SIGNOFF PASS. The spec checks of `pll` took 2550 s with 28 of 28 items passed, and the three planted faults 811 s, each caught. Before them, `make check` ran the unit tests, the Icarus tests, the syntheses, the integration model's bench (35 CPU seconds, not in the sum) and the sequences bench, which passed its 24 cases. The benches took 224.2 CPU minutes in all, the flow's 27.3, the faults' 36.4 and the sequences bench's 4.9 among them, 24.2 over the 200 that a 2-core machine needs. The benches cost 3 to 18 % more than in the clean-clone run of commit f04f13a (52.7 minutes and 200.9 CPU minutes), which ran the same decks but for the model bench's added run of the oscillator's period, and the sequences bench and the integration model's bench add about 6 minutes of wall time ahead of `signoff run`. A second clean-clone run, of commit 34b0433, which differs from fb2790e only in documents, the pending list and plots, exited 0 after 63.1 minutes with SIGNOFF PASS on both configurations (spec checks 2447 s, faults 873 s), every figure the same and 231.2 CPU minutes of benches (the loop bench 26.1, 23.7 and 29.6 at tt, ss and ff).
+The command benches print their own CPU, and a deck bench's is the span of its run folder's files, since it runs one ngspice on one thread. All come from the clean-clone `.ci/run` of commit 4ed1587 with an empty HOME on this machine's 8 cores, which exited 0 after 69.2 minutes of wall time. `signoff run signoff/div23_tspc.toml` ended SIGNOFF PASS. `signoff run signoff/pll.toml` ended SIGNOFF OPEN, because the six rows that later changes build (range_high_margin, hop_lock and the four spread-spectrum rows) fail as listed in `signoff/pending`. Its spec checks took 3178 s with 34 of 40 items passed, and the three planted faults 777 s, each caught. Before them, `make check` ran the unit tests, the Icarus tests, the syntheses and the integration model's bench (38.7 CPU seconds, not in the sum). The sequences bench now runs once, inside `signoff run`. The benches took 237.4 CPU minutes in all, the flow's 38.2, the faults' 35.5 and the sequences bench's 6.3 among them. Against the run of commit fb2790e (224.2 CPU minutes, 64.0 minutes of wall time) the flow's detailed routing cost 31.3 CPU minutes against 21.7, for 6,207 cells against 6,144, while the flow bench run alone on the logic of commit 8001c5e took 16.2. The two differ in netlist and in the load on the machine, and which of them cost the difference was not measured.
 
-The fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came mostly from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 23 to 30. The loop bench at ff and the flow take about 28 and 27 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
+The fall from the 314.2 CPU minutes of the clean-clone run of commit 37a8da5 came mostly from the machine and not from the benches. The model and pump benches, unchanged since then, cost 0.54 and 0.55 of their figures in that run, and the loop bench 0.50 with its longer calibration added. Scaled back by that factor, this tree's benches would cost about 360 CPU minutes on the machine of that run. The changes that cut real CPU are the settling run's 50 ps time-step limit (3.04 against 5.90 CPU minutes at tt, run side by side with the 8 ps deck) and the div bench's bisection with short runs (1.8 against 2.5 CPU minutes a corner run alone). The calibration's per-level runs add about 2.2 CPU minutes to each calibration, and the flow 21 to 38. The loop bench at ff and the flow take about 29 and 38 minutes of wall time, and the faults start only after the spec checks, so CI cannot end inside the design review's 45 minutes on 8 cores. Both aims stand in `signoff/pending` (ci_wall_time, loop_bench_cpu), because neither is met. The earlier clean-clone runs of commits 37a8da5, 159bb76 and 207b437 took 69.1, 68.8 and 77.3 minutes.
 
 ![tuning curves](doc/plots/tuning_curves.png)
 
@@ -220,17 +225,17 @@ The `div` bench (`benches/div.py`, with its counting in `muntin/divbench.py`) cl
 
 ## Control logic
 
-`rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 20 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
+`rtl/pll_ctrl.sv` holds the sequencer, the calibration, the Gray-coded fdiv counter, the lock detector on the running phase count, the reference watchdog, the register block and the modulator. Its pins, registers, modes and sequence are described in `doc/control_logic.rst`. The logic bench (`benches/logic.py`) runs 26 cocotb cases on Icarus, closed around the oscillator and divider as the tuning tables of tt, ss and ff give them, the holdover testbench (`tests/rtl/pll_ctrl_holdover_tb.sv`) as a case of its own, and a reset test in Icarus that fails on any unknown output. Yosys synthesises `pll_ctrl` with no latch (`make synth-ctrl`).
 
-The logic meets its clocks by structure. The modulator adds one 24-bit word a fdiv cycle and forms its cancellation sum in a fourth, so its sequence is the single-cycle one three cycles later (an Icarus test compares the two over 152,575 cycles). The calibration's arithmetic is serial, with one narrow step a reference cycle. A channel commit reaches the modulator through a toggle and two fdiv flip-flops, so the word changes on one fdiv edge, and register reads take one cycle. `make sta-estimate` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks in about half a minute. On commit 5fa2e2c it gives +2.41 ns on ref_clk and +0.33 ns on fdiv at the slow library.
+The logic meets its clocks by structure. The modulator adds one 24-bit word a fdiv cycle, sums the cancellation terms that are known a cycle ahead beside the third addition and adds only the newest carry in the last stage, so its sequence is the single-cycle one three cycles later (an Icarus test compares the two over 152,575 cycles). The calibration's arithmetic is serial, with one narrow step a reference cycle. A channel commit reaches the modulator through a toggle and two fdiv flip-flops, so the word changes on one fdiv edge, and register reads take one cycle. `make sta-estimate` maps the logic with the flow's synthesis recipe on the slow and fast libraries and times it with ideal clocks in about half a minute. On commit 8001c5e it gives +2.18 ns on ref_clk and +0.42 ns on fdiv at the slow library.
 
-The `flow` bench (`benches/flow.py`, `make flow`) takes `pll_ctrl` through the OpenROAD flow scripts' sky130hd platform as installed, with `flow/config.mk` and `flow/pll_ctrl.sdc`: ref_clk at 10 ns, fdiv at 8.26 ns (2.42 GHz over modulus 20), a 5 % derate, repair at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, one core and a fixed seed. The two clocks are asynchronous, and every path between them is a declared crossing (the Gray-coded fdiv count, the loop's enables, the channel commit's toggle and word, and the reset) with its own bound. After the flow, `flow/corner_timing.tcl` times the routed block at each corner in its own session (maximum RC at the slow corner, minimum at the fast) and the bench prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` (detailed-route and antenna violations). `make flow-png` draws the routed block.
+The `flow` bench (`benches/flow.py`, `make flow`) takes `pll_ctrl` through the OpenROAD flow scripts' sky130hd platform as installed, with `flow/config.mk` and `flow/pll_ctrl.sdc`: ref_clk at 10 ns, fdiv at 7.4 ns (2.70 GHz over modulus 20, above every frequency that the oscillator reaches at any band, corner and control voltage), a 5 % derate, repair at the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners, one core and a fixed seed. The two clocks are asynchronous, and every path between them is a declared crossing (the Gray-coded fdiv count, the loop's enables, the channel commit's toggle and word, the watchdog's reference count, loss toggle and pin gates, and the reset) with its own bound. After the flow, `flow/corner_timing.tcl` times the routed block at each corner in its own session (maximum RC at the slow corner, minimum at the fast) and the bench prints `setup_slack_ns`, `hold_slack_ns`, `route_violations` (detailed-route and antenna violations) and `fdiv_period_ns`, the period that both corner sessions timed, read from their own clocks. `make flow-png` draws the routed block.
 
 ![routed pll_ctrl](doc/plots/pll_ctrl_layout.png)
 
 ## Sequences
 
-The sequences bench (`benches/sequences.py`, `make sequences`, cases in `tests/sequences/`) runs `pll_ctrl` under cocotb on Icarus with its pins closed around a model of the analog loop (`muntin/seqloop.py`) at the tuning, pump currents, filter and tank load that the model bench measured at tt, ss and ff (`tests/cases/loop/`, copied by `make loop-tables`). The loop model has a tri-state phase detector, an ideal pump clipped to the rails and the filter propagated exactly between edges. It runs eight sequences at each corner: the cold start at 23.6, fractional to integer and back, manual mode, self-test with its read-back, a channel change from 23.1 to 24.2 while locked, a refused channel while locked, a reference that stops for 20 µs and returns, and a reset in the middle of KVCO. Each case passes only when the `lock` pin rises and the model's residual phase error stays within ±100 ps of its mean over the last 2 µs, and `tests/test_sequences_bench.py` shows that a reversed and a dead pump fail their cases. The run of commit e575ce3 passed all 24 cases in 4.65 CPU minutes. `lock` rose 91.77 µs after the release of reset at every corner, and a restart at BANK locks 88.8 µs later. The bench prints `failures` and `cases` and exits non-zero only when it cannot run. No row is locked on it yet, so `signoff run` leaves it out and `make check` runs it. The cases, their events at each corner and what the loop model leaves out are in `doc/control_logic.rst`, and `make cold-start-plot` draws `doc/plots/cold_start.png` from the cold start at tt.
+The sequences bench (`benches/sequences.py`, `make sequences`, cases in `tests/sequences/`) runs `pll_ctrl` under cocotb on Icarus with its pins closed around a model of the analog loop (`muntin/seqloop.py`) at the tuning, pump currents, filter and tank load that the model bench measured at tt, ss and ff (`tests/cases/loop/`, copied by `make loop-tables`). The loop model has a tri-state phase detector, an ideal pump clipped to the rails and the filter propagated exactly between edges. It runs nine sequences at each corner: the cold start at 23.6, fractional to integer and back, manual mode, self-test with its read-back, a channel change from 23.1 to 24.2 while locked, a refused channel while locked, a reference that stops for 25 µs while locked and returns, the same stop in KVCO, and a reset in the middle of KVCO. Each case passes only when the `lock` pin rises and the model's residual phase error stays within ±100 ps of its mean over the last 2 µs. The bench prints `failures`, `cases`, the cold start's lock time, the fall of `lock` after the last edge of a stopped reference and the output's distance from the channel 1 µs after it, each the worst of tt, ss and ff, and the rows sequences_bench, cold_start_lock, ref_loss and holdover read them, so `signoff run` runs it. A case that cannot run stops the bench with no figure printed. `tests/test_sequences_bench.py` shows that a reversed and a dead pump are counted as failures and that a crashing case module is an error. In the clean-clone CI run of commit 4ed1587 all 27 cases passed in 6.3 CPU minutes. `lock` rose 91.77 µs after the release of reset at every corner, and a restart at BANK locks 88.8 µs later. With the reference stopped while locked, the pump was switched off 40 to 51 ns and `lock` fell 0.182 to 0.192 µs after the last reference edge, the output stood 0.212, 0.163 and 0.233 % under the channel at tt, ss and ff, and the loop restarted at CLOSE with its held codes and locked again 11.15 µs after the return. The cases, their events at each corner and what the loop model leaves out are in `doc/control_logic.rst`, and `make cold-start-plot` draws `doc/plots/cold_start.png` from the cold start at tt.
 
 ![cold start at tt](doc/plots/cold_start.png)
 
@@ -238,7 +243,7 @@ The runs show two faults that have no fix yet, both in the design review (DR-41,
 
 ## Integration model
 
-`rtl/model/muntin_pll_model.sv` is a behavioural SystemVerilog model of the whole IP for system simulations, with the hard IP's pins and registers (`doc/integration_model.rst`). It calibrates with the logic's arithmetic on the corner's tuning table, asserts `lock` at the phase-domain model's lock time for the channel and then gives `clk_out_p` and `clk_out_n` at exactly N times the reference. Its tables (`rtl/model/muntin_pll_model_tables.svh`) are generated by `make model-tables` from `tests/cases/loop/`. `make model-test` runs it beside `pll_ctrl` in Icarus at each corner. At commit 70b295e every one of the 640 register reads of each corner agreed with the logic, the lock time at 23.1, 23.6 and 24.2 lay within 0.04 % of the phase-domain model's, the clock was within 0.2 ppb of the channel, and the three planted faults in `tests/faults/intmodel_*.patch` (lock 10 % late, clock edges placed by rounded delays, no commit hold-off) each failed the bench. It costs about half a CPU minute.
+`rtl/model/muntin_pll_model.sv` is a behavioural SystemVerilog model of the whole IP for system simulations, with the hard IP's pins and registers (`doc/integration_model.rst`). It calibrates with the logic's arithmetic on the corner's tuning table, asserts `lock` at the phase-domain model's lock time for the channel and then gives `clk_out_p` and `clk_out_n` at exactly N times the reference. It clears `lock` 185 ns after the last edge of a stopped reference and restarts as the logic does when the reference returns. Its tables (`rtl/model/muntin_pll_model_tables.svh`) are generated by `make model-tables` from `tests/cases/loop/`. `make model-test` runs it beside `pll_ctrl` in Icarus at each corner. In the clean-clone CI run of commit 4ed1587 every register read of each corner agreed with the logic (1120 a corner, counted in the bench's run of commit 34918e1), mode writes on a held commit's cycle among them, the lock time at 23.1, 23.6 and 24.2 lay within 0.04 % of the phase-domain model's, the clock was within 0.2 ppb of the channel, `lock` fell within one reference period of the logic's after a stopped reference, and the four planted faults in `tests/faults/intmodel_*.patch` (lock 10 % late, clock edges placed by rounded delays, no commit hold-off, `lock` kept through a lost reference) each failed the bench. It costs about 40 CPU seconds.
 
 ## Crossings
 
@@ -260,12 +265,15 @@ The picture is drawn by `scripts/layout_png.py` (`make layout-png`, with KLayout
 
 | pending row | what it needs |
 |---|---|
-| sequences | rows locked on `sequences.failures` and `sequences.cases` at the next review; the bench passes its 24 cases |
 | lock_flag_resolution | a lock detector that resolves a frequency error well under 0.39 %, for example a second window of 4096 cycles (DR-41) |
 | close_overshoot | the loop started near zero phase error at CLOSE, which needs a control pin on the analog side (DR-42) |
 | oscillator_noise_estimate | the oscillator's phase noise estimate without the flicker part counted twice near 1 MHz, and with kicks of both signs |
 | crossing_pump_mismatch | the pump's UP/DN matching within 2 % at the crossings (4.62 % at ff_hot_low) |
 | spread_spectrum | spread-spectrum modulation, a later addition of the specification |
+| pll:spec:range_high_margin | the oscillator's bands re-centred for the tank's wiring, with the drawn oscillator (DR-47) |
+| pll:spec:hop_lock | the channel hop without recalibration (DR-51) |
+| pll:spec:ssc_depth, ssc_rate, ssc_reduction, ssc_lock | spread spectrum in the logic, the loop model and the sequences bench (DR-52) |
+| crossing_model_agreement | the model's agreement with the transistor loop within 20 % at ss_cold, after the bands are re-centred (DR-53) |
 | varactor_load | C3 and R3 resized for the running tank's load on vctrl, or the plan's pole ratios revised at a review |
 | kvco_flatness | the varactor's local gain within 5 % of the five-level slope at ff (+5.3 %) and ff_passives_high (−8.5 %) |
 | varactor_stress | the start-up record at ss and ff, and a row for the thick-oxide slice |
@@ -291,7 +299,7 @@ make check      # every test and both sign-off configurations, as CI runs them
 
 `make loop` draws the first divider cell, then runs the loop bench at the corner with a line of progress at each stage (calibration, the model's loop, the divider's first edges, the closed-loop run, the judgement), prints its figures and writes the lock transient to `build/plots/lock_transient_tt.png`. On a fresh clone of commit 442d990 with an empty HOME it locked at tt with the figures of the CI run (settling 0.737 µs, static offset −9.8 ps, model agreement 3.35 %) in 23.3 CPU minutes on one core, on a machine that other runs shared. It exits non-zero when the loop does not lock.
 
-`make check` runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, the Yosys syntheses of the modulator and of `pll_ctrl`, the sequences bench, the integration model's bench, and then `signoff run` on `signoff/div23_tspc.toml` (the drawn cell, its speed bench and planted fault) and on `signoff/pll.toml` (every bench at tt, ss and ff and the planted faults). `.ci/run` installs make and the test packages, runs `make check` and prints the benches' CPU and `signoff/pending`.
+`make check` runs the unit tests of the measurement, calibration and model code, the Icarus tests of the modulator and of the control logic's reset, the Yosys syntheses of the modulator and of `pll_ctrl`, the integration model's bench, and then `signoff run` on `signoff/div23_tspc.toml` (the drawn cell, its speed bench and planted fault) and on `signoff/pll.toml` (every bench at tt, ss and ff, the logic, sequences and flow benches once, and the planted faults). `.ci/run` installs make and the test packages, runs `make check` and prints the benches' CPU and `signoff/pending`.
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=ss` (for example `make sim-vco`). The filter, pump_dc and pfd benches carry no row, so `signoff run` leaves them out. `make review-runs` prints them at every corner, and their figures in the table above come from that command on commit 159bb76. `make charge CORNER=tt` runs the pump's charge decks alone at the codes that the model bench uses at 23.6, and `make startup CORNER=tt` records the oscillator's start-up from the loop's preset. `make loop-tables` copies each corner's loop (the whole tuning table, the pump currents, the filter and the tank's load) from model bench runs into `tests/cases/loop/`, for the sequences and the integration model. `.ci/run` ends by printing the CPU minutes of each bench and their sum (`scripts/bench_cpu.py`).
 
