@@ -110,7 +110,7 @@ Bench
 - The model's lock time from the release of reset at 23.1, 23.6 and 24.2 must lie within 5 % of ``LoopTable.lock_time``.
 - The rising edges of ``clk_out_p`` over 2 µs after lock must give the channel word's frequency within 1 ppm, with ``clk_out_n`` low at each of them, and no rising edge may come while ``lock`` is low.
 - The mode is written on the cycle that applies a held commit, and on the cycles before and after it, in both orders: commit 24.0, then 23.5 held, with integer mode (``held_commit_mode_refused``), and commit 23.5, then 24.0 held, with integer mode (``held_commit_mode_taken``). The write must land on the cycle in which the logic applies the held commit when it is aimed at it, and on no other, and mode, channel and ``err_chan`` must end as the rule gives, in both the model and the logic. On the commit's cycle the first order leaves fractional mode at 23.5 with ``err_chan`` set and the second integer mode at 24.0 with ``err_chan`` clear. In integer mode a held 23.5 refused on the cycle of an accepted write of fractional mode must leave ``err_chan`` set (``held_commit_refusal_wins``), and integer mode refused 8 cycles after the first commit must leave ``err_chan`` set when the held 24.0 is applied (``held_refusal_kept``).
-- From lock at 23.6 the reference is stopped for 2 µs (``reference_loss``) and for 60 ns, five missing edges (``short_reference_stop``). ``lock`` must fall in both, during the 2 µs stop and only after the short one has ended. Both sequences must leave LOCK for CLOSE on the same returned edge and lock again. ``muntin.intmodel`` requires each fall within 1 µs of the last reference edge and the model's within one reference period (10 ns) of the logic's. Gaps of one to four missing edges must restart both on the same returned edge, or neither for one (``brief_reference_stops``). A stop of 2 µs in KVCO must restart both at BANK on the same edge, one in BIAS must leave both in BIAS until the same edge, and one in ERROR or in the hold state must leave both there (``stop_in_kvco``, ``stop_in_bias``, ``stop_in_error``, ``stop_in_hold``). The model with ``CLOCK_IN_CALIBRATION`` set must run at the channel within 1 ppm over 1 µs of a 2 µs stop, with its ``lock`` low, and be in CLOSE ten edges after the return (``holdover_clock``).
+- From lock at 23.6 the reference is stopped for 2 µs (``reference_loss``) and for 60 ns, five missing edges (``short_reference_stop``). ``lock`` must fall in both, during the 2 µs stop and only after the short one has ended. Both sequences must leave LOCK for CLOSE on the same returned edge and lock again. ``muntin.intmodel`` requires each fall within 1 µs of the last reference edge and the model's within one reference period (10 ns) of the logic's. Gaps of one to four missing edges must restart both on the same returned edge, or neither for one (``gap_reference_stops``). A stop of 2 µs in KVCO must restart both at BANK on the same edge, one in BIAS must leave both in BIAS until the same edge, and one in ERROR or in the hold state must leave both there (``stop_in_kvco``, ``stop_in_bias``, ``stop_in_error``, ``stop_in_hold``). The model with ``CLOCK_IN_CALIBRATION`` set must run at the channel within 1 ppm over 1 µs of a 2 µs stop, with its ``lock`` low, and be in CLOSE ten edges after the return (``holdover_clock``).
 - A refused channel and a refused integer mode keep the channel and ``lock``, zone 0 ends in ERROR with ``err_bank``, G = 0xFFFF ends in ERROR with ``err_pump``, and a reset in KVCO returns both to BIAS with the reset values. Manual mode locks with the calibrated codes and restarts at CLOSE on a commit, self-test ends in the hold state without lock, and a model with ``CLOCK_IN_CALIBRATION`` set runs at the table's frequency of the second level during KVCO and at the channel in lock, each within 1 ppm.
 
 Four planted faults must each fail a shorter run of the bench at tt (lock at 23.6, the held commit and the two stops in lock): ``intmodel_lock_long`` locks 937 cycles (10 %) late, ``intmodel_clock_step`` places each clock edge a rounded half period after the last, ``intmodel_no_holdoff`` applies every commit at once, and ``intmodel_lock_in_loss`` keeps ``lock`` high while the reference is stopped.

@@ -204,7 +204,7 @@ CHECKS = ("integer_refused", "refused_channel", "commit_holdoff", "zone_too_narr
           "reset_mid_calibration", "integer_mode", "manual_mode", "manual_restart", "self_test", "mode_off",
           "calibration_clock", "clock_held",
           "held_commit_mode_refused", "held_commit_mode_taken", "held_commit_refusal_wins", "held_refusal_kept",
-          "reference_loss", "short_reference_stop", "brief_reference_stops", "stop_in_error", "stop_in_kvco", "stop_in_bias",
+          "reference_loss", "short_reference_stop", "gap_reference_stops", "stop_in_error", "stop_in_kvco", "stop_in_bias",
           "stop_in_hold", "holdover_clock")
 QUICK_CHANNELS = (23.6,)
 QUICK_CHECKS = ("commit_holdoff", "reference_loss", "short_reference_stop")

@@ -364,7 +364,7 @@ module muntin_pll_model_tb
   endtask
 
   // gaps of one to four missing edges in lock, of which only the first is no loss
-  task automatic brief_reference_stops();
+  task automatic gap_reference_stops();
     realtime last, back;
     int      rtl_left, model_left;
     state_t  rtl_to, model_to;
@@ -373,14 +373,14 @@ module muntin_pll_model_tb
     for (int missing = 1; missing <= 4; missing++) begin
       stop_reference(missing + 1, last, back);
       follow_return(STATE_LOCK, RETURN_CYCLES, rtl_left, model_left, rtl_to, model_to);
-      $display("brief_stop corner=%s missing=%0d rtl_restart=%0d model_restart=%0d", CORNER, missing, rtl_left,
+      $display("gap_stop corner=%s missing=%0d rtl_restart=%0d model_restart=%0d", CORNER, missing, rtl_left,
                model_left);
       passed &= rtl_left == model_left && rtl_to == model_to
                 && (missing == 1 ? rtl_left < 0 && rtl_lock && model_lock : rtl_to == STATE_CLOSE);
       wait_locks($sformatf("relock after %0d missing edges", missing));
     end
-    compare_registers("after the brief stops");
-    check("brief_reference_stops", passed);
+    compare_registers("after the gaps of missing edges");
+    check("gap_reference_stops", passed);
   endtask
 
   // outside lock, the sequence restarts at the same edge in both or stays
@@ -524,7 +524,7 @@ module muntin_pll_model_tb
     held_commit();
     reference_stop_in_lock("reference_loss", LONG_STOP);
     reference_stop_in_lock("short_reference_stop", SHORT_STOP);
-    brief_reference_stops();
+    gap_reference_stops();
 
     // a zone too narrow for any band
     write(ADDRESS_ZONE, 32'd0);
