@@ -123,7 +123,7 @@ Reference watchdog
 
 The lock detector and the sequencer run on ``ref_clk``, so without reference edges they can neither clear ``lock`` nor stop the pump, and the tri-state detector's DN output, set by the next fdiv edge and never reset, would pump vctrl to the rail. The watchdog (``rtl/ref_watchdog.sv``) therefore watches the reference from the fdiv domain. A 3-bit Gray count of reference edges passes two flip-flops on fdiv, and the synchronised value is compared with its value at the previous fdiv edge. In lock the modulator places the fdiv edges within about ±0.8 ns of the reference edges, so the count advances by 0, 1 or 2 at each fdiv edge but never stands still at two edges in a row. A single toggle of every reference edge would not do, because two reference edges between samples look the same as none and a toggle sampled beside its own change stands still for long runs.
 
-At the second stand-still in a row the watchdog lowers its pump gate, and ``pump_en`` falls, so the held DN stops and vctrl holds on C1 (holdover). At the sixteenth it sets ``ref_lost``, which clears ``lock`` at once. Both pins are the sequencer's or the lock detector's level ANDed with a flip-flop of the fdiv domain, so both fall while ``ref_clk`` has no edges, and neither gate adds a glitch. The pump gate rises again as soon as the count moves.
+At the second stand-still in a row the watchdog lowers its pump gate, and ``pump_en`` falls, which turns off the pump's reference current; the held DN leg's current then decays, and vctrl goes on falling meanwhile. At the sixteenth it sets ``ref_lost``, which clears ``lock`` at once. Both pins are the sequencer's or the lock detector's level ANDed with a flip-flop of the fdiv domain, so both fall while ``ref_clk`` has no edges, and neither gate adds a glitch. The pump gate rises again as soon as the count moves.
 
 Every fall of the pump gate flips a loss toggle in the fdiv domain. The toggle's level waits, however short the loss was, until the reference returns and the two flip-flops on ``ref_clk`` take it. The reference domain then sends the sequencer one pulse and returns an acknowledgement, which changes together with the sequencer's state. ``ref_lost`` is cleared only after the acknowledgement has crossed back and the count moves again, so ``lock`` cannot rise in the cycles before the sequencer has left LOCK. A stopped fdiv needs no watchdog, because the phase count on ``ref_clk`` then moves and clears ``lock``. The status register's lock bit is the lock detector's own. It falls when the sequence restarts, on the fourth returned reference edge, and reads high in the reads taken before that.
 
@@ -483,7 +483,7 @@ The last whole run is ``SIGNOFF_DIR=$PWD/build/sequences/run python3 benches/seq
 
 Three things show in these runs. When CLOSE starts, the phase detector still holds the state that it took while fdiv ran at 1/31 of the oscillator, slower than the reference, and the divider leaves 31 only a few fdiv edges after ``pump_en`` rises. The pump therefore sources for several cycles, and vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff before it settles. The calibration's pump code moves with the phase of fdiv against the count windows. At tt the cold start chose code 12 and the calibration after the reset chose 14, with every count within one of the table's in both, which moves Icp by 7 %. The calibration after a reference stopped in KVCO also chose 14 at tt, and at ss its neighbour check took band 3 rather than band 2 and the loop locked at 1.012 V.
 
-When the reference stops while locked, the next fdiv edge sets DN, and the pump sinks until ``pump_en`` falls. The count is compared after two synchroniser stages and the gate falls through its own register at the second stand-still, which is the fifth fdiv edge after the last reference edge. That burst alone sets the holdover, so ff lies 0.017 % inside its row with an ideal pump. The charge has spread over the filter's capacitors well before 1 µs, since the filter's poles lie at 2.7 MHz and above, and with no leakage in the model the output is the same 20 µs after the edge. On the return the loop restarts at CLOSE with the divider already running the channel, so vctrl overshoots far less than in the cold start.
+When the reference stops while locked, the next fdiv edge sets DN, and the pump sinks until ``pump_en`` falls. The count is compared after two synchroniser stages and the gate falls through its own register at the second stand-still, which is the fifth fdiv edge after the last reference edge. In the loop model that burst alone sets the holdover, so ff lies 0.017 % inside its row with an ideal pump. The charge has spread over the filter's capacitors well before 1 µs, since the filter's poles lie at 2.7 MHz and above, and with no leakage in the model the output is the same 20 µs after the edge. On the return the loop restarts at CLOSE with the divider already running the channel, so vctrl overshoots far less than in the cold start.
 
 .. list-table::
    :header-rows: 1

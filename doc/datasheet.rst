@@ -25,7 +25,7 @@ The analog blocks are hand-written SPICE on the kit's devices (``spice/``), and 
 Summary
 -------
 
-Figures are the worst of the tt, ss and ff corners. The run behind each is named in the tables of `Results`_.
+Figures are the worst of the tt, ss and ff corners. The run behind each is named in the tables of `Results`_. The loop bandwidth is the open-loop unity-gain frequency; the closed-loop −3 dB bandwidth is higher.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ Figures are the worst of the tt, ss and ff corners. The run behind each is named
      - 100 MHz
      -
      -
-   * - loop bandwidth after calibration
+   * - loop bandwidth (open-loop unity-gain frequency) after calibration
      - 0.935 to 1.027 MHz
      - 0.8 to 1.2 MHz
      - model
@@ -214,7 +214,7 @@ A mode write in the same cycle as a held channel commit is judged against the ch
 Reference loss
 ~~~~~~~~~~~~~~
 
-The control logic watches the reference from the divider's clock. When the reference stops, the pump is switched off at the fifth fdiv edge after the last reference edge (40 to 51 ns), so the control voltage holds on C1 and the output stays near its frequency. At the 19th fdiv edge (about 0.19 µs) ``lock`` falls. Both act while ``ref_clk`` has no edges. When the reference returns, the pump runs again and the sequence restarts at CLOSE with the band and pump code that it held, and ``lock`` rises again 11.15 µs after the return. A loss during BANK or KVCO restarts the calibration at BANK, because its count windows were corrupted. BIAS and FORCE pause and go on, and the self-test hold and ERROR stay as they are. A gap of two or more missing reference edges restarts at CLOSE even when it is too short to clear ``lock``. A single missing edge is not seen by the watchdog, but it can move the phase count by two and restart the sequence at BANK as a loss of lock.
+The control logic watches the reference from the divider's clock. When the reference stops, the pump is switched off at the fifth fdiv edge after the last reference edge (40 to 51 ns), but the phase detector keeps DN set, and the pump's DN leg goes on sinking a decaying current after ``pump_en`` falls, so the control voltage and the output keep falling. At the 19th fdiv edge (about 0.19 µs) ``lock`` falls. Both act while ``ref_clk`` has no edges. When the reference returns, the pump runs again and the sequence restarts at CLOSE with the band and pump code that it held, and ``lock`` rises again 11.15 µs after the return. A loss during BANK or KVCO restarts the calibration at BANK, because its count windows were corrupted. BIAS and FORCE pause and go on, and the self-test hold and ERROR stay as they are. A gap of two or more missing reference edges restarts at CLOSE even when it is too short to clear ``lock``. A single missing edge is not seen by the watchdog, but it can move the phase count by two and restart the sequence at BANK as a loss of lock.
 
 The status register's lock bit is the sequencer's own, so for the three reference cycles between the reference's return and the restart it can read 1 while the ``lock`` pin is low.
 
@@ -248,7 +248,9 @@ The sequence runs from the release of reset, one state after the other, on refer
      - ``lock`` after 512 cycles in which the phase count moves by less than 2
      - 512
 
-The pump code is round(G·N/s) − 16, where s = (−2c₁ − c₂ + c₄ + 2c₅)/10 is the least-squares slope of the five level counts. A band whose count lies more than the zone from the target ends the sequence in ERROR with ``err_bank``, and a code outside 0 to 31 with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off until a register write restarts the sequence. The control logic reference (``doc/control_logic.rst``) gives the cycle-level detail.
+The pump code is round(G·N/s) − 16, where s = (−2c₁ − c₂ + c₄ + 2c₅)/10 is the least-squares slope of the five level counts. A band whose count lies more than the zone from the target ends the sequence in ERROR with ``err_bank``, and a code outside 0 to 31 with ``err_pump``. In ERROR the ladder forces mid-level and the pump is off until a register write restarts the sequence.
+
+The band and pump code suit the die's temperature during the calibration. Calibrated at one end of the temperature range and run at the other, the loop can need a control voltage beyond the pump's range, where the pump's UP current falls, the phase error grows and the bandwidth leaves 0.8 to 1.2 MHz. A channel commit recalibrates, and should follow a large change of the die's temperature. The control logic reference (``doc/control_logic.rst``) gives the cycle-level detail.
 
 Sequences
 ~~~~~~~~~
@@ -297,7 +299,7 @@ The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loo
 
 When CLOSE starts, vctrl overshoots to 1.733, 1.541 and 1.776 V at tt, ss and ff, because the loop acquires phase from an arbitrary error (see `Open items`_).
 
-With the reference stopped while locked at 23.6, the output stands 0.212, 0.163 and 0.233 % under the channel 1 µs after the last reference edge at tt, ss and ff, against the 0.25 % of the holdover row, and ``lock`` falls 0.192, 0.192 and 0.182 µs after that edge. The offset is the charge of the phase detector's held DN in the 40 to 51 ns before the pump is switched off. The loop model has no leakage on vctrl, so it gives the same offset 20 µs after the edge, and the drift that the varactor's and pump's leakage add in silicon is not simulated. After the return, vctrl peaks at 0.980, 0.752 and 0.923 V, far less than in a cold start, because the divider already runs the channel.
+With the reference stopped while locked at 23.6, the output stands 0.212, 0.163 and 0.233 % under the channel 1 µs after the last reference edge at tt, ss and ff, against the 0.25 % of the holdover row, and ``lock`` falls 0.192, 0.192 and 0.182 µs after that edge. These figures are the loop model's, whose pump stops at once when ``pump_en`` falls. The whole transistor loop fails the 0.25 % 1 µs after the last reference edge at tt, ss and ff (a development run of the whole loop on transistors with the reference stopped; no bench of the project stops the reference on transistors). In the model the offset is the charge of the phase detector's held DN in the 40 to 51 ns before the pump is switched off. The loop model has no leakage on vctrl, so it gives the same offset 20 µs after the edge, and the drift that the varactor's and pump's leakage add in silicon is not simulated. After the return, vctrl peaks at 0.980, 0.752 and 0.923 V, far less than in a cold start, because the divider already runs the channel.
 
 Operating conditions
 --------------------
@@ -392,7 +394,7 @@ The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitor
      - 95.8
      - 93.7
      - model
-   * - loop bandwidth, lowest and highest over the channels (MHz, model)
+   * - loop bandwidth (open-loop unity-gain frequency) after calibration, lowest and highest over the channels (MHz, model)
      - 0.8 to 1.2
      - 0.954, 1.027
      - 0.935, 0.971
@@ -446,7 +448,7 @@ The stretch rows gate nothing. The fractional spur misses its stretch goal at ev
      - ss
      - ff
      - run
-   * - CML output swing (mV p-p differential)
+   * - CML output swing (mV p-p differential), in the highest band, read in the first 10 ns after the oscillator starts; the settled swing is lower, and lower still in the lower bands
      - at least 400
      - 2040
      - 1889
@@ -569,7 +571,7 @@ Each block's shortest bench, the model bench and the settling run were also run 
      - 93.9
      - 95.7
      - model
-   * - loop bandwidth, farthest from 1 MHz (MHz, model)
+   * - loop bandwidth (open-loop unity-gain frequency) after calibration, farthest from 1 MHz (MHz, model)
      - 0.8 to 1.2
      - 0.958
      - 0.960
@@ -907,7 +909,7 @@ The tank's coil is placed outside the drawn cell, between ``coil_p`` and ``coil_
 Output
 ~~~~~~
 
-``clk_out_p`` and ``clk_out_n`` come from a CML buffer that swings 1889 to 2040 mV peak-to-peak differential into 200 fF a side (vco bench). A heavier load slows its edges and lowers the swing. The output must be taken as valid only while ``lock`` is asserted, because it runs at the calibration's frequencies during the sequence.
+``clk_out_p`` and ``clk_out_n`` come from a CML buffer that swings 1889 to 2040 mV peak-to-peak differential into 200 fF a side (vco bench), in the highest band, read in the first 10 ns after the oscillator starts; the settled swing is lower, and lower still in the lower bands. A heavier load slows its edges and lowers the swing. The output must be taken as valid only while ``lock`` is asserted, because it runs at the calibration's frequencies during the sequence.
 
 Reference
 ~~~~~~~~~
@@ -970,7 +972,7 @@ Every row of the specification is met at tt, ss and ff. Every row is met at the 
    * - overshoot at CLOSE
      - vctrl peaks at 1.733, 1.541 and 1.776 V at tt, ss and ff while the loop acquires phase, in the loop model (DR-42)
    * - holdover drift
-     - the loop model has no leakage on vctrl, so the drift of the output over a long reference loss is not simulated
+     - the output falls beyond the 0.25 % of the holdover row within 1 µs on transistors, because the DN leg keeps sinking after ``pump_en`` falls; the loop model, which stops the pump at once, meets it. The loop model has no leakage on vctrl, so the drift of the output over a long reference loss is not simulated
    * - oscillator range margin
      - the range is not yet re-centred for the tank's wiring: fmax is 2.471 GHz at ss without wire load, against the 2.495 GHz that keeps 3 % over the range (DR-47)
    * - model at the crossings

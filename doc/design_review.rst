@@ -395,3 +395,8 @@ The finished tree (the flow, the sequences bench, the integration model, the cor
      - major
      - Built with the re-centred oscillator, after which the crossings are run again with the loop bench.
      - ``make crossings`` with the loop bench, recorded in the corner crossings reference.
+   * - DR-54
+     - With the reference stopped, the transistor loop falls beyond the holdover row within 1 µs: the pump's mirror gate keeps its charge after ``pump_en`` falls, so the held DN leg goes on sinking.
+     - major
+     - Open.
+     - Pending row holdover_transistors.

@@ -632,3 +632,14 @@ Order of the CI runs
 The benches in ``signoff/pll.toml`` were declared longest first, the flow beside the loops, so that the flow would start with the loop bench. In the clean-clone ``.ci/run`` of commit da537fd held to two cores the flow still started 65 minutes in, after every corner bench, and ran its last minutes beside the sequences bench alone while the other core stood idle (creation times of the run folders). signoff starts each corner's run in the order of the locked rows that need it, and the flow's rows come late in the locked limits. The declaration order was kept and its comment corrected, and the run order stands in ``signoff/pending`` (bench_order) until the locked limits change.
 
 Two clean-clone runs started at the same moment on one machine, one held to two cores and one to six, and the second stopped at once with apt's "Could not get lock". Both ran ``apt-get update``. The second was started again once the first had passed its installs.
+
+Documents against the circuit
+-----------------------------
+
+The datasheet, the control logic reference and the integration model reference said that vctrl holds on C1 once ``pump_en`` falls after a reference loss. That came from the loop model, whose pump current stops at once. A development run of the whole loop on transistors with the reference stopped, not a bench of the project, showed the output beyond the holdover row 1 µs after the last reference edge at tt, ss and ff: the phase detector keeps DN set, and when ``pump_en`` turns off ``pump_ref``'s current the gate of the pump's NMOS mirror keeps its charge, so the DN leg sinks a decaying current. The documents now say so and give the holdover figures as the model's, the circuit is unchanged, and the fault stands in ``signoff/pending`` (holdover_transistors, DR-54).
+
+The documents did not say whether the band and pump code hold when the die's temperature moves after a calibration. In development runs calibrated at one end of the temperature range and run at the other, the chosen band needed a control voltage beyond the pump's range, because the oscillator drifts over temperature by most of that range. The Start-up sequence section of the datasheet now says that the codes suit the temperature of the calibration and that a channel commit recalibrates.
+
+The datasheet and the README called the specification's 1 MHz figure "loop bandwidth", which a reader can take as the closed-loop −3 dB bandwidth, a higher figure. Those rows now name it the open-loop unity-gain frequency after calibration, as the locked limits do.
+
+The CML output's swing was given without its conditions. The vco bench reads it in the highest band in the first 10 ns after the oscillator starts, while the amplitude still falls, and the lower bands swing less. The datasheet and the README now give those conditions beside the figures.

@@ -83,7 +83,7 @@ The logic watches the reference from the fdiv domain (Control logic, section Ref
 
 A loss sets a toggle, which passes two flip-flops on ``ref_clk`` and a pulse register, as in the logic. After a stop of four or more missing edges the sequence therefore restarts on the fourth returned reference edge. A shorter gap restarts it later, on the fifth edge after three missing edges and on the sixth after two, because the loss is marked after the return. A single missing edge is not a loss. A channel commit or a mode write in the cycle of the restart takes precedence, as in the logic.
 
-The status register's lock bit is the sequence's own, as in the logic. It falls when the sequence leaves LOCK and reads high in the reads taken before that. While the reference is stopped, ``clk_out_p`` is held low from the fall of ``lock``. With ``CLOCK_IN_CALIBRATION`` set, the clock keeps its frequency through the loss, as the oscillator does while vctrl holds on C1 (holdover), and runs at the channel through CLOSE after the return. After a restart at CLOSE, ``lock`` rises after CLOSE, LOCK and the settling of the phase-domain model, as from reset.
+The status register's lock bit is the sequence's own, as in the logic. It falls when the sequence leaves LOCK and reads high in the reads taken before that. While the reference is stopped, ``clk_out_p`` is held low from the fall of ``lock``. With ``CLOCK_IN_CALIBRATION`` set, the clock keeps its frequency through the loss, whereas the oscillator falls below the channel during the loss, and the clock runs at the channel through CLOSE after the return. After a restart at CLOSE, ``lock`` rises after CLOSE, LOCK and the settling of the phase-domain model, as from reset.
 
 Limits of the model
 -------------------

@@ -36,7 +36,7 @@ Run: CI of da537fd.
 | lowest frequency covered (GHz) | at most 2.31 | 2.116 | 2.033 | 2.194 | vco |
 | highest frequency covered (GHz) | at least 2.42 | 2.567 | 2.471 | 2.651 | vco |
 | least band overlap (% of a step) | at least 20 | 243.9 | 180.8 | 303.7 | vco |
-| CML output swing (mV p-p differential) | at least 400 | 2040 | 1889 | 1901 | vco |
+| CML output swing (mV p-p differential), in the highest band, read in the first 10 ns after the oscillator starts; the settled swing is lower, and lower still in the lower bands | at least 400 | 2040 | 1889 | 1901 | vco |
 | largest thin-oxide varactor gate voltage, every band at both ends of the control range (V) | at most 1.95 | 1.766 | 1.621 | 1.897 | vco |
 | whole transistor loop locked at channel 23.6 (1 = yes) | 1 | 1 | 1 | 1 | loop |
 | settling of the residual to ±50 ps (µs) | | 0.723 | 0.670 | 0.702 | loop |
@@ -55,8 +55,8 @@ Run: CI of da537fd.
 | ten cycles: correction of the right sign (1 = yes) | 1 | 1 | 1 | 1 | cycles |
 | ten cycles: control voltage against the on-time run, fdiv 100 ps early and late (mV) | | −11.3, +11.1 | −10.9, +11.1 | −10.6, +11.0 | cycles |
 | lock time from enable, worst channel (µs) | at most 150 | 94.7 | 95.8 | 93.7 | model |
-| loop bandwidth, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
-| loop bandwidth, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
+| loop bandwidth (open-loop unity-gain frequency) after calibration, farthest from 1 MHz over the channels (MHz) | 0.8 to 1.2 | 0.954 | 0.935 | 0.970 | model |
+| loop bandwidth (open-loop unity-gain frequency) after calibration, lowest and highest over the channels (MHz) | | 0.954, 1.027 | 0.935, 0.971 | 0.970, 1.027 | model |
 | phase margin, smallest over the channels (°) | at least 55 | 60.3 | 57.4 | 61.4 | model |
 | integrated jitter, 10 kHz to 40 MHz, worst channel (ps rms, estimate) | at most 2.0 (1.5 stretch) | 1.16 | 0.99 | 1.45 | model |
 | fractional spur at channel 24 + 2⁻¹⁰ (dBc, stretch) | −50 | −45.9 | −45.3 | −42.5 | model |
