@@ -299,7 +299,7 @@ The sequences bench runs ``pll_ctrl`` in Icarus around a model of the analog loo
 
 When CLOSE starts, vctrl overshoots to 1.733, 1.541 and 1.776 V at tt, ss and ff, because the loop acquires phase from an arbitrary error (see `Open items`_).
 
-With the reference stopped while locked at 23.6, the output stands 0.212, 0.163 and 0.233 % under the channel 1 µs after the last reference edge at tt, ss and ff, against the 0.25 % of the holdover row, and ``lock`` falls 0.192, 0.192 and 0.182 µs after that edge. These figures are the loop model's, whose pump stops at once when ``pump_en`` falls. The whole transistor loop fails the 0.25 % 1 µs after the last reference edge at tt, ss and ff (a development run of the whole loop on transistors with the reference stopped; no bench of the project stops the reference on transistors). In the model the offset is the charge of the phase detector's held DN in the 40 to 51 ns before the pump is switched off. The loop model has no leakage on vctrl, so it gives the same offset 20 µs after the edge, and the drift that the varactor's and pump's leakage add in silicon is not simulated. After the return, vctrl peaks at 0.980, 0.752 and 0.923 V, far less than in a cold start, because the divider already runs the channel.
+With the reference stopped while locked at 23.6, the output stands 0.212, 0.163 and 0.233 % under the channel 1 µs after the last reference edge at tt, ss and ff, against the 0.25 % of the holdover row, and ``lock`` falls 0.192, 0.192 and 0.182 µs after that edge. These figures are the loop model's, whose pump stops at once when ``pump_en`` falls. The whole transistor loop fails the 0.25 % 1 µs after the last reference edge at tt, ss and ff (a development run of the whole loop on transistors, schematic but for the extracted first divider cell, with the reference stopped; no bench of the project stops the reference on transistors). In the model the offset is the charge of the phase detector's held DN in the 40 to 51 ns before the pump is switched off. The loop model has no leakage on vctrl, so it gives the same offset 20 µs after the edge, and the drift that the varactor's and pump's leakage add in silicon is not simulated. After the return, vctrl peaks at 0.980, 0.752 and 0.923 V, far less than in a cold start, because the divider already runs the channel.
 
 Operating conditions
 --------------------
