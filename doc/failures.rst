@@ -351,6 +351,8 @@ The extracted cell divides up to 4.0, 3.15 and 4.85 GHz at tt, ss and ff against
 
 Above its speed the extracted cell divides by 3 and 4 in turn in place of 3 and 2 at ss (3.6 GHz), or gives a pattern of no fixed length (3.2 GHz). Every frequency from 2.0 to 3.1 GHz in steps of 0.1 GHz passes in both moduli (a development copy of the tspc bench on a fixed grid at ss, the first floorplan), so the bench's bisection finds the same edge as a sweep would.
 
+The substrate tap under the ground rail stood 0.095 µm above the cell's lower edge, where the psdm begins, so the implant enclosed the tap by 0.095 µm against 0.125 µm (psd.5a). The kit's KLayout deck holds no implant enclosure rule and Magic's rules in signoff did not report it, so signoff's DRC passed the cell. The tap now stands 0.125 µm above the edge, which moves everything above it up by 0.03 µm and leaves the extracted netlist the same, device for device and capacitor for capacitor (``signoff run signoff/div23_tspc.toml`` on the cell before and after). ``tests/test_layout.py`` checks the enclosure of every diffusion and tap by its implant on the drawn cell.
+
 
 Speed search of the divider
 ---------------------------

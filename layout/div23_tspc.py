@@ -207,7 +207,7 @@ def draw(name="div23_tspc"):
 
     # vertical plan: vss rail, nmos row (tops aligned), channel, pmos row (bottoms aligned), vdd rail
     tap_height = LICON_SIZE + 2 * LICON_DIFF_END
-    vss_tap = 0.095
+    vss_tap = IMPLANT_ENCL         # psd.5a: the psdm from the cell's lower edge encloses the tap
     n_top = vss_tap + tap_height + DIFF_SPACE + 0.03 + 2.0
     track_y = [n_top + 0.45 + (len(TRACKS) - 1 - k) * TRACK_PITCH for k in range(len(TRACKS))]
     p_bottom = track_y[0] + 0.45
