@@ -166,11 +166,11 @@ Crossings
 Drawn cell
 ----------
 
-``div23_tspc``, the first 2/3 cell of the divider, is drawn by ``layout/div23_tspc.py`` with gdstk, and ``make layout`` writes it to ``build/gds/div23_tspc.gds`` before ``signoff run``. The GDS is never committed. The cell is 17.3 by 11.2 µm (194.9 µm² in signoff's extraction of the clean-clone ``.ci/run`` of commit CICOMMIT). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
+``div23_tspc``, the first 2/3 cell of the divider, is drawn by ``layout/div23_tspc.py`` with gdstk, and ``make layout`` writes it to ``build/gds/div23_tspc.gds`` before ``signoff run``. The GDS is never committed. The cell is 17.3 by 11.2 µm (194.9 µm² in signoff's extraction of the clean-clone ``.ci/run`` of commit 3f9c2ff). Its 34 devices stand in one pmos row over one nmos row, each at the schematic's width as a single finger, with series stacks on shared diffusion and no contact at their inner nodes. Where the same net drives a pmos and an nmos gate in one column, one poly line serves both, and where the two rows' outputs meet, one li strip joins them. The other connections run in a channel of seven first-metal tracks between the rows, each net reaching its track through li from its contacts or a poly pad on its gates. The power rails run along the top and bottom over the well and substrate taps, and every port is labelled on first metal. The rule values that the script uses are typed in beside their rule names.
 
 The cell is judged alone in ``signoff/div23_tspc.toml`` (kind analog): zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and Netgen, and the ``tspc`` bench on the capacitance-extracted netlist at tt, ss and ff. The ``tspc`` bench clocks the cell through ``div_buf`` from the tank-like source of the div bench (two 120 Ω sides), loads its output with a ``div23_cmos`` cell and that cell's next stage, and takes the cell's ``mod_in`` from the second cell's ``mod_out``, whose own ``mod_in`` is held high so that a swallow is armed every other period. It raises the input frequency in each modulus by bisection on a 50 MHz grid from 2 GHz, judges each run by counting input periods in every output period of both cells, and prints ``fmax_ghz``, the lower of the two moduli's limits. ``signoff/pll.toml`` gives the cell its layout too, so the loop, model, settling, ten-cycle, div and vco benches simulate the extracted cell, while every other block stays schematic. The planted fault ``tspc_wire`` takes one li strip to the wrong diffusion and must fail LVS.
 
-In the clean-clone ``.ci/run`` of commit CICOMMIT the drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.9 µm² and 34.0 fF of extracted wiring. The kit's KLayout deck holds no rule that an implant enclose a diffusion or a tap by 0.125 µm (nsd.5a, psd.5a), and Magic's rules in signoff do not report a miss of it, so ``tests/test_layout.py`` checks it on the drawn cell, and a copy of the cell with one rail's implant ending 0.095 µm past its tap must fail that test. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget.
+In the clean-clone ``.ci/run`` of commit 3f9c2ff the drawn cell has no DRC error in the kit's KLayout deck or in Magic's rules and matches its schematic, with 194.9 µm² and 34.0 fF of extracted wiring. The kit's KLayout deck holds no rule that an implant enclose a diffusion or a tap by 0.125 µm (nsd.5a, psd.5a), and Magic's rules in signoff do not report a miss of it, so ``tests/test_layout.py`` checks it on the drawn cell, and a copy of the cell with one rail's implant ending 0.095 µm past its tap must fail that test. Its wiring costs the cell 12.5 to 14 % of its speed against the schematic (tspc bench). With the extracted cell the whole divider reaches 3.10 GHz at ss, one grid step below the cell alone, 12.7 % over the 2.75 GHz budget.
 
 .. image:: plots/div23_tspc_layout.png
    :alt: layout of div23_tspc

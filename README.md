@@ -154,7 +154,7 @@ Run: CI of da537fd, loop bench at channel 23.6.
 | op-amp offset at 0.45 V and vdd − 0.45 V (mV) | | +17.4, −15.6 | +17.7, −15.1 | +18.1, −15.2 | pump_dc bench, `make review-runs` on commit 159bb76, schematic |
 | pump, op-amp, reference and bias supply (µA) | | 876 | 753 | 1044 | pump_dc bench, `make review-runs` on commit 159bb76, schematic |
 | PFD reset pulse (ps) | under 300 | 209 | 267 | 161 | pfd bench, `make review-runs` on commit 159bb76, schematic |
-| drawn cell's area in signoff's extraction (µm²) | | 194.4 | | | clean-clone `.ci/run` of commits 37a8da5 and 2cde816, extracted layout |
+| drawn cell's area in signoff's extraction (µm²) | | 194.9 | | | clean-clone `.ci/run` of commit 3f9c2ff, extracted layout |
 
 ### CPU of CI against its budget
 
